@@ -1,0 +1,42 @@
+# pulseringlane: receiver lane of a die-to-die link (SKY130, transistor level).
+#   make lane      the whole lane at typical: PRBS7 errors, eye, energy; writes the eye plot
+#   make test      everything CI checks: rebuild from source, own tests, signoff run, pending list
+#   make channel   regenerate channel/pkg_trace.spice from channel/fit.py (and its plot)
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+PYTHON ?= python3
+SIGNOFF ?= signoff
+LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt
+
+.PHONY: lane test channel channel-check pytest signoff pending clean
+
+lane:
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/lane.toml lane --corner tt | tee build/lane_tt.txt
+	$(PYTHON) benches/plot_eye.py $(LANE_RUN)/full/full.dat docs/plots/eye_tt.png
+
+channel:
+	$(PYTHON) channel/fit.py --plot
+
+# Build from source: fit the ladder again; the committed one must be what channel/fit.py writes now.
+channel-check:
+	$(PYTHON) channel/fit.py
+	git diff --exit-code --stat -- channel/pkg_trace.spice
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@mkdir -p build
+	@start=$$(date +%s); \
+	$(SIGNOFF) run signoff/lane.toml; rc=$$?; \
+	echo "signoff run signoff/lane.toml: $$(( $$(date +%s) - start )) s wall"; exit $$rc
+
+pending:
+	@echo "---- signoff/pending: every row, cell and fault not met or not built yet ----"
+	@cat signoff/pending
+
+test: channel-check pytest signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,8 @@
+* Sampling clock against PI code: the whole lane, data idle, the PI code stepped by stim.spice.
+xl pad ckpad_p ckpad_n vref b0 b1 b2 b3 b4 b5 b6 s0 s1 s2 s3 s4 s5 rstb
++ q0 q1 q2 q3 q4 q5 q6 q7 clk250 late vdd 0 lane
+.tran 10p {tstop}
+.control
+run
+wrdata clock.dat v(xl.ck) v(xl.ckb) v(xl.n0) v(xl.n32) v(xl.n4) v(xl.n36) v(xl.xline.l0p)-v(xl.xline.l0n)
+.endc

@@ -1,0 +1,63 @@
+* demux14: 1:4 demultiplexer of one slicer's decisions (pulseringlane data path).
+*
+* Function: a 4-bit shift register clocked on the rising edge of its own slicer's clock (clk) and a
+* 4-bit load register clocked on the rising edge of ld.
+*   shift (clk rising): s0 <- d, s1 <- s0, s2 <- s1, s3 <- s2. The shift edge is the slicer's own
+*       evaluation edge, so d is still the previous decision, held by the slicer's SR latch: the
+*       shift flop's hold (~+25 ps after clk) must end before the slicer's clk->q (>= ~80 ps at ff).
+*   load (ld rising): q0 <- s3, q1 <- s2, q2 <- s1, q3 <- s0.
+*   Bit order: q0 = the OLDEST bit of the group (earliest decision), q3 = the NEWEST.
+*   In the lane: demux E shifts on ck and loads on clk4b, demux O shifts on ckb and loads on clk4,
+*   each load about half a ck period after its own shift edge (the architecture, Data path).
+*   q changes ~100 ps after ld (clk->q of the load flop and its clock buffer), well within 1 UI.
+*
+* Topology: static CMOS, transmission-gate master-slave flops (demux14_dff, below), all nfet_01v8 /
+* pfet_01v8, minimum length. Each register has its own two-inverter clock buffer giving ckn and
+* ck to its four flops, so the flops see one clock pair with a single inverter of skew.
+*
+.subckt demux14 d clk ld q0 q1 q2 q3 vdd vss
+* shift-register clock buffer: clk -> sn (complement) -> sp (true), drives 4 flops (16 TG gates)
+XCsa1 sn  clk vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1   $ buffer 1, p 2x n for equal edges
+XCsa2 sn  clk vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 nf=1   $ small: clk comes from cml2cmos
+XCsb1 sp  sn  vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1   $ buffer 2
+XCsb2 sp  sn  vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 nf=1
+* load-register clock buffer: ld -> ln -> lp
+XCla1 ln  ld  vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1   $ buffer 1
+XCla2 ln  ld  vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 nf=1
+XClb1 lp  ln  vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1   $ buffer 2
+XClb2 lp  ln  vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 nf=1
+* shift register: s0 newest .. s3 oldest
+XS0   d   s0  sp sn vdd vss demux14_dff                              $ takes the slicer's held decision
+XS1   s0  s1  sp sn vdd vss demux14_dff
+XS2   s1  s2  sp sn vdd vss demux14_dff
+XS3   s2  s3  sp sn vdd vss demux14_dff
+* load register: q0 oldest .. q3 newest
+XL0   s3  q0  lp ln vdd vss demux14_dff
+XL1   s2  q1  lp ln vdd vss demux14_dff
+XL2   s1  q2  lp ln vdd vss demux14_dff
+XL3   s0  q3  lp ln vdd vss demux14_dff
+.ends demux14
+*
+* demux14_dff: positive-edge transmission-gate master-slave flop; ck = true clock, ckn = complement.
+*   master: TG Tm passes d to m while ck is low; Im gives mb = not m; the weak feedback If + TG Tf
+*           closes the master loop while ck is high.
+*   slave:  TG Ts passes mb to sl while ck is high; Io gives q = not sl = d; weak Ik + TG Tk close
+*           the slave loop while ck is low.
+.subckt demux14_dff d q ck ckn vdd vss
+XTmn  d   m   ckn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ master input TG (on while ck low)
+XTmp  d   m   ck  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
+XImp  mb  m   vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1    $ master inverter
+XImn  mb  m   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XIfp  mf  mb  vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1    $ master keeper inverter, weak
+XIfn  mf  mb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XTfn  mf  m   ck  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ master feedback TG (on while ck high)
+XTfp  mf  m   ckn vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
+XTsn  mb  sl  ck  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ slave input TG (on while ck high)
+XTsp  mb  sl  ckn vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
+XIop  q   sl  vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1    $ output inverter: drives the next flop or the lane
+XIon  q   sl  vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 nf=1
+XIkp  sf  q   vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1    $ slave keeper inverter, weak
+XIkn  sf  q   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XTkn  sf  sl  ckn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ slave feedback TG (on while ck low)
+XTkp  sf  sl  ck  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
+.ends demux14_dff

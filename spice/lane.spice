@@ -1,0 +1,71 @@
+* lane.spice: one receiver lane of pulseringlane, one data bit with the whole clock path.
+* Not a sign-off cell: it only connects the leaf blocks (spice/BLOCK.spice), as the architecture's
+* block diagram draws them. Benches .include it after the blocks.
+*
+* Data:   pad -> rx_pad -> din -> slicer E (clocked by ck) -> demux14 E (shift on ck,  load on clk4b)
+*                              -> slicer O (clocked by ckb) -> demux14 O (shift on ckb, load on clk4)
+*         vref (mid-supply, from the bench's divider) is the slicers' reference.
+* Clock:  forwarded clock pads -> rx_pad x2 -> clk_rx -> cml_dcell x4 (vctl from bias_dac, code b6..b0)
+*         taps t0..t3 -> pi_ring (64 nodes) -> pi_mux (code s5..s0) -> cml2cmos -> ck, ckb
+*         dll_pd compares the line input (l0) with the inverted output of stage 3 (t3n/t3p) -> late
+*         bias_gen makes vbn for clk_rx, the delay cells and the ring buffers.
+*
+* Output bit order. Sample instants in UI: ck rises at 2m (even bits e), ckb at 2m+1 (odd bits o).
+* Each demux shifts on its own slicer's rising clock edge and takes the decision made one clock period
+* earlier (held by the slicer's SR latch). clk4 rises on a ck edge 2m; clk4b is clk4 retimed on the
+* next ckb edge, 2m+1. At clk4, demux O loads the odd decisions 2m-9, 2m-7, 2m-5, 2m-3; at clk4b,
+* demux E loads the even decisions 2m-8, 2m-6, 2m-4, 2m-2. The eight bits of one group in time order
+* are therefore
+*     q0 = o0 (2m-9), q1 = e0 (2m-8), q2 = o1, q3 = e1, q4 = o2, q5 = e2, q6 = o3, q7 = e3 (2m-2),
+* odd first. All eight are stable from clk4b plus the load delay until the next clk4, about 6 UI later.
+* The lane bench rebuilds the bit stream in this order and compares it with the bits sent.
+*
+* Two levels: lane_line is the clock path from the forwarded-clock pads to the 64 ring nodes (the
+* line's own benches run it alone); lane adds the mux, CML-to-CMOS converter and the data path.
+* lane ports: data pad, forwarded-clock pads (+,-), vref, DAC code b0..b6 (b0 LSB), PI code s0..s5
+* (s0 LSB), divider reset rstb (active low), bits q0..q7, clk250_lane (= clk4), late, vdd, vss.
+.subckt lane_line ckpad_p ckpad_n b0 b1 b2 b3 b4 b5 b6
++ n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23
++ n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47
++ n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
++ late vdd vss
+* both legs of the forwarded clock get the data pad's pad and ESD
+xpcp  ckpad_p ckin_p vdd vss rx_pad
+xpcn  ckpad_n ckin_n vdd vss rx_pad
+xbias vbn vdd vss bias_gen
+xcrx  ckin_p ckin_n l0p l0n vbn vdd vss clk_rx
+xd0   l0p l0n t0p t0n vctl vbn vdd vss cml_dcell
+xd1   t0p t0n t1p t1n vctl vbn vdd vss cml_dcell
+xd2   t1p t1n t2p t2n vctl vbn vdd vss cml_dcell
+xd3   t2p t2n t3p t3n vctl vbn vdd vss cml_dcell
+* the phase detector sees the line input and the inverted output of stage 3 (T/2 at lock)
+xpd   l0p l0n t3n t3p late vdd vss dll_pd
+xdac  b0 b1 b2 b3 b4 b5 b6 vctl vdd vss bias_dac
+xring t0p t0n t1p t1n t2p t2n t3p t3n
++ n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23
++ n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47
++ n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
++ vbn vdd vss pi_ring
+.ends lane_line
+
+.subckt lane pad ckpad_p ckpad_n vref b0 b1 b2 b3 b4 b5 b6 s0 s1 s2 s3 s4 s5 rstb
++ q0 q1 q2 q3 q4 q5 q6 q7 clk250_lane late vdd vss
+xline ckpad_p ckpad_n b0 b1 b2 b3 b4 b5 b6
++ n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23
++ n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47
++ n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
++ late vdd vss lane_line
+xmux
++ n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23
++ n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47
++ n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
++ s0 s1 s2 s3 s4 s5 mxp mxn vdd vss pi_mux
+xc2c  mxp mxn ck ckb vdd vss cml2cmos
+* data path; clk250_lane is clk4
+xpad  pad din vdd vss rx_pad
+xse   din vref ck  qe qeb vdd vss slicer
+xso   din vref ckb qo qob vdd vss slicer
+xde   qe ck  clk4b q1 q3 q5 q7 vdd vss demux14
+xdo   qo ckb clk250_lane q0 q2 q4 q6 vdd vss demux14
+xdiv  ck ckb rstb clk250_lane clk4b vdd vss clk_div
+.ends lane

@@ -1,0 +1,71 @@
+* slicer: data slicer of pulseringlane, a StrongARM latch followed by an SR latch.
+*
+* Function: on the rising edge of clk the StrongARM compares inp with inm (vref = vdd/2) and
+* regenerates to full rail; q = 1 when inp > inm. While clk is low the StrongARM is reset (all four
+* internal nodes precharged to vdd) and the output SR latch holds q/qb, so q/qb change once a cycle,
+* clk->q after the rising edge. Inputs swing nearly rail to rail (about 0.1 .. vdd-0.1 at the pad).
+*
+* Phases: clk low : Mtail off; Mrx*/Mrd* precharge xp/xm and dp/dm to vdd; the output drivers are off
+*                   and the keeper holds q/qb.
+*         clk high: Mtail on; the input pair discharges dp/dm at rates set by inp/inm; when dp/dm fall
+*                   a threshold below vdd the latch nmos conduct and the cross-coupled pairs
+*                   regenerate xp/xm; the side of the larger input falls (inp > inm: xp -> 0), which
+*                   sets the SR latch: q = 1.
+*
+* Offset (Pelgrom, kit mismatch: sigma(dVth) = 3.356 mV*um / sqrt(W*L) for nfet_01v8, 5.856 mV*um
+* for pfet_01v8, times the kit's small-geometry factors, 1.31 at L = 0.2 for the nfet): the input pair
+* dominates (see its line). Latch devices are referred to the input by their simulated sensitivity
+* (see the estimate below the device list).
+*
+* Devices (W, L in um):
+.subckt slicer inp inm clk q qb vdd vss
+* clocked tail: wide and minimum length so the integration phase starts within the clock edge
+XMt   tail clk vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=4      $ tail switch: wide for a short integration (clk->q at ss)
+* input pair: W*L = 2 um2 for offset; L = 0.2 (not longer) for clk->q. sigma(dVth) a device =
+* 3.356 * 1.312 (L factor) * 0.990 (W factor) / sqrt(2) = 3.08 mV; pair 4.36 mV.
+XMip  dp   inpg tail vss sky130_fd_pr__nfet_01v8 W=10 L=0.2 nf=5      $ input +, W*L = 2 um2: offset
+XMim  dm   inmg tail vss sky130_fd_pr__nfet_01v8 W=10 L=0.2 nf=5      $ input -, matched to XMip
+* gate resistors: the input pair's channel charge appears and vanishes with the tail (kickback);
+* 1 kohm with the gate capacitance (~15 fF) spreads that current over ~15 ps, which halves the
+* kick at the pad (28 -> 18 mV pp at ff, through rx_pad). Same on inm to keep the sides alike.
+* Cost: clk->q at 10 mV +30 ps (the common-mode dip at the gates slows the integration).
+XRgp  inp  inpg vss sky130_fd_pr__res_high_po W=0.69 L=1.0             $ 1 kohm (head 407 + body 590)
+XRgm  inm  inmg vss sky130_fd_pr__res_high_po W=0.69 L=1.0             $ 1 kohm, matched to XRgp
+* cross-coupled latch: nmos on top of the input pair, pmos to vdd
+XMnp  xp   xm   dp   vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1     $ latch n, regeneration speed
+XMnm  xm   xp   dm   vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1     $ latch n
+XMpp  xp   xm   vdd  vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1     $ latch p, pulls the losing side back up
+XMpm  xm   xp   vdd  vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1     $ latch p
+* reset (precharge) switches, on while clk is low
+XMrxp xp   clk  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1     $ precharge xp within the 500 ps low phase
+XMrxm xm   clk  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1     $ precharge xm
+XMrdp dp   clk  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1     $ precharge dp: clears memory of the last decision
+XMrdm dm   clk  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1     $ precharge dm
+* output latch (after Nikolic et al., "Improved sense-amplifier-based flip-flop", the SR stage):
+* xp and xm each drive only an inverter and one pmos gate, both off and alike during reset, so the
+* StrongARM sees the same load on both sides whatever q holds (a NAND latch's input capacitance
+* follows its state and gave a hysteresis above 10 mV; see docs/failures.md). q and qb are driven
+* at once: q up by xp low, down by xm low (through its inverter); a weak keeper holds them in reset.
+XIpp  xpb  xp   vdd  vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1     $ xp inverter, skewed high (~1.2 V trip) so
+XIpn  xpb  xp   vss  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1  $ xpb rises about when Mqu turns on
+XImp  xmb  xm   vdd  vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1     $ xm inverter, skewed like XIpp
+XImn  xmb  xm   vss  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XMqu  q    xp   vdd  vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1     $ q pull-up when xp falls (inp > inm)
+XMqd  q    xmb  vss  vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1   $ q pull-down when xm falls
+XMbu  qb   xm   vdd  vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1     $ qb pull-up when xm falls
+XMbd  qb   xpb  vss  vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1   $ qb pull-down when xp falls
+* keeper: weak cross-coupled inverters; long L so the drivers above overpower them within ~20 ps
+XKqp  q    qb   vdd  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1   $ keeper, holds q through reset
+XKqn  q    qb   vss  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+XKbp  qb   q    vdd  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1   $ keeper, holds qb
+XKbn  qb   q    vss  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+*
+* Offset estimate (tt; sensitivities from up/down input ramps of 1 mV a cycle with 20 mV put in
+* series with one device's gate, this block's sizes; sigma(dVth) by the kit's Pelgrom constants):
+*   device        sigma(dVth)  input-referred gain  contribution (two devices)
+*   input pair     3.08 mV       1.0                  4.36 mV
+*   latch nfet     9.45 mV       0.125                1.67 mV
+*   latch pfet    25.2 mV       <=0.025               <=0.89 mV
+*   reset pfet xp 38.9 mV       <=0.025               <=1.38 mV   (dp reset, inverters: below 1 mV step)
+*   total (root sum of squares)                       ~4.9 mV sigma  (budget 6 mV; a 30-seed run is later work)
+.ends slicer
