@@ -8,7 +8,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt
 
-.PHONY: lane test channel channel-check pytest signoff pending clean
+.PHONY: lane test channel generated-check pytest signoff pending clean
 
 lane:
 	@mkdir -p build
@@ -18,10 +18,13 @@ lane:
 channel:
 	$(PYTHON) channel/fit.py --plot
 
-# Build from source: fit the ladder again; the committed one must be what channel/fit.py writes now.
-channel-check:
+# Build from source: fit the ladder and write the generated decks again; the committed files
+# must be what their generators write now.
+generated-check:
 	$(PYTHON) channel/fit.py
-	git diff --exit-code --stat -- channel/pkg_trace.spice
+	$(PYTHON) benches/gen/dline_tb.py > benches/dline_tb.spice
+	$(PYTHON) benches/gen/bias_dac_tb.py > benches/bias_dac_tb.spice
+	git diff --exit-code --stat -- channel/pkg_trace.spice benches/dline_tb.spice benches/bias_dac_tb.spice
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -36,7 +39,7 @@ pending:
 	@echo "---- signoff/pending: every row, cell and fault not met or not built yet ----"
 	@cat signoff/pending
 
-test: channel-check pytest signoff pending
+test: generated-check pytest signoff pending
 
 clean:
 	rm -rf build

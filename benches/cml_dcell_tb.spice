@@ -6,18 +6,19 @@
 *
 * Four cells in a chain, as in the line: xa shapes the ideal CML source's edges, xb is measured, xc
 * and xd load it as the next stage does. Each output carries 30 fF (a pi_ring buffer input) plus
-* 10 fF of wiring. vbn from bias_gen. vctl (ideal source) steps through 0.60, 0.70 .. 1.30 V scaled
+* 10 fF of wiring. vbn from bias_gen. vctl (ideal source) steps through 0.70, 0.80 .. 1.40 V scaled
 * by vdd/1.8 (bias_dac's output is a ratio of vdd), 20 ns each.
-* Measures: stage delay d<mV> (mean of rising and falling, xb input to xb output) at each vctl,
+* Measures (rising edges from 0.2 ns, falling from 0.7 ns into a period, so that each finds its
+* own edge pair): stage delay d<mV> (mean of rising and falling, xb input to xb output) at each vctl,
 * the smallest step between neighbours (dstep_min > 0: delay falls monotonically as vctl rises),
 * output high and low levels and swing at vctl = 1.0 V, the cell's supply current.
 vdd  vdd  0 {vdd}
 vddb vddb 0 {vdd}
 xbg vbn vdd 0 bias_gen
-vctl vctl 0 pwl(0 {0.60*vdd/1.8} 20n {0.60*vdd/1.8} 20.1n {0.70*vdd/1.8} 40n {0.70*vdd/1.8}
-+ 40.1n {0.80*vdd/1.8} 60n {0.80*vdd/1.8} 60.1n {0.90*vdd/1.8} 80n {0.90*vdd/1.8}
-+ 80.1n {1.00*vdd/1.8} 100n {1.00*vdd/1.8} 100.1n {1.10*vdd/1.8} 120n {1.10*vdd/1.8}
-+ 120.1n {1.20*vdd/1.8} 140n {1.20*vdd/1.8} 140.1n {1.30*vdd/1.8})
+vctl vctl 0 pwl(0 {0.70*vdd/1.8} 20.0n {0.70*vdd/1.8} 20.1n {0.80*vdd/1.8} 40.0n
++ {0.80*vdd/1.8} 40.1n {0.90*vdd/1.8} 60.0n {0.90*vdd/1.8} 60.1n {1.00*vdd/1.8} 80.0n
++ {1.00*vdd/1.8} 80.1n {1.10*vdd/1.8} 100.0n {1.10*vdd/1.8} 100.1n {1.20*vdd/1.8} 120.0n
++ {1.20*vdd/1.8} 120.1n {1.30*vdd/1.8} 140.0n {1.30*vdd/1.8} 140.1n {1.40*vdd/1.8})
 vip ip 0 pulse({vdd-0.45} {vdd} 0.2n 60p 60p 440p 1n)
 vin in 0 pulse({vdd} {vdd-0.45} 0.2n 60p 60p 440p 1n)
 xa ip in ap an vctl vbn vdd  0 cml_dcell
@@ -35,33 +36,33 @@ cd2 dn 0 40f
 ba a 0 V = v(ap) - v(an)
 bb b 0 V = v(bp) - v(bn)
 .tran 5p 160n
-.meas tran r060 trig v(a) val=0 td=17n rise=1 targ v(b) val=0 td=17n rise=1
-.meas tran f060 trig v(a) val=0 td=17n fall=1 targ v(b) val=0 td=17n fall=1
-.meas tran d060 param='(r060+f060)/2'
-.meas tran r070 trig v(a) val=0 td=37n rise=1 targ v(b) val=0 td=37n rise=1
-.meas tran f070 trig v(a) val=0 td=37n fall=1 targ v(b) val=0 td=37n fall=1
+.meas tran r070 trig v(a) val=0 td=17n rise=1 targ v(b) val=0 td=17n rise=1
+.meas tran f070 trig v(a) val=0 td=17.7n fall=1 targ v(b) val=0 td=17.7n fall=1
 .meas tran d070 param='(r070+f070)/2'
-.meas tran r080 trig v(a) val=0 td=57n rise=1 targ v(b) val=0 td=57n rise=1
-.meas tran f080 trig v(a) val=0 td=57n fall=1 targ v(b) val=0 td=57n fall=1
+.meas tran r080 trig v(a) val=0 td=37n rise=1 targ v(b) val=0 td=37n rise=1
+.meas tran f080 trig v(a) val=0 td=37.7n fall=1 targ v(b) val=0 td=37.7n fall=1
 .meas tran d080 param='(r080+f080)/2'
-.meas tran r090 trig v(a) val=0 td=77n rise=1 targ v(b) val=0 td=77n rise=1
-.meas tran f090 trig v(a) val=0 td=77n fall=1 targ v(b) val=0 td=77n fall=1
+.meas tran r090 trig v(a) val=0 td=57n rise=1 targ v(b) val=0 td=57n rise=1
+.meas tran f090 trig v(a) val=0 td=57.7n fall=1 targ v(b) val=0 td=57.7n fall=1
 .meas tran d090 param='(r090+f090)/2'
-.meas tran r100 trig v(a) val=0 td=97n rise=1 targ v(b) val=0 td=97n rise=1
-.meas tran f100 trig v(a) val=0 td=97n fall=1 targ v(b) val=0 td=97n fall=1
+.meas tran r100 trig v(a) val=0 td=77n rise=1 targ v(b) val=0 td=77n rise=1
+.meas tran f100 trig v(a) val=0 td=77.7n fall=1 targ v(b) val=0 td=77.7n fall=1
 .meas tran d100 param='(r100+f100)/2'
-.meas tran r110 trig v(a) val=0 td=117n rise=1 targ v(b) val=0 td=117n rise=1
-.meas tran f110 trig v(a) val=0 td=117n fall=1 targ v(b) val=0 td=117n fall=1
+.meas tran r110 trig v(a) val=0 td=97n rise=1 targ v(b) val=0 td=97n rise=1
+.meas tran f110 trig v(a) val=0 td=97.7n fall=1 targ v(b) val=0 td=97.7n fall=1
 .meas tran d110 param='(r110+f110)/2'
-.meas tran r120 trig v(a) val=0 td=137n rise=1 targ v(b) val=0 td=137n rise=1
-.meas tran f120 trig v(a) val=0 td=137n fall=1 targ v(b) val=0 td=137n fall=1
+.meas tran r120 trig v(a) val=0 td=117n rise=1 targ v(b) val=0 td=117n rise=1
+.meas tran f120 trig v(a) val=0 td=117.7n fall=1 targ v(b) val=0 td=117.7n fall=1
 .meas tran d120 param='(r120+f120)/2'
-.meas tran r130 trig v(a) val=0 td=157n rise=1 targ v(b) val=0 td=157n rise=1
-.meas tran f130 trig v(a) val=0 td=157n fall=1 targ v(b) val=0 td=157n fall=1
+.meas tran r130 trig v(a) val=0 td=137n rise=1 targ v(b) val=0 td=137n rise=1
+.meas tran f130 trig v(a) val=0 td=137.7n fall=1 targ v(b) val=0 td=137.7n fall=1
 .meas tran d130 param='(r130+f130)/2'
-.meas tran dstep_min param='min(min(min(d060-d070,d070-d080),min(d080-d090,d090-d100)),min(min(d100-d110,d110-d120),d120-d130))'
-.meas tran vhi_100 max v(bp) from=97n to=100n
-.meas tran vlo_100 min v(bp) from=97n to=100n
-.meas tran swing_100 param='vhi_100-vlo_100'
-.meas tran idd_cell avg i(vddb) from=97n to=100n
+.meas tran r140 trig v(a) val=0 td=157n rise=1 targ v(b) val=0 td=157n rise=1
+.meas tran f140 trig v(a) val=0 td=157.7n fall=1 targ v(b) val=0 td=157.7n fall=1
+.meas tran d140 param='(r140+f140)/2'
+.meas tran dstep_min param='min(min(min(min(min(min(d070-d080,d080-d090),d090-d100),d100-d110),d110-d120),d120-d130),d130-d140)'
+.meas tran vhi_v100 max v(bp) from=77n to=80n
+.meas tran vlo_v100 min v(bp) from=77n to=80n
+.meas tran swing_v100 param='vhi_v100-vlo_v100'
+.meas tran idd_cell avg i(vddb) from=77n to=80n
 .end

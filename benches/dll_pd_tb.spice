@@ -10,7 +10,8 @@
 * switching point; the offset is their mean, the hysteresis their difference (a measure of the
 * 0.1 ps sweep step and of the arbiter's dead zone).
 * A second pd (xpd2) sees the same ref and a 0.2 V-swing, slower fb (the line's output at the top
-* codes) with a fixed +50 ps skew (late = 1) and then -50 ps (late = 0) to check it still decides.
+* codes) with a fixed +50 ps skew (late should be 1) and then -100 ps (late should be 0): the
+* converters' delay grows as the input edge slows, so a slow fb reads later than it is.
 vdd vdd 0 {vdd}
 bsk sk 0 V = -10p + 20p*(1 - abs(time-200n)/200n)
 brp rp 0 V = {vdd}-0.225+0.225*tanh(3*sin(6.283185307e9*time))
@@ -18,8 +19,8 @@ brn rn 0 V = {vdd}-0.225-0.225*tanh(3*sin(6.283185307e9*time))
 bfp fp 0 V = {vdd}-0.225+0.225*tanh(3*sin(6.283185307e9*(time-v(sk))))
 bfn fn 0 V = {vdd}-0.225-0.225*tanh(3*sin(6.283185307e9*(time-v(sk))))
 xpd rp rn fp fn late vdd 0 dll_pd
-* small-swing case: skew +50 ps before 200 ns, -50 ps after
-bsk2 sk2 0 V = time < 200n ? 50p : -50p
+* small-swing case: skew +50 ps before 200 ns, -100 ps after
+bsk2 sk2 0 V = time < 200n ? 50p : -100p
 bgp gp 0 V = {vdd}-0.1+0.1*tanh(1.5*sin(6.283185307e9*(time-v(sk2))))
 bgn gn 0 V = {vdd}-0.1-0.1*tanh(1.5*sin(6.283185307e9*(time-v(sk2))))
 vdd2 vdd2 0 {vdd}

@@ -4,5 +4,5 @@ xl pad ckpad_p ckpad_n vref b0 b1 b2 b3 b4 b5 b6 s0 s1 s2 s3 s4 s5 rstb
 .tran 10p {tstop}
 .control
 run
-wrdata clock.dat v(xl.ck) v(xl.ckb) v(xl.n0) v(xl.n32) v(xl.n4) v(xl.n36) v(xl.xline.l0p)-v(xl.xline.l0n)
+wrdata clock.dat v(xl.ck) v(xl.ckb) v(xl.n0) v(xl.n32) v(xl.n4) v(xl.n36) v(xl.xline.l0p)-v(xl.xline.l0n) v(xl.xline.t3p)-v(xl.xline.t3n) v(xl.xline.xring.s0) v(xl.n8) v(xl.n40)
 .endc

@@ -4,6 +4,16 @@
 vdd    vdd    0 {vdd}   $ receiver IP supply: the energy row integrates its current
 vddtx  vddtx  0 {vdd}   $ far-end drivers, excluded from the receiver's energy
 vddb   vddb   0 {vdd}   $ receiver-side bench parts: reference divider, neighbour lane's pad
+* The ideal PWL edges pass a 10 ps RC before the drivers: with the bare PWL corners the transient
+* stopped ("timestep too small") just after a ramp's end in the pad and lane decks at tt.
+rtxd   txd_i  txd  1k
+ctxd   txd    0    10f
+rtxa   txa_i  txa  1k
+ctxa   txa    0    10f
+rtxc   txc_i  txc  1k
+ctxc   txc    0    10f
+rtxcb  txcb_i txcb 1k
+ctxcb  txcb   0    10f
 xtxd   txd  dv vddtx 0 tx_drv
 xtxa   txa  av vddtx 0 tx_drv
 xtxc   txc  cp vddtx 0 tx_drv
@@ -14,3 +24,8 @@ xchc   cp cn ckpad_p ckpad_n pkg_trace
 * the aggressor ends in the neighbour lane's pad; vref is the bench divider at mid-supply
 xpagg  agg_pad agg_in vddb 0 rx_pad
 xref   vref vddb 0 vref_div
+* Gear integration: with trapezoidal, the drivers' 20 ps edges into the tightly coupled ladder
+* stopped the transient ("timestep too small" at a driver's output device) at tt. rshunt: with
+* Gear alone the pad deck still stopped at a slicer clock edge; 10 Gohm from every node (0.2 nA,
+* a 10 us time constant on a femtofarad node) let it run.
+.options method=gear rshunt=1e10

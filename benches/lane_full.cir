@@ -6,5 +6,5 @@ xl pad ckpad_p ckpad_n vref b0 b1 b2 b3 b4 b5 b6 s0 s1 s2 s3 s4 s5 rstb
 .meas tran iavg avg i(vdd) from={tmeas} to={tstop}
 .control
 run
-wrdata full.dat v(xl.din) v(vref) v(clk250) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xl.ck) v(xl.ckb)
+wrdata full.dat v(xl.din) v(vref) v(clk250) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xl.ck) v(xl.ckb) v(xl.qe) v(xl.qo) v(xl.clk4b)
 .endc

@@ -1,15 +1,16 @@
 pi_mux_tb: 64:1 mux from 64 ideal ring phases at 1 GHz, all 64 codes, node load
 * Bench b_mux. Node i is an ideal sine at the ring's common mode (vdd - 0.31 V), 0.115 V amplitude
 * (0.46 V pp node-to-complement), phase -i*5.625 deg, behind 500 ohm (about a ring node's source
-* resistance). Code c = s5..s0 held 2 ns each, 0..63, from t0 = 4 ns. At each code the first rising
-* zero crossing of outp - outn in the second half of the window is taken; its phase against i*LSB
-* gives the mux's own DNL/INL (LSB = 15.625 ps; INL: offset best fit, slope fixed at the LSB).
-* Node load: current into n5 (never selected before t0, where code 0 is held) and into n0 (selected
-* at code 0) over their sine swing: C = i_pp/(2*pi*f*v_pp) of the 0 V sense sources.
+* resistance). Code c = s5..s0 held 3 ns each, 0..63, from t0 = 4 ns, bits changing 0.3 ns into a
+* window. At each code the first rising zero crossing of outp - outn 1.6 ns or more after the change
+* (settled) is taken; its phase against i*LSB gives the mux's own DNL/INL (LSB = 15.625 ps; INL:
+* offset best fit, slope fixed at the LSB). Node load: current into n5 (member 5: its pass gate is off
+* at code 0, held before t0) and into n0 (selected at code 0) over their sine swing: C =
+* i_pp/(2*pi*f*v_pp) of the 0 V sense sources.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/pi_mux.spice
-.param t0=4n tc=2n cm={vdd-0.31} a=0.115
+.param t0=4n tc=3n cm={vdd-0.31} a=0.115
 Vdm vddm 0 {vdd}           $ mux supply (measured)
 Vdl vddl 0 {vdd}
 
@@ -155,7 +156,7 @@ Xmux n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n
 * cml2cmos input stand-in: two nfet gates a side and wiring
 Cop outp 0 15f
 Con outn 0 15f
-.tran 5p {t0+64*tc}
+.tran 5p {t0+64*tc+1n}
 .meas tran mux_outp_max max v(outp) from={t0-2n} to={t0}
 .meas tran mux_outp_min min v(outp) from={t0-2n} to={t0}
 .meas tran mux_out_swing_pp pp par('v(outp)-v(outn)') from={t0-2n} to={t0}
@@ -171,16 +172,17 @@ let node_c_sel_ff = in0_pp/(2*3.14159265*1e9*vn0_pp)*1e15
 print node_c_off_ff node_c_sel_ff
 let vh = 0
 let t0 = 4e-9
-let tc = 2e-9
+let tc = 3e-9
 let per = 1e-9
 let lsb = per/64
 let ph = vector(64)
 let dd = v(outp) - v(outn)
 let k = 0
 while k < 64
-  let td = t0 + tc*k + 1e-9
+  let ts = t0 + tc*k + 1e-9
+  let td = t0 + tc*k + 1.9e-9
   meas tran tz when dd=0 rise=1 td=$&td
-  let ph[k] = tz - td
+  let ph[k] = tz - ts
   let k = k + 1
 end
 let u = ph

@@ -1,18 +1,23 @@
 pi_path_tb: pi_ring + pi_mux + cml2cmos from eight ideal CML taps at 1 GHz, all 64 codes
-* Bench b_pi. Eight ideal differential CML sources (high level vdd-0.05, 0.4 V single-ended swing,
-* 250 ps 0-100 % edges, about the 10-90 % edge of a 125 ps CML stage), tap k true side crossing its midpoint at (k+1)*125 ps (45 deg*(k+1) after
-* the line input), complement 500 ps later. vbn from a unit mirror fed by an ideal 50 uA (the
-* convention's unit sink). Code c = s5..s0 held 2 ns each, 0..63, from t0 = 12 ns. At each code the
-* first ck rise (vdd/2) in the second half of its 2 ns window is taken; its phase against the line
-* input (0 deg = t3n's rising midpoint) is unwrapped over the 64 codes. DNL and INL are end-point
-* (line through codes 0 and 63, LSB = 15.625 ps), printed in LSB; best-fit INL is printed too.
+* Bench b_pi. Eight ideal differential CML sources (high level vdd-0.05, 0.4 V single-ended swing, 250
+* ps 0-100 % edges, about the 10-90 % edge of a 125 ps CML stage); tap k true side crosses its
+* midpoint at (k+1)*125 ps (45 deg*(k+1) after the line input), its complement 500 ps later. vbn from
+* a unit mirror fed by an ideal 50 uA (the convention's unit sink). Code c = s5..s0 held 3 ns each,
+* 0..63, from t0 = 12 ns. At each code the first ck rise (vdd/2) at least 1 ns after the code change
+* is taken; its phase against the line input (0 deg = t3n's rising midpoint) is unwrapped over the 64
+* codes. The select bits change 0.3 ns into a window; the edge read is the ck rise that follows the
+* first rising crossing of the mux output (mp - mn) 1.6 ns or more after the change, so that the mux
+* has settled (at ss its pass gates need more than 1 ns to settle within ~1 ps) whatever the
+* cml2cmos delay at the corner. In LSB (15.625 ps): pi_dnl_max over the 64 steps of the circle (63 -> 0 included)
+* against the nominal LSB; pi_inl_max best fit (slope fixed at the LSB, offset = mean); pi_inl_ep_max
+* end-point (line through codes 0, 63).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/pi_ring.spice
 .include ../spice/pi_mux.spice
 .include ../spice/cml2cmos.spice
 
-.param T=1n tr=250p sw=0.4 t0=12n tc=2n
+.param T=1n tr=250p sw=0.4 t0=12n tc=3n
 .param vhi={vdd-0.05} vlo={vdd-0.05-sw}
 
 Vdr vddr 0 {vdd}            $ ring supply (current measured alone)
@@ -33,8 +38,8 @@ Vt2n t2n 0 PULSE({vlo} {vhi} {875p-tr/2} {tr} {tr} {T/2-tr} {T})
 Vt3p t3p 0 PULSE({vlo} {vhi} {500p-tr/2} {tr} {tr} {T/2-tr} {T})
 Vt3n t3n 0 PULSE({vlo} {vhi} {1000p-tr/2} {tr} {tr} {T/2-tr} {T})
 
-* select bits: code k from t0+k*tc; bits change 300 ps after a window start (away from the ck edges
-* this bench reads, which lie in each window's second half)
+* select bits: code k from t0+k*tc; bits change 300 ps into a window (the edges read lie 1.6 ns or
+* more after a change)
 Vs0 s0 0 PULSE(0 {vdd} {t0+tc+300p} 50p 50p {tc-50p} {2*tc})
 Vs1 s1 0 PULSE(0 {vdd} {t0+2*tc+300p} 50p 50p {2*tc-50p} {4*tc})
 Vs2 s2 0 PULSE(0 {vdd} {t0+4*tc+300p} 50p 50p {4*tc-50p} {8*tc})
@@ -54,7 +59,7 @@ Xc2c mp mn ck ckb vddm 0 cml2cmos
 Cck ck 0 40f
 Cckb ckb 0 40f
 
-.tran 5p {t0+64*tc}
+.tran 5p {t0+64*tc+1n}
 .save all @m.xring.xmt0.msky130_fd_pr__nfet_01v8[vdsat] @m.xring.xma0.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xring.xmb0.msky130_fd_pr__nfet_01v8[vdsat] @m.xring.xmt0.msky130_fd_pr__nfet_01v8[vds]
 + @m.xring.xma0.msky130_fd_pr__nfet_01v8[vds] @m.xring.xmb0.msky130_fd_pr__nfet_01v8[vds]
@@ -86,15 +91,19 @@ meas tran ring_tail_margin min mt from=10n to=12n
 meas tran ring_pair_margin_a min ma from=10n to=12n
 meas tran ring_pair_margin_b min mb from=10n to=12n
 let t0 = 12e-9
-let tc = 2e-9
+let tc = 3e-9
 let per = 1e-9
 let lsb = per/64
 let ph = vector(64)
+let dm = v(mp) - v(mn)
 let k = 0
 while k < 64
-  let td = t0 + tc*k + 1e-9
-  meas tran pi_edge when v(ck)=$&vh rise=1 td=$&td
-  let ph[k] = pi_edge - td
+  let ts = t0 + tc*k + 1e-9
+  let td = t0 + tc*k + 1.9e-9
+  meas tran pi_tx when dm=0 rise=1 td=$&td
+  let tx = pi_tx
+  meas tran pi_edge when v(ck)=$&vh rise=1 td=$&tx
+  let ph[k] = pi_edge - ts
   let k = k + 1
 end
 * unwrap (steps taken into (-T/2, T/2])
@@ -142,7 +151,12 @@ let pi_dnl_max = vecmax(abs(dnl))
 let pi_inl_max = vecmax(abs(inl))
 let pi_inl_ep_max = vecmax(abs(inl_ep))
 let pi_step_err_pct = (step/lsb - 1)*100
-let pi_delay_code0_ps = ph[0]*1e12
+* code 0: ck rise against the line input, modulo one period
+let d0 = ph[0]
+while d0 >= per
+  let d0 = d0 - per
+end
+let pi_delay_code0_ps = d0*1e12
 let pi_monotonic = mono
 * ck duty and skew at code 0 (window t0-3n .. t0): ck high time against T/2 (duty error), ckb rise
 * after ck rise against T/2 (even/odd spacing), ckb fall against ck rise at vdd/2 (skew)

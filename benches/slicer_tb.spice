@@ -90,7 +90,8 @@ Xaw9  aw9 vri ck qw9 qw9b vdd 0 slicer
 *
 * 4) Kickback at the pad: a 50 ohm source holds the pad at a DC level; rx_pad (200 fF) and two
 *    slicers (even on ck, odd on ckb, as in the lane) on in; own vref divider each.
-*    Levels: 0.1 V, vref + 10 mV, vdd - 0.1 V. Figure: peak-to-peak at the pad (and at in).
+*    Levels: 0.1 V, vref + 10 mV, vdd - 0.1 V. Figures: largest excursion from the DC level and
+*    peak-to-peak at the pad (and peak-to-peak at in and at the vref node).
 .subckt kbcell ck ckb vdd lvl=0.9
 Vs   src 0 {lvl}
 Rs   src pad 50
@@ -109,6 +110,16 @@ Xk3  ck ckb vdd kbcell lvl={vdd-0.1}
 .meas tran kph pp v(xk3.pad) from=4n to=8n
 .meas tran kim pp v(xk2.in)  from=4n to=8n
 .meas tran kvr pp v(xk2.vr)  from=4n to=8n
+.meas tran kminl min v(xk1.pad) from=4n to=8n
+.meas tran kmaxl max v(xk1.pad) from=4n to=8n
+.meas tran kminm min v(xk2.pad) from=4n to=8n
+.meas tran kmaxm max v(xk2.pad) from=4n to=8n
+.meas tran kminh min v(xk3.pad) from=4n to=8n
+.meas tran kmaxh max v(xk3.pad) from=4n to=8n
+* largest excursion from the pad's DC level (the source's, no DC current flows), mV
+.meas tran kick_pk_lo_mv  param='1e3*max(0.1-kminl, kmaxl-0.1)'
+.meas tran kick_pk_mid_mv param='1e3*max(vdd/2+10m-kminm, kmaxm-vdd/2-10m)'
+.meas tran kick_pk_hi_mv  param='1e3*max(vdd-0.1-kminh, kmaxh-vdd+0.1)'
 .meas tran kick_pad_lo_mv  param='kpl*1e3'
 .meas tran kick_pad_mid_mv param='kpm*1e3'
 .meas tran kick_pad_hi_mv  param='kph*1e3'

@@ -2,17 +2,18 @@
 *
 * Function: code = b6..b0 (b0 = LSB, CMOS levels) sets vctl; vctl falls as the code rises, so the
 * cml_dcell varactors grow and the line delay rises monotonically with code.
-*     vctl = vdd * (0.75 - 0.30 * code/127)    (1.35 V at code 0 .. 0.81 V at code 127, at 1.8 V)
+*     vctl = vdd * (0.75 - 0.32 * code/127)    (1.35 V at code 0 .. 0.77 V at code 127, at 1.8 V)
 * Only the part of the varactors' C-V curve that the corners need is spanned (code 0 fast enough at
 * ss, code 127 slow enough at ff), so one code moves the four-stage line by less than 4 ps.
 * Topology: an R-2R ladder of identical res_high_po units (R = 8 kohm), each 2R leg driven by a
 * CMOS inverter of its bit (leg at vss when the bit is 1), the LSB end terminated by 2R on an
 * always-low inverter so that every 2R leg carries the same switch resistance. The ladder output
 * (vdd*(127-code)/128, source resistance R) is compressed into the wanted span by Ra to vdd and Rb
-* to vss: vctl = 0.302*Vladder + 0.45*vdd. Everything is a ratio of vdd, so vctl follows the supply
-* as the delay cells' output common mode (vdd - 0.2 V) does. The output resistance is about 2.4 kohm;
+* to vss: vctl = 0.3225*Vladder + 0.43*vdd. Everything is a ratio of vdd, so vctl follows the supply
+* as the delay cells' output common mode (vdd - 0.2 V) does. The output resistance is about 2.6 kohm;
 * a 4 pF MOS capacitor holds vctl against the line's switching (the varactors' common-mode charge)
-* and sets the settling: tau ~ 10 ns, one code settled to 0.1 LSB in about 25 ns.
+* and sets the settling: tau ~ 10 ns, one code settled to 0.1 LSB in about 25 ns. (With L=10
+* fingers the capacitor's channel resistance left 10 mV of 2 GHz ripple on vctl at ff.)
 * R-2R is monotonic by construction when the legs match; the switch resistance (~0.1 kohm, < 1 % of 2R)
 * is the same in every leg (the terminating leg has its own always-on switch).
 .subckt bias_dac b0 b1 b2 b3 b4 b5 b6 vctl vdd vss
@@ -55,8 +56,8 @@ XR5b m5 l5 vss sky130_fd_pr__res_high_po W=1.41 L=33.8   $ bit 5 2R leg, second 
 XS5  l5 vctl vss sky130_fd_pr__res_high_po W=1.41 L=33.8   $ series R between ladder nodes 5 and 6
 XR6a d6 m6 vss sky130_fd_pr__res_high_po W=1.41 L=33.8   $ bit 6 2R leg, first unit
 XR6b m6 vctl vss sky130_fd_pr__res_high_po W=1.41 L=33.8   $ bit 6 2R leg, second unit
-* span: Ra (0.531 R) to vdd and Rb (0.738 R) to vss at the ladder output vctl = vctl
-XRA  vdd  vctl vss sky130_fd_pr__res_high_po W=1.41 L=22.4   $ Ra ~5.4 kohm: sets the top of the span (code 0)
-XRB  vctl vss  vss sky130_fd_pr__res_high_po W=1.41 L=41.5   $ Rb ~9.8 kohm: sets the bottom of the span (code 127)
-XMC  vss  vctl vss vss sky130_fd_pr__nfet_01v8 W=24 L=10 nf=2 m=2   $ vctl decoupling: 480 um2 of gate, ~4 pF, inverted above 0.7 V
+* span: Ra (0.75 R) to vdd and Rb (1.30 R) to vss at the ladder output (the MSB node, vctl)
+XRA  vdd  vctl vss sky130_fd_pr__res_high_po W=1.41 L=25.1   $ Ra ~6.0 kohm: sets the top of the span (code 0)
+XRB  vctl vss  vss sky130_fd_pr__res_high_po W=1.41 L=44.4   $ Rb ~10.4 kohm: sets the bottom of the span (code 127)
+XMC  vss  vctl vss vss sky130_fd_pr__nfet_01v8 W=120 L=2 nf=24 m=2   $ vctl decoupling: 480 um2, ~4 pF; L=2 so that it still works at 2 GHz
 .ends bias_dac

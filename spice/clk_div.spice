@@ -3,14 +3,15 @@
 * Function:
 *   - rstb (active low, asynchronous from outside) clears the two synchroniser flops Y1, Y2 at once;
 *     after rstb rises, Y1 takes a 1 on the next ck rising edge and Y2 on the one after: run = Y2
-*     rises ~0.1 ns after a ck rising edge, two to three ck periods after the release.
+*     rises ~0.2 ns after a ck rising edge, two to three ck periods after the release.
 *   - the Johnson pair FA, FB (a <- not b, b <- a on ck rising) is held at a = b = 0 while run is low.
 *     run is released just after a ck edge, so the pair first moves on the next ck edge with a
 *     whole ck period for its inputs: no runt pulse on clk4 or clk4b at release.
-*   - clk4 = a (buffered): ck / 4, 50 % duty, rising ~0.15 ns after a ck rising edge.
+*   - clk4 = a (buffered): ck / 4, 50 % duty, rising ~0.3 ns after a ck rising edge (tt, b_clkdiv).
 *   - clk4b = clk4 retimed by flop FC on the rising edge of ckb: clk4 half a ck period later (it is
 *     NOT the complement of clk4). The ck and ckb paths are built alike (two-inverter clock buffer,
-*     the same flop, two output inverters), so clk4b - clk4 = the ckb - ck edge spacing, ~500 ps.
+*     the same flop, two output inverters), so clk4b - clk4 is near the ckb - ck spacing of 500 ps:
+*     440 ps at tt (b_clkdiv), as the ckb buffer drives one flop against four on the ck buffer.
 * Devices: static CMOS, nfet_01v8 / pfet_01v8, minimum length; flops are transmission-gate
 * master-slave with an asynchronous clear (clk_div_dffr, below).
 *
@@ -61,24 +62,24 @@ XP2n  clk4b p1 vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1
 *   After the clear both latches hold "0", whichever ck phase it ends in, so q leaves 0 only on a
 *   later ck rising edge that samples d = 1.
 .subckt clk_div_dffr d q ck ckn rn r vdd vss
-XTmn  d   m   ckn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ master input TG (on while ck low)
-XTmp  d   m   ck  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
+XTmn  d   ckn m   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ master input TG (on while ck low)
+XTmp  d   ck  m   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 XNm1  mb  m   vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1    $ NAND(m, rn): pull-ups in parallel
 XNm2  mb  rn  vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 XNm3  mb  m   nx  vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1    $ series pull-downs, 2x for the stack
 XNm4  nx  rn  vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
 XIfp  mf  mb  vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1    $ master keeper inverter, weak
 XIfn  mf  mb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-XTfn  mf  m   ck  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ master feedback TG (on while ck high)
-XTfp  mf  m   ckn vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
-XTsn  mb  sl  ck  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ slave input TG (on while ck high)
-XTsp  mb  sl  ckn vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
+XTfn  mf  ck  m   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ master feedback TG (on while ck high)
+XTfp  mf  ckn m   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
+XTsn  mb  ck  sl  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ slave input TG (on while ck high)
+XTsp  mb  ckn sl  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 XNo1  ny  sl  vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1    $ NOR(sl, r): series pull-ups, 2x for the stack
 XNo2  q   r   ny  vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1
 XNo3  q   sl  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ pull-downs in parallel
 XNo4  q   r   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XIkp  sf  q   vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1    $ slave keeper inverter, weak
 XIkn  sf  q   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-XTkn  sf  sl  ckn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ slave feedback TG (on while ck low)
-XTkp  sf  sl  ck  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
+XTkn  sf  ckn sl  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ slave feedback TG (on while ck low)
+XTkp  sf  ck  sl  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 .ends clk_div_dffr

@@ -19,28 +19,28 @@ XMr vbc vbc vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.
 XRr vdd vbc vss sky130_fd_pr__res_high_po W=0.69 L=35.0     $ ~17 kohm: 50 uA = (vdd - Vgs)/Rref
 XMt tl vbc vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2                  $ tail 100 uA = 2 units
 XM1 dA inp tl vss sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16        $ input pair: fully switched by 0.3 V; L=0.15 for speed
-XM2 dB inn tl vss sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM2 dB inn tl vss sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ input pair, other side
 XMdA dA dA vdd vdd sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ pfet diodes: Vsg ~0.8 V keeps the pair's drains near 1 V
-XMdB dB dB vdd vdd sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdB dB dB vdd vdd sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ pfet diode, other side
 XMpa a dA vdd vdd sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ push a with the inp-side current (1:1)
 XMpb b dB vdd vdd sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ push b with the inn-side current
 XMqA cA dA vdd vdd sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ inp-side current into nfet diode cA (pulls b)
 XMqB cB dB vdd vdd sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ inn-side current into nfet diode cB (pulls a)
-XMcA cA cA vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcB cB cB vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcA cA cA vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ nfet diode taking the copied current; W=2 for a fast pole
+XMcB cB cB vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ nfet diode taking the copied current; W=2 for a fast pole
 XMna a cB vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ pull a with the inn-side current
 XMnb b cA vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ pull b with the inp-side current
 * inverters: a -> a1 -> ck, b -> b1 -> ckb
 XIa1p a1 a vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58                    $ first inverter, small: light load on a
-XIa1n a1 a vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIb1p b1 b vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XIb1n b1 b vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIa1n a1 a vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ first inverter
+XIb1p b1 b vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ first inverter
+XIb1n b1 b vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ first inverter
 XIa2p ck a1 vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=0.15 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16                    $ output inverter for 40 fF: pfet 2.5x for equal edges
-XIa2n ck a1 vss vss sky130_fd_pr__nfet_01v8 W=3.0 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XIb2p ckb b1 vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=0.15 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
-XIb2n ckb b1 vss vss sky130_fd_pr__nfet_01v8 W=3.0 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XIa2n ck a1 vss vss sky130_fd_pr__nfet_01v8 W=3.0 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ output inverter for 40 fF
+XIb2p ckb b1 vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=0.15 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16   $ output inverter for 40 fF
+XIb2n ckb b1 vss vss sky130_fd_pr__nfet_01v8 W=3.0 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ output inverter for 40 fF
 XXabp b1 a1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ weak cross-coupled pair a1/b1: holds them complementary
-XXabn b1 a1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XXbap a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XXban a1 b1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXabn b1 a1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak cross-coupled inverter
+XXbap a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ weak cross-coupled inverter
+XXban a1 b1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak cross-coupled inverter
 .ends cml2cmos

@@ -12,8 +12,10 @@
 * the range: at equal gate area, L=1.5 (W=40) gave 76..161 ps a stage over vctl 1.4..0.8 V at tt,
 * against 89..160 ps for L=0.5 (W=120), in a four-cell chain; its channel RC stays well below
 * the stage delay.
-* Levels: output high = vdd (off side), low = vdd - I*R ~ vdd - 0.42 V at tt; input pair sized to
-* steer the whole tail with 0.3 V of input swing. Tail 16 units of vbn: 0.8 mA a stage, 3.2 mA a line.
+* Levels: output high = vdd (off side), low = vdd - I*R; the cml_dcell bench at vctl = 1.0 V gave
+* 1.729 / 1.340 V at tt (0.39 V swing; the output does not quite settle at 125 ps a stage). Input
+* pair sized to steer the whole tail with 0.3 V of input swing. Tail 16 units of vbn: 0.8 mA a
+* stage, 3.2 mA a line at tt.
 * Loads assumed in the benches: 30 fF a tap (pi_ring buffer input) plus 10 fF of wiring a stage.
 .subckt cml_dcell inp inn outp outn vctl vbn vdd vss
 XRp  vdd  outn vss sky130_fd_pr__res_high_po W=2.85 L=4.2     $ load ~575 ohm: 0.8 mA x 575 = 0.46 V swing; W=2.85 keeps the head ~20 %

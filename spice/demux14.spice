@@ -4,12 +4,15 @@
 * 4-bit load register clocked on the rising edge of ld.
 *   shift (clk rising): s0 <- d, s1 <- s0, s2 <- s1, s3 <- s2. The shift edge is the slicer's own
 *       evaluation edge, so d is still the previous decision, held by the slicer's SR latch: the
-*       shift flop's hold (~+25 ps after clk) must end before the slicer's clk->q (>= ~80 ps at ff).
+*       shift flop's capture window (clk + 2..26 ps at tt, 6..34 at ss, 2..22 at ff, bench b_demux)
+*       must close before the slicer's q moves (clk->q 64 / 81 / 52 ps at tt / ss / ff with
+*       full-swing data): hold slack 38 / 47 / 30 ps.
 *   load (ld rising): q0 <- s3, q1 <- s2, q2 <- s1, q3 <- s0.
 *   Bit order: q0 = the OLDEST bit of the group (earliest decision), q3 = the NEWEST.
 *   In the lane: demux E shifts on ck and loads on clk4b, demux O shifts on ckb and loads on clk4,
-*   each load about half a ck period after its own shift edge (the architecture, Data path).
-*   q changes ~100 ps after ld (clk->q of the load flop and its clock buffer), well within 1 UI.
+*   each load 0.65..0.85 ns after its own shift edge (b_demux: load setup slack >= 527 ps, hold
+*   slack >= 333 ps at tt, ss, ff), so the even/odd order is the same at every corner.
+*   q changes 175 / 229 / 139 ps after ld at tt / ss / ff (clock buffer + flop; b_demux), within 1 UI.
 *
 * Topology: static CMOS, transmission-gate master-slave flops (demux14_dff, below), all nfet_01v8 /
 * pfet_01v8, minimum length. Each register has its own two-inverter clock buffer giving ckn and
@@ -44,20 +47,20 @@ XL3   s0  q3  lp ln vdd vss demux14_dff
 *   slave:  TG Ts passes mb to sl while ck is high; Io gives q = not sl = d; weak Ik + TG Tk close
 *           the slave loop while ck is low.
 .subckt demux14_dff d q ck ckn vdd vss
-XTmn  d   m   ckn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ master input TG (on while ck low)
-XTmp  d   m   ck  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
+XTmn  d   ckn m   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ master input TG (on while ck low)
+XTmp  d   ck  m   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 XImp  mb  m   vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1    $ master inverter
 XImn  mb  m   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XIfp  mf  mb  vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1    $ master keeper inverter, weak
 XIfn  mf  mb  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-XTfn  mf  m   ck  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ master feedback TG (on while ck high)
-XTfp  mf  m   ckn vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
-XTsn  mb  sl  ck  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ slave input TG (on while ck high)
-XTsp  mb  sl  ckn vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
+XTfn  mf  ck  m   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ master feedback TG (on while ck high)
+XTfp  mf  ckn m   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
+XTsn  mb  ck  sl  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ slave input TG (on while ck high)
+XTsp  mb  ckn sl  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 XIop  q   sl  vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1    $ output inverter: drives the next flop or the lane
 XIon  q   sl  vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 nf=1
 XIkp  sf  q   vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1    $ slave keeper inverter, weak
 XIkn  sf  q   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-XTkn  sf  sl  ckn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ slave feedback TG (on while ck low)
-XTkp  sf  sl  ck  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
+XTkn  sf  ckn sl  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    $ slave feedback TG (on while ck low)
+XTkp  sf  ck  sl  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 .ends demux14_dff

@@ -7,14 +7,17 @@
 * set-up time:
 *   1. Two identical CML-to-CMOS converters, one for ref, one for fb: an NMOS pair with a PMOS
 *      mirror load (output ~0.6..1.78 V), a PMOS common-source stage with a 2-unit sink (sized
-*      so that it switches near the pair's balance) and an inverter. Their delays are equal and cancel.
+*      so that it switches near the pair's balance) and an inverter. Their delays are equal for equal
+*      input edges and cancel; a slower input edge reads later (bench: a 0.2 V, slow fb 100 ps early
+*      still reads late), which is why clk_rx shapes the line input like a delay stage's output.
 *   2. An arbiter (two cross-coupled NAND2, external input on the same pin of each): the first of
 *      rc, fc to rise pulls its own output low and locks the other out; both reset when rc and fc
 *      are low again.
 *   3. A D latch takes the arbiter's result only while rc and fc are both high (en = rc AND fc):
 *      then the arbiter holds the winner of the rising-edge race. When either falls the latch holds
 *      (the arbiter's falling-edge race comes three gate delays later and is ignored), so late is
-*      held between decisions. Two inverters buffer late.
+*      held between decisions. Near zero skew the arbiter resolves slowly and late may glitch for
+*      ~0.1 ns before it settles (the synchroniser samples it much later). Two inverters buffer late.
 *   Local bias: the block has no vbn port, so a res_high_po resistor and one diode-connected unit
 *   sink make its own 50 uA tail bias (pvbn), as bias_gen does.
 * Current: 2 x (150 uA pair + 100 uA sink, half the time) + 50 uA bias = ~0.45 mA, plus the CMOS switching.
@@ -24,7 +27,7 @@ XRB  vdd  pvbn vss sky130_fd_pr__res_high_po W=0.69 L=35     $ ~17 kohm: (vdd - 
 XMB  pvbn pvbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1   $ diode-connected unit sink: pvbn = the unit's Vgs at 50 uA
 XMBC vss  pvbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1     $ pvbn decoupling, ~0.14 pF
 * ref converter: rc high when refp > refn
-XR1  rd   refp rt  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2   $ input pair (+): 150 uA steered fully by ~0.15 V, so a 0.2 V line swing still converts
+XR1  rd   refp rt  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2   $ input pair (+): 150 uA steered fully by ~0.15 V (the first cut, W=2 at 100 uA, lost the line's small top-code swing)
 XR2  ro   refn rt  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2   $ input pair (-)
 XR3  rd   rd   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1   $ mirror diode
 XR4  ro   rd   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1   $ mirror output: ro rises when refp > refn (~0.6..1.78 V)

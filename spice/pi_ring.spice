@@ -18,10 +18,13 @@
 *
 * Ring: 64 x res_high_po W=5.73 L=0.5, r = 58.7 (heads) + 42.4 (body) = 101 ohm at tt. Node
 * capacitance: 1.5 fF of poly (kit model) + 3 fF wiring estimate (Cw, until the ring is drawn) + the
-* mux's off pass gate (pi_mux, about 3 fF) = 7.5 fF, r*C_node = 0.76 ps (<= 1.2 ps); tap nodes carry
-* in addition the buffer's drains and the cross pair (about 10 fF).
+* mux's off pass gate (1.2 fF, bench b_mux) = 5.7 fF, r*C_node = 0.6 ps at tt (<= 1.2 ps at ss);
+* tap nodes carry in addition the buffer's drains and the cross pair (a few fF). The eight nodes of
+* the selected member (c mod 8) see the mux's group buses through its pass gates, and nodes c, c+32
+* its output buses too (37 fF effective at n(c), short b_mux run of the previous mux cut).
 * Current: 4 x (200 + 50) uA = 1.0 mA from vdd, nothing else.
-* Interface: ring CM = vdd - 0.31 V (1.37 ss .. 1.63 ff), node-to-complement swing about 0.42-0.50 V pp.
+* Measured (b_ring, ideal taps): ring CM 1.36 / 1.50 / 1.63 V and mid-segment node-to-complement
+* swing 0.45 / 0.42 / 0.38 V pp at ss / tt / ff; 0.96-0.98 mA; ring-only DNL 0.36-0.38 LSB.
 
 .subckt pi_ring t0p t0n t1p t1n t2p t2n t3p t3n n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14
 + n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38
@@ -32,165 +35,165 @@ XMt0 s0 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.
 XMa0 n40 t0p s0 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ pair: 4 um2 a side for matching (1.7 mV sigma Vt); fully switched by 0.3-0.5 V taps
 XMb0 n8 t0n s0 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ drain on n8: n8 rises when t0p rises
 XRp0 vdd n8 vss sky130_fd_pr__res_high_po W=1.41 L=9.6          $ 2.5 kohm: 125 uA CM current -> ring CM 0.31 V below vdd; poly matches well
-XRq0 vdd n40 vss sky130_fd_pr__res_high_po W=1.41 L=9.6
+XRq0 vdd n40 vss sky130_fd_pr__res_high_po W=1.41 L=9.6   $ CM load resistor, other side
 XMxt0 x0 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1        $ cross-pair tail 50 uA = 1 vbn unit
 XMxp0 n8 n40 x0 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ cross-coupled: -gm about 1/2.5 kohm near the crossing, small gates on the ring
-XMxq0 n40 n8 x0 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMxq0 n40 n8 x0 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cross-coupled, other side
 * buffer 1: t1p/t1n -> n16 (follows t1p) / n48 (follows t1n)
 XMt1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4        $ tail 200 uA = 4 vbn units; Vds 0.45-0.7 V
 XMa1 n48 t1p s1 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ pair: 4 um2 a side for matching (1.7 mV sigma Vt); fully switched by 0.3-0.5 V taps
 XMb1 n16 t1n s1 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ drain on n16: n16 rises when t1p rises
 XRp1 vdd n16 vss sky130_fd_pr__res_high_po W=1.41 L=9.6          $ 2.5 kohm: 125 uA CM current -> ring CM 0.31 V below vdd; poly matches well
-XRq1 vdd n48 vss sky130_fd_pr__res_high_po W=1.41 L=9.6
+XRq1 vdd n48 vss sky130_fd_pr__res_high_po W=1.41 L=9.6   $ CM load resistor, other side
 XMxt1 x1 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1        $ cross-pair tail 50 uA = 1 vbn unit
 XMxp1 n16 n48 x1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ cross-coupled: -gm about 1/2.5 kohm near the crossing, small gates on the ring
-XMxq1 n48 n16 x1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMxq1 n48 n16 x1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cross-coupled, other side
 * buffer 2: t2p/t2n -> n24 (follows t2p) / n56 (follows t2n)
 XMt2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4        $ tail 200 uA = 4 vbn units; Vds 0.45-0.7 V
 XMa2 n56 t2p s2 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ pair: 4 um2 a side for matching (1.7 mV sigma Vt); fully switched by 0.3-0.5 V taps
 XMb2 n24 t2n s2 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ drain on n24: n24 rises when t2p rises
 XRp2 vdd n24 vss sky130_fd_pr__res_high_po W=1.41 L=9.6          $ 2.5 kohm: 125 uA CM current -> ring CM 0.31 V below vdd; poly matches well
-XRq2 vdd n56 vss sky130_fd_pr__res_high_po W=1.41 L=9.6
+XRq2 vdd n56 vss sky130_fd_pr__res_high_po W=1.41 L=9.6   $ CM load resistor, other side
 XMxt2 x2 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1        $ cross-pair tail 50 uA = 1 vbn unit
 XMxp2 n24 n56 x2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ cross-coupled: -gm about 1/2.5 kohm near the crossing, small gates on the ring
-XMxq2 n56 n24 x2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMxq2 n56 n24 x2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cross-coupled, other side
 * buffer 3: t3p/t3n -> n32 (follows t3p) / n0 (follows t3n)
 XMt3 s3 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4        $ tail 200 uA = 4 vbn units; Vds 0.45-0.7 V
 XMa3 n0 t3p s3 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ pair: 4 um2 a side for matching (1.7 mV sigma Vt); fully switched by 0.3-0.5 V taps
 XMb3 n32 t3n s3 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ drain on n32: n32 rises when t3p rises
 XRp3 vdd n32 vss sky130_fd_pr__res_high_po W=1.41 L=9.6          $ 2.5 kohm: 125 uA CM current -> ring CM 0.31 V below vdd; poly matches well
-XRq3 vdd n0 vss sky130_fd_pr__res_high_po W=1.41 L=9.6
+XRq3 vdd n0 vss sky130_fd_pr__res_high_po W=1.41 L=9.6   $ CM load resistor, other side
 XMxt3 x3 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1        $ cross-pair tail 50 uA = 1 vbn unit
 XMxp3 n32 n0 x3 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ cross-coupled: -gm about 1/2.5 kohm near the crossing, small gates on the ring
-XMxq3 n0 n32 x3 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMxq3 n0 n32 x3 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cross-coupled, other side
 * the ring: 64 equal units, closed (n63 -> n0); r = 101 ohm at tt, heads ~60 % of it
-XR0 n0 n1 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR1 n1 n2 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR2 n2 n3 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR3 n3 n4 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR4 n4 n5 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR5 n5 n6 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR6 n6 n7 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR7 n7 n8 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR8 n8 n9 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR9 n9 n10 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR10 n10 n11 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR11 n11 n12 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR12 n12 n13 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR13 n13 n14 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR14 n14 n15 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR15 n15 n16 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR16 n16 n17 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR17 n17 n18 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR18 n18 n19 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR19 n19 n20 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR20 n20 n21 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR21 n21 n22 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR22 n22 n23 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR23 n23 n24 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR24 n24 n25 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR25 n25 n26 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR26 n26 n27 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR27 n27 n28 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR28 n28 n29 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR29 n29 n30 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR30 n30 n31 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR31 n31 n32 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR32 n32 n33 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR33 n33 n34 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR34 n34 n35 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR35 n35 n36 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR36 n36 n37 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR37 n37 n38 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR38 n38 n39 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR39 n39 n40 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR40 n40 n41 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR41 n41 n42 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR42 n42 n43 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR43 n43 n44 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR44 n44 n45 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR45 n45 n46 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR46 n46 n47 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR47 n47 n48 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR48 n48 n49 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR49 n49 n50 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR50 n50 n51 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR51 n51 n52 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR52 n52 n53 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR53 n53 n54 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR54 n54 n55 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR55 n55 n56 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR56 n56 n57 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR57 n57 n58 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR58 n58 n59 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR59 n59 n60 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR60 n60 n61 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR61 n61 n62 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR62 n62 n63 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
-XR63 n63 n0 vss sky130_fd_pr__res_high_po W=5.73 L=0.5
+XR0 n0 n1 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR1 n1 n2 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR2 n2 n3 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR3 n3 n4 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR4 n4 n5 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR5 n5 n6 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR6 n6 n7 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR7 n7 n8 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR8 n8 n9 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR9 n9 n10 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR10 n10 n11 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR11 n11 n12 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR12 n12 n13 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR13 n13 n14 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR14 n14 n15 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR15 n15 n16 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR16 n16 n17 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR17 n17 n18 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR18 n18 n19 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR19 n19 n20 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR20 n20 n21 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR21 n21 n22 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR22 n22 n23 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR23 n23 n24 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR24 n24 n25 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR25 n25 n26 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR26 n26 n27 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR27 n27 n28 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR28 n28 n29 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR29 n29 n30 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR30 n30 n31 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR31 n31 n32 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR32 n32 n33 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR33 n33 n34 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR34 n34 n35 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR35 n35 n36 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR36 n36 n37 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR37 n37 n38 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR38 n38 n39 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR39 n39 n40 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR40 n40 n41 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR41 n41 n42 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR42 n42 n43 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR43 n43 n44 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR44 n44 n45 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR45 n45 n46 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR46 n46 n47 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR47 n47 n48 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR48 n48 n49 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR49 n49 n50 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR50 n50 n51 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR51 n51 n52 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR52 n52 n53 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR53 n53 n54 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR54 n54 n55 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR55 n55 n56 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR56 n56 n57 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR57 n57 n58 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR58 n58 n59 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR59 n59 n60 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR60 n60 n61 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR61 n61 n62 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR62 n62 n63 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
+XR63 n63 n0 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
 * estimated wiring load, 3 fF a node (ring routing and mux feed), until the ring is drawn
-Cw0 n0 vss 3f
-Cw1 n1 vss 3f
-Cw2 n2 vss 3f
-Cw3 n3 vss 3f
-Cw4 n4 vss 3f
-Cw5 n5 vss 3f
-Cw6 n6 vss 3f
-Cw7 n7 vss 3f
-Cw8 n8 vss 3f
-Cw9 n9 vss 3f
-Cw10 n10 vss 3f
-Cw11 n11 vss 3f
-Cw12 n12 vss 3f
-Cw13 n13 vss 3f
-Cw14 n14 vss 3f
-Cw15 n15 vss 3f
-Cw16 n16 vss 3f
-Cw17 n17 vss 3f
-Cw18 n18 vss 3f
-Cw19 n19 vss 3f
-Cw20 n20 vss 3f
-Cw21 n21 vss 3f
-Cw22 n22 vss 3f
-Cw23 n23 vss 3f
-Cw24 n24 vss 3f
-Cw25 n25 vss 3f
-Cw26 n26 vss 3f
-Cw27 n27 vss 3f
-Cw28 n28 vss 3f
-Cw29 n29 vss 3f
-Cw30 n30 vss 3f
-Cw31 n31 vss 3f
-Cw32 n32 vss 3f
-Cw33 n33 vss 3f
-Cw34 n34 vss 3f
-Cw35 n35 vss 3f
-Cw36 n36 vss 3f
-Cw37 n37 vss 3f
-Cw38 n38 vss 3f
-Cw39 n39 vss 3f
-Cw40 n40 vss 3f
-Cw41 n41 vss 3f
-Cw42 n42 vss 3f
-Cw43 n43 vss 3f
-Cw44 n44 vss 3f
-Cw45 n45 vss 3f
-Cw46 n46 vss 3f
-Cw47 n47 vss 3f
-Cw48 n48 vss 3f
-Cw49 n49 vss 3f
-Cw50 n50 vss 3f
-Cw51 n51 vss 3f
-Cw52 n52 vss 3f
-Cw53 n53 vss 3f
-Cw54 n54 vss 3f
-Cw55 n55 vss 3f
-Cw56 n56 vss 3f
-Cw57 n57 vss 3f
-Cw58 n58 vss 3f
-Cw59 n59 vss 3f
-Cw60 n60 vss 3f
-Cw61 n61 vss 3f
-Cw62 n62 vss 3f
-Cw63 n63 vss 3f
+Cw0 n0 vss 3f   $ wiring estimate (until drawn)
+Cw1 n1 vss 3f   $ wiring estimate (until drawn)
+Cw2 n2 vss 3f   $ wiring estimate (until drawn)
+Cw3 n3 vss 3f   $ wiring estimate (until drawn)
+Cw4 n4 vss 3f   $ wiring estimate (until drawn)
+Cw5 n5 vss 3f   $ wiring estimate (until drawn)
+Cw6 n6 vss 3f   $ wiring estimate (until drawn)
+Cw7 n7 vss 3f   $ wiring estimate (until drawn)
+Cw8 n8 vss 3f   $ wiring estimate (until drawn)
+Cw9 n9 vss 3f   $ wiring estimate (until drawn)
+Cw10 n10 vss 3f   $ wiring estimate (until drawn)
+Cw11 n11 vss 3f   $ wiring estimate (until drawn)
+Cw12 n12 vss 3f   $ wiring estimate (until drawn)
+Cw13 n13 vss 3f   $ wiring estimate (until drawn)
+Cw14 n14 vss 3f   $ wiring estimate (until drawn)
+Cw15 n15 vss 3f   $ wiring estimate (until drawn)
+Cw16 n16 vss 3f   $ wiring estimate (until drawn)
+Cw17 n17 vss 3f   $ wiring estimate (until drawn)
+Cw18 n18 vss 3f   $ wiring estimate (until drawn)
+Cw19 n19 vss 3f   $ wiring estimate (until drawn)
+Cw20 n20 vss 3f   $ wiring estimate (until drawn)
+Cw21 n21 vss 3f   $ wiring estimate (until drawn)
+Cw22 n22 vss 3f   $ wiring estimate (until drawn)
+Cw23 n23 vss 3f   $ wiring estimate (until drawn)
+Cw24 n24 vss 3f   $ wiring estimate (until drawn)
+Cw25 n25 vss 3f   $ wiring estimate (until drawn)
+Cw26 n26 vss 3f   $ wiring estimate (until drawn)
+Cw27 n27 vss 3f   $ wiring estimate (until drawn)
+Cw28 n28 vss 3f   $ wiring estimate (until drawn)
+Cw29 n29 vss 3f   $ wiring estimate (until drawn)
+Cw30 n30 vss 3f   $ wiring estimate (until drawn)
+Cw31 n31 vss 3f   $ wiring estimate (until drawn)
+Cw32 n32 vss 3f   $ wiring estimate (until drawn)
+Cw33 n33 vss 3f   $ wiring estimate (until drawn)
+Cw34 n34 vss 3f   $ wiring estimate (until drawn)
+Cw35 n35 vss 3f   $ wiring estimate (until drawn)
+Cw36 n36 vss 3f   $ wiring estimate (until drawn)
+Cw37 n37 vss 3f   $ wiring estimate (until drawn)
+Cw38 n38 vss 3f   $ wiring estimate (until drawn)
+Cw39 n39 vss 3f   $ wiring estimate (until drawn)
+Cw40 n40 vss 3f   $ wiring estimate (until drawn)
+Cw41 n41 vss 3f   $ wiring estimate (until drawn)
+Cw42 n42 vss 3f   $ wiring estimate (until drawn)
+Cw43 n43 vss 3f   $ wiring estimate (until drawn)
+Cw44 n44 vss 3f   $ wiring estimate (until drawn)
+Cw45 n45 vss 3f   $ wiring estimate (until drawn)
+Cw46 n46 vss 3f   $ wiring estimate (until drawn)
+Cw47 n47 vss 3f   $ wiring estimate (until drawn)
+Cw48 n48 vss 3f   $ wiring estimate (until drawn)
+Cw49 n49 vss 3f   $ wiring estimate (until drawn)
+Cw50 n50 vss 3f   $ wiring estimate (until drawn)
+Cw51 n51 vss 3f   $ wiring estimate (until drawn)
+Cw52 n52 vss 3f   $ wiring estimate (until drawn)
+Cw53 n53 vss 3f   $ wiring estimate (until drawn)
+Cw54 n54 vss 3f   $ wiring estimate (until drawn)
+Cw55 n55 vss 3f   $ wiring estimate (until drawn)
+Cw56 n56 vss 3f   $ wiring estimate (until drawn)
+Cw57 n57 vss 3f   $ wiring estimate (until drawn)
+Cw58 n58 vss 3f   $ wiring estimate (until drawn)
+Cw59 n59 vss 3f   $ wiring estimate (until drawn)
+Cw60 n60 vss 3f   $ wiring estimate (until drawn)
+Cw61 n61 vss 3f   $ wiring estimate (until drawn)
+Cw62 n62 vss 3f   $ wiring estimate (until drawn)
+Cw63 n63 vss 3f   $ wiring estimate (until drawn)
 .ends pi_ring

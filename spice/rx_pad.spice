@@ -9,11 +9,12 @@
 * Budget (architecture, Blocks and ports): 200 fF total at the pad, ESD included; the in node adds
 * <= 30 fF. Capacitances below are at the pad's mid-supply bias, tt, from the kit models (.ac at
 * 100 MHz, bench b_pad, tt): 200 fF at vdd/2, 211 fF at 0.1 V and 205 fF at vdd - 0.1 V (Dn and Dp
-* move in opposite directions with the pad level; the 200 fF is met at the eye's crossing level).
+* move in opposite directions with the pad level; the 200 fF is met at the eye's crossing level);
+* 215 fF at ss and 184 fF at ff (the kit's capacitance corners; the pad metal is held fixed).
 *
 *   pad:  pad metal (estimate) 96 fF + Dn and Dp ~91 fF + resistor head ~3 fF  = ~190 fF
 *   in:   resistor tail ~3 fF + secondary diodes ~3 fF + wire to two slicers 5 fF = ~11 fF
-*         (the slicers' own input capacitance comes on top; it is theirs)
+*         (the two slicers add ~27 fF on top: 18.5 fF evaluating + 8 fF in reset, .ac at tt)
 *
 * Devices:
 .subckt rx_pad pad in vdd vss
@@ -29,7 +30,7 @@ XDp   pad vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=52 pj=29     $ primary to 
 * CDM series resistor: res_high_po W=5.73 (widest: carries the CDM peak, ~6 squares of head),
 * L=6: ~410 ohm at tt (head 59 + body ~350). With ~9 fF at in plus two slicer inputs (~40 fF) it
 * adds a pole near 8 GHz, small at 2 Gb/s, and it isolates the slicers' kickback from the pad
-* (a 152 ohm resistor left 24 mV pp at the pad at ff with the first slicer sizes; docs/failures.md).
+* (with an early slicer sizing, 152 ohm left 24 mV pp at the pad at tt, 410 ohm 18 mV; docs/failures.md).
 XRcdm pad in vss sky130_fd_pr__res_high_po W=5.73 L=6              $ CDM series R, ~410 ohm
 * secondary clamp at the gates: small diodes, 1 x 1.3 um; their current is limited by Rcdm
 XDns  vss in  sky130_fd_pr__diode_pw2nd_05v5_esd area=1.3 pj=4.6   $ secondary to vss, ~2 fF

@@ -20,17 +20,14 @@
 * Devices (W, L in um):
 .subckt slicer inp inm clk q qb vdd vss
 * clocked tail: wide and minimum length so the integration phase starts within the clock edge
-XMt   tail clk vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=4      $ tail switch: wide for a short integration (clk->q at ss)
+XMt   tail clk vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4      $ tail switch: wide for a short integration window (W=10: 6 ps wider aperture, 10 ps slower clk->q at ss)
 * input pair: W*L = 2 um2 for offset; L = 0.2 (not longer) for clk->q. sigma(dVth) a device =
 * 3.356 * 1.312 (L factor) * 0.990 (W factor) / sqrt(2) = 3.08 mV; pair 4.36 mV.
-XMip  dp   inpg tail vss sky130_fd_pr__nfet_01v8 W=10 L=0.2 nf=5      $ input +, W*L = 2 um2: offset
-XMim  dm   inmg tail vss sky130_fd_pr__nfet_01v8 W=10 L=0.2 nf=5      $ input -, matched to XMip
-* gate resistors: the input pair's channel charge appears and vanishes with the tail (kickback);
-* 1 kohm with the gate capacitance (~15 fF) spreads that current over ~15 ps, which halves the
-* kick at the pad (28 -> 18 mV pp at ff, through rx_pad). Same on inm to keep the sides alike.
-* Cost: clk->q at 10 mV +30 ps (the common-mode dip at the gates slows the integration).
-XRgp  inp  inpg vss sky130_fd_pr__res_high_po W=0.69 L=1.0             $ 1 kohm (head 407 + body 590)
-XRgm  inm  inmg vss sky130_fd_pr__res_high_po W=0.69 L=1.0             $ 1 kohm, matched to XRgp
+XMip  dp   inp  tail vss sky130_fd_pr__nfet_01v8 W=10 L=0.2 nf=5      $ input +, W*L = 2 um2: offset
+XMim  dm   inm  tail vss sky130_fd_pr__nfet_01v8 W=10 L=0.2 nf=5      $ input -, matched to XMip
+* (no gate resistors: 1 kohm in series with each gate cut the kick at the pad from 28 to 18 mV pp
+* at ff but widened aperture_fs from 33 to 48 ps at tt (b_slicer) and slowed clk->q at 10 mV by
+* ~40 ps; timing was kept, see docs/failures.md)
 * cross-coupled latch: nmos on top of the input pair, pmos to vdd
 XMnp  xp   xm   dp   vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1     $ latch n, regeneration speed
 XMnm  xm   xp   dm   vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1     $ latch n
@@ -42,10 +39,12 @@ XMrxm xm   clk  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1     $ precharge
 XMrdp dp   clk  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1     $ precharge dp: clears memory of the last decision
 XMrdm dm   clk  vdd  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1     $ precharge dm
 * output latch (after Nikolic et al., "Improved sense-amplifier-based flip-flop", the SR stage):
-* xp and xm each drive only an inverter and one pmos gate, both off and alike during reset, so the
-* StrongARM sees the same load on both sides whatever q holds (a NAND latch's input capacitance
-* follows its state and gave a hysteresis above 10 mV; see docs/failures.md). q and qb are driven
-* at once: q up by xp low, down by xm low (through its inverter); a weak keeper holds them in reset.
+* used in place of the architecture's NAND SR latch: with NANDs, one output moves only after the
+* other NAND has switched (two gates), and clk->q at 400 mV was 275 ps at tt (see docs/failures.md).
+* Here q and qb are driven at once: q up by xp low, down by xm low (through its inverter); a weak
+* keeper holds them in reset. xp and xm each drive one inverter and one pmos gate, both off and
+* alike during reset, so the StrongARM's load does not depend on the state q holds (a NAND's input
+* capacitance does).
 XIpp  xpb  xp   vdd  vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1     $ xp inverter, skewed high (~1.2 V trip) so
 XIpn  xpb  xp   vss  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1  $ xpb rises about when Mqu turns on
 XImp  xmb  xm   vdd  vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1     $ xm inverter, skewed like XIpp
@@ -61,7 +60,8 @@ XKbp  qb   q    vdd  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1   $ keeper, h
 XKbn  qb   q    vss  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 *
 * Offset estimate (tt; sensitivities from up/down input ramps of 1 mV a cycle with 20 mV put in
-* series with one device's gate, this block's sizes; sigma(dVth) by the kit's Pelgrom constants):
+* series with one device's gate, these sizes (latch devices rerun after the last change);
+* sigma(dVth) by the kit's Pelgrom constants):
 *   device        sigma(dVth)  input-referred gain  contribution (two devices)
 *   input pair     3.08 mV       1.0                  4.36 mV
 *   latch nfet     9.45 mV       0.125                1.67 mV

@@ -6,8 +6,9 @@
 *             outp = vdd - swing/2 + (swing/2)*y,  outn = vdd - swing/2 - (swing/2)*y
 * So outp-outn crosses zero tcr after inp-inn does, on both edges alike (no duty error); CML levels:
 * high at vdd, low at vdd - swing. vbn is not used. The supply current of the transistor block is
-* drawn from vdd by an ideal sink so that energy sums stay close.
-.subckt clk_rx inp inn outp outn vbn vdd vss tcr=50p swing=0.4 idd=1.5m
+* drawn from vdd by an ideal sink so that energy sums stay close. Defaults from the clk_rx bench
+* at tt: 137 ps input-to-output delay, 0.42 V swing, 1.14 mA.
+.subckt clk_rx inp inn outp outn vbn vdd vss tcr=135p swing=0.42 idd=1.15m
 Cinp  inp vss 10f                    $ input-pair gate capacitance estimate
 Cinn  inn vss 10f
 Bs    s   vss V = tanh((v(inp)-v(inn))/25m)

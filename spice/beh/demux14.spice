@@ -6,7 +6,7 @@
 *                         held by the slicer's SR latch, as the shift edge is the slicer's own edge)
 *   load on ld rising:    q0 <- s3 (oldest bit of the group, earliest decision), q1 <- s2,
 *                         q2 <- s1, q3 <- s0 (newest)
-* Delays: shift flop clk->q 60 ps, load flop ld->q 100 ps (the transistor view's q valid <= 500 ps).
+* Delays as the transistor view at tt (bench b_demux): shift flop clk->q 160 ps, ld->q 200 ps.
 * Inputs are read at mid-supply (normalised to 0..1 by B sources so the thresholds follow vdd);
 * outputs are scaled back to the supplies with 20 ps edges.
 .subckt demux14 d clk ld q0 q1 q2 q3 vdd vss
@@ -30,7 +30,7 @@ Bq1  q1 vss V = v(vss) + (v(vdd)-v(vss))*v(a1)
 Bq2  q2 vss V = v(vss) + (v(vdd)-v(vss))*v(a2)
 Bq3  q3 vss V = v(vss) + (v(vdd)-v(vss))*v(a3)
 .model dmx_adc adc_bridge(in_low=0.499 in_high=0.501 rise_delay=1e-12 fall_delay=1e-12)
-.model dmx_sff d_dff(clk_delay=60e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
-.model dmx_lff d_dff(clk_delay=100e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
+.model dmx_sff d_dff(clk_delay=160e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
+.model dmx_lff d_dff(clk_delay=200e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
 .model dmx_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20e-12 t_fall=20e-12)
 .ends demux14

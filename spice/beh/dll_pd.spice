@@ -23,6 +23,6 @@ Bsd   sd  vss V = v(s)
 Re    sd  se  100k                   $ 100 ps output RC
 Ce    se  vss 1f
 Blate late vss V = v(vss) + (v(vdd)-v(vss))*min(max(v(se),0),1)
-Idd   vdd vss 0.2m             $ supply current estimate of the transistor block
+Idd   vdd vss 0.53m                $ supply current of the transistor block (dll_pd bench, tt)
 .model sw_pd sw(vt=0 vh=1m ron=1k roff=1e13)
 .ends dll_pd

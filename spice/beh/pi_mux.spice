@@ -1,9 +1,13 @@
 * pi_mux (behavioural view): 64:1 differential mux, node c to the outp side and node (c+32) mod 64
 * to the outn side, c = s5..s0 (s0 = LSB, CMOS, threshold vdd/2). Same name and ports as spice/pi_mux.spice.
-* Output: CML, high level vdd, single-ended swing 2*a (0.4 V), outp rises when n(c)-n(c+32) rises,
-* after a one-pole delay tau. Ideal inputs (no load on the ring).
-.subckt pi_mux n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47 n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63 s0 s1 s2 s3 s4 s5 outp outn vdd vss
-.param a=0.2 vlin=0.06 tau=25p
+* Output: CML, high level vdd, single-ended swing 2*a (0.32 V, as the transistor view), outp rises when
+* n(c)-n(c+32) rises, after a one-pole delay tau (about 100 ps in all, as the transistor view at tt).
+* Ideal inputs (no load on the ring).
+.subckt pi_mux n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22
++ n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46
++ n47 n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63 s0 s1 s2 s3 s4 s5 outp outn
++ vdd vss
+.param a=0.16 vlin=0.08 tau=100p
 Bc c vss V = 1*u(v(s0,vss)-v(vdd,vss)/2) + 2*u(v(s1,vss)-v(vdd,vss)/2) + 4*u(v(s2,vss)-v(vdd,vss)/2) + 8*u(v(s3,vss)-v(vdd,vss)/2) + 16*u(v(s4,vss)-v(vdd,vss)/2) + 32*u(v(s5,vss)-v(vdd,vss)/2)
 Bsp sp vss V = 0
 + + v(n0,vss)*u(0.5-abs(v(c,vss)-0)) + v(n1,vss)*u(0.5-abs(v(c,vss)-1)) + v(n2,vss)*u(0.5-abs(v(c,vss)-2)) + v(n3,vss)*u(0.5-abs(v(c,vss)-3))

@@ -1,37 +1,40 @@
 * pi_ring (behavioural view): 4 ideal isolation transconductors + 64-node resistor ring.
 * Same name and ports as spice/pi_ring.spice. Used only while the lane is closed on behavioural blocks.
 * Buffer k: differential current +-ia*tanh((tkp-tkn)/vlin) into ring nodes n(8k+8) and n(8k+40) (mod 64),
-* ideal output resistance. Each buffer also holds its two output nodes' common mode at vcm through a
-* common-mode-only conductance gcm (no differential load), as the transistor view's diode/cross-coupled
-* loads do. Ring: 64 equal units r, node capacitance cn (mux + poly + wiring estimate). vbn is unused.
-* Interface (matches the transistor view at tt): ring CM ~ vcm, node-to-complement swing ~0.5 V pp,
-* node n(8j) lags tap by the buffer delay td (modelled by a one-pole RC on the buffer input).
-.subckt pi_ring t0p t0n t1p t1n t2p t2n t3p t3n n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47 n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63 vbn vdd vss
-.param r=100 cn=10f ia=110u vlin=0.12 vcm=0.85 gcm=2m td=15p
+* ideal output resistance. Each buffer also holds its two output nodes' common mode at vdd - vcmd
+* through a common-mode-only conductance gcm (no differential load), as the transistor view's
+* resistor/cross-coupled loads do. Ring: 64 equal units r, node capacitance cn. vbn is unused.
+* Interface (as the transistor view at tt, bench b_ring): ring CM vdd - 0.31 V, node-to-complement
+* swing about 0.42-0.47 V pp; the buffer input is delayed by a one-pole RC of td.
+.subckt pi_ring t0p t0n t1p t1n t2p t2n t3p t3n n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14
++ n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38
++ n39 n40 n41 n42 n43 n44 n45 n46 n47 n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62
++ n63 vbn vdd vss
+.param r=101 cn=6f ia=85u vlin=0.12 vcmd=0.31 gcm=2m td=40p
 * buffer 0: t0p/t0n -> n8/n40
 Bd0 d0 vss V = v(t0p,t0n)
 Rd0 d0 e0 1k
 Cd0 e0 vss {td/1k}
-Gp0 vss n8 cur = ia*tanh(v(e0,vss)/vlin) - gcm*((v(n8,vss)+v(n40,vss))/2 - vcm)
-Gn0 vss n40 cur = -ia*tanh(v(e0,vss)/vlin) - gcm*((v(n8,vss)+v(n40,vss))/2 - vcm)
+Gp0 vss n8 cur = ia*tanh(v(e0,vss)/vlin) - gcm*((v(n8,vss)+v(n40,vss))/2 - (v(vdd,vss)-vcmd))
+Gn0 vss n40 cur = -ia*tanh(v(e0,vss)/vlin) - gcm*((v(n8,vss)+v(n40,vss))/2 - (v(vdd,vss)-vcmd))
 * buffer 1: t1p/t1n -> n16/n48
 Bd1 d1 vss V = v(t1p,t1n)
 Rd1 d1 e1 1k
 Cd1 e1 vss {td/1k}
-Gp1 vss n16 cur = ia*tanh(v(e1,vss)/vlin) - gcm*((v(n16,vss)+v(n48,vss))/2 - vcm)
-Gn1 vss n48 cur = -ia*tanh(v(e1,vss)/vlin) - gcm*((v(n16,vss)+v(n48,vss))/2 - vcm)
+Gp1 vss n16 cur = ia*tanh(v(e1,vss)/vlin) - gcm*((v(n16,vss)+v(n48,vss))/2 - (v(vdd,vss)-vcmd))
+Gn1 vss n48 cur = -ia*tanh(v(e1,vss)/vlin) - gcm*((v(n16,vss)+v(n48,vss))/2 - (v(vdd,vss)-vcmd))
 * buffer 2: t2p/t2n -> n24/n56
 Bd2 d2 vss V = v(t2p,t2n)
 Rd2 d2 e2 1k
 Cd2 e2 vss {td/1k}
-Gp2 vss n24 cur = ia*tanh(v(e2,vss)/vlin) - gcm*((v(n24,vss)+v(n56,vss))/2 - vcm)
-Gn2 vss n56 cur = -ia*tanh(v(e2,vss)/vlin) - gcm*((v(n24,vss)+v(n56,vss))/2 - vcm)
+Gp2 vss n24 cur = ia*tanh(v(e2,vss)/vlin) - gcm*((v(n24,vss)+v(n56,vss))/2 - (v(vdd,vss)-vcmd))
+Gn2 vss n56 cur = -ia*tanh(v(e2,vss)/vlin) - gcm*((v(n24,vss)+v(n56,vss))/2 - (v(vdd,vss)-vcmd))
 * buffer 3: t3p/t3n -> n32/n0
 Bd3 d3 vss V = v(t3p,t3n)
 Rd3 d3 e3 1k
 Cd3 e3 vss {td/1k}
-Gp3 vss n32 cur = ia*tanh(v(e3,vss)/vlin) - gcm*((v(n32,vss)+v(n0,vss))/2 - vcm)
-Gn3 vss n0 cur = -ia*tanh(v(e3,vss)/vlin) - gcm*((v(n32,vss)+v(n0,vss))/2 - vcm)
+Gp3 vss n32 cur = ia*tanh(v(e3,vss)/vlin) - gcm*((v(n32,vss)+v(n0,vss))/2 - (v(vdd,vss)-vcmd))
+Gn3 vss n0 cur = -ia*tanh(v(e3,vss)/vlin) - gcm*((v(n32,vss)+v(n0,vss))/2 - (v(vdd,vss)-vcmd))
 * ring: 64 equal units, closed; node capacitance to vss
 R0 n0 n1 {r}
 R1 n1 n2 {r}

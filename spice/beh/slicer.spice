@@ -8,11 +8,11 @@
 * while clk is low and opens on the rising edge, the slave passes the master while clk is high.
 * The held decision goes through an ideal delay line (matched T line) and a 20 ps RC edge, then is
 * scaled to the supplies. clk->q = tdl + 0.69*20 ps = 120 ps (parameter tcq); the transistor slicer
-* is at or below the 200 ps budget. Input load: an estimate of the StrongARM input-pair gate
-* capacitance, so the pad sees about the same load in both views.
+* gives 83..162 ps at tt (b_slicer: 400 mV and 10 mV overdrive, both polarities). Input load: the
+* transistor view's mean input capacitance, so the pad sees about the same load in both views.
 .subckt slicer inp inm clk q qb vdd vss tcq=120p
-Cinp  inp vss 6f                  $ input-pair gate capacitance estimate
-Cinm  inm vss 6f
+Cinp  inp vss 13f                 $ input capacitance, the transistor view's mean of 8 fF (reset)
+Cinm  inm vss 13f                 $ and 18.5 fF (evaluating), .ac at tt
 Bdec  dec vss V = 0.5*(1 + tanh((v(inp)-v(inm))/5m))     $ normalised decision, 5 mV wide (narrower stalls the time step)
 Bck   ckc vss V = v(clk) - 0.5*(v(vdd)+v(vss))             $ clock referred to mid-supply
 Smst  dec m   vss ckc  sw_slc     $ master: closed while clk below mid-supply

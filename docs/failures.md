@@ -1,0 +1,84 @@
+# Design failures
+
+Each failure met while building the lane, with its cause and fix. Newest last within each part.
+
+## Lane benches (benches/lane.py and its decks)
+
+- **Lane decks crawled: 2 ps steps.** Cause: `.tran 2p` sets ngspice's largest step to 2 ps, so a 90 ns
+  run took 45,000 steps whatever the circuit did. Fix: `.tran 10p`; edges still get small steps from the
+  truncation-error control, and crossing times are interpolated between the computed points.
+- **Clock deck probed ring nodes that don't exist.** Cause: `v(xl.xline.n0)`: a net that is a port of
+  lane_line takes its name from the level above, `xl.n0`. Fix: probe `v(xl.n0)` etc.
+- **Behavioural lane stalled at every data edge.** Cause: the behavioural slicer's decision was a tanh
+  0.2 mV wide; data slewing at 10 V/ns crossed it in femtoseconds. Fix: 5 mV wide (the decision is still
+  digital at the pad's swing).
+- **Transient stopped: "timestep too small" at a far-end driver.** Cause: trapezoidal integration with the
+  drivers' 20 ps edges into the tightly coupled ladder. Fix: `.options method=gear` in the far-end part of
+  every lane deck.
+- **Pad deck stopped at a slicer clock edge (53.5 ns, tt).** Cause: with the first transistor slicer, the
+  transient collapsed at an ideal clock edge even with Gear; with the behavioural slicer in its place the
+  same deck ran. Fix so far: `rshunt=1e10` (10 Gohm from every node), see the slicer notes below for the
+  circuit side.
+- **Swapping one block for its behavioural view broke parameters.** Cause: ngspice ignores a second
+  definition of a subcircuit but then misreads the first one's parameters (`tcq=$`). Fix: the design-only
+  switch LANE_BEH takes the named blocks out of the netlist before adding their behavioural views.
+
+## Channel (channel/fit.py)
+
+- **Skin effect too large for the line.** Cause: with the skin part 2.5x R_dc at 1 GHz, the causal internal
+  inductance (385 nH/m) exceeded the line's whole L (335 nH/m), so K > 1; 3 dB in 67 ps of line needs
+  R > wL. Fix: the loss is mostly the trace's resistance, the skin part 0.25x R_dc.
+- **FEXT could not reach -26 dB.** Cause: with microstrip-like kC = 0.3 kL, FEXT was -35 dB at kL = 0.3
+  and needed K > 1 to go further; on this resistive line FEXT comes from the odd mode losing about four
+  times what the even mode loses. Fix: kL = kC (a trace between two planes), fitted k = 0.583.
+
+## Bench parts
+
+- **Driver bench lost its DC measures.** Cause: a `.dc` beside the `.tran` in one deck printed only the
+  transient measures. Fix: output-forced driver copies, read inside the `.tran`.
+- **Driver V-I not straight.** Cause: with a 20 ohm poly share, the pull-down slope at mid-swing was 153 ohm
+  against a 52 ohm chord (tt) as the NMOS neared saturation. Fix: 30 ohm of poly and a wider output stage
+  (slopes 54 / 60 ohm).
+
+## Clock path and DLL (clk_rx, cml_dcell, dll_pd, bias_dac, bias_gen)
+
+- **Behavioural delay wrong.** Cause: a `{a-b}` parameter inside a B-source expression is pasted without
+  parentheses. Fix: `({...})`.
+- **Behavioural operating point singular.** Cause: `pow()` overflowed in Newton iterations. Fix: clamp the
+  argument, add a 1 Gohm leak.
+- **Delay cell range too small (34-64 ps a stage).** Cause: varactor W=20. Fix: W=40 L=1.5; the varactor's
+  overlap is fixed capacitance that narrows the range, so length was traded for it.
+- **ss code-0 delay 460 ps (limit 425, design review F12).** Cause: the DAC spanned only 1.22..0.80 V.
+  Fix: top of the span at 0.75 vdd and the L=1.5 varactor: 395 ps at ss.
+- **DAC MSB step 0.3 LSB.** Cause: bit-inverter on-resistance 2 % of 2R. Fix: larger drivers: 0.8 LSB.
+- **Line bench stopped at the code-64 step.** Cause: 2 ps maximum step with 0.1 ns edges. Fix: 5 ps step,
+  0.3 ns code edges.
+- **PD converter lost the line's small swing at top codes.** Cause: W=2 pair at 100 uA. Fix: W=4 at 150 uA
+  and a resized second stage.
+- **PD flipped every period at code 120.** Cause: arbiter plus SR latch reacts to levels, so a falling-edge
+  race flipped `late`. Fix: a D latch open only while both requests are high.
+- **PD switched 28 ps before T/2 in the line.** Cause: the slow stage-3 edge passed its converter later than
+  the fast clk_rx edge. Fix: clk_rx's output stage is a copy of the delay cell; now within about 6 ps.
+- **DAC step above 4 ps of line delay (4.36 ps tt, 4.86 ps ff) — open.** Attempts: span 0.234 vdd gave
+  3.6 ps but failed the ss range; 0.30 vdd gave 4.63 ps at ff; 0.32 vdd gives 4.36/4.86 ps. Cause: the
+  varactor's steep C-V under a linear DAC. Next: finer steps where the C-V is steep, or a flatter C-V
+  (NMOS and PMOS varactors mixed lowered the peak slope about 15 % in a chain test).
+- **bias_gen unit current +30 % at ff — open.** A wider reference resistor did not help; it was first tried
+  with typical resistor models, which wrongly suggested it did.
+- **vctl ripple 10 mV pp at ff — open.** A shorter decoupling device (L=10 to L=2) changed nothing.
+
+## Data path (rx_pad, slicer, demux14, clk_div)
+
+- **NAND SR latch too slow (clk->q 275 ps at 400 mV, tt).** Cause: one NAND output moves only after the
+  other has switched. Fix: a symmetric output stage driven from the StrongARM nodes with weak keepers
+  (after Nikolic); this departs from the architecture's "NAND SR latch", see the slicer's header.
+- **Kit diode stalled the transient at t = 0.** Cause: `pd2nw_05v5` with its cathode on an ideal supply
+  (a 600 pohm internal resistor). Fix: the kit's `_esd` diode flavours.
+- **Kickback 29 mV pp at tt (first sizing) — still over 20 mV at the high input level.** Cause: input pair
+  W=8 L=0.5 and a 152 ohm CDM resistor. Fix: pair 10/0.2 and 410 ohm. Tried and dropped: 1 kohm gate
+  resistors (18 mV at ff, but aperture 33 -> 48 ps), clocked MOS dummies (worse, 27-32 mV pp at ff).
+- **clk->q 243 ps at 10 mV, tt (first sizing) — still 202 ps at ss.** Fix: input L 0.5 -> 0.2, tail W 4 -> 16,
+  skewed output inverters.
+- **Divider dead, 255 uA.** Cause: transmission-gate pins written node-node-gate, not d-g-s. Fix: pin order.
+- **Slicer bench threshold moved.** Cause: slicers sharing one reference divider kicked each other. Fix: a
+  divider per group, an ideal reference for the aperture sweep.
