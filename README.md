@@ -28,7 +28,43 @@ the benches that run it; the logic, model and layout come in later issues (see "
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff sim signoff/lane.toml lane --corner tt,ss,ff` on this tree (run of
+2026-12-19, logs under `build/signoff/lane.sim.lane/`); `signoff run` in CI makes the same benches
+again and judges them. All twelve blocks are transistors in these runs; nothing was extracted yet.
+
+| Row (specification) | Limit | tt | ss | ff | State |
+|---|---|---|---|---|---|
+| Error-free PRBS7, errors | 0 | 0 | 0 | 0 | met on the schematic; the extracted ring does not exist yet |
+| PRBS7 bits compared | ≥ 127 | 128 | 128 | 128 | met |
+| Eye width at the slicer input, aggressor switching | ≥ 0.55 UI | 0.834 | 0.796 | 0.880 | met |
+| Receiver energy (tt only) | ≤ 35 pJ/bit | 6.85 | (5.18) | (9.34) | met at tt |
+| Latency, pad to word register | ≤ 64 UI | — | — | — | not built (needs the RTL) |
+| Interpolator DNL, INL, monotonic (30 seeds; each corner) | ≤ 1, ≤ 3 LSB, 1 | — | — | — | not built (pi bench) |
+| Phase-error sigma ratio, ring against taps | ≤ 0.6 | — | — | — | not built (pi bench) |
+| DLL lock and deskew of 16 lanes | ≤ 4096 word clocks | — | — | — | not built (logic and model) |
+| Model against transistors, eye and margin | ≤ 20 % | — | — | — | not built (model) |
+| Logic bench, reset unknowns, flow slacks and violations | 0 / ≥ 0 | — | — | — | not built (RTL, flow) |
+
+Lane figures of the same runs (bench `lane`; the `model` bench prints the first group too):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Half-period line delay at DAC code 0 / 127 (ps) | 289 / 651 | 366 / 699 | 228 / 592 |
+| DAC code chosen (delay nearest 500 ps), delay measured in the lane (ps) | 79, 487 | 54, 491 | 100, 487 |
+| Eye width at the pad's in-node, slicers on ideal clocks as load (UI) | 0.825 | 0.787 | 0.874 |
+| PI code chosen (ck edge at the eye centre) | 3 | 24 | 12 |
+| Ring common mode (V) / node-to-complement swing (V pp) | 1.48 / 0.42 | 1.42 / **0.27** | 1.54 / 0.52 |
+| Ring buffer 0: least tail Vds / least pair Vds (V) | 0.60 / 0.72 | 0.57 / 0.75 | 0.64 / 0.69 |
+| Demux shift: slicer clk->q after the shift edge, least (ps) | 70 | 91 | 54 |
+| Demux load edge to next shift edge, least, E / O (ps) | 284 / 220 | 210 / 131 | 333 / 282 |
+| Receiver power (mW) | 13.7 | 10.4 | 18.7 |
+
+The DAC code is chosen from a deck that runs one clock path a code side by side on ideal clock edges;
+inside the lane the chosen code gives 487-491 ps, 9-13 ps short of T/2, which the PI code absorbs
+here and the DLL logic will close once it exists. The ring swing at ss (bold) misses the architecture's 0.35 V pp; it and the other block budgets not
+met yet (DAC step, slicer aperture and kickback, bench CPU time, ...) stand in `signoff/pending`
+with their figures. The eye at the slicer input at tt: `docs/plots/eye_tt.png`; the channel's loss
+and crosstalk: `docs/plots/channel_loss.png`.
 
 Codes: there is no logic and no model yet, so the lane bench chooses its own codes at the corner:
 the DAC code whose measured half-period delay is nearest 500 ps, and the PI code (0..31) whose ck

@@ -82,3 +82,35 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
 - **Divider dead, 255 uA.** Cause: transmission-gate pins written node-node-gate, not d-g-s. Fix: pin order.
 - **Slicer bench threshold moved.** Cause: slicers sharing one reference divider kicked each other. Fix: a
   divider per group, an ideal reference for the aperture sweep.
+
+## Interpolator (pi_ring, pi_mux, cml2cmos)
+
+- **Ring common mode near 1.0 V with PMOS loads.** Cause: there, transmission gates are about 18 kohm at
+  W=1, so the mux RC was far longer than T. Fix: poly-resistor plus cross-coupled NMOS loads (ring CM at
+  vdd - 0.31 V, the common-mode-low, differential-high load of design review F1) and PMOS pass gates.
+- **The reference's isolation-buffer load (PMOS mirror x4 into NMOS loads) abandoned.** Cause: PMOS
+  threshold about 1 V: at L=0.15 the ratio was 2.8 not 4, 7 kohm output resistance, a 370 ps mirror pole
+  and 0.15 V pp swing.
+- **First PMOS-load cut: input pair in triode at the peak (-65 mV margin), 0.34 V pp at ss.** Superseded
+  by the fix above.
+- **No junction capacitance.** Cause: device lines without ad/as/pd/ps get none (the kit defaults them to
+  0); an off mux node read 0.5 fF. Fix: diffusion areas on every device of the three blocks. The other
+  blocks still lack them (pending `junction_areas`).
+- **Mux output swing 0.2 V single-ended.** Cause: 1.2 kohm loads. Fix: 2 kohm.
+- **Floating mux buses.** Cause: enabling only the two selected nodes left six group buses floating; on
+  reconnection edges came over 100 ps late. Fix: every node of the selected member drives its group bus.
+- **Interpolator bench read unsettled edges (false 15 LSB, then 3.8 LSB, non-monotonic).** Cause: the first
+  ck edge after +1 ns came before the mux settled. Fix: read the ck rise after a mux crossing at least
+  1.6 ns after the code change, 3 ns a code (pending `pi_mux_settling`).
+- **Computed measures failed.** Cause: `.meas param=` built on other measures failed, and `.meas` results
+  are no vectors inside `.control`. Fix: computed figures with `meas` and `let` inside `.control`.
+
+## Lane integration
+
+- **Transistor lane stopped at 52.5 ns (tt): "timestep too small".** Cause: the same ramp-end stall as in
+  the pad deck (it reproduced there at 53.53 ns, 30 ps after a bit boundary, that is at the end of the
+  ideal drivers' input ramps). Fix: each ideal PWL edge passes a 10 ps RC before its driver
+  (benches/lane_far_end.cir); the reproduced pad deck then ran to its end.
+- **Delay-line sweep misread the code for 500 ps (107 against about 80).** Cause: the lane's line deck
+  stepped the DAC code every 4 ns, but the DAC settles with a time constant of about 10 ns. Fix: one
+  clock path a code side by side in one deck, each DAC at its operating point.

@@ -9,18 +9,18 @@ written here and the item stands in `signoff/pending`.
 
 | # | Finding | Test or run that shows it | State now |
 |---|---|---|---|
-| F1 | Ring common mode undefined | `model` and `lane` print `ring_cm_v` and the ring swing at every corner; later the pi rows at ss and ff | ring CM and swing printed by `model` and `lane` at tt, ss, ff (see the README's results); pi rows pending |
-| F2 | Ring current 6 mA impossible | `model` prints swing; `energy` row | about 0.2 mA a buffer by design (pi_ring's header); swing printed; energy printed at tt |
+| F1 | Ring common mode undefined | `model` and `lane` print `ring_cm_v` and the ring swing at every corner; later the pi rows at ss and ff | pi_ring's loads hold the CM at vdd - 0.31 V: `lane` run at tt/ss/ff printed 1.48/1.42/1.54 V; swing 0.42/0.27/0.52 V pp, ss under the 0.35 V floor (pending `ring_swing_ss`); pi rows pending |
+| F2 | Ring current 6 mA impossible | `model` prints swing; `energy` row | 0.2 mA a buffer (pi_ring's header); least pair Vds in the lane 0.69-0.75 V, tail Vds 0.57-0.64 V at the three corners; energy 6.85 pJ/bit at tt (`lane` run) |
 | F3 | κ counted only the tap's capacitance | `pi_dnl_pvt`, `pi_inl_pvt` at ss; nominal-ring DNL | r·C_node sized in pi_ring's header; the pi rows wait for the pi bench (pending) |
 | F4 | Sigma-ratio floor ≈ 0.53–0.55 | goal `ring_sigma_ratio` over 30 seeds | buffer input pairs sized for matching (pi_ring's header); goal pending (no pi bench yet) |
 | F5 | Mux offset breaks DNL over 30 seeds | `pi_dnl`, `pi_monotonic` (30 seeds) | pi_mux has a pass-gate first level into one shared pair; rows pending |
-| F6 | Even demux loaded on its own shift edge | `lane` PRBS at ss and ff; demux bench capture margins | demux E loads on clk4b, O on clk4 (spice/lane.spice); `lane` runs at tt, ss, ff; margins in `b_demux` |
+| F6 | Even demux loaded on its own shift edge | `lane` PRBS at ss and ff; demux bench capture margins | demux E loads on clk4b, O on clk4 (spice/lane.spice); `lane` at tt/ss/ff: 0 errors in 128 bits at each, and prints its demux margins (least load-to-next-shift 131 ps, O at ss); `b_demux` prints the flops' own margins. The `model` bench does not run the data path, so it prints no demux margins |
 | F7 | Retime edge chosen from the code alone | `logic` bench with a random ÷4 start state a lane; `latency` | not built (logic issue); see case 1 below for the rule |
 | F8 | DLL declares lock at a rail | `logic` case: DLL pinned low and high | not built (logic issue) |
 | F9 | Pass map repeats every 32 codes | `logic` compares codes modulo 32 | the lane bench picks its PI code in 0..31 (lowest of the two); logic not built |
 | F10 | `pi` bench and CI over budget | CI prints each bench's CPU time | `make test` prints signoff's wall time; pi bench not built |
 | F11 | Timing budget; model margin undefined | `lane` prints both margins by one definition | not built (model issue) |
-| F12 | DLL range with successive approximation | `model` prints delay against code at each corner; `train_time` at ss and ff | `model` prints the delay at codes 0 and 127 and monotonicity at each corner; training not built |
+| F12 | DLL range with successive approximation | `model` prints delay against code at each corner; `train_time` at ss and ff | `model` and `lane` print the delay at every 16th code and 127: code 0 at ss 366 ps (< 425), code 127 at ff 592 ps (> 575), monotonic at the codes run; `b_dline` runs every 4th code; training not built |
 
 ## Second review (cases 1–5)
 
@@ -48,5 +48,7 @@ Each case was read against the plan and, where a part exists, against this tree.
    own clock and taking the decision one clock earlier, clk4 loads the odd decisions 2m-9..2m-3 and clk4b
    (one UI later) the even decisions 2m-8..2m-2: the group in time order is o0 e0 o1 e1 o2 e2 o3 e3.
    spice/lane.spice now writes that order down (q0 = o0 ... q7 = e3), and the `lane` bench rebuilds the
-   bit stream in that order before comparing it with the PRBS7 sent, at every corner. Replaying the
+   bit stream in that order before comparing it with the PRBS7 sent, at every corner: 0 errors in 128
+   bits at tt, ss and ff on transistors. On the behavioural lane at tt the same record read in the plan's
+   order (e0 o0 e1 o1 ...) gave at least 33 errors in 136 bits at every bit offset, and 0 in this order. Replaying the
    lane's recorded outputs into the RTL checker waits for the RTL: pending as `review2_case5_rtl_replay`.
