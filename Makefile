@@ -31,9 +31,10 @@ pytest:
 
 signoff:
 	@mkdir -p build
-	@start=$$(date +%s); \
-	$(SIGNOFF) run signoff/lane.toml; rc=$$?; \
-	echo "signoff run signoff/lane.toml: $$(( $$(date +%s) - start )) s wall"; exit $$rc
+	@start=$$(date +%s); rc=0; \
+	$(SIGNOFF) run signoff/lane.toml || rc=$$?; \
+	echo "signoff run signoff/lane.toml: $$(( $$(date +%s) - start )) s wall"; \
+	$(PYTHON) benches/cpu_table.py build/signoff/lane/spec; exit $$rc
 
 pending:
 	@echo "---- signoff/pending: every row, cell and fault not met or not built yet ----"

@@ -21,6 +21,7 @@ sign-off never sets it.
 
 import concurrent.futures
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -416,6 +417,8 @@ def main(bench):
     if bench == "lane":
         for name, value in whole_lane(run, dac, pi).items():
             print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)          # the ngspice runs of this bench
+    print(f"bench_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     return 0
 
 

@@ -28,9 +28,12 @@ the benches that run it; the logic, model and layout come in later issues (see "
 
 ## Results
 
-Figures from `signoff sim signoff/lane.toml lane --corner tt,ss,ff` on this tree (run of
-2026-12-19, logs under `build/signoff/lane.sim.lane/`); `signoff run` in CI makes the same benches
-again and judges them. All twelve blocks are transistors in these runs; nothing was extracted yet.
+Figures from `signoff sim signoff/lane.toml lane --corner tt,ss,ff` (run of 2026-12-19 on this
+tree, logs under `build/signoff/lane.sim.lane/`). `.ci/run` on a clean clone of commit b3404e4, with an
+empty HOME, then ran `signoff run signoff/lane.toml` whole and printed the same four row figures
+(prbs_errors 0, prbs_bits 128, eye_width worst 0.796 UI at ss, energy 6.847 pJ/bit at tt) and
+`SIGNOFF OPEN` (all that failed stands in `signoff/pending`); that CI run took 2118 s wall and 123
+CPU-min. All twelve blocks are transistors in these runs; nothing was extracted yet.
 
 | Row (specification) | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|

@@ -18,7 +18,7 @@ written here and the item stands in `signoff/pending`.
 | F7 | Retime edge chosen from the code alone | `logic` bench with a random ÷4 start state a lane; `latency` | not built (logic issue); see case 1 below for the rule |
 | F8 | DLL declares lock at a rail | `logic` case: DLL pinned low and high | not built (logic issue) |
 | F9 | Pass map repeats every 32 codes | `logic` compares codes modulo 32 | the lane bench picks its PI code in 0..31 (lowest of the two); logic not built |
-| F10 | `pi` bench and CI over budget | CI prints each bench's CPU time | `make test` prints signoff's wall time; pi bench not built |
+| F10 | `pi` bench and CI over budget | CI prints each bench's CPU time | `make test` prints signoff's wall time and each bench's CPU time (`bench_cpu_s` of benches/lane.py); the lane bench is over its budget (pending `lane_bench_cpu`); pi bench not built |
 | F11 | Timing budget; model margin undefined | `lane` prints both margins by one definition | not built (model issue) |
 | F12 | DLL range with successive approximation | `model` prints delay against code at each corner; `train_time` at ss and ff | `model` and `lane` print the delay at every 16th code and 127: code 0 at ss 366 ps (< 425), code 127 at ff 592 ps (> 575), monotonic at the codes run; `b_dline` runs every 4th code; training not built |
 
