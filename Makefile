@@ -34,7 +34,9 @@ signoff:
 	@start=$$(date +%s); rc=0; \
 	$(SIGNOFF) run signoff/lane.toml || rc=$$?; \
 	echo "signoff run signoff/lane.toml: $$(( $$(date +%s) - start )) s wall"; \
-	$(PYTHON) benches/cpu_table.py build/signoff/lane/spec; exit $$rc
+	$(PYTHON) benches/cpu_table.py build/signoff/lane/spec; \
+	echo "figures of every row at every corner (signoff's build/signoff/lane/spec/values.csv):"; \
+	cat build/signoff/lane/spec/values.csv || rc=1; exit $$rc
 
 pending:
 	@echo "---- signoff/pending: every row, cell and fault not met or not built yet ----"
