@@ -29,11 +29,12 @@ the benches that run it; the logic, model and layout come in later issues (see "
 ## Results
 
 Figures from `signoff sim signoff/lane.toml lane --corner tt,ss,ff` (run of 2026-12-19 on this
-tree, logs under `build/signoff/lane.sim.lane/`). `.ci/run` on a clean clone of commit b3404e4, with an
-empty HOME, then ran `signoff run signoff/lane.toml` whole and printed the same four row figures
-(prbs_errors 0, prbs_bits 128, eye_width worst 0.796 UI at ss, energy 6.847 pJ/bit at tt) and
-`SIGNOFF OPEN` (all that failed stands in `signoff/pending`); that CI run took 2118 s wall and 123
-CPU-min. All twelve blocks are transistors in these runs; nothing was extracted yet.
+tree, logs under `build/signoff/lane.sim.lane/`). `.ci/run` on a clean clone of commit 521f658, with
+an empty HOME, then ran `signoff run signoff/lane.toml` whole: it printed the same row figures at
+every corner (prbs_errors 0/0/0, prbs_bits 128/128/128, eye_width 0.834/0.796/0.880 UI at tt/ss/ff,
+energy 6.847 pJ/bit at tt) and `SIGNOFF OPEN` (all that failed stands in `signoff/pending`). That CI
+run took 2160 s wall; the lane bench used 1831/1934/2195 CPU-s and the model bench 458/455/580 CPU-s
+at tt/ss/ff, over the issue's budgets of 6 and 3 CPU-min (pending `lane_bench_cpu`). All twelve blocks are transistors in these runs; nothing was extracted yet.
 
 | Row (specification) | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
@@ -96,10 +97,10 @@ While designing, one bench at one corner: `signoff sim signoff/lane.toml lane --
 | Folder | What |
 |---|---|
 | `spice/` | the twelve leaf blocks, each with the reasons for its sizes beside its devices; `lane.spice` connects them; `beh/` behavioural views used while designing |
-| `benches/` | `lane.py` (benches `model` and `lane`) and its decks `lane_*.cir`; block benches `*_tb.spice` (`b_*`); `parts/` far-end driver and reference divider; `gen/` generators of two block decks |
+| `benches/` | `lane.py` (benches `model` and `lane`) and its decks `lane_*.cir`; `plot_eye.py`; `cpu_table.py` (each bench's CPU time, printed by CI); block benches `*_tb.spice` (`b_*`); `parts/` far-end driver and reference divider; `gen/` generators of two block decks |
 | `channel/` | `fit.py` and the generated 10 mm coupled RLGC ladder `pkg_trace.spice` |
 | `signoff/` | `lane.toml` (cells, benches), the locked `lane.limits.toml`, `pending` |
-| `docs/` | `review.md` (design-review findings and their tests), `failures.md`, `plots/` |
+| `docs/` | `review.md` (design-review findings and their tests), `failures.md`, `plots/` (channel loss, eye at tt) |
 | `tests/` | own tests (pytest): the channel against its specification |
 
 ## Not built yet
