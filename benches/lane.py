@@ -277,7 +277,7 @@ def sampling_clock(run, dac):
     rises = crossings(t, ck, run.vdd / 2, +1)
     phases = []
     for k in range(len(PI_CODES)):
-        end = PI_START + (k + 1) * PI_HOLD      # each code's hold ends here; its last 1.2 ns are read
+        end = PI_START + (k + 1) * PI_HOLD      # each code's hold ends here; its last ns is read
         edges = rises[(rises > end - 1.0e-9) & (rises < end)]
         phases.append(((edges[-1] - T0) % T) if len(edges) else np.nan)
     started, last = t > PI_START - 2e-9, t > tstop - PI_HOLD

@@ -25,7 +25,8 @@ xchc   cp cn ckpad_p ckpad_n pkg_trace
 xpagg  agg_pad agg_in vddb 0 rx_pad
 xref   vref vddb 0 vref_div
 * Gear integration: with trapezoidal, the drivers' 20 ps edges into the tightly coupled ladder
-* stopped the transient ("timestep too small" at a driver's output device) at tt. rshunt: with
-* Gear alone the pad deck still stopped at a slicer clock edge; 10 Gohm from every node (0.2 nA,
-* a 10 us time constant on a femtofarad node) let it run.
+* stopped the transient ("timestep too small" at a driver's output device) at tt. rshunt (10 Gohm
+* from every node: 0.2 nA, a 10 us time constant on a femtofarad node) was added when the pad deck
+* still stopped near 53.5 ns; that stop was later traced to the input ramps' ends and cured by the
+* RC above, so rshunt may no longer be needed (not yet tried without it).
 .options method=gear rshunt=1e10

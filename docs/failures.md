@@ -15,10 +15,11 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
 - **Transient stopped: "timestep too small" at a far-end driver.** Cause: trapezoidal integration with the
   drivers' 20 ps edges into the tightly coupled ladder. Fix: `.options method=gear` in the far-end part of
   every lane deck.
-- **Pad deck stopped at a slicer clock edge (53.5 ns, tt).** Cause: with the first transistor slicer, the
-  transient collapsed at an ideal clock edge even with Gear; with the behavioural slicer in its place the
-  same deck ran. Fix so far: `rshunt=1e10` (10 Gohm from every node), see the slicer notes below for the
-  circuit side.
+- **Pad deck stopped at 53.5 ns (tt) even with Gear.** Cause, found later: the end of the ideal drivers'
+  input ramps (see "Lane integration" below); with the behavioural slicer in place the same deck had run,
+  which first pointed at the slicer. First fix: `rshunt=1e10` (10 Gohm from every node), which let that
+  deck run once; the real fix is the 10 ps RC on the driver inputs. Whether rshunt is still needed was
+  not tried.
 - **Swapping one block for its behavioural view broke parameters.** Cause: ngspice ignores a second
   definition of a subcircuit but then misreads the first one's parameters (`tcq=$`). Fix: the design-only
   switch LANE_BEH takes the named blocks out of the netlist before adding their behavioural views.
