@@ -11,7 +11,9 @@
 * Measures (rising edges from 0.2 ns, falling from 0.7 ns into a period, so that each finds its
 * own edge pair): stage delay d<mV> (mean of rising and falling, xb input to xb output) at each vctl,
 * the smallest step between neighbours (dstep_min > 0: delay falls monotonically as vctl rises),
-* output high and low levels and swing at vctl = 1.0 V, the cell's supply current.
+* output high and low levels and swing at vctl = 1.0 V, the cell's supply current, the output swing
+* (pp, single-ended) at every vctl step, and at the step whose delay is nearest 125 ps (the lock:
+* the DLL holds four stages at T/2 at every corner) that swing, its delay and its vctl.
 vdd  vdd  0 {vdd}
 vddb vddb 0 {vdd}
 xbg vbn vdd 0 bias_gen
@@ -65,4 +67,47 @@ bb b 0 V = v(bp) - v(bn)
 .meas tran vlo_v100 min v(bp) from=77n to=80n
 .meas tran swing_v100 param='vhi_v100-vlo_v100'
 .meas tran idd_cell avg i(vddb) from=77n to=80n
+.meas tran sw070 pp v(bp) from=17n to=20n
+.meas tran sw080 pp v(bp) from=37n to=40n
+.meas tran sw090 pp v(bp) from=57n to=60n
+.meas tran sw100 pp v(bp) from=77n to=80n
+.meas tran sw110 pp v(bp) from=97n to=100n
+.meas tran sw120 pp v(bp) from=117n to=120n
+.meas tran sw130 pp v(bp) from=137n to=140n
+.meas tran sw140 pp v(bp) from=157n to=160n
+.meas tran ne070 param='abs(d070-125p)'
+.meas tran nsw070 param='sw070'
+.meas tran nd070 param='d070'
+.meas tran nv070 param='0.70*vdd/1.8'
+.meas tran nsw080 param='abs(d080-125p) < ne070 ? sw080 : nsw070'
+.meas tran nd080 param='abs(d080-125p) < ne070 ? d080 : nd070'
+.meas tran nv080 param='abs(d080-125p) < ne070 ? 0.80*vdd/1.8 : nv070'
+.meas tran ne080 param='min(abs(d080-125p), ne070)'
+.meas tran nsw090 param='abs(d090-125p) < ne080 ? sw090 : nsw080'
+.meas tran nd090 param='abs(d090-125p) < ne080 ? d090 : nd080'
+.meas tran nv090 param='abs(d090-125p) < ne080 ? 0.90*vdd/1.8 : nv080'
+.meas tran ne090 param='min(abs(d090-125p), ne080)'
+.meas tran nsw100 param='abs(d100-125p) < ne090 ? sw100 : nsw090'
+.meas tran nd100 param='abs(d100-125p) < ne090 ? d100 : nd090'
+.meas tran nv100 param='abs(d100-125p) < ne090 ? 1.00*vdd/1.8 : nv090'
+.meas tran ne100 param='min(abs(d100-125p), ne090)'
+.meas tran nsw110 param='abs(d110-125p) < ne100 ? sw110 : nsw100'
+.meas tran nd110 param='abs(d110-125p) < ne100 ? d110 : nd100'
+.meas tran nv110 param='abs(d110-125p) < ne100 ? 1.10*vdd/1.8 : nv100'
+.meas tran ne110 param='min(abs(d110-125p), ne100)'
+.meas tran nsw120 param='abs(d120-125p) < ne110 ? sw120 : nsw110'
+.meas tran nd120 param='abs(d120-125p) < ne110 ? d120 : nd110'
+.meas tran nv120 param='abs(d120-125p) < ne110 ? 1.20*vdd/1.8 : nv110'
+.meas tran ne120 param='min(abs(d120-125p), ne110)'
+.meas tran nsw130 param='abs(d130-125p) < ne120 ? sw130 : nsw120'
+.meas tran nd130 param='abs(d130-125p) < ne120 ? d130 : nd120'
+.meas tran nv130 param='abs(d130-125p) < ne120 ? 1.30*vdd/1.8 : nv120'
+.meas tran ne130 param='min(abs(d130-125p), ne120)'
+.meas tran nsw140 param='abs(d140-125p) < ne130 ? sw140 : nsw130'
+.meas tran nd140 param='abs(d140-125p) < ne130 ? d140 : nd130'
+.meas tran nv140 param='abs(d140-125p) < ne130 ? 1.40*vdd/1.8 : nv130'
+.meas tran ne140 param='min(abs(d140-125p), ne130)'
+.meas tran swing_lock param='nsw140'
+.meas tran d_lock param='nd140'
+.meas tran vctl_lock param='nv140'
 .end

@@ -1,22 +1,23 @@
 pi_ring_tb: 4 isolation buffers + 64-node ring from eight ideal CML taps at 1 GHz
 * Bench b_ring. Eight ideal differential CML taps (high level vdd-0.05, 0.4 V single-ended swing,
 * 250 ps 0-100 % edges), tap k true side at its midpoint at (k+1)*125 ps, complement 500 ps later.
-* vbn from a unit sink fed by an ideal 50 uA. Each ring node carries a 4 fF stand-in for pi_mux
-* (its off pass gate and wiring into the mux; the mux bench prints its real node load).
+* vbn from bias_gen (the lane's replica bias, so the buffers' tails follow the corner as in the lane).
+* Each ring node carries a 4 fF stand-in for pi_mux (its off pass gate and wiring into the mux; the
+* mux bench prints its real node load).
 * Prints: ring common mode, node-to-complement swing (pp) at tap and mid-segment nodes, the phase of
 * every node's differential zero crossing (node i against node i+32) against i*LSB (LSB = 15.625 ps),
 * as ring DNL/INL in LSB (offset best fit, slope fixed at the LSB), the buffers' headroom (tail Vds,
 * input-pair Vds, each less its Vdsat, worst over the cycle) and the ring's supply current.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
+.include ../spice/bias_gen.spice
 .include ../spice/pi_ring.spice
 
 .param T=1n tr=250p sw=0.4
 .param vhi={vdd-0.05} vlo={vdd-0.05-sw}
 Vdr vddr 0 {vdd}            $ ring supply (measured)
-Vdl vddl 0 {vdd}            $ bias reference supply
-Ib vddl vbn 50u
-XMb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1   $ unit sink, diode: vbn as bias_gen gives it
+Vdl vddl 0 {vdd}            $ bias supply
+Xbg vbn vddl 0 bias_gen     $ the lane's tail bias
 
 Vt0p t0p 0 PULSE({vlo} {vhi} {125p-tr/2} {tr} {tr} {T/2-tr} {T})
 Vt0n t0n 0 PULSE({vlo} {vhi} {625p-tr/2} {tr} {tr} {T/2-tr} {T})

@@ -23,47 +23,52 @@
 * the selected member (c mod 8) see the mux's group buses through its pass gates, and nodes c, c+32
 * its output buses too (37 fF effective at n(c), short b_mux run of the previous mux cut).
 * Current: 4 x (200 + 50) uA = 1.0 mA from vdd, nothing else.
-* Measured (b_ring, ideal taps): ring CM 1.36 / 1.50 / 1.63 V and mid-segment node-to-complement
-* swing 0.45 / 0.42 / 0.38 V pp at ss / tt / ff; 0.96-0.98 mA; ring-only DNL 0.36-0.38 LSB.
+* Measured (b_ring, ideal 0.4 V taps, vbn from bias_gen; runs build/h-bias/new1_ring_<corner>): ring CM
+* 1.42 / 1.49 / 1.56 V and mid-segment node-to-complement swing 0.38 / 0.44 / 0.49 V pp (tap nodes
+* 0.41 / 0.46 / 0.52) at ss / tt / ff; 0.80 / 1.00 / 1.25 mA (the tails follow bias_gen's unit current,
+* which holds I*R_load); ring-only DNL 0.38 / 0.36 / 0.35 LSB.
+* Junction geometry of every MOS device: the drawn fingers' diffusions, 0.29 um long (for nf fingers of
+* width Wf = W/nf: ad = ceil(nf/2)*Wf*0.29, pd = 2*ceil(nf/2)*(Wf + 0.29), as = (floor(nf/2)+1)*Wf*0.29,
+* ps = 2*(floor(nf/2)+1)*(Wf + 0.29)); mult=N beside m=N, so that mismatch scales with the units.
 
 .subckt pi_ring t0p t0n t1p t1n t2p t2n t3p t3n n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14
 + n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38
 + n39 n40 n41 n42 n43 n44 n45 n46 n47 n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62
 + n63 vbn vdd vss
 * buffer 0: t0p/t0n -> n8 (follows t0p) / n40 (follows t0n)
-XMt0 s0 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4        $ tail 200 uA = 4 vbn units; Vds 0.45-0.7 V
+XMt0 s0 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4        $ tail 200 uA = 4 vbn units; Vds 0.45-0.7 V
 XMa0 n40 t0p s0 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ pair: 4 um2 a side for matching (1.7 mV sigma Vt); fully switched by 0.3-0.5 V taps
 XMb0 n8 t0n s0 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ drain on n8: n8 rises when t0p rises
 XRp0 vdd n8 vss sky130_fd_pr__res_high_po W=1.41 L=9.6          $ 2.5 kohm: 125 uA CM current -> ring CM 0.31 V below vdd; poly matches well
 XRq0 vdd n40 vss sky130_fd_pr__res_high_po W=1.41 L=9.6   $ CM load resistor, other side
-XMxt0 x0 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1        $ cross-pair tail 50 uA = 1 vbn unit
+XMxt0 x0 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1        $ cross-pair tail 50 uA = 1 vbn unit
 XMxp0 n8 n40 x0 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ cross-coupled: -gm about 1/2.5 kohm near the crossing, small gates on the ring
 XMxq0 n40 n8 x0 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cross-coupled, other side
 * buffer 1: t1p/t1n -> n16 (follows t1p) / n48 (follows t1n)
-XMt1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4        $ tail 200 uA = 4 vbn units; Vds 0.45-0.7 V
+XMt1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4        $ tail 200 uA = 4 vbn units; Vds 0.45-0.7 V
 XMa1 n48 t1p s1 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ pair: 4 um2 a side for matching (1.7 mV sigma Vt); fully switched by 0.3-0.5 V taps
 XMb1 n16 t1n s1 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ drain on n16: n16 rises when t1p rises
 XRp1 vdd n16 vss sky130_fd_pr__res_high_po W=1.41 L=9.6          $ 2.5 kohm: 125 uA CM current -> ring CM 0.31 V below vdd; poly matches well
 XRq1 vdd n48 vss sky130_fd_pr__res_high_po W=1.41 L=9.6   $ CM load resistor, other side
-XMxt1 x1 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1        $ cross-pair tail 50 uA = 1 vbn unit
+XMxt1 x1 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1        $ cross-pair tail 50 uA = 1 vbn unit
 XMxp1 n16 n48 x1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ cross-coupled: -gm about 1/2.5 kohm near the crossing, small gates on the ring
 XMxq1 n48 n16 x1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cross-coupled, other side
 * buffer 2: t2p/t2n -> n24 (follows t2p) / n56 (follows t2n)
-XMt2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4        $ tail 200 uA = 4 vbn units; Vds 0.45-0.7 V
+XMt2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4        $ tail 200 uA = 4 vbn units; Vds 0.45-0.7 V
 XMa2 n56 t2p s2 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ pair: 4 um2 a side for matching (1.7 mV sigma Vt); fully switched by 0.3-0.5 V taps
 XMb2 n24 t2n s2 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ drain on n24: n24 rises when t2p rises
 XRp2 vdd n24 vss sky130_fd_pr__res_high_po W=1.41 L=9.6          $ 2.5 kohm: 125 uA CM current -> ring CM 0.31 V below vdd; poly matches well
 XRq2 vdd n56 vss sky130_fd_pr__res_high_po W=1.41 L=9.6   $ CM load resistor, other side
-XMxt2 x2 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1        $ cross-pair tail 50 uA = 1 vbn unit
+XMxt2 x2 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1        $ cross-pair tail 50 uA = 1 vbn unit
 XMxp2 n24 n56 x2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ cross-coupled: -gm about 1/2.5 kohm near the crossing, small gates on the ring
 XMxq2 n56 n24 x2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cross-coupled, other side
 * buffer 3: t3p/t3n -> n32 (follows t3p) / n0 (follows t3n)
-XMt3 s3 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4        $ tail 200 uA = 4 vbn units; Vds 0.45-0.7 V
+XMt3 s3 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4        $ tail 200 uA = 4 vbn units; Vds 0.45-0.7 V
 XMa3 n0 t3p s3 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ pair: 4 um2 a side for matching (1.7 mV sigma Vt); fully switched by 0.3-0.5 V taps
 XMb3 n32 t3n s3 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ drain on n32: n32 rises when t3p rises
 XRp3 vdd n32 vss sky130_fd_pr__res_high_po W=1.41 L=9.6          $ 2.5 kohm: 125 uA CM current -> ring CM 0.31 V below vdd; poly matches well
 XRq3 vdd n0 vss sky130_fd_pr__res_high_po W=1.41 L=9.6   $ CM load resistor, other side
-XMxt3 x3 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1        $ cross-pair tail 50 uA = 1 vbn unit
+XMxt3 x3 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1        $ cross-pair tail 50 uA = 1 vbn unit
 XMxp3 n32 n0 x3 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ cross-coupled: -gm about 1/2.5 kohm near the crossing, small gates on the ring
 XMxq3 n0 n32 x3 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cross-coupled, other side
 * the ring: 64 equal units, closed (n63 -> n0); r = 101 ohm at tt, heads ~60 % of it

@@ -31,8 +31,10 @@ A("""* b_dline: the whole delay line against DAC code: bias_gen + clk_rx + 4 cml
 * steps between listed codes (dstep_min > 0 means monotonic), the code whose delay is nearest
 * 500 ps, the clk_rx duty error of l0 at mid-code, late at each code, the first code where late
 * reads 1 (where the walk-up acquisition stops) with the delays at it and at the listed code before
-* it (the PD's switching point in the line lies between them), ripple on vbn and vctl at mid-code,
-* and each block's supply current.
+* it (the PD's switching point in the line lies between them), the mean delay step a code between
+* those two codes (step_lock: the step where the lock sits), ripple on vbn and vctl at mid-code
+* (code 64) and vctl's ripple in the last 4 ns of the first late code (vctl_pp_lock), and each
+* block's supply current.
 * Separate supplies per block, all at {vdd}.
 vdd_bg  vdd_bg  0 {vdd}
 vdd_rx  vdd_rx  0 {vdd}
@@ -96,6 +98,7 @@ for i,c in enumerate(codes):
     A(f".meas tran d{c} param='(dr{c}+df{c})/2'")
     A(f".meas tran late{c} find v(late) at={ns(t0+3.5e-9)}")
     A(f".meas tran vctl{c} find v(vctl) at={ns(t0+3.5e-9)}")
+    A(f".meas tran vr{c} pp v(vctl) from={ns(t0)} to={ns(t0+3.5e-9)}")
 # steps
 for i in range(1,len(codes)):
     a,b = codes[i-1],codes[i]
@@ -140,8 +143,22 @@ for i in range(1,len(codes)):
     A(f".meas tran lc{c} param='lc{p} < 999 ? lc{p} : (late{c} > 0.5*vdd ? {c} : 999)'")
     A(f".meas tran ld{c} param='lc{p} < 999 ? ld{p} : (late{c} > 0.5*vdd ? d{c} : 0)'")
     A(f".meas tran lp{c} param='lc{p} < 999 ? lp{p} : (late{c} > 0.5*vdd ? d{p} : 0)'")
+A(f".meas tran lq{codes[0]} param='{codes[0]}'")
+for i in range(1,len(codes)):
+    c,p=codes[i],codes[i-1]
+    A(f".meas tran lq{c} param='lc{p} < 999 ? lq{p} : (late{c} > 0.5*vdd ? {p} : 0)'")
+A(f".meas tran lr{codes[0]} param='late{codes[0]} > 0.5*vdd ? vr{codes[0]} : 0'")
+for i in range(1,len(codes)):
+    c,p=codes[i],codes[i-1]
+    A(f".meas tran lr{c} param='lc{p} < 999 ? lr{p} : (late{c} > 0.5*vdd ? vr{c} : 0)'")
 A(f".meas tran code_first_late param='lc{codes[-1]}'")
 A(f".meas tran d_first_late param='ld{codes[-1]}'")
 A(f".meas tran d_last_early param='lp{codes[-1]}'")
+# the line delay step a DAC code where the lock sits: mean over the listed codes either side of
+# the PD's switching point (the DLL then dithers between neighbouring codes there)
+A(f".meas tran step_lock param='(ld{codes[-1]}-lp{codes[-1]})/max(lc{codes[-1]}-lq{codes[-1]},1)'")
+# vctl ripple at the first late code: the four cells' 2 GHz varactor currents cancel when a stage
+# is T/8 (their second harmonics 90 deg apart), so the ripple at lock is the one that matters
+A(f".meas tran vctl_pp_lock param='lr{codes[-1]}'")
 A(".end")
 print("\n".join(x for x in L if x is not None))

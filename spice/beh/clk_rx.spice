@@ -7,8 +7,8 @@
 * So outp-outn crosses zero tcr after inp-inn does, on both edges alike (no duty error); CML levels:
 * high at vdd, low at vdd - swing. vbn is not used. The supply current of the transistor block is
 * drawn from vdd by an ideal sink so that energy sums stay close. Defaults from the clk_rx bench
-* at tt: 137 ps input-to-output delay, 0.42 V swing, 1.14 mA.
-.subckt clk_rx inp inn outp outn vbn vdd vss tcr=135p swing=0.42 idd=1.15m
+* at tt (run build/h-bias/fin_clkrx_tt): 147 ps input-to-output delay, 0.42 V swing, 1.14 mA.
+.subckt clk_rx inp inn outp outn vbn vdd vss tcr=145p swing=0.42 idd=1.14m
 Cinp  inp vss 10f                    $ input-pair gate capacitance estimate
 Cinn  inn vss 10f
 Bs    s   vss V = tanh((v(inp)-v(inn))/25m)

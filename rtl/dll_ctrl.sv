@@ -1,0 +1,133 @@
+// dll_ctrl: one lane's DLL controller: bias DAC code from the phase detector's `late`.
+//
+// `late` (1 = line half-period delay above T/2) comes from the lane's clock domain and passes two
+// flops on the word clock. The code moves once every UPD word clocks, longer than the loop delay:
+// two synchroniser flops (16 ns), the DAC and line settling (tau about 10 ns, 3 tau = 30 ns) and
+// the phase detector's own delay, about 50 ns against UPD * 8 ns = 64 ns at the default.
+//
+// Acquisition (architecture, "Clocking and the interpolator"; design review F8, F12): from code 0
+// up in steps of 8 while early; at the first late, down in steps of 1 while late; at the first
+// early after that, +-1 tracking (late: -1, early: +1). The line delay is monotonic in code and
+// below T/2 at code 0, so the first late met walking up is the T/2 crossing, never 3T/2.
+//
+// Lock: 8 consecutive updates whose codes stay within +-1 of their centre (max - min <= 2), with
+// both PD signs seen among them and the code at neither rail. Lock is held once declared (a loss
+// of lock is not detected in this version). A code that sits at a rail while the PD asks to go
+// beyond it for PIN_MAX consecutive updates ends in a range failure: fail_lo at code 0 (line too
+// slow at code 0), fail_hi at code 127 (too fast at code 127); the code then stays put.
+module dll_ctrl #(
+  parameter int UPD     = 8,     // word clocks between updates (> loop delay / 8 ns)
+  parameter int PIN_MAX = 16     // updates pinned at a rail before the range failure
+) (
+  input  logic       clk,        // word clock
+  input  logic       rst,        // active high
+  input  logic       run,        // high: acquire and track; a rising edge restarts from code 0
+  input  logic       freeze,     // hold the code (no updates)
+  input  logic       late,       // from the phase detector, asynchronous
+  output logic [6:0] code,       // bias DAC code
+  output logic       locked,
+  output logic       fail_lo,
+  output logic       fail_hi
+);
+
+  typedef enum logic [2:0] {S_IDLE, S_WALK, S_DOWN, S_TRACK, S_FAIL} state_t;
+  state_t st;
+
+  logic late_s1, late_s2;
+  always_ff @(posedge clk or posedge rst)
+    if (rst) {late_s1, late_s2} <= 2'b00;
+    else     {late_s1, late_s2} <= {late, late_s1};
+
+  localparam int TW = $clog2(UPD + 1);
+  logic [TW-1:0] timer;
+  logic          tick, run_d;
+  assign tick = (timer == TW'(UPD - 1)) && !freeze;
+
+  logic [4:0] pin;                 // updates pinned at a rail
+  logic [6:0] wmin, wmax;          // lock window: code range
+  logic [3:0] wcnt;                // ... its length in updates
+  logic       seen_l, seen_e;      // ... PD signs seen in it
+
+  // the code this update moves to, and whether the PD asked beyond a rail
+  logic [6:0] nxt;
+  logic       at_rail_push;
+  always_comb begin
+    nxt = code;
+    at_rail_push = 1'b0;
+    case (st)
+      S_WALK:
+        if (!late_s2) begin
+          if (code == 7'd127) at_rail_push = 1'b1;
+          else nxt = (code > 7'd119) ? 7'd127 : code + 7'd8;
+        end else begin
+          if (code == 7'd0) at_rail_push = 1'b1;
+          else nxt = code - 7'd1;
+        end
+      S_DOWN, S_TRACK:
+        if (late_s2) begin
+          if (code == 7'd0) at_rail_push = 1'b1;
+          else nxt = code - 7'd1;
+        end else if (st == S_TRACK || code != 7'd0) begin
+          if (code == 7'd127) at_rail_push = 1'b1;
+          else nxt = code + 7'd1;
+        end
+      default: ;
+    endcase
+  end
+
+  // lock window including this update
+  logic [6:0] nmin, nmax;
+  assign nmin = (nxt < wmin) ? nxt : wmin;
+  assign nmax = (nxt > wmax) ? nxt : wmax;
+
+  always_ff @(posedge clk or posedge rst)
+    if (rst) begin
+      st <= S_IDLE;  timer <= '0;  run_d <= 1'b0;
+      code <= 7'd0;  locked <= 1'b0;  fail_lo <= 1'b0;  fail_hi <= 1'b0;
+      pin <= 5'd0;   wmin <= 7'd0;  wmax <= 7'd0;  wcnt <= 4'd0;
+      seen_l <= 1'b0;  seen_e <= 1'b0;
+    end else begin
+      run_d <= run;
+      if (!run) begin
+        st <= S_IDLE;  timer <= '0;
+      end else if (!run_d) begin                 // start: acquisition from code 0
+        st <= S_WALK;  timer <= '0;  code <= 7'd0;
+        locked <= 1'b0;  fail_lo <= 1'b0;  fail_hi <= 1'b0;
+        pin <= 5'd0;  wcnt <= 4'd0;  seen_l <= 1'b0;  seen_e <= 1'b0;
+      end else begin
+        if (!freeze) timer <= tick ? '0 : timer + 1'b1;
+        if (tick && st != S_IDLE && st != S_FAIL) begin
+          code <= nxt;
+          // states: walk up until late, down until early, then track
+          if (st == S_WALK && late_s2)  st <= S_DOWN;
+          if (st == S_DOWN && !late_s2) st <= S_TRACK;
+          // rail pinning
+          if (at_rail_push) begin
+            pin <= pin + 5'd1;
+            if (pin == 5'(PIN_MAX - 1)) begin
+              st <= S_FAIL;
+              if (code == 7'd0) fail_lo <= 1'b1;
+              else              fail_hi <= 1'b1;
+            end
+          end else pin <= 5'd0;
+          // lock window, counted over tracking updates
+          if (st == S_TRACK) begin
+            if ((nmax - nmin) <= 7'd2 && wcnt != 4'd0) begin
+              wmin <= nmin;  wmax <= nmax;
+              if (wcnt != 4'd15) wcnt <= wcnt + 4'd1;
+              seen_l <= seen_l | late_s2;
+              seen_e <= seen_e | !late_s2;
+            end else begin
+              wmin <= nxt;  wmax <= nxt;  wcnt <= 4'd1;
+              seen_l <= late_s2;  seen_e <= !late_s2;
+            end
+            if (!locked && wcnt >= 4'd7 && (nmax - nmin) <= 7'd2
+                && (seen_l | late_s2) && (seen_e | !late_s2)
+                && nxt != 7'd0 && nxt != 7'd127)
+              locked <= 1'b1;
+          end
+        end
+      end
+    end
+
+endmodule

@@ -1,0 +1,100 @@
+// regs: the receiver's register block: a synchronous address/data port on the word clock.
+// A write takes effect at the clock edge with we high; a read returns its data one clock after
+// the address. Unused addresses read 0.
+//
+//   addr        name     access  bits
+//   0x00        CTRL     rw      0 start (write 1: pulse, reads 0), 1 freeze, 2 manual,
+//                                3 count clear, 4 realign (write 1: pulse, reads 0)
+//   0x01        MANUAL   rw      6:0 DAC code, 13:8 PI code (all lanes, while CTRL.manual)
+//   0x02        STATUS   r       0 all DLLs locked, 1 trained, 2 busy, 7:4 failure code,
+//                                11:8 failing lane
+//   0x03        WORDS    r       words counted since count clear (saturates)
+//   0x04        LOCKED   r       lane l's DLL lock in bit l
+//   0x05        TTIME    r       word clocks of the last training
+//   0x06        DSKFAIL  r       lane l's deskew failed (no passing code, or errors at its code)
+//   0x20 + l    CODES_l  r       lane l: 6:0 DAC code, 13:8 PI code
+//   0x30 + l    ERRS_l   r       lane l: payload words in error since count clear (saturates)
+//   0x40 + l    ALIGN_l  r       lane l: 3:0 bit-slip, 4 capture on the falling edge, 13:8 length
+//                                of the chosen pass window (PI codes, modulo 32)
+module regs #(
+  parameter int LANES = 16
+) (
+  input  logic                 clk,      // word clock
+  input  logic                 rst,      // active high
+  input  logic [7:0]           addr,
+  input  logic                 we,
+  input  logic [15:0]          wdata,
+  output logic [15:0]          rdata,
+  // control
+  output logic                 start,    // one-clock pulse
+  output logic                 freeze,
+  output logic                 manual,
+  output logic                 cnt_clr,  // one-clock pulse
+  output logic                 realign,  // one-clock pulse
+  output logic [6:0]           man_dac,
+  output logic [5:0]           man_pi,
+  // status
+  input  logic [LANES-1:0]     locked,
+  input  logic [LANES-1:0]     dsk_fail,
+  input  logic                 trained,
+  input  logic                 busy,
+  input  logic [3:0]           fail_code,
+  input  logic [3:0]           fail_lane,
+  input  logic [15:0]          words,
+  input  logic [15:0]          train_clks,
+  input  logic [LANES*7-1:0]   dac_code,
+  input  logic [LANES*6-1:0]   pi_code,
+  input  logic [LANES*16-1:0]  err_cnt,
+  input  logic [LANES*4-1:0]   slip,
+  input  logic [LANES-1:0]     edge_fall,
+  input  logic [LANES*6-1:0]   win_len
+);
+
+  always_ff @(posedge clk or posedge rst)
+    if (rst) begin
+      start <= 1'b0;  cnt_clr <= 1'b0;  realign <= 1'b0;  freeze <= 1'b0;  manual <= 1'b0;
+      man_dac <= 7'd0;  man_pi <= 6'd0;
+    end else begin
+      start   <= we && addr == 8'h00 && wdata[0];
+      cnt_clr <= we && addr == 8'h00 && wdata[3];
+      realign <= we && addr == 8'h00 && wdata[4];
+      if (we && addr == 8'h00) begin
+        freeze <= wdata[1];
+        manual <= wdata[2];
+      end
+      if (we && addr == 8'h01) begin
+        man_dac <= wdata[6:0];
+        man_pi  <= wdata[13:8];
+      end
+    end
+
+  logic [15:0] rd;
+  logic [3:0]  page, l;
+  assign page = addr[7:4];
+  assign l    = addr[3:0];
+  always_comb begin
+    rd = 16'h0;
+    case (page)
+      4'h0:
+        case (l)
+          4'h0: rd = {12'h0, 1'b0, manual, freeze, 1'b0};
+          4'h1: rd = {2'b00, man_pi, 1'b0, man_dac};
+          4'h2: rd = {4'h0, fail_lane, fail_code, 1'b0, busy, trained, &locked};
+          4'h3: rd = words;
+          4'h4: rd = 16'(locked);
+          4'h5: rd = train_clks;
+          4'h6: rd = 16'(dsk_fail);
+          default: rd = 16'h0;
+        endcase
+      4'h2: if (int'(l) < LANES) rd = {2'b00, pi_code[l*6 +: 6], 1'b0, dac_code[l*7 +: 7]};
+      4'h3: if (int'(l) < LANES) rd = err_cnt[l*16 +: 16];
+      4'h4: if (int'(l) < LANES) rd = {2'b00, win_len[l*6 +: 6], 3'b000, edge_fall[l], slip[l*4 +: 4]};
+      default: rd = 16'h0;
+    endcase
+  end
+
+  always_ff @(posedge clk or posedge rst)
+    if (rst) rdata <= 16'h0;
+    else     rdata <= rd;
+
+endmodule

@@ -1,0 +1,107 @@
+// retime_2to1: one lane's 8-bit groups from its own clock (clk250_lane) into the common 250 MHz
+// domain, the 2:1 stage into 16-bit words, bit-slip 0..15 and the word register on clk125.
+//
+// Lane interface (spice/lane.spice header): q[0] = o0 ... q[7] = e3, the eight bits of a group in
+// time order, q[0] first. The odd bits load on clk250_lane's rising edge and the even bits one UI
+// later (clk4b); all eight are stable from about 1 UI plus the load delay after that edge until the
+// next rising edge, about 3.5 ns of the 4 ns period.
+//
+// Capture edge (design review F7; second review, case 1). clk250_lane has the common clock's
+// frequency but a phase set by the PI code and the lane divider's start state, which the code does
+// not tell. A flop on clk250q (the common clock delayed by a quarter period, 1 ns) samples
+// clk250_lane. A 1 means clk250_lane rose within the 2 ns before that instant, i.e. its rising edge
+// lies in (-1, +1] ns around clk250's rising edge: the group is then captured on clk250's falling
+// edge, 1..3 ns after clk250_lane rose. A 0 puts the rising edge in (+1, +3] ns: capture on clk250's
+// rising edge, again 1..3 ns after it. Either way the capture lies at least 0.35 ns clear of the data
+// change at +0.15..+0.65 ns. The sample passes two flops on clk250 and loads the edge choice only on
+// `pick`, which deskew raises two word clocks after every PI code load, before the code's checked
+// words. The demux load delay moves the data window by about 0.15 ns; correcting the quarter-period
+// clock for it is the common clock block's part (clk250q arrives here as given).
+//
+// Word assembly. hist holds the last four groups, hist[0] oldest. On each clk125 edge (coincident
+// with every second clk250 rising edge) the word register takes hist[slip +: 16], bit 0 first.
+//
+// Alignment. While align_en is high, every clk125 edge searches hist for MARKER at offsets 0..15.
+// A find at an offset other than slip moves slip there; a find at slip sets `aligned`.
+module retime_2to1 import rx_pkg::*; (
+  input  logic        clk250,       // common 250 MHz (forwarded clock / 4)
+  input  logic        clk250q,      // common 250 MHz, 90 degrees (1 ns) later
+  input  logic        clk125,       // word clock, rising edges on clk250's rising edges
+  input  logic        rst250,       // reset, active high, released on clk250
+  input  logic        rst125,       // reset, active high, released on clk125
+  input  logic [7:0]  q,            // the lane's group, q[0] first in time
+  input  logic        clk250_lane,  // the lane's load clock (clk4), sampled here as data
+  input  logic        pick,         // clk125: load the capture-edge choice from the sample
+  input  logic        align_en,     // clk125: search the marker and set the bit-slip
+  output logic [15:0] word,         // word register, bit 0 first in time
+  output logic        aligned,      // marker found twice at the same offset
+  output logic [3:0]  slip,         // bit-slip in use
+  output logic        edge_fall     // 1: groups captured on clk250's falling edge
+);
+
+  // quarter-period sample of the lane clock, then two flops into clk250 (it can go metastable
+  // when clk250_lane's edge sits on clk250q's; either edge choice is then 1 ns clear of the data)
+  logic smp_q, smp_s1, smp_s2;
+  always_ff @(posedge clk250q or posedge rst250)
+    if (rst250) smp_q <= 1'b0;
+    else        smp_q <= clk250_lane;
+
+  always_ff @(posedge clk250 or posedge rst250)
+    if (rst250) begin
+      smp_s1    <= 1'b0;
+      smp_s2    <= 1'b0;
+      edge_fall <= 1'b0;
+    end else begin
+      smp_s1 <= smp_q;
+      smp_s2 <= smp_s1;
+      if (pick) edge_fall <= smp_s2;
+    end
+
+  // capture on the falling edge, handed to the rising edge 2 ns later
+  logic [7:0] cap_f;
+  always_ff @(negedge clk250 or posedge rst250)
+    if (rst250) cap_f <= 8'h00;
+    else        cap_f <= q;
+
+  // group register (rising-edge capture or the falling-edge copy) and the 2:1 history
+  logic [7:0]  grp;
+  logic [31:0] hist;
+  always_ff @(posedge clk250 or posedge rst250)
+    if (rst250) begin
+      grp  <= 8'h00;
+      hist <= 32'h0;
+    end else begin
+      grp  <= edge_fall ? cap_f : q;
+      hist <= {grp, hist[31:8]};   // newest group into bits 31:24, bit order in time kept
+    end
+
+  // marker search over the 16 offsets of the history
+  logic       mk_hit;
+  logic [3:0] mk_off;
+  always_comb begin
+    mk_hit = 1'b0;
+    mk_off = 4'd0;
+    for (int s = 15; s >= 0; s--)
+      if (hist[s +: 16] == MARKER) begin
+        mk_hit = 1'b1;
+        mk_off = 4'(s);
+      end
+  end
+
+  always_ff @(posedge clk125 or posedge rst125)
+    if (rst125) begin
+      word    <= 16'h0;
+      slip    <= 4'd0;
+      aligned <= 1'b0;
+    end else begin
+      word <= hist[slip +: 16];
+      if (align_en && mk_hit) begin
+        if (mk_off == slip) aligned <= 1'b1;
+        else begin
+          slip    <= mk_off;
+          aligned <= 1'b0;
+        end
+      end else if (!align_en) aligned <= 1'b0;
+    end
+
+endmodule

@@ -1,0 +1,119 @@
+// lane_standin: one receiver lane's analog side for the logic bench, from the model's tables.
+//
+// Far end: far_end_pkg's stream (PRBS7 words with a marker every MK_PERIOD words).
+//
+// Lane clock: clk_lane (clk4) rises at TOFF + 4000 g + P ps for group g, where P is the lane's
+// unwrapped phase: at start P = clkdly + code * 15.625 + k * 1000 (k = the divider's start state,
+// from the bench's seed). A one-LSB change of the PI code moves P by one LSB (the ring is a circle:
+// 63 -> 0 is one LSB later); a larger jump is taken to make a runt edge at ck: P moves to the new
+// code with a new divider state k from the lane's generator.
+// Group g holds the bits sampled at the eight ck / ckb edges before its load, in time order
+// (q[0] = o0 ... q[7] = e3): bit n_j = 8 g + j + base + floor((P - clkdly - centre * 15.625 + 250)
+// / 500), i.e. the code of the model's eye centre samples the middle of a bit and codes 16 away
+// sample its edges; `base` sets the lane's word offset. The odd bits (q0 q2 q4 q6) load 150 ps after
+// the rise of clk_lane and the even bits one UI later (the demux load delay taken as 150 ps).
+// A PI code whose bit in the pass table is 0 flips each bit with probability 1/4 (the lane's
+// fixed-seed generator).
+// DLL: `late` is the table's phase-detector bit at the DAC code the line has settled to: the code
+// reaches the phase detector LOOP_PS after it changes (DAC and line settling, about 3 tau).
+// Modes: 0 normal, 1 data stuck at 0, 2 replay: group g is rgrp[g] (the bench's
+// record), whatever the codes, 3 no word marker: the marker words go out inverted.
+`timescale 1ps/1fs
+module lane_standin import rx_pkg::*, far_end_pkg::*; #(
+  parameter int LANE    = 0,
+  parameter int LOOP_PS = 30000,
+  parameter int TOFF    = 10000,
+  parameter int NREP    = 8192      // replay bits held
+) (
+  input  logic [6:0]   dac,
+  input  logic [5:0]   pi,
+  input  logic [127:0] pd_row,
+  input  logic [63:0]  pass_row,
+  input  int           centre,
+  input  int           clkdly,
+  input  int           k0,
+  input  int           base,
+  input  int           mode,
+  output logic [7:0]   q,
+  output logic         clk_lane,
+  output logic         late
+);
+
+  // replay record (written by the bench before the lane starts): group g in rgrp[g]
+  logic [7:0] rgrp [0:NREP/8-1];
+  int nrgrp = 0;
+
+  // loop delay of the DAC and line, then the phase detector's table
+  logic [6:0] dac_d = 7'd0;
+  always @(dac) dac_d <= #(LOOP_PS) dac;
+  always @* late = pd_row[dac_d];
+
+  // fixed-seed generator of the lane: xorshift32
+  logic [31:0] rs = 32'h1234_5678 ^ (32'(LANE) * 32'h9E37_79B9);
+  function automatic logic [31:0] xs(input logic [31:0] x);
+    x ^= x << 13;  x ^= x >> 17;  x ^= x << 5;
+    return x;
+  endfunction
+
+  // times and phases in units of 1/64 ps (one PI LSB = 1000 units), so no real arithmetic and no
+  // system calls in the loop; `now` follows the simulation time of this process
+  localparam longint U = 64;
+  longint P, t_next, now, pn;
+  int  g, code_prev, d, k, n0;
+  logic [7:0] grp;
+  logic [3:0] qo, qe;                // odd bits q0 q2 q4 q6, even bits q1 q3 q5 q7
+  assign q = {qe[3], qo[3], qe[2], qo[2], qe[1], qo[1], qe[0], qo[0]};
+
+  initial begin
+    qo = 4'h0;  qe = 4'h0;  clk_lane = 1'b0;  g = 0;
+    #1;
+    now = U;
+    k = k0;
+    P = clkdly * U + pi * 1000 + k * 1000 * U;
+    code_prev = pi;
+    forever begin
+      // follow the PI code
+      if (pi != code_prev) begin
+        d = (int'(pi) - code_prev + 96) % 64 - 32;            // -32..31, the short way
+        if (d == 1 || d == -1) P = P + d * 1000;
+        else begin                                            // runt edge: new divider state
+          rs = xs(rs);  k = rs % 4;
+          pn = clkdly * U + pi * 1000 + k * 1000 * U;
+          while (pn <= P - 2000 * U) pn = pn + 4000 * U;
+          while (pn > P + 2000 * U)  pn = pn - 4000 * U;
+          P = pn;
+        end
+        code_prev = pi;
+      end
+      t_next = (TOFF + 4000 * longint'(g)) * U + P;
+      if (t_next < now + 100 * U) g = g + 1;                  // the edge moved into the past
+      else begin
+        #((t_next - now) / 64.0);
+        now = t_next;
+        clk_lane = 1'b1;
+        // bit index: floor((P - clkdly - centre * LSB + 250 ps) / 500 ps), kept positive by +8 bits
+        n0 = 8 * g + base - 8 + int'((P - clkdly * U - centre * 1000 + 250 * U + 8 * 500 * U)
+                                     / (500 * U));
+        if (mode == 2)      grp = (g < nrgrp) ? rgrp[g] : 8'h00;
+        else if (mode == 1) grp = 8'h00;
+        else begin
+          grp = far_bits8(n0);
+          if (mode == 3)                                   // marker words sent inverted
+            for (int j = 0; j < 8; j++)
+              if ((((n0 + j) >> 4) & (MK_PERIOD - 1)) == 0) grp[j] = !grp[j];
+          if (!pass_row[pi]) begin                         // failing code: each bit flips, p = 1/4
+            rs = xs(rs);
+            grp = grp ^ (rs[7:0] & rs[15:8]);
+          end
+        end
+        qo <= #150 {grp[6], grp[4], grp[2], grp[0]};
+        qe <= #650 {grp[7], grp[5], grp[3], grp[1]};
+        #2000;
+        now = now + 2000 * U;
+        clk_lane = 1'b0;
+        g = g + 1;
+      end
+    end
+  end
+
+endmodule

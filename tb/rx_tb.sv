@@ -1,0 +1,494 @@
+// rx_tb: self-checking bench of rx_top with 16 lane stand-ins reading the model's tables.
+//
+// Plusargs: +tables=DIR (pd_late.mem, pass.mem, centre.mem, clkdly.mem, dac_lock.mem)
+//           +case=NAME  train    training on the tables as they are (tb/train.py)
+//                       normal   training, lane 5's pass map turned to straddle 31/0, lane 12's
+//                                with two equal windows, payload after the word marker at every
+//                                bit offset, then lane 3 without marker: alignment time-out
+//                       pinlow | pinhigh   a DLL pinned at a rail: range failure
+//                       nocode   lane 6 without a passing code, lane 11 stuck at 0
+//                       replay   a record of lane groups through retime and checker
+//                       resetx   outputs after reset
+//           +groups=FILE (replay: one group a line, eight 0/1 characters q0..q7, '#' comments)
+//           +trace=FILE  (train, normal: lane 0's DAC code, PI code, lock and done a word clock, CSV)
+// Prints "CHECK PASS|FAIL <case> <what> <detail>", "FIG <name> = <value>" and, last, "END <case>".
+// Clocks (ideal): clk250 rises at 2 + 4 m ns, clk250q 1 ns later, clk125 with every second clk250
+// rising edge. Lane stand-ins: divider start state k per lane and corruption from fixed seeds.
+`timescale 1ps/1fs
+module rx_tb;
+  import rx_pkg::*, far_end_pkg::*;
+
+  localparam int LANES = 16;
+  int MAXWC = 4500;                  // word clocks a training may take before the bench gives up (+maxwc=N)
+
+  // ---------------------------------------------------------------- clocks, DUT
+  logic clk250 = 0, clk250q = 0, clk125 = 0, reset = 1;
+  initial begin #2000; forever begin clk250  = 1; #2000; clk250  = 0; #2000; end end
+  initial begin #3000; forever begin clk250q = 1; #2000; clk250q = 0; #2000; end end
+  initial begin #2000; forever begin clk125  = 1; #4000; clk125  = 0; #4000; end end
+
+  logic [LANES*8-1:0]  q;
+  logic [LANES-1:0]    clk_lane, late;
+  logic [LANES*7-1:0]  dac_code;
+  logic [LANES*6-1:0]  pi_code;
+  logic [LANES*16-1:0] rx_word;
+  logic                rx_valid, trained;
+  logic [3:0]          fail_code;
+  logic [7:0]          reg_addr = 8'h00;
+  logic                reg_we = 1'b0;
+  logic [15:0]         reg_wdata = 16'h0, reg_rdata;
+
+  rx_top #(.LANES(LANES)) dut (
+    .clk250, .clk250q, .clk125, .reset, .q, .clk250_lane(clk_lane), .late,
+    .dac_code, .pi_code, .rx_word, .rx_valid, .trained, .fail_code,
+    .reg_addr, .reg_we, .reg_wdata, .reg_rdata
+  );
+
+  // ---------------------------------------------------------------- tables and lane set-up
+  logic [127:0] pd_tab   [0:LANES-1];
+  logic [63:0]  pass_tab [0:LANES-1];
+  logic [7:0]   cen_tab  [0:LANES-1];
+  logic [11:0]  dly_tab  [0:LANES-1];
+  logic [7:0]   lock_tab [0:LANES-1];
+
+  logic [127:0] pd_l   [0:LANES-1];
+  logic [63:0]  pass_l [0:LANES-1];
+  int centre_l [0:LANES-1];
+  int clkdly_l [0:LANES-1];
+  int k_l      [0:LANES-1];
+  int base_l   [0:LANES-1];
+  int mode_l   [0:LANES-1];
+
+  initial far_init();   // the far end's stream, before the lanes start
+
+  for (genvar l = 0; l < LANES; l++) begin : g_lane
+    lane_standin #(.LANE(l)) u_lane (
+      .dac(dac_code[7*l +: 7]), .pi(pi_code[6*l +: 6]), .pd_row(pd_l[l]), .pass_row(pass_l[l]),
+      .centre(centre_l[l]), .clkdly(clkdly_l[l]), .k0(k_l[l]), .base(base_l[l]), .mode(mode_l[l]),
+      .q(q[8*l +: 8]), .clk_lane(clk_lane[l]), .late(late[l])
+    );
+  end
+
+  // ---------------------------------------------------------------- results
+  string case_name, tables, groups_file, trace_file;
+  int failures = 0, checks = 0;
+
+  task automatic check(input bit ok, input string what, input string detail);
+    checks++;
+    if (!ok) failures++;
+    $display("CHECK %s %s %s %s", ok ? "PASS" : "FAIL", case_name, what, detail);
+  endtask
+
+  task automatic fig(input string name, input longint value);
+    $display("FIG %s = %0d", name, value);
+  endtask
+
+  // bench's seed generator (xorshift32), for k and the lanes' set-up
+  logic [31:0] seed = 32'hC0FF_EE01;
+  function automatic int draw(input int n);
+    seed ^= seed << 13;  seed ^= seed >> 17;  seed ^= seed << 5;
+    return seed % n;
+  endfunction
+
+  // ---------------------------------------------------------------- register port
+  task automatic reg_write(input logic [7:0] a, input logic [15:0] d);
+    @(negedge clk125);
+    reg_addr = a;  reg_wdata = d;  reg_we = 1'b1;
+    @(negedge clk125);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic reg_read(input logic [7:0] a, output logic [15:0] d);
+    @(negedge clk125);
+    reg_addr = a;  reg_we = 1'b0;
+    @(negedge clk125);
+    @(negedge clk125);
+    d = reg_rdata;
+  endtask
+
+  function automatic int mod32dist(input int a, input int b);
+    int d;
+    d = ((a - b) % 32 + 32) % 32;
+    return (d > 16) ? 32 - d : d;
+  endfunction
+
+  // ---------------------------------------------------------------- training and its checks
+  int lock_wc, end_wc;
+  integer trace_fd = 0;
+
+  task automatic train(output int wc_end);
+    int wc;
+    lock_wc = -1;
+    reg_write(8'h00, 16'h0001);
+    wc = 0;
+    while (wc < MAXWC && !trained && fail_code == FAIL_NONE) begin
+      @(posedge clk125);
+      #1;
+      wc++;
+      if (lock_wc < 0 && &dut.locked) lock_wc = wc;
+      if (trace_fd != 0)
+        $fwrite(trace_fd, "%0d,%0d,%0d,%0d,%0d\n", wc, dac_code[6:0], pi_code[5:0],
+                dut.locked[0], trained);
+    end
+    wc_end = wc;
+  endtask
+
+  // codes after training, against the model's tables
+  task automatic check_codes();
+    logic [15:0] d;
+    int dac, pic;
+    for (int l = 0; l < LANES; l++) begin
+      reg_read(8'h20 + 8'(l), d);
+      dac = d[6:0];  pic = d[13:8];
+      check(dac >= int'(lock_tab[l]) - 1 && dac <= int'(lock_tab[l]) + 1,
+            $sformatf("lane%0d_dac_code", l),
+            $sformatf("trained %0d, model %0d (+-1)", dac, lock_tab[l]));
+      check(mod32dist(pic, centre_l[l]) <= 2, $sformatf("lane%0d_pi_code", l),
+            $sformatf("trained %0d, model centre %0d (+-2 modulo 32)", pic, centre_l[l]));
+      fig($sformatf("dac_code_lane%0d", l), dac);
+      fig($sformatf("pi_code_lane%0d", l), pic);
+    end
+  endtask
+
+  // delivered payload against the words sent, every lane; leaves the lanes' bit-slips in slips
+  int slips [0:LANES-1];
+  task automatic check_payload(input string tag);
+    logic [15:0] got [0:LANES-1][0:139];
+    logic [15:0] d;
+    int m, i0, bad, cmp, ok_lanes;
+    reg_write(8'h00, 16'h0008);                    // count clear
+    for (int w = 0; w < 140; w++) begin
+      @(posedge clk125);
+      #1;
+      for (int l = 0; l < LANES; l++) got[l][w] = rx_word[16*l +: 16];
+    end
+    ok_lanes = 0;
+    for (int l = 0; l < LANES; l++) begin
+      reg_read(8'h40 + 8'(l), d);
+      slips[l] = d[3:0];
+      m = -1;
+      for (int w = 0; w < 64 && m < 0; w++) if (got[l][w] == MARKER) m = w;
+      bad = 0;  cmp = 0;  i0 = -1;
+      if (m >= 0) begin
+        // which of the far end's markers: the one whose next payload word matches
+        for (int f = 0; f < 400 && i0 < 0; f++)
+          if (far_word(f * MK_PERIOD + 1) == got[l][m + 1] &&
+              far_word(f * MK_PERIOD + 2) == got[l][m + 2]) i0 = f * MK_PERIOD;
+        if (i0 >= 0)
+          for (int j = 1; j <= MK_PERIOD && m + j < 140; j++) begin
+            cmp++;
+            if (got[l][m + j] != far_word(i0 + j)) bad++;
+          end
+      end
+      if (m >= 0 && i0 >= 0 && bad == 0 && cmp == MK_PERIOD) ok_lanes++;
+      else $display("NOTE %s lane %0d: marker at word %0d, frame %0d, %0d of %0d words differ",
+                    tag, l, m, i0, bad, cmp);
+    end
+    check(ok_lanes == LANES, {tag, "_payload"},
+          $sformatf("%0d of %0d lanes deliver the 64 words after a marker as sent", ok_lanes, LANES));
+    reg_read(8'h03, d);
+    begin
+      int errs;
+      logic [15:0] e;
+      errs = 0;
+      for (int l = 0; l < LANES; l++) begin reg_read(8'h30 + 8'(l), e); errs += e; end
+      check(errs == 0 && d > 16'd64, {tag, "_checker"},
+            $sformatf("%0d checker errors in %0d words on 16 lanes", errs, d));
+    end
+  endtask
+
+  // ---------------------------------------------------------------- replay record
+  task automatic load_replay(output int nbits, output int ngroups);
+    integer fd, r;
+    string line;
+    bit rec [0:8191];
+    bit ext [0:8191];
+    int n, pre, post, total;
+    n = 0;  ngroups = 0;
+    fd = $fopen(groups_file, "r");
+    if (fd == 0) begin
+      $display("ERROR cannot open groups file %s", groups_file);
+      $finish(2);
+    end
+    while (!$feof(fd)) begin
+      line = "";
+      r = $fgets(line, fd);
+      if (r == 0) break;
+      while (line.len() > 0 && (line[line.len()-1] == "\n" || line[line.len()-1] == "\r" ||
+                                line[line.len()-1] == " "))
+        line = line.substr(0, line.len() - 2);
+      if (line.len() == 0 || line[0] == "#") continue;
+      if (line.len() != 8) begin
+        $display("ERROR groups file line '%s' is not eight 0/1 characters", line);
+        $finish(2);
+      end
+      for (int j = 0; j < 8; j++) begin
+        if (line[j] != "0" && line[j] != "1") begin
+          $display("ERROR groups file line '%s' is not eight 0/1 characters", line);
+          $finish(2);
+        end
+        rec[n++] = (line[j] == "1");
+      end
+      ngroups++;
+    end
+    $fclose(fd);
+    if (ngroups < 4) begin
+      $display("ERROR groups file %s holds %0d groups", groups_file, ngroups);
+      $finish(2);
+    end
+    // the record, with PRE bits before and POST after continued from its own first and last seven
+    // bits by the PRBS7 recurrence (b[n] = b[n-6] ^ b[n-7], and backwards b[n-7] = b[n] ^ b[n-6]):
+    // the checker then runs across the record's start and end, and a wrong bit or order anywhere
+    // in the record breaks the recurrence at the record's own bits
+    pre = 1024;  post = 512;  total = pre + n + post;
+    if (total > 8192) begin
+      $display("ERROR groups file %s: %0d groups, at most %0d", groups_file, ngroups, (8192 - 1536) / 8);
+      $finish(2);
+    end
+    for (int i = 0; i < n; i++) ext[pre + i] = rec[i];
+    // (pre is 1024 bits, 128 groups: the record enters after reset, set-up and the checker's fill)
+    for (int i = pre - 1; i >= 0; i--) ext[i] = ext[i + 7] ^ ext[i + 1];
+    for (int i = pre + n; i < total; i++) ext[i] = ext[i - 6] ^ ext[i - 7];
+    for (int i = 0; i < total / 8; i++)
+      for (int j = 0; j < 8; j++) g_lane[0].u_lane.rgrp[i][j] = ext[8 * i + j];
+    g_lane[0].u_lane.nrgrp = total / 8;
+    nbits = n;
+  endtask
+
+  // ---------------------------------------------------------------- main
+  localparam int C_NORMAL = 0, C_TRAIN = 1, C_PINLOW = 2, C_PINHIGH = 3, C_NOCODE = 4,
+                 C_REPLAY = 6, C_RESETX = 7;
+  int cid;
+  function automatic int case_id(input string n);
+    if (n == "normal")  return C_NORMAL;
+    if (n == "train")   return C_TRAIN;
+    if (n == "pinlow")  return C_PINLOW;
+    if (n == "pinhigh") return C_PINHIGH;
+    if (n == "nocode")  return C_NOCODE;
+    if (n == "replay")  return C_REPLAY;
+    if (n == "resetx")  return C_RESETX;
+    return -1;
+  endfunction
+
+  initial begin
+    int wc;
+    logic [15:0] d;
+    bit tables_ok;
+
+    if (!$value$plusargs("case=%s", case_name)) case_name = "normal";
+    cid = case_id(case_name);
+    void'($value$plusargs("maxwc=%d", MAXWC));
+    if (cid < 0) begin
+      $display("ERROR unknown case %s", case_name);
+      $finish(2);
+    end
+    if (!$value$plusargs("tables=%s", tables)) begin
+      $display("ERROR no +tables=DIR");
+      $finish(2);
+    end
+    $readmemh({tables, "/pd_late.mem"}, pd_tab);
+    $readmemh({tables, "/pass.mem"}, pass_tab);
+    $readmemh({tables, "/centre.mem"}, cen_tab);
+    $readmemh({tables, "/clkdly.mem"}, dly_tab);
+    $readmemh({tables, "/dac_lock.mem"}, lock_tab);
+    tables_ok = 1;
+    for (int l = 0; l < LANES; l++)
+      if ($isunknown(pd_tab[l]) || $isunknown(pass_tab[l]) || $isunknown(cen_tab[l]) ||
+          $isunknown(dly_tab[l]) || $isunknown(lock_tab[l]) || cen_tab[l] > 31 ||
+          dly_tab[l] > 999 || lock_tab[l] > 127)
+        tables_ok = 0;
+    if (!tables_ok) begin
+      $display("ERROR tables in %s missing, short or out of range", tables);
+      $finish(2);
+    end
+
+    // lanes as the tables give them; divider start states and word offsets from the seed
+    for (int l = 0; l < LANES; l++) begin
+      pd_l[l] = pd_tab[l];  pass_l[l] = pass_tab[l];
+      centre_l[l] = cen_tab[l];  clkdly_l[l] = dly_tab[l];
+      k_l[l] = draw(4);  base_l[l] = 16 + draw(16);  mode_l[l] = 0;
+    end
+
+    case (cid)
+      C_NORMAL: begin
+        // lane 5's map turned so that its window straddles 31/0 (design review F9): its centre
+        // moves to code 0
+        int r;
+        r = (32 - centre_l[5]) % 32;
+        if (r != 0) pass_l[5] = (pass_tab[5] << r) | (pass_tab[5] >> (64 - r));
+        centre_l[5] = 0;
+        // lane 12: two equal windows, codes 3..8 and 19..24 (and +32): the tie goes to the lower
+        // start, centre 3 + (6 - 1) / 2 = 5
+        pass_l[12] = 64'h01F8_01F8_01F8_01F8;
+        centre_l[12] = 5;
+      end
+      C_PINLOW:  pd_l[3] = {128{1'b1}};       // late at every code: line slower than T/2 at code 0
+      C_PINHIGH: pd_l[9] = {128{1'b0}};       // never late: line faster than T/2 at code 127
+      C_NOCODE: begin
+        pass_l[6] = 64'h0;                    // no PI code passes
+        mode_l[11] = 1;                       // data stuck at 0 (second review, case 3)
+      end
+      C_REPLAY:  mode_l[0] = 2;
+      default: ;
+    endcase
+
+    if (cid == C_REPLAY) begin
+      int nbits, ngroups;
+      if (!$value$plusargs("groups=%s", groups_file)) begin
+        $display("ERROR replay needs +groups=FILE");
+        $finish(2);
+      end
+      load_replay(nbits, ngroups);
+      fig("replay_groups", ngroups);
+    end
+
+    #100_000.0 reset = 0;
+    repeat (20) @(posedge clk125);
+
+    case (cid)
+      C_RESETX: begin
+        // read every register address while the monitor below watches the outputs; it ends the run
+        for (int a = 0; a < 80; a++) begin
+          @(negedge clk125);
+          reg_addr = 8'(a);
+        end
+        #1_000_000.0;
+      end
+
+      C_NORMAL, C_TRAIN: begin
+        if ($value$plusargs("trace=%s", trace_file)) begin
+          trace_fd = $fopen(trace_file, "w");
+          $fwrite(trace_fd, "word_clock,dac_code,pi_code,locked,done\n");
+        end
+        train(wc);
+        if (trace_fd != 0) $fclose(trace_fd);
+        reg_read(8'h05, d);
+        fig("train_word_clocks", d);
+        fig("lock_word_clocks", lock_wc);
+        fig("failure_code", fail_code);
+        check(trained && fail_code == FAIL_NONE, "trained",
+              $sformatf("trained %0d, failure code %0d after %0d word clocks", trained, fail_code, wc));
+        check(lock_wc > 0 && lock_wc <= 400, "lock_time",
+              $sformatf("all 16 DLLs locked at word clock %0d (plan <= 400)", lock_wc));
+        check(d > 0 && d <= 4096, "train_time", $sformatf("%0d word clocks (limit 4096)", d));
+        check_codes();
+        if (trained) begin
+          check_payload("align0");
+          if (cid == C_NORMAL) begin
+            // every lane's stream one bit later a round, until the marker has been found at
+            // every bit-slip 0..15 (on some lane), each round's payload compared
+            int slips_met, r;
+            slips_met = 0;
+            for (int l = 0; l < LANES; l++) slips_met |= 1 << slips[l];
+            r = 0;
+            while (slips_met != 16'hFFFF && r < 16) begin
+              r++;
+              for (int l = 0; l < LANES; l++) base_l[l] = base_l[l] + 1;
+              reg_write(8'h00, 16'h0010);
+              wc = 0;
+              while (wc < 400 && !(trained && wc > 2)) begin @(posedge clk125); #1; wc++; end
+              check(trained && fail_code == FAIL_NONE, $sformatf("realign%0d", r),
+                    $sformatf("aligned after %0d word clocks, failure code %0d", wc, fail_code));
+              check_payload($sformatf("align%0d", r));
+              for (int l = 0; l < LANES; l++) slips_met |= 1 << slips[l];
+            end
+            check(slips_met == 16'hFFFF, "marker_offsets",
+                  $sformatf("bit-slips met %04h after %0d realigns (all 16 wanted)", slips_met, r));
+            // lane 3 stops sending the marker: a realign ends in the alignment time-out
+            mode_l[3] = 3;
+            reg_write(8'h00, 16'h0010);
+            wc = 0;
+            while (wc < 400 && fail_code == FAIL_NONE) begin @(posedge clk125); #1; wc++; end
+            reg_read(8'h02, d);
+            check(fail_code == FAIL_ALIGN_TMO && d[11:8] == 4'd3, "align_timeout",
+                  $sformatf("failure code %0d lane %0d after %0d word clocks (want %0d lane 3)",
+                            fail_code, d[11:8], wc, FAIL_ALIGN_TMO));
+          end else
+            for (int l = 0; l < LANES; l++) fig($sformatf("slip_lane%0d", l), slips[l]);
+        end
+      end
+
+      C_PINLOW, C_PINHIGH, C_NOCODE: begin
+        int want_code, want_lane;
+        case (cid)
+          C_PINLOW:  begin want_code = FAIL_RANGE_LO;  want_lane = 3;  end
+          C_PINHIGH: begin want_code = FAIL_RANGE_HI;  want_lane = 9;  end
+          default:   begin want_code = FAIL_NO_PASS;   want_lane = 6;  end
+        endcase
+        train(wc);
+        reg_read(8'h02, d);
+        fig("failure_code", fail_code);
+        check(!trained && fail_code == want_code && d[7:4] == want_code && d[11:8] == want_lane,
+              "failure_code", $sformatf("code %0d lane %0d after %0d word clocks (want %0d lane %0d)",
+                                        d[7:4], d[11:8], wc, want_code, want_lane));
+        if (cid == C_PINLOW || cid == C_PINHIGH) begin
+          reg_read(8'h20 + 8'(want_lane), d);
+          check(d[6:0] == ((cid == C_PINLOW) ? 7'd0 : 7'd127), "rail_code",
+                $sformatf("lane %0d DAC code %0d", want_lane, d[6:0]));
+          reg_read(8'h04, d);
+          check(d[want_lane] == 1'b0, "no_lock_at_rail", $sformatf("lock bits %04h", d));
+        end
+        if (cid == C_NOCODE) begin
+          // both lanes, and no other, end without a code: the lane with no passing code and the
+          // stuck lane, whose all-zero words count as errors
+          reg_read(8'h06, d);
+          check(d == 16'h0840, "no_code_lanes",
+                $sformatf("deskew failed on lanes %04h (want 6 and 11: 0840)", d));
+        end
+      end
+
+      C_REPLAY: begin
+        // manual codes: lane 0's record goes straight through retime and checker
+        reg_write(8'h01, 16'h0040);
+        reg_write(8'h00, 16'h0004);
+        wait (g_lane[0].u_lane.g >= 100);            // 800 bits into the 1024 before the record
+        reg_write(8'h00, 16'h000C);                  // manual, count clear
+        wait (g_lane[0].u_lane.g >= g_lane[0].u_lane.nrgrp - 32);   // 256 bits after it
+        reg_read(8'h30, d);
+        begin
+          logic [15:0] wds;
+          reg_read(8'h03, wds);
+          fig("replay_errors", d);
+          fig("replay_words", wds);
+          check(d == 0 && wds * 16 >= 8 * g_lane[0].u_lane.nrgrp - 1024 - 256 + 128, "replay",
+                $sformatf("%0d checker errors in %0d words across the record", d, wds));
+        end
+      end
+
+      default: ;
+    endcase
+
+    fig("failures", failures);
+    fig("checks", checks);
+    $display("END %s", case_name);
+    $finish(0);
+  end
+
+  // ---------------------------------------------------------------- reset-X monitor
+  // every output bit of rx_top, at every word clock from the second after reset to 128 after its
+  // release, while the bench reads every register address: a bit counts once if it is ever X or Z
+  initial begin
+    logic [LANES*7 + LANES*6 + LANES*16 + 1 + 1 + 4 + 16 - 1:0] outs, ever;
+    string c;
+    if (!$value$plusargs("case=%s", c)) c = "normal";
+    if (c == "resetx") begin
+      ever = '0;
+      repeat (2) @(posedge clk125);
+      while (reset) begin
+        @(negedge clk125);
+        outs = {dac_code, pi_code, rx_word, rx_valid, trained, fail_code, reg_rdata};
+        for (int i = 0; i < $bits(outs); i++) if (outs[i] === 1'bx || outs[i] === 1'bz) ever[i] = 1;
+      end
+      repeat (128) begin
+        @(negedge clk125);
+        outs = {dac_code, pi_code, rx_word, rx_valid, trained, fail_code, reg_rdata};
+        for (int i = 0; i < $bits(outs); i++) if (outs[i] === 1'bx || outs[i] === 1'bz) ever[i] = 1;
+      end
+      fig("reset_unknowns", $countones(ever));
+      fig("output_bits", $bits(outs));
+      $display("END resetx");
+      $finish(0);
+    end
+  end
+
+endmodule

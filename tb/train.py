@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Train 16 lanes on the model's tables with the real logic (rx_top in Icarus).
+
+    python3 tb/train.py --tables DIR [--out DIR]
+
+Prints `name = number` lines: train_word_clocks, lock_word_clocks, failure_code, lane 0's dac_code
+and pi_code, and every lane's dac_code_lane<N> and pi_code_lane<N>. Writes the training trace (a
+word clock a row: lane 0's DAC code, PI code, lock, done) to OUT/train_trace.csv. Exits non-zero
+when the simulation can't be built or run; a training that fails is a failure_code, not an exit.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+import run_tb  # noqa: E402
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--tables", required=True)
+    ap.add_argument("--out", default=str(ROOT / "build/train"))
+    a = ap.parse_args()
+    out = Path(a.out).resolve()
+    tables = Path(a.tables).resolve()
+    try:
+        run_tb.check_tables(tables)
+        vvp = run_tb.build(out)
+        trace = out / "train_trace.csv"
+        _, figs = run_tb.run_case(vvp, out, "train", tables, [f"+trace={trace}"])
+        if not trace.is_file():
+            raise run_tb.RunError("no training trace written")
+    except run_tb.RunError as e:
+        print(f"train: {e}", file=sys.stderr)
+        return 1
+    needed = ["train_word_clocks", "lock_word_clocks", "failure_code"] + \
+             [f"{k}_lane{n}" for n in range(16) for k in ("dac_code", "pi_code")]
+    if figs.get("failure_code", 1) != 0:
+        needed = needed[:3]           # a failed training has no codes to report
+    missing = [k for k in needed if k not in figs]
+    if missing:
+        print(f"train: figures missing: {', '.join(missing)}", file=sys.stderr)
+        return 1
+    for k in needed[:3]:
+        print(f"{k} = {figs[k]}")
+    if figs["failure_code"] == 0:
+        print(f"dac_code = {figs['dac_code_lane0']}")
+        print(f"pi_code = {figs['pi_code_lane0']}")
+        for n in range(16):
+            print(f"dac_code_lane{n} = {figs[f'dac_code_lane{n}']}")
+        for n in range(16):
+            print(f"pi_code_lane{n} = {figs[f'pi_code_lane{n}']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,95 @@
+# model: peak-distortion budget of the lane at one corner
+
+Python with numpy only. Input: one corner's block measurements as a JSON object (MEASURE.json; every
+key, its unit and the run that gives it are listed at the top of `model/__main__.py`). Output: every
+figure as `name = number` and five tables for the logic bench.
+
+    python3 -m model MEASURE.json --tables DIR
+
+It exits non-zero, with the reason, when a key is missing or malformed or a measurement can't be
+used (a record that ends before the response has died away, a delay curve not measured at DAC codes
+0 and 127, clock phases that don't advance once round the period). Nothing is defaulted: a budget
+term with no block run yet (the slicer's offset sigma, the clock's random jitter) is an input key,
+and the model does not run without it.
+
+## Equations
+
+Times are on the far-end bit grid: a phase is (t - grid_t0) mod UI (or mod T for clocks).
+UI = 500 ps, T = 1000 ps, LSB = T/64 (specification).
+
+**Eye (pda.py).** The slicer input is taken as linear about its all-zero record: with unipolar bits,
+v(tau) = v0 + sum_k b_k h(tau + k UI) + sum_j a_j x(tau + d + j UI), h and x the victim's and the
+aggressor's single-bit responses less the all-zero record, each from its own launch, and
+d = victim launch - aggressor launch - delta. Worst-case levels over every pattern:
+
+    low1(tau)  = v0 + h(tau) + sum_{k!=0} min(0, h_k) + min_delta sum_j min(0, x_j)
+    high0(tau) = v0 +          sum_{k!=0} max(0, h_k) + max_delta sum_j max(0, x_j)
+
+The eye against a threshold band [lo, hi] is open where min(low1 - hi, lo - high0) > 0; its edges
+are the zeros of that function around its largest value, its width their distance. At the band
+vref..vref it is the interval in which no trace of any pattern sits at vref, which, when each trace
+crosses vref once per transition, is one UI less the spread of all crossing times at vref: the
+lane's eye width (one UI less the crossing spread of its PRBS7 record) measures the same thing over
+the patterns its record holds. The aggressor is a neighbouring lane on the same forwarded clock: it
+shares the victim's bit grid, so delta spans only the far end's lane-to-lane skew range; free to
+take any alignment, its spike would count against every bit and close the eye.
+
+**Clock (clocking.py).** The line's half-period delay D(c) is straight between the measured DAC
+codes; the detector reads late(c) = [D(c) > T/2 + pd_offset]; the lock code is the code with D
+nearest T/2 + pd_offset (T/2 as the detector sees it: one of the two codes the DLL settles
+between), its step D(c+1) - D(c); walk-up acquisition finds a lock only if late(0) = 0 and some
+code reads late; the DLL's residual is |pd_offset| plus that step. ck's and ckb's rising-edge
+phases against PI code are straight between the measured codes, code c + 64 being code c one period
+later; the measured INL is the largest deviation of the measured ck (ckb) phases from a line of
+slope LSB through their mean; the duty error the largest |ckb - ck - T/2|.
+
+**Sampling-phase margin (margin.py),** as the architecture defines it ("Link budget at 2 Gb/s"):
+from the ck (ckb) edge to the nearer edge of the eye at vref, negative outside the eye, less the
+slicer's aperture, worst of the two slicers. The same function serves the lane, with the lane's
+eye edges from its crossing times (`eye_from_crossings`).
+
+**Budget (budget.py).** Voltage, each side of vref: V_b = |offset| + 3 sigma_offset + kickback +
+sensitivity. Timing, each side of the sampling point: aperture, offset-to-time (half the width lost
+at the band vref -+ V_b), PI (LSB/2 + measured INL), DLL residual, duty error, 14 sigma of clock
+jitter; what is left is half the eye width less their sum. A PI code passes when the margin read on
+the eye at vref -+ V_b with that code's own ck and ckb phases (so its quantisation, interpolated
+INL and duty error are in it), less the DLL residual, the jitter term and the measured INL, is above
+zero.
+
+**Lanes and tables (lanes.py).** Lane 0 is the measured lane. Lanes 1..15 take, from the one seed
+LANE_SEED = 7, a clock-path skew uniform over [0, T) (their ck, ckb and clk250_lane come that much
+later) and a line delay offset uniform over +-8 mean DAC steps. Per lane, one line each, lane 0
+first, lowercase hex: `pd_late.mem` (32 digits, bit c = late at DAC code c), `pass.mem` (16 digits,
+bit c = PI code c passes), `centre.mem` (2 digits, the code 0..31 of the largest budgeted margin,
+worst of c and c + 32), `clkdly.mem` (3 digits, ps from the forwarded clock's reference edge, the
+bit grid's origin, to clk250_lane's rise at PI code 0, mod 1000), `dac_lock.mem` (2 digits, the DAC
+code nearest T/2 + pd_offset).
+
+## Two eyes
+
+The figures compared with the transistor lane (`model_eye_width_ui`, `model_margin_ps`, and
+`Model.at_code`) use the aggressor where its launch puts it, as in the lane's own run. The budget
+and the tables use the eye taken worst over `aggressor_extra_skew_s`.
+
+## Use from the lane bench
+
+    from model import Model, load_measure, sampling_margin, eye_from_crossings
+    model = Model(load_measure(measure_dict))
+    at = model.at_code(code)        # margin_s, eye_width_ui, eye_left_s, eye_width_s, ck/ckb phases
+    left, width = eye_from_crossings(din_crossing_times, grid_t0)          # the lane's own eye
+    lane_margin = sampling_margin(left, width, ck_phase, ckb_phase, aperture)
+
+## Figures
+
+Listed at the top of `model/__main__.py`, all with the `model_` prefix: the eye (width, left edge,
+centre, height, cursor sums at the centre), the skewed and banded eye widths, the voltage and timing
+budgets term by term, the interpolator's measured INL and duty error, the line delay at each
+measured DAC code, lock found, lock code, step and residual, lane 0's centre code with its margin,
+budgeted margin, vertical margin and passing-code count, and the 16 lanes' counts of lanes without
+a passing code or a lock.
+
+## What the model does not hold
+
+It is linear: the single-bit responses stand for every pattern, so unequal rising and falling edges
+of the far-end driver or the pad's diodes are not represented (the `model_eye` row compares it with
+the transistor lane). Its tests (`tests/test_model_*.py`) run on hand-made cases in `tests/cases/`.
