@@ -2,13 +2,15 @@
 #   make lane      the whole lane at typical: PRBS7 errors, eye, energy; writes the eye plot
 #   make test      everything CI checks: rebuild from source, own tests, signoff run, pending list
 #   make channel   regenerate channel/pkg_trace.spice from channel/fit.py (and its plot)
+#   make lane-patterns  the lane at ss with four other PRBS7 and aggressor patterns (docs/lane-patterns.md)
+#   make crossed   every block bench once at the crossed corners of benches/crossed.toml (outside CI)
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 SIGNOFF ?= signoff
 LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt
 
-.PHONY: lane test channel generated-check pytest signoff pending clean
+.PHONY: lane test channel generated-check pytest signoff pending clean lane-patterns crossed
 
 lane:
 	@mkdir -p build
@@ -43,6 +45,24 @@ pending:
 	@cat signoff/pending
 
 test: generated-check pytest signoff pending
+
+# L3: the lane at ss with four other PRBS7 start states and aggressor PRBS9 seeds than the bench's own;
+# the record (errors, eye, any failure) is docs/lane-patterns.md, written from the runs.
+LANE_PATTERNS := 0x15:0x1C7 0x2A:0x0F1 0x41:0x155 0x66:0x03A
+lane-patterns:
+	@rm -rf build/lane-patterns; mkdir -p build/lane-patterns
+	@for p in $(LANE_PATTERNS); do s=$${p%%:*}; a=$${p##*:}; \
+	  echo "lane at ss: PRBS7 start $$s, aggressor seed $$a"; \
+	  LANE_PRBS7_START=$$s LANE_AGGRESSOR_SEED=$$a $(SIGNOFF) sim signoff/lane.toml lane --corner ss \
+	    --out build/lane-patterns/$$s-$$a > build/lane-patterns/$$s-$$a.log 2>&1 || true; done
+	$(PYTHON) benches/lane.py record build/lane-patterns > docs/lane-patterns.md
+
+# Issue "Crossed corners": each block bench once at each crossing of benches/crossed.toml; the
+# printed figures go to build/crossed.txt, from which docs/crossed-corners.md is written.
+BLOCK_BENCHES := $(shell sed -n 's/^name = "\(b_[a-z0-9]*\)"/\1/p' benches/crossed.toml)
+crossed:
+	@mkdir -p build
+	$(SIGNOFF) sim benches/crossed.toml $(BLOCK_BENCHES) -j 4 --out build/crossed | tee build/crossed.txt
 
 clean:
 	rm -rf build

@@ -13,11 +13,16 @@
 * Input: CML, high level ~vdd, 0.3-0.4 V single-ended swing (common mode ~vdd-0.18 V).
 * Bias: self-biased; a poly resistor from vdd into a diode nfet sets 50 uA, the tail mirrors 2 units.
 * Current: 100 uA tail + 4 x 50 uA mirror legs + 50 uA reference, plus the inverters' C*V*f.
+* Junction geometry (every MOS device): the areas and perimeters of its drawn fingers, finger width
+* Wf = W/nf with 0.29 um of diffusion beside each gate (the rule of the kit's xschem symbols):
+* ad = int((nf+1)/2)*Wf*0.29, pd = 2*int((nf+1)/2)*(Wf+0.29), as = int((nf+2)/2)*Wf*0.29,
+* ps = 2*int((nf+2)/2)*(Wf+0.29) (um2, um) for one unit; m=N units carry mult=N beside it, so the
+* kit's mismatch is that of N units.
 
 .subckt cml2cmos inp inn ck ckb vdd vss
 XMr vbc vbc vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                      $ reference diode, one unit
 XRr vdd vbc vss sky130_fd_pr__res_high_po W=0.69 L=35.0     $ ~17 kohm: 50 uA = (vdd - Vgs)/Rref
-XMt tl vbc vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2                  $ tail 100 uA = 2 units
+XMt tl vbc vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2           $ tail 100 uA = 2 units
 XM1 dA inp tl vss sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16        $ input pair: fully switched by 0.3 V; L=0.15 for speed
 XM2 dB inn tl vss sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ input pair, other side
 XMdA dA dA vdd vdd sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ pfet diodes: Vsg ~0.8 V keeps the pair's drains near 1 V
