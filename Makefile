@@ -1,5 +1,6 @@
 # pulseringlane: receiver lane of a die-to-die link (SKY130, transistor level).
-#   make lane      the whole lane at typical: PRBS7 errors, eye, energy; writes the eye plot
+#   make lane      the whole lane at typical, trained by the logic on the model: PRBS7 errors, eye,
+#                  energy, model comparison; writes the eye and training-trace plots
 #   make test      everything CI checks: rebuild from source, own tests, signoff run, pending list
 #   make channel   regenerate channel/pkg_trace.spice from channel/fit.py (and its plot)
 #   make lane-patterns  the lane at ss with four other PRBS7 and aggressor patterns (docs/lane-patterns.md)
@@ -16,6 +17,8 @@ lane:
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/lane.toml lane --corner tt | tee build/lane_tt.txt
 	$(PYTHON) benches/plot_eye.py $(LANE_RUN)/full/full.dat docs/plots/eye_tt.png
+	$(PYTHON) benches/plot_training.py $(LANE_RUN)/train/train_trace.csv docs/plots/training_tt.png \
+	  --run "lane bench, tt, $(LANE_RUN)"
 
 channel:
 	$(PYTHON) channel/fit.py --plot
@@ -26,7 +29,9 @@ generated-check:
 	$(PYTHON) channel/fit.py
 	$(PYTHON) benches/gen/dline_tb.py > benches/dline_tb.spice
 	$(PYTHON) benches/gen/bias_dac_tb.py > benches/bias_dac_tb.spice
-	git diff --exit-code --stat -- channel/pkg_trace.spice benches/dline_tb.spice benches/bias_dac_tb.spice
+	$(PYTHON) -m model tests/cases/measure_tt.json --tables tests/cases/model_tables_tt > /dev/null
+	git diff --exit-code --stat -- channel/pkg_trace.spice benches/dline_tb.spice benches/bias_dac_tb.spice \
+	  tests/cases/model_tables_tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

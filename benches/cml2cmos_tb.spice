@@ -15,11 +15,14 @@ Xc2c inp inn ck ckb vddc 0 cml2cmos
 Cck ck 0 40f                   $ two slicer clocks, demux clock tree, divider (architecture's estimate)
 Cckb ckb 0 40f
 .tran 1p 10n
-.meas tran ck_max max v(ck) from=8n to=10n
-.meas tran ck_min min v(ck) from=8n to=10n
-.meas tran i_c2c_ua avg par('-i(Vdc)*1e6') from=8n to=10n
+* Every measure is in .control after run: a .meas line here would make batch mode run the
+* transient twice.
 .control
 run
+let ic2c = -i(Vdc)*1e6
+meas tran ck_max max v(ck) from=8n to=10n
+meas tran ck_min min v(ck) from=8n to=10n
+meas tran i_c2c_ua avg ic2c from=8n to=10n
 let vh = mean(v(vddc))/2
 meas tran ck_r1 when v(ck)=$&vh rise=1 td=8n
 meas tran ck_r2 when v(ck)=$&vh rise=2 td=8n
@@ -45,5 +48,6 @@ if sk > per/2
 end
 let ck_skew_ps = sk*1e12
 print c2c_delay_ps ck_duty_err_ps ck_ckb_rise_err_ps ck_skew_ps
+rusage all
 .endc
 .end

@@ -157,12 +157,21 @@ Xmux n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n
 Cop outp 0 15f
 Con outn 0 15f
 .tran 5p {t0+64*tc+1n}
-.meas tran mux_outp_max max v(outp) from={t0-2n} to={t0}
-.meas tran mux_outp_min min v(outp) from={t0-2n} to={t0}
-.meas tran mux_out_swing_pp pp par('v(outp)-v(outn)') from={t0-2n} to={t0}
-.meas tran i_mux_ua avg par('-i(Vdm)*1e6') from={t0} to={t0+64*tc}
+* Every measure is in .control after run: a .meas line here would make batch mode run the
+* transient twice.
 .control
 run
+let t0 = 4e-9
+let tc = 3e-9
+let tq = t0 - 2e-9
+let tend = t0 + 64*tc
+let dd = v(outp) - v(outn)
+let imux = -i(Vdm)*1e6
+* output levels and swing at code 0, before the first code change; supply current over all codes
+meas tran mux_outp_max max v(outp) from=$&tq to=$&t0
+meas tran mux_outp_min min v(outp) from=$&tq to=$&t0
+meas tran mux_out_swing_pp pp dd from=$&tq to=$&t0
+meas tran i_mux_ua avg imux from=$&t0 to=$&tend
 meas tran in5_pp pp i(Vi5) from=2n to=4n
 meas tran in0_pp pp i(Vi0) from=2n to=4n
 meas tran vn5_pp pp v(n5) from=2n to=4n
@@ -170,13 +179,9 @@ meas tran vn0_pp pp v(n0) from=2n to=4n
 let node_c_off_ff = in5_pp/(2*3.14159265*1e9*vn5_pp)*1e15
 let node_c_sel_ff = in0_pp/(2*3.14159265*1e9*vn0_pp)*1e15
 print node_c_off_ff node_c_sel_ff
-let vh = 0
-let t0 = 4e-9
-let tc = 3e-9
 let per = 1e-9
 let lsb = per/64
 let ph = vector(64)
-let dd = v(outp) - v(outn)
 let k = 0
 while k < 64
   let ts = t0 + tc*k + 1e-9
@@ -216,5 +221,6 @@ let mux_dnl_max = vecmax(abs(dnl))
 let mux_inl_max = vecmax(abs(inl))
 let mux_delay_ps = mean(u - vector(64)*lsb)*1e12
 print mux_dnl_max mux_inl_max mux_delay_ps
+rusage all
 .endc
 .end

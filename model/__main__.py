@@ -51,8 +51,9 @@ grid_t0_s, folded into the period named.
                                   run over 30 mismatch seeds (no such run exists yet: the bench
                                   must give it, the model does not assume it)
   slicer_kickback_v        V      kickback at the pad, peak to peak (slicer bench at the corner)
-  slicer_sensitivity_v     V      least input overdrive the slicer resolves within its clk->q
-                                  budget (slicer bench at the corner)
+  slicer_sensitivity_v     V      least input overdrive whose decision reaches q within the
+                                  StrongARM's regeneration window, the clock's high phase (T/2)
+                                  (the lane bench's slicer deck at the corner)
   clock_jitter_rms_s       s      random jitter of ck, clk_rx to cml2cmos, rms: a noise run of the
                                   clock path at the corner (none exists yet: the bench must give it)
 

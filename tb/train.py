@@ -7,6 +7,11 @@ Prints `name = number` lines: train_word_clocks, lock_word_clocks, failure_code,
 and pi_code, and every lane's dac_code_lane<N> and pi_code_lane<N>. Writes the training trace (a
 word clock a row: lane 0's DAC code, PI code, lock, done) to OUT/train_trace.csv. Exits non-zero
 when the simulation can't be built or run; a training that fails is a failure_code, not an exit.
+
+A training that does not finish (not trained, or a failure code) has no training time: the run lets
+it go on for up to RUN_WORD_CLOCKS word clocks (+maxwc), and train_word_clocks is printed as that
+length, a lower bound above the 4096 of the train_time row, after a comment line with the failure
+code and the word clock at which the bench stopped (rx_tb ends a training at its failure code).
 """
 import argparse
 import sys
@@ -15,6 +20,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 import run_tb  # noqa: E402
+
+RUN_WORD_CLOCKS = 8192        # a training not done by then is reported as not finished
 
 
 def main():
@@ -28,23 +35,36 @@ def main():
         run_tb.check_tables(tables)
         vvp = run_tb.build(out)
         trace = out / "train_trace.csv"
-        _, figs = run_tb.run_case(vvp, out, "train", tables, [f"+trace={trace}"])
+        checks, figs = run_tb.run_case(vvp, out, "train", tables,
+                                       [f"+trace={trace}", f"+maxwc={RUN_WORD_CLOCKS}"])
         if not trace.is_file():
             raise run_tb.RunError("no training trace written")
-    except run_tb.RunError as e:
+        rows = [line for line in trace.read_text().splitlines()[1:] if line.strip()]
+    except (run_tb.RunError, OSError) as e:
         print(f"train: {e}", file=sys.stderr)
         return 1
+    trained = [ok for ok, name, _ in checks if name == "train.trained"]
+    if len(trained) != 1:
+        print("train: the bench printed no 'trained' check", file=sys.stderr)
+        return 1
+    done = trained[0] and figs.get("failure_code", 1) == 0
     needed = ["train_word_clocks", "lock_word_clocks", "failure_code"] + \
              [f"{k}_lane{n}" for n in range(16) for k in ("dac_code", "pi_code")]
-    if figs.get("failure_code", 1) != 0:
+    if not done:
         needed = needed[:3]           # a failed training has no codes to report
     missing = [k for k in needed if k not in figs]
     if missing:
         print(f"train: figures missing: {', '.join(missing)}", file=sys.stderr)
         return 1
+    if not done:
+        stopped = int(rows[-1].split(",")[0]) if rows else 0
+        print(f"# training did not finish: failure code {figs['failure_code']}, stopped at word clock "
+              f"{stopped} of the {RUN_WORD_CLOCKS} the run allows; train_word_clocks is printed as "
+              f"{RUN_WORD_CLOCKS}, a lower bound")
+        figs["train_word_clocks"] = RUN_WORD_CLOCKS
     for k in needed[:3]:
         print(f"{k} = {figs[k]}")
-    if figs["failure_code"] == 0:
+    if done:
         print(f"dac_code = {figs['dac_code_lane0']}")
         print(f"pi_code = {figs['pi_code_lane0']}")
         for n in range(16):

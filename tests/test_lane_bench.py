@@ -61,3 +61,83 @@ def test_lane_netlist_documents_odd_first_order():
     text = (ROOT / "spice/lane.spice").read_text()
     assert "xde   qe ck  clk4b q1 q3 q5 q7" in text     # even bits on odd outputs, loaded on clk4b
     assert "xdo   qo ckb clk250_lane q0 q2 q4 q6" in text
+
+
+def test_pad_eye_by_superposition_of_known_responses():
+    # a victim response that is a 1-UI box 100 ps after launch and no crosstalk: the superposed NRZ
+    # crosses vref exactly on the shifted bit grid, so the eye is 1 UI wide, centred 350 ps after T0
+    grid = np.arange(lane.PULSE_START, lane.PULSE_STOP - lane.PULSE_DT / 2, lane.PULSE_DT)
+    rel = grid - lane.PULSE_LAUNCH
+    box = ((rel >= 100e-12 - 1e-15) & (rel < 100e-12 + lane.UI - 1e-15)).astype(float)
+    m = {"victim_zero_v": [0.2] * len(grid), "victim_pulse_v": (0.2 + box).tolist(),
+         "aggressor_pulse_v": [0.2] * len(grid), "vref_v": 0.7, "response_t_start_s": lane.PULSE_START,
+         "victim_launch_s": lane.PULSE_LAUNCH}
+    width, centre = lane.pad_eye(m)
+    assert abs(width - 1.0) < 0.01
+    assert abs(centre - 350e-12) < 2e-12
+
+
+def test_pad_eye_closes_with_crosstalk_spike():
+    # an aggressor spike of 0.6 V for 50 ps right after each victim edge moves some crossings later
+    grid = np.arange(lane.PULSE_START, lane.PULSE_STOP - lane.PULSE_DT / 2, lane.PULSE_DT)
+    rel = grid - lane.PULSE_LAUNCH
+    ramp = np.clip((rel - 100e-12) / 100e-12, 0, 1) - np.clip((rel - 100e-12 - lane.UI) / 100e-12, 0, 1)
+    spike = np.where((rel > 150e-12) & (rel < 200e-12), -0.6, 0.0)
+    m = {"victim_zero_v": [0.0] * len(grid), "victim_pulse_v": ramp.tolist(), "aggressor_pulse_v": spike.tolist(),
+         "vref_v": 0.5, "response_t_start_s": lane.PULSE_START, "victim_launch_s": lane.PULSE_LAUNCH}
+    alone = dict(m, aggressor_pulse_v=[0.0] * len(grid))
+    assert lane.pad_eye(m)[0] < lane.pad_eye(alone)[0] - 0.02
+
+
+def test_recorded_groups_case_is_prbs7():
+    # the committed case for the logic bench's replay: 8 characters a line, and PRBS7 without error
+    lines = [line for line in (ROOT / "tests/cases/lane_groups_tt.txt").read_text().splitlines()
+             if not line.startswith("#")]
+    assert len(lines) >= 16 and all(len(line) == 8 and set(line) <= {"0", "1"} for line in lines)
+    got = [int(c) for line in lines for c in line]
+    sent = lane.prbs((7, 6), 7, 0x7F, 300)
+    assert min(sum(a != b for a, b in zip(got, sent[lag:])) for lag in range(127)) == 0
+
+
+def test_compare_uses_one_margin_definition_for_model_and_lane():
+    # a lane whose din crosses vref at T0 + k UI +- 20 ps (eye 460 ps, left edge at 20 ps) with ck at
+    # 250 ps and ckb at 750 ps: both 230 ps from the nearer eye edge, margin 230 ps less the aperture
+    class Stub:
+        def at_code(self, code):
+            return {"margin_s": 200e-12, "eye_width_ui": 0.9, "eye_left_s": 25e-12, "ck_phase_s": 250e-12,
+                    "ckb_phase_s": 750e-12}
+    times = [lane.T0 + k * lane.UI + (20e-12 if k % 2 else -20e-12) for k in range(40)]
+    lane_run = {"din_crossings_s": np.array(times), "ck_phase_s": 250e-12, "ckb_phase_s": 750e-12}
+    out = lane.compare(Stub(), 5, lane_run, 30e-12)
+    assert abs(out["lane_eye_width_ui"] - 0.92) < 1e-9
+    assert abs(out["lane_margin_ps"] - 200.0) < 1e-6
+    assert abs(out["model_margin_error_pct"]) < 1e-6
+    assert abs(out["model_eye_error_pct"] - 100 * 0.02 / 0.92) < 1e-6
+
+
+def test_measure_case_holds_every_model_key_and_names_its_allocations():
+    import json
+    sys.path.insert(0, str(ROOT))
+    from model.measure import LISTS, SCALARS
+    m = json.loads((ROOT / "tests/cases/measure_tt.json").read_text())
+    assert not [k for k in ["corner"] + SCALARS + LISTS if k not in m]
+    assert set(m["allocated"]) == {"slicer_offset_sigma_v", "clock_jitter_rms_s"}
+    assert all("architecture allocation, no block run" in why for why in m["allocated"].values())
+    assert "generated_by" in m
+
+
+def test_failed_training_prints_a_time_above_the_row(tmp_path):
+    # every lane's phase detector reads late from code 0: walk-up acquisition can't lock, the training
+    # fails with a failure code and train.py prints its time as the run's length, above 4096
+    import shutil
+    import subprocess
+    tables = tmp_path / "tables"
+    shutil.copytree(ROOT / "tests/cases/model_tables_tt", tables)
+    (tables / "pd_late.mem").write_text(("f" * 32 + "\n") * 16)
+    done = subprocess.run([sys.executable, str(ROOT / "tb/train.py"), "--tables", str(tables), "--out",
+                           str(tmp_path / "train")], capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line and line[0] != "#")
+    assert int(figures["failure_code"]) != 0
+    assert int(figures["train_word_clocks"]) > 4096
+    assert any(line.startswith("# training did not finish") for line in done.stdout.splitlines())

@@ -23,6 +23,26 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
 - **Swapping one block for its behavioural view broke parameters.** Cause: ngspice ignores a second
   definition of a subcircuit but then misreads the first one's parameters (`tcq=$`). Fix: the design-only
   switch LANE_BEH takes the named blocks out of the netlist before adding their behavioural views.
+- **Whole-lane deck ran its transient twice (review L4).** Cause: a `.meas` line in the netlist beside
+  `run` in `.control`: batch mode runs the analysis once for each. Fix: the measure inside `.control`
+  after `run`; the bench now fails if a deck's log shows two transient solutions.
+- **Decks carried far ends they did not use.** Cause: every deck included both channels and all four
+  drivers; the aggressor's PRBS9 edges set about 200 time points a ns in the delay-line and clock decks.
+  Fix: far ends as subcircuits placed only where used (tt, h-lane runs `base_tt` -> `after_tt`: delay-line
+  deck 171 -> 54 CPU-s, clock deck 208 -> 133 CPU-s).
+- **A 130-UI transistor pad deck served only to find an eye centre.** Fix: single-bit pulse responses
+  (victim, aggressor, zeros side by side) and superposition: 87 -> 11 CPU-s.
+- **Sparse factoring took 180 of 785 s of the whole-lane deck.** Fix: KLU (`lane_supply.cir`); every
+  crossing after 5 ns within 0.015 ps of the Sparse run, same time points and iterations, 785 -> 457 s (tt).
+- **Lane stopped at ss with another PRBS7 start state (review L3), first cause.** "Timestep too small"
+  53 fs before a bit boundary at 37 ns (start 0x15, aggressor seed 0x1C7), reported at a supply's branch.
+  Cause: the far-end driver (bench part) had no junction geometry; as the channel's reflection carried the
+  aggressor driver's output drain through 0 V, Newton failed at every step. Ruled out first, each still
+  stopping at the same instant: 5 kohm on the code sources, junctions in clk_div, KLU. Fix: ad/as/pd/ps on
+  every `tx_drv` device; the same deck then ran to its end.
+- **First compared group held start-up decisions at ss.** Cause: with the bias settle cut to 5 ns, loads
+  were read from 7 ns on; 2 errors in group 0 in two pattern runs. Fix: bits read from loads after 9 ns.
+
 
 ## Channel (channel/fit.py)
 
@@ -60,13 +80,37 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   race flipped `late`. Fix: a D latch open only while both requests are high.
 - **PD switched 28 ps before T/2 in the line.** Cause: the slow stage-3 edge passed its converter later than
   the fast clk_rx edge. Fix: clk_rx's output stage is a copy of the delay cell; now within about 6 ps.
-- **DAC step above 4 ps of line delay (4.36 ps tt, 4.86 ps ff) — open.** Attempts: span 0.234 vdd gave
+- **DAC step above 4 ps of line delay (4.36 ps tt, 4.86 ps ff) — first attempts (met at the lock later: see L6 below).** Attempts: span 0.234 vdd gave
   3.6 ps but failed the ss range; 0.30 vdd gave 4.63 ps at ff; 0.32 vdd gives 4.36/4.86 ps. Cause: the
   varactor's steep C-V under a linear DAC. Next: finer steps where the C-V is steep, or a flatter C-V
   (NMOS and PMOS varactors mixed lowered the peak slope about 15 % in a chain test).
-- **bias_gen unit current +30 % at ff — open.** A wider reference resistor did not help; it was first tried
+- **bias_gen unit current +30 % at ff — fixed later by the replica bias (L5 below).** A wider reference resistor did not help; it was first tried
   with typical resistor models, which wrongly suggested it did.
-- **vctl ripple 10 mV pp at ff — open.** A shorter decoupling device (L=10 to L=2) changed nothing.
+- **vctl ripple 10 mV pp at ff — cause found later (below).** A shorter decoupling device (L=10 to L=2) changed nothing.
+- **L5: CML swing low at ss, tail current +30 % at ff.** Cause: I = (vdd - vbn)/R, so I*R_load followed
+  vdd - vbn. Fix: a replica bias (bias_gen) holding 16*I*R_load of a 1/8-scale replica at 0.27*vdd.
+  Swing of the delay cell at tt/ss/ff 0.395/0.267/0.499 -> 0.406/0.311/0.476 V, unit current
+  49.96/38.82/65.00 -> 48.98/39.60/61.11 uA (b_dcell, b_biasgen).
+- **Replica loop without a preamp held the swing only to about 6 %.** Cause: loop gain about 1.5. Fix: a
+  preamp. **It then oscillated at ff (16 mV pp on vbn).** Cause: 10 kohm preamp loads, too much gain for
+  the vbn pole. Fix: 5 kohm loads, loop gain about 5. **The preamp at L=1 drew a kit warning at ss
+  (negative Eta0).** Fix: L=0.8.
+- **Delay-cell swing at ss stayed 0.28 V with I*R held.** Cause: at 150-155 ps a stage the output reaches
+  only about 60 % of its DC swing. Fix: input pair W=8 -> 16 (0.31 V); W=24 gave no more.
+- **L6 DAC step 4.4-4.9 ps — met at the lock code.** Attempts: W=16 pair alone gave 4.4 ps at the ff lock;
+  narrowing the span from 0.75..0.43 vdd to 0.707..0.427 vdd gave 3.72/2.82/3.82 ps a code at the lock
+  code (tt/ss/ff, b_dline), with code 0 at ss 414.5 ps (< 425) and code 127 at ff 585.8 ps (> 575).
+  Cause: the first span was 32 ps wider than ss needs. Still over 4 ps away from the lock: 4.11 ps at ff,
+  codes 84-88.
+- **vctl ripple at ff — cause found.** Each cell puts about 0.18 mA at 2 GHz on vctl; the four cancel at
+  T/8 a stage, so the ripple is small at the lock (1.49 mV pp at ff) and large where the line runs far from
+  it (8.8 mV at code 64 at ff, 92 ps a stage).
+- **clk_rx duty error with unequal input edges 7.4 -> 12.5 ps after the W=16 stage 2.** Cause: the wider
+  stage-2 gates slow stage 1 (the input itself carries 10.5 ps). A stage 1 of 8 units gave 11.9 ps; not kept.
+- **Phase detector misreads a 0.2 V slow input — open.** Cause: its converter's gain is too low at that
+  swing: after L1 b_dllpd at tt reads early even 50 ps late in that case (fc peaks at 1.28 V, not 1.73 V).
+  The line's taps swing 0.31-0.48 V, above that case.
+
 
 ## Data path (rx_pad, slicer, demux14, clk_div)
 
@@ -83,6 +127,15 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
 - **Divider dead, 255 uA.** Cause: transmission-gate pins written node-node-gate, not d-g-s. Fix: pin order.
 - **Slicer bench threshold moved.** Cause: slicers sharing one reference divider kicked each other. Fix: a
   divider per group, an ideal reference for the aperture sweep.
+- **L1: the slicer got slower and wider with junction capacitance — open.** Cause: the drain and source
+  junctions load dp/dm, xp/xm and the outputs. clk->q at 10 mV 150/153 -> 176/184 ps (tt), aperture 27 ->
+  39 ps (tt); kickback fell slightly (24.1 -> 22.0 mV pp). No resizing tried yet.
+- **Divider's clk4b a whole ck period late at ss (found at the crossed corners).** Cause: the retiming
+  flop sampled the buffered clk4, 448 ps after ck, against a ckb edge at 500 ps. Fix: it samples clk4
+  before its buffers; clk4b - clk4 374-425 ps at every crossed corner, 381 ps at ss.
+- **CML-to-CMOS duty error 27 ps at ss and -40 C (crossed corner) — open.** Not yet studied; -2.9..4.5 ps
+  at the other crossings.
+
 
 ## Interpolator (pi_ring, pi_mux, cml2cmos)
 
@@ -115,3 +168,10 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
 - **Delay-line sweep misread the code for 500 ps (107 against about 80).** Cause: the lane's line deck
   stepped the DAC code every 4 ns, but the DAC settles with a time constant of about 10 ns. Fix: one
   clock path a code side by side in one deck, each DAC at its operating point.
+
+## Logic (rtl/, tb/)
+
+- **Deskew could judge words from before the capture edge was chosen again.** Cause (found on reading,
+  never seen in simulation): the first deskew counted checker results by the word-clock count after a
+  code load, but the checker reports two to three word clocks after the word arrives. Fix: a `take` flag
+  travels through the checker with each word; results count in order for the code they belong to.
