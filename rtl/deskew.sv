@@ -4,11 +4,17 @@
 // loads at the start of the first settle word; the retime's capture edge is chosen again PICK_AT
 // word clocks later; the words registered in the following CHECK word clocks are judged by the
 // checker (the judgements arrive two to three word clocks later, tagged, while the next code
-// settles). A code passes when none of its CHECK words is in error. Codes c and c + 32 sample the
-// same instants with the slicers swapped, so the map is folded modulo 32: p[c] = pass[c] &
-// pass[c+32]. The trained code is the centre of the largest circular run of ones in p (a run may
-// straddle 31/0), ties to the run with the lowest start: centre = start + (length - 1) / 2, modulo
-// 32. The code then walks there and, after SETTLE words, CHECK more words verify it.
+// settles). A code passes when none of its CHECK words is in error. SETTLE covers the pick: the
+// edge choice loads on the clk250 edge half a word clock into word clock PICK_AT and governs the
+// group loads from the next clk250 edge on; a word's verdict rests on the groups loaded in the
+// 32 ns before its word clock edge (the word, the seven bits before it, and a word marker that may
+// start six bits into the word two back), so the first judged word is at PICK_AT + 5. After a walk
+// of many codes (to the trained code) the edge chosen before the walk can sit on the data change,
+// and the words up to PICK_AT + 4 are then wrong. Codes c and c + 32 sample the same instants
+// with the slicers swapped, so the map is folded modulo 32: p[c] = pass[c] & pass[c+32]. The
+// trained code is the centre of the largest circular run of ones in p (a run may straddle 31/0),
+// ties to the run with the lowest start: centre = start + (length - 1) / 2, modulo 32. The code
+// then walks there and, after SETTLE words, CHECK more words verify it.
 //
 // The PI code output moves by at most one LSB (15.6 ps of ck) per word clock, the short way round
 // the 64-code ring, in scan, in the walk to the trained code and in manual mode alike. The lane's
@@ -16,7 +22,7 @@
 // selected ring nodes are one LSB apart), so the lane divider keeps its state; the capture edge is
 // chosen again after every move all the same (`pick`).
 module deskew #(
-  parameter int SETTLE  = 6,     // word clocks from a code load to its first judged word (>= 5, F7)
+  parameter int SETTLE  = 7,     // word clocks from a code load to the first judged word: PICK_AT+5
   parameter int PICK_AT = 2,     // word clock after a move at which the capture edge is chosen
   parameter int CHECK   = 32     // judged words a code
 ) (

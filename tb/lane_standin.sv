@@ -3,10 +3,10 @@
 // Far end: far_end_pkg's stream (PRBS7 words with a marker every MK_PERIOD words).
 //
 // Lane clock: clk_lane (clk4) rises at TOFF + 4000 g + P ps for group g, where P is the lane's
-// unwrapped phase: at start P = clkdly + code * 15.625 + k * 1000 (k = the divider's start state,
-// from the bench's seed). A one-LSB change of the PI code moves P by one LSB (the ring is a circle:
-// 63 -> 0 is one LSB later); a larger jump is taken to make a runt edge at ck: P moves to the new
-// code with a new divider state k from the lane's generator.
+// unwrapped phase: from the first known PI code, P = clkdly + code * 15.625 + k * 1000 (k = the
+// divider's start state, from the bench's seed). A one-LSB change of the PI code moves P by one
+// LSB (the ring is a circle: 63 -> 0 is one LSB later); a larger jump is taken to make a runt edge
+// at ck: P moves to the new code with a new divider state k from the lane's generator.
 // Group g holds the bits sampled at the eight ck / ckb edges before its load, in time order
 // (q[0] = o0 ... q[7] = e3): bit n_j = 8 g + j + base + floor((P - clkdly - centre * 15.625 + 250)
 // / 500), i.e. the code of the model's eye centre samples the middle of a bit and codes 16 away
@@ -67,7 +67,10 @@ module lane_standin import rx_pkg::*, far_end_pkg::*; #(
   initial begin
     qo = 4'h0;  qe = 4'h0;  clk_lane = 1'b0;  g = 0;
     #1;
-    now = U;
+    // P and code_prev are two-state: a PI code still X (before reset) would read as 0 and drop
+    // clkdly and k from P, leaving every lane at code * LSB; start the clock once the code is known
+    wait (!$isunknown(pi));
+    now = longint'($realtime * 64.0);
     k = k0;
     P = clkdly * U + pi * 1000 + k * 1000 * U;
     code_prev = pi;

@@ -11,6 +11,8 @@
 //                       resetx   outputs after reset
 //           +groups=FILE (replay: one group a line, eight 0/1 characters q0..q7, '#' comments)
 //           +trace=FILE  (train, normal: lane 0's DAC code, PI code, lock and done a word clock, CSV)
+// normal and train also check that no word judged in deskew rests on a group loaded before the
+// lane's last capture-edge change took hold (judged_after_edge).
 // Prints "CHECK PASS|FAIL <case> <what> <detail>", "FIG <name> = <value>" and, last, "END <case>".
 // Clocks (ideal): clk250 rises at 2 + 4 m ns, clk250q 1 ns later, clk125 with every second clk250
 // rising edge. Lane stand-ins: divider start state k per lane and corruption from fixed seeds.
@@ -89,6 +91,25 @@ module rx_tb;
     seed ^= seed << 13;  seed ^= seed >> 17;  seed ^= seed << 5;
     return seed % n;
   endfunction
+
+  // ---------------------------------------------------------------- judged words, capture edge
+  // A judged word's verdict rests on the groups the retime loaded in the 32 ns before its word
+  // clock edge (the word itself, the seven bits before it and a word marker that may start six
+  // bits into the word two back). A capture-edge choice that changes at t governs the group loads
+  // from t + 4 ns, so every word judged in deskew must be registered at least 36 ns after the
+  // lane's last change of edge_fall; a word judged sooner is counted in stale_judged.
+  int stale_judged = 0, judged = 0;
+  for (genvar l = 0; l < LANES; l++) begin : g_edge
+    realtime t_ef = -1.0e9;
+    always @(dut.g_lane[l].u_rt.edge_fall) t_ef = $realtime;
+    always @(posedge clk125) begin
+      #1;
+      if (!reset && dut.g_lane[l].u_dsk.take) begin
+        judged++;
+        if ($realtime - 1.0 - t_ef < 36_000.0) stale_judged++;
+      end
+    end
+  end
 
   // ---------------------------------------------------------------- register port
   task automatic reg_write(input logic [7:0] a, input logic [15:0] d);
@@ -371,17 +392,21 @@ module rx_tb;
         check(lock_wc > 0 && lock_wc <= 400, "lock_time",
               $sformatf("all 16 DLLs locked at word clock %0d (plan <= 400)", lock_wc));
         check(d > 0 && d <= 4096, "train_time", $sformatf("%0d word clocks (limit 4096)", d));
+        check(judged > 0 && stale_judged == 0, "judged_after_edge",
+              $sformatf("%0d of %0d words judged within 36 ns of a capture-edge change", stale_judged,
+                        judged));
         check_codes();
         if (trained) begin
           check_payload("align0");
           if (cid == C_NORMAL) begin
-            // every lane's stream one bit later a round, until the marker has been found at
-            // every bit-slip 0..15 (on some lane), each round's payload compared
+            // every lane's stream one bit later a round, at least four rounds and until the
+            // marker has been found at every bit-slip 0..15 (on some lane), each round's payload
+            // compared
             int slips_met, r;
             slips_met = 0;
             for (int l = 0; l < LANES; l++) slips_met |= 1 << slips[l];
             r = 0;
-            while (slips_met != 16'hFFFF && r < 16) begin
+            while ((slips_met != 16'hFFFF || r < 4) && r < 16) begin
               r++;
               for (int l = 0; l < LANES; l++) base_l[l] = base_l[l] + 1;
               reg_write(8'h00, 16'h0010);

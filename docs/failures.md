@@ -42,6 +42,10 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   every `tx_drv` device; the same deck then ran to its end.
 - **First compared group held start-up decisions at ss.** Cause: with the bias settle cut to 5 ns, loads
   were read from 7 ns on; 2 errors in group 0 in two pattern runs. Fix: bits read from loads after 9 ns.
+- **The model part's slicer deck took 58.7 CPU-s.** Cause: seven phase-detector instances for the PD
+  offset ran over 10 ns at 179 points a ns. Fix: they moved into the 6 ns delay-line deck (net 14 s saved).
+- **pi_mux and cml2cmos block benches ran their transients twice (L4).** Cause: `.meas` beside `run`. Fix:
+  measures into `.control`; the same figures, b_mux 289 -> 141 CPU-s, b_cml2cmos 7.1 -> 5.7 CPU-s (tt).
 
 
 ## Channel (channel/fit.py)
@@ -135,6 +139,24 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   before its buffers; clk4b - clk4 374-425 ps at every crossed corner, 381 ps at ss.
 - **CML-to-CMOS duty error 27 ps at ss and -40 C (crossed corner) — open.** Not yet studied; -2.9..4.5 ps
   at the other crossings.
+- **Lane stopped at ss on two more patterns (review L3, second cause): "Timestep too small" at rx_pad's
+  secondary diode node (33.5002 ns with PRBS7 start 0x41 and aggressor seed 0x155; 29.5005 ns with 0x66 and
+  0x03A).** Cause: in ngspice the kit's n+/pwell diode (`pw2nd_05v5` and its `_esd` flavour) has a step in
+  its junction charge at 0.1 V forward (fc*php), where the sidewall charge changes branch; one such diode
+  ramped 0 -> 0.2 V forward at ss stops at exactly 0.1000 V (with any nonzero perimeter), and in the lane
+  crosstalk pulls din to -0.103 V at 33.50 ns. Fix: grounded-gate NMOS primary and secondary clamps to vss
+  and a gate-to-vdd PMOS secondary, the p+/nwell `_esd` diode kept as the primary to vdd; all four
+  patterns at ss then ran to their ends with 0 errors in 128 bits (eye 0.794-0.797 UI; h-pad runs
+  `fix_p41`, `fix_p66`, `fix_p15`, `fix_p2a`, codes 44/23 given). No tolerance or integration option changed.
+- **Pad diodes simulated with a 1 um perimeter.** Cause: `pj=` is not a parameter of the kit's diode
+  subcircuits and ngspice drops it without a message. Fix: `perim=`; with the true perimeter the n+/pwell
+  diodes stopped the lane at 2 ns, which is why they were removed. The kit's plain (non-`_esd`) diodes stop
+  at 0.5-3 ps and were no way out either.
+- **The lane bench's slicer sensitivity had no value at ss.** Cause: it was first defined as the least
+  overdrive resolved within the 200 ps clk->q budget, and at ss after L1 clk->q is 215-301 ps at every
+  overdrive (falling output), so the model could not run there. Fix: sensitivity is the least overdrive
+  whose decision reaches q within the StrongARM's regeneration window, the clock's high phase (T/2); the
+  200 ps budget is printed beside it (`slicer_clkq_within_budget`) and stays open as a block budget.
 
 
 ## Interpolator (pi_ring, pi_mux, cml2cmos)
@@ -175,3 +197,15 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   never seen in simulation): the first deskew counted checker results by the word-clock count after a
   code load, but the checker reports two to three word clocks after the word arrives. Fix: a `take` flag
   travels through the checker with each word; results count in order for the code they belong to.
+- **Training at ss failed verification on lane 14 (failure code 6) although every trained code agreed
+  with the model.** Cause: the walk from code 63 back to the trained code moves the code every word
+  clock, so the capture edge chosen at code 63 is kept until the new choice (2 word clocks after the code
+  stops) governs the group loads, 4 ns into that word clock; a word's verdict also rests on the previous
+  word and on a marker that may start two words back, so the first judged word at SETTLE = 6 was judged
+  on a stale group. Fix: SETTLE = PICK_AT + 5 = 7 (one more settle word a code, 64 word clocks a
+  training), and a logic-bench check (`judged_after_edge`) that no judged word rests on a group loaded
+  before the lane's last edge change: it read 6 (tt) and 9 (ss) of 33280 words before the fix, 0 after.
+- **The logic bench's stand-in ignored each lane's clock delay and divider start state.** Cause: the lane's
+  phase was computed while the PI code was still X, and the two-state variable read it as 0, so every
+  lane ran at code x 15.625 ps and the random start state of design review F7 was never exercised (this
+  hid the hazard above). Fix: the stand-in starts the lane clock once the code is known.
