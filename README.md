@@ -5,8 +5,10 @@ transistor level, 1.8 V ± 5 %, -40..105 °C: 2 Gb/s NRZ a data bit against a 1 
 sampled on both edges, delivered as 16-bit words at 125 MHz, latency first. The sampling clock
 comes from a DLL-locked four-stage CML delay line whose eight phases a res_high_po resistor ring
 averages and interpolates into 64 codes of 15.6 ps. This tree holds one lane (one data bit with
-its whole clock path) as hand-written SPICE blocks, the package channel it is judged through, and
-the benches that run it; the logic, model and layout come in later issues (see "Not built yet").
+its whole clock path) as hand-written SPICE blocks, the package channel it is judged through, the
+receive logic for sixteen lanes in SystemVerilog, the peak-distortion model that the logic trains
+on, and the benches that run them; the interpolator's linearity bench, the drawn ring, the flow and
+the latency chain come in later issues (see "Not built yet").
 
 ## Block diagram
 
@@ -24,89 +26,127 @@ the benches that run it; the logic, model and layout come in later issues (see "
 ```
 
 `spice/lane.spice` connects the twelve leaf blocks (one file each in `spice/`, behavioural views in
-`spice/beh/`) and writes down the order of the eight bits a group delivers.
+`spice/beh/`) and writes down the order of the eight bits a group delivers. The logic (`rtl/`,
+SystemVerilog) takes sixteen such lanes:
+
+```
+ per lane: q0..q7 + clk250_lane --> retime_2to1 (capture edge from a clk250q sample, 2:1, bit-slip, word register) --> rx_word
+           late --> dll_ctrl (walk-up, lock, range failure) --> dac_code          prbs7_chk (16-bit, all-zero word = error)
+                    deskew (64-code scan, largest window mod 32, centre) --> pi_code
+ common:   train_seq (lock -> deskew -> word-marker alignment -> done; time-outs, failure codes), regs
+           clocks clk250, clk250q (90 deg), clk125 as inputs (their block clk_wdiv comes with the latency issue)
+```
 
 ## Results
 
-Figures from `signoff sim signoff/lane.toml lane --corner tt,ss,ff` (run of 2026-12-19 on this
-tree, logs under `build/signoff/lane.sim.lane/`). `.ci/run` on a clean clone of commit 521f658, with
-an empty HOME, then ran `signoff run signoff/lane.toml` whole: it printed the same row figures at
-every corner (prbs_errors 0/0/0, prbs_bits 128/128/128, eye_width 0.834/0.796/0.880 UI at tt/ss/ff,
-energy 6.847 pJ/bit at tt) and `SIGNOFF OPEN` (all that failed stands in `signoff/pending`). That CI
-run took 2160 s wall; the lane bench used 1831/1934/2195 CPU-s and the model bench 458/455/580 CPU-s
-at tt/ss/ff, over the issue's budgets of 6 and 3 CPU-min (pending `lane_bench_cpu`). All twelve blocks are transistors in these runs; nothing was extracted yet.
+Figures from the CI run of commit c2dc5a8 (`.ci/run` on a clean clone with an empty HOME, exit 0,
+last line of `signoff run signoff/lane.toml`: `SIGNOFF OPEN`: every failing item stands in
+`signoff/pending`; only `SIGNOFF PASS` is signed off). The lane runs at the DAC and PI codes that the
+real logic found: the `model` and `lane` benches measure the blocks at the corner, the model writes
+its tables, `rx_top` trains 16 lanes on them in Icarus, and the transistor lane then runs at lane 0's
+trained codes. All twelve blocks are transistors; nothing was extracted yet (the ring is still its
+schematic with estimated wire loads).
 
 | Row (specification) | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
-| Error-free PRBS7, errors | 0 | 0 | 0 | 0 | met on the schematic; the extracted ring does not exist yet |
-| PRBS7 bits compared | ≥ 127 | 128 | 128 | 128 | met |
-| Eye width at the slicer input, aggressor switching | ≥ 0.55 UI | 0.834 | 0.796 | 0.880 | met |
-| Receiver energy (tt only) | ≤ 35 pJ/bit | 6.85 | (5.18) | (9.34) | met at tt |
-| Latency, pad to word register | ≤ 64 UI | — | — | — | not built (needs the RTL) |
-| Interpolator DNL, INL, monotonic (30 seeds; each corner) | ≤ 1, ≤ 3 LSB, 1 | — | — | — | not built (pi bench) |
-| Phase-error sigma ratio, ring against taps | ≤ 0.6 | — | — | — | not built (pi bench) |
-| DLL lock and deskew of 16 lanes | ≤ 4096 word clocks | — | — | — | not built (logic and model) |
-| Model against transistors, eye and margin | ≤ 20 % | — | — | — | not built (model) |
-| Logic bench, reset unknowns, flow slacks and violations | 0 / ≥ 0 | — | — | — | not built (RTL, flow) |
+| Error-free PRBS7, errors (bits compared) | 0 (≥ 127) | 0 (136) | 0 (128) | 0 (136) | met on the schematic ring; the extracted ring does not exist yet |
+| Eye width at the slicer input, aggressor switching | ≥ 0.55 UI | 0.834 | 0.794 | 0.878 | met |
+| Receiver energy (tt only) | ≤ 35 pJ/bit | 7.12 | (5.52) | (9.24) | met at tt |
+| DLL lock and deskew of 16 lanes, RTL on the model | ≤ 4096 word clocks | 2979 | 2915 | 2979 | met |
+| Model against transistors: eye width | ≤ 20 % | 4.9 | 6.9 | 3.4 | met |
+| Model against transistors: sampling-phase margin | ≤ 20 % | 19.2 | 18.4 | 1.3 | met, close at tt and ss |
+| Logic bench failures / checks; reset unknowns | 0 / ≥ 1; 0 | 0 / 61; 0 | — | — | met (one corner: logic only) |
+| Latency, pad to word register | ≤ 64 UI | — | — | — | not built (latency issue) |
+| Interpolator DNL, INL, monotonic; sigma ratio | ≤ 1, ≤ 3 LSB, 1; ≤ 0.6 | — | — | — | not built (pi bench, interpolator issue) |
+| Flow: route violations, slacks | 0, ≥ 0 | — | — | — | not built (flow issue) |
 
-Lane figures of the same runs (bench `lane`; the `model` bench prints the first group too):
+Trained codes and the model (same runs; `model` bench prints, `lane` bench compares):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Half-period line delay at DAC code 0 / 127 (ps) | 289 / 651 | 366 / 699 | 228 / 592 |
-| DAC code chosen (delay nearest 500 ps), delay measured in the lane (ps) | 79, 487 | 54, 491 | 100, 487 |
-| Eye width at the pad's in-node, slicers on ideal clocks as load (UI) | 0.825 | 0.787 | 0.874 |
-| PI code chosen (ck edge at the eye centre) | 3 | 24 | 12 |
-| Ring common mode (V) / node-to-complement swing (V pp) | 1.48 / 0.42 | 1.42 / **0.27** | 1.54 / 0.52 |
-| Ring buffer 0: least tail Vds / least pair Vds (V) | 0.60 / 0.72 | 0.57 / 0.75 | 0.64 / 0.69 |
-| Demux shift: slicer clk->q after the shift edge, least (ps) | 70 | 91 | 54 |
-| Demux load edge to next shift edge, least, E / O (ps) | 284 / 220 | 210 / 131 | 333 / 282 |
-| Receiver power (mW) | 13.7 | 10.4 | 18.7 |
+| DAC code, lane 0 (model's lock code) | 72 (73) | 44 (43) | 96 (95) |
+| PI code, lane 0 (model's eye-centre code) | 2 (3) | 23 (24) | 12 (12) |
+| Lock of all 16 DLLs (word clocks) | 219 | 187 | 227 |
+| Line half-period delay at DAC code 0 / 127 (ps) | 298 / 645 | 389 / 699 | 230 / 582 |
+| Line delay step at the lock code, model (ps) | 3.99 | 3.17 | 4.09 |
+| Eye width: lane / model (UI) | 0.834 / 0.875 | 0.794 / 0.849 | 0.878 / 0.908 |
+| Sampling-phase margin at the trained code: lane / model (ps) | 147 / 175 | 116 / 137 | 193 / 196 |
+| Timing budget left each side of the sampling point, model (ps) | 135 | 87 | 162 |
+| Slicer aperture / clk->q at 10 mV / kickback at the pad (ps, ps, mV) | 39 / 182 / 21.8 | 63 / 242 / 16.5 | 21 / 135 / 28.1 |
+| Ring common mode (V) / tap and mid-segment swing (V pp) | 1.49 / 0.44, 0.41 | 1.42 / 0.36, **0.33** | 1.56 / 0.50, 0.47 |
+| Delay-cell output swing, differential (V pp) | 0.77 | 0.67 | 0.85 |
+| Demux shift hold slack, least (ps) | 80.5 | 106.0 | 61.5 |
+| Receiver power (mW) | 14.2 | 11.0 | 18.5 |
 
-The DAC code is chosen from a deck that runs one clock path a code side by side on ideal clock edges;
-inside the lane the chosen code gives 487-491 ps, 9-13 ps short of T/2, which the PI code absorbs
-here and the DLL logic will close once it exists. The ring swing at ss (bold) misses the architecture's 0.35 V pp; it and the other block budgets not
-met yet (DAC step, slicer aperture and kickback, bench CPU time, ...) stand in `signoff/pending`
-with their figures. The eye at the slicer input at tt: `docs/plots/eye_tt.png`; the channel's loss
-and crosstalk: `docs/plots/channel_loss.png`.
+Two of the model's terms are the architecture's allocations and not runs (slicer offset sigma 6 mV,
+clock jitter 1.5 ps rms): no block run gives them yet (pending). Figures in bold, and the block
+budgets the first cut still misses (slicer clk->q, aperture and kickback, ck/ckb duty error at ss,
+bench CPU, ...), stand in `signoff/pending` with their figures. The lane at ss with four other PRBS7
+and aggressor patterns: 0 errors each (`docs/lane-patterns.md`). The crossed corners of process,
+supply, temperature and passives: `docs/crossed-corners.md`. The eye at the slicer input at tt,
+`docs/plots/eye_tt.png`, and the training trace, `docs/plots/training_tt.png`, are drawn from the
+same CI run's tt lane bench; the channel's loss and crosstalk, `docs/plots/channel_loss.png`.
 
-Codes: there is no logic and no model yet, so the lane bench chooses its own codes at the corner:
-the DAC code whose measured half-period delay is nearest 500 ps, and the PI code (0..31) whose ck
-edge lands at the centre of the eye measured at the pad. Nothing is trained yet; the rows that need
-training, the model, the logic, the flow or the 30-seed interpolator bench stand in
-`signoff/pending`, which CI prints.
+Both planted faults were caught in the same run: the DAC's span resistor with a slipped decimal point
+(`tests/faults/dac_span_decimal.patch`) ends every corner's training in the DLL's range failure
+(`train_time` fails), and a PRBS7 checker blind to all-zero words (`tests/faults/chk_zero_blind.patch`)
+lets a stuck lane train (`logic_failures` fails).
+
+### CI budget
+
+Measured in the CI run of commit c2dc5a8: each bench's CPU time as `benches/cpu_table.py` printed it
+(ngspice and Icarus runs of the bench), the tests from pytest's own timing. The run took 1079 s wall
+(983 s of it `signoff run`) on 8 cores, while four extra lane runs at nice 19 shared the machine.
+
+| Item | Corners × samples | CPU-min measured | Budget |
+|---|---|---|---|
+| `lane` | tt, ss, ff | 11.0 + 11.4 + 13.5 = 35.9 | 3 × 6 (over: pending `lane_bench_cpu`) |
+| `model` | tt, ss, ff | 4.0 + 4.3 + 5.0 = 13.2 | 3 × 3 (over: pending `lane_bench_cpu`) |
+| `logic` | one | 1.1 | 2 |
+| fault `dac_span_decimal` (reruns `model`) | tt, ss, ff | 3.2 + 3.4 + 4.1 = 10.7 | — |
+| fault `chk_zero_blind` (reruns `logic`) | one | 0.8 | — |
+| own tests (pytest, incl. Yosys synthesis of rx_top) | — | 78 s wall in pytest's own timing (CPU not taken) | — |
+| generated files rebuilt (channel fit, two decks, the model's tables) | — | not timed | — |
+| **sum of the measured benches and faults** | | **61.7** | ≤ 240 |
 
 ## Set-up and use
 
-Tools this project needs: ngspice, Python 3 with numpy, matplotlib and pytest, the SKY130 kit under
-`$PDK_ROOT`, and **`signoff`**, the machine's sign-off command, which judges every row of the
-specification (`signoff help`). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that everything that failed stands in `signoff/pending`.
+Tools this project needs: ngspice, Icarus Verilog, Yosys (with its built-in read_slang), Python 3
+with numpy, matplotlib and pytest, the SKY130 kit under `$PDK_ROOT`, and **`signoff`**, the machine's
+sign-off command, which judges every row of the specification (`signoff help`). Only a last line of
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`.
 
 Two commands do all the set-up and work on a fresh machine (`.ci/run` installs the Python packages
 and calls the second):
 
-    make lane     # the whole lane at typical: PRBS7 errors, eye, energy; writes docs/plots/eye_tt.png
+    make lane     # the whole lane at typical, trained by the logic on the model: PRBS7 errors, eye,
+                  # energy, model comparison; writes docs/plots/eye_tt.png and training_tt.png
     make test     # what CI runs: generated files rebuilt, own tests, signoff run, the pending list
 
 While designing, one bench at one corner: `signoff sim signoff/lane.toml lane --corner tt` (or
-`model`, or a block bench `b_NAME`, listed in `signoff/lane.toml`).
+`model`, `logic`, or a block bench `b_NAME`, listed in `signoff/lane.toml`). Recorded sweeps outside
+CI: `make lane-patterns` (the lane at ss with four other patterns, `docs/lane-patterns.md`) and
+`make crossed` (every block bench at the crossed corners of `benches/crossed.toml`).
 
 ## Tree
 
 | Folder | What |
 |---|---|
 | `spice/` | the twelve leaf blocks, each with the reasons for its sizes beside its devices; `lane.spice` connects them; `beh/` behavioural views used while designing |
-| `benches/` | `lane.py` (benches `model` and `lane`) and its decks `lane_*.cir`; `plot_eye.py`; `cpu_table.py` (each bench's CPU time, printed by CI); block benches `*_tb.spice` (`b_*`); `parts/` far-end driver and reference divider; `gen/` generators of two block decks |
+| `rtl/` | the receive logic for 16 lanes: `rx_top`, `retime_2to1`, `dll_ctrl`, `deskew`, `prbs7_chk`, `train_seq`, `regs`, `rx_pkg` (word marker, failure codes) |
+| `tb/` | the Icarus bench of the logic (`rx_tb.sv`, the per-lane analog stand-in reading the model's tables, the far end's word marker and PRBS7); `train.py` trains 16 lanes for the `model` bench |
+| `model/` | the peak-distortion model: eye against sampling phase from pulse and crosstalk responses, voltage and timing budgets, DLL delay against code, sampling-phase margin, the logic bench's tables (`model/README.md`) |
+| `benches/` | `lane.py` (benches `model` and `lane`) and its decks `lane_*.cir`; `logic.py` (bench `logic`); block benches `*_tb.spice` (`b_*`); `crossed.toml`; plots; `parts/` far-end driver and reference divider; `gen/` generators of two block decks |
 | `channel/` | `fit.py` and the generated 10 mm coupled RLGC ladder `pkg_trace.spice` |
-| `signoff/` | `lane.toml` (cells, benches), the locked `lane.limits.toml`, `pending` |
-| `docs/` | `review.md` (design-review findings and their tests), `failures.md`, `plots/` (channel loss, eye at tt) |
-| `tests/` | own tests (pytest): the channel against its specification |
+| `signoff/` | `lane.toml` (cells, benches, faults), the locked `lane.limits.toml` and `ring.limits.toml`, `pending` |
+| `docs/` | `review.md` (every review finding and the run that shows it), `failures.md`, `lane-patterns.md`, `crossed-corners.md`, `plots/` |
+| `tests/` | own tests (pytest): channel, lane-bench glue, devices' junction geometry and mult, model, Yosys synthesis of the logic; `cases/` (the model's tt measurement and the tables generated from it, the transistor lane's recorded groups), `faults/` (the planted faults) |
 
 ## Not built yet
 
-The RTL (retime, 2:1 stage, word register, DLL controller, deskew, PRBS checker, registers,
-training sequencer), the peak-distortion model, the 30-seed interpolator bench, the latency bench,
-the OpenROAD flow, the drawn `pi_ring` and the four planted faults. Each is a row of
-`signoff/pending` with its reason; the second review's cases for the parts not built are written
-as rules in `docs/review.md`.
+The `pi` bench (30-seed interpolator linearity and the ring-against-taps sigma ratio), the drawn and
+extracted `pi_ring` with its configuration `ring.toml`, the common-clock block `clk_wdiv`, the latency
+bench, the OpenROAD flow of `rx_top`, the datasheet, and the two remaining faults (one aimed at the pi
+rows in a block that stays schematic, one in the layout). Each is a row of `signoff/pending` with its
+reason, as are the block budgets not met yet.

@@ -1,54 +1,77 @@
 # Review table
 
-The findings of the plan's design review (F1–F12, in "Design review of the architecture") and of the
-second review of the plan (cases 1–5), each with the test or run that would show it and its state now.
-"State" says what exists in this tree and was run; where a part is not built, the rule it must follow is
-written here and the item stands in `signoff/pending`.
+The findings of the plan's design review (F1–F12, in "Design review of the architecture"), of the
+second review of the plan (cases 1–5), of the review of the first lane (L1–L8) and of the review of
+the next three issues (S1–S5), each with the test or run that shows it and its state now. "State" says
+what exists in this tree and was run; where a part is not built, the rule it must follow is written
+here and the item stands in `signoff/pending`. Runs named `build/<name>/...` are the design runs of
+this issue (`signoff sim ... --out build/<name>/...`); "CI" is the `.ci/run` run named in the README.
 
 ## First review (F1–F12)
 
 | # | Finding | Test or run that shows it | State now |
 |---|---|---|---|
-| F1 | Ring common mode undefined | `model` and `lane` print `ring_cm_v` and the ring swing at every corner; later the pi rows at ss and ff | pi_ring's loads hold the CM at vdd - 0.31 V: `lane` run at tt/ss/ff printed 1.48/1.42/1.54 V; swing 0.42/0.27/0.52 V pp, ss under the 0.35 V floor (pending `ring_swing_ss`); pi rows pending |
-| F2 | Ring current 6 mA impossible | `model` prints swing; `energy` row | 0.2 mA a buffer (pi_ring's header); least pair Vds in the lane 0.69-0.75 V, tail Vds 0.57-0.64 V at the three corners; energy 6.85 pJ/bit at tt (`lane` run) |
+| F1 | Ring common mode undefined | `model` and `lane` print `ring_cm_v` and the ring swing at every corner; later the pi rows at ss and ff | pi_ring's loads hold the CM: 1.49/1.42/1.56 V at tt/ss/ff; tap swing 0.435/0.361/0.502 V pp, mid-segment 0.406/0.333/0.470 V pp (model bench, CI run of commit c2dc5a8): mid-segment at ss under the 0.35 V floor (pending `ring_swing_ss`); pi rows pending |
+| F2 | Ring current 6 mA impossible | `model` prints swing; `energy` row | 0.2 mA a buffer (pi_ring's header); least pair Vds 0.71/0.73/0.70 V, tail Vds 0.61/0.56/0.66 V at tt/ss/ff; energy 7.12 pJ/bit at tt (CI run of commit c2dc5a8) |
 | F3 | κ counted only the tap's capacitance | `pi_dnl_pvt`, `pi_inl_pvt` at ss; nominal-ring DNL | r·C_node sized in pi_ring's header; the pi rows wait for the pi bench (pending) |
 | F4 | Sigma-ratio floor ≈ 0.53–0.55 | goal `ring_sigma_ratio` over 30 seeds | buffer input pairs sized for matching (pi_ring's header); goal pending (no pi bench yet) |
 | F5 | Mux offset breaks DNL over 30 seeds | `pi_dnl`, `pi_monotonic` (30 seeds) | pi_mux has a pass-gate first level into one shared pair; rows pending |
-| F6 | Even demux loaded on its own shift edge | `lane` PRBS at ss and ff; demux bench capture margins | demux E loads on clk4b, O on clk4 (spice/lane.spice); `lane` at tt/ss/ff: 0 errors in 128 bits at each, and prints its demux margins (least load-to-next-shift 131 ps, O at ss); `b_demux` prints the flops' own margins. The `model` bench does not run the data path, so it prints no demux margins |
-| F7 | Retime edge chosen from the code alone | `logic` bench with a random ÷4 start state a lane; `latency` | not built (logic issue); see case 1 below for the rule |
-| F8 | DLL declares lock at a rail | `logic` case: DLL pinned low and high | not built (logic issue) |
-| F9 | Pass map repeats every 32 codes | `logic` compares codes modulo 32 | the lane bench picks its PI code in 0..31 (lowest of the two); logic not built |
-| F10 | `pi` bench and CI over budget | CI prints each bench's CPU time | `make test` prints signoff's wall time and each bench's CPU time (`bench_cpu_s` of benches/lane.py); the lane bench is over its budget (pending `lane_bench_cpu`); pi bench not built |
-| F11 | Timing budget; model margin undefined | `lane` prints both margins by one definition | not built (model issue) |
-| F12 | DLL range with successive approximation | `model` prints delay against code at each corner; `train_time` at ss and ff | `model` and `lane` print the delay at every 16th code and 127: code 0 at ss 366 ps (< 425), code 127 at ff 592 ps (> 575), monotonic at the codes run; `b_dline` runs every 4th code; training not built |
+| F6 | Even demux loaded on its own shift edge | `lane` PRBS at ss and ff; demux bench capture margins | demux E loads on clk4b, O on clk4 (spice/lane.spice); `lane` at trained codes: 0 errors in 136/128/136 bits at tt/ss/ff, least shift hold 80.5/106.0/61.5 ps (CI run of commit c2dc5a8). The divider's clk4b came a whole ck period late at ss after L1 (found at the crossed corners) and was mended (docs/failures.md) |
+| F7 | Retime edge chosen from the code alone | `logic` bench with a random ÷4 start state a lane; `latency` | built: retime_2to1 samples clk250_lane on clk250q and chooses the capture edge from that sample after every code load (rtl/retime_2to1.sv); the logic bench gives each lane its own clock delay (clkdly.mem) and a random ÷4 start state, and checks payload after training and `judged_after_edge` (no judged word rests on a group loaded before the last edge choice): failures 0 of 61 checks (build/h-rtl2/logic). The stand-in first ignored the start state (docs/failures.md, "Logic"). `latency` not built (pending) |
+| F8 | DLL declares lock at a rail | `logic` case: DLL pinned low and high | built: dll_ctrl locks only with both PD signs seen and the code off both rails; 16 updates pinned at a rail end in FAIL_RANGE_LO / FAIL_RANGE_HI; the logic bench's `pinlow` and `pinhigh` cases end in those codes (build/h-rtl2/logic). The DAC fault (tests/faults/dac_span_decimal.patch) drives the transistor-measured line out of range: the model bench's training ends in a range failure and `train_time` fails |
+| F9 | Pass map repeats every 32 codes | `logic` compares codes modulo 32 | built: deskew takes the largest circular pass window modulo 32, ties to the lowest start; the logic bench checks trained PI codes within ±2 of the model's centre modulo 32, with a lane whose window straddles 31/0 and one with two equal windows (normal case) |
+| F10 | `pi` bench and CI over budget | CI prints each bench's CPU time | every lane-bench deck prints its CPU-s, CPU-s a simulated ns, points a ns and iterations a point; CI prints each bench's CPU time and the README carries the CI budget table; `lane` and `model` still over their budgets (pending `lane_bench_cpu`); pi bench not built (interpolator issue) |
+| F11 | Timing budget; model margin undefined | `lane` prints both margins by one definition | built: model/margin.py defines the sampling-phase margin (ck or ckb edge to the nearer eye edge at vref, less the aperture, worst slicer); the lane bench computes its own margin with the same function on its crossing times and measured ck/ckb phases and prints `model_margin_error_pct` (19.2 / 18.4 / 1.3 % at tt / ss / ff, CI run of commit c2dc5a8). The timing budget term by term is printed by the model (`model_tbudget_*`) |
+| F12 | DLL range with successive approximation | `model` prints delay against code at each corner; `train_time` at ss and ff | dll_ctrl walks up from code 0 by 8, then down by 1; `model` prints the delay at every 16th code and 127 at each corner: code 0 at ss 389 ps (< 425), code 127 at ff above 575 ps (b_dline 585.8 ps), monotonic; the crossed corners keep the range (docs/crossed-corners.md); `train_time` 2979 / 2915 / 2979 word clocks at tt / ss / ff (CI run of commit c2dc5a8) |
 
 ## Second review (cases 1–5)
 
-Each case was read against the plan and, where a part exists, against this tree.
+Each case was read against the plan and is now built in the logic and run by the `logic` bench
+(failures 0, checks 61, reset_unknowns 0 in build/h-rtl2/logic and in the CI run of commit c2dc5a8).
 
-1. **Capture edge cannot be told from one bit (held).** clk250_lane has a 4 ns period and the common
-   250 MHz clock's two edges are 2 ns apart, so sampling clk250_lane on both edges gives complementary
-   bits: whether the rising edge falls 0.1 ns or 1.9 ns after clk4 rises, the reading is the same, yet
-   the safe edge differs. Rule for the retime stage (not built): sample clk250_lane with a clock a quarter
-   period (1 ns) from the capture edges, corrected for the demux load delay, choose the edge from that
-   sample, and choose again after the trained code is loaded. Pending as `review2_case1_capture_edge`.
-2. **PRBS7 passes at every bit-slip (held).** A shifted PRBS7 is PRBS7, so a self-seeding checker can't
-   align words. Rule for train_seq and prbs7_chk (not built): the far end sends a defined word marker
-   during alignment, long enough to put all lanes on one word, and the logic bench compares delivered
-   payload words with those sent. Pending as `review2_case2_word_marker`.
-3. **A lane stuck at 0 trains (held).** Seven zeros seed the checker into predicting zeros for ever.
-   Rule for prbs7_chk (not built): an all-zero 16-bit word counts as an error while checking PRBS7,
-   and the logic bench has a stuck-at-0 lane that must end in the no-passing-code failure. Pending as
-   `review2_case3_stuck_lane`.
-4. **One DLL controller for 16 lanes (held).** In this tree a lane is one data bit with its whole clock
-   path (spice/lane.spice: its own delay line, phase detector, DAC and ring). Rule for rx_top (not built):
-   one dll_ctrl, `late` input, DAC code and lock status per lane, all locked before deskew, and the logic
-   bench models each lane's DLL apart. Pending as `review2_case4_dll_per_lane`.
-5. **The stated even/odd order is reversed (held, fixed in the lane).** With each demux shifting on its
-   own clock and taking the decision one clock earlier, clk4 loads the odd decisions 2m-9..2m-3 and clk4b
-   (one UI later) the even decisions 2m-8..2m-2: the group in time order is o0 e0 o1 e1 o2 e2 o3 e3.
-   spice/lane.spice now writes that order down (q0 = o0 ... q7 = e3), and the `lane` bench rebuilds the
-   bit stream in that order before comparing it with the PRBS7 sent, at every corner: 0 errors in 128
-   bits at tt, ss and ff on transistors. On the behavioural lane at tt the same record read in the plan's
-   order (e0 o0 e1 o1 ...) gave at least 33 errors in 136 bits at every bit offset, and 0 in this order. Replaying the
-   lane's recorded outputs into the RTL checker waits for the RTL: pending as `review2_case5_rtl_replay`.
+1. **Capture edge cannot be told from one bit (held, built).** retime_2to1 samples clk250_lane with
+   clk250q, a quarter period after the common clock, chooses the capture edge from that sample, and
+   chooses again after every code load before the code's checked words (rtl/retime_2to1.sv, deskew's
+   `pick`). The correction of the quarter-period clock for the demux load delay belongs to the common
+   clock block (clk_wdiv, pending). Shown by the `normal` case with a random ÷4 start state and clock
+   delay a lane, and the `judged_after_edge` check.
+2. **PRBS7 passes at every bit-slip (held, built).** The far end sends a word marker, 16'hFF00 (eight
+   zeros then eight ones, bit 0 first), once every 64 words; PRBS7 has at most six zeros in a row, so no
+   payload window matches it. train_seq aligns every lane on it; the logic bench puts the marker at every
+   offset 0..15 and compares delivered payload words with those sent (`normal` case), and a lane whose
+   far end sends no marker ends in the alignment time-out.
+3. **A lane stuck at 0 trains (held, built).** prbs7_chk counts an all-zero word as an error; the logic
+   bench's `nocode` case has a stuck-at-0 lane, which ends with no passing code. The logic fault
+   tests/faults/chk_zero_blind.patch makes the checker blind to all-zero words; the bench then fails
+   (failures 1: the stuck lane trains).
+4. **One DLL controller for 16 lanes (held, built).** rx_top has one dll_ctrl a lane, each with its own
+   `late`, DAC code and lock; train_seq starts deskew only when all are locked. The stand-in gives each
+   lane its own PD table (model's per-lane line offsets), and the pinned cases pin one lane alone.
+5. **The stated even/odd order is reversed (held, fixed in the lane and replayed).** spice/lane.spice
+   writes q0 = o0 ... q7 = e3; the `lane` bench rebuilds the bit stream in that order (0 errors at
+   tt/ss/ff in CI). The transistor lane's recorded groups (tests/cases/lane_groups_tt.txt, a tt run of the
+   lane bench) are replayed into retime_2to1 and prbs7_chk by the logic bench's `replay` case: 0 errors;
+   the same record with each bit pair swapped gave 8 errors (h-rtl's run).
+
+## Review of the first lane (L1–L8)
+
+| # | Finding | Run that shows it | State now |
+|---|---|---|---|
+| L1 | No junction capacitance in 9 of 12 blocks | every block's devices carry ad/as/pd/ps by the kit's finger rule (stated in each header), checked by tests/test_devices.py; block benches before and after at tt | done. What moved at tt: slicer clk->q at 10 mV 150/153 -> 176/184 ps, aperture 27 -> 39 ps, kickback 24.1 -> 22.0 mV pp; demux shift hold 38 -> 52 ps; divider clk4 after ck 303 -> 338 ps; PD offset -0.64 -> -0.59 ps; line delay code 0 / 127 316.3/655.4 -> 317.7/656.0 ps (build/h-data/before_* and after_*, build/h-bias/base_* and l1_*). The lane at tt after L1 and the other repairs: 0 errors, eye 0.834 UI, 7.12 pJ/bit (CI run of commit c2dc5a8; first lane 0.834 UI, 6.85 pJ/bit). The bench-part far-end driver got its junctions too (L3) |
+| L2 | `m=N` devices carry one unit's mismatch | tests/test_devices.py: every `m=N` has `mult=N` | done in every block; the 30-seed pi bench that uses it is the interpolator issue's |
+| L3 | The lane deck is pattern-fragile | `make lane-patterns`: four other PRBS7 start states and aggressor seeds at ss, record in docs/lane-patterns.md | two causes found and fixed: the far-end driver without junction geometry (a drain node through 0 V), and the kit's n+/pwell diode's charge step at 0.1 V forward in rx_pad (docs/failures.md); the bench takes LANE_PRBS7_START and LANE_AGGRESSOR_SEED. Record: docs/lane-patterns.md, all four at ss with 0 errors in 128 bits, eye 0.794-0.797 UI |
+| L4 | Bench cost 5× over | every deck prints its CPU; CI prints each bench's CPU | done in part: measures into `.control` (the bench fails if a deck runs twice), far ends only where used, pulse-response eye instead of a 130-UI deck, KLU; whole-lane deck 785 -> 457 CPU-s at tt on the same blocks (build/h-lane/base_tt, klu_full_tt). Still over: pending `lane_bench_cpu` |
+| L5 | Clock-path swing under its floor at ss | `model` prints swings at each corner | replica bias (bias_gen): delay-cell swing 0.406/0.311/0.476 V, clk_rx 0.419/0.349/0.485 V, unit current -2/-21/+22 % (tt/ss/ff, build/h-bias/fin_*); ring mid-segment swing at ss in the lane 0.333 V against 0.35 V: pending `ring_swing_ss` |
+| L6 | DAC step too coarse | `model` prints the step at the lock code (`model_dac_step_ps`) | step at the lock code 3.72/2.82/3.82 ps (b_dline, build/h-bias/fin_dline_tt, fin2_dline_ss, fin_dline_ff); 4.11 ps at ff away from the lock and 4.2-4.5 ps at three crossed corners: pending `dac_step_ps` |
+| L7 | Demux shift hold race | `lane` prints `demux_shift_hold_min_ps` at each corner; b_demux | after L1: 52.2/68.9/36.7 ps at tt/ss/ff (b_demux, build/h-data/after_demux_*), 36.7-73.8 ps at the crossed corners; 80.5/106.0/61.5 ps at tt/ss/ff in the lane (CI run of commit c2dc5a8): above 20 ps, so the shift stays on its own edge |
+| L8 | Style | reading | o.txt removed; pi_mux.spice written with its decoder and pass-gate rows as subcircuits (229 -> 122 lines), b_mux and b_pi print the same figures before and after (build/h-data) |
+
+## Review of the next three issues (S1–S5)
+
+| # | Finding | State now |
+|---|---|---|
+| S1 | The drawn ring's row had no locked file | signoff/ring.limits.toml copied from the lock; signoff/ring.toml comes with the drawn ring (interpolator issue; pending `pi_ring_layout`) |
+| S2 | A ring-schematic fault can't be caught once the ring is drawn | rule: the second circuit fault goes in a block that stays schematic (pending `fault_circuit_pi`); this issue's circuit fault sits in bias_dac |
+| S3 | The `pi` bench can't fit CI as planned | rule for the interpolator issue: time one run at ss first; every lane-bench deck already prints its CPU-s a simulated ns; the README carries the CI budget table |
+| S4 | The latency bench would retrain | rule for the latency issue: worst over all 64 codes, no retraining (pending `lane:spec:latency`) |
+| S5 | No block made the common clocks | rx_top takes clk250, clk250q and clk125 as inputs (ideal in the logic bench); the block clk_wdiv comes with the latency issue (pending `clk_wdiv`) |
