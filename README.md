@@ -45,7 +45,11 @@ last line of `signoff run signoff/lane.toml`: `SIGNOFF OPEN`: every failing item
 real logic found: the `model` and `lane` benches measure the blocks at the corner, the model writes
 its tables, `rx_top` trains 16 lanes on them in Icarus, and the transistor lane then runs at lane 0's
 trained codes. All twelve blocks are transistors; nothing was extracted yet (the ring is still its
-schematic with estimated wire loads).
+schematic with estimated wire loads). `.ci/run` on a clean clone of commit 2411951 (c2dc5a8 plus
+docs and the pending list's wording), with the shared lock beside it and an empty HOME, printed the
+same figures of every row at every corner, `PASS lock`, both faults caught and `SIGNOFF OPEN`, in
+1083 s wall on an otherwise idle machine (lane bench 677 / 708 / 829 CPU-s, model 235 / 252 / 297,
+logic 62).
 
 | Row (specification) | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
