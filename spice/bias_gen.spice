@@ -47,7 +47,7 @@ XRr5 x4   x5   vss sky130_fd_pr__res_high_po W=2.85 L=4.2    $ replica load unit
 XRr6 x5   x6   vss sky130_fd_pr__res_high_po W=2.85 L=4.2    $ replica load unit 6
 XRr7 x6   x7   vss sky130_fd_pr__res_high_po W=2.85 L=4.2    $ replica load unit 7
 XRr8 x7   x    vss sky130_fd_pr__res_high_po W=2.85 L=4.2    $ replica load unit 8
-XMri x    vdd  y   vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ on-side input device at 1/8 of the cell's W=8: sets the tail's Vds as in a cell
+XMri x    vdd  y   vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ on-side input device, W=1: sized at 1/8 of the cell's first W=8 pair; the cell's pair is now W=16 (1/8 would be W=2), so the replica's tail Vds sits somewhat lower than a cell's
 XMrt y    vbn  vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2   $ replica tail: 2 unit sinks (1/8 of a cell's 16)
 * vbn node: R1 feed into one diode-connected unit (low impedance, fast start)
 XR1  vdd  vbn  vss sky130_fd_pr__res_high_po W=2.85 L=72     $ ~8.5 kohm: ~98 uA, twice the diode's unit current; the correction takes the other half
