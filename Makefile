@@ -1,7 +1,11 @@
 # pulseringlane: receiver lane of a die-to-die link (SKY130, transistor level).
 #   make lane      the whole lane at typical, trained by the logic on the model: PRBS7 errors, eye,
 #                  energy, model comparison; writes the eye and training-trace plots
-#   make test      everything CI checks: rebuild from source, own tests, signoff run, pending list
+#   make test      everything CI checks: rebuild from source, own tests, signoff run on both
+#                  configurations (signoff/ring.toml, signoff/lane.toml), pending list
+#   make layout    draw pi_ring (layout/pi_ring.tcl in Magic): build/layout/pi_ring.gds, which both
+#                  configurations read (the lane simulates its extraction)
+#   make ring      make layout, then signoff run signoff/ring.toml (DRC, LVS, ring_dnl, layout fault)
 #   make channel   regenerate channel/pkg_trace.spice from channel/fit.py (and its plot)
 #   make lane-patterns  the lane at ss with four other PRBS7 and aggressor patterns (docs/lane-patterns.md)
 #   make crossed   every block bench once at the crossed corners of benches/crossed.toml (outside CI)
@@ -13,7 +17,7 @@ LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt
 
 .PHONY: lane test channel generated-check pytest signoff pending clean lane-patterns crossed
 
-lane:
+lane: layout
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/lane.toml lane --corner tt | tee build/lane_tt.txt
 	$(PYTHON) benches/plot_eye.py $(LANE_RUN)/full/full.dat docs/plots/eye_tt.png
@@ -36,9 +40,11 @@ generated-check:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@mkdir -p build
 	@start=$$(date +%s); rc=0; \
+	$(SIGNOFF) run signoff/ring.toml || rc=$$?; \
+	echo "signoff run signoff/ring.toml: $$(( $$(date +%s) - start )) s wall"; \
 	$(SIGNOFF) run signoff/lane.toml || rc=$$?; \
 	echo "signoff run signoff/lane.toml: $$(( $$(date +%s) - start )) s wall"; \
 	$(PYTHON) benches/cpu_table.py build/signoff/lane/spec; \
@@ -71,3 +77,18 @@ crossed:
 
 clean:
 	rm -rf build
+
+# pi_ring's layout (issue 8): layout/pi_ring.tcl in Magic writes build/layout/pi_ring.gds (not committed);
+# `make ring` draws it and runs its sign-off configuration (DRC, LVS, extraction, ring_dnl at each corner,
+# the layout fault).
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout ring
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/pi_ring.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pi_ring.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q "^pi_ring written" build/layout/magic.log && test -s build/layout/pi_ring.gds \
+	  || { tail -20 build/layout/magic.log; echo "layout/pi_ring.tcl did not finish (build/layout/magic.log)"; exit 1; }
+
+ring: layout
+	$(SIGNOFF) run signoff/ring.toml

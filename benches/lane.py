@@ -176,10 +176,13 @@ class Run:
             self.cells.write_text(without(netlist.read_text(), views) + "".join(p.read_text() for p in views.values()))
             print(f"behavioural_blocks = {len(views)}")
 
-    def deck(self, name, stim, params, body=None):
+    def deck(self, name, stim, params, body=None, transients=1):
         """Write and run NAME: header, blocks, parts, supplies, the bench body; return the run folder.
 
-        The body is benches/lane_NAME.cir, or the text given (a deck the script writes)."""
+        The body is benches/lane_NAME.cir, or the text given (a deck the script writes). A deck of
+        several transient analyses (its control section runs them) gives their count as
+        `transients`, or None when its own logic decides it; params["tstop"] is then the simulated
+        time of them all, for the cost a ns."""
         where = self.folder / name
         where.mkdir(exist_ok=True)
         (where / "stim.spice").write_text(stim)
@@ -198,10 +201,10 @@ class Run:
                or "Timestep too small" in line or "simulation(s) aborted" in line]
         if child.returncode or bad:
             raise SimulationFailed(f"ngspice failed in {where}: {(bad or ['exit ' + str(child.returncode)])[0]}")
-        self.report_cost(name, text, used.ru_utime + used.ru_stime, params["tstop"])
+        self.report_cost(name, text, used.ru_utime + used.ru_stime, params["tstop"], transients)
         return where
 
-    def report_cost(self, name, log, cpu, tstop):
+    def report_cost(self, name, log, cpu, tstop, transients=1):
         """The deck's cost: process CPU s, and from its `rusage all` the analysis CPU s per simulated ns,
         time points per ns and Newton iterations per point. A deck that printed none fails."""
         found = {}
@@ -213,8 +216,8 @@ class Run:
                 raise SimulationFailed(f"{name}: no '{label}' in the log (the deck must end with rusage all)")
             found[key] = float(values[-1].split()[0])
         runs = log.count("Initial Transient Solution")
-        if runs != 1:
-            raise SimulationFailed(f"{name}: {runs} transient runs in one deck (a .meas beside run?)")
+        if runs != transients and transients is not None:
+            raise SimulationFailed(f"{name}: {runs} transient runs in one deck, {transients} expected (a .meas beside run?)")
         ns = tstop * 1e9
         print(f"{name}_cpu_s = {cpu:.1f}")
         print(f"{name}_sim_cpu_s_per_ns = {found['analysis'] / ns:.3f}")
@@ -289,8 +292,13 @@ def delay_line(run):
                  f"xpd{k} pdr pdn pdf{k}p pdf{k}n pdlate{k} vdd 0 dll_pd",
                  f"cpd{k} pdlate{k} 0 5f   $ the synchroniser's input, as in the block bench"]
     pd_probes = " ".join(f"v(pdlate{k})" for k in range(len(PD_SKEWS)))
-    body += [".tran 10p {tstop}", ".control", "run", f"wrdata dline.dat {probes}", f"wrdata pd.dat {pd_probes}",
-             "rusage all", ".endc"]
+    # each line's vctl held at its DAC's operating-point voltage until 3 ns (benches/lane_clock.cir)
+    body += [f".model swclamp sw vt={vdd / 2:.4g} vh=0.1 ron=50 roff=1e12",
+             f"vclon clon 0 pwl(0 0 1p {vdd} 3n {vdd} 3.02n 0)"]
+    body += [f"vcl{c} vcl{c} 0 dc 1\nscl{c} xd{c}.vctl vcl{c} clon 0 swclamp" for c in DLINE_CODES]
+    body += [".tran 10p {tstop}", ".control", "op"]
+    body += [f"let vq = v(xd{c}.vctl)\nalter vcl{c} dc = $&vq" for c in DLINE_CODES]
+    body += ["run", f"wrdata dline.dat {probes}", f"wrdata pd.dat {pd_probes}", "rusage all", ".endc"]
     where = run.deck("dline", stim, {"tstop": DLINE_STOP}, body="\n".join(body))
     t, late = columns(where / "pd.dat", len(PD_SKEWS))
     # late's mean over the last 2 ns against skew; its 50 % point, straight between neighbours

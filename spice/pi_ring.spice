@@ -16,17 +16,35 @@
 * A closed ring has no DC path of its own; these eight loads are its only DC paths.
 * pfets are kept out of the signal path: in this kit they have |Vth| near 1 V and mismatch 5.9 mV*um.
 *
-* Ring: 64 x res_high_po W=5.73 L=0.5, r = 58.7 (heads) + 42.4 (body) = 101 ohm at tt. Node
-* capacitance: 1.5 fF of poly (kit model) + 3 fF wiring estimate (Cw, until the ring is drawn) + the
-* mux's off pass gate (1.2 fF, bench b_mux) = 5.7 fF, r*C_node = 0.6 ps at tt (<= 1.2 ps at ss);
-* tap nodes carry in addition the buffer's drains and the cross pair (a few fF). The eight nodes of
-* the selected member (c mod 8) see the mux's group buses through its pass gates, and nodes c, c+32
-* its output buses too (37 fF effective at n(c), short b_mux run of the previous mux cut).
+* Ring: 64 x res_high_po W=5.73 L=0.51, r = 58.7 (heads) + 43.0 (body) = 102 ohm at tt. L = 0.51 is
+* the shortest unit the kit's rules let Magic draw (it draws the body 0.16 shorter than L, and its rule
+* P+ poly.1a wants the body 0.35 both ways); the L = 0.5 first written was 0.6 ohm shorter.
+* Drawn: layout/pi_ring.tcl (four rows of 16, complements mirrored about the block's axis, buffers
+* between the halves); its dummy units, both ends on vss, are not written here (LVS drops them).
+* Node capacitance: 1.6 fF of poly (kit model) + the drawn wiring (Magic, C only, `signoff extract
+* signoff/ring.toml pi_ring`): 4.8 / 5.7 / 6.2 fF (min / mean / max) at the 56 nodes between taps,
+* 2.2 fF of it to the nodes within two steps, and 12.6 to 19.4 fF at the 8 taps (the buffer's drains,
+* cross pair and output routes; n0 and n32 also their links across the channel) + the mux's off pass
+* gate (1.2 fF, bench b_mux); r*C_node = 0.9 ps at tt between taps. The extraction
+* counts each head's poly (1.43 fF a head) where the kit's model already counts (l + 2.08) um of each
+* unit, so about one head's poly (~1.3 fF) a node is counted twice: the drawn figures are pessimistic.
+* The estimate the schematic carried until the ring was drawn was 3 fF of wiring a node.
+* The eight nodes of the selected member (c mod 8) see the mux's group buses through its pass gates,
+* and nodes c, c+32 its output buses too (37 fF effective at n(c), short b_mux run of the previous mux
+* cut).
 * Current: 4 x (200 + 50) uA = 1.0 mA from vdd, nothing else.
-* Measured (b_ring, ideal 0.4 V taps, vbn from bias_gen; runs build/h-bias/new1_ring_<corner>): ring CM
+* Measured on the schematic with the 3 fF wiring estimate a node and L = 0.5 (b_ring, ideal 0.4 V taps,
+* 4 fF mux stand-in, vbn from bias_gen; runs build/h-bias/new1_ring_<corner>): ring CM
 * 1.42 / 1.49 / 1.56 V and mid-segment node-to-complement swing 0.38 / 0.44 / 0.49 V pp (tap nodes
 * 0.41 / 0.46 / 0.52) at ss / tt / ff; 0.80 / 1.00 / 1.25 mA (the tails follow bias_gen's unit current,
 * which holds I*R_load); ring-only DNL 0.38 / 0.36 / 0.35 LSB.
+* Measured drawn (bench ring of signoff/ring.toml on the extracted layout: ideal 0.4 V taps, vbn from
+* bias_gen, every node loaded by the mux's level-1 cell with its member line off; runs
+* build/signoff/ring/spec/ring/<corner> of `make ring`): ring CM 1.42 / 1.49 / 1.56 V, mid-segment
+* swing 0.40 / 0.46 / 0.51 V pp (tap nodes 0.43 / 0.49 / 0.54), 0.80 / 1.00 / 1.25 mA at ss / tt / ff;
+* ring-only DNL 0.38 / 0.35 / 0.34 LSB, INL 0.61 / 0.55 / 0.49 LSB (best fit). The same bench on the
+* schematic as it stood (3 fF estimate, L = 0.5) gave DNL 0.29 and INL 0.29 LSB at tt (run
+* build/h-layout/sch_tt): the drawn nodes carry more capacitance, and the taps more than the others.
 * Junction geometry of every MOS device: the drawn fingers' diffusions, 0.29 um long (for nf fingers of
 * width Wf = W/nf: ad = ceil(nf/2)*Wf*0.29, pd = 2*ceil(nf/2)*(Wf + 0.29), as = (floor(nf/2)+1)*Wf*0.29,
 * ps = 2*(floor(nf/2)+1)*(Wf + 0.29)); mult=N beside m=N, so that mismatch scales with the units.
@@ -71,134 +89,69 @@ XRq3 vdd n0 vss sky130_fd_pr__res_high_po W=1.41 L=9.6   $ CM load resistor, oth
 XMxt3 x3 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1        $ cross-pair tail 50 uA = 1 vbn unit
 XMxp3 n32 n0 x3 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ cross-coupled: -gm about 1/2.5 kohm near the crossing, small gates on the ring
 XMxq3 n0 n32 x3 vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cross-coupled, other side
-* the ring: 64 equal units, closed (n63 -> n0); r = 101 ohm at tt, heads ~60 % of it
-XR0 n0 n1 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR1 n1 n2 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR2 n2 n3 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR3 n3 n4 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR4 n4 n5 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR5 n5 n6 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR6 n6 n7 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR7 n7 n8 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR8 n8 n9 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR9 n9 n10 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR10 n10 n11 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR11 n11 n12 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR12 n12 n13 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR13 n13 n14 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR14 n14 n15 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR15 n15 n16 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR16 n16 n17 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR17 n17 n18 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR18 n18 n19 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR19 n19 n20 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR20 n20 n21 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR21 n21 n22 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR22 n22 n23 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR23 n23 n24 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR24 n24 n25 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR25 n25 n26 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR26 n26 n27 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR27 n27 n28 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR28 n28 n29 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR29 n29 n30 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR30 n30 n31 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR31 n31 n32 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR32 n32 n33 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR33 n33 n34 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR34 n34 n35 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR35 n35 n36 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR36 n36 n37 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR37 n37 n38 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR38 n38 n39 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR39 n39 n40 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR40 n40 n41 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR41 n41 n42 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR42 n42 n43 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR43 n43 n44 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR44 n44 n45 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR45 n45 n46 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR46 n46 n47 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR47 n47 n48 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR48 n48 n49 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR49 n49 n50 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR50 n50 n51 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR51 n51 n52 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR52 n52 n53 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR53 n53 n54 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR54 n54 n55 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR55 n55 n56 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR56 n56 n57 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR57 n57 n58 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR58 n58 n59 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR59 n59 n60 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR60 n60 n61 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR61 n61 n62 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR62 n62 n63 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-XR63 n63 n0 vss sky130_fd_pr__res_high_po W=5.73 L=0.5   $ ring unit: W=5.73 L=0.5, ~101 ohm
-* estimated wiring load, 3 fF a node (ring routing and mux feed), until the ring is drawn
-Cw0 n0 vss 3f   $ wiring estimate (until drawn)
-Cw1 n1 vss 3f   $ wiring estimate (until drawn)
-Cw2 n2 vss 3f   $ wiring estimate (until drawn)
-Cw3 n3 vss 3f   $ wiring estimate (until drawn)
-Cw4 n4 vss 3f   $ wiring estimate (until drawn)
-Cw5 n5 vss 3f   $ wiring estimate (until drawn)
-Cw6 n6 vss 3f   $ wiring estimate (until drawn)
-Cw7 n7 vss 3f   $ wiring estimate (until drawn)
-Cw8 n8 vss 3f   $ wiring estimate (until drawn)
-Cw9 n9 vss 3f   $ wiring estimate (until drawn)
-Cw10 n10 vss 3f   $ wiring estimate (until drawn)
-Cw11 n11 vss 3f   $ wiring estimate (until drawn)
-Cw12 n12 vss 3f   $ wiring estimate (until drawn)
-Cw13 n13 vss 3f   $ wiring estimate (until drawn)
-Cw14 n14 vss 3f   $ wiring estimate (until drawn)
-Cw15 n15 vss 3f   $ wiring estimate (until drawn)
-Cw16 n16 vss 3f   $ wiring estimate (until drawn)
-Cw17 n17 vss 3f   $ wiring estimate (until drawn)
-Cw18 n18 vss 3f   $ wiring estimate (until drawn)
-Cw19 n19 vss 3f   $ wiring estimate (until drawn)
-Cw20 n20 vss 3f   $ wiring estimate (until drawn)
-Cw21 n21 vss 3f   $ wiring estimate (until drawn)
-Cw22 n22 vss 3f   $ wiring estimate (until drawn)
-Cw23 n23 vss 3f   $ wiring estimate (until drawn)
-Cw24 n24 vss 3f   $ wiring estimate (until drawn)
-Cw25 n25 vss 3f   $ wiring estimate (until drawn)
-Cw26 n26 vss 3f   $ wiring estimate (until drawn)
-Cw27 n27 vss 3f   $ wiring estimate (until drawn)
-Cw28 n28 vss 3f   $ wiring estimate (until drawn)
-Cw29 n29 vss 3f   $ wiring estimate (until drawn)
-Cw30 n30 vss 3f   $ wiring estimate (until drawn)
-Cw31 n31 vss 3f   $ wiring estimate (until drawn)
-Cw32 n32 vss 3f   $ wiring estimate (until drawn)
-Cw33 n33 vss 3f   $ wiring estimate (until drawn)
-Cw34 n34 vss 3f   $ wiring estimate (until drawn)
-Cw35 n35 vss 3f   $ wiring estimate (until drawn)
-Cw36 n36 vss 3f   $ wiring estimate (until drawn)
-Cw37 n37 vss 3f   $ wiring estimate (until drawn)
-Cw38 n38 vss 3f   $ wiring estimate (until drawn)
-Cw39 n39 vss 3f   $ wiring estimate (until drawn)
-Cw40 n40 vss 3f   $ wiring estimate (until drawn)
-Cw41 n41 vss 3f   $ wiring estimate (until drawn)
-Cw42 n42 vss 3f   $ wiring estimate (until drawn)
-Cw43 n43 vss 3f   $ wiring estimate (until drawn)
-Cw44 n44 vss 3f   $ wiring estimate (until drawn)
-Cw45 n45 vss 3f   $ wiring estimate (until drawn)
-Cw46 n46 vss 3f   $ wiring estimate (until drawn)
-Cw47 n47 vss 3f   $ wiring estimate (until drawn)
-Cw48 n48 vss 3f   $ wiring estimate (until drawn)
-Cw49 n49 vss 3f   $ wiring estimate (until drawn)
-Cw50 n50 vss 3f   $ wiring estimate (until drawn)
-Cw51 n51 vss 3f   $ wiring estimate (until drawn)
-Cw52 n52 vss 3f   $ wiring estimate (until drawn)
-Cw53 n53 vss 3f   $ wiring estimate (until drawn)
-Cw54 n54 vss 3f   $ wiring estimate (until drawn)
-Cw55 n55 vss 3f   $ wiring estimate (until drawn)
-Cw56 n56 vss 3f   $ wiring estimate (until drawn)
-Cw57 n57 vss 3f   $ wiring estimate (until drawn)
-Cw58 n58 vss 3f   $ wiring estimate (until drawn)
-Cw59 n59 vss 3f   $ wiring estimate (until drawn)
-Cw60 n60 vss 3f   $ wiring estimate (until drawn)
-Cw61 n61 vss 3f   $ wiring estimate (until drawn)
-Cw62 n62 vss 3f   $ wiring estimate (until drawn)
-Cw63 n63 vss 3f   $ wiring estimate (until drawn)
+* the ring: 64 equal units, closed (n63 -> n0); r = 102 ohm at tt, heads ~60 % of it
+XR0 n0 n1 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR1 n1 n2 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR2 n2 n3 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR3 n3 n4 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR4 n4 n5 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR5 n5 n6 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR6 n6 n7 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR7 n7 n8 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR8 n8 n9 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR9 n9 n10 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR10 n10 n11 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR11 n11 n12 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR12 n12 n13 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR13 n13 n14 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR14 n14 n15 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR15 n15 n16 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR16 n16 n17 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR17 n17 n18 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR18 n18 n19 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR19 n19 n20 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR20 n20 n21 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR21 n21 n22 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR22 n22 n23 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR23 n23 n24 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR24 n24 n25 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR25 n25 n26 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR26 n26 n27 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR27 n27 n28 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR28 n28 n29 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR29 n29 n30 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR30 n30 n31 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR31 n31 n32 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR32 n32 n33 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR33 n33 n34 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR34 n34 n35 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR35 n35 n36 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR36 n36 n37 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR37 n37 n38 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR38 n38 n39 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR39 n39 n40 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR40 n40 n41 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR41 n41 n42 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR42 n42 n43 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR43 n43 n44 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR44 n44 n45 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR45 n45 n46 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR46 n46 n47 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR47 n47 n48 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR48 n48 n49 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR49 n49 n50 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR50 n50 n51 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR51 n51 n52 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR52 n52 n53 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR53 n53 n54 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR54 n54 n55 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR55 n55 n56 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR56 n56 n57 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR57 n57 n58 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR58 n58 n59 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR59 n59 n60 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR60 n60 n61 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR61 n61 n62 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR62 n62 n63 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
+XR63 n63 n0 vss sky130_fd_pr__res_high_po W=5.73 L=0.51   $ ring unit: L the shortest drawable, ~102 ohm
 .ends pi_ring

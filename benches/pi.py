@@ -1,0 +1,406 @@
+#!/usr/bin/env python3
+"""The interpolator's sign-off bench, `pi`: DNL, INL and monotonicity of the sampling clock over the
+64 PI codes, after lock, with the tap and ring phase errors of the same run.
+
+    python3 benches/pi.py           one run at the corner signoff gives (one mismatch sample when
+                                    signoff runs the kit's mismatch models with a seed)
+
+One ngspice deck (benches/pi.py writes it), one circuit instance, so one mismatch sample throughout:
+the clock path from the forwarded-clock pads to ck and ckb (rx_pad x2, clk_rx, four cml_dcell, dll_pd,
+bias_dac, bias_gen, pi_ring, pi_mux, cml2cmos with the architecture's 40 fF on ck and ckb), the pads
+driven by an ideal 1 GHz differential clock with the channel's edges. Its control section runs three
+parts in turn, each a transient from the operating point of its DAC code:
+
+  1. curve: DAC codes 24, 56, 88, 120, the half-period delay of the line (input l0 to stage-3
+     output t3, rising zero crossings) read in the last ns of each; the preset code is where the
+     straight line between the two codes about T/2 crosses it (the architecture's "preset from the
+     delay-against-code curve");
+  2. track: the phase detector's `late` read as the logic reads it (its level in the last ns of a
+     code's transient, a 1 when above vdd/2) at codes from the preset on: GALLOP codes at a time
+     until the reading changes, then halving the bracket, down to the adjacent pair of codes k
+     (early) and k+1 (late). The reading at a code is static, so this ends on the pair that the
+     DLL's +-1 tracking (rtl/dll_ctrl.sv) dithers on once locked, whatever the order of visits. The
+     sweep runs at the code of the pair whose half-period is further from T/2 (the worse of the two
+     states the locked loop takes);
+  3. sweep: PI code FIRST (4) until SWEEP_T0 + HOLD, then the codes after it round the circle, each
+     for HOLD; a code's ck rise is the last one from READ_FROM after its select bits change to the
+     next change (a window longer than T, so there is one).
+
+Each transient holds vctl at the DAC's own operating-point voltage of that code (this instance's DAC)
+through a 50 ohm switch for the first CLAMP_END: when the delay cells start switching from rest their
+varactors take a charge from vctl that the DAC's 4 pF and 2.3 kohm (tau about 9 ns) would need some
+40 ns to give back (run x-drift_tt: the line read 18 ps long at 4 ns); the switch gives it back at
+once, and is then opened, so that the DAC alone holds the code while anything is read.
+
+Figures (LSB = T/64 = 15.625 ps; the 64 steps of the circle, 63 -> 0 included):
+  dnl_lsb            largest |step - LSB| / LSB
+  inl_lsb            largest |phase - best-fit line| / LSB, the line's slope fixed at one LSB a code
+                     and its offset the mean (best fit); inl_ep_lsb: end-point line through codes 0, 63
+  monotonic          1 if every step is positive
+  tap_msq_ps2        mean square of the eight tap phase errors (t0p t1p t2p t3p t0n t1n t2n t3n against
+                     k*T/8), their common offset removed, read at the sweep's code in the last ns of
+                     its track transient, the mux at code FIRST (no driven ring node carries its buses)
+  ring_msq_ps2       the same for the eight driven ring nodes (n8 n16 .. n56, n0)
+  ring_node_dnl_lsb  the ring's own step DNL over its 64 nodes (node-to-complement crossings), read there
+  settle_ps          largest move of the ck phase between the last two ck rises read in a hold
+  lock_half_error_ps line input rise to stage-3 rise, less T/2, at the sweep's code (the phase
+                     detector compares the input's rise with stage 3's fall, so this holds the line's
+                     duty error besides the detector's offset)
+  lock_span_error_ps t0p to t3p (three stages) times 4/3, less T/2: the lock as the ring's taps see it
+  tap_duty_error_max_ps  the largest |fall - rise - T/2| of the four differential taps
+  ring_floor_ratio, ring_duty_ratio  model/ring.py for the drawn ring (its extracted node capacitance
+                     from the netlist signoff gives) with ideal buffers: the tap-to-ring sigma ratio
+                     for stage delay errors (design review F4's floor) and for stage duty errors
+and the preset, the walk, the code swept, ring swing, and CPU.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lane as L  # noqa: E402  (shares the lane bench's deck runner, stimulus and crossing helpers)
+from model.ring import duty_ratio, floor_ratio  # noqa: E402
+
+T, LSB, T0 = L.T, L.LSB, L.T0
+CURVE_CODES = [24, 56, 88, 120]   # about every lock at tt, ss and ff with mismatch lies between them
+TSTEP = os.environ.get("PI_TSTEP", "10p")   # design only: the transients' largest step
+CK_START = 0.2e-9                 # the pads' clock starts here (the phases are read against the line input)
+STEP_STOP = 4e-9                  # one curve or track transient; read in its last ns
+CLAMP_END = 2.5e-9                # vctl switch opens here (every transient)
+WALK_MAX = 11                     # track steps at most after the first (a walk that finds no pair fails)
+GALLOP = 4                        # the track's first moves, in codes
+SWEEP_T0 = 4e-9                   # sweep: hold 0 from 0 to SWEEP_T0 + HOLD, hold j from SWEEP_T0 + j*HOLD
+HOLD = 3e-9                       # a code's hold, whole periods, so that each code's rise is read alike;
+                                  # pi_mux needs more than 1.6 ns to settle at ss (design failures, Interpolator)
+SWEEP_STOP = SWEEP_T0 + 64 * HOLD
+READ_FROM = 2e-9                  # the last ck rise from here after a code change to the next change is read
+FIRST = 4                         # the sweep's first code, held through curve and track: member 4's nodes
+                                  # carry the mux's buses, and no driven ring node does (read there)
+RING_PAIRS = 32                   # n(i) - n(i+32), i = 0..31
+
+
+def body(vdd):
+    """The deck's circuit and control section."""
+    nodes = " ".join(f"n{i}" for i in range(64))
+    taps = " ".join(f"v(xline.t{k}p)-v(xline.t{k}n)" for k in range(4))
+    ring = " ".join(f"v(n{i})-v(n{i + 32})" for i in range(RING_PAIRS))
+    lines = [
+        "* generated by benches/pi.py: the clock path from the forwarded-clock pads to ck, one instance",
+        f"vckp ckpad_p 0 pulse(0 {vdd} {CK_START:.4g} 130p 130p {L.UI - 130e-12:.4g} {T:.4g})",
+        f"vckn ckpad_n 0 pulse({vdd} 0 {CK_START:.4g} 130p 130p {L.UI - 130e-12:.4g} {T:.4g})",
+        f"xline ckpad_p ckpad_n b0 b1 b2 b3 b4 b5 b6 {nodes} late vdd 0 lane_line",
+        f"xmux {nodes} s0 s1 s2 s3 s4 s5 mp mn vdd 0 pi_mux",
+        "xc2c mp mn ck ckb vdd 0 cml2cmos",
+        "cck ck 0 40f   $ two slicer clocks, a demux clock tree and the divider (architecture, cml2cmos)",
+        "cckb ckb 0 40f",
+        "cpdl late 0 5f  $ the synchroniser's input",
+        "* DAC code: DC sources set by the control section",
+    ]
+    lines += [f"vb{b} b{b} 0 dc 0" for b in range(7)]
+    lines += [
+        "* vctl start-up switch (bench only): 50 ohm to the DAC's own operating-point voltage, open after CLAMP_END",
+        "vclamp vcl 0 dc 1",
+        f"vclon clon 0 pwl(0 0 1p {vdd} {CLAMP_END:.4g} {vdd} {CLAMP_END + 20e-12:.4g} 0)",
+        "sclamp xline.vctl vcl clon 0 swclamp",
+        f".model swclamp sw vt={vdd / 2:.4g} vh=0.1 ron=50 roff=1e12",
+        ".control",
+        "* every vector the control section keeps lives in the const plot, made before the first analysis",
+        "* and written by index, so that later analyses (each a plot of its own) still see it",
+        "* the supply is vsup here: the name vdd is the supply node's vector in every transient plot",
+        f"let vsup = {vdd}",
+        f"let half = {T / 2}",
+        f"compose cc values {' '.join(str(c) for c in CURVE_CODES)}",
+        f"let cd = vector({len(CURVE_CODES)})",
+        f"let hpw = vector({WALK_MAX + 1})",
+        f"let lvw = vector({WALK_MAX + 1})",
+        f"let cww = vector({WALK_MAX + 1})",
+        "let st = vector(14)",
+        "* st: 0 preset; the track's state (see there)",
+        "let cx = vector(2)   $ two elements: a one-element vector is a scalar and takes no index",
+    ]
+
+    def set_code(expr):
+        out = [f"let cx[0] = floor({expr} + 0.5)"]   # control arithmetic drifts below whole numbers
+        for b in range(7):
+            out.append(f"let bv = (floor(cx[0] / {2 ** b}) - 2 * floor(cx[0] / {2 ** (b + 1)})) * vsup")
+            out.append(f"alter vb{b} dc = $&bv")
+        out += ["op", "let vq = v(xline.vctl)", "alter vclamp dc = $&vq"]
+        return out
+
+    def step(expr, half_into, late_into=None, write=None):
+        """One transient at the code `expr`: its half-period delay (and late level) into const vectors."""
+        out = set_code(expr) + [f"tran {TSTEP} {STEP_STOP:.4g}",
+                                "let l0 = v(xline.l0p)-v(xline.l0n)",
+                                "let t3 = v(xline.t3p)-v(xline.t3n)",
+                                f"meas tran ta when l0=0 rise=1 td={STEP_STOP - 1.6e-9:.4g}",
+                                "meas tran tb when t3=0 rise=1 td=ta",
+                                f"meas tran lv avg v(late) from={STEP_STOP - 1e-9:.4g} to={STEP_STOP:.4g}",
+                                f"let {half_into} = tb - ta"]
+        if late_into:
+            out.append(f"let {late_into} = lv")
+        if write:
+            out.append(f"wrdata {write} v(xline.l0p)-v(xline.l0n) {taps} {ring} v(late) v(ck)")
+        return out
+
+    # 1. curve: the preset where the straight line between the two curve codes about T/2 crosses it
+    # (a parabola through a third code read further off at tt: the lock sits some 10 ps above T/2 on
+    # this half-period, see lock_half_error_ps)
+    for j, code in enumerate(CURVE_CODES):
+        lines += step(f"cc[{j}]", f"cd[{j}]") + [f"let ev = cd[{j}]", f"echo curve_code{code}_half_s = $&ev"]
+    lines += ["let st[0] = -1", "let j = 0",
+              f"while j lt {len(CURVE_CODES) - 1}",
+              "  if cd[j] le half",
+              "    if cd[j+1] gt half",
+              "      let st[0] = floor(cc[j] + (half - cd[j]) / (cd[j+1] - cd[j]) * (cc[j+1] - cc[j]) + 0.5)",
+              "    end",
+              "  end",
+              "  let j = j + 1",
+              "end",
+              "if st[0] lt 0",            # T/2 outside the curve: from its nearer end
+              "  if cd[0] gt half",
+              "    let st[0] = cc[0]",
+              "  else",
+              f"    let st[0] = cc[{len(CURVE_CODES) - 1}]",
+              "  end",
+              "end",
+              "let ev = st[0]", "echo preset_code = $&ev"]
+    # 2. track: unrolled steps, each written to its own file. The phase detector's reading is static at
+    # a code, so any order of visits ends on the same adjacent pair (k early, k+1 late) that the DLL's
+    # +-1 tracking dithers on; this one gallops by GALLOP codes from the preset until the reading
+    # changes, then halves the bracket. st: 1 code now, 2 direction, 3 finished (1 pair found, 2 at a
+    # rail), 4 k, 5 half-period at k, 6 at k+1, 8 highest early code, 9 lowest late code, 10 and 11
+    # their half-periods, 12 and 13 whether each is known. Comparisons are gt/lt: in a control line
+    # `>` is an output redirection.
+    lines += ["let st[1] = st[0]", "let st[2] = 0", "let st[3] = 0", "let st[4] = -1",
+              "let st[12] = 0", "let st[13] = 0"]
+    for s in range(WALK_MAX + 1):
+        body_s = step("st[1]", f"hpw[{s}]", f"lvw[{s}]", f"w{s}.dat") + [
+            f"let cww[{s}] = st[1]",
+            f"let ev = cww[{s}]", f"echo track_step{s}_code = $&ev",
+            f"let ev = hpw[{s}]", f"echo track_step{s}_half_s = $&ev",
+            f"let ev = lvw[{s}]", f"echo track_step{s}_late_v = $&ev",
+            f"if lvw[{s}] gt vsup / 2",
+            f"  let st[9] = st[1]", f"  let st[11] = hpw[{s}]", "  let st[13] = 1",
+            "else",
+            f"  let st[8] = st[1]", f"  let st[10] = hpw[{s}]", "  let st[12] = 1",
+            "end",
+            "if st[12] * st[13] gt 0.5",
+            "  if st[9] - st[8] lt 1.5",
+            "    let st[4] = st[8]", "    let st[5] = st[10]", "    let st[6] = st[11]", "    let st[3] = 1",
+            "  else",
+            "    let st[1] = floor((st[8] + st[9]) / 2)",
+            "  end",
+            "else",
+            "  let st[2] = st[12] - st[13]",
+            f"  let st[1] = st[1] + {GALLOP} * st[2]",
+            "  if st[1] lt 0", "    let st[1] = 0", "  end",
+            "  if st[1] gt 127", "    let st[1] = 127", "  end",
+            f"  if abs(st[1] - cww[{s}]) lt 0.5", "    let st[3] = 2", "  end",
+            "end"]
+        lines += ["if st[3] lt 0.5"] + ["  " + x for x in body_s] + ["end"]
+    lines += ["let ev = st[3]", "echo track_done = $&ev", "let ev = st[4]", "echo lock_code = $&ev"]
+    # 3. sweep at the code of the dither pair whose half-period is further from T/2
+    lines += ["if abs(st[3] - 1) lt 0.5",
+              "  let cx[0] = st[4]",
+              "  if abs(st[6] - half) gt abs(st[5] - half)", "    let cx[0] = st[4] + 1", "  end",
+              "  let sc = cx[0]"] + ["  " + x for x in set_code("sc")] + [
+              f"  tran {TSTEP} {SWEEP_STOP:.4g}",
+              "  wrdata sweep.dat v(xline.l0p)-v(xline.l0n) v(ck) v(ckb) v(late)",
+              "  let ev = cx[0]", "  echo sweep_code = $&ev",
+              "end",
+              "rusage all", ".endc"]
+    return "\n".join(lines)
+
+
+def pi_sources(vdd):
+    """The PI code's six select bits: code FIRST until SWEEP_T0 + HOLD, then FIRST + j (mod 64) from
+    SWEEP_T0 + j*HOLD. The curve and track transients end before the first change, at code FIRST."""
+    codes = [(FIRST + j) % 64 for j in range(64)]
+    return L.code_sources("s", 6, codes, vdd, HOLD, start=SWEEP_T0)
+
+
+def echoed(log):
+    """The control section's `echo name = value` lines, as floats."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                pass
+    return found
+
+
+def phase_after(edges, ref, t):
+    """Phase (0..T) of each time in t after the last reference rise before it."""
+    out = []
+    for x in t:
+        before = ref[ref <= x]
+        out.append((x - before[-1]) % T if len(before) else np.nan)
+    return np.array(out)
+
+
+def circle_steps(phases, period, n):
+    """Unwrapped phases against code and the n steps of the circle (the last one n-1 -> 0 wraps)."""
+    u = np.array(phases, dtype=float)
+    for c in range(1, n):
+        d = (u[c] - u[c - 1] + period / 2) % period - period / 2
+        u[c] = u[c - 1] + d
+    steps = np.append(np.diff(u), u[0] + period - u[-1])
+    return u, steps
+
+
+def linearity(phases):
+    """dnl, best-fit inl, end-point inl (LSB), monotonic, from the 64 ck phases."""
+    u, steps = circle_steps(phases, T, 64)
+    dnl = np.max(np.abs(steps - LSB)) / LSB
+    ideal = np.arange(64) * LSB
+    resid = u - ideal
+    inl = np.max(np.abs(resid - resid.mean())) / LSB
+    line = u[0] + (u[-1] - u[0]) / 63 * np.arange(64)
+    inl_ep = np.max(np.abs(u - line)) / LSB
+    return dnl, inl, inl_ep, int(np.all(steps > 0)), steps
+
+
+def msq_error(phases, spacing):
+    """Mean square (s^2) of the phase errors against k*spacing, their common offset removed (mod T)."""
+    err = (np.asarray(phases) - np.arange(len(phases)) * spacing + T / 2) % T - T / 2
+    err = err - np.angle(np.mean(np.exp(2j * np.pi * err / T))) * T / (2 * np.pi)
+    err = (err + T / 2) % T - T / 2
+    return float(np.mean(err ** 2))
+
+
+RING_R = 102.0                    # ring unit at tt (pi_ring: W=5.73 L=0.51, heads and body)
+POLY_F = 1.5e-15                  # a node's share of the units' poly capacitance (kit model, pi_ring)
+MUX_OFF_F = 1.2e-15               # the mux's off level-1 pass gate on every node (b_mux)
+
+
+def ring_node_wiring(netlist):
+    """Mean wiring capacitance (F) on the ring nodes n0..n63 inside pi_ring's subcircuit of the netlist
+    signoff gives (the extraction once the ring is drawn, the schematic's estimate before)."""
+    total, inside = np.zeros(64), False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "pi_ring"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0].lower() == "c" and len(words) >= 4:
+            value = float(words[3].lower().replace("f", "e-15").replace("p", "e-12").rstrip("e-"))
+            for node in words[1:3]:
+                if node.startswith("n") and node[1:].isdigit() and int(node[1:]) < 64:
+                    total[int(node[1:])] += value
+    return float(total.mean())
+
+
+def main():
+    run = L.Run()
+    wiring = ring_node_wiring(os.environ["SIGNOFF_NETLIST"])
+    c_node = wiring + POLY_F + MUX_OFF_F
+    floor, kappa = floor_ratio(RING_R, c_node, 1 / T)
+    print(f"ring_node_wiring_ff = {wiring * 1e15:.3f}")
+    print(f"ring_floor_ratio = {floor:.4f}")       # model/ring.py: ideal buffers, these sizes (F4)
+    print(f"ring_floor_kappa_seg = {kappa:.4f}")
+    print(f"ring_duty_ratio = {duty_ratio(RING_R, c_node, 1 / T):.4f}")   # the same for rise/fall (duty) errors
+    vdd = run.vdd
+    simulated = len(CURVE_CODES) * STEP_STOP + (WALK_MAX + 1) * STEP_STOP + SWEEP_STOP   # at most
+    where = run.deck("pi", pi_sources(vdd), {"tstop": simulated}, body=body(vdd), transients=None)
+    log = (where / "pi.log").read_text(errors="replace")
+    got = echoed(log)
+    for code in CURVE_CODES:
+        if f"curve_code{code}_half_s" not in got:
+            raise L.SimulationFailed(f"pi: no half-period at curve code {code} in {where / 'pi.log'}")
+        print(f"curve_code{code}_half_ps = {got[f'curve_code{code}_half_s'] * 1e12:.2f}")
+    if got.get("track_done") != 1:
+        raise L.SimulationFailed(f"pi: the DLL walk did not turn within {WALK_MAX + 1} steps or hit a rail "
+                                 f"(track_done = {got.get('track_done')}, preset {got.get('preset_code')})")
+    steps = [s for s in range(WALK_MAX + 1) if f"track_step{s}_code" in got]
+    for s in steps:
+        print(f"# track step {s}: code {got[f'track_step{s}_code']:.0f}, half-period "
+              f"{got[f'track_step{s}_half_s'] * 1e12:.2f} ps, late {got[f'track_step{s}_late_v']:.3f} V")
+    code = int(got["sweep_code"])
+    kcode = int(got["lock_code"])
+    print(f"preset_code = {got['preset_code']:.0f}")
+    print(f"track_steps = {len(steps)}")
+    print(f"lock_code_early = {kcode}")
+    print(f"dac_code = {code}")
+    at = [s for s in steps if int(got[f"track_step{s}_code"]) == code][-1]
+    print(f"lock_half_period_ps = {got[f'track_step{at}_half_s'] * 1e12:.2f}")
+    print(f"lock_half_error_ps = {(got[f'track_step{at}_half_s'] - T / 2) * 1e12:.2f}")
+
+    # taps and ring at the sweep's code, in the last ns of its track step (PI code FIRST)
+    data = np.loadtxt(where / f"w{at}.dat")
+    t = data[:, 0]
+    cols = [data[:, 2 * k + 1] for k in range((data.shape[1]) // 2)]
+    l0, taps, ring = cols[0], cols[1:5], cols[5:5 + RING_PAIRS]
+    keep = t > STEP_STOP - 1.5e-9
+    ref = L.crossings(t, l0, 0, +1)
+
+    def node_phase(wave, direction):
+        x = L.crossings(t[keep], wave[keep], 0, direction)
+        x = x[x > ref[0]] if len(ref) else x
+        return phase_after(None, ref, x[-1:])[0] if len(x) else np.nan
+
+    tap = [node_phase(taps[k], +1) for k in range(4)] + [node_phase(taps[k], -1) for k in range(4)]
+    node = [node_phase(ring[i], +1) for i in range(RING_PAIRS)] + [node_phase(ring[i], -1) for i in range(RING_PAIRS)]
+    if np.isnan(tap).any() or np.isnan(node).any():
+        raise L.SimulationFailed(f"pi: a tap or ring node did not cross in the read window ({where / f'w{at}.dat'})")
+    driven = [node[(8 * k + 8) % 64] for k in range(8)]         # n8 n16 .. n56 n0: t0p t1p t2p t3p t0n .. t3n
+    # the lock as the ring sees it: t0p to t3p is three stages of the four between t0p and t0n
+    span = ((tap[3] - tap[0]) % T) * 4 / 3 - T / 2
+    print(f"lock_span_error_ps = {span * 1e12:.2f}")
+    duty = [((tap[k + 4] - tap[k]) % T - T / 2) for k in range(4)]     # tk's falling against rising crossing
+    print(f"tap_duty_error_max_ps = {max(abs(x) for x in duty) * 1e12:.2f}")
+    print(f"tap_msq_ps2 = {msq_error(tap, T / 8) * 1e24:.4f}")
+    print(f"ring_msq_ps2 = {msq_error(driven, T / 8) * 1e24:.4f}")
+    rdnl = linearity(node)[0]
+    print(f"ring_node_dnl_lsb = {rdnl:.4f}")
+    swing = [np.ptp(ring[i][keep]) for i in range(RING_PAIRS)]
+    print(f"ring_swing_min_vpp = {min(swing):.4f}")
+    print(f"ring_swing_max_vpp = {max(swing):.4f}")
+
+    # the sweep
+    data = np.loadtxt(where / "sweep.dat")
+    t, l0, ck = data[:, 0], data[:, 1], data[:, 3]
+    ref = L.crossings(t, l0, 0, +1)
+    rises = L.crossings(t, ck, vdd / 2, +1)
+    phases, settle = [], []
+    read = {}
+    for j in range(64):
+        # the last ck rise from READ_FROM after the change to the next change (a rise up to 0.3 ns after
+        # a change already moves: run x-pi-tt, code 35); the window is longer than T, so one is there
+        lo = (0.0 if j == 0 else SWEEP_T0 + j * HOLD) + READ_FROM
+        hi = SWEEP_T0 + (j + 1) * HOLD
+        edges = rises[(rises > lo) & (rises <= hi)]
+        if len(edges) < 1:
+            raise L.SimulationFailed(f"pi: no ck rise read for code {(FIRST + j) % 64}")
+        p = phase_after(None, ref, edges)
+        read[(FIRST + j) % 64] = p[-1]
+        if len(p) > 1:
+            settle.append(abs((p[-1] - p[-2] + T / 2) % T - T / 2))
+    phases = [read[c] for c in range(64)]
+    dnl, inl, inl_ep, mono, steps_s = linearity(phases)
+    print(f"dnl_lsb = {dnl:.4f}")
+    print(f"inl_lsb = {inl:.4f}")
+    print(f"inl_ep_lsb = {inl_ep:.4f}")
+    print(f"monotonic = {mono}")
+    print(f"step_min_lsb = {steps_s.min() / LSB:.4f}")
+    print(f"step_max_lsb = {steps_s.max() / LSB:.4f}")
+    print(f"settle_ps = {max(settle) * 1e12:.3f}")   # between the last two rises read, where two were
+    np.savetxt(run.folder / "pi_phases.csv", np.column_stack([np.arange(64), np.array(phases) * 1e12]),
+               fmt="%.4f", delimiter=",", header="code,ck_phase_ps", comments="")
+    return L.finish(run)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except L.SimulationFailed as failure:
+        sys.stderr.write(f"pi.py: {failure}\n")
+        sys.exit(1)

@@ -180,6 +180,30 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   1.6 ns after the code change, 3 ns a code (pending `pi_mux_settling`).
 - **Computed measures failed.** Cause: `.meas param=` built on other measures failed, and `.meas` results
   are no vectors inside `.control`. Fix: computed figures with `meas` and `let` inside `.control`.
+- **The line's delay was read 18 ps long at tt (the model's curve, hence the trained DAC code, five codes
+  low).** Cause: when the delay cells start switching from rest their varactors take charge from vctl,
+  which fell 25 mV at once and came back with the DAC's 9 ns time constant over some 40 ns; the model
+  bench read the line at 4.2 ns, and the lane ran its first 40 ns on a drifting line (run x-drift_tt: the
+  half-period 497 ps at 3 ns, 478 ps at 38 ns, code 72; with the clock held still vctl did not move).
+  Fix: every deck that runs the line (pi, the model's line and clock decks, the lane) holds vctl through
+  50 ohm at the DAC's own operating-point voltage until 3 ns (2.5 ns in the pi bench), then opens.
+- **The pi bench's control section misread codes and never turned its walk.** Causes: `max(a, b)` and
+  arithmetic on control vectors left codes just below whole numbers, so a bit came out one code low;
+  `>` in a `let` line is an output redirection (it wrote a file named after the right-hand side), and
+  `vdd` in a transient's plot is the supply node's vector. Fix: codes rounded before their bits are
+  taken, comparisons with `gt` and `lt`, the supply as `vsup`, every kept vector made in the const plot
+  before the first analysis and written by index.
+- **ck rises read in the wrong hold.** Cause: with 2 ns a code, a rise 0.3 ns after the next code's
+  select change already moved (run x-pi-tt, codes 35 and 39), and rises drift across the hold's ends as
+  the phase grows. Then, with 2.5 ns a code, the rise read fell 1.5-2.0 ns after the change for one code
+  and 2.0-2.5 ns for the next: at ss, where pi_mux settles in more than 1.6 ns, the steps alternated
+  0.2 / 1.7 LSB over codes 22-47 (DNL 0.81, run p-nom2). Fix: 3 ns a code (whole periods, so every
+  code's rise sits alike), the last rise from 2 ns after the change up to the next change.
+- **The tap-to-ring sigma ratio is far above design review F4's floor.** Cause: the floor assumed a
+  stage's error is shared by a tap and its complement; in the runs a delay stage's mismatch shows
+  mostly as a duty error (its rise and fall move apart: taps t3p and t3n 15 ps apart in run p-mm sample
+  3), a pattern that holds the ring's first spatial harmonic, which the ring passes (model/ring.py:
+  0.79 for such errors with ideal buffers, 0.53 for shared ones). Open: goal `ring_sigma_ratio`.
 
 ## Lane integration
 
@@ -209,3 +233,32 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   phase was computed while the PI code was still X, and the two-state variable read it as 0, so every
   lane ran at code x 15.625 ps and the random start state of design review F7 was never exercised (this
   hid the hazard above). Fix: the stand-in starts the lane clock once the code is known.
+
+## Layout (pi_ring)
+
+- **Magic's rules refused every ring unit (P+ poly.1a, 72 errors; the kit's KLayout deck passed them).**
+  Cause: Magic's generator draws a res_high_po body 0.16 um shorter than its L, and the rule wants the
+  body 0.35 um both ways, so L = 0.5 gives 0.34. Fix: L = 0.51, the shortest drawable unit, in the layout
+  and the schematic (LVS compares L within 1 %); the unit is 0.6 ohm longer.
+- **li spacing errors between guard-ring joins and gate contacts (li.3, li.c2; 400 in Magic, 48 in
+  KLayout).** Cause: the joins were placed from the geometry of the two-sided generator cells, but with
+  the gate contacted on one side only (topc/botc) the cells are shorter and their diffusion is off
+  centre. Fix: positions taken from the cells as generated (pair rows at +-4.83 um).
+- **met3 spacing on the input lines (met3.2).** Cause: lines at 0.6 um pitch, and the via2 landings
+  stand 0.015 um out of a 0.3 um line. Fix: 0.7 um pitch (the lines went later, see the last item).
+- **LVS: 36 nfet groups in the layout against 24 in the schematic.** Cause: the input pair's two source
+  strips reached the tail on two met2 columns that nothing joined, so each buffer's s node was two
+  nets. Fix: the columns joined above and below the tail.
+- **signoff found no cell pi_ring in the first GDS.** Cause: saving the .mag under a path renamed the
+  top cell to that path. Fix: the script writes the GDS only.
+- **Extracted ring INL 0.72 LSB at tt (DNL 0.38) against 0.29 on the schematic.** Cause: node risers on
+  met2 crossed the heads of other rows (about 0.5 fF each into nodes far away in phase), the n0 and n32
+  links ran side by side over 40 um (3.9 fF between complements), and buffer taps 90 degrees apart ran
+  close; with the couplings between nodes more than two steps apart (all but n0-n32) turned into
+  capacitance to vss in the extracted netlist, the INL fell to 0.41 LSB. The eight input lines, the channel's full width at 0.7 um pitch, also coupled 10.5 fF to
+  each other, a load on the delay line's taps that this bench (ideal taps) does not show. Fix: risers on
+  met3 (rows A, D) and met4 (rows B, C) over grounded met2 shields where they cross other heads, the end
+  links outside the rows with a grounded line between n0 and n32, input pins on met4 at each buffer.
+  Couplings between nodes more than two steps apart fell from 38.6 to 15.6 fF; INL 0.55 and DNL 0.35
+  LSB at tt (DNL 0.38 / 0.35 / 0.34 at ss / tt / ff). What remains is mostly the taps' larger
+  capacitance and the couplings between neighbours.
