@@ -6,6 +6,7 @@
 #   make layout    draw pi_ring (layout/pi_ring.tcl in Magic): build/layout/pi_ring.gds, which both
 #                  configurations read (the lane simulates its extraction)
 #   make ring      make layout, then signoff run signoff/ring.toml (DRC, LVS, ring_dnl, layout fault)
+#   make pi-plot   docs/plots/pi_dnl_inl.png from the pi bench's runs of the last `make test`
 #   make channel   regenerate channel/pkg_trace.spice from channel/fit.py (and its plot)
 #   make lane-patterns  the lane at ss with four other PRBS7 and aggressor patterns (docs/lane-patterns.md)
 #   make crossed   every block bench once at the crossed corners of benches/crossed.toml (outside CI)
@@ -82,7 +83,7 @@ clean:
 # `make ring` draws it and runs its sign-off configuration (DRC, LVS, extraction, ring_dnl at each corner,
 # the layout fault).
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-.PHONY: layout ring
+.PHONY: layout ring pi-plot
 layout:
 	@mkdir -p build/layout
 	@rm -f build/layout/pi_ring.gds
@@ -92,3 +93,7 @@ layout:
 
 ring: layout
 	$(SIGNOFF) run signoff/ring.toml
+
+pi-plot:
+	$(PYTHON) benches/plot_pi.py build/signoff/lane/spec/pi docs/plots/pi_dnl_inl.png \
+	  --run "pi bench, build/signoff/lane/spec/pi of the last make test"

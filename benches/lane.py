@@ -251,11 +251,12 @@ def circular_spread(phases, period):
 
 # ---------------------------------------------------------------- block measurements
 
-DLINE_CODES = list(range(0, 128, 16)) + [127]  # one line a code, side by side: the DAC settles in
+DLINE_CODES = list(range(0, 128, 16)) + [127]  # one line a code, side by side: the DAC starts at
 DLINE_STOP = 6e-9                              # its operating point, with no stepping to wait for;
-# the delay is read on the edge near 4.2 ns. Run base_tt (8 ns) read every period: it moves by
-# 2-6 ps from the 2nd to the 4th edge, then drifts about 1.4 ps/ns (code 80) up to 8 ns, so the
-# edge at 6.2 ns, read before, is 2-3 ps lower than the one at 4.2 ns: the line has a slow node.
+# the delay is read on the edge near 4.2 ns. The slow node that run base_tt saw (the delay drifting
+# about 1.4 ps/ns up to 8 ns) was vctl giving the varactors their switching charge back through the
+# DAC (tau ~9 ns); each line's vctl is now held at its DAC's voltage until 3 ns (design failures,
+# Interpolator: the line read 18 ps long at 4 ns before).
 
 
 PD_SKEWS = [k * 1.5e-12 for k in range(-3, 4)]      # dll_pd: fb after ref -4.5 .. +4.5 ps (budget 3 ps)

@@ -6,7 +6,7 @@ xfd txd_i txa_i pad vddtx vddb far_data
 xfc txc_i txcb_i ckpad_p ckpad_n vddtx far_clock
 * vctl start-up switch (bench only, as in benches/pi.py): when the delay cells start switching from
 * rest their varactors take charge from vctl, which the DAC (tau ~9 ns) gives back in ~40 ns (run
-* x-drift_tt: the line read 18 ps long at 4 ns); 50 ohm to the DAC's own operating-point voltage
+* x-drift-tt: the line read 18 ps long at 4 ns); 50 ohm to the DAC's own operating-point voltage
 * gives it back at once, and opens at 3 ns, before anything is read.
 vclamp vcl 0 dc 1
 vclon clon 0 pwl(0 0 1p {vdd} 3n {vdd} 3.02n 0)

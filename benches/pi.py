@@ -29,7 +29,7 @@ parts in turn, each a transient from the operating point of its DAC code:
 Each transient holds vctl at the DAC's own operating-point voltage of that code (this instance's DAC)
 through a 50 ohm switch for the first CLAMP_END: when the delay cells start switching from rest their
 varactors take a charge from vctl that the DAC's 4 pF and 2.3 kohm (tau about 9 ns) would need some
-40 ns to give back (run x-drift_tt: the line read 18 ps long at 4 ns); the switch gives it back at
+40 ns to give back (run x-drift-tt: the line read 18 ps long at 4 ns); the switch gives it back at
 once, and is then opened, so that the DAC alone holds the code while anything is read.
 
 Figures (LSB = T/64 = 15.625 ps; the 64 steps of the circle, 63 -> 0 included):

@@ -68,7 +68,7 @@ def main():
     if args.run:
         fig.text(0.01, 0.005, args.run, fontsize=6, color="0.4")
     fig.tight_layout(rect=(0, 0.02, 1, 1))
-    fig.savefig(args.out, dpi=110)
+    fig.savefig(args.out, dpi=80)
 
 
 if __name__ == "__main__":

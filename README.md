@@ -7,8 +7,9 @@ comes from a DLL-locked four-stage CML delay line whose eight phases a res_high_
 averages and interpolates into 64 codes of 15.6 ps. This tree holds one lane (one data bit with
 its whole clock path) as hand-written SPICE blocks, the package channel it is judged through, the
 receive logic for sixteen lanes in SystemVerilog, the peak-distortion model that the logic trains
-on, and the benches that run them; the interpolator's linearity bench, the drawn ring, the flow and
-the latency chain come in later issues (see "Not built yet").
+on, and the benches that run them. One block is drawn: `pi_ring` (its four isolation buffers and the 64-unit
+ring, `layout/pi_ring.tcl`), and every bench simulates its extraction; the flow and the latency chain
+come in the next issue (see "Not built yet").
 
 ## Block diagram
 
@@ -20,7 +21,7 @@ the latency chain come in later issues (see "Not built yet").
  tx_drv clk+/-  --> pkg_trace pair ----> rx_pad x2 --> clk_rx --> cml_dcell x4 (vctl) --+--> dll_pd --> late
                                                                        ^                 |
                                                 bias_gen (vbn)    bias_dac <- code b6..b0  |
-                                                 taps t0..t3 (45 deg apart) --> pi_ring (4 buffers, 64-unit ring)
+                                                 taps t0..t3 (45 deg apart) --> pi_ring (4 buffers, 64-unit ring; drawn)
                                                  64 nodes --> pi_mux <- code s5..s0 --> cml2cmos --> ck, ckb --> slicers, clk_div
                                                  clk_div: ck / 4 --> clk4 (= clk250_lane), clk4b (retimed on ckb)
 ```
@@ -39,83 +40,111 @@ SystemVerilog) takes sixteen such lanes:
 
 ## Results
 
-Figures from the CI run of commit c2dc5a8 (`.ci/run` on a clean clone with an empty HOME, exit 0,
-last line of `signoff run signoff/lane.toml`: `SIGNOFF OPEN`: every failing item stands in
-`signoff/pending`; only `SIGNOFF PASS` is signed off). The lane runs at the DAC and PI codes that the
+Figures from the CI run of commit 7a22531 (`.ci/run` on a clean clone with the shared lock beside it
+and an empty HOME, exit 0, 1290 s wall on 8 cores). Last lines: `SIGNOFF PASS ring` for
+`signoff/ring.toml` (the drawn ring: DRC, LVS, extraction, `ring_dnl` at each corner, its layout
+fault), and `SIGNOFF OPEN lane` for `signoff/lane.toml`: every failing item stands in
+`signoff/pending`; only `SIGNOFF PASS` is signed off. The lane runs at the DAC and PI codes that the
 real logic found: the `model` and `lane` benches measure the blocks at the corner, the model writes
 its tables, `rx_top` trains 16 lanes on them in Icarus, and the transistor lane then runs at lane 0's
-trained codes. All twelve blocks are transistors; nothing was extracted yet (the ring is still its
-schematic with estimated wire loads). `.ci/run` on a clean clone of commit 2411951 (c2dc5a8 plus
-docs and the pending list's wording), with the shared lock beside it and an empty HOME, printed the
-same figures of every row at every corner, `PASS lock`, both faults caught and `SIGNOFF OPEN`, in
-1083 s wall on an otherwise idle machine (lane bench 677 / 708 / 829 CPU-s, model 235 / 252 / 297,
-logic 62).
+trained codes. The `pi` bench locks the line by its own phase detector and sweeps all 64 codes (30
+mismatch seeds at tt, once at each corner). All twelve blocks are transistors; in every run of
+`signoff/lane.toml` above (`model`, `lane`, `pi`) `pi_ring` is its capacitance extraction (Magic, from
+`layout/pi_ring.tcl`), the other eleven blocks their schematics (so signoff's own table calls the rows
+"on the schematic").
 
 | Row (specification) | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
-| Error-free PRBS7, errors (bits compared) | 0 (≥ 127) | 0 (136) | 0 (128) | 0 (136) | met on the schematic ring; the extracted ring does not exist yet |
-| Eye width at the slicer input, aggressor switching | ≥ 0.55 UI | 0.834 | 0.794 | 0.878 | met |
-| Receiver energy (tt only) | ≤ 35 pJ/bit | 7.12 | (5.52) | (9.24) | met at tt |
+| Error-free PRBS7, errors (bits compared) | 0 (≥ 127) | 0 (136) | 0 (128) | 0 (136) | met, extracted ring |
+| Eye width at the slicer input, aggressor switching | ≥ 0.55 UI | 0.833 | 0.794 | 0.879 | met |
+| Receiver energy (tt only) | ≤ 35 pJ/bit | 7.13 | (5.50) | (9.27) | met at tt |
 | DLL lock and deskew of 16 lanes, RTL on the model | ≤ 4096 word clocks | 2979 | 2915 | 2979 | met |
-| Model against transistors: eye width | ≤ 20 % | 4.9 | 6.9 | 3.4 | met |
-| Model against transistors: sampling-phase margin | ≤ 20 % | 19.2 | 18.4 | 1.3 | met, close at tt and ss |
+| Model against transistors: eye width | ≤ 20 % | 5.0 | 6.9 | 3.3 | met |
+| Model against transistors: sampling-phase margin | ≤ 20 % | 14.6 | 12.4 | 6.0 | met |
 | Logic bench failures / checks; reset unknowns | 0 / ≥ 1; 0 | 0 / 61; 0 | — | — | met (one corner: logic only) |
+| Interpolator DNL, 30 mismatch seeds at tt (largest) | ≤ 1 LSB | 0.603 | — | — | met |
+| Interpolator INL, 30 seeds (largest); stretch bar | ≤ 3; ≤ 1.5 LSB | 2.36 | — | — | met; stretch missed (seeds 12, 15, 16, 27 over 1.5) |
+| Interpolator monotonic, 30 seeds | 1 | 1 (all 30) | — | — | met |
+| Interpolator DNL / INL / monotonic at each corner, nominal | ≤ 1, ≤ 3 LSB, 1 | 0.350 / 0.669 / 1 | 0.570 / 0.836 / 1 | 0.299 / 0.515 / 1 | met |
+| Ring sigma ratio, √(ring / tap mean-square phase error), 30 seeds | ≤ 0.6 (goal) | 0.837 (38.0 / 54.3 ps²) | — | — | missed: pending, see below |
+| Drawn ring alone: DNL of its 64 nodes (`signoff/ring.toml`) | ≤ 0.5 LSB | 0.354 | 0.379 | 0.343 | met, extracted |
 | Latency, pad to word register | ≤ 64 UI | — | — | — | not built (latency issue) |
-| Interpolator DNL, INL, monotonic; sigma ratio | ≤ 1, ≤ 3 LSB, 1; ≤ 0.6 | — | — | — | not built (pi bench, interpolator issue) |
 | Flow: route violations, slacks | 0, ≥ 0 | — | — | — | not built (flow issue) |
 
 Trained codes and the model (same runs; `model` bench prints, `lane` bench compares):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| DAC code, lane 0 (model's lock code) | 72 (73) | 44 (43) | 96 (95) |
-| PI code, lane 0 (model's eye-centre code) | 2 (3) | 23 (24) | 12 (12) |
-| Lock of all 16 DLLs (word clocks) | 219 | 187 | 227 |
-| Line half-period delay at DAC code 0 / 127 (ps) | 298 / 645 | 389 / 699 | 230 / 582 |
-| Line delay step at the lock code, model (ps) | 3.99 | 3.17 | 4.09 |
-| Eye width: lane / model (UI) | 0.834 / 0.875 | 0.794 / 0.849 | 0.878 / 0.908 |
-| Sampling-phase margin at the trained code: lane / model (ps) | 147 / 175 | 116 / 137 | 193 / 196 |
-| Timing budget left each side of the sampling point, model (ps) | 135 | 87 | 162 |
+| DAC code, lane 0 (model's lock code) | 76 (77) | 46 (47) | 101 (100) |
+| PI code, lane 0 | 1 | 22 | 10 |
+| Lock of all 16 DLLs (word clocks) | 227 | 187 | 251 |
+| Line half-period delay at DAC code 0 / 127 (ps) | 301 / 643 | 390 / 697 | 233 / 578 |
+| Line delay step at the lock code, model (ps) | 3.82 | 2.90 | 3.55 |
+| Eye width: lane / model (UI) | 0.833 / 0.875 | 0.794 / 0.849 | 0.879 / 0.908 |
+| Sampling-phase margin at the trained code: lane / model (ps) | 156 / 179 | 126 / 142 | 187 / 198 |
+| Timing budget left each side of the sampling point, model (ps) | 136 | 85 | 164 |
 | Slicer aperture / clk->q at 10 mV / kickback at the pad (ps, ps, mV) | 39 / 182 / 21.8 | 63 / 242 / 16.5 | 21 / 135 / 28.1 |
-| Ring common mode (V) / tap and mid-segment swing (V pp) | 1.49 / 0.44, 0.41 | 1.42 / 0.36, **0.33** | 1.56 / 0.50, 0.47 |
-| Delay-cell output swing, differential (V pp) | 0.77 | 0.67 | 0.85 |
-| Demux shift hold slack, least (ps) | 80.5 | 106.0 | 61.5 |
-| Receiver power (mW) | 14.2 | 11.0 | 18.5 |
+| Ring common mode (V) / tap and mid-segment swing (V pp), lane's clock deck | 1.49 / 0.42, 0.40 | 1.42 / 0.35, **0.32** | 1.56 / 0.49, 0.47 |
+| Delay-cell output swing, differential (V pp) | 0.76 | 0.66 | 0.84 |
+| Demux shift hold slack, least (ps) | 80.5 | 106.2 | 61.8 |
+| Receiver power (mW) | 14.3 | 11.0 | 18.5 |
+| pi bench: DAC codes the locked DLL dithers on (swept at) | 79-80 (80) | 50-51 (51) | 100-101 (101) |
+| pi bench: lock as the taps see it (t0p..t3p × 4/3 − T/2); largest tap duty error (ps) | 5.0; 0.4 | 3.6; 0.4 | 1.9; 1.7 |
+| pi bench, 30 seeds at tt: the same, range; largest | **−41.5..+55.4; 33.1** | — | — |
 
 Two of the model's terms are the architecture's allocations and not runs (slicer offset sigma 6 mV,
 clock jitter 1.5 ps rms): no block run gives them yet (pending). Figures in bold, and the block
 budgets the first cut still misses (slicer clk->q, aperture and kickback, ck/ckb duty error at ss,
-bench CPU, ...), stand in `signoff/pending` with their figures. The lane at ss with four other PRBS7
-and aggressor patterns: 0 errors each (`docs/lane-patterns.md`). The crossed corners of process,
-supply, temperature and passives: `docs/crossed-corners.md`. The eye at the slicer input at tt,
-`docs/plots/eye_tt.png`, and the training trace, `docs/plots/training_tt.png`, are drawn from the
-same CI run's tt lane bench; the channel's loss and crosstalk, `docs/plots/channel_loss.png`.
+ring swing at ss, the line's duty error under mismatch, ...), stand in `signoff/pending` with their
+figures. Under the kit's mismatch the delay line's stages give each tap a duty error (its fall moves
+against its rise) of up to 33 ps; the phase detector compares the line input's rise with stage 3's
+fall, so the lock moves with it (up to 55 ps as the taps see it against the architecture's 7 ps
+residual), and the ring passes such errors: the sigma ratio's 0.84. The interpolator's rows still hold
+over the 30 seeds; the finding stands in `signoff/pending` (`dline_duty_mismatch`) and in
+`docs/failures.md`. The model and lane benches now hold vctl at the DAC's own voltage for the first
+3 ns of each run (the line read 18 ps long before, `docs/failures.md`), which moved the trained DAC
+codes up by 2-5 and shortened the lane's runs.
 
-Both planted faults were caught in the same run: the DAC's span resistor with a slipped decimal point
-(`tests/faults/dac_span_decimal.patch`) ends every corner's training in the DLL's range failure
-(`train_time` fails), and a PRBS7 checker blind to all-zero words (`tests/faults/chk_zero_blind.patch`)
-lets a stuck lane train (`logic_failures` fails).
+The lane at ss with four other PRBS7 and aggressor patterns: 0 errors each (`docs/lane-patterns.md`,
+recorded on the tree of commit c2dc5a8, the ring then a schematic). The crossed corners of process,
+supply, temperature and passives: `docs/crossed-corners.md` (same). The eye at the slicer input at tt,
+`docs/plots/eye_tt.png`, and the training trace, `docs/plots/training_tt.png`, are drawn from this CI
+run's tt lane bench; DNL and INL against code from its pi bench, `docs/plots/pi_dnl_inl.png`; the drawn
+ring, `docs/plots/pi_ring_layout.png` (`layout/plot_layout.py`); the channel's loss and crosstalk,
+`docs/plots/channel_loss.png`.
+
+All four planted faults were caught: in `signoff/lane.toml`, the DAC's span resistor with a slipped
+decimal point (`tests/faults/dac_span_decimal.patch`: every corner's training ends in the DLL's range
+failure, `train_time` 8192), a PRBS7 checker blind to all-zero words (`tests/faults/chk_zero_blind.patch`:
+`logic_failures` 1) and two member lines crossed in one of pi_mux's level-1 rows
+(`tests/faults/mux_row_swap.patch`: `pi_dnl_pvt` 1.06-1.09 LSB at the three corners); in
+`signoff/ring.toml`, a metal strap across one ring unit (`tests/faults/ring_unit_short.patch`: LVS
+finds ports n4 and n5 shorted).
 
 ### CI budget
 
-Measured in the CI run of commit c2dc5a8: each bench's CPU time as `benches/cpu_table.py` printed it
-(ngspice and Icarus runs of the bench), the tests from pytest's own timing. The run took 1079 s wall
-(983 s of it `signoff run`) on 8 cores, while four extra lane runs at nice 19 shared the machine.
+Measured in the CI run of commit 7a22531: each bench's CPU time as `benches/cpu_table.py` printed it
+(the ngspice and Icarus runs of the bench), the ring bench's own CPU line, the tests from pytest's own
+timing. The run took 1290 s wall on 8 cores (22 s of it `signoff run signoff/ring.toml`, 1241 s
+`signoff run signoff/lane.toml`) on an otherwise idle machine.
 
 | Item | Corners × samples | CPU-min measured | Budget |
 |---|---|---|---|
-| `lane` | tt, ss, ff | 11.0 + 11.4 + 13.5 = 35.9 | 3 × 6 (over: pending `lane_bench_cpu`) |
-| `model` | tt, ss, ff | 4.0 + 4.3 + 5.0 = 13.2 | 3 × 3 (over: pending `lane_bench_cpu`) |
-| `logic` | one | 1.1 | 2 |
-| fault `dac_span_decimal` (reruns `model`) | tt, ss, ff | 3.2 + 3.4 + 4.1 = 10.7 | — |
-| fault `chk_zero_blind` (reruns `logic`) | one | 0.8 | — |
-| own tests (pytest, incl. Yosys synthesis of rx_top) | — | 78 s wall in pytest's own timing (CPU not taken) | — |
+| `lane` | tt, ss, ff | 8.5 + 9.0 + 10.7 = 28.2 | 3 × 6 (over: pending `lane_bench_cpu`) |
+| `model` | tt, ss, ff | 2.3 + 2.3 + 2.8 = 7.5 | 3 × 3 |
+| `pi` | tt × 30 seeds, tt, ss, ff | 33 runs of 1.95-3.02 (117-181 CPU-s) = 82.4 | 33 × 3 (two runs 1 s over: pending `pi_bench_cpu`) |
+| `logic` | one | 0.5 | 2 |
+| `ring` (`signoff/ring.toml`) | tt, ss, ff | 0.25 × 3 = 0.75 (plus DRC, LVS, extraction: 22 s wall for all) | 3 × 2 |
+| faults `dac_span_decimal` (reruns `model`), `mux_row_swap` (reruns `pi`), `chk_zero_blind` (reruns `logic`) | 3 corners, 3 corners, one | not split by signoff: 273 s wall for the three; about 7.5 + 6.2 + 0.5 from the benches they rerun | — |
+| fault `ring_unit_short` (redraws the layout, LVS) | — | 4 s wall | — |
+| own tests (pytest, incl. Yosys synthesis of rx_top) | — | 45 s wall in pytest's own timing (CPU not taken) | — |
 | generated files rebuilt (channel fit, two decks, the model's tables) | — | not timed | — |
-| **sum of the measured benches and faults** | | **61.7** | ≤ 240 |
+| **sum of the measured benches, and of the faults as estimated** | | **118.9 + 14.2 = 133.1** | ≤ 240 |
 
 ## Set-up and use
 
-Tools this project needs: ngspice, Icarus Verilog, Yosys (with its built-in read_slang), Python 3
+Tools this project needs: ngspice, Icarus Verilog, Yosys (with its built-in read_slang), Magic and
+Netgen (the drawn ring, its DRC, LVS and extraction), KLayout (signoff's DRC deck), Python 3
 with numpy, matplotlib and pytest, the SKY130 kit under `$PDK_ROOT`, and **`signoff`**, the machine's
 sign-off command, which judges every row of the specification (`signoff help`). Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
@@ -126,11 +155,13 @@ and calls the second):
 
     make lane     # the whole lane at typical, trained by the logic on the model: PRBS7 errors, eye,
                   # energy, model comparison; writes docs/plots/eye_tt.png and training_tt.png
-    make test     # what CI runs: generated files rebuilt, own tests, signoff run, the pending list
+    make test     # what CI runs: generated files rebuilt, own tests, signoff run on signoff/ring.toml
+                  # and signoff/lane.toml (the ring's layout drawn first), the pending list
 
 While designing, one bench at one corner: `signoff sim signoff/lane.toml lane --corner tt` (or
-`model`, `logic`, or a block bench `b_NAME`, listed in `signoff/lane.toml`). Recorded sweeps outside
-CI: `make lane-patterns` (the lane at ss with four other patterns, `docs/lane-patterns.md`) and
+`model`, `pi`, `logic`, or a block bench `b_NAME`, listed in `signoff/lane.toml`); `make layout`
+draws the ring (build/layout/pi_ring.gds, which those benches extract), `make ring` signs it off
+alone. Recorded sweeps outside CI: `make lane-patterns` (the lane at ss with four other patterns, `docs/lane-patterns.md`) and
 `make crossed` (every block bench at the crossed corners of `benches/crossed.toml`).
 
 ## Tree
@@ -140,17 +171,16 @@ CI: `make lane-patterns` (the lane at ss with four other patterns, `docs/lane-pa
 | `spice/` | the twelve leaf blocks, each with the reasons for its sizes beside its devices; `lane.spice` connects them; `beh/` behavioural views used while designing |
 | `rtl/` | the receive logic for 16 lanes: `rx_top`, `retime_2to1`, `dll_ctrl`, `deskew`, `prbs7_chk`, `train_seq`, `regs`, `rx_pkg` (word marker, failure codes) |
 | `tb/` | the Icarus bench of the logic (`rx_tb.sv`, the per-lane analog stand-in reading the model's tables, the far end's word marker and PRBS7); `train.py` trains 16 lanes for the `model` bench |
-| `model/` | the peak-distortion model: eye against sampling phase from pulse and crosstalk responses, voltage and timing budgets, DLL delay against code, sampling-phase margin, the logic bench's tables (`model/README.md`) |
-| `benches/` | `lane.py` (benches `model` and `lane`) and its decks `lane_*.cir`; `logic.py` (bench `logic`); block benches `*_tb.spice` (`b_*`); `crossed.toml`; plots; `parts/` far-end driver and reference divider; `gen/` generators of two block decks |
+| `model/` | the peak-distortion model: eye against sampling phase from pulse and crosstalk responses, voltage and timing budgets, DLL delay against code, sampling-phase margin, the logic bench's tables, the ring's phase averaging (`model/README.md`) |
+| `benches/` | `lane.py` (benches `model` and `lane`) and its decks `lane_*.cir`; `pi.py` (bench `pi`); `ring.sp` (bench `ring` of `signoff/ring.toml`); `logic.py` (bench `logic`); block benches `*_tb.spice` (`b_*`); `crossed.toml`; plots; `parts/` far-end driver and reference divider; `gen/` generators of two block decks |
+| `layout/` | `pi_ring.tcl` (the drawn ring, Magic) and `plot_layout.py` (its plot); the GDS is built, not committed |
 | `channel/` | `fit.py` and the generated 10 mm coupled RLGC ladder `pkg_trace.spice` |
-| `signoff/` | `lane.toml` (cells, benches, faults), the locked `lane.limits.toml` and `ring.limits.toml`, `pending` |
+| `signoff/` | `lane.toml` (cells, benches, faults) and `ring.toml` (the drawn ring: layout, bench, fault), the locked `lane.limits.toml` and `ring.limits.toml`, `pending` |
 | `docs/` | `review.md` (every review finding and the run that shows it), `failures.md`, `lane-patterns.md`, `crossed-corners.md`, `plots/` |
-| `tests/` | own tests (pytest): channel, lane-bench glue, devices' junction geometry and mult, model, Yosys synthesis of the logic; `cases/` (the model's tt measurement and the tables generated from it, the transistor lane's recorded groups), `faults/` (the planted faults) |
+| `tests/` | own tests (pytest): channel, lane-bench glue, devices' junction geometry and mult, model (and the ring's averaging), Yosys synthesis of the logic; `cases/` (the model's tt measurement and the tables generated from it, the transistor lane's recorded groups), `faults/` (the planted faults) |
 
 ## Not built yet
 
-The `pi` bench (30-seed interpolator linearity and the ring-against-taps sigma ratio), the drawn and
-extracted `pi_ring` with its configuration `ring.toml`, the common-clock block `clk_wdiv`, the latency
-bench, the OpenROAD flow of `rx_top`, the datasheet, and the two remaining faults (one aimed at the pi
-rows in a block that stays schematic, one in the layout). Each is a row of `signoff/pending` with its
-reason, as are the block budgets not met yet.
+The common-clock block `clk_wdiv`, the latency bench, the OpenROAD flow of `rx_top` and the datasheet
+(the next issue). Each is a row of `signoff/pending` with its reason, as are the block budgets not met
+yet and the goal `ring_sigma_ratio`.

@@ -183,7 +183,7 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
 - **The line's delay was read 18 ps long at tt (the model's curve, hence the trained DAC code, five codes
   low).** Cause: when the delay cells start switching from rest their varactors take charge from vctl,
   which fell 25 mV at once and came back with the DAC's 9 ns time constant over some 40 ns; the model
-  bench read the line at 4.2 ns, and the lane ran its first 40 ns on a drifting line (run x-drift_tt: the
+  bench read the line at 4.2 ns, and the lane ran its first 40 ns on a drifting line (run x-drift-tt: the
   half-period 497 ps at 3 ns, 478 ps at 38 ns, code 72; with the clock held still vctl did not move).
   Fix: every deck that runs the line (pi, the model's line and clock decks, the lane) holds vctl through
   50 ohm at the DAC's own operating-point voltage until 3 ns (2.5 ns in the pi bench), then opens.

@@ -43,6 +43,13 @@ phases against PI code are straight between the measured codes, code c + 64 bein
 later; the measured INL is the largest deviation of the measured ck (ckb) phases from a line of
 slope LSB through their mean; the duty error the largest |ckb - ck - T/2|.
 
+**Ring averaging (ring.py).** Not part of `python3 -m model`: the pi bench calls it. The ring's
+node voltages at 1 GHz from V = Y^-1 I, Y = L/r + jwC (L the ring's Laplacian, C the node
+capacitance, ideal current-source buffers at the eight taps), linearised in the tap phases: the
+ratio of the rms phase error at the eight driven nodes to that at the taps for stage delay errors
+shared by a tap and its complement (design review F4's floor, `floor_ratio`) and for stage duty
+errors, opposite at a tap and its complement (`duty_ratio`), exactly from the errors' covariance.
+
 **Sampling-phase margin (margin.py),** as the architecture defines it ("Link budget at 2 Gb/s"):
 from the ck (ckb) edge to the nearer edge of the eye at vref, negative outside the eye, less the
 slicer's aperture, worst of the two slicers. The same function serves the lane, with the lane's
