@@ -46,7 +46,7 @@ Figures (LSB = T/64 = 15.625 ps; the 64 steps of the circle, 63 -> 0 included):
   lock_half_error_ps line input rise to stage-3 rise, less T/2, at the sweep's code (the phase
                      detector compares the input's rise with stage 3's fall, so this holds the line's
                      duty error besides the detector's offset)
-  lock_span_error_ps t0p to t3p (three stages) times 4/3, less T/2: the lock as the ring's taps see it
+  lock_span_error_ps t0p to t3p (three stages) times 4/3, less T/2: the rising edges' span of the line
   tap_duty_error_max_ps  the largest |fall - rise - T/2| of the four differential taps
   ring_floor_ratio, ring_duty_ratio  model/ring.py for the drawn ring (its extracted node capacitance
                      from the netlist signoff gives) with ideal buffers: the tap-to-ring sigma ratio

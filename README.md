@@ -89,7 +89,7 @@ Trained codes and the model (same runs; `model` bench prints, `lane` bench compa
 | Demux shift hold slack, least (ps) | 80.5 | 106.2 | 61.8 |
 | Receiver power (mW) | 14.3 | 11.0 | 18.5 |
 | pi bench: DAC codes the locked DLL dithers on (swept at) | 79-80 (80) | 50-51 (51) | 100-101 (101) |
-| pi bench: lock as the taps see it (t0p..t3p × 4/3 − T/2); largest tap duty error (ps) | 5.0; 0.4 | 3.6; 0.4 | 1.9; 1.7 |
+| pi bench: rising-edge span of the line (t0p..t3p × 4/3 − T/2); largest tap duty error (ps) | 5.0; 0.4 | 3.6; 0.4 | 1.9; 1.7 |
 | pi bench, 30 seeds at tt: the same, range; largest | **−41.5..+55.4; 33.1** | — | — |
 
 Two of the model's terms are the architecture's allocations and not runs (slicer offset sigma 6 mV,
@@ -98,12 +98,12 @@ budgets the first cut still misses (slicer clk->q, aperture and kickback, ck/ckb
 ring swing at ss, the line's duty error under mismatch, ...), stand in `signoff/pending` with their
 figures. Under the kit's mismatch the delay line's stages give each tap a duty error (its fall moves
 against its rise) of up to 33 ps; the phase detector compares the line input's rise with stage 3's
-fall, so the lock moves with it (up to 55 ps as the taps see it against the architecture's 7 ps
-residual), and the ring passes such errors: the sigma ratio's 0.84. The interpolator's rows still hold
-over the 30 seeds; the finding stands in `signoff/pending` (`dline_duty_mismatch`) and in
-`docs/failures.md`. The model and lane benches now hold vctl at the DAC's own voltage for the first
-3 ns of each run (the line read 18 ps long before, `docs/failures.md`), which moved the trained DAC
-codes up by 2-5 and shortened the lane's runs.
+fall, so the lock moves with it (the rising edges' span of the line up to 55 ps off T/2, against the
+architecture's 7 ps residual), and the ring passes such errors: the sigma ratio's 0.84. The
+interpolator's rows still hold over the 30 seeds; the finding stands in `signoff/pending`
+(`dline_duty_mismatch`) and in `docs/failures.md`. The model and lane benches now hold vctl at the
+DAC's own voltage for the first 3 ns of each run (the line read 18 ps long before, `docs/failures.md`),
+which moved the trained DAC codes up by 2-5 and shortened the lane's runs.
 
 The lane at ss with four other PRBS7 and aggressor patterns: 0 errors each (`docs/lane-patterns.md`,
 recorded on the tree of commit c2dc5a8, the ring then a schematic). The crossed corners of process,
