@@ -100,8 +100,10 @@ figures. Under the kit's mismatch the delay line's stages give each tap a duty e
 against its rise) of up to 33 ps; the phase detector compares the line input's rise with stage 3's
 fall, so the lock moves with it (the rising edges' span of the line up to 55 ps off T/2, against the
 architecture's 7 ps residual), and the ring passes such errors: the sigma ratio's 0.84. The
-interpolator's rows still hold over the 30 seeds; the finding stands in `signoff/pending`
-(`dline_duty_mismatch`) and in `docs/failures.md`. The model and lane benches now hold vctl at the
+interpolator's rows still hold over the 30 seeds. The stages are linear amplifiers at lock, their
+input pair's mismatch most of it; matched cells gave 1.5x less duty error and a ratio of 0.812 over
+the same seeds, not kept (half the line's range margin): `signoff/pending` (`dline_duty_mismatch`)
+and `docs/failures.md`. The model and lane benches now hold vctl at the
 DAC's own voltage for the first 3 ns of each run (the line read 18 ps long before, `docs/failures.md`),
 which moved the trained DAC codes up by 2-5 and shortened the lane's runs.
 

@@ -199,11 +199,34 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   and 2.0-2.5 ns for the next: at ss, where pi_mux settles in more than 1.6 ns, the steps alternated
   0.2 / 1.7 LSB over codes 22-47 (DNL 0.81, run p-nom2). Fix: 3 ns a code (whole periods, so every
   code's rise sits alike), the last rise from 2 ns after the change up to the next change.
-- **The tap-to-ring sigma ratio is far above design review F4's floor.** Cause: the floor assumed a
-  stage's error is shared by a tap and its complement; in the runs a delay stage's mismatch shows
-  mostly as a duty error (its rise and fall move apart: taps t3p and t3n 15 ps apart in run p-mm sample
-  3), a pattern that holds the ring's first spatial harmonic, which the ring passes (model/ring.py:
-  0.79 for such errors with ideal buffers, 0.53 for shared ones). Open: goal `ring_sigma_ratio`.
+- **The tap-to-ring sigma ratio is far above design review F4's floor (goal `ring_sigma_ratio`, 0.837
+  over 30 seeds, CI run of commit 7a22531: attempt 1).** Cause: the floor assumed a stage's error is
+  shared by a tap and its complement; in the runs a delay stage's mismatch shows mostly as a duty error
+  (its rise and fall move apart: 12 ps median, 33 ps largest over the 30 seeds), a pattern that holds
+  the ring's first spatial harmonic, which the ring passes (model/ring.py: 0.75 for such errors with
+  ideal buffers, 0.54 for shared ones). Open.
+- **The delay line's duty error under mismatch (pending `dline_duty_mismatch`).** Cause, from runs of
+  many lines in one deck with the kit's mismatch (build/h-dcell, tt, the line at 0.955 V): at lock the
+  stages never switch fully; each is a linear amplifier of DC gain 2.1, so a stage's input offset moves
+  its output's rise and fall apart (about 1.15 ps a mV) and every duty error grows by about 1.17 a stage
+  after it (11.9 ps fed in: 13.8, 16.1, 19.0, 21.5 ps at t0..t3). With one device group's mismatch
+  switched off at a time (same seeds), the input pair's Vt (at L=0.15, where the kit adds a
+  short-channel factor of about 1.4) makes some 75 % of the taps' duty-error variance and the load
+  resistors 25 %; the tail and varactors none. Tap sigma t0..t3 4.9 / 8.0 / 10.8 / 15.9 ps (48 lines).
+  Attempts, none in the product: (a) an RC-degenerated pair (DC gain 0.62, duty passed on at 0.6) took
+  90 ps off the ff range at code 127 and left a duty error that settled over ~10 ns from the operating
+  point; (b) pair L=0.3, W=5.73 loads, varactor L=3.5: sigma halved, but ss code 0 425.7 ps and ff code
+  127 570.3 ps, outside the range; (c) pair L=0.2, W=5.73 L=9.7 loads, varactor W=26.5 L=2: every
+  block check at tt, ss and ff holds (range 420.7 / 580.3 ps against 425 / 575, step at the lock under
+  3.6 ps, swing, current), tap sigma 3.3 / 5.4 / 7.1 / 10.4 ps (1.5x less), but it halves the range's
+  margins at ss code 0 and ff code 127 (to 4.3 / 5.3 ps, where the crossed corners had 10) and moves
+  the phase detector's flip 6 ps later at tt (clk_rx's second stage no longer matches the cell). Run
+  through the pi bench over the same 30 seeds (build/att2, a copy of the tree with (c)): the taps'
+  largest duty error 9.1 ps median, 25.5 ps largest (12.2 / 33.1 before), the rising-edge span
+  -33.1..+48.8 ps (-41.5..+55.4), INL 1.98 LSB at worst (2.36), and the goal's ratio 0.812 (tap 42.9,
+  ring 28.3 ps^2 means): attempt 2 on `ring_sigma_ratio`, not kept, since it moved the goal little and
+  spent half the range's margin. A factor of 3 would take the line as a whole: a phase detector that
+  weighs both edges, or a duty-cycle correction.
 
 ## Lane integration
 

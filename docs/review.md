@@ -14,7 +14,7 @@ this issue (`signoff sim ... --out build/<name>/...`); "CI" is the `.ci/run` run
 | F1 | Ring common mode undefined | `model` and `lane` print `ring_cm_v` and the ring swing at every corner; the pi rows at ss and ff; the `ring` bench of `signoff/ring.toml` | pi_ring's loads hold the CM: 1.49/1.42/1.56 V at tt/ss/ff (lane's clock deck and the ring bench, CI run of commit 7a22531); the pi rows hold at ss and ff (DNL 0.570 / 0.299, INL 0.836 / 0.515 LSB). Swing at ss with the drawn ring and the real line: 0.301 V least over the 32 node pairs (pi bench), under the 0.35 V floor (pending `ring_swing_ss`) |
 | F2 | Ring current 6 mA impossible | `model` prints swing; `energy` row | 0.2 mA a buffer (pi_ring's header); least pair Vds 0.71/0.73/0.70 V, tail Vds 0.61/0.56/0.66 V at tt/ss/ff; energy 7.12 pJ/bit at tt (CI run of commit c2dc5a8) |
 | F3 | κ counted only the tap's capacitance | `pi_dnl_pvt`, `pi_inl_pvt` at ss; nominal-ring DNL | drawn and extracted (layout/pi_ring.tcl): 5.7 fF wiring a node between taps, 12.6-19.4 fF at the taps, plus 1.6 fF poly and 1.2 fF mux (pi_ring's header); κ_seg 0.39 at tt with those (pi bench's `ring_floor_kappa_seg`). Ring alone 0.354/0.379/0.343 LSB DNL (`ring_dnl`, tt/ss/ff); the whole interpolator at each corner DNL 0.350/0.570/0.299, INL 0.669/0.836/0.515 LSB (pi bench, CI run of commit 7a22531); the ring's own 64-node DNL in the lane 0.34-0.35 LSB (`ring_node_dnl_lsb`) |
-| F4 | Sigma-ratio floor ≈ 0.53–0.55 | goal `ring_sigma_ratio` (30 seeds); the model prints the floor for the drawn sizes | the pi bench prints `ring_floor_ratio` 0.535 (model/ring.py, the drawn ring with ideal buffers) beside the goal: 0.837 over 30 seeds (54.3 ps² taps, 38.0 ps² ring; CI run of commit 7a22531), missed. The cause is not the buffers: the floor assumed a tap shares its stage's error with its complement, but the line's mismatch shows mostly as duty error (a tap's rise and fall apart, up to 33 ps), which the ring passes (0.75 even with ideal buffers, `ring_duty_ratio`). Pending `lane:goals:ring_sigma_ratio` (attempt 1) and `dline_duty_mismatch` |
+| F4 | Sigma-ratio floor ≈ 0.53–0.55 | goal `ring_sigma_ratio` (30 seeds); the model prints the floor for the drawn sizes | the pi bench prints `ring_floor_ratio` 0.535 (model/ring.py, the drawn ring with ideal buffers) beside the goal: 0.837 over 30 seeds (54.3 ps² taps, 38.0 ps² ring; CI run of commit 7a22531), missed. The cause is not the buffers: the floor assumed a tap shares its stage's error with its complement, but the line's mismatch shows mostly as duty error (a tap's rise and fall apart, up to 33 ps), which the ring passes (0.75 even with ideal buffers, `ring_duty_ratio`). The line's stages are linear amplifiers at lock (DC gain 2.1), their pair's Vt mismatch most of it; matched cells (attempt 2, build/att2) gave 0.812 and were not kept (half the line's range margin). Pending `lane:goals:ring_sigma_ratio` and `dline_duty_mismatch` |
 | F5 | Mux offset breaks DNL over 30 seeds | `pi_dnl`, `pi_monotonic` (30 seeds) | met: DNL 0.285-0.603 LSB, monotonic in all 30 seeds, INL 0.55-2.36 LSB (pi bench, every code stepped through the mux, CI run of commit 7a22531); the pass-gate first level into one shared pair holds. The fault `mux_row_swap` (two member lines crossed in one level-1 row) is caught by `pi_dnl_pvt` at every corner (1.06-1.09 LSB) |
 | F6 | Even demux loaded on its own shift edge | `lane` PRBS at ss and ff; demux bench capture margins | demux E loads on clk4b, O on clk4 (spice/lane.spice); `lane` at trained codes: 0 errors in 136/128/136 bits at tt/ss/ff, least shift hold 80.5/106.0/61.5 ps (CI run of commit c2dc5a8). The divider's clk4b came a whole ck period late at ss after L1 (found at the crossed corners) and was mended (docs/failures.md) |
 | F7 | Retime edge chosen from the code alone | `logic` bench with a random ÷4 start state a lane; `latency` | built: retime_2to1 samples clk250_lane on clk250q and chooses the capture edge from that sample after every code load (rtl/retime_2to1.sv); the logic bench gives each lane its own clock delay (clkdly.mem) and a random ÷4 start state, and checks payload after training and `judged_after_edge` (no judged word rests on a group loaded before the last edge choice): failures 0 of 61 checks (build/h-rtl2/logic). The stand-in first ignored the start state (docs/failures.md, "Logic"). `latency` not built (pending) |
