@@ -52,6 +52,9 @@ mismatch seeds at tt, once at each corner). All twelve blocks are transistors; i
 `signoff/lane.toml` above (`model`, `lane`, `pi`) `pi_ring` is its capacitance extraction (Magic, from
 `layout/pi_ring.tcl`), the other eleven blocks their schematics (so signoff's own table calls the rows
 "on the schematic").
+Commit c2d7af4 (7a22531 plus docs, the pending list's wording, a Makefile plot target and one more
+pytest file) went through `.ci/run` the same way: exit 0, `SIGNOFF PASS ring`, `SIGNOFF OPEN lane`,
+all four faults caught, the same figure for every row at every corner, 1444 s wall.
 
 | Row (specification) | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
