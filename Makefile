@@ -46,6 +46,7 @@ signoff: layout
 	@start=$$(date +%s); rc=0; \
 	$(SIGNOFF) run signoff/ring.toml || rc=$$?; \
 	echo "signoff run signoff/ring.toml: $$(( $$(date +%s) - start )) s wall"; \
+	start=$$(date +%s); \
 	$(SIGNOFF) run signoff/lane.toml || rc=$$?; \
 	echo "signoff run signoff/lane.toml: $$(( $$(date +%s) - start )) s wall"; \
 	$(PYTHON) benches/cpu_table.py build/signoff/lane/spec; \

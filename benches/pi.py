@@ -235,7 +235,7 @@ def echoed(log):
     return found
 
 
-def phase_after(edges, ref, t):
+def phase_after(ref, t):
     """Phase (0..T) of each time in t after the last reference rise before it."""
     out = []
     for x in t:
@@ -345,14 +345,14 @@ def main():
     def node_phase(wave, direction):
         x = L.crossings(t[keep], wave[keep], 0, direction)
         x = x[x > ref[0]] if len(ref) else x
-        return phase_after(None, ref, x[-1:])[0] if len(x) else np.nan
+        return phase_after(ref, x[-1:])[0] if len(x) else np.nan
 
     tap = [node_phase(taps[k], +1) for k in range(4)] + [node_phase(taps[k], -1) for k in range(4)]
     node = [node_phase(ring[i], +1) for i in range(RING_PAIRS)] + [node_phase(ring[i], -1) for i in range(RING_PAIRS)]
     if np.isnan(tap).any() or np.isnan(node).any():
         raise L.SimulationFailed(f"pi: a tap or ring node did not cross in the read window ({where / f'w{at}.dat'})")
     driven = [node[(8 * k + 8) % 64] for k in range(8)]         # n8 n16 .. n56 n0: t0p t1p t2p t3p t0n .. t3n
-    # the lock as the ring sees it: t0p to t3p is three stages of the four between t0p and t0n
+    # the rising edges' span of the line: t0p to t3p is three stages of the four between t0p and t0n
     span = ((tap[3] - tap[0]) % T) * 4 / 3 - T / 2
     print(f"lock_span_error_ps = {span * 1e12:.2f}")
     duty = [((tap[k + 4] - tap[k]) % T - T / 2) for k in range(4)]     # tk's falling against rising crossing
@@ -370,8 +370,7 @@ def main():
     t, l0, ck = data[:, 0], data[:, 1], data[:, 3]
     ref = L.crossings(t, l0, 0, +1)
     rises = L.crossings(t, ck, vdd / 2, +1)
-    phases, settle = [], []
-    read = {}
+    settle, read = [], {}
     for j in range(64):
         # the last ck rise from READ_FROM after the change to the next change (a rise up to 0.3 ns after
         # a change already moves: run x-pi-tt, code 35); the window is longer than T, so one is there
@@ -380,7 +379,7 @@ def main():
         edges = rises[(rises > lo) & (rises <= hi)]
         if len(edges) < 1:
             raise L.SimulationFailed(f"pi: no ck rise read for code {(FIRST + j) % 64}")
-        p = phase_after(None, ref, edges)
+        p = phase_after(ref, edges)
         read[(FIRST + j) % 64] = p[-1]
         if len(p) > 1:
             settle.append(abs((p[-1] - p[-2] + T / 2) % T - T / 2))

@@ -130,8 +130,9 @@ finds ports n4 and n5 shorted).
 
 Measured in the CI run of commit 7a22531: each bench's CPU time as `benches/cpu_table.py` printed it
 (the ngspice and Icarus runs of the bench), the ring bench's own CPU line, the tests from pytest's own
-timing. The run took 1290 s wall on 8 cores (22 s of it `signoff run signoff/ring.toml`, 1241 s
-`signoff run signoff/lane.toml`) on an otherwise idle machine.
+timing. The run took 1290 s wall on 8 cores (22 s of it `signoff run signoff/ring.toml`, 1219 s
+`signoff run signoff/lane.toml`: the make target printed 1241 s, the ring's 22 s included) on an
+otherwise idle machine.
 
 | Item | Corners × samples | CPU-min measured | Budget |
 |---|---|---|---|
