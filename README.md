@@ -55,6 +55,8 @@ mismatch seeds at tt, once at each corner). All twelve blocks are transistors; i
 Commit c2d7af4 (7a22531 plus docs, the pending list's wording, a Makefile plot target and one more
 pytest file) went through `.ci/run` the same way: exit 0, `SIGNOFF PASS ring`, `SIGNOFF OPEN lane`,
 all four faults caught, the same figure for every row at every corner, 1444 s wall.
+So did commit 03adbff (a refactor of one pi-bench helper, the Makefile's wall-time lines): exit 0,
+the same verdicts and figures, 1542 s wall (`signoff run signoff/lane.toml` 1460 s of it).
 
 | Row (specification) | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
