@@ -3,13 +3,21 @@
 
 Builds tb/rx_tb.sv around rtl/rx_top.sv and runs its cases on the model's tables:
   normal   training of 16 lanes (random divider start state a lane, lane 5's window straddling
-           31/0, lane 12 with two equal windows), trained DAC codes (+-1) and PI codes (+-2 modulo 32) against the model, lock and
-           training time, payload after the word marker at every bit-slip 0..15; then a lane
-           whose far end sends no marker: the alignment time-out
+           31/0, lane 12 with two equal windows), trained DAC codes (+-1) and PI codes (+-2 modulo
+           32) against the model, lock and training time, payload after the word marker at every
+           bit-slip 0..15, no DLL's lock lost; then a lane whose far end sends no marker: the
+           alignment time-out
   pinlow   a DLL pinned at code 0, pinhigh  a DLL pinned at code 127: range failure codes
   nocode   a lane with no passing PI code and a lane stuck at 0: the no-passing-code failure
+  locktmo  a lane whose DAC and line settle five times slower: its code hunts, never locks, and
+           training ends in the lock time-out
+  scantmo  a lane whose checker never gives a verdict: training ends in the scan time-out
+  lockloss after training: a long run with noisy phase detectors on every lane (no loss of lock
+           flagged), a 12-code step of one lane's T/2 crossing (its loss flagged and tracked, a
+           4-code step on another not flagged), count clear, a lane's line beyond the DAC's range
+           (loss at the rail, no range failure in service) and back
   replay   the transistor lane's recorded groups through retime and PRBS7 checker
-  resetx   every output of rx_top for X or Z from reset to 64 word clocks after its release
+  resetx   every output of rx_top for X or Z from reset to 128 word clocks after its release
 Prints failures, checks, reset_unknowns and bench_cpu_s as `name = number`. Exits non-zero when a
 build or a run does not complete or prints a line it does not understand.
 
@@ -27,7 +35,8 @@ import run_tb  # noqa: E402
 
 TABLES = "tests/cases/model_tables_tt"        # the model's tables for the logic bench
 GROUPS = "tests/cases/lane_groups_tt.txt"      # the transistor lane's recorded groups (case 5)
-CASES = ["normal", "pinlow", "pinhigh", "nocode", "replay", "resetx"]
+CASES = ["normal", "pinlow", "pinhigh", "nocode", "locktmo", "scantmo", "lockloss", "replay",
+         "resetx"]
 
 
 def cpu_s():

@@ -11,21 +11,37 @@
 // below T/2 at code 0, so the first late met walking up is the T/2 crossing, never 3T/2.
 //
 // Lock: 8 consecutive updates whose codes stay within +-1 of their centre (max - min <= 2), with
-// both PD signs seen among them and the code at neither rail. Lock is held once declared (a loss
-// of lock is not detected in this version). A code that sits at a rail while the PD asks to go
-// beyond it for PIN_MAX consecutive updates ends in a range failure: fail_lo at code 0 (line too
-// slow at code 0), fail_hi at code 127 (too fast at code 127); the code then stays put.
+// both PD signs seen among them and the code at neither rail. A code that sits at a rail while the
+// PD asks to go beyond it for PIN_MAX consecutive updates, before the first lock of a run, ends in a
+// range failure: fail_lo at code 0 (line too slow at code 0), fail_hi at code 127 (too fast at code
+// 127); the code then stays put.
+//
+// Loss of lock: once locked, the loop dithers +-1 about the T/2 code, so the PD's sign alternates;
+// noise at the PD's decision (jitter of the line's taps, the PD's offset) makes a sign repeat only
+// while the code stays inside the noisy band, so a run of one sign is at most the band's width in
+// codes plus one. A run of LOSS_RUN updates of one sign means the code walked LOSS_RUN - 1 codes
+// (about 28 ps of half period at 4 ps a code, four times the architecture's 7 ps DLL residual) and
+// the PD still asks for more: the line has drifted or stepped beyond what +-1 tracking follows (a
+// thermal drift moves the lock code by far less than a code a microsecond), or the code sits at a
+// rail. `locked` then drops and `lost` is set, sticky until the next run start or `clr` (the
+// register block's count clear, so the loss flags cover the same interval as the error counts).
+// Tracking keeps running all the while, at a rail too (no range failure once a run has locked), and
+// lock is declared again by the same window rule when the code settles. The margin against false
+// detection: a noise band up to LOSS_RUN - 2 = 6 codes wide (about 24 ps) never makes the run.
 module dll_ctrl #(
   parameter int UPD     = 8,     // word clocks between updates (> loop delay / 8 ns)
-  parameter int PIN_MAX = 16     // updates pinned at a rail before the range failure
+  parameter int PIN_MAX = 16,    // updates pinned at a rail before the range failure
+  parameter int LOSS_RUN = 8     // updates of one PD sign, once locked, that declare a loss (2..15)
 ) (
   input  logic       clk,        // word clock
   input  logic       rst,        // active high
   input  logic       run,        // high: acquire and track; a rising edge restarts from code 0
   input  logic       freeze,     // hold the code (no updates)
   input  logic       late,       // from the phase detector, asynchronous
+  input  logic       clr,        // clear `lost` (count clear)
   output logic [6:0] code,       // bias DAC code
-  output logic       locked,
+  output logic       locked,     // lock declared and not lost since
+  output logic       lost,       // lock lost since the run start or the last clr (sticky)
   output logic       fail_lo,
   output logic       fail_hi
 );
@@ -47,6 +63,9 @@ module dll_ctrl #(
   logic [6:0] wmin, wmax;          // lock window: code range
   logic [3:0] wcnt;                // ... its length in updates
   logic       seen_l, seen_e;      // ... PD signs seen in it
+  logic       acq;                 // a lock was declared in this run: no range failure from then on
+  logic [3:0] srun;                // updates in a row with the PD sign of slate, while locked
+  logic       slate;
 
   // the code this update moves to, and whether the PD asked beyond a rail
   logic [6:0] nxt;
@@ -86,14 +105,17 @@ module dll_ctrl #(
       code <= 7'd0;  locked <= 1'b0;  fail_lo <= 1'b0;  fail_hi <= 1'b0;
       pin <= 5'd0;   wmin <= 7'd0;  wmax <= 7'd0;  wcnt <= 4'd0;
       seen_l <= 1'b0;  seen_e <= 1'b0;
+      acq <= 1'b0;  lost <= 1'b0;  srun <= 4'd0;  slate <= 1'b0;
     end else begin
       run_d <= run;
+      if (clr) lost <= 1'b0;
       if (!run) begin
         st <= S_IDLE;  timer <= '0;
       end else if (!run_d) begin                 // start: acquisition from code 0
         st <= S_WALK;  timer <= '0;  code <= 7'd0;
         locked <= 1'b0;  fail_lo <= 1'b0;  fail_hi <= 1'b0;
         pin <= 5'd0;  wcnt <= 4'd0;  seen_l <= 1'b0;  seen_e <= 1'b0;
+        acq <= 1'b0;  lost <= 1'b0;  srun <= 4'd0;
       end else begin
         if (!freeze) timer <= tick ? '0 : timer + 1'b1;
         if (tick && st != S_IDLE && st != S_FAIL) begin
@@ -101,8 +123,8 @@ module dll_ctrl #(
           // states: walk up until late, down until early, then track
           if (st == S_WALK && late_s2)  st <= S_DOWN;
           if (st == S_DOWN && !late_s2) st <= S_TRACK;
-          // rail pinning
-          if (at_rail_push) begin
+          // rail pinning, until the run's first lock
+          if (at_rail_push && !acq) begin
             pin <= pin + 5'd1;
             if (pin == 5'(PIN_MAX - 1)) begin
               st <= S_FAIL;
@@ -123,8 +145,19 @@ module dll_ctrl #(
             end
             if (!locked && wcnt >= 4'd7 && (nmax - nmin) <= 7'd2
                 && (seen_l | late_s2) && (seen_e | !late_s2)
-                && nxt != 7'd0 && nxt != 7'd127)
-              locked <= 1'b1;
+                && nxt != 7'd0 && nxt != 7'd127) begin
+              locked <= 1'b1;  acq <= 1'b1;  srun <= 4'd0;
+            end
+            // loss of lock: LOSS_RUN updates in a row of one PD sign while locked
+            if (locked) begin
+              if (srun != 4'd0 && late_s2 == slate) begin
+                srun <= srun + 4'd1;
+                if (srun == 4'(LOSS_RUN - 1)) begin
+                  locked <= 1'b0;  lost <= 1'b1;  srun <= 4'd0;
+                end
+              end else srun <= 4'd1;
+              slate <= late_s2;
+            end
           end
         end
       end

@@ -4,14 +4,18 @@
 //
 //   addr        name     access  bits
 //   0x00        CTRL     rw      0 start (write 1: pulse, reads 0), 1 freeze, 2 manual,
-//                                3 count clear, 4 realign (write 1: pulse, reads 0)
+//                                3 count clear (WORDS, ERRS, LOSTLK), 4 realign (write 1:
+//                                pulse, reads 0)
 //   0x01        MANUAL   rw      6:0 DAC code, 13:8 PI code (all lanes, while CTRL.manual)
-//   0x02        STATUS   r       0 all DLLs locked, 1 trained, 2 busy, 7:4 failure code,
-//                                11:8 failing lane
+//   0x02        STATUS   r       0 all DLLs locked, 1 trained, 2 busy, 3 a DLL lost lock (any bit
+//                                of LOSTLK), 7:4 failure code, 11:8 failing lane
 //   0x03        WORDS    r       words counted since count clear (saturates)
 //   0x04        LOCKED   r       lane l's DLL lock in bit l
 //   0x05        TTIME    r       word clocks of the last training
 //   0x06        DSKFAIL  r       lane l's deskew failed (no passing code, or errors at its code)
+//   0x07        LOSTLK   r       lane l's DLL lost lock (dll_ctrl: LOSS_RUN updates of one PD sign
+//                                after lock) since the training start or the last count clear;
+//                                sticky, while its tracking runs on
 //   0x20 + l    CODES_l  r       lane l: 6:0 DAC code, 13:8 PI code
 //   0x30 + l    ERRS_l   r       lane l: payload words in error since count clear (saturates)
 //   0x40 + l    ALIGN_l  r       lane l: 3:0 bit-slip, 4 capture on the falling edge, 13:8 length
@@ -35,6 +39,7 @@ module regs #(
   output logic [5:0]           man_pi,
   // status
   input  logic [LANES-1:0]     locked,
+  input  logic [LANES-1:0]     lost,
   input  logic [LANES-1:0]     dsk_fail,
   input  logic                 trained,
   input  logic                 busy,
@@ -79,11 +84,12 @@ module regs #(
         case (l)
           4'h0: rd = {12'h0, 1'b0, manual, freeze, 1'b0};
           4'h1: rd = {2'b00, man_pi, 1'b0, man_dac};
-          4'h2: rd = {4'h0, fail_lane, fail_code, 1'b0, busy, trained, &locked};
+          4'h2: rd = {4'h0, fail_lane, fail_code, |lost, busy, trained, &locked};
           4'h3: rd = words;
           4'h4: rd = 16'(locked);
           4'h5: rd = train_clks;
           4'h6: rd = 16'(dsk_fail);
+          4'h7: rd = 16'(lost);
           default: rd = 16'h0;
         endcase
       4'h2: if (int'(l) < LANES) rd = {2'b00, pi_code[l*6 +: 6], 1'b0, dac_code[l*7 +: 7]};

@@ -53,7 +53,7 @@ module rx_top import rx_pkg::*; #(
   logic             dll_run, dsk_start, align_en, busy;
   logic [3:0]       fail_lane;
   logic [15:0]      train_clks, words;
-  logic [LANES-1:0] locked, fail_lo, fail_hi, dsk_done, no_pass, vfail, aligned, edge_fall;
+  logic [LANES-1:0] locked, lost, fail_lo, fail_hi, dsk_done, no_pass, vfail, aligned, edge_fall;
   logic [LANES*7-1:0]  dll_code;
   logic [LANES*16-1:0] err_cnt;
   logic [LANES*4-1:0]  slip;
@@ -80,8 +80,9 @@ module rx_top import rx_pkg::*; #(
     );
 
     dll_ctrl #(.UPD(DLL_UPD)) u_dll (
-      .clk(clk125), .rst(rst125), .run(dll_run), .freeze, .late(late[l]),
-      .code(dll_code[7*l +: 7]), .locked(locked[l]), .fail_lo(fail_lo[l]), .fail_hi(fail_hi[l])
+      .clk(clk125), .rst(rst125), .run(dll_run), .freeze, .late(late[l]), .clr(cnt_clr),
+      .code(dll_code[7*l +: 7]), .locked(locked[l]), .lost(lost[l]), .fail_lo(fail_lo[l]),
+      .fail_hi(fail_hi[l])
     );
 
     deskew u_dsk (
@@ -119,8 +120,8 @@ module rx_top import rx_pkg::*; #(
   regs #(.LANES(LANES)) u_regs (
     .clk(clk125), .rst(rst125), .addr(reg_addr), .we(reg_we), .wdata(reg_wdata), .rdata(reg_rdata),
     .start, .freeze, .manual, .cnt_clr, .realign, .man_dac, .man_pi,
-    .locked, .dsk_fail(no_pass | vfail), .trained, .busy, .fail_code, .fail_lane, .words, .train_clks,
-    .dac_code, .pi_code, .err_cnt, .slip, .edge_fall, .win_len
+    .locked, .lost, .dsk_fail(no_pass | vfail), .trained, .busy, .fail_code, .fail_lane, .words,
+    .train_clks, .dac_code, .pi_code, .err_cnt, .slip, .edge_fall, .win_len
   );
 
 endmodule

@@ -15,7 +15,12 @@
 // A PI code whose bit in the pass table is 0 flips each bit with probability 1/4 (the lane's
 // fixed-seed generator).
 // DLL: `late` is the table's phase-detector bit at the DAC code the line has settled to: the code
-// reaches the phase detector LOOP_PS after it changes (DAC and line settling, about 3 tau).
+// reaches the phase detector loop_ps after it changes (DAC and line settling, about 3 tau; LOOP_PS
+// unless the bench sets loop_ps). With pd_noise = N > 0 (set by the bench) the phase detector's
+// decision is noisy: every 4 ns it reads the table at the settled code plus an offset drawn
+// uniformly from -N..N (the lane's own fixed-seed generator), so the codes within about N of the
+// T/2 crossing read late or early at random, as the taps' jitter and the detector's offset make a
+// real detector do near its threshold. The bench moves the crossing itself by rewriting pd_row.
 // Modes: 0 normal, 1 data stuck at 0, 2 replay: group g is rgrp[g] (the bench's
 // record), whatever the codes, 3 no word marker: the marker words go out inverted.
 `timescale 1ps/1fs
@@ -44,9 +49,31 @@ module lane_standin import rx_pkg::*, far_end_pkg::*; #(
   int nrgrp = 0;
 
   // loop delay of the DAC and line, then the phase detector's table
+  int loop_ps  = LOOP_PS;            // set by the bench: a slow DAC and line (loop delay fault)
+  int pd_noise = 0;                  // set by the bench: half-width of the noisy band, codes
   logic [6:0] dac_d = 7'd0;
-  always @(dac) dac_d <= #(LOOP_PS) dac;
-  always @* late = pd_row[dac_d];
+  always @(dac) dac_d <= #(loop_ps) dac;
+
+  // noisy decision: an offset drawn every 4 ns while pd_noise > 0 (own generator, so the data
+  // flips below draw the same numbers whether or not the detector is noisy); the draws start 1 ns
+  // after the bench sets pd_noise, 4 ns apart, so they keep off the word clock's rising edges when
+  // the bench sets it on an edge of that clock
+  logic [31:0] rn = 32'h2468_ACE1 ^ (32'(LANE) * 32'h85EB_CA6B);
+  int n_pd = 0;
+  always begin
+    wait (pd_noise > 0);
+    #1000;
+    while (pd_noise > 0) begin
+      rn = rn ^ (rn << 13);  rn = rn ^ (rn >> 17);  rn = rn ^ (rn << 5);
+      n_pd = int'(rn % 32'(2 * pd_noise + 1)) - pd_noise;
+      #4000;
+    end
+    n_pd = 0;
+  end
+  function automatic int code_clamp(input int c);
+    return (c < 0) ? 0 : (c > 127) ? 127 : c;
+  endfunction
+  always @* late = pd_row[code_clamp(int'(dac_d) + n_pd)];
 
   // fixed-seed generator of the lane: xorshift32
   logic [31:0] rs = 32'h1234_5678 ^ (32'(LANE) * 32'h9E37_79B9);

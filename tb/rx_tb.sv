@@ -7,6 +7,14 @@
 //                                bit offset, then lane 3 without marker: alignment time-out
 //                       pinlow | pinhigh   a DLL pinned at a rail: range failure
 //                       nocode   lane 6 without a passing code, lane 11 stuck at 0
+//                       locktmo  lane 10's DAC and line settle five times slower: its code hunts
+//                                and never locks: lock time-out
+//                       scantmo  lane 7's checker never gives a verdict: scan time-out
+//                       lockloss training, then a long run with a noisy phase detector on every
+//                                lane (no loss of lock may be flagged), lane 4's T/2 crossing
+//                                stepped by 12 codes and lane 2's by 4 (only lane 4's loss
+//                                flagged), count clear, lane 9's line too fast for the DAC's range
+//                                (loss at the rail, no range failure) and back (tracked again)
 //                       replay   a record of lane groups through retime and checker
 //                       resetx   outputs after reset
 //           +groups=FILE (replay: one group a line, eight 0/1 characters q0..q7, '#' comments)
@@ -60,6 +68,7 @@ module rx_tb;
   int k_l      [0:LANES-1];
   int base_l   [0:LANES-1];
   int mode_l   [0:LANES-1];
+  int noise_l  [0:LANES-1];          // phase detector's noisy band, +-codes (lockloss)
 
   initial far_init();   // the far end's stream, before the lanes start
 
@@ -69,6 +78,7 @@ module rx_tb;
       .centre(centre_l[l]), .clkdly(clkdly_l[l]), .k0(k_l[l]), .base(base_l[l]), .mode(mode_l[l]),
       .q(q[8*l +: 8]), .clk_lane(clk_lane[l]), .late(late[l])
     );
+    always @(noise_l[l]) u_lane.pd_noise = noise_l[l];
   end
 
   // ---------------------------------------------------------------- results
@@ -107,6 +117,30 @@ module rx_tb;
       if (!reset && dut.g_lane[l].u_dsk.take) begin
         judged++;
         if ($realtime - 1.0 - t_ef < 36_000.0) stale_judged++;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------- DLL tracking runs
+  // While count_runs is set, every lane's DAC code steps are followed at each word clock: the
+  // longest run of steps one way over all lanes (a run of one phase-detector sign: once tracking,
+  // the code moves one step an update, down when late and up when early) is kept in pd_run_max.
+  bit count_runs = 0;
+  int pd_run_max = 0;
+  for (genvar l = 0; l < LANES; l++) begin : g_run
+    int prev, dir, len, c;
+    always @(posedge clk125) begin
+      #1;
+      c = dac_code[7*l +: 7];
+      if (!count_runs) begin
+        prev = -1;  dir = 0;  len = 0;
+      end else begin
+        if (prev >= 0 && c != prev) begin
+          len = ((c > prev ? 1 : -1) == dir) ? len + 1 : 1;
+          dir = (c > prev) ? 1 : -1;
+          if (len > pd_run_max) pd_run_max = len;
+        end
+        prev = c;
       end
     end
   end
@@ -278,7 +312,7 @@ module rx_tb;
 
   // ---------------------------------------------------------------- main
   localparam int C_NORMAL = 0, C_TRAIN = 1, C_PINLOW = 2, C_PINHIGH = 3, C_NOCODE = 4,
-                 C_REPLAY = 6, C_RESETX = 7;
+                 C_REPLAY = 6, C_RESETX = 7, C_LOCKTMO = 8, C_SCANTMO = 9, C_LOCKLOSS = 10;
   int cid;
   function automatic int case_id(input string n);
     if (n == "normal")  return C_NORMAL;
@@ -288,6 +322,9 @@ module rx_tb;
     if (n == "nocode")  return C_NOCODE;
     if (n == "replay")  return C_REPLAY;
     if (n == "resetx")  return C_RESETX;
+    if (n == "locktmo") return C_LOCKTMO;
+    if (n == "scantmo") return C_SCANTMO;
+    if (n == "lockloss") return C_LOCKLOSS;
     return -1;
   endfunction
 
@@ -327,7 +364,7 @@ module rx_tb;
     for (int l = 0; l < LANES; l++) begin
       pd_l[l] = pd_tab[l];  pass_l[l] = pass_tab[l];
       centre_l[l] = cen_tab[l];  clkdly_l[l] = dly_tab[l];
-      k_l[l] = draw(4);  base_l[l] = 16 + draw(16);  mode_l[l] = 0;
+      k_l[l] = draw(4);  base_l[l] = 16 + draw(16);  mode_l[l] = 0;  noise_l[l] = 0;
     end
 
     case (cid)
@@ -350,6 +387,10 @@ module rx_tb;
         mode_l[11] = 1;                       // data stuck at 0 (second review, case 3)
       end
       C_REPLAY:  mode_l[0] = 2;
+      // lane 10: the DAC and line settle five times slower than designed (tau about 50 ns, a bias
+      // filter too large), so the phase detector reads the code of two to three updates back: the
+      // code overshoots the T/2 crossing each way and hunts over about five codes, never +-1
+      C_LOCKTMO: g_lane[10].u_lane.loop_ps = 150_000;
       default: ;
     endcase
 
@@ -365,6 +406,9 @@ module rx_tb;
 
     #100_000.0 reset = 0;
     repeat (20) @(posedge clk125);
+    // lane 7's checker never gives a verdict (its valid output stuck at 0): the lane's scan waits
+    // for judgements that never come
+    if (cid == C_SCANTMO) force dut.g_lane[7].u_chk.valid = 1'b0;
 
     case (cid)
       C_RESETX: begin
@@ -419,6 +463,9 @@ module rx_tb;
             end
             check(slips_met == 16'hFFFF, "marker_offsets",
                   $sformatf("bit-slips met %04h after %0d realigns (all 16 wanted)", slips_met, r));
+            // no DLL lost lock from the training start through the realigns
+            reg_read(8'h07, d);
+            check(d == 16'h0, "no_lock_loss", $sformatf("lock-loss flags %04h (want 0000)", d));
             // lane 3 stops sending the marker: a realign ends in the alignment time-out
             mode_l[3] = 3;
             reg_write(8'h00, 16'h0010);
@@ -460,6 +507,140 @@ module rx_tb;
           check(d == 16'h0840, "no_code_lanes",
                 $sformatf("deskew failed on lanes %04h (want 6 and 11: 0840)", d));
         end
+      end
+
+      C_LOCKTMO, C_SCANTMO: begin
+        int want_code, want_lane, tmo, lo, hi, c;
+        if (cid == C_LOCKTMO) begin
+          want_code = FAIL_LOCK_TMO;  want_lane = 10;  tmo = dut.u_seq.LOCK_TMO;
+        end else begin
+          want_code = FAIL_SCAN_TMO;  want_lane = 7;   tmo = dut.u_seq.SCAN_TMO;
+        end
+        train(wc);
+        reg_read(8'h02, d);
+        fig("failure_code", fail_code);
+        check(!trained && fail_code == want_code && d[7:4] == want_code && d[11:8] == want_lane,
+              "failure_code", $sformatf("code %0d lane %0d after %0d word clocks (want %0d lane %0d)",
+                                        d[7:4], d[11:8], wc, want_code, want_lane));
+        reg_read(8'h05, d);
+        fig("train_word_clocks", d);
+        if (cid == C_LOCKTMO) begin
+          // the step ends at its time-out, not before: the other 15 lanes locked, lane 10 never did
+          check(d > tmo && d <= tmo + 8, "at_timeout",
+                $sformatf("failed at word clock %0d of training (lock time-out %0d)", d, tmo));
+          reg_read(8'h04, d);
+          check(d == 16'hFBFF, "lock_bits", $sformatf("lock bits %04h (want FBFF)", d));
+          // the fault's mechanism: lane 10's code still hunts (the DLL runs on in FAIL)
+          lo = 127;  hi = 0;
+          repeat (256) begin
+            @(posedge clk125);  #1;
+            c = dac_code[7*10 +: 7];
+            if (c < lo) lo = c;
+            if (c > hi) hi = c;
+          end
+          fig("hunt_lo", lo);
+          fig("hunt_hi", hi);
+          check(hi - lo > 2 && lo > 0 && hi < 127, "hunting",
+                $sformatf("lane 10's code %0d..%0d over 256 word clocks (model's lock code %0d)", lo,
+                          hi, lock_tab[10]));
+        end else begin
+          // the scan step ends at its time-out: lane 7 neither passed nor failed a code
+          check(d > lock_wc + tmo && d <= lock_wc + tmo + 8, "at_timeout",
+                $sformatf("failed at word clock %0d of training (locked at %0d, scan time-out %0d)",
+                          d, lock_wc, tmo));
+          reg_read(8'h06, d);
+          check(d == 16'h0, "no_deskew_verdict", $sformatf("deskew failed on lanes %04h (want 0000)", d));
+        end
+      end
+
+      C_LOCKLOSS: begin
+        int noise_wc, t_step, t_lost, c4, c2;
+        logic [15:0] st, lk;
+        train(wc);
+        fig("train_word_clocks", wc);
+        check(trained && fail_code == FAIL_NONE, "trained",
+              $sformatf("trained %0d, failure code %0d after %0d word clocks", trained, fail_code, wc));
+        reg_read(8'h07, d);
+        reg_read(8'h02, st);
+        check(d == 16'h0 && st[3] == 1'b0, "no_loss_in_training",
+              $sformatf("lock-loss flags %04h, status bit 3 %0d (want 0000, 0)", d, st[3]));
+
+        // 1. a noisy phase detector on every lane: offsets -2..+2 codes, twice the band that the
+        // architecture's 1.5 ps rms clock jitter gives at about 4 ps a code; runs of one sign up to
+        // 2 * 2 + 1 = 5 updates, against the 8 that declare a loss
+        noise_wc = 4000;                     // 500 updates a lane, 8000 over the lanes
+        @(negedge clk125);
+        for (int l = 0; l < LANES; l++) noise_l[l] = 2;
+        count_runs = 1;
+        repeat (noise_wc) @(posedge clk125);
+        count_runs = 0;
+        for (int l = 0; l < LANES; l++) noise_l[l] = 0;
+        fig("noise_longest_run", pd_run_max);
+        reg_read(8'h07, d);
+        reg_read(8'h04, lk);
+        check(d == 16'h0 && lk == 16'hFFFF && trained, "no_false_loss",
+              $sformatf("lock-loss flags %04h, lock bits %04h after %0d word clocks of noisy detectors",
+                        d, lk, noise_wc));
+        // the noise acted: runs longer than the +-1 dither's one, none as long as a loss
+        check(pd_run_max >= 3 && pd_run_max <= 5, "noise_runs",
+              $sformatf("longest run of one sign %0d updates (want 3..5: noise acted, band +-2)",
+                        pd_run_max));
+        repeat (64) @(posedge clk125);      // the codes settle back to +-1
+
+        // 2. steps of the T/2 crossing: lane 4's 12 codes up (the line faster, a supply step), lane
+        // 2's 4 codes down; tracking follows both, only lane 4's run reaches a loss
+        @(negedge clk125);
+        pd_l[4] = pd_l[4] << 12;
+        pd_l[2] = pd_l[2] >> 4;
+        t_step = 0;  t_lost = -1;
+        while (t_step < 400) begin
+          @(posedge clk125);  #1;
+          t_step++;
+          if (t_lost < 0 && dut.lost[4]) t_lost = t_step;
+        end
+        fig("loss_detect_word_clocks", t_lost);
+        reg_read(8'h07, d);
+        reg_read(8'h02, st);
+        check(d == 16'h0010 && st[3] == 1'b1, "step_loss",
+              $sformatf("lock-loss flags %04h, status bit 3 %0d (want 0010, 1)", d, st[3]));
+        check(t_lost > 0 && t_lost <= 10 * 8, "detect_time",
+              $sformatf("lane 4's loss flagged %0d word clocks after the step (want <= 80: %s)",
+                        t_lost, "8 updates and the synchroniser"));
+        reg_read(8'h24, d);  c4 = d[6:0];
+        reg_read(8'h22, d);  c2 = d[6:0];
+        reg_read(8'h04, lk);
+        check(lk == 16'hFFFF && trained && fail_code == FAIL_NONE &&
+              c4 >= int'(lock_tab[4]) + 11 && c4 <= int'(lock_tab[4]) + 13 &&
+              c2 >= int'(lock_tab[2]) - 5 && c2 <= int'(lock_tab[2]) - 3, "step_tracked",
+              $sformatf("lock bits %04h, trained %0d, lane 4 code %0d (model %0d + 12), lane 2 %0d (%0d - 4)",
+                        lk, trained, c4, lock_tab[4], c2, lock_tab[2]));
+
+        // 3. count clear clears the flags
+        reg_write(8'h00, 16'h0008);
+        reg_read(8'h07, d);
+        reg_read(8'h02, st);
+        check(d == 16'h0 && st[3] == 1'b0, "clear",
+              $sformatf("after count clear: lock-loss flags %04h, status bit 3 %0d", d, st[3]));
+
+        // 4. lane 9's line too fast even at code 127 (drift beyond the DAC's range): the code
+        // pins at 127 and the loss is flagged, with no range failure in service; then back
+        @(negedge clk125);
+        pd_l[9] = '0;
+        repeat (560) @(posedge clk125);     // 127 - 78 = 49 updates up, 392 word clocks
+        reg_read(8'h07, d);
+        reg_read(8'h29, st);
+        reg_read(8'h04, lk);
+        check(d == 16'h0200 && st[6:0] == 7'd127 && lk == 16'hFDFF && trained &&
+              fail_code == FAIL_NONE, "rail_loss",
+              $sformatf("lock-loss flags %04h, lane 9 code %0d, lock bits %04h, trained %0d, %s %0d",
+                        d, st[6:0], lk, trained, "failure code", fail_code));
+        pd_l[9] = pd_tab[9];
+        repeat (560) @(posedge clk125);     // 49 down and 8 to lock again, 456 word clocks
+        reg_read(8'h29, st);
+        reg_read(8'h04, lk);
+        check(lk == 16'hFFFF && st[6:0] >= lock_tab[9] - 1 && st[6:0] <= lock_tab[9] + 1,
+              "rail_recovered", $sformatf("lock bits %04h, lane 9 code %0d (model %0d +-1)", lk, st[6:0],
+                                          lock_tab[9]));
       end
 
       C_REPLAY: begin

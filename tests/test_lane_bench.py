@@ -141,3 +141,62 @@ def test_failed_training_prints_a_time_above_the_row(tmp_path):
     assert int(figures["failure_code"]) != 0
     assert int(figures["train_word_clocks"]) > 4096
     assert any(line.startswith("# training did not finish") for line in done.stdout.splitlines())
+
+
+def test_pad_to_q_reads_a_known_channel_delay_and_load_time():
+    # the pad carries the sent bits with edges at T0 + k UI + D (D = 2 UI + 123 ps); group g is loaded
+    # at L_g and holds bits best + 8g .. best + 8g + 7; q0 changes 300 ps after L_g, q7 800 ps after it
+    vdd, D, best = 1.8, 2 * lane.UI + 123e-12, 5
+    sent = lane.prbs7(200)
+    t = np.arange(0, 90e-9, 1e-12)
+    pad = np.zeros_like(t)
+    for k, bit in enumerate(sent):
+        pad[t >= lane.T0 + k * lane.UI + D] = bit * vdd
+    loads = 12e-9 + 4e-9 * np.arange(16)
+    q = [np.zeros_like(t) for _ in range(8)]
+    expected = {0: [], 7: []}
+    for j, delay in ((0, 300e-12), (7, 800e-12)):
+        for g, load in enumerate(loads):
+            k = best + 8 * g + j
+            q[j][t >= load + delay] = sent[k] * vdd
+            before = sent[k - 8] if g else 0
+            if sent[k] != before:
+                expected[j].append(load + delay - (lane.T0 + k * lane.UI + D))
+    out = lane.pad_to_q(t, pad, np.full_like(t, vdd / 2), sent, best, loads, t, q, vdd)
+    assert abs(out["pad_grid_delay_ps"] - D * 1e12) < 0.5
+    assert abs(out["pad_to_q0_ps"] - np.mean(expected[0]) * 1e12) < 0.5
+    assert abs(out["pad_to_q7_ps"] - np.mean(expected[7]) * 1e12) < 0.5
+    assert out["pad_to_q0_groups"] == len(expected[0]) and out["pad_to_q7_groups"] == len(expected[7])
+
+
+def test_energy_groups_add_up_to_the_supply():
+    ib = {name.split(".")[-1]: 1e-4 * (n + 1) for n, names in enumerate(lane.ENERGY_GROUPS.values())
+          for name in names}
+    total = -sum(ib.values())                    # the supply's current flows out of its + node
+    out = lane.energy_by_group(ib, total, 1.8)
+    assert abs(out["energy_groups_sum_error_pct"]) < 1e-9 and out["energy_groups_sum_ok"] == 1
+    assert abs(out["energy_clk_rx_pj_bit"] - 1.8 * 1e-4 * lane.UI * 1e12) < 1e-12
+    pads = lane.ENERGY_GROUPS["rx_pad"]
+    assert len(pads) == 2 and abs(out["energy_rx_pad_pj_bit"] - 1.8 * 2 * 9e-4 * lane.UI * 1e12) < 1e-12
+    short = dict(ib)
+    short.pop("vipad")
+    try:
+        lane.energy_by_group(short, total, 1.8)
+    except lane.SimulationFailed:
+        pass
+    else:
+        raise AssertionError("a missing ammeter measure must fail")
+
+
+def test_lane_netlist_meters_every_block_supply():
+    # every block instance of lane.spice takes its vdd through one of the ammeters the bench reads
+    text = (ROOT / "spice/lane.spice").read_text()
+    meters = {name.split(".")[-1] for names in lane.ENERGY_GROUPS.values() for name in names}
+    lines = [line.split("$")[0].split() for line in text.splitlines() if line and line[0] not in "*+"]
+    assert meters <= {w[0] for w in lines if w and w[0].startswith("vi")}
+    joined = text.replace("\n+", " ")
+    instances = [line.split() for line in joined.splitlines() if line.startswith("x")]
+    for words in instances:
+        if words[-1] in ("lane_line",):
+            continue
+        assert words[-3].startswith("vdd_"), words[0]

@@ -157,6 +157,13 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   overdrive (falling output), so the model could not run there. Fix: sensitivity is the least overdrive
   whose decision reaches q within the StrongARM's regeneration window, the clock's high phase (T/2); the
   200 ps budget is printed beside it (`slicer_clkq_within_budget`) and stays open as a block budget.
+- **clk_wdiv's outputs rose 57 ps later than they fell (duty 48.6 %, b_wdiv at tt).** Cause: the flops'
+  complement clock cn was made from cp by one more inverter, so it fell about 50 ps after cp rose; the
+  slave's transmission gate passes a rising value mainly through its pfet (gate cn), so a rising q waited
+  for cn, a falling one did not (45 ps at the slave node), and the 2:1 output buffer added 12 ps. Fix: cn
+  from ckb through a buffer like ck's (the cml2cmos holds ck to ckb within its skew limit), the slave
+  gate's pfet 0.84 um, the output buffer's first nfet 0.84 um: rise and fall 389 / 391 ps, duty 50.0-50.1 %
+  at tt.
 
 
 ## Interpolator (pi_ring, pi_mux, cml2cmos)
@@ -256,6 +263,13 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   phase was computed while the PI code was still X, and the two-state variable read it as 0, so every
   lane ran at code x 15.625 ps and the random start state of design review F7 was never exercised (this
   hid the hazard above). Fix: the stand-in starts the lane clock once the code is known.
+- **A locked DLL that reached a rail in service stopped tracking, silently.** Cause (found on reading,
+  while adding the loss-of-lock detector): the range failure (16 updates pinned at a rail) applied after
+  lock too, so dll_ctrl went to its failure state and froze its code, with `locked` still high, and
+  train_seq reads range failures only in its lock step. Fix: the range failure applies only before a
+  run's first lock; after it, a run of 8 updates of one detector sign (at a rail or not) drops `locked`
+  and sets the sticky loss flag (LOSTLK, STATUS bit 3), and tracking runs on (logic bench, case
+  `lockloss`: lane 9's line beyond the DAC's range and back).
 
 ## Layout (pi_ring)
 
@@ -285,3 +299,31 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   Couplings between nodes more than two steps apart fell from 38.6 to 15.6 fF; INL 0.55 and DNL 0.35
   LSB at tt (DNL 0.38 / 0.35 / 0.34 at ss / tt / ff). What remains is mostly the taps' larger
   capacitance and the couplings between neighbours.
+
+## Latency bench (benches/latency.py, tb/latency_tb.sv)
+
+- **The harness took 220 s to elaborate in Icarus.** Cause: one retime_2to1 per row, 4096 instances in
+  one generate loop; Icarus's elaboration grew faster than the count (0.2 s for 128, 1.8 s for 512).
+  Fix: 256 instances run the rows in rounds of a whole number of word clocks, each round reset and
+  aligned again: about 10 CPU-s in all.
+- **Rows after the first round ran on stale lanes (X words).** Cause: each instance's loops compared
+  their times with the round's start as a shared variable, which the next round had already moved, so
+  a loop ran on past its round and missed the next start. Fix: each loop keeps its round's start.
+- **The data path's five instances side by side cost 285 CPU-s for 22 ns.** Cause: 12050 equations, and
+  each instance's clock edges set time points for all (281 points a ns against 153 for one). Fix: one
+  deck an instance, two at a time, 13 ns each (one group read): about 12 CPU-s a deck.
+- **A q position never changed in a data deck.** Cause: the pad pattern's first eight PRBS7 bits are
+  1111 1110, so few bits changed between groups. Fix: PRBS7's bits 24..31 (0101 0001) and their
+  complement in turn, so every q_k changes at every load. At codes whose sampling edge lies in the
+  pad's transition some q_k still do not change: the decisions there go either way (printed as
+  join_bit_mismatches by code), and the delays are averaged over the decks where q_k did change.
+- **Fitting the bit assignment's delay to the data decks' bits gave -125 ps.** Cause: the fit was made
+  on decisions taken inside the pad's transition (codes 48-50 at tt, 8-46 ps from the bit edge), which
+  follow no fixed delay. Fix: the assignment uses the measured pad-to-din delay; the mismatches stay
+  printed. (Attempt not kept.)
+- **The clock deck ran about 40 times slower (38 CPU-s a simulated ns).** Cause: the supply ammeters
+  (0 V sources) added to lane_line in spice/lane.spice under KLU: 54010 Newton iterations for 1699
+  time points of 2 ns of the pi bench's deck, against 873 for 265 with Sparse or without the ammeters
+  (build/h-lat/ammeter); the pi bench's own deck is hit alike. Fix here: the two decks with lane_line
+  run Sparse 1.3 (`.options sparse`, 120 CPU-s for the clock deck at tt against 92 with KLU before the
+  ammeters); the fault is reported for spice/lane.spice.
