@@ -16,6 +16,15 @@
 // ties to the run with the lowest start: centre = start + (length - 1) / 2, modulo 32. The code
 // then walks there and, after SETTLE words, CHECK more words verify it.
 //
+// Window search: one bit of the folded map a word clock, 64 bits (two turns), in a three-stage
+// pipeline: (1) the bit is picked from the map and registered, (2) the current run of ones and its
+// start take it, (3) the best run so far takes the current run if it is longer, or as long with a
+// lower start. In one clock the map's 32:1 pick, the run's increment and the compare with the best
+// run were a chain of about 11 ns at the slow Liberty corner against the 8 ns word clock. The
+// pipeline adds two word clocks: the search takes 66 word clocks after the scan's last verdict.
+// The window's centre then takes two clocks (D_CTR: half its length less one, D_GOTO: plus its
+// start), one more than before, so that no adder follows another in one word clock.
+//
 // The PI code output moves by at most one LSB (15.6 ps of ck) per word clock, the short way round
 // the 64-code ring, in scan, in the walk to the trained code and in manual mode alike. The lane's
 // clock path is assumed to take a one-LSB step of the mux select without a runt edge at ck (the two
@@ -45,7 +54,7 @@ module deskew #(
   output logic [5:0]  win_len
 );
 
-  typedef enum logic [2:0] {D_IDLE, D_SCAN, D_WIN, D_GOTO, D_VERIFY, D_DONE, D_FAIL} st_t;
+  typedef enum logic [2:0] {D_IDLE, D_SCAN, D_WIN, D_CTR, D_GOTO, D_VERIFY, D_DONE, D_FAIL} st_t;
   st_t st;
 
   localparam int SPAN = SETTLE + CHECK;
@@ -57,15 +66,21 @@ module deskew #(
   logic [5:0]  nj;          // judgements received for jcode
   logic        bad;         // an error among them
   logic        scanning;
-  logic [6:0]  wi;          // window search index 0..63 over two turns of the folded map
+  logic [6:0]  wi;          // window search clock 0..65: the bit wi enters, wi-1 is counted, wi-2
+                            // is compared (64 bits, two turns of the folded map)
+  logic        wbit;        // stage 1: the folded map's bit at index wi-1
+  logic [4:0]  widx;        // ... its index
   logic [5:0]  run, best_len;
-  logic [4:0]  run_start, best_start, cidx, rstart;
+  logic [4:0]  run_start, best_start, cidx;
+  logic [4:0]  half;        // (best_len - 1) / 2, for the window's centre
 
-  // one-LSB walk of the PI code toward its target, the short way round the ring
+  // one-LSB walk of the PI code toward its target, the short way round the ring. `moving` is an
+  // equality test, not diff != 0: the scan's next target hangs on it, and the subtraction's carry
+  // chain before it was too slow at the slow Liberty corner; diff's sign steers the code alone.
   logic [5:0] diff;
   logic       moving;
   assign diff   = target - code;
-  assign moving = !freeze && diff != 6'd0;
+  assign moving = !freeze && target != code;
   assign scanning = (st == D_SCAN) || (st == D_VERIFY);
   assign take   = scanning && !freeze && wc >= 7'(SETTLE) && wc < 7'(SPAN);
 
@@ -86,12 +101,11 @@ module deskew #(
     end
 
   assign cidx   = wi[4:0];
-  assign rstart = (run == 6'd0) ? cidx : run_start;
 
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
       st <= D_IDLE;  target <= 6'd0;  jcode <= 6'd0;  pass <= 64'h0;
-      nj <= 6'd0;  bad <= 1'b0;  wi <= 7'd0;
+      nj <= 6'd0;  bad <= 1'b0;  wi <= 7'd0;  wbit <= 1'b0;  widx <= 5'd0;  half <= 5'd0;
       run <= 6'd0;  run_start <= 5'd0;  best_len <= 6'd0;  best_start <= 5'd0;
       done <= 1'b0;  no_pass <= 1'b0;  vfail <= 1'b0;
       win_start <= 5'd0;  win_len <= 6'd0;
@@ -126,29 +140,39 @@ module deskew #(
       // the next code loads at the end of the clock of this code's last taken word
       if (st == D_SCAN && !moving && wc == 7'(SPAN - 2) && target != 6'd63)
         target <= target + 6'd1;
-      // largest circular window of the folded map, two turns so a run may straddle 31/0
+      // largest circular window of the folded map, two turns so a run may straddle 31/0, in three
+      // stages (see the header)
       if (st == D_WIN) begin
-        if (pmap[cidx]) begin
-          if (run == 6'd0) run_start <= cidx;
-          if (run != 6'd32) begin
-            run <= run + 6'd1;
-            if (run + 6'd1 > best_len || (run + 6'd1 == best_len && rstart < best_start)) begin
-              best_len   <= run + 6'd1;
-              best_start <= rstart;
-            end
-          end
-        end else run <= 6'd0;
+        // stage 1: bit wi of the map (wi < 64)
+        wbit <= pmap[cidx];
+        widx <= cidx;
+        // stage 2: the run of ones ending at bit wi-1 (1 <= wi <= 64)
+        if (wi != 7'd0 && wi <= 7'd64) begin
+          if (wbit) begin
+            if (run == 6'd0) run_start <= widx;
+            if (run != 6'd32) run <= run + 6'd1;
+          end else run <= 6'd0;
+        end
+        // stage 3: the best run so far, with the run ending at bit wi-2 (wi >= 2)
+        if (wi >= 7'd2 && run != 6'd0
+            && (run > best_len || (run == best_len && run_start < best_start))) begin
+          best_len   <= run;
+          best_start <= run_start;
+        end
         wi <= wi + 7'd1;
-        if (wi == 7'd63) st <= D_GOTO;
+        if (wi == 7'd65) st <= D_CTR;
       end
-      if (st == D_GOTO) begin
+      // the window's centre: start + (length - 1) / 2, modulo 32, over two clocks
+      if (st == D_CTR) begin
         win_start <= best_start;  win_len <= best_len;
+        half <= 5'((best_len - 6'd1) >> 1);
         if (best_len == 6'd0) begin
           st <= D_FAIL;  no_pass <= 1'b1;
-        end else begin
-          target <= {1'b0, best_start + 5'((best_len - 6'd1) >> 1)};
-          st <= D_VERIFY;  nj <= 6'd0;  bad <= 1'b0;
-        end
+        end else st <= D_GOTO;
+      end
+      if (st == D_GOTO) begin
+        target <= {1'b0, best_start + half};
+        st <= D_VERIFY;  nj <= 6'd0;  bad <= 1'b0;
       end
     end
 

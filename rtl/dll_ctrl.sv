@@ -16,6 +16,17 @@
 // range failure: fail_lo at code 0 (line too slow at code 0), fail_hi at code 127 (too fast at code
 // 127); the code then stays put.
 //
+// Two stages an update. At the tick the code moves (and the state, the rail pinning); one word
+// clock later (`upd`) the lock window, the lock and the loss-of-lock run take that update's step
+// and PD sign from registers (`ustep_up`, `ustep_dn`, `ulate`). The window is kept relative to its
+// lowest code: `wpos` = code - min, `wwid` = max - min, both 0..2. Tracking moves the code by one
+// code or none, and the code lies in the window, so the window's test is two-bit logic on the step:
+// it grows only when the code steps past an end. In one clock, comparing the next code (+-1 or +8,
+// chosen by late_s2, which changes every clock) with the window's absolute ends chained about
+// 12.6 ns at the slow Liberty corner against the 8 ns word clock. The split costs nothing in the
+// loop: the code reaches the DAC at the tick as before; `locked` and `lost` come one word clock
+// later, well inside the UPD word clocks to the next update.
+//
 // Loss of lock: once locked, the loop dithers +-1 about the T/2 code, so the PD's sign alternates;
 // noise at the PD's decision (jitter of the line's taps, the PD's offset) makes a sign repeat only
 // while the code stays inside the noisy band, so a run of one sign is at most the band's width in
@@ -60,12 +71,15 @@ module dll_ctrl #(
   assign tick = (timer == TW'(UPD - 1)) && !freeze;
 
   logic [4:0] pin;                 // updates pinned at a rail
-  logic [6:0] wmin, wmax;          // lock window: code range
+  logic [1:0] wpos, wwid;          // lock window: code - its lowest code, its span (0..2)
   logic [3:0] wcnt;                // ... its length in updates
   logic       seen_l, seen_e;      // ... PD signs seen in it
   logic       acq;                 // a lock was declared in this run: no range failure from then on
   logic [3:0] srun;                // updates in a row with the PD sign of slate, while locked
   logic       slate;
+  logic       upd;                 // a tracking update at the last clock
+  logic       ulate;               // ... its PD sign
+  logic       ustep_up, ustep_dn;  // ... its step: +1, -1 (neither: held at a rail)
 
   // the code this update moves to, and whether the PD asked beyond a rail
   logic [6:0] nxt;
@@ -94,21 +108,31 @@ module dll_ctrl #(
     endcase
   end
 
-  // lock window including this update
-  logic [6:0] nmin, nmax;
-  assign nmin = (nxt < wmin) ? nxt : wmin;
-  assign nmax = (nxt > wmax) ? nxt : wmax;
+  // the lock window with the update's step: it grows when the code steps below its lowest code
+  // or above its highest, and still holds the update when it then spans at most 2 codes
+  logic       grow, in_win;
+  logic [1:0] npos, nwid;
+  always_comb begin
+    grow = (ustep_dn && wpos == 2'd0) || (ustep_up && wpos == wwid);
+    in_win = !grow || wwid != 2'd2;
+    nwid = grow ? wwid + 2'd1 : wwid;
+    if (ustep_dn) npos = (wpos == 2'd0) ? 2'd0 : wpos - 2'd1;
+    else if (ustep_up) npos = wpos + 2'd1;
+    else npos = wpos;
+  end
 
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
       st <= S_IDLE;  timer <= '0;  run_d <= 1'b0;
       code <= 7'd0;  locked <= 1'b0;  fail_lo <= 1'b0;  fail_hi <= 1'b0;
-      pin <= 5'd0;   wmin <= 7'd0;  wmax <= 7'd0;  wcnt <= 4'd0;
+      pin <= 5'd0;   wpos <= 2'd0;  wwid <= 2'd0;  wcnt <= 4'd0;
       seen_l <= 1'b0;  seen_e <= 1'b0;
       acq <= 1'b0;  lost <= 1'b0;  srun <= 4'd0;  slate <= 1'b0;
+      upd <= 1'b0;  ulate <= 1'b0;  ustep_up <= 1'b0;  ustep_dn <= 1'b0;
     end else begin
       run_d <= run;
       if (clr) lost <= 1'b0;
+      upd <= 1'b0;
       if (!run) begin
         st <= S_IDLE;  timer <= '0;
       end else if (!run_d) begin                 // start: acquisition from code 0
@@ -132,32 +156,37 @@ module dll_ctrl #(
               else              fail_hi <= 1'b1;
             end
           end else pin <= 5'd0;
-          // lock window, counted over tracking updates
-          if (st == S_TRACK) begin
-            if ((nmax - nmin) <= 7'd2 && wcnt != 4'd0) begin
-              wmin <= nmin;  wmax <= nmax;
-              if (wcnt != 4'd15) wcnt <= wcnt + 4'd1;
-              seen_l <= seen_l | late_s2;
-              seen_e <= seen_e | !late_s2;
-            end else begin
-              wmin <= nxt;  wmax <= nxt;  wcnt <= 4'd1;
-              seen_l <= late_s2;  seen_e <= !late_s2;
-            end
-            if (!locked && wcnt >= 4'd7 && (nmax - nmin) <= 7'd2
-                && (seen_l | late_s2) && (seen_e | !late_s2)
-                && nxt != 7'd0 && nxt != 7'd127) begin
-              locked <= 1'b1;  acq <= 1'b1;  srun <= 4'd0;
-            end
-            // loss of lock: LOSS_RUN updates in a row of one PD sign while locked
-            if (locked) begin
-              if (srun != 4'd0 && late_s2 == slate) begin
-                srun <= srun + 4'd1;
-                if (srun == 4'(LOSS_RUN - 1)) begin
-                  locked <= 1'b0;  lost <= 1'b1;  srun <= 4'd0;
-                end
-              end else srun <= 4'd1;
-              slate <= late_s2;
-            end
+          // a tracking update: its lock window, lock and loss run follow at the next clock
+          upd      <= (st == S_TRACK);
+          ulate    <= late_s2;
+          ustep_dn <= late_s2 && code != 7'd0;       // S_TRACK: -1 unless at code 0
+          ustep_up <= !late_s2 && code != 7'd127;    // ... +1 unless at code 127
+        end
+        // lock window, counted over tracking updates (the update's code is in `code` now)
+        if (upd) begin
+          if (in_win && wcnt != 4'd0) begin
+            wpos <= npos;  wwid <= nwid;
+            if (wcnt != 4'd15) wcnt <= wcnt + 4'd1;
+            seen_l <= seen_l | ulate;
+            seen_e <= seen_e | !ulate;
+          end else begin
+            wpos <= 2'd0;  wwid <= 2'd0;  wcnt <= 4'd1;
+            seen_l <= ulate;  seen_e <= !ulate;
+          end
+          if (!locked && wcnt >= 4'd7 && in_win
+              && (seen_l | ulate) && (seen_e | !ulate)
+              && code != 7'd0 && code != 7'd127) begin
+            locked <= 1'b1;  acq <= 1'b1;  srun <= 4'd0;
+          end
+          // loss of lock: LOSS_RUN updates in a row of one PD sign while locked
+          if (locked) begin
+            if (srun != 4'd0 && ulate == slate) begin
+              srun <= srun + 4'd1;
+              if (srun == 4'(LOSS_RUN - 1)) begin
+                locked <= 1'b0;  lost <= 1'b1;  srun <= 4'd0;
+              end
+            end else srun <= 4'd1;
+            slate <= ulate;
           end
         end
       end

@@ -1,10 +1,14 @@
 // regs: the receiver's register block: a synchronous address/data port on the word clock.
-// A write takes effect at the clock edge with we high; a read returns its data one clock after
-// the address. Unused addresses read 0.
+// The port's inputs (addr, we, wdata) are registered first: the host's budget leaves them half the
+// word period (the constraints' input delay, 4 ns), and the address decode and the read
+// multiplexer behind them took about 4.5 ns at the slow Liberty corner. So a write takes effect at
+// the clock edge after the one with we high, and a read returns its data two clocks after the
+// address (a read issued at the clock after a write sees the written value). Unused addresses
+// read 0.
 //
 //   addr        name     access  bits
 //   0x00        CTRL     rw      0 start (write 1: pulse, reads 0), 1 freeze, 2 manual,
-//                                3 count clear (WORDS, ERRS, LOSTLK), 4 realign (write 1:
+//                                3 count clear (WORDS, ERRS, LOSTLK; write 1: pulse, reads 0), 4 realign (write 1:
 //                                pulse, reads 0)
 //   0x01        MANUAL   rw      6:0 DAC code, 13:8 PI code (all lanes, while CTRL.manual)
 //   0x02        STATUS   r       0 all DLLs locked, 1 trained, 2 busy, 3 a DLL lost lock (any bit
@@ -55,28 +59,43 @@ module regs #(
   input  logic [LANES*6-1:0]   win_len
 );
 
+  // the port's inputs, registered (see the header); and edge_fall, which comes from the clk250
+  // domain (retime_2to1), registered on the word clock before the read multiplexer: through the
+  // multiplexer it had one clk250 period (4 ns) and missed it at the slow Liberty corner. It is a
+  // status bit that changes only at a capture-edge choice, so the word clock's lag does not matter.
+  logic [7:0]       a_r;
+  logic             we_r;
+  logic [15:0]      wd_r;
+  logic [LANES-1:0] ef_r;
+  always_ff @(posedge clk or posedge rst)
+    if (rst) begin
+      a_r <= 8'h00;  we_r <= 1'b0;  wd_r <= 16'h0;  ef_r <= '0;
+    end else begin
+      a_r <= addr;  we_r <= we;  wd_r <= wdata;  ef_r <= edge_fall;
+    end
+
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
       start <= 1'b0;  cnt_clr <= 1'b0;  realign <= 1'b0;  freeze <= 1'b0;  manual <= 1'b0;
       man_dac <= 7'd0;  man_pi <= 6'd0;
     end else begin
-      start   <= we && addr == 8'h00 && wdata[0];
-      cnt_clr <= we && addr == 8'h00 && wdata[3];
-      realign <= we && addr == 8'h00 && wdata[4];
-      if (we && addr == 8'h00) begin
-        freeze <= wdata[1];
-        manual <= wdata[2];
+      start   <= we_r && a_r == 8'h00 && wd_r[0];
+      cnt_clr <= we_r && a_r == 8'h00 && wd_r[3];
+      realign <= we_r && a_r == 8'h00 && wd_r[4];
+      if (we_r && a_r == 8'h00) begin
+        freeze <= wd_r[1];
+        manual <= wd_r[2];
       end
-      if (we && addr == 8'h01) begin
-        man_dac <= wdata[6:0];
-        man_pi  <= wdata[13:8];
+      if (we_r && a_r == 8'h01) begin
+        man_dac <= wd_r[6:0];
+        man_pi  <= wd_r[13:8];
       end
     end
 
   logic [15:0] rd;
   logic [3:0]  page, l;
-  assign page = addr[7:4];
-  assign l    = addr[3:0];
+  assign page = a_r[7:4];
+  assign l    = a_r[3:0];
   always_comb begin
     rd = 16'h0;
     case (page)
@@ -94,7 +113,7 @@ module regs #(
         endcase
       4'h2: if (int'(l) < LANES) rd = {2'b00, pi_code[l*6 +: 6], 1'b0, dac_code[l*7 +: 7]};
       4'h3: if (int'(l) < LANES) rd = err_cnt[l*16 +: 16];
-      4'h4: if (int'(l) < LANES) rd = {2'b00, win_len[l*6 +: 6], 3'b000, edge_fall[l], slip[l*4 +: 4]};
+      4'h4: if (int'(l) < LANES) rd = {2'b00, win_len[l*6 +: 6], 3'b000, ef_r[l], slip[l*4 +: 4]};
       default: rd = 16'h0;
     endcase
   end

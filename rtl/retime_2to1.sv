@@ -21,8 +21,18 @@
 // Word assembly. hist holds the last four groups, hist[0] oldest. On each clk125 edge (coincident
 // with every second clk250 rising edge) the word register takes hist[slip +: 16], bit 0 first.
 //
-// Alignment. While align_en is high, every clk125 edge searches hist for MARKER at offsets 0..15.
-// A find at an offset other than slip moves slip there; a find at slip sets `aligned`.
+// Alignment. Every clk125 edge registers, for each of the 16 offsets s of hist, whether the
+// marker's first half (its eight zeros) is at hist[s +: 8] (mk_lo[s]) and its second half (eight
+// ones) at hist[s+8 +: 8] (mk_hi[s]); while align_en is high, the next clk125 edge searches the
+// offsets where both halves match: a find at an offset other than slip moves slip there, a find at
+// slip sets `aligned`. The search is split at registers because hist changes on every clk250 edge,
+// so logic from hist to a clk125 flop has one clk250 period (4 ns): at the slow Liberty corner that
+// was too short for the 16-bit compares, the offset's priority encoder and the compare with slip
+// (about -2.6 ns), and still too short for the 16-bit compares alone (-1.9 ns); an 8-bit compare
+// fits, and the rest gets a whole word clock (8 ns). The slip thus moves one word clock later than
+// the marker's word reaches hist; the marker repeats every MK_PERIOD words, so alignment merely
+// ends a word later. The data path keeps its cycle count: groups into grp and hist on clk250, and
+// word <= hist[slip +: 16] on clk125, as before.
 module retime_2to1 import rx_pkg::*; (
   input  logic        clk250,       // common 250 MHz (forwarded clock / 4)
   input  logic        clk250q,      // common 250 MHz, 90 degrees (1 ns) later
@@ -75,14 +85,28 @@ module retime_2to1 import rx_pkg::*; (
       hist <= {grp, hist[31:8]};   // newest group into bits 31:24, bit order in time kept
     end
 
-  // marker search over the 16 offsets of the history
+  // the marker's two halves at each of the 16 offsets of the history, registered on clk125 (see
+  // the header), and the offsets where both match
+  logic [15:0] mk_lo, mk_hi, mk_at;
+  always_ff @(posedge clk125 or posedge rst125)
+    if (rst125) begin
+      mk_lo <= 16'h0;
+      mk_hi <= 16'h0;
+    end else
+      for (int s = 0; s < 16; s++) begin
+        mk_lo[s] <= (hist[s +: 8] == MARKER[7:0]);
+        mk_hi[s] <= (hist[s + 8 +: 8] == MARKER[15:8]);
+      end
+  assign mk_at = mk_lo & mk_hi;
+
+  // the lowest offset holding the marker, from the registered compares (a word clock for it)
   logic       mk_hit;
   logic [3:0] mk_off;
   always_comb begin
     mk_hit = 1'b0;
     mk_off = 4'd0;
     for (int s = 15; s >= 0; s--)
-      if (hist[s +: 16] == MARKER) begin
+      if (mk_at[s]) begin
         mk_hit = 1'b1;
         mk_off = 4'(s);
       end

@@ -9,8 +9,8 @@
 // Each step has a time-out; any failure stops the sequence in FAIL with a failure code (rx_pkg)
 // and the lowest failing lane. A DLL range failure or a lane with no passing code fails at once.
 // Budget (word clocks): lock <= 400 (walk-up: at most 16 updates up, 8 down, 8 to lock, 8 clocks
-// an update); scan 64 codes x 39 words = 2496, window search 64, walk and verify <= 71; alignment
-// <= 2 marker periods (128). The time-outs sit above these with margin.
+// an update); scan 64 codes x 39 words = 2496, window search and centre 68, walk and verify <= 71;
+// alignment <= 2 marker periods (128). The time-outs sit above these with margin.
 module train_seq import rx_pkg::*; #(
   parameter int LANES     = 16,
   parameter int LOCK_TMO  = 600,

@@ -1,8 +1,8 @@
-* slicer: data slicer of pulseringlane, a StrongARM latch followed by an SR latch.
+* slicer: data slicer of pulseringlane, a StrongARM latch followed by an output latch (the SR stage of Nikolic et al.).
 *
 * Function: on the rising edge of clk the StrongARM compares inp with inm (vref = vdd/2) and
 * regenerates to full rail; q = 1 when inp > inm. While clk is low the StrongARM is reset (all four
-* internal nodes precharged to vdd) and the output SR latch holds q/qb, so q/qb change once a cycle,
+* internal nodes precharged to vdd) and the output latch holds q/qb, so q/qb change once a cycle,
 * clk->q after the rising edge. Inputs swing nearly rail to rail (about 0.1 .. vdd-0.1 at the pad).
 *
 * Phases: clk low : Mtail off; Mrx*/Mrd* precharge xp/xm and dp/dm to vdd; the output drivers are off

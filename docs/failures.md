@@ -327,3 +327,29 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   (build/h-lat/ammeter); the pi bench's own deck is hit alike. Fix here: the two decks with lane_line
   run Sparse 1.3 (`.options sparse`, 120 CPU-s for the clock deck at tt against 92 with KLU before the
   ammeters); the fault is reported for spice/lane.spice.
+- **No pad-to-q time at the eye-centre code at ss (q0 and q7 did not change).** Cause: with one group
+  read a deck, the group before it held the slicers' state from before ck started, which may equal the
+  group's bits. Fix: two groups read (16.2 ns a deck), changes taken on the second only.
+
+## Logic timing at the slow Liberty corner (rtl/)
+
+- **Setup paths at the slow Liberty corner (ss, 100 C, 1.60 V, 5 % late derate) missed by up to 3.2 ns
+  at the floorplan, and the flow's repair left -2.1 to -2.5 ns.** Causes, each one word clock of logic
+  too long: dll_ctrl's lock window compared the code's next value (+-1 or +8, chosen by the phase
+  detector's sign that clock) with the window's absolute ends and fed the lock and loss-of-lock
+  decisions in the same clock (-2.8 ns at the floorplan); deskew's window search counted the run and
+  compared it with the best run in one clock (-3.2 ns), and its walk's `moving` came from a
+  subtraction's carry chain into the scan's next target (-3.0 ns); retime_2to1's marker search ran from
+  hist (clk250) to slip (clk125) in one clk250 period, 4 ns (-2.6 ns); the register port's address
+  decode and read multiplexer ran from inputs that arrive half a word clock late (-0.9 ns). Fixes:
+  dll_ctrl moves the code at the update and takes the window, lock and loss run one word clock later
+  from the registered step and sign, with the window kept relative to its lowest code (two-bit logic);
+  deskew's search is a three-stage pipeline, the centre takes two clocks (three word clocks more a
+  training) and `moving` is an equality test; retime_2to1 registers the marker's two 8-bit halves at
+  each offset on clk125 and searches them in the next word clock (slip moves one word clock later; the
+  word path's cycle count is unchanged); regs registers the port's inputs (a write takes effect one
+  clock later, a read returns two clocks after the address) and the clk250 status bit edge_fall.
+  Attempt not kept: retime's whole 16-bit compares registered on clk125 still missed by 1.9 ns (three
+  to four levels of wide ORs at about 1 ns each at ss), so the compare was split into halves. Left:
+  rx_top's combinational outputs dac_code (the manual mux into 50 fF, -1.0 ns) and rx_valid (-0.03 ns)
+  behind `manual`'s unbuffered fanout, for the flow's repair or a register in rx_top.
