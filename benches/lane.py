@@ -651,18 +651,16 @@ FIRST_LOAD = 9e-9                 # a group loaded at L holds decisions from L -
 FULL_STOP = FIRST_LOAD + FULL_GROUPS * 8 * UI + 3e-9
 
 
-# Energy by block group: the 0 V ammeters of spice/lane.spice, one a group (the data pad's and the
-# clock pads' summed as rx_pad), averaged over the energy window as iavg is.
+# Energy by block group: the 0 V ammeters of spice/lane.spice, one a group, averaged over the energy
+# window as iavg is. `line` is lane_line whole: the forwarded clock's two pads, clk_rx, the four delay
+# cells, dll_pd, bias_gen, bias_dac and the ring's buffers.
 ENERGY_GROUPS = {
-    "clk_rx": ["v.xl.xline.viclkrx"],
-    "dline": ["v.xl.xline.vidline"],               # the four delay cells and dll_pd
-    "bias": ["v.xl.xline.vibias"],                 # bias_gen and bias_dac
-    "pi_ring": ["v.xl.xline.viring"],
+    "line": ["v.xl.viline"],
     "pi_mux": ["v.xl.vimux"],
     "cml2cmos": ["v.xl.vic2c"],
     "slicers": ["v.xl.vislc"],
     "demux_div": ["v.xl.vidmx"],                   # the two demux14 and clk_div
-    "rx_pad": ["v.xl.vipad", "v.xl.xline.vickpad"],
+    "rx_pad": ["v.xl.vipad"],                      # the data pad
 }
 # A second control section, after lane_full.cir's own (ngspice runs them in turn, on the same
 # transient): the data pad's waveform for pad_to_q, and each ammeter's mean current.

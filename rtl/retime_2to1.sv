@@ -18,12 +18,16 @@
 // words. The demux load delay moves the data window by about 0.15 ns; correcting the quarter-period
 // clock for it is the common clock block's part (clk250q arrives here as given).
 //
-// Word assembly. hist holds the last four groups, hist[0] oldest. On each clk125 edge (coincident
-// with every second clk250 rising edge) the word register takes hist[slip +: 16], bit 0 first.
+// Word assembly. hist holds the last four groups, hist[0] oldest; the captured group goes straight
+// into its top byte (no group register between: latency first). On each clk125 edge (coincident
+// with every second clk250 rising edge) the word register takes hist[slip+1 +: 16], bit 0 first:
+// the offsets 1..16 are the newest 16 of the history, so a word is taken at the first word-clock
+// edge after its last group is in (offsets 0..15 took a word at offset 0 one word clock late: 16 UI
+// more latency for one word phase in 16; latency bench, design failures).
 //
 // Alignment. Every clk125 edge registers, for each of the 16 offsets s of hist, whether the
-// marker's first half (its eight zeros) is at hist[s +: 8] (mk_lo[s]) and its second half (eight
-// ones) at hist[s+8 +: 8] (mk_hi[s]); while align_en is high, the next clk125 edge searches the
+// marker's first half (its eight zeros) is at hist[s+1 +: 8] (mk_lo[s]) and its second half (eight
+// ones) at hist[s+9 +: 8] (mk_hi[s]); while align_en is high, the next clk125 edge searches the
 // offsets where both halves match: a find at an offset other than slip moves slip there, a find at
 // slip sets `aligned`. The search is split at registers because hist changes on every clk250 edge,
 // so logic from hist to a clk125 flop has one clk250 period (4 ns): at the slow Liberty corner that
@@ -31,8 +35,7 @@
 // (about -2.6 ns), and still too short for the 16-bit compares alone (-1.9 ns); an 8-bit compare
 // fits, and the rest gets a whole word clock (8 ns). The slip thus moves one word clock later than
 // the marker's word reaches hist; the marker repeats every MK_PERIOD words, so alignment merely
-// ends a word later. The data path keeps its cycle count: groups into grp and hist on clk250, and
-// word <= hist[slip +: 16] on clk125, as before.
+// ends a word later.
 module retime_2to1 import rx_pkg::*; (
   input  logic        clk250,       // common 250 MHz (forwarded clock / 4)
   input  logic        clk250q,      // common 250 MHz, 90 degrees (1 ns) later
@@ -73,19 +76,13 @@ module retime_2to1 import rx_pkg::*; (
     if (rst250) cap_f <= 8'h00;
     else        cap_f <= q;
 
-  // group register (rising-edge capture or the falling-edge copy) and the 2:1 history
-  logic [7:0]  grp;
+  // the 2:1 history: the group (rising-edge capture or the falling-edge copy) into bits 31:24
   logic [31:0] hist;
   always_ff @(posedge clk250 or posedge rst250)
-    if (rst250) begin
-      grp  <= 8'h00;
-      hist <= 32'h0;
-    end else begin
-      grp  <= edge_fall ? cap_f : q;
-      hist <= {grp, hist[31:8]};   // newest group into bits 31:24, bit order in time kept
-    end
+    if (rst250) hist <= 32'h0;
+    else        hist <= {edge_fall ? cap_f : q, hist[31:8]};   // bit order in time kept
 
-  // the marker's two halves at each of the 16 offsets of the history, registered on clk125 (see
+  // the marker's two halves at each of the 16 offsets 1..16 of the history, registered on clk125 (see
   // the header), and the offsets where both match
   logic [15:0] mk_lo, mk_hi, mk_at;
   always_ff @(posedge clk125 or posedge rst125)
@@ -94,8 +91,8 @@ module retime_2to1 import rx_pkg::*; (
       mk_hi <= 16'h0;
     end else
       for (int s = 0; s < 16; s++) begin
-        mk_lo[s] <= (hist[s +: 8] == MARKER[7:0]);
-        mk_hi[s] <= (hist[s + 8 +: 8] == MARKER[15:8]);
+        mk_lo[s] <= (hist[s + 1 +: 8] == MARKER[7:0]);
+        mk_hi[s] <= (hist[s + 9 +: 8] == MARKER[15:8]);
       end
   assign mk_at = mk_lo & mk_hi;
 
@@ -118,7 +115,7 @@ module retime_2to1 import rx_pkg::*; (
       slip    <= 4'd0;
       aligned <= 1'b0;
     end else begin
-      word <= hist[slip +: 16];
+      word <= hist[5'(slip) + 5'd1 +: 16];
       if (align_en && mk_hit) begin
         if (mk_off == slip) aligned <= 1'b1;
         else begin

@@ -29,31 +29,23 @@
 + n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47
 + n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
 + late vdd vss
-* supply ammeters (0 V, no circuit of their own): each block group's vdd current, read by the lane
-* bench for the energy by block (the clock pads, clk_rx, the delay line with its phase detector, the
-* bias (bias_gen, bias_dac), the ring)
-vickpad vdd vdd_ckpad 0
-viclkrx vdd vdd_clkrx 0
-vidline vdd vdd_dline 0
-vibias  vdd vdd_bias  0
-viring  vdd vdd_ring  0
 * both legs of the forwarded clock get the data pad's pad and ESD
-xpcp  ckpad_p ckin_p vdd_ckpad vss rx_pad
-xpcn  ckpad_n ckin_n vdd_ckpad vss rx_pad
-xbias vbn vdd_bias vss bias_gen
-xcrx  ckin_p ckin_n l0p l0n vbn vdd_clkrx vss clk_rx
-xd0   l0p l0n t0p t0n vctl vbn vdd_dline vss cml_dcell
-xd1   t0p t0n t1p t1n vctl vbn vdd_dline vss cml_dcell
-xd2   t1p t1n t2p t2n vctl vbn vdd_dline vss cml_dcell
-xd3   t2p t2n t3p t3n vctl vbn vdd_dline vss cml_dcell
+xpcp  ckpad_p ckin_p vdd vss rx_pad
+xpcn  ckpad_n ckin_n vdd vss rx_pad
+xbias vbn vdd vss bias_gen
+xcrx  ckin_p ckin_n l0p l0n vbn vdd vss clk_rx
+xd0   l0p l0n t0p t0n vctl vbn vdd vss cml_dcell
+xd1   t0p t0n t1p t1n vctl vbn vdd vss cml_dcell
+xd2   t1p t1n t2p t2n vctl vbn vdd vss cml_dcell
+xd3   t2p t2n t3p t3n vctl vbn vdd vss cml_dcell
 * the phase detector sees the line input and the inverted output of stage 3 (T/2 at lock)
-xpd   l0p l0n t3n t3p late vdd_dline vss dll_pd
-xdac  b0 b1 b2 b3 b4 b5 b6 vctl vdd_bias vss bias_dac
+xpd   l0p l0n t3n t3p late vdd vss dll_pd
+xdac  b0 b1 b2 b3 b4 b5 b6 vctl vdd vss bias_dac
 xring t0p t0n t1p t1n t2p t2n t3p t3n
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23
 + n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47
 + n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
-+ vbn vdd_ring vss pi_ring
++ vbn vdd vss pi_ring
 .ends lane_line
 
 .subckt lane pad ckpad_p ckpad_n vref b0 b1 b2 b3 b4 b5 b6 s0 s1 s2 s3 s4 s5 rstb
@@ -62,7 +54,7 @@ xline ckpad_p ckpad_n b0 b1 b2 b3 b4 b5 b6
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23
 + n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47
 + n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
-+ late vdd vss lane_line
++ late vdd_line vss lane_line
 xmux
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23
 + n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47
@@ -76,8 +68,12 @@ xso   din vref ckb qo qob vdd_slc vss slicer
 xde   qe ck  clk4b q1 q3 q5 q7 vdd_dmx vss demux14
 xdo   qo ckb clk250_lane q0 q2 q4 q6 vdd_dmx vss demux14
 xdiv  ck ckb rstb clk250_lane clk4b vdd_dmx vss clk_div
-* supply ammeters (0 V), as in lane_line: the mux, cml2cmos, the data pad, the two slicers, the two
-* demuxes with the divider
+* supply ammeters (0 V, no circuit of their own), one a block group, read by the lane bench for the
+* energy by block: lane_line whole (the forwarded clock's pads, clk_rx, the delay line, dll_pd, the
+* bias and the ring), the mux, cml2cmos, the data pad, the two slicers, the two demuxes with the
+* divider. None inside lane_line: there they made KLU take some 60 times the Newton iterations in the
+* pi bench's deck (design failures, Lane integration).
+viline  vdd vdd_line 0
 vimux   vdd vdd_mux 0
 vic2c   vdd vdd_c2c 0
 vipad   vdd vdd_pad 0

@@ -175,9 +175,8 @@ def test_energy_groups_add_up_to_the_supply():
     total = -sum(ib.values())                    # the supply's current flows out of its + node
     out = lane.energy_by_group(ib, total, 1.8)
     assert abs(out["energy_groups_sum_error_pct"]) < 1e-9 and out["energy_groups_sum_ok"] == 1
-    assert abs(out["energy_clk_rx_pj_bit"] - 1.8 * 1e-4 * lane.UI * 1e12) < 1e-12
-    pads = lane.ENERGY_GROUPS["rx_pad"]
-    assert len(pads) == 2 and abs(out["energy_rx_pad_pj_bit"] - 1.8 * 2 * 9e-4 * lane.UI * 1e12) < 1e-12
+    assert abs(out["energy_line_pj_bit"] - 1.8 * 1e-4 * lane.UI * 1e12) < 1e-12
+    assert abs(out["energy_rx_pad_pj_bit"] - 1.8 * 6e-4 * lane.UI * 1e12) < 1e-12
     short = dict(ib)
     short.pop("vipad")
     try:
@@ -189,14 +188,17 @@ def test_energy_groups_add_up_to_the_supply():
 
 
 def test_lane_netlist_meters_every_block_supply():
-    # every block instance of lane.spice takes its vdd through one of the ammeters the bench reads
+    # every instance of the level `lane` takes its vdd through one of the ammeters the bench reads,
+    # and lane_line has none inside (they slowed KLU in the pi bench's deck)
     text = (ROOT / "spice/lane.spice").read_text()
     meters = {name.split(".")[-1] for names in lane.ENERGY_GROUPS.values() for name in names}
     lines = [line.split("$")[0].split() for line in text.splitlines() if line and line[0] not in "*+"]
     assert meters <= {w[0] for w in lines if w and w[0].startswith("vi")}
     joined = text.replace("\n+", " ")
-    instances = [line.split() for line in joined.splitlines() if line.startswith("x")]
+    top = joined[joined.index(".subckt lane pad"):]
+    line_level = joined[joined.index(".subckt lane_line"):joined.index(".ends lane_line")]
+    instances = [line.split() for line in top.splitlines() if line.startswith("x")]
+    assert instances
     for words in instances:
-        if words[-1] in ("lane_line",):
-            continue
         assert words[-3].startswith("vdd_"), words[0]
+    assert not [line for line in line_level.splitlines() if line.startswith("vi")]

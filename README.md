@@ -8,8 +8,10 @@ averages and interpolates into 64 codes of 15.6 ps. This tree holds one lane (on
 its whole clock path) as hand-written SPICE blocks, the package channel it is judged through, the
 receive logic for sixteen lanes in SystemVerilog, the peak-distortion model that the logic trains
 on, and the benches that run them. One block is drawn: `pi_ring` (its four isolation buffers and the 64-unit
-ring, `layout/pi_ring.tcl`), and every bench simulates its extraction; the flow and the latency chain
-come in the next issue (see "Not built yet").
+ring, `layout/pi_ring.tcl`), and every bench simulates its extraction. The common clocks of the
+sixteen lanes come from `clk_wdiv` (transistors), the latency chain from pad to word register is
+measured by its own bench, and `rx_top` goes through the kit's stock OpenROAD flow (`flow/`). The
+datasheet, `docs/datasheet.md`, is what a user of the IP reads.
 
 ## Block diagram
 
@@ -24,18 +26,19 @@ come in the next issue (see "Not built yet").
                                                  taps t0..t3 (45 deg apart) --> pi_ring (4 buffers, 64-unit ring; drawn)
                                                  64 nodes --> pi_mux <- code s5..s0 --> cml2cmos --> ck, ckb --> slicers, clk_div
                                                  clk_div: ck / 4 --> clk4 (= clk250_lane), clk4b (retimed on ckb)
+ common (one for 16 lanes): forwarded clock --> cml2cmos --> clk_wdiv --> clk250 (/4), clk250q (/4, 90 deg), clk125 (/8)
 ```
 
-`spice/lane.spice` connects the twelve leaf blocks (one file each in `spice/`, behavioural views in
+`spice/lane.spice` connects the twelve leaf blocks of a lane (one file each in `spice/`, behavioural views in
 `spice/beh/`) and writes down the order of the eight bits a group delivers. The logic (`rtl/`,
 SystemVerilog) takes sixteen such lanes:
 
 ```
  per lane: q0..q7 + clk250_lane --> retime_2to1 (capture edge from a clk250q sample, 2:1, bit-slip, word register) --> rx_word
-           late --> dll_ctrl (walk-up, lock, range failure) --> dac_code          prbs7_chk (16-bit, all-zero word = error)
+           late --> dll_ctrl (walk-up, lock, loss of lock, range failure) --> dac_code          prbs7_chk (16-bit, all-zero word = error)
                     deskew (64-code scan, largest window mod 32, centre) --> pi_code
  common:   train_seq (lock -> deskew -> word-marker alignment -> done; time-outs, failure codes), regs
-           clocks clk250, clk250q (90 deg), clk125 as inputs (their block clk_wdiv comes with the latency issue)
+           clocks clk250, clk250q (90 deg), clk125 from clk_wdiv
 ```
 
 ## Results

@@ -245,6 +245,16 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   stepped the DAC code every 4 ns, but the DAC settles with a time constant of about 10 ns. Fix: one
   clock path a code side by side in one deck, each DAC at its operating point.
 
+- **The pi bench's deck had not read its first curve code after 5 CPU-min (about 120 CPU-s a whole run
+  before).** Cause: the supply ammeters for the energy by block (0 V sources, one a block group) put
+  inside lane_line: under KLU the deck took some 60 times the Newton iterations (the latency bench's
+  clock deck, which runs the same path: 54010 iterations for 1699 time points of 2 ns, against 873 for
+  265 without them). The lane bench's own decks were not hit (its whole-lane deck 290 CPU-s at tt). Fix:
+  no ammeter inside lane_line; one on lane_line's supply at the level `lane`, so the line's blocks
+  (forwarded-clock pads, clk_rx, delay line, dll_pd, bias, ring buffers) are one energy group in the
+  lane bench. The split inside that group was read once from a design run with the ammeters inside
+  (build/h-wdiv/lane_tt), not in CI.
+
 ## Logic (rtl/, tb/)
 
 - **Deskew could judge words from before the capture edge was chosen again.** Cause (found on reading,
@@ -353,3 +363,8 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   to four levels of wide ORs at about 1 ns each at ss), so the compare was split into halves. Left:
   rx_top's combinational outputs dac_code (the manual mux into 50 fF, -1.0 ns) and rx_valid (-0.03 ns)
   behind `manual`'s unbuffered fanout, for the flow's repair or a register in rx_top.
+- **At ss one pair next to a capture-edge flip was run with one choice only.** Cause: its lane clock
+  rose within 1 ps of clk250q, the nominal row's flop took the edge as high in Icarus (equal times),
+  and the single copy, moved to the side the bench's arithmetic called high, took the same choice.
+  Fix: two copies a pair, clk250q 20 ps either side of the lane clock's edge; the bench prints how
+  many copied rows saw both choices.
