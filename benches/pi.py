@@ -82,8 +82,11 @@ FIRST = 4                         # the sweep's first code, held through curve a
 RING_PAIRS = 32                   # n(i) - n(i+32), i = 0..31
 
 
-def body(vdd):
-    """The deck's circuit and control section."""
+def body(vdd, extra=(), probes="", sweep_stop=SWEEP_STOP):
+    """The deck's circuit and control section. Hooks for a bench that runs this clock path with more
+    beside it (benches/latency.py); their defaults leave this bench's deck as it is: `extra`, more
+    circuit lines placed before the control section; `probes`, more vectors on the sweep's wrdata
+    line, after this bench's own; `sweep_stop`, the sweep's end (pi_sources' `every`)."""
     nodes = " ".join(f"n{i}" for i in range(64))
     taps = " ".join(f"v(xline.t{k}p)-v(xline.t{k}n)" for k in range(4))
     ring = " ".join(f"v(n{i})-v(n{i + 32})" for i in range(RING_PAIRS))
@@ -100,6 +103,7 @@ def body(vdd):
         "* DAC code: DC sources set by the control section",
     ]
     lines += [f"vb{b} b{b} 0 dc 0" for b in range(7)]
+    lines += list(extra)
     lines += [
         "* vctl start-up switch (bench only): 50 ohm to the DAC's own operating-point voltage, open after CLAMP_END",
         "vclamp vcl 0 dc 1",
@@ -207,18 +211,19 @@ def body(vdd):
               "  let cx[0] = st[4]",
               "  if abs(st[6] - half) gt abs(st[5] - half)", "    let cx[0] = st[4] + 1", "  end",
               "  let sc = cx[0]"] + ["  " + x for x in set_code("sc")] + [
-              f"  tran {TSTEP} {SWEEP_STOP:.4g}",
-              "  wrdata sweep.dat v(xline.l0p)-v(xline.l0n) v(ck) v(ckb) v(late)",
+              f"  tran {TSTEP} {sweep_stop:.4g}",
+              "  wrdata sweep.dat v(xline.l0p)-v(xline.l0n) v(ck) v(ckb) v(late)" + (" " + probes if probes else ""),
               "  let ev = cx[0]", "  echo sweep_code = $&ev",
               "end",
               "rusage all", ".endc"]
     return "\n".join(lines)
 
 
-def pi_sources(vdd):
-    """The PI code's six select bits: code FIRST until SWEEP_T0 + HOLD, then FIRST + j (mod 64) from
-    SWEEP_T0 + j*HOLD. The curve and track transients end before the first change, at code FIRST."""
-    codes = [(FIRST + j) % 64 for j in range(64)]
+def pi_sources(vdd, every=1):
+    """The PI code's six select bits: code FIRST until SWEEP_T0 + HOLD, then FIRST + j*every (mod 64)
+    from SWEEP_T0 + j*HOLD. The curve and track transients end before the first change, at code FIRST.
+    `every` (a hook for benches/latency.py; this bench steps every code) steps every 2nd or 4th code."""
+    codes = [(FIRST + j * every) % 64 for j in range(64 // every)]
     return L.code_sources("s", 6, codes, vdd, HOLD, start=SWEEP_T0)
 
 
