@@ -281,6 +281,16 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   and sets the sticky loss flag (LOSTLK, STATUS bit 3), and tracking runs on (logic bench, case
   `lockloss`: lane 9's line beyond the DAC's range and back).
 
+- **Worst-case latency 60.7 UI at tt (limit 64, plan 50), its word-register part 32 UI.** Cause:
+  retime_2to1 took the word at the lowest of the offsets 0..15 of its 32-bit history; for one word
+  phase in 16 that is offset 0, a word already whole one word clock earlier (at offset 16, outside the
+  range), so it waited 16 UI more; and each group passed a group register before the history, one
+  clk250 period more for every word. Fix: the captured group goes straight into the history's top
+  byte, and the word is taken at offsets 1..16, the newest 16 (the same 4-bit slip, the marker search
+  moved with it). The latency bench then read 51.7 UI at tt (build/c-lat; 60.7 before, build/h-lat,
+  overwritten since), word-register part 16 UI; the logic bench unchanged (0 failures of 79 checks,
+  build/c-logic).
+
 ## Layout (pi_ring)
 
 - **Magic's rules refused every ring unit (P+ poly.1a, 72 errors; the kit's KLayout deck passed them).**
