@@ -188,6 +188,18 @@ module rx_tb;
     wc_end = wc;
   endtask
 
+  // a training that must end in a failure code: the code and the lowest failing lane, as the status
+  // register gives them
+  task automatic train_to_failure(input int want_code, input int want_lane, output int wc);
+    logic [15:0] d;
+    train(wc);
+    reg_read(8'h02, d);
+    fig("failure_code", fail_code);
+    check(!trained && fail_code == want_code && d[7:4] == want_code && d[11:8] == want_lane,
+          "failure_code", $sformatf("code %0d lane %0d after %0d word clocks (want %0d lane %0d)",
+                                    d[7:4], d[11:8], wc, want_code, want_lane));
+  endtask
+
   // codes after training, against the model's tables
   task automatic check_codes();
     logic [15:0] d;
@@ -487,12 +499,7 @@ module rx_tb;
           C_PINHIGH: begin want_code = FAIL_RANGE_HI;  want_lane = 9;  end
           default:   begin want_code = FAIL_NO_PASS;   want_lane = 6;  end
         endcase
-        train(wc);
-        reg_read(8'h02, d);
-        fig("failure_code", fail_code);
-        check(!trained && fail_code == want_code && d[7:4] == want_code && d[11:8] == want_lane,
-              "failure_code", $sformatf("code %0d lane %0d after %0d word clocks (want %0d lane %0d)",
-                                        d[7:4], d[11:8], wc, want_code, want_lane));
+        train_to_failure(want_code, want_lane, wc);
         if (cid == C_PINLOW || cid == C_PINHIGH) begin
           reg_read(8'h20 + 8'(want_lane), d);
           check(d[6:0] == ((cid == C_PINLOW) ? 7'd0 : 7'd127), "rail_code",
@@ -516,12 +523,7 @@ module rx_tb;
         end else begin
           want_code = FAIL_SCAN_TMO;  want_lane = 7;   tmo = dut.u_seq.SCAN_TMO;
         end
-        train(wc);
-        reg_read(8'h02, d);
-        fig("failure_code", fail_code);
-        check(!trained && fail_code == want_code && d[7:4] == want_code && d[11:8] == want_lane,
-              "failure_code", $sformatf("code %0d lane %0d after %0d word clocks (want %0d lane %0d)",
-                                        d[7:4], d[11:8], wc, want_code, want_lane));
+        train_to_failure(want_code, want_lane, wc);
         reg_read(8'h05, d);
         fig("train_word_clocks", d);
         if (cid == C_LOCKTMO) begin

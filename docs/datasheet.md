@@ -1,0 +1,396 @@
+# pulseringlane: datasheet
+
+Receive side of a die-to-die lane, SKY130, transistor level. This page is for a user of the IP: what it
+is, its pins, its operating conditions, its registers and training, and every row of the specification
+with the run that made its figure. Slots marked FILL in double angle brackets hold figures of parts not built yet
+(common clocks, latency chain, logic flow); everything else is copied from the runs named beside it.
+
+## 1. What it is
+
+pulseringlane is the receive side of a die-to-die link between chiplets on an organic
+package, built in SKY130 at 1.8 V ± 5 % for -40..105 °C. Each lane takes one data bit, NRZ at 2 Gb/s
+(UI = 500 ps), against a 1 GHz forwarded clock sampled on both edges, and delivers its bits as 8-bit
+groups with its own 250 MHz group clock; the receive logic takes sixteen lanes into 16-bit words at
+125 MHz, latency first. Each lane's sampling clock comes from its own DLL-locked four-stage CML delay
+line (125 ps a stage at lock) whose eight phases a closed ring of 64 res_high_po units averages and
+interpolates into 64 codes of 15.625 ps (T/64), after the reference "Phase averaging and interpolation
+using resistor strings and resistor rings" (sections II, IV and V). The analog part is one lane (one data
+bit with its whole clock path) as twelve hand-written SPICE leaf blocks; the logic is SystemVerilog for
+sixteen lanes; a peak-distortion model of the lane is what the logic trains on in sign-off.
+
+### Block diagram
+
+```
+ far end (bench)             package (bench)                  receiver (IP, spice/)
+ tx_drv 50 ohm  --> pkg_trace victim  ---> rx_pad --+--> slicer E (ck)  --> demux14 E (shift ck,  load clk4b) --\
+ tx_drv aggr.   --> pkg_trace aggressor -> rx_pad   |    vref = vdd/2 (bench divider)                           +-> q0..q7
+                                        (neighbour) +--> slicer O (ckb) --> demux14 O (shift ckb, load clk4)  --/   o0 e0 o1 e1 o2 e2 o3 e3
+ tx_drv clk+/-  --> pkg_trace pair ----> rx_pad x2 --> clk_rx --> cml_dcell x4 (vctl) --+--> dll_pd --> late
+                                                                       ^                 |
+                                                bias_gen (vbn)    bias_dac <- code b6..b0  |
+                                                 taps t0..t3 (45 deg apart) --> pi_ring (4 buffers, 64-unit ring; drawn)
+                                                 64 nodes --> pi_mux <- code s5..s0 --> cml2cmos --> ck, ckb --> slicers, clk_div
+                                                 clk_div: ck / 4 --> clk4 (= clk250_lane), clk4b (retimed on ckb)
+ common (one for 16 lanes): forwarded clock --> cml2cmos --> clk_wdiv --> clk250 (/4), clk250q (/4, 90 deg), clk125 (/8)
+```
+
+```
+ per lane: q0..q7 + clk250_lane --> retime_2to1 (capture edge from a clk250q sample, 2:1, bit-slip, word register) --> rx_word
+           late --> dll_ctrl (walk-up, lock, loss of lock, range failure) --> dac_code          prbs7_chk (16-bit, all-zero word = error)
+                    deskew (64-code scan, largest window mod 32, centre) --> pi_code
+ common:   train_seq (lock -> deskew -> word-marker alignment -> done; time-outs, failure codes), regs
+           clocks clk250, clk250q (90 deg), clk125 from clk_wdiv
+```
+
+### Features
+
+- 2 Gb/s NRZ a lane, half-rate: two StrongARM slicers, one on ck and one on ckb, each into a 1:4
+  static CMOS demultiplexer; a fixed bit order at every corner (q0 = o0 ... q7 = e3, odd first).
+- Single-ended, unterminated data pad of 200 fF with ESD; the far end's 50 Ω source absorbs the reflection.
+- Per-lane clock path: CML receiver of the forwarded clock, four CML delay cells with varactors on vctl,
+  7-bit R-2R bias DAC, symmetric bang-bang phase detector, replica bias that holds the CML swing at a
+  ratio of vdd over corners.
+- Resistor-ring interpolator: four isolation transconductors into 64 equal res_high_po units (the one
+  drawn block, Magic, DRC and LVS clean), a 64:1 pass-gate mux into one shared pair (no per-code
+  offset), CML-to-CMOS with complementary ck and ckb. 64 codes per clock period, LSB 15.625 ps.
+- Receive logic for 16 lanes: a DLL controller a lane (walk-up acquisition, lock test, loss-of-lock flag, range failure),
+  per-lane deskew by a timing-margin scan over all 64 PI codes, capture edge chosen by measurement,
+  2:1 into 16-bit words, bit-slip 0..15 on a far-end word marker, 16-bit parallel PRBS7 checker,
+  training sequencer with a time-out and a failure code for each step, a register block.
+- Receiver energy 7.13 pJ/bit at tt, whole clock path included (CI run of commit 03adbff, `lane` bench).
+
+## 2. Pins and levels
+
+### 2.1 The lane (`lane` in `spice/lane.spice`; one a data bit)
+
+| Pin | Dir | Level | Driven by / read by |
+|---|---|---|---|
+| `pad` | in | single-ended NRZ, 2 Gb/s, nearly rail to rail at the pad, the aggressor's crosstalk taking it to about -0.4 V; unterminated; 200 fF budget with ESD (197.2 / 207.0 / 186.7 fF at vdd/2, tt / ss / ff, block bench `b_pad`, runs build/hpad/pad_tt, pad_ss, pad_ff) | far-end CMOS driver (about 50 Ω) through the package trace; read by `rx_pad`, then both slicers |
+| `ckpad_p`, `ckpad_n` | in | forwarded clock, 1 GHz, differential, each leg 0..vdd; each leg has its own `rx_pad` | far end, through a second trace instance as a pair; read by `clk_rx` |
+| `vref` | in | analog, vdd/2, decoupled on chip | a reference divider outside the lane (a bench part in this tree); read by both slicers |
+| `b0`..`b6` | in | CMOS 0 / vdd; bias DAC code, b0 = LSB; vctl = vdd·(0.707 - 0.280·code/127); line delay rises with code | `rx_top` `dac_code[7l +: 7]`; read by `bias_dac` |
+| `s0`..`s5` | in | CMOS 0 / vdd; PI code c, s0 = LSB: ring nodes c and c+32, ck rising at phase c·LSB; changed only in a quiet window of ck | `rx_top` `pi_code[6l +: 6]` (moves by at most one code a word clock); read by `pi_mux` |
+| `rstb` | in | CMOS, active low, asynchronous; released through a ck-domain synchroniser, no runt at release | from outside the lane; read by `clk_div` |
+| `q0`..`q7` | out | CMOS; one 8-bit group in time order q0 = o0 (oldest) ... q7 = e3; odd bits load on clk4, even bits on clk4b | `demux14` O (q0 q2 q4 q6) and E (q1 q3 q5 q7); read by `rx_top` `q[8l +: 8]` |
+| `clk250_lane` | out | CMOS, ck / 4 = 250 MHz, 50 % duty (clk4) | `clk_div`; read by `rx_top` `clk250_lane[l]` (sampled as data on clk250q) |
+| `late` | out | CMOS; 1 = line half-period delay above T/2; decided once a clock period, held between decisions | `dll_pd`; read by `rx_top` `late[l]` through two flops |
+| `vdd`, `vss` | supply | 1.8 V ± 5 %; every block of the lane on this one supply | |
+
+Leaf blocks (ports in this order, `vdd vss` last; the architecture, "Blocks and ports"): `rx_pad` (pad in),
+`slicer` (inp inm clk q qb), `demux14` (d clk ld q0..q3), `clk_div` (ck ckb rstb clk4 clk4b), `clk_rx`
+(inp inn outp outn vbn), `cml_dcell` (inp inn outp outn vctl vbn), `dll_pd` (refp refn fbp fbn late),
+`bias_dac` (b0..b6 vctl), `bias_gen` (vbn), `pi_ring` (t0p t0n .. t3p t3n n0..n63 vbn), `pi_mux`
+(n0..n63 s0..s5 outp outn), `cml2cmos` (inp inn ck ckb). `lane_line` (forwarded-clock pads to the 64 ring
+nodes) is the level between them and `lane`.
+
+### 2.2 Common clocks (`clk_wdiv`; one for all 16 lanes)
+
+| Pin | Dir | Level | Driven by / read by |
+|---|---|---|---|
+| `ck`, `ckb` | in | CMOS, 1 GHz, complementary | the forwarded clock through a `cml2cmos` in the level above |
+| `rstb` | in | CMOS, active low, asynchronous; released through a synchroniser as in `clk_div` | system reset |
+| `clk250` | out | CMOS, ck / 4 = 250 MHz | `rx_top` `clk250` |
+| `clk250q` | out | CMOS, `clk250` delayed by one ck period (a quarter of its own, 90°, 1 ns): the second stage of the same Johnson counter | `rx_top` `clk250q` |
+| `clk125` | out | CMOS, ck / 8 = 125 MHz word clock, rising edges on `clk250`'s rising edges | `rx_top` `clk125` |
+| `vdd`, `vss` | supply | 1.8 V ± 5 % | |
+
+Delays at each corner (for the latency chain and the flow's constraints): `<<FILL: clk_wdiv delays tt / ss / ff>>`.
+
+### 2.3 The logic (`rx_top`, `LANES` = 16, `DLL_UPD` = 8)
+
+Synthesisable SystemVerilog for the sky130hd standard cells (1.8 V CMOS). Per-lane buses are packed
+with lane 0 lowest.
+
+| Port | Dir | Width | Clock | Meaning; from / to |
+|---|---|---|---|---|
+| `clk250` | in | 1 | — | common 250 MHz (forwarded clock / 4); from `clk_wdiv` |
+| `clk250q` | in | 1 | — | `clk250` 1 ns (90°) later; from `clk_wdiv` |
+| `clk125` | in | 1 | — | word clock (forwarded clock / 8), rising with `clk250`; from `clk_wdiv` |
+| `reset` | in | 1 | async | active high; each clock domain releases it through two flops |
+| `q` | in | 8·LANES | lane's own | lane l's group at `[8l +: 8]`, q0 first in time; from the lanes |
+| `clk250_lane` | in | LANES | — | each lane's group clock (clk4), sampled as data on `clk250q` |
+| `late` | in | LANES | async | each lane's phase detector; two-flop synchroniser on `clk125` |
+| `dac_code` | out | 7·LANES | clk125 | bias DAC code a lane (MANUAL's code for all lanes in manual mode); to `b0..b6` |
+| `pi_code` | out | 6·LANES | clk125 | PI code a lane; to `s0..s5` |
+| `rx_word` | out | 16·LANES | clk125 | word register a lane, bit 0 first in time |
+| `rx_valid` | out | 1 | clk125 | `trained` or manual mode |
+| `trained` | out | 1 | clk125 | training done |
+| `fail_code` | out | 4 | clk125 | failure code of the last training (section 5) |
+| `reg_addr`, `reg_we`, `reg_wdata`, `reg_rdata` | in, in, in, out | 8, 1, 16, 16 | clk125 | register port (section 4) |
+
+## 3. Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply vdd | 1.80 V ± 5 % (1.71..1.89 V), one supply for the lane |
+| Temperature | -40..105 °C |
+| Signed-off corners | tt: tt, 1.80 V, 27 °C, typical passives; ss: ss, 1.71 V, 105 °C, resistors and capacitors high; ff: ff, 1.89 V, -40 °C, resistors and capacitors low |
+| Mismatch | the kit's mismatch models, 30 fixed seeds at tt (interpolator rows and the ring's sigma goal); the interpolator's rows also at each corner with nominal devices |
+| Data | 2 Gb/s NRZ a lane, UI = 500 ps |
+| Forwarded clock | 1 GHz (T = 1000 ps), differential, sampled on both edges |
+| Group and word clocks | 250 MHz groups of 8 bits a lane; 16-bit words at 125 MHz |
+| Interpolator | 64 codes a clock period, LSB = T/64 = 15.625 ps |
+| Far end (assumed) | CMOS driver of about 50 Ω output, source-terminated, at the corner's supply; sends PRBS7 (x^7 + x^6 + 1) with one word in every 64 replaced by the word marker 16'hFF00 (eight zeros, then eight ones, bit 0 first); its PRBS7 generator pauses on marker words |
+| Channel (assumed) | 10 mm coupled package trace, RLGC ladder with skin and dielectric loss, valid to 6 GHz: 3.0 dB insertion loss and -26 dB far-end coupling at 1 GHz (50 Ω ports); one aggressor switching (a neighbouring lane); the forwarded clock on a second instance as a differential pair |
+| Pad | single-ended, unterminated, 200 fF with ESD |
+| vref | vdd/2 from a divider outside the IP |
+
+Crossings of process, supply, temperature and passives beyond the three corners (ss at -40 °C, ff at
+105 °C and others) were run once on each block bench outside sign-off ("Crossed corners" record); they
+are not signed off, and what failed there stands in "Known limits".
+
+## 4. Register map
+
+Synchronous port on the word clock `clk125`; the port's inputs are registered first (the slow Liberty
+corner's timing): a write takes effect at the clock edge after the one with `reg_we` high, and a read
+returns its data two clocks after the address. Unused addresses and unused bits read 0. All control
+bits reset to 0.
+
+| Address | Name | Access | Bits | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | rw | 0 start | 0 | write 1: one-clock pulse, (re)starts training; reads 0 |
+| | | | 1 freeze | 0 | hold every DLL code, PI code and the scan |
+| | | | 2 manual | 0 | codes from MANUAL for all lanes; training does not run; `rx_valid` = 1 |
+| | | | 3 count clear | 0 | write 1: one-clock pulse, clears WORDS, ERRS_l and LOSTLK; reads 0 |
+| | | | 4 realign | 0 | write 1: one-clock pulse; in DONE, runs the alignment step again; reads 0 |
+| 0x01 | MANUAL | rw | 6:0 DAC code, 13:8 PI code | 0 | used by all lanes while CTRL.manual; the PI code walks there one code a word clock |
+| 0x02 | STATUS | r | 0 all DLLs locked, 1 trained, 2 busy, 3 a DLL lost lock (any bit of LOSTLK), 7:4 failure code, 11:8 failing lane | 0 | failing lane: the lowest lane that failed |
+| 0x03 | WORDS | r | 15:0 | 0 | words judged in service since count clear or start (saturates at 0xFFFF) |
+| 0x04 | LOCKED | r | bit l | 0 | lane l's DLL locked |
+| 0x05 | TTIME | r | 15:0 | 0 | word clocks of the last training, start to DONE or FAIL (saturates) |
+| 0x06 | DSKFAIL | r | bit l | 0 | lane l's deskew failed (no passing code, or errors at its trained code) |
+| 0x07 | LOSTLK | r | bit l | 0 | lane l's DLL lost lock since the training start or the last count clear (sticky) |
+| 0x20 + l | CODES_l | r | 6:0 DAC code, 13:8 PI code | 0 | lane l's codes now |
+| 0x30 + l | ERRS_l | r | 15:0 | 0 | lane l's payload words in error in service since count clear or start (saturates) |
+| 0x40 + l | ALIGN_l | r | 3:0 bit-slip, 4 capture on `clk250`'s falling edge, 13:8 pass-window length (PI codes, modulo 32) | 0 | lane l's alignment |
+
+## 5. Training sequence
+
+A write of CTRL.start runs the sequence on the word clock, all lanes together (`rtl/train_seq.sv`,
+codes in `rtl/rx_pkg.sv`). Each step has its own time-out counter, counted from the step's start; any
+failure stops the sequence in FAIL with a failure code and the lowest failing lane in STATUS, and
+`trained` stays low until the next start. TTIME counts the word clocks from start to DONE or FAIL.
+
+| Step | What happens | Ends when | Time-out (word clocks) | Budget in the RTL (word clocks) |
+|---|---|---|---|---|
+| LOCK | every lane's `dll_ctrl` restarts at code 0 and acquires | all 16 locked | 600 | ≤ 400 |
+| DESKEW | every lane scans its PI code 0..63, picks and verifies its code | all 16 verified | 2800 | 2496 scan + 68 window search and centre + ≤ 71 walk and verify |
+| ALIGN | every lane searches the word marker and sets its bit-slip | all 16 found it twice at one offset | 200 | ≤ 128 (two marker periods) |
+| DONE | `trained` = 1, `rx_valid` = 1; PRBS7 words judged and counted | — | — | — |
+
+**LOCK** (`dll_ctrl`, one a lane). `late` passes two flops on the word clock; the code moves once every
+`DLL_UPD` = 8 word clocks (64 ns, longer than the loop's delay of about 50 ns). From code 0 it walks up
+in steps of 8 while the detector reads early, then down in steps of 1 while it reads late, then tracks
+±1. Lock is declared when 8 consecutive updates stay within ±1 of their centre, both detector signs were
+seen among them and the code is at neither rail. A code held at a rail while the detector asks beyond it
+for 16 consecutive updates, before the first lock of a run, ends in a range failure (code 0: line too
+slow; code 127: line too fast). Once locked, the loop dithers ±1, so the detector's sign alternates; 8
+consecutive updates of one sign (the code walked 7 codes, about 28 ps of half period, and the detector
+still asks for more: the line drifted or stepped, or the code sits at a rail) drop `locked` and set the
+lane's bit in LOSTLK and STATUS bit 3, sticky until the next start or a count clear. Tracking keeps
+running, at a rail too, and lock is declared again by the same window rule; no failure code is set in
+service. A noise band up to 6 codes wide at the detector never makes the run. The window, lock and
+loss decisions are taken one word clock after each update (pipelined for the slow corner's timing).
+
+**DESKEW** (`deskew`, one a lane, all in parallel). The PI code walks 0, 1, ..., 63, at most one code a
+word clock, and stays 7 word clocks to settle and 32 to check at each code (39); the capture edge is
+chosen again 2 word clocks after each move. A code passes when none of its 32 checked words is in error
+(all-zero words count as errors). Codes c and c + 32 sample the same instants with the slicers swapped,
+so the map is folded modulo 32 (a code passes only if both do); the trained code is the centre of the
+largest circular pass window, ties to the lowest start, centre = start + (length - 1) / 2, modulo 32.
+The code walks there and 32 more words verify it.
+
+**ALIGN** (`retime_2to1`). On every word-clock edge each lane registers where the marker's two halves
+lie at the 16 offsets 1..16 of its 32-bit history (the newest 16: a word is taken at the first word-clock
+edge after it is whole); at the next edge a find at another offset moves its bit-slip there, a find at
+the same offset sets `aligned`. `realign` in DONE runs this step alone again (the far end's word boundary moved).
+
+**Capture edge.** The lane's group clock has the common clock's frequency but a phase set by the PI code
+and the lane divider's start state. A flop on `clk250q` samples `clk250_lane`: a 1 captures the groups
+on `clk250`'s falling edge, a 0 on its rising edge: 1..3 ns after `clk250_lane` rises either way. The choice
+is loaded again after every PI code move.
+
+| Code | Name | Meaning |
+|---|---|---|
+| 0 | FAIL_NONE | no failure |
+| 1 | FAIL_RANGE_LO | a DLL pinned at code 0: line too slow at code 0 |
+| 2 | FAIL_RANGE_HI | a DLL pinned at code 127: line too fast at code 127 |
+| 3 | FAIL_LOCK_TMO | not all DLLs locked before the lock time-out |
+| 4 | FAIL_NO_PASS | a lane has no passing PI code: calibration can't succeed |
+| 5 | FAIL_SCAN_TMO | deskew scan not finished before its time-out |
+| 6 | FAIL_VERIFY | errors at a lane's trained PI code |
+| 7 | FAIL_ALIGN_TMO | word marker not found twice at one offset in time |
+
+Range, no-pass and verify failures end the sequence at once, without waiting for a time-out. The logic bench
+drives the range failures (a DLL pinned at either rail), a lane with no passing code and a lane whose far
+end sends no marker (alignment time-out); a lane whose DAC and line settle five times slower, so that
+its code hunts and never locks (lock time-out, code 3 at word clock 602); a lane whose checker never
+gives a verdict (scan time-out, code 5); and the loss of lock: 4000 word clocks of noisy detectors
+(±2 codes) with no flag, a 12-code step of one lane's T/2 crossing flagged after 53 word clocks and
+tracked to the new code while a 4-code step elsewhere is not flagged, and a line too fast for the DAC's
+range flagged at code 127 with no failure code.
+
+Measured (CI run of commit 03adbff, `model` bench: the real logic trains 16 lanes in Icarus on the
+model's tables for the corner): training 2979 / 2915 / 2979 word clocks at tt / ss / ff, of which all 16
+DLLs locked at 227 / 187 / 251; lane 0 trained to DAC code 76 / 46 / 101 and PI code 1 / 22 / 10.
+
+## 6. Latency chain
+
+First bit of a word at the pad to the word register, worst over the 64 deskew codes and the four start
+states of the lane's divider, transistors plus RTL (the architecture, "Data path and latency"). Limit
+64 UI. Not built yet: it needs the common clocks (`clk_wdiv`) and the `latency` bench (pending
+`lane:spec:latency`).
+
+| Stage (UI, worst over 64 codes and ÷4 start states) | Plan | Limit share | Measured tt / ss / ff |
+|---|---|---|---|
+| word span: bit 0 to bit 15 at the pad | 15 | 15 | `<<FILL: latency figures>>` |
+| sampling instant, slicer and SR latch | 2 | 3 | `<<FILL: latency figures>>` |
+| demux: group fill wait and load on clk4/clk4b | 9 | 10 | `<<FILL: latency figures>>` |
+| retime to the common 250 MHz | 8 | 10 | `<<FILL: latency figures>>` |
+| word register on the 125 MHz clock (word boundary against word clock) | 16 | 16 | `<<FILL: latency figures>>` |
+| margin | — | 10 | — |
+| total | ≤ 50 | ≤ 64 | `<<FILL: latency figures>>` |
+
+## 7. Results: every row at every corner
+
+Run: `.ci/run` on a clean clone of commit 03adbff (the design this page describes), exit 0, 1542 s wall
+on 8 cores. The README's results were read from the CI run of commit 7a22531; the CI runs of c2d7af4 and
+03adbff printed the same figure for every row at every corner (the README, "Results"). In every bench of
+the lane configuration `pi_ring` is its capacitance extraction (Magic) and the other eleven blocks are
+their transistor schematics. "CI" below means that run; the bench that printed the figure follows it.
+
+| Row | Limit | tt | ss | ff | Met? | Run |
+|---|---|---|---|---|---|---|
+| `prbs_errors` (`prbs_bits`: bits compared) | 0 errors (≥ 127 bits) | 0 (136) | 0 (128) | 0 (136) | met | CI, `lane` |
+| `eye_width`, slicer input, aggressor switching | ≥ 0.55 UI | 0.833 | 0.794 | 0.879 | met | CI, `lane` |
+| `energy` (tt only; ss, ff printed, not judged) | ≤ 35 pJ/bit | 7.13 | (5.50) | (9.27) | met | CI, `lane` |
+| `latency`, pad to word register | ≤ 64 UI | `<<FILL: latency>>` | `<<FILL: latency>>` | `<<FILL: latency>>` | not built | pending `lane:spec:latency` |
+| `pi_dnl`, 30 seeds at tt (largest) | ≤ 1 LSB | 0.603 | — | — | met | CI, `pi` |
+| `pi_inl`, 30 seeds at tt (largest) | ≤ 3 LSB | 2.36 | — | — | met | CI, `pi` |
+| `pi_inl_stretch` (stretch: printed, gates nothing) | ≤ 1.5 LSB | 2.36 | — | — | missed (seeds 12, 15, 16, 27 over 1.5) | CI, `pi` |
+| `pi_monotonic`, 30 seeds at tt | 1 | 1 (all 30) | — | — | met | CI, `pi` |
+| `pi_dnl_pvt`, nominal | ≤ 1 LSB | 0.350 | 0.570 | 0.299 | met | CI, `pi` |
+| `pi_inl_pvt`, nominal | ≤ 3 LSB | 0.669 | 0.836 | 0.515 | met | CI, `pi` |
+| `pi_monotonic_pvt`, nominal | 1 | 1 | 1 | 1 | met | CI, `pi` |
+| `tap_phase_msq`, mean over 30 seeds (printed) | — | 54.3 ps² | — | — | — | CI, `pi` |
+| `ring_phase_msq`, mean over 30 seeds (printed) | — | 38.0 ps² | — | — | — | CI, `pi` |
+| goal `ring_sigma_ratio` = √(ring / tap) | ≤ 0.6 | 0.837 | — | — | missed | CI, `pi`; pending `lane:goals:ring_sigma_ratio` |
+| `train_time`, 16 lanes, RTL on the model | ≤ 4096 word clocks | 2979 | 2915 | 2979 | met | CI, `model` |
+| `model_eye`, model against transistors | ≤ 20 % | 5.0 | 6.9 | 3.3 | met | CI, `lane` |
+| `model_margin`, model against transistors | ≤ 20 % | 14.6 | 12.4 | 6.0 | met | CI, `lane` |
+| `logic_failures` / `logic_checks` (one corner) | 0 / ≥ 1 | 0 / 61 | — | — | met | CI, `logic` |
+| `reset_unknowns` (one corner) | 0 | 0 | — | — | met | CI, `logic` |
+| `route_violations` | 0 | `<<FILL: flow>>` | — | — | not built | pending `lane:spec:route_violations` |
+| `slow_setup_slack`, 5 % derate | ≥ 0 ns | `<<FILL: flow>>` | — | — | not built | pending `lane:spec:slow_setup_slack` |
+| `slow_hold_slack`, 5 % derate | ≥ 0 ns | `<<FILL: flow>>` | — | — | not built | pending `lane:spec:slow_hold_slack` |
+| `fast_setup_slack`, 5 % derate | ≥ 0 ns | `<<FILL: flow>>` | — | — | not built | pending `lane:spec:fast_setup_slack` |
+| `fast_hold_slack`, 5 % derate | ≥ 0 ns | `<<FILL: flow>>` | — | — | not built | pending `lane:spec:fast_hold_slack` |
+| `ring_dnl`, drawn ring alone, 64 nodes (ring configuration) | ≤ 0.5 LSB | 0.354 | 0.379 | 0.343 | met | CI, `ring` of `signoff/ring.toml` |
+
+The logic rows and the flow rows run at one corner: the logic bench simulates logic only, and the flow
+times its own slow and fast Liberty corners. The PRBS row compares at least one whole PRBS7 pattern
+through pads and channel with the lane at lane 0's trained codes.
+
+### Other measured figures (not rows)
+
+Same CI run; the `model` bench prints these, the `lane` bench compares, the `pi` bench sweeps.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Receiver power, whole lane (mW) | 14.3 | 11.0 | 18.5 |
+| Eye width: lane / model (UI) | 0.833 / 0.875 | 0.794 / 0.849 | 0.879 / 0.908 |
+| Sampling-phase margin at the trained code: lane / model (ps) | 156 / 179 | 126 / 142 | 187 / 198 |
+| Timing budget left each side of the sampling point, model (ps) | 136 | 85 | 164 |
+| Line half-period delay at DAC code 0 / 127 (ps) | 301 / 643 | 390 / 697 | 233 / 578 |
+| Line delay step at the lock code, model (ps) | 3.82 | 2.90 | 3.55 |
+| Slicer aperture / clk->q at 10 mV / kickback at the pad (ps, ps, mV) | 39 / 182 / 21.8 | 63 / 242 / 16.5 | 21 / 135 / 28.1 |
+| Ring common mode (V) / tap and mid-segment swing (V pp), lane's clock deck | 1.49 / 0.42, 0.40 | 1.42 / 0.35, 0.32 | 1.56 / 0.49, 0.47 |
+| Delay-cell output swing, differential (V pp) | 0.76 | 0.66 | 0.84 |
+| Demux shift hold slack, least (ps) | 80.5 | 106.2 | 61.8 |
+
+Two of the model's terms are the architecture's allocations, not runs: slicer offset sigma 6 mV and
+clock random jitter 1.5 ps rms (pending `model_offset_sigma_allocated`, `model_jitter_allocated`).
+The lane at ss with four other PRBS7 and aggressor patterns gave 0 errors in 128 bits each, eye
+0.794-0.797 UI ("Lane patterns at ss", recorded on commit c2dc5a8 with the ring then a schematic).
+
+## Known limits
+
+Goals, budgets and parts not met or not built, each with its figure (from the run the pending list names)
+and its key in `signoff/pending`.
+
+| Item | Figure | Against | Pending key |
+|---|---|---|---|
+| Ring-to-tap phase-error sigma | 0.837 over 30 seeds (tap 54.3, ring 38.0 ps² means; CI run of 7a22531); 0.812 with matched delay cells, not kept | ≤ 0.6 (goal) | `lane:goals:ring_sigma_ratio` |
+| INL stretch bar | 2.36 LSB largest over 30 seeds | ≤ 1.5 LSB (stretch, gates nothing) | none (stretch row) |
+| Delay line's duty error under mismatch | tap duty error 12 ps median, 33 ps largest over 30 seeds; rising-edge span -41.5..+55.4 ps off T/2 (pi bench, CI run of 7a22531) | 7 ps DLL residual | `dline_duty_mismatch` |
+| ck against ckb duty error at ss | 14.9 ps (1.2 ps tt, 0.7 ps ff; CI run of 7a22531) | 8 ps | `duty_error_ss` |
+| Ring swing at ss | 0.301 V pp least over 32 node pairs (pi bench); 0.345 V at a tap, 0.325 V mid-segment (lane's clock deck; CI run of 7a22531) | ≥ 0.35 V pp | `ring_swing_ss` |
+| Slicer clk->q at ss | 242 ps at 10 mV (model bench's slicer deck), 251 ps in `b_slicer` | ≤ 200 ps | `slicer_clk_q_ss` |
+| Slicer aperture | 39 ps tt, 63 ps ss (`b_slicer`) | ≤ 25 ps | `slicer_aperture` |
+| Slicer kickback at the pad | 21.8 mV pp tt, 28.1 mV pp ff | ≤ 20 mV | `slicer_kickback` |
+| Slicer output stage | a symmetric keeper stage; the NAND SR latch gave 275 ps | the architecture's NAND SR latch | `slicer_sr_latch` |
+| Pad capacitance at ss | 207.0 fF (`b_pad`) | 200 fF | `pad_cap_ss` |
+| Pad in-node capacitance | 12.1 fF alone; about 37 fF with both slicers (first cut, not rerun) | ≤ 30 fF | `pad_in_node_cap` |
+| DAC step | 4.11 ps at ff away from the lock (codes 84-88, `b_dline`); 4.23 / 4.52 / 4.46 ps at the lock at three crossed corners (build/crossed) | ≤ 4 ps of line delay | `dac_step_ps` |
+| Mux settling at ss | more than 1.6 ns after a code change; ck moves up to 7 ps between the first and second rise | — | `pi_mux_settling` |
+| Phase detector, small swing | misreads a 0.2 V slow input; the line's taps swing 0.31-0.48 V | — | `pd_small_swing` |
+| Slicer at ss, 1.71 V, -40 °C (crossed) | clk->q 343 / 370 ps at 10 mV; no rising flip within +123 ps | — | `crossed_slicer_ss_cold` |
+| cml2cmos duty at ss, 1.71 V, -40 °C (crossed) | 27.2 ps | 8 ps | `crossed_cml2cmos_duty` |
+| DLL lock loss | lock held once declared; no loss detected | — | `dll_lock_loss` |
+| Time-out cases | no bench case drives the lock or scan time-outs | — | `logic_timeout_cases` |
+| Latency cycles in the logic bench | not checked (the latency bench's share) | — | `logic_latency_cycles` |
+| Common clocks | `clk_wdiv` not built; `rx_top` takes ideal clocks in its bench | — | `clk_wdiv` |
+| Bench cost | `lane` 508 / 538 / 644 CPU-s; `pi` 117-181 CPU-s a run | 360; 180 a run | `lane_bench_cpu`, `pi_bench_cpu` |
+
+The slicer's offset sigma and the clock's random jitter are allocations in the model, not runs
+(`model_offset_sigma_allocated`, `model_jitter_allocated`). The causes and attempts are in "Design
+failures", parts "Clock path and DLL", "Data path" and "Interpolator".
+
+## 8. Energy by block
+
+Whole lane at tt: 14.3 mW, 7.13 pJ/bit, from every IP supply over the whole PRBS record (CI run of commit
+03adbff, `lane` bench). By block, against the architecture's plan ("Link budget at 2 Gb/s"):
+
+| Block | Plan (tt) | Measured (tt) |
+|---|---|---|
+| `clk_rx` | 2 mA | `<<FILL: energy by block>>` |
+| delay line (`cml_dcell` ×4) | 4 mA | `<<FILL: energy by block>>` |
+| `dll_pd`, `bias_dac`, `bias_gen` | 1 mA | `<<FILL: energy by block>>` |
+| `pi_ring` | 1 mA | `<<FILL: energy by block>>` |
+| `pi_mux` and `cml2cmos` | 2 mA | `<<FILL: energy by block>>` |
+| slicers, demultiplexers, divider | 1.5 mA | `<<FILL: energy by block>>` |
+| total | ≤ 11 pJ/bit | 7.13 pJ/bit (14.3 mW) |
+
+## 9. Plots
+
+| Plot | What | Made by |
+|---|---|---|
+| [channel loss](plots/channel_loss.png) | the 10 mm ladder's S21 and far-end crosstalk, 0-6 GHz, 50 Ω ports (ngspice .ac) | `make channel` (channel/fit.py) |
+| [eye at tt](plots/eye_tt.png) | eye at the slicer input, aggressor switching, width 0.833 UI | `lane` bench at tt, CI run of commit 7a22531 |
+| [PI DNL and INL](plots/pi_dnl_inl.png) | DNL and INL against code, tt nominal, 30 mismatch seeds, ss and ff nominal | `pi` bench, CI run of commit 7a22531 (`make pi-plot`) |
+| [training trace](plots/training_tt.png) | lane 0's DAC and PI codes against word clocks through lock, scan and verify | `lane` bench at tt, CI run of commit 7a22531 |
+| [ring layout](plots/pi_ring_layout.png) | the drawn `pi_ring`: four rows of 16 units, buffers between the halves | layout/plot_layout.py from the Magic layout |
+| eye at ss | `<<FILL: plot eye at ss>>` | |
+| margin scan against PI code | `<<FILL: plot margin scan against PI code>>` | |
+| routed logic block | `<<FILL: plot routed rx_top>>` | |
+
+## 10. How to reproduce, and sign-off
+
+Tools: ngspice, Icarus Verilog, Yosys (with its built-in read_slang), Magic and Netgen, KLayout, Python 3
+with numpy, matplotlib and pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the machine's
+sign-off command. Two commands do all the set-up and work on a fresh machine (`.ci/run` installs the
+Python packages and calls the second):
+
+    make lane     # the whole lane at typical, trained by the logic on the model: PRBS7 errors, eye,
+                  # energy, model comparison; writes docs/plots/eye_tt.png and training_tt.png
+    make test     # what CI runs: generated files rebuilt, own tests, signoff run on signoff/ring.toml
+                  # and signoff/lane.toml (the ring's layout drawn first), the pending list
+
+Sign-off: only a last line of `SIGNOFF PASS` is signed off. The drawn ring's configuration
+(`signoff/ring.toml`: DRC, LVS, extraction, `ring_dnl` at each corner, its layout fault) ends in
+`SIGNOFF PASS ring`. The lane's configuration (`signoff/lane.toml`) ends in `SIGNOFF OPEN lane`: every
+item that fails stands in `signoff/pending`, and it stays OPEN while rows stand there (section 7 and
+"Known limits"). The four planted faults (the DAC's span resistor, a PRBS7 checker blind to all-zero
+words, two crossed rows of the mux, a metal strap across one ring unit) were all caught in these CI runs.
+
+This page ran nothing itself; every figure is copied from the runs named beside it.
