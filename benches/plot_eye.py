@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plot the eye at the slicer input from a lane run's full.dat (written by benches/lane.py).
 
-    python3 benches/plot_eye.py RUN/full/full.dat docs/plots/eye_tt.png
+    python3 benches/plot_eye.py RUN/full/full.dat docs/plots/eye_tt.png [LABEL]
 
 Traces from SETTLE on are folded over two UI, starting at the far-end bit boundaries (T0 + k UI),
 with the reference level and the mean ck rising edge marked."""
@@ -17,7 +17,7 @@ sys.path.insert(0, __file__.rsplit("/", 1)[0])
 import lane  # noqa: E402  (constants and the eye measurement of the bench itself)
 
 
-def main(data, out):
+def main(data, out, label=""):
     raw = np.loadtxt(data)
     t, din, vref, ck = raw[:, 0], raw[:, 1], raw[:, 3], raw[:, 23]
     keep = t >= lane.SETTLE
@@ -36,7 +36,7 @@ def main(data, out):
         ax.axvline(phase * 1e12, color="tab:red", lw=0.8, label="ck rise (mean)")
     ax.set_xlabel("time in two UI from the far-end bit boundary (ps)")
     ax.set_ylabel("slicer input (V)")
-    ax.set_title(f"Eye at the slicer input, width {width:.3f} UI", fontsize=9)
+    ax.set_title(f"Eye at the slicer input, width {width:.3f} UI" + (f"\n{label}" if label else ""), fontsize=9)
     ax.legend(fontsize=7, loc="upper right")
     fig.tight_layout()
     fig.savefig(out)
@@ -44,4 +44,4 @@ def main(data, out):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])
