@@ -7,6 +7,7 @@
 #                  configurations read (the lane simulates its extraction)
 #   make ring      make layout, then signoff run signoff/ring.toml (DRC, LVS, ring_dnl, layout fault)
 #   make pi-plot   docs/plots/pi_dnl_inl.png from the pi bench's runs of the last `make test`
+#   make plots     docs/plots/eye_ss.png and margin_scan.png from the lane bench's runs of the last `make test`
 #   make channel   regenerate channel/pkg_trace.spice from channel/fit.py (and its plot)
 #   make lane-patterns  the lane at ss with four other PRBS7 and aggressor patterns (docs/lane-patterns.md)
 #   make crossed   every block bench once at the crossed corners of benches/crossed.toml (outside CI)
@@ -84,6 +85,14 @@ clean:
 # `make ring` draws it and runs its sign-off configuration (DRC, LVS, extraction, ring_dnl at each corner,
 # the layout fault).
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# The datasheet's eye at ss and margin scan against PI code, from the last `make test`'s lane runs.
+LANE_SPEC := build/signoff/lane/spec/lane
+.PHONY: plots
+plots:
+	$(PYTHON) benches/plot_eye.py $(LANE_SPEC)/ss/full/full.dat docs/plots/eye_ss.png \
+	  "lane bench, ss, $(LANE_SPEC)/ss of the last make test"
+	$(PYTHON) benches/plot_margin.py docs/plots/margin_scan.png $(LANE_SPEC)/tt $(LANE_SPEC)/ss $(LANE_SPEC)/ff
+
 .PHONY: layout ring pi-plot
 layout:
 	@mkdir -p build/layout
@@ -98,3 +107,16 @@ ring: layout
 pi-plot:
 	$(PYTHON) benches/plot_pi.py build/signoff/lane/spec/pi docs/plots/pi_dnl_inl.png \
 	  --run "pi bench, build/signoff/lane/spec/pi of the last make test"
+
+# Bench `flow`: rx_top through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc),
+# then timed at the slow and the fast Liberty corner alone (flow/sta_corner.tcl); the figures go to
+# build/flow.txt, the run to build/flow/. `make flow-plot` draws docs/plots/rx_top_routed.png from that run
+# with KLayout's Python module.
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+.PHONY: flow flow-plot
+flow:
+	@mkdir -p build
+	$(PYTHON) benches/flow.py --out build/flow | tee build/flow.txt
+flow-plot:
+	$(KLAYOUT_PYTHON) flow/plot_routed.py build/flow/work/results/sky130hd/rx_top/base/6_final.gds \
+	  docs/plots/rx_top_routed.png --run "make flow, build/flow"
