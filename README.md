@@ -155,7 +155,8 @@ otherwise idle machine.
 ## Set-up and use
 
 Tools this project needs: ngspice, Icarus Verilog, Yosys (with its built-in read_slang), Magic and
-Netgen (the drawn ring, its DRC, LVS and extraction), KLayout (signoff's DRC deck), Python 3
+Netgen (the drawn ring, its DRC, LVS and extraction), KLayout (signoff's DRC deck and the routed
+block's plot), OpenROAD with the stock flow under `$FLOW_HOME` (the logic's flow), Python 3
 with numpy, matplotlib and pytest, the SKY130 kit under `$PDK_ROOT`, and **`signoff`**, the machine's
 sign-off command, which judges every row of the specification (`signoff help`). Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
@@ -170,28 +171,33 @@ and calls the second):
                   # and signoff/lane.toml (the ring's layout drawn first), the pending list
 
 While designing, one bench at one corner: `signoff sim signoff/lane.toml lane --corner tt` (or
-`model`, `pi`, `logic`, or a block bench `b_NAME`, listed in `signoff/lane.toml`); `make layout`
-draws the ring (build/layout/pi_ring.gds, which those benches extract), `make ring` signs it off
-alone. Recorded sweeps outside CI: `make lane-patterns` (the lane at ss with four other patterns, `docs/lane-patterns.md`) and
+`model`, `pi`, `latency`, `logic`, or a block bench `b_NAME`, listed in `signoff/lane.toml`; `pi` with
+`--samples 0` for the nominal run alone); `make layout` draws the ring (build/layout/pi_ring.gds, which
+those benches extract), `make ring` signs it off alone; `make flow` runs the logic's flow alone and
+`make flow-plot` draws its routed block; `make plots` draws the eye at ss and the margin scan from the
+last `make test`. Recorded sweeps outside CI: `make lane-patterns` (the lane at ss with four other patterns, `docs/lane-patterns.md`) and
 `make crossed` (every block bench at the crossed corners of `benches/crossed.toml`).
 
 ## Tree
 
 | Folder | What |
 |---|---|
-| `spice/` | the twelve leaf blocks, each with the reasons for its sizes beside its devices; `lane.spice` connects them; `beh/` behavioural views used while designing |
+| `spice/` | the twelve leaf blocks of a lane and the common-clock block `clk_wdiv`, each with the reasons for its sizes beside its devices; `lane.spice` connects a lane's blocks; `beh/` behavioural views used while designing |
 | `rtl/` | the receive logic for 16 lanes: `rx_top`, `retime_2to1`, `dll_ctrl`, `deskew`, `prbs7_chk`, `train_seq`, `regs`, `rx_pkg` (word marker, failure codes) |
-| `tb/` | the Icarus bench of the logic (`rx_tb.sv`, the per-lane analog stand-in reading the model's tables, the far end's word marker and PRBS7); `train.py` trains 16 lanes for the `model` bench |
+| `tb/` | the Icarus bench of the logic (`rx_tb.sv`, the per-lane analog stand-in reading the model's tables, the far end's word marker and PRBS7); `train.py` trains 16 lanes for the `model` bench; `latency_tb.sv`, the latency bench's harness around `retime_2to1` |
 | `model/` | the peak-distortion model: eye against sampling phase from pulse and crosstalk responses, voltage and timing budgets, DLL delay against code, sampling-phase margin, the logic bench's tables, the ring's phase averaging (`model/README.md`) |
-| `benches/` | `lane.py` (benches `model` and `lane`) and its decks `lane_*.cir`; `pi.py` (bench `pi`); `ring.sp` (bench `ring` of `signoff/ring.toml`); `logic.py` (bench `logic`); block benches `*_tb.spice` (`b_*`); `crossed.toml`; plots; `parts/` far-end driver and reference divider; `gen/` generators of two block decks |
+| `benches/` | `lane.py` (benches `model` and `lane`) and its decks `lane_*.cir`; `pi.py` (bench `pi`); `latency.py` (bench `latency`); `flow.py` (bench `flow`); `ring.sp` (bench `ring` of `signoff/ring.toml`); `logic.py` (bench `logic`); block benches `*_tb.spice` (`b_*`); `crossed.toml`; plots; `parts/` far-end driver and reference divider; `gen/` generators of two block decks |
+| `flow/` | the logic's stock OpenROAD flow: `config.mk`, `constraint.sdc` (clk_wdiv's three clocks, the lanes' inputs, 5 % derate), `post_cts.tcl` (the common trees balanced by hand), `sta_corner.tcl` (each Liberty corner timed alone), `plot_routed.py` |
 | `layout/` | `pi_ring.tcl` (the drawn ring, Magic) and `plot_layout.py` (its plot); the GDS is built, not committed |
 | `channel/` | `fit.py` and the generated 10 mm coupled RLGC ladder `pkg_trace.spice` |
 | `signoff/` | `lane.toml` (cells, benches, faults) and `ring.toml` (the drawn ring: layout, bench, fault), the locked `lane.limits.toml` and `ring.limits.toml`, `pending` |
-| `docs/` | `review.md` (every review finding and the run that shows it), `failures.md`, `lane-patterns.md`, `crossed-corners.md`, `plots/` |
+| `docs/` | `datasheet.md` (what a user of the IP reads), `review.md` (every review finding and the run that shows it), `failures.md`, `lane-patterns.md`, `crossed-corners.md`, `plots/` |
 | `tests/` | own tests (pytest): channel, lane-bench glue, devices' junction geometry and mult, model (and the ring's averaging), Yosys synthesis of the logic; `cases/` (the model's tt measurement and the tables generated from it, the transistor lane's recorded groups), `faults/` (the planted faults) |
 
-## Not built yet
+## Open
 
-The common-clock block `clk_wdiv`, the latency bench, the OpenROAD flow of `rx_top` and the datasheet
-(the next issue). Each is a row of `signoff/pending` with its reason, as are the block budgets not met
-yet and the goal `ring_sigma_ratio`.
+Every row, budget and goal not met stands in `signoff/pending` with its figure, its reason and its
+attempts, and CI prints the list. The ones a user meets first: the logic's flow does not finish inside
+its bench's time (rows `route_violations` and the four slacks), the goal `ring_sigma_ratio`, and the
+block budgets of the architecture the first-cut circuits still miss (slicer clk->q, aperture and
+kickback, duty error and ring swing at ss, the delay line's duty error under mismatch, bench costs).

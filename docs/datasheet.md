@@ -236,20 +236,37 @@ DLLs locked at 227 / 187 / 251; lane 0 trained to DAC code 76 / 46 / 101 and PI 
 
 ## 6. Latency chain
 
-First bit of a word at the pad to the word register, worst over the 64 deskew codes and the four start
-states of the lane's divider, transistors plus RTL (the architecture, "Data path and latency"). Limit
-64 UI. Not built yet: it needs the common clocks (`clk_wdiv`) and the `latency` bench (pending
-`lane:spec:latency`).
+First bit of a word at the pad to the word register, worst over the 64 deskew codes, the four start
+states of the lane's divider and the 16 word boundaries a far end may have against the word clock,
+transistors plus RTL (the architecture, "Data path and latency"). Limit 64 UI. Bench `latency`
+(benches/latency.py; it does not train):
 
-| Stage (UI, worst over 64 codes and ÷4 start states) | Plan | Limit share | Measured tt / ss / ff |
+1. the pi bench's own deck at the corner (DAC preset from the delay curve, the walk on the phase
+   detector to the dither pair) steps every second PI code: ck's edge against the forwarded clock at
+   the pad for 32 codes, the others interpolated between neighbours (error bound printed, 19-22 ps);
+2. a second deck runs the forwarded-clock path to `clk_rx`, a `cml2cmos` and `clk_wdiv`: the common
+   clocks' edges against the pad clock;
+3. the data path (pad, `rx_pad`, two slicers, two `demux14`, `clk_div`) in transistors, one deck a
+   code, at the codes either side of each point where the retime's capture edge flips and at the eye
+   centre, with ideal clocks at step 1's phases and ck's measured edge: pad-to-q of every bit position;
+4. `retime_2to1` in Icarus for every code, start state and word offset, with q changing at the
+   measured times and the common clocks at `clk_wdiv`'s edges plus the clock tree's insertion-delay
+   allowance of the flow's constraints (`clock_tree_budget_ns`, <<CI:tree>> ns); latency = the word
+   clock edge that takes the word, less the start of its first bit's unit interval at the pad.
+
+| Stage (UI), the worst case's own parts | Plan | Limit share | Measured tt / ss / ff |
 |---|---|---|---|
-| word span: bit 0 to bit 15 at the pad | 15 | 15 | `<<FILL: latency figures>>` |
-| sampling instant, slicer and SR latch | 2 | 3 | `<<FILL: latency figures>>` |
-| demux: group fill wait and load on clk4/clk4b | 9 | 10 | `<<FILL: latency figures>>` |
-| retime to the common 250 MHz | 8 | 10 | `<<FILL: latency figures>>` |
-| word register on the 125 MHz clock (word boundary against word clock) | 16 | 16 | `<<FILL: latency figures>>` |
+| word span: bit 0 to bit 15 at the pad | 15 | 15 | <<CI:span>> |
+| sampling instant, slicer and its output latch | 2 | 3 | <<CI:slicer>> |
+| demux: group fill wait and load on clk4/clk4b | 9 | 10 | <<CI:demux>> |
+| retime to the common 250 MHz | 8 | 10 | <<CI:retime>> |
+| word register on the 125 MHz clock (word boundary against word clock) | 16 | 16 | <<CI:wordreg>> |
 | margin | — | 10 | — |
-| total | ≤ 50 | ≤ 64 | `<<FILL: latency figures>>` |
+| total (row `latency`) | ≤ 50 | ≤ 64 | <<CI:latency>> |
+| best case over the same sweep | — | — | <<CI:best>> |
+
+The lane bench prints its own pad-to-q at its trained code as a cross-check, by the same definition
+(start of the bit's unit interval at the pad to q_k's crossing at that bit's load): <<CI:padq>>.
 
 ## 7. Results: every row at every corner
 
@@ -348,18 +365,32 @@ failures", parts "Clock path and DLL", "Data path" and "Interpolator".
 
 ## 8. Energy by block
 
-Whole lane at tt: 14.3 mW, 7.13 pJ/bit, from every IP supply over the whole PRBS record (CI run of commit
-03adbff, `lane` bench). By block, against the architecture's plan ("Link budget at 2 Gb/s"):
+Whole lane at tt: <<CI:power>> mW, <<CI:energy>> pJ/bit, from every IP supply over the whole PRBS
+record (`lane` bench, <<CI:run>>). The lane bench reads one 0 V ammeter a block group on the supply (in
+`spice/lane.spice`, at the level `lane`; none inside `lane_line`, where they slowed the simulator, see
+"Design failures", "Lane integration"). Inside the forwarded-clock path (`lane_line`) the split comes
+from one design run with ammeters on each of its blocks (build/h-wdiv/lane_tt, tt, the same trained
+codes and figures as the CI run of commit 7a22531), not from CI. Against the architecture's plan ("Link
+budget at 2 Gb/s"), at 0.9 pJ/bit a mA (1.8 V, 500 ps):
 
-| Block | Plan (tt) | Measured (tt) |
-|---|---|---|
-| `clk_rx` | 2 mA | `<<FILL: energy by block>>` |
-| delay line (`cml_dcell` ×4) | 4 mA | `<<FILL: energy by block>>` |
-| `dll_pd`, `bias_dac`, `bias_gen` | 1 mA | `<<FILL: energy by block>>` |
-| `pi_ring` | 1 mA | `<<FILL: energy by block>>` |
-| `pi_mux` and `cml2cmos` | 2 mA | `<<FILL: energy by block>>` |
-| slicers, demultiplexers, divider | 1.5 mA | `<<FILL: energy by block>>` |
-| total | ≤ 11 pJ/bit | 7.13 pJ/bit (14.3 mW) |
+| Block | Plan (tt) | Measured (tt), pJ/bit (mA) | Run |
+|---|---|---|---|
+| forwarded-clock path `lane_line`, whole | 8 mA | <<CI:line>> | CI |
+| of which `clk_rx` | 2 mA | 1.017 (1.13) | design run |
+| of which delay line (`cml_dcell` ×4) and `dll_pd` | 4 mA + part of 1 mA | 3.378 (3.75) | design run |
+| of which `bias_gen` and `bias_dac` | part of 1 mA | 0.636 (0.71) | design run |
+| of which `pi_ring` (its four buffers) | 1 mA | 0.899 (1.00) | design run |
+| of which the two forwarded-clock pads | — | 0.000 | design run |
+| `pi_mux` | 2 mA with `cml2cmos` | <<CI:pi_mux>> | CI |
+| `cml2cmos` | (above) | <<CI:cml2cmos>> | CI |
+| two slicers | 1.5 mA with the demuxes and divider | <<CI:slicers>> | CI |
+| two `demux14` and `clk_div` | (above) | <<CI:demux_div>> | CI |
+| data pad (`rx_pad`) | — | <<CI:rx_pad>> | CI |
+| total | ≤ 11 pJ/bit (12.5 mA) | <<CI:energy>> | CI |
+
+`clk_wdiv` (one for 16 lanes, not in the lane's figure) draws 204 / 196 / 211 µA at tt / ss / ff with
+50 fF on each output (block bench b_wdiv, build/h-wdiv/tt, ss, ff): 0.37 mW at tt, 0.011 pJ/bit of each of 16
+lanes at tt.
 
 ## 9. Plots
 
