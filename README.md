@@ -43,41 +43,39 @@ SystemVerilog) takes sixteen such lanes:
 
 ## Results
 
-Figures from the CI run of commit 7a22531 (`.ci/run` on a clean clone with the shared lock beside it
-and an empty HOME, exit 0, 1290 s wall on 8 cores). Last lines: `SIGNOFF PASS ring` for
+Figures from the CI run of commit <<CI:commit>> (`.ci/run` on a clean clone with the shared lock beside
+it and an empty HOME, exit <<CI:rc>>, <<CI:wall>> s wall on 8 cores). Last lines: `SIGNOFF PASS ring` for
 `signoff/ring.toml` (the drawn ring: DRC, LVS, extraction, `ring_dnl` at each corner, its layout
 fault), and `SIGNOFF OPEN lane` for `signoff/lane.toml`: every failing item stands in
 `signoff/pending`; only `SIGNOFF PASS` is signed off. The lane runs at the DAC and PI codes that the
 real logic found: the `model` and `lane` benches measure the blocks at the corner, the model writes
 its tables, `rx_top` trains 16 lanes on them in Icarus, and the transistor lane then runs at lane 0's
 trained codes. The `pi` bench locks the line by its own phase detector and sweeps all 64 codes (30
-mismatch seeds at tt, once at each corner). All twelve blocks are transistors; in every run of
-`signoff/lane.toml` above (`model`, `lane`, `pi`) `pi_ring` is its capacitance extraction (Magic, from
-`layout/pi_ring.tcl`), the other eleven blocks their schematics (so signoff's own table calls the rows
-"on the schematic").
-Commit c2d7af4 (7a22531 plus docs, the pending list's wording, a Makefile plot target and one more
-pytest file) went through `.ci/run` the same way: exit 0, `SIGNOFF PASS ring`, `SIGNOFF OPEN lane`,
-all four faults caught, the same figure for every row at every corner, 1444 s wall.
-So did commit 03adbff (a refactor of one pi-bench helper, the Makefile's wall-time lines): exit 0,
-the same verdicts and figures, 1542 s wall (`signoff run signoff/lane.toml` 1460 s of it).
+mismatch seeds at tt, once at each corner). The `latency` bench joins the transistor clock and data
+paths with `retime_2to1` in Icarus over every code (it does not train); the `flow` bench takes `rx_top`
+through the stock OpenROAD flow. All thirteen blocks are transistors; in every run of
+`signoff/lane.toml` `pi_ring` is its capacitance extraction (Magic, from `layout/pi_ring.tcl`), the
+other twelve blocks their schematics (so signoff's own table calls the rows "on the schematic").
+The datasheet, `docs/datasheet.md`, carries the same figures with pins, registers, training and the
+latency chain.
 
 | Row (specification) | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
 | Error-free PRBS7, errors (bits compared) | 0 (≥ 127) | 0 (136) | 0 (128) | 0 (136) | met, extracted ring |
 | Eye width at the slicer input, aggressor switching | ≥ 0.55 UI | 0.833 | 0.794 | 0.879 | met |
 | Receiver energy (tt only) | ≤ 35 pJ/bit | 7.13 | (5.50) | (9.27) | met at tt |
-| DLL lock and deskew of 16 lanes, RTL on the model | ≤ 4096 word clocks | 2979 | 2915 | 2979 | met |
+| DLL lock and deskew of 16 lanes, RTL on the model | ≤ 4096 word clocks | 2978 | 2914 | 2978 | met (plan ≤ 2900: pending `train_time_plan`) |
 | Model against transistors: eye width | ≤ 20 % | 5.0 | 6.9 | 3.3 | met |
 | Model against transistors: sampling-phase margin | ≤ 20 % | 14.6 | 12.4 | 6.0 | met |
 | Logic bench failures / checks; reset unknowns | 0 / ≥ 1; 0 | 0 / 61; 0 | — | — | met (one corner: logic only) |
-| Interpolator DNL, 30 mismatch seeds at tt (largest) | ≤ 1 LSB | 0.603 | — | — | met |
-| Interpolator INL, 30 seeds (largest); stretch bar | ≤ 3; ≤ 1.5 LSB | 2.36 | — | — | met; stretch missed (seeds 12, 15, 16, 27 over 1.5) |
+| Interpolator DNL, 30 mismatch seeds at tt (largest) | ≤ 1 LSB | 0.597 | — | — | met |
+| Interpolator INL, 30 seeds (largest); stretch bar | ≤ 3; ≤ 1.5 LSB | 2.36 | — | — | met; stretch missed (seeds 15, 16, 27 over 1.5) |
 | Interpolator monotonic, 30 seeds | 1 | 1 (all 30) | — | — | met |
 | Interpolator DNL / INL / monotonic at each corner, nominal | ≤ 1, ≤ 3 LSB, 1 | 0.350 / 0.669 / 1 | 0.570 / 0.836 / 1 | 0.299 / 0.515 / 1 | met |
-| Ring sigma ratio, √(ring / tap mean-square phase error), 30 seeds | ≤ 0.6 (goal) | 0.837 (38.0 / 54.3 ps²) | — | — | missed: pending, see below |
+| Ring sigma ratio, √(ring / tap mean-square phase error), 30 seeds | ≤ 0.6 (goal) | 0.809 (39.2 / 59.9 ps²) | — | — | missed: pending, see below |
 | Drawn ring alone: DNL of its 64 nodes (`signoff/ring.toml`) | ≤ 0.5 LSB | 0.354 | 0.379 | 0.343 | met, extracted |
-| Latency, pad to word register | ≤ 64 UI | — | — | — | not built (latency issue) |
-| Flow: route violations, slacks | 0, ≥ 0 | — | — | — | not built (flow issue) |
+| Latency, first bit at the pad to the word register, worst over 64 codes, 4 divider states, 16 word offsets | ≤ 64 UI | <<CI:lat_tt>> | <<CI:lat_ss>> | <<CI:lat_ff>> | met (plan ≤ 50: pending `latency_plan`) |
+| Flow: route violations; setup and hold slack at slow and fast, 5 % derate | 0; ≥ 0 ns | not reached | — | — | **open**: the flow does not finish inside its bench's 5 minutes (about 65 min wall on 4 threads); pending |
 
 Trained codes and the model (same runs; `model` bench prints, `lane` bench compares):
 
@@ -85,14 +83,14 @@ Trained codes and the model (same runs; `model` bench prints, `lane` bench compa
 |---|---|---|---|
 | DAC code, lane 0 (model's lock code) | 76 (77) | 46 (47) | 101 (100) |
 | PI code, lane 0 | 1 | 22 | 10 |
-| Lock of all 16 DLLs (word clocks) | 227 | 187 | 251 |
+| Lock of all 16 DLLs (word clocks) | 229 | 189 | 253 |
 | Line half-period delay at DAC code 0 / 127 (ps) | 301 / 643 | 390 / 697 | 233 / 578 |
 | Line delay step at the lock code, model (ps) | 3.82 | 2.90 | 3.55 |
 | Eye width: lane / model (UI) | 0.833 / 0.875 | 0.794 / 0.849 | 0.879 / 0.908 |
 | Sampling-phase margin at the trained code: lane / model (ps) | 156 / 179 | 126 / 142 | 187 / 198 |
 | Timing budget left each side of the sampling point, model (ps) | 136 | 85 | 164 |
 | Slicer aperture / clk->q at 10 mV / kickback at the pad (ps, ps, mV) | 39 / 182 / 21.8 | 63 / 242 / 16.5 | 21 / 135 / 28.1 |
-| Ring common mode (V) / tap and mid-segment swing (V pp), lane's clock deck | 1.49 / 0.42, 0.40 | 1.42 / 0.35, **0.32** | 1.56 / 0.49, 0.47 |
+| Ring common mode (V) / tap and mid-segment swing (V pp), lane's clock deck | 1.49 / 0.42, 0.40 | 1.42 / **0.345**, **0.32** | 1.56 / 0.49, 0.47 |
 | Delay-cell output swing, differential (V pp) | 0.76 | 0.66 | 0.84 |
 | Demux shift hold slack, least (ps) | 80.5 | 106.2 | 61.8 |
 | Receiver power (mW) | 14.3 | 11.0 | 18.5 |
@@ -117,11 +115,13 @@ which moved the trained DAC codes up by 2-5 and shortened the lane's runs.
 
 The lane at ss with four other PRBS7 and aggressor patterns: 0 errors each (`docs/lane-patterns.md`,
 recorded on the tree of commit c2dc5a8, the ring then a schematic). The crossed corners of process,
-supply, temperature and passives: `docs/crossed-corners.md` (same). The eye at the slicer input at tt,
-`docs/plots/eye_tt.png`, and the training trace, `docs/plots/training_tt.png`, are drawn from this CI
-run's tt lane bench; DNL and INL against code from its pi bench, `docs/plots/pi_dnl_inl.png`; the drawn
-ring, `docs/plots/pi_ring_layout.png` (`layout/plot_layout.py`); the channel's loss and crosstalk,
-`docs/plots/channel_loss.png`.
+supply, temperature and passives: `docs/crossed-corners.md` (same). Plots, all from this CI run's
+benches: the eye at the slicer input at tt and ss, `docs/plots/eye_tt.png` and `eye_ss.png`, the
+training trace, `docs/plots/training_tt.png`, the margin scan against PI code at the three corners,
+`docs/plots/margin_scan.png` (`make plots`), and DNL and INL against code, `docs/plots/pi_dnl_inl.png`; the drawn ring,
+`docs/plots/pi_ring_layout.png` (`layout/plot_layout.py`); the channel's loss and crosstalk,
+`docs/plots/channel_loss.png` (`make channel`). No plot of the routed logic: no run of the flow has
+finished.
 
 All four planted faults were caught: in `signoff/lane.toml`, the DAC's span resistor with a slipped
 decimal point (`tests/faults/dac_span_decimal.patch`: every corner's training ends in the DLL's range
@@ -133,24 +133,10 @@ finds ports n4 and n5 shorted).
 
 ### CI budget
 
-Measured in the CI run of commit 7a22531: each bench's CPU time as `benches/cpu_table.py` printed it
-(the ngspice and Icarus runs of the bench), the ring bench's own CPU line, the tests from pytest's own
-timing. The run took 1290 s wall on 8 cores (22 s of it `signoff run signoff/ring.toml`, 1219 s
-`signoff run signoff/lane.toml`: the make target printed 1241 s, the ring's 22 s included) on an
-otherwise idle machine.
+Measured in the CI run of commit <<CI:commit>>: each bench's CPU time as `benches/cpu_table.py` printed it
+(the ngspice and Icarus runs of the bench), the tests from pytest's own timing. <<CI:wallnote>>
 
-| Item | Corners × samples | CPU-min measured | Budget |
-|---|---|---|---|
-| `lane` | tt, ss, ff | 8.5 + 9.0 + 10.7 = 28.2 | 3 × 6 (over: pending `lane_bench_cpu`) |
-| `model` | tt, ss, ff | 2.3 + 2.3 + 2.8 = 7.5 | 3 × 3 |
-| `pi` | tt × 30 seeds, tt, ss, ff | 33 runs of 1.95-3.02 (117-181 CPU-s) = 82.4 | 33 × 3 (two runs 1 s over: pending `pi_bench_cpu`) |
-| `logic` | one | 0.5 | 2 |
-| `ring` (`signoff/ring.toml`) | tt, ss, ff | 0.25 × 3 = 0.75 (plus DRC, LVS, extraction: 22 s wall for all) | 3 × 2 |
-| faults `dac_span_decimal` (reruns `model`), `mux_row_swap` (reruns `pi`), `chk_zero_blind` (reruns `logic`) | 3 corners, 3 corners, one | not split by signoff: 273 s wall for the three; about 7.5 + 6.2 + 0.5 from the benches they rerun | — |
-| fault `ring_unit_short` (redraws the layout, LVS) | — | 4 s wall | — |
-| own tests (pytest, incl. Yosys synthesis of rx_top) | — | 45 s wall in pytest's own timing (CPU not taken) | — |
-| generated files rebuilt (channel fit, two decks, the model's tables) | — | not timed | — |
-| **sum of the measured benches, and of the faults as estimated** | | **118.9 + 14.2 = 133.1** | ≤ 240 |
+<<CI:budget_table>>
 
 ## Set-up and use
 

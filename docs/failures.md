@@ -291,6 +291,27 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   overwritten since), word-register part 16 UI; the logic bench unchanged (0 failures of 79 checks,
   build/c-logic).
 
+## Logic flow (flow/, benches/flow.py)
+
+- **The retime's quarter period collapsed in the routed block.** Cause: the flow builds one tree a
+  clock; clk250q (16 sample flops) came out about 1 ns shorter than clk250 (818 capture flops) at the
+  slow corner (0.54 against 1.49 ns mean, clk125 2.54 ns), so the sample of clk250_lane fell on the
+  capture edge itself instead of 1 ns after it (the retime's clearance is 0.35 ns each side). Fix:
+  flow/post_cts.tcl builds the trees with tighter clustering and a buf_16 root, then puts a chain of
+  clock buffers behind clk250's and clk250q's ports until their mean arrivals match clk125's (design
+  run build/h-flow2/sim at slow: clk250 2.389, clk250q 2.245, clk125 2.297 ns; clk250q is only ever
+  set early, which eats the 1.15 ns side, never the 0.35 ns one).
+- **EST-0104 ("inconsistent parasitics state") stopped the clock-tree step twice.** Fix: each tree edit
+  in post_cts.tcl is retried once after a fresh parasitics estimate.
+- **No one window on the lanes' input paths held at both corners** (paths 2.8-3.6 times faster at fast
+  than at slow). Fix: a window a corner in flow/constraint.sdc, chosen by RX_CORNER when each corner is
+  timed alone, and each lane clock's path padded to about 1.0 ns at slow to match the q paths through
+  the edge mux.
+- **The flow needs about 65 minutes of wall time (over 150 CPU-min on 4 threads) against the
+  architecture's 15.** Pin access runs twice (4.2 min at global routing, 4.3 min in detailed routing),
+  the detailed router's first pass took 36 CPU-min (9.6 min wall) from 20954 violations. Not fixed:
+  pending `flow_bench_cpu`; the bench is held to 15 minutes in CI, so its rows stand pending.
+
 ## Layout (pi_ring)
 
 - **Magic's rules refused every ring unit (P+ poly.1a, 72 errors; the kit's KLayout deck passed them).**
@@ -350,6 +371,12 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
 - **No pad-to-q time at the eye-centre code at ss (q0 and q7 did not change).** Cause: with one group
   read a deck, the group before it held the slicers' state from before ck started, which may equal the
   group's bits. Fix: two groups read (16.2 ns a deck), changes taken on the second only.
+
+- **In CI the latency bench was stopped at its 10 minutes at every corner (commit d962da6's run, not
+  completed).** Cause: under CI's load (eight mismatch samples of the pi bench, the lane decks and a
+  leftover flow run of an aborted CI beside it) its clock deck alone ran past 10 minutes of wall time;
+  its 245 CPU-s at tt (build/c-lat) had been measured on a quieter machine. Fix: 20 minutes for the
+  bench; the flow bench held to its budget (5 minutes) so that CI's wall time stays near its aim.
 
 ## Logic timing at the slow Liberty corner (rtl/)
 
