@@ -43,7 +43,7 @@ SystemVerilog) takes sixteen such lanes:
 
 ## Results
 
-Figures from the CI run of commit <<CI:commit>> (`.ci/run` on a clean clone with the shared lock beside
+Figures from the CI run of commit 79bb7b6 (`.ci/run` on a clean clone with the shared lock beside
 it and an empty HOME, exit <<CI:rc>>, <<CI:wall>> s wall on 8 cores). Last lines: `SIGNOFF PASS ring` for
 `signoff/ring.toml` (the drawn ring: DRC, LVS, extraction, `ring_dnl` at each corner, its layout
 fault), and `SIGNOFF OPEN lane` for `signoff/lane.toml`: every failing item stands in
@@ -67,14 +67,14 @@ latency chain.
 | DLL lock and deskew of 16 lanes, RTL on the model | ≤ 4096 word clocks | 2978 | 2914 | 2978 | met (plan ≤ 2900: pending `train_time_plan`) |
 | Model against transistors: eye width | ≤ 20 % | 5.0 | 6.9 | 3.3 | met |
 | Model against transistors: sampling-phase margin | ≤ 20 % | 14.6 | 12.4 | 6.0 | met |
-| Logic bench failures / checks; reset unknowns | 0 / ≥ 1; 0 | 0 / 61; 0 | — | — | met (one corner: logic only) |
-| Interpolator DNL, 30 mismatch seeds at tt (largest) | ≤ 1 LSB | 0.597 | — | — | met |
-| Interpolator INL, 30 seeds (largest); stretch bar | ≤ 3; ≤ 1.5 LSB | 2.36 | — | — | met; stretch missed (seeds 15, 16, 27 over 1.5) |
+| Logic bench failures / checks; reset unknowns | 0 / ≥ 1; 0 | 0 / 79; 0 | — | — | met (one corner: logic only) |
+| Interpolator DNL, 30 mismatch seeds at tt (largest) | ≤ 1 LSB | 0.603 | — | — | met |
+| Interpolator INL, 30 seeds (largest); stretch bar | ≤ 3; ≤ 1.5 LSB | 2.36 | — | — | met; stretch missed (seeds 12, 15, 16, 27 over 1.5) |
 | Interpolator monotonic, 30 seeds | 1 | 1 (all 30) | — | — | met |
 | Interpolator DNL / INL / monotonic at each corner, nominal | ≤ 1, ≤ 3 LSB, 1 | 0.350 / 0.669 / 1 | 0.570 / 0.836 / 1 | 0.299 / 0.515 / 1 | met |
-| Ring sigma ratio, √(ring / tap mean-square phase error), 30 seeds | ≤ 0.6 (goal) | 0.809 (39.2 / 59.9 ps²) | — | — | missed: pending, see below |
+| Ring sigma ratio, √(ring / tap mean-square phase error), 30 seeds | ≤ 0.6 (goal) | 0.837 (38.0 / 54.3 ps²) | — | — | missed: pending, see below |
 | Drawn ring alone: DNL of its 64 nodes (`signoff/ring.toml`) | ≤ 0.5 LSB | 0.354 | 0.379 | 0.343 | met, extracted |
-| Latency, first bit at the pad to the word register, worst over 64 codes, 4 divider states, 16 word offsets | ≤ 64 UI | <<CI:lat_tt>> | <<CI:lat_ss>> | <<CI:lat_ff>> | met (plan ≤ 50: pending `latency_plan`) |
+| Latency, first bit at the pad to the word register, worst over 64 codes, 4 divider states, 16 word offsets | ≤ 64 UI | 51.07 | 51.51 | 50.74 | met (plan ≤ 50: pending `latency_plan`) |
 | Flow: route violations; setup and hold slack at slow and fast, 5 % derate | 0; ≥ 0 ns | not reached | — | — | **open**: the flow does not finish inside its bench's 5 minutes (about 65 min wall on 4 threads); pending |
 
 Trained codes and the model (same runs; `model` bench prints, `lane` bench compares):
@@ -133,10 +133,21 @@ finds ports n4 and n5 shorted).
 
 ### CI budget
 
-Measured in the CI run of commit <<CI:commit>>: each bench's CPU time as `benches/cpu_table.py` printed it
+Measured in the CI run of commit 79bb7b6: each bench's CPU time as `benches/cpu_table.py` printed it
 (the ngspice and Icarus runs of the bench), the tests from pytest's own timing. <<CI:wallnote>>
 
-<<CI:budget_table>>
+| Item | Corners × samples | CPU-min measured | Budget |
+|---|---|---|---|
+| `lane` | tt, ss, ff | 10.0 + 10.8 + 16.5 = 37.2 (CI's load: the same decks took 8.5 + 9.0 + 10.7 on a quieter machine in the CI run of 7a22531) | 3 × 6 (over: pending `lane_bench_cpu`) |
+| `model` | tt, ss, ff | <<B:model>> | 3 × 3 |
+| `pi` | tt × 30 seeds, tt, ss, ff | 33 runs of 128.8-250.7 CPU-s, about 106 in all | 33 × 3 (pending `pi_bench_cpu` where a run is over) |
+| `latency` | tt, ss, ff | 3.98 + 3.92 + 4.14 = 12.0 | 3 × 4 (ff over: pending `latency_bench_cpu`) |
+| `logic` | one | <<B:logic>> | 2 |
+| `flow` | one | stopped at its 5 minutes on 4 threads (about 20 CPU-min at most; the bench prints its CPU only when it ends) | 15 (pending `flow_bench_cpu`) |
+| `ring` (`signoff/ring.toml`) | tt, ss, ff | <<B:ring>> | 3 × 2 |
+| faults `dac_span_decimal` (reruns `model`), `mux_row_swap` (reruns `pi`), `chk_zero_blind` (reruns `logic`), `ring_unit_short` (LVS) | 3 corners, 3 corners, one, — | not split by signoff; about 7.5 + 10 + 1.5 from the benches they rerun | — |
+| own tests (pytest, incl. Yosys synthesis of rx_top) | — | <<B:pytest>> | — |
+| **sum of the measured benches, and of the faults as estimated** | | **<<B:sum>>** | ≤ 240 |
 
 ## Set-up and use
 

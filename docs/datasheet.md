@@ -260,21 +260,21 @@ transistors plus RTL (the architecture, "Data path and latency"). Limit 64 UI. B
 
 | Stage (UI), the worst case's own parts | Plan | Limit share | Measured tt / ss / ff |
 |---|---|---|---|
-| word span: bit 0 to bit 15 at the pad | 15 | 15 | <<CI:span>> |
-| sampling instant, slicer and its output latch | 2 | 3 | <<CI:slicer>> |
-| demux: group fill wait and load on clk4/clk4b | 9 | 10 | <<CI:demux>> |
-| retime to the common 250 MHz | 8 | 10 | <<CI:retime>> |
-| word register on the 125 MHz clock (word boundary against word clock) | 16 | 16 | <<CI:wordreg>> |
+| word span: bit 0 to bit 15 at the pad | 15 | 15 | 15.0 / 15.0 / 15.0 |
+| sampling instant, slicer and its output latch | 2 | 3 | 0.55 / 0.81 / 0.36 |
+| demux: group fill wait and load on clk4/clk4b | 9 | 10 | 9.78 / 10.04 / 9.61 |
+| retime to the common 250 MHz | 8 | 10 | 9.74 / 9.67 / 9.77 |
+| word register on the 125 MHz clock (word boundary against word clock) | 16 | 16 | 16.00 / 16.00 / 16.00 |
 | margin | — | 10 | — |
-| total (row `latency`) | ≤ 50 | ≤ 64 | <<CI:latency>> |
-| best case over the same sweep | — | — | <<CI:best>> |
+| total (row `latency`) | ≤ 50 | ≤ 64 | **51.07 / 51.51 / 50.74** (code 27, divider state 2, word offset 4 at tt; codes 21 and 33 at ss and ff) |
+| best case over the same sweep | — | — | 28.07 / 28.51 / 27.74 |
 
 The lane bench prints its own pad-to-q at its trained code as a cross-check, by the same definition
-(start of the bit's unit interval at the pad to q_k's crossing at that bit's load): <<CI:padq>>.
+(start of the bit's unit interval at the pad to q_k's crossing at that bit's load): the lane at its trained code gave pad_to_q0 5274.9 / 5463.3 / 5148.3 ps and pad_to_q7 2181.3 / 2345.3 / 2073.1 ps at tt / ss / ff; the latency bench at its eye-centre code 5268.9 / 5442.2 / 5160.7 and 2179.3 / 2332.7 / 2078.7 ps (codes 34 / 55 / 44, the lane's trained codes being 1 / 22 / 10: the same sampling instants as codes 33 / 54 / 42 with the slicers swapped).
 
 ## 7. Results: every row at every corner
 
-Run: `.ci/run` on a clean clone of commit d962da6 with the shared lock beside it and an empty HOME,
+Run: `.ci/run` on a clean clone of commit 79bb7b6 with the shared lock beside it and an empty HOME,
 exit <<CI:rc>>, <<CI:wall>> s wall on 8 cores ("CI" below; the bench that printed the figure follows it).
 In every bench of the lane configuration `pi_ring` is its capacitance extraction (Magic) and the other
 twelve blocks are their transistor schematics.
@@ -284,21 +284,21 @@ twelve blocks are their transistor schematics.
 | `prbs_errors` (`prbs_bits`: bits compared) | 0 errors (≥ 127 bits) | 0 (136) | 0 (128) | 0 (136) | met | CI, `lane` |
 | `eye_width`, slicer input, aggressor switching | ≥ 0.55 UI | 0.833 | 0.794 | 0.879 | met | CI, `lane` |
 | `energy` (tt only; ss, ff printed, not judged) | ≤ 35 pJ/bit | 7.13 | (5.50) | (9.27) | met | CI, `lane` |
-| `latency`, pad to word register | ≤ 64 UI | <<CI:lat_tt>> | <<CI:lat_ss>> | <<CI:lat_ff>> | met | CI, `latency` |
-| `pi_dnl`, 30 seeds at tt (largest) | ≤ 1 LSB | 0.597 | — | — | met | CI, `pi` |
+| `latency`, pad to word register | ≤ 64 UI | 51.07 | 51.51 | 50.74 | met | CI, `latency` |
+| `pi_dnl`, 30 seeds at tt (largest) | ≤ 1 LSB | 0.603 | — | — | met | CI, `pi` |
 | `pi_inl`, 30 seeds at tt (largest) | ≤ 3 LSB | 2.36 | — | — | met | CI, `pi` |
-| `pi_inl_stretch` (stretch: printed, gates nothing) | ≤ 1.5 LSB | 2.36 | — | — | missed (seeds 15, 16, 27 over 1.5) | CI, `pi` |
+| `pi_inl_stretch` (stretch: printed, gates nothing) | ≤ 1.5 LSB | 2.36 | — | — | missed (seeds 12, 15, 16, 27 over 1.5) | CI, `pi` |
 | `pi_monotonic`, 30 seeds at tt | 1 | 1 (all 30) | — | — | met | CI, `pi` |
 | `pi_dnl_pvt`, nominal | ≤ 1 LSB | 0.350 | 0.570 | 0.299 | met | CI, `pi` |
 | `pi_inl_pvt`, nominal | ≤ 3 LSB | 0.669 | 0.836 | 0.515 | met | CI, `pi` |
 | `pi_monotonic_pvt`, nominal | 1 | 1 | 1 | 1 | met | CI, `pi` |
-| `tap_phase_msq`, mean over 30 seeds (printed) | — | 59.9 ps² | — | — | — | CI, `pi` |
-| `ring_phase_msq`, mean over 30 seeds (printed) | — | 39.2 ps² | — | — | — | CI, `pi` |
-| goal `ring_sigma_ratio` = √(ring / tap) | ≤ 0.6 | 0.809 | — | — | missed | CI, `pi`; pending `lane:goals:ring_sigma_ratio` |
+| `tap_phase_msq`, mean over 30 seeds (printed) | — | 54.3 ps² | — | — | — | CI, `pi` |
+| `ring_phase_msq`, mean over 30 seeds (printed) | — | 38.0 ps² | — | — | — | CI, `pi` |
+| goal `ring_sigma_ratio` = √(ring / tap) | ≤ 0.6 | 0.837 | — | — | missed | CI, `pi`; pending `lane:goals:ring_sigma_ratio` |
 | `train_time`, 16 lanes, RTL on the model | ≤ 4096 word clocks | 2978 | 2914 | 2978 | met | CI, `model` |
 | `model_eye`, model against transistors | ≤ 20 % | 5.0 | 6.9 | 3.3 | met | CI, `lane` |
 | `model_margin`, model against transistors | ≤ 20 % | 14.6 | 12.4 | 6.0 | met | CI, `lane` |
-| `logic_failures` / `logic_checks` (one corner) | 0 / ≥ 1 | 0 / 61 | — | — | met | CI, `logic` |
+| `logic_failures` / `logic_checks` (one corner) | 0 / ≥ 1 | 0 / 79 | — | — | met | CI, `logic` |
 | `reset_unknowns` (one corner) | 0 | 0 | — | — | met | CI, `logic` |
 | `route_violations` | 0 | not reached | — | — | open: the flow does not finish inside its 5 minutes | CI, `flow`; pending `lane:spec:route_violations` |
 | `slow_setup_slack`, 5 % derate | ≥ 0 ns | not reached | — | — | open: the flow does not finish inside its 5 minutes | CI, `flow`; pending `lane:spec:slow_setup_slack` |
@@ -340,7 +340,7 @@ and its key in `signoff/pending`.
 
 | Item | Figure | Against | Pending key |
 |---|---|---|---|
-| Ring-to-tap phase-error sigma | 0.809 over 30 seeds (tap 59.9, ring 39.2 ps² means; CI); 0.837 in the CI run of 7a22531 with the same deck; 0.812 with matched delay cells, not kept | ≤ 0.6 (goal) | `lane:goals:ring_sigma_ratio` |
+| Ring-to-tap phase-error sigma | 0.837 over 30 seeds (tap 54.3, ring 38.0 ps² means; CI, as in the CI run of 7a22531); 0.812 with matched delay cells, not kept | ≤ 0.6 (goal) | `lane:goals:ring_sigma_ratio` |
 | INL stretch bar | 2.36 LSB largest over 30 seeds | ≤ 1.5 LSB (stretch, gates nothing) | none (stretch row) |
 | Delay line's duty error under mismatch | tap duty error 12 ps median, 33 ps largest over 30 seeds; rising-edge span -41.5..+55.4 ps off T/2 (pi bench, CI run of 7a22531) | 7 ps DLL residual | `dline_duty_mismatch` |
 | ck against ckb duty error at ss | 14.9 ps (1.2 ps tt, 0.7 ps ff; CI run of 7a22531) | 8 ps | `duty_error_ss` |
@@ -358,7 +358,7 @@ and its key in `signoff/pending`.
 | cml2cmos duty at ss, 1.71 V, -40 °C (crossed) | 27.2 ps | 8 ps | `crossed_cml2cmos_duty` |
 | Bench cost | `lane` 508 / 538 / 644 CPU-s; `pi` 117-181 CPU-s a run | 360; 180 a run | `lane_bench_cpu`, `pi_bench_cpu` |
 | Logic flow | does not finish inside its bench's 5 minutes; about 65 min wall and over 150 CPU-min on 4 threads; slow setup -0.39 ns in the flow's own repair after global routing | 15 CPU-min; 0 violations, slack ≥ 0 | `lane:spec:route_violations` and the four slack rows, `flow_bench_cpu` |
-| Latency against the plan | <<CI:lat_tt>> UI at tt | plan ≤ 50 (limit 64, met) | `latency_plan` |
+| Latency against the plan | 51.07 UI at tt | plan ≤ 50 (limit 64, met) | `latency_plan` |
 | Training against the plan | 2978 / 2914 / 2978 word clocks (CI) | plan ≤ 2900 (limit 4096, met) | `train_time_plan` |
 
 The slicer's offset sigma and the clock's random jitter are allocations in the model, not runs

@@ -73,5 +73,5 @@ Each case was read against the plan and is now built in the logic and run by the
 | S1 | The drawn ring's row had no locked file | `signoff/ring.toml` includes the locked `signoff/ring.limits.toml`; `make test` runs `signoff run` on it: SIGNOFF PASS (DRC, LVS, extraction, `ring_dnl` 0.354/0.379/0.343 LSB, its layout fault caught; CI run of commit 7a22531) |
 | S2 | A ring-schematic fault can't be caught once the ring is drawn | the circuit fault of the interpolator sits in pi_mux, which stays schematic (`tests/faults/mux_row_swap.patch`, caught by `pi_dnl_pvt`); the ring's slip is a layout fault (`tests/faults/ring_unit_short.patch`: a metal strap across one unit, caught by LVS) |
 | S3 | The `pi` bench can't fit CI as planned | one run was timed at ss first (123 CPU-s on the schematic ring); all 64 codes are stepped through the mux in the lane's own clock path, so no shortcut had to be shown equal to it; 33 runs cost 82.4 CPU-min and the whole CI 133 CPU-min against 240 (README's CI budget table, CI run of commit 7a22531) |
-| S4 | The latency bench would retrain | bench `latency` (benches/latency.py) trains nothing: the pi bench's own deck locks the line by its phase detector and steps every second PI code (the rest interpolated), a second deck runs clk_wdiv from the forwarded clock, the data path from pad to q0..q7 runs in transistors at the codes either side of each capture-edge flip and at the eye centre, and retime_2to1 in Icarus takes all 64 codes x 4 divider start states x 16 word offsets; the row is the worst. `latency` <<CI>>. The lane bench prints its own pad_to_q0_ps / pad_to_q7_ps at its trained code beside it |
+| S4 | The latency bench would retrain | bench `latency` (benches/latency.py) trains nothing: the pi bench's own deck locks the line by its phase detector and steps every second PI code (the rest interpolated), a second deck runs clk_wdiv from the forwarded clock, the data path from pad to q0..q7 runs in transistors at the codes either side of each capture-edge flip and at the eye centre, and retime_2to1 in Icarus takes all 64 codes x 4 divider start states x 16 word offsets; the row is the worst. `latency` 51.07 / 51.51 / 50.74 UI at tt / ss / ff (CI run of commit 79bb7b6; limit 64, plan 50: pending `latency_plan`). The lane bench prints its own pad_to_q0_ps / pad_to_q7_ps at its trained code beside it |
 | S5 | No block made the common clocks | `spice/clk_wdiv.spice` (transistors; one for the 16 lanes): a reset synchroniser on ck, a 2-flop Johnson counter for clk250 and clk250q (its second stage, one ck period = 90 degrees later) and a 4-flop one for clk125, all released on one ck edge; block bench b_wdiv at tt / ss / ff (build/h-wdiv/tt, ss, ff): ck to clk250 389.0 / 505.5 / 312.9 ps, clk250q 1000.8 / 1000.9 / 1000.7 ps after clk250, clk125 within 1 ps of clk250, duty 50.0-50.4 %, three ck edges from release, no runt; the model bench prints its delays at each corner, the latency bench runs it from the forwarded clock's pads, and the flow's SDC declares its three clocks |
