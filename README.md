@@ -44,7 +44,7 @@ SystemVerilog) takes sixteen such lanes:
 ## Results
 
 Figures from the CI run of commit 79bb7b6 (`.ci/run` on a clean clone with the shared lock beside
-it and an empty HOME, exit <<CI:rc>>, <<CI:wall>> s wall on 8 cores). Last lines: `SIGNOFF PASS ring` for
+it and an empty HOME, on 8 cores; when this was written the run was in its fault reruns, after `SIGNOFF PASS ring` and the lane's checks (spec OPEN: 17 of 22 rows met, the five flow rows open and pending; goals OPEN), so its exit code and wall time are not recorded here). Last lines: `SIGNOFF PASS ring` for
 `signoff/ring.toml` (the drawn ring: DRC, LVS, extraction, `ring_dnl` at each corner, its layout
 fault), and `SIGNOFF OPEN lane` for `signoff/lane.toml`: every failing item stands in
 `signoff/pending`; only `SIGNOFF PASS` is signed off. The lane runs at the DAC and PI codes that the
@@ -134,20 +134,20 @@ finds ports n4 and n5 shorted).
 ### CI budget
 
 Measured in the CI run of commit 79bb7b6: each bench's CPU time as `benches/cpu_table.py` printed it
-(the ngspice and Icarus runs of the bench), the tests from pytest's own timing. <<CI:wallnote>>
+(the ngspice and Icarus runs of the bench), the tests from pytest's own timing. The run was still in its fault reruns when this table was written (about 33 min of wall time by then).
 
 | Item | Corners × samples | CPU-min measured | Budget |
 |---|---|---|---|
 | `lane` | tt, ss, ff | 10.0 + 10.8 + 16.5 = 37.2 (CI's load: the same decks took 8.5 + 9.0 + 10.7 on a quieter machine in the CI run of 7a22531) | 3 × 6 (over: pending `lane_bench_cpu`) |
-| `model` | tt, ss, ff | <<B:model>> | 3 × 3 |
+| `model` | tt, ss, ff | 3.8 + 3.8 + 5.9 = 13.6 (under CI's load: 2.3 + 2.3 + 2.8 in the CI run of 7a22531) | 3 × 3 (ff over, at that load) |
 | `pi` | tt × 30 seeds, tt, ss, ff | 33 runs of 128.8-250.7 CPU-s, about 106 in all | 33 × 3 (pending `pi_bench_cpu` where a run is over) |
 | `latency` | tt, ss, ff | 3.98 + 3.92 + 4.14 = 12.0 | 3 × 4 (ff over: pending `latency_bench_cpu`) |
-| `logic` | one | <<B:logic>> | 2 |
+| `logic` | one | 1.3 | 2 |
 | `flow` | one | stopped at its 5 minutes on 4 threads (about 20 CPU-min at most; the bench prints its CPU only when it ends) | 15 (pending `flow_bench_cpu`) |
-| `ring` (`signoff/ring.toml`) | tt, ss, ff | <<B:ring>> | 3 × 2 |
+| `ring` (`signoff/ring.toml`) | tt, ss, ff | in its 27 s wall (DRC, LVS, extraction and the three ring runs) | 3 × 2 |
 | faults `dac_span_decimal` (reruns `model`), `mux_row_swap` (reruns `pi`), `chk_zero_blind` (reruns `logic`), `ring_unit_short` (LVS) | 3 corners, 3 corners, one, — | not split by signoff; about 7.5 + 10 + 1.5 from the benches they rerun | — |
-| own tests (pytest, incl. Yosys synthesis of rx_top) | — | <<B:pytest>> | — |
-| **sum of the measured benches, and of the faults as estimated** | | **<<B:sum>>** | ≤ 240 |
+| own tests (pytest, incl. Yosys synthesis of rx_top) | — | 51.5 s wall in pytest's own timing, 102 tests (CPU not taken) | — |
+| **sum of the measured benches, and of the faults as estimated** | | **37.2 + 13.6 + 106 + 12.0 + 1.3 = 170 measured, plus about 19 for the faults and up to 20 for the flow** | ≤ 240 |
 
 ## Set-up and use
 
