@@ -44,7 +44,7 @@ SystemVerilog) takes sixteen such lanes:
 ## Results
 
 Figures from the CI run of commit 79bb7b6 (`.ci/run` on a clean clone with the shared lock beside
-it and an empty HOME, on 8 cores; when this was written the run was in its fault reruns, after `SIGNOFF PASS ring` and the lane's checks (spec OPEN: 17 of 22 rows met, the five flow rows open and pending; goals OPEN), so its exit code and wall time are not recorded here). Last lines: `SIGNOFF PASS ring` for
+it and an empty HOME, exit 0, 1988 s wall on 8 cores (`signoff run signoff/lane.toml` 1899 s of it): `SIGNOFF PASS ring`, `SIGNOFF OPEN lane` (spec: 17 of 22 rows met, the five flow rows open and pending; goals open), all four faults caught (the lane's three in 378 s)). Last lines: `SIGNOFF PASS ring` for
 `signoff/ring.toml` (the drawn ring: DRC, LVS, extraction, `ring_dnl` at each corner, its layout
 fault), and `SIGNOFF OPEN lane` for `signoff/lane.toml`: every failing item stands in
 `signoff/pending`; only `SIGNOFF PASS` is signed off. The lane runs at the DAC and PI codes that the
@@ -134,7 +134,7 @@ finds ports n4 and n5 shorted).
 ### CI budget
 
 Measured in the CI run of commit 79bb7b6: each bench's CPU time as `benches/cpu_table.py` printed it
-(the ngspice and Icarus runs of the bench), the tests from pytest's own timing. The run was still in its fault reruns when this table was written (about 33 min of wall time by then).
+(the ngspice and Icarus runs of the bench), the tests from pytest's own timing. The run took 1988 s wall, over CI's 30-minute aim.
 
 | Item | Corners × samples | CPU-min measured | Budget |
 |---|---|---|---|

@@ -275,7 +275,7 @@ The lane bench prints its own pad-to-q at its trained code as a cross-check, by 
 ## 7. Results: every row at every corner
 
 Run: `.ci/run` on a clean clone of commit 79bb7b6 with the shared lock beside it and an empty HOME,
-on 8 cores; when this was written the run was in its fault reruns, after `SIGNOFF PASS ring` and the lane's checks (spec OPEN: 17 of 22 rows met, the five flow rows open and pending; goals OPEN), so its exit code and wall time are not recorded here ("CI" below; the bench that printed the figure follows it).
+exit 0, 1988 s wall on 8 cores (`signoff run signoff/lane.toml` 1899 s of it): `SIGNOFF PASS ring`, `SIGNOFF OPEN lane` (spec: 17 of 22 rows met, the five flow rows open and pending; goals open), all four faults caught (the lane's three in 378 s) ("CI" below; the bench that printed the figure follows it).
 In every bench of the lane configuration `pi_ring` is its capacitance extraction (Magic) and the other
 twelve blocks are their transistor schematics.
 
