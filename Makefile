@@ -71,7 +71,7 @@ lane-patterns:
 	  echo "lane at ss: PRBS7 start $$s, aggressor seed $$a"; \
 	  LANE_PRBS7_START=$$s LANE_AGGRESSOR_SEED=$$a $(SIGNOFF) sim signoff/lane.toml lane --corner ss \
 	    --out build/lane-patterns/$$s-$$a > build/lane-patterns/$$s-$$a.log 2>&1 || true; done
-	$(PYTHON) benches/lane.py record build/lane-patterns > doc/lane-patterns.md
+	$(PYTHON) benches/patterns.py build/lane-patterns > doc/lane-patterns.md
 
 # Issue "Crossed corners": each block bench once at each crossing of benches/crossed.toml; the
 # printed figures go to build/crossed.txt, from which doc/crossed-corners.md is written.

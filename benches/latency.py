@@ -79,11 +79,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lane as L  # noqa: E402  (deck runner, PRBS7, crossings)
+import deck as D  # noqa: E402  (deck runner, stimulus and crossing helpers)
 import pi as P    # noqa: E402  (the clock path's deck body, its code sources and sweep timing)
 
-ROOT = L.ROOT
-UI, T, LSB = L.UI, L.T, L.LSB
+ROOT = D.ROOT
+UI, T, LSB = D.UI, D.T, D.LSB
 TG0 = 1e-9                        # data deck: bit 0's unit interval at the pad starts here
 PAD_EDGE = 130e-12                # the pad waveform's linear edge (the pi bench's pad clock edge)
 DATA_STOP = 16.2e-9               # data decks: rstb released by 5.5 ns; two groups read, on ck edges 5..12;
@@ -205,11 +205,11 @@ def clock_step(run):
                      f"see {where / 'clock.log'}")
     dac = int(got["sweep_code"])
     print(f"dac_code = {dac}")
-    t, (_, ck, ckb, _, pad) = L.columns(where / "sweep.dat", 5)
+    t, (_, ck, ckb, _, pad) = D.columns(where / "sweep.dat", 5)
     half = vdd / 2
-    pad_r = L.crossings(t, pad, 0, +1)
-    edges = {"ck_r": L.crossings(t, ck, half, +1), "ck_f": L.crossings(t, ck, half, -1),
-             "ckb_r": L.crossings(t, ckb, half, +1), "ckb_f": L.crossings(t, ckb, half, -1)}
+    pad_r = D.crossings(t, pad, 0, +1)
+    edges = {"ck_r": D.crossings(t, ck, half, +1), "ck_f": D.crossings(t, ck, half, -1),
+             "ckb_r": D.crossings(t, ckb, half, +1), "ckb_f": D.crossings(t, ckb, half, -1)}
     measured = {name: {} for name in edges}
     for j in range(64 // EVERY):
         code = (P.FIRST + j * EVERY) % 64
@@ -230,7 +230,7 @@ def clock_step(run):
     print(f"ck_step_min_lsb = {steps.min() / LSB:.3f}")
     print(f"ck_step_max_lsb = {steps.max() / LSB:.3f}")
     # ck's 20-80 % rise time, median over the sweep's rises
-    r20, r80 = L.crossings(t, ck, 0.2 * vdd, +1), L.crossings(t, ck, 0.8 * vdd, +1)
+    r20, r80 = D.crossings(t, ck, 0.2 * vdd, +1), D.crossings(t, ck, 0.8 * vdd, +1)
     rise = float(np.median([r80[r80 > x][0] - x for x in r20 if (r80 > x).any() and r80[r80 > x][0] - x < 200e-12]))
     print(f"ck_rise_20_80_ps = {rise * 1e12:.2f}")
     np.savetxt(run.folder / "phases.csv",
@@ -263,7 +263,7 @@ def common_step(run, dac, edge):
     codes; the data deck measures it again)."""
     vdd = run.vdd
     nodes = " ".join(f"n{i}" for i in range(64))
-    stim = L.code_sources("b", 7, [dac], vdd, COMMON_STOP)
+    stim = D.code_sources("b", 7, [dac], vdd, COMMON_STOP)
     stim += (f"vckp ckpad_p 0 pulse(0 {vdd} {P.CK_START:.4g} 130p 130p {UI - 130e-12:.4g} {T:.4g})\n"
              f"vckn ckpad_n 0 pulse({vdd} 0 {P.CK_START:.4g} 130p 130p {UI - 130e-12:.4g} {T:.4g})\n")
     stim += pulse("ckd", "ckd", 1.3e-9, 1.8e-9, edge, vdd) + pulse("ckbd", "ckbd", 1.8e-9, 2.3e-9, edge, vdd)
@@ -285,13 +285,13 @@ def common_step(run, dac, edge):
             "wrdata common.dat v(ckpad_p)-v(ckpad_n) v(wck) v(clk250) v(clk250q) v(clk125) v(ckd) v(ckbd) v(clk4) v(clk4b)",
             "rusage all", ".endc"]
     where = run.deck("common", stim, {"tstop": COMMON_STOP}, body="\n".join(body))
-    t, (pad, wck, c250, c250q, c125, ckd, ckbd, clk4, clk4b) = L.columns(where / "common.dat", 9)
+    t, (pad, wck, c250, c250q, c125, ckd, ckbd, clk4, clk4b) = D.columns(where / "common.dat", 9)
     half = vdd / 2
     keep = t > COMMON_READ
     tl = t[keep]
-    up = lambda v: L.crossings(tl, v[keep], half, +1)      # noqa: E731
-    down = lambda v: L.crossings(tl, v[keep], half, -1)    # noqa: E731
-    pad_r = L.crossings(tl, pad[keep], 0, +1)
+    up = lambda v: D.crossings(tl, v[keep], half, +1)      # noqa: E731
+    down = lambda v: D.crossings(tl, v[keep], half, -1)    # noqa: E731
+    pad_r = D.crossings(tl, pad[keep], 0, +1)
     wck_r = up(wck)
     w = {"clk250": (up(c250), down(c250)), "clk250q": (up(c250q), down(c250q)), "clk125": (up(c125), down(c125))}
     for name, (r, f) in w.items():
@@ -358,7 +358,7 @@ def pad_bits(count):
     """The data decks' pattern: eight PRBS7 bits (its bits 24..31, 01010001: five changes), then their
     complement, repeated: every q_k changes at every load, whatever the group's alignment, so each
     group gives one delay a position."""
-    head = L.prbs7(32)[24:]
+    head = D.prbs7(32)[24:]
     return [head[n % 8] ^ ((n // 8) % 2) for n in range(count)]
 
 
@@ -418,7 +418,7 @@ def data_step(run, j, code, state, phase, edge, bits, d_div):
             "wrdata data.dat v(vref) v(din) v(qe) v(qo) v(clk4) v(clk4b) " + " ".join(f"v(q{k})" for k in range(8)),
             "rusage all", ".endc"]
     where = run.deck(f"data{j}", stim, {"tstop": stop}, body="\n".join(body))
-    t, c = L.columns(where / "data.dat", 14)
+    t, c = D.columns(where / "data.dat", 14)
     return t, c[0], {"stop": stop, "din": c[1], "qe": c[2], "qo": c[3], "clk4": c[4], "clk4b": c[5], "q": c[6:14]}
 
 
@@ -427,11 +427,11 @@ def read_instance(t, vref, wave, code, state, phase, vdd):
     loaded on ck edge FIRST_EDGE or later and every position k, the sample instant, the level read and the time q_k
     changed after its load edge."""
     half = vdd / 2
-    x = lambda v, d: L.crossings(t, v, half, d) - TG0     # noqa: E731  (crossings on the grid's time base)
+    x = lambda v, d: D.crossings(t, v, half, d) - TG0     # noqa: E731  (crossings on the grid's time base)
     ck_r = phase["ck_r"][code] + T * np.arange(-1, int(DATA_STOP / T) + 1)
     kb_r = phase["ckb_r"][code] + T * np.arange(-1, int(DATA_STOP / T) + 1)
     # pad to din at vref: each din crossing less the grid point before it (the pad crosses on the grid)
-    din_x = L.crossings(t, wave["din"] - vref, 0) - TG0
+    din_x = D.crossings(t, wave["din"] - vref, 0) - TG0
     d_in = float(np.median([d for d in (din_x - np.floor(din_x / UI + 1e-9) * UI) if d < UI]))
     clkq_e = delay_after(ck_r, x(wave["qe"], 0))
     clkq_o = delay_after(kb_r, x(wave["qo"], 0))
@@ -563,7 +563,7 @@ def consecutive_bits(phase, timing):
 
 def payload_word(w):
     """Word w of the harness's stream as the word register holds it (bit 0 first), odd w."""
-    prbs = L.prbs((7, 6), 7, 0x7F, 254)
+    prbs = D.prbs((7, 6), 7, 0x7F, 254)
     return sum(prbs[((w // 2) * 16) % 127 + j] << j for j in range(16))
 
 
@@ -620,7 +620,7 @@ def capture_margin(lane, fall, c250, h250):
 
 
 def main():
-    run = L.Run()
+    run = D.Run()
     if not SDC.exists():
         raise Failed("flow/constraint.sdc is missing: no clock-tree budget (no default)")
     budget = sdc_budget(SDC.read_text())
@@ -818,7 +818,7 @@ if __name__ == "__main__":
         code = main()
         finish()
         sys.exit(code)
-    except (Failed, L.SimulationFailed) as failure:
+    except (Failed, D.SimulationFailed) as failure:
         finish()
         sys.stderr.write(f"latency.py: {failure}\n")
         sys.exit(1)

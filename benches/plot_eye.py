@@ -14,25 +14,26 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, __file__.rsplit("/", 1)[0])
-import lane  # noqa: E402  (constants and the eye measurement of the bench itself)
+import blocks  # noqa: E402  (the eye measurement of the lane bench)
+import deck  # noqa: E402  (constants)
 
 
 def main(data, out, label=""):
     raw = np.loadtxt(data)
     t, din, vref, ck = raw[:, 0], raw[:, 1], raw[:, 3], raw[:, 23]
-    keep = t >= lane.SETTLE
-    width, crossing, _ = lane.eye(t, din, vref, lane.SETTLE)
-    rises = lane.crossings(t[keep], ck[keep], float(np.max(ck)) / 2, +1)
+    keep = t >= deck.SETTLE
+    width, crossing, _ = blocks.eye(t, din, vref, deck.SETTLE)
+    rises = deck.crossings(t[keep], ck[keep], float(np.max(ck)) / 2, +1)
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
-    span = 2 * lane.UI
-    start = lane.T0 + np.ceil((lane.SETTLE - lane.T0) / span) * span
+    span = 2 * deck.UI
+    start = deck.T0 + np.ceil((deck.SETTLE - deck.T0) / span) * span
     while start + span <= t[-1]:
         part = (t >= start) & (t <= start + span)
         ax.plot((t[part] - start) * 1e12, din[part], color="tab:blue", lw=0.4, alpha=0.5)
         start += span
     ax.axhline(float(np.median(vref[keep])), color="k", lw=0.6, ls="--", label="vref")
     if len(rises):
-        phase = float(np.angle(np.mean(np.exp(2j * np.pi * (rises - lane.T0) / span)))) / (2 * np.pi) * span % span
+        phase = float(np.angle(np.mean(np.exp(2j * np.pi * (rises - deck.T0) / span)))) / (2 * np.pi) * span % span
         ax.axvline(phase * 1e12, color="tab:red", lw=0.8, label="ck rise (mean)")
     ax.set_xlabel("time in two UI from the far-end bit boundary (ps)")
     ax.set_ylabel("slicer input (V)")

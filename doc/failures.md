@@ -2,7 +2,7 @@
 
 Each failure met while building the lane, with its cause and fix. Newest last within each part.
 
-## Lane benches (benches/lane.py and its decks)
+## Lane benches (benches/lane.py, blocks.py, deck.py and their decks)
 
 - **Lane decks crawled: 2 ps steps.** Cause: `.tran 2p` sets ngspice's largest step to 2 ps, so a 90 ns
   run took 45,000 steps whatever the circuit did. Fix: `.tran 10p`; edges still get small steps from the
