@@ -1,4 +1,4 @@
-* bias_dac: 7-bit R-2R DAC for the delay line's vctl (b0..b6 code, b0 LSB; vctl; vdd; vss)
+* bias_dac: 7-bit R-2R DAC for the delay line's vctl (b0..b6 in, b0 LSB; vctl out; vdd, vss)
 * vctl = vdd*(0.707 - 0.280*code/127), so the varactors grow and the line slows as the code rises.
 * Ra and Rb squeeze the ladder's output into the span the corners need (code 0 fast enough at ss,
 * code 127 slow enough at ff), which keeps one code under 4 ps of line delay at the lock. Every level

@@ -1,4 +1,4 @@
-* bias_gen: replica bias of the CML tails, one a lane (vbn out; vdd; vss)
+* bias_gen: replica bias of the CML tails, one a lane (vbn out; vdd, vss)
 * A loop on vbn holds a 1/8-scale replica of a delay-cell half one cell swing (0.273*vdd) below vdd,
 * so the CML swing stays a ratio of vdd at every corner while the unit current follows the poly.
 * vbn is one diode-connected unit fed from vdd, so it comes up with the supply and has no

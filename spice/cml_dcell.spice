@@ -1,4 +1,4 @@
-* cml_dcell: CML delay cell of the DLL's line, x4 a lane (inp, inn; outp, outn; vctl; vbn; vdd; vss)
+* cml_dcell: CML delay cell of the DLL line, x4 a lane (inp, inn in; outp, outn out; vctl, vbn; vdd, vss)
 * MOS varactors from the outputs to vctl set the load, and so the delay (about 0.7*R_load*C_out) at
 * constant swing and current. vctl low inverts their channels (full oxide C, slow) and vctl high
 * leaves depletion and overlap C only (fast), so the delay falls as vctl rises. 125 ps a stage at lock.
