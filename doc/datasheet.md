@@ -450,7 +450,127 @@ Every goal, budget and part not met or not built stands in `signoff/pending` wit
 that made it, its reason and its attempts, and CI prints that list. The causes and the attempts are
 also in "Design failures".
 
-## 8. Energy by block
+## 8. Block characterisation
+
+Each leaf block has its own bench (`signoff sim signoff/lane.toml BENCH --corner CORNER`). The
+figures below come from design runs of those benches, named beside each table as the block's design
+notes recorded them. They are not CI figures and were not rerun for this page, except where a row
+says so. Sections 7 and 9 give the blocks' figures inside the lane.
+
+### bias_dac
+
+The R-2R ladder uses identical res_high_po units (R about 8 kΩ), and each 2R leg is driven by an
+inverter of its bit. Ra to vdd and Rb to vss squeeze the ladder's output into the span the corners
+need, vctl = 0.282·V_ladder + 0.427·vdd. The output resistance is about 2.3 kΩ, and a 4 pF MOS
+capacitor on vctl sets a settling time constant of about 9 ns.
+
+| Figure (`b_biasdac`, runs build/h-bias/fin_biasdac_<corner>) | tt | ss | ff |
+|---|---|---|---|
+| Monotonic | yes | yes | yes |
+| Least step (mV) | 3.09 | 2.97 | 3.28 |
+| Mean step (mV) | 3.96 | 3.76 | 4.16 |
+| MSB step (LSB) | 0.78 | 0.79 | 0.79 |
+| 63 -> 64 step left 10 ns after it | 0.6 % | — | — |
+
+With the four-cell line on vctl (`b_dline`, runs build/h-bias/fin_dline_tt, fin2_dline_ss and
+fin_dline_ff):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Line delay at code 0, range rule ≤ 425 ps at ss (ps) | — | 414.5 | — |
+| Line delay at code 127, range rule ≥ 575 ps at ff (ps) | — | — | 585.8 |
+| Delay step at the lock (ps a code) | 3.72 | 2.82 | 3.82 |
+| Largest delay step at any code (ps a code) | 3.72 | 3.02 | 4.11 |
+| vctl ripple at the lock (mV pp) | 0.97 | 0.60 | 1.49 |
+| vctl ripple at code 64 (mV pp) | — | — | 8.8 |
+
+The largest step at ff falls at codes 84-88, away from the lock at codes 96-100. At code 64 the ff
+line runs 92 ps a stage, so the four cells' 2 GHz currents on vctl no longer cancel.
+
+### bias_gen
+
+| Figure (`b_biasgen`, vbn loaded by 100 unit gates, runs build/h-bias/fin_biasgen_<corner>) | tt | ss | ff |
+|---|---|---|---|
+| Unit current at 0.5 V drain (µA) | 48.98 | 39.60 | 61.11 |
+| vbn (V) | 0.957 | 0.942 | 0.969 |
+| vbn 5 ns after the supply ramp starts, from its final value | +2.0 % | −0.6 % | −1.1 % |
+| vbn 8 ns after the supply ramp starts, from its final value | +0.4 % | −0.4 % | +0.1 % |
+| Supply current (mA) | 0.37 | 0.30 | 0.47 |
+
+The unit current follows vdd/R_load, with the poly's +17 % / −16 % spread at ss / ff, while the swing
+I·R_load holds. At ss and ff it is −21 % and +22 % from the 50 µA unit, inside that unit's ±25 %.
+
+### cml_dcell
+
+The bench runs four cells in a chain and measures the second. Each output carries 30 fF for a
+`pi_ring` buffer input plus 10 fF of wiring, and vbn comes from `bias_gen`. Swings are single-ended,
+peak to peak.
+
+| Figure (`b_dcell`, runs build/h-bias/fin_dcell_<corner>) | tt | ss | ff |
+|---|---|---|---|
+| Output swing at vctl = 1.0 V·vdd/1.8 (V) | 0.41 | 0.31 | 0.48 |
+| Output swing at the vctl step nearest 125 ps a stage (V) | 0.41 | 0.37 | 0.43 |
+| Supply current a cell (mA) | 0.80 | 0.64 | 1.01 |
+
+A run of the same bench at tt on the current netlist (`signoff sim signoff/lane.toml b_dcell
+--corner tt --out build/style_dcell`) gave 0.406 V of swing at vctl = 1.0 V and 0.803 mA a cell.
+
+### clk_div
+
+| Figure (`b_clkdiv`) | tt |
+|---|---|
+| clk4 rise after a ck rise (ns) | about 0.36 |
+| clk4b after clk4 (ps) | 407 |
+
+clk4b is clk4 retimed on ckb, so it follows clk4 by about the 500 ps from ck to ckb. It comes
+earlier at tt because the ckb buffer drives one flop and the ck buffer four.
+
+### clk_wdiv
+
+Section 2.2 gives the common clocks' timing from CI. The block's own bench (`b_wdiv`, 50 fF on each
+output, ideal ck and ckb with 50 ps edges, runs build/h-wdiv/CORNER) gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| ck rise to clk250 / clk250q / clk125 rise (ps) | 389 / 390 / 389 | 506 / 506 / 505 | 313 / 314 / 313 |
+| clk250q after clk250 (ps) | 1000.7-1000.9 over the corners | | |
+| clk125 rise against clk250 rise (ps) | 0.0 | 0.0 | 0.0 |
+| Duty | 49.9-50.4 % over the corners | | |
+| First clk250 rise after rstb rises | third ck edge | | |
+| Supply current at 1 GHz (µA) | 196-211 over the corners | | |
+
+clk250q is counted from the ck edge after clk250's. The 0.0 ps between clk125 and clk250 holds for
+identical flops, loads and buffers, and leaves out mismatch and wiring. ck and ckb were ideal
+complements in these runs. While both are high or both low the flops' gates overlap, which is
+harmless while the overlap stays well below the ~200 ps after a ck edge before any counter input
+moves. Larger overlaps were not simulated.
+
+### demux14
+
+The shift register takes the slicer's held decision on the slicer's own clock edge, so its capture
+window must close before the slicer's q moves. In the lane, demux E shifts on ck and loads on clk4b,
+and demux O shifts on ckb and loads on clk4, each load 0.67-0.90 ns after its own shift edge.
+
+| Figure (`b_demux`, all devices with junction areas) | tt | ss | ff |
+|---|---|---|---|
+| Shift capture window after clk (ps, 4 ps steps) | +2..22 | −2..26 | +2..22 |
+| Slicer clk->q with full-swing data (ps; run not named in the block's notes) | 74 | 95 | 59 |
+| Shift hold slack against that clk->q (ps) | 52 | 69 | 37 |
+| Load setup slack, least (ps) | ≥ 532 | ≥ 532 | ≥ 532 |
+| Load hold slack, least (ps) | ≥ 321 | ≥ 321 | ≥ 321 |
+| ld rise to q (ps) | 192 | 255 | 151 |
+
+With `clk_div`'s retiming flop fed from a, clk4 comes 25 ps later and demux O's load hold slack is
+340 ps at tt (`b_demux`). The even and odd bits keep their order at every corner.
+
+### cml2cmos
+
+The block's notes give no measured figures of their own. By design it drives 40 fF on each of ck
+and ckb from a CML input of 0.3-0.4 V swing with its high level near vdd, and draws a 100 µA tail,
+four 50 µA mirror legs and a 50 µA reference, plus the inverters' C·V·f. Its current in the lane is
+in section 9.
+
+## 9. Energy by block
 
 The whole lane draws 14.25 mW at tt, 7.13 pJ/bit, from every IP supply over the whole PRBS record
 (`lane` bench, CI). The lane bench reads one 0 V ammeter a block group on the supply, placed in
@@ -480,7 +600,7 @@ architecture's ("Link budget at 2 Gb/s"), at 0.9 pJ/bit a mA (1.8 V, 500 ps).
 50 fF on each output (block bench `b_wdiv`, the design runs of section 2.2). That is 0.37 mW at tt, or
 0.011 pJ/bit for each of the 16 lanes.
 
-## 9. Plots
+## 10. Plots
 
 | Plot | What | Made by |
 |---|---|---|
@@ -493,7 +613,7 @@ architecture's ("Link budget at 2 Gb/s"), at 0.9 pJ/bit a mA (1.8 V, 500 ps).
 | [margin scan against PI code](plots/margin_scan.png) | the model's sampling-phase margin and budgeted margin against the 64 codes at tt, ss and ff, the trained code marked | `lane` bench's measure.json at each corner, CI run of commit d962da6 (`make plots`) |
 | [routed lane logic](plots/rx_lane_routed.png) | `rx_lane` after detailed routing: cells, clock trees, the pins on its edges | `make flow-plot` (flow/plot_routed.py) from the GDS of a design run of `make flow` on commit 1361276 |
 
-## 10. How to reproduce
+## 11. How to reproduce
 
 The [README](../README.md) ("Set-up and use") lists the tools the project needs and its two commands. `make lane` runs
 the whole lane at typical, trained by the logic on the model. `make test` runs what CI runs and ends

@@ -80,7 +80,9 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
 - **Behavioural operating point singular.** Cause: `pow()` overflowed in Newton iterations. Fix: clamp the
   argument, add a 1 Gohm leak.
 - **Delay cell range too small (34-64 ps a stage).** Cause: varactor W=20. Fix: W=40 L=1.5; the varactor's
-  overlap is fixed capacitance that narrows the range, so length was traded for it.
+  overlap is fixed capacitance that narrows the range, so length was traded for it. At equal gate area
+  in a four-cell chain at tt, L=1.5 (W=40) gave 76..161 ps a stage over vctl 1.4..0.8 V, against
+  89..160 ps for L=0.5 (W=120).
 - **ss code-0 delay 460 ps (limit 425, design review F12).** Cause: the DAC spanned only 1.22..0.80 V.
   Fix: top of the span at 0.75 vdd and the L=1.5 varactor: 395 ps at ss.
 - **DAC MSB step 0.3 LSB.** Cause: bit-inverter on-resistance 2 % of 2R. Fix: larger drivers: 0.8 LSB.
@@ -102,19 +104,24 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
 - **L5: CML swing low at ss, tail current +30 % at ff.** Cause: I = (vdd - vbn)/R, so I*R_load followed
   vdd - vbn. Fix: a replica bias (bias_gen) holding 16*I*R_load of a 1/8-scale replica at 0.27*vdd.
   Swing of the delay cell at tt/ss/ff 0.395/0.267/0.499 -> 0.406/0.311/0.476 V, unit current
-  49.96/38.82/65.00 -> 48.98/39.60/61.11 uA (b_dcell, b_biasgen).
+  49.96/38.82/65.00 -> 48.98/39.60/61.11 uA (b_dcell, b_biasgen). The first cut, a bare resistor into
+  four diodes, drew 0.21 mA from vdd (b_biasgen).
 - **Replica loop without a preamp held the swing only to about 6 %.** Cause: loop gain about 1.5. Fix: a
   preamp. **It then oscillated at ff (16 mV pp on vbn).** Cause: 10 kohm preamp loads, too much gain for
   the vbn pole. Fix: 5 kohm loads, loop gain about 5. **The preamp at L=1 drew a kit warning at ss
   (negative Eta0).** Fix: L=0.8.
 - **Delay-cell swing at ss stayed 0.28 V with I*R held.** Cause: at 150-155 ps a stage the output reaches
-  only about 60 % of its DC swing. Fix: input pair W=8 -> 16 (0.31 V); W=24 gave no more.
+  only about 60 % of its DC swing. Fix: input pair W=8 -> 16 (0.31 V); W=24 gave no more, and it
+  needed a wider vctl span for the same delay range (chain swept at ss and ff in 0.02*vdd steps of vctl).
 - **L6 DAC step 4.4-4.9 ps — met at the lock code.** Attempts: W=16 pair alone gave 4.4 ps at the ff lock;
   narrowing the span from 0.75..0.43 vdd to 0.707..0.427 vdd gave 3.72/2.82/3.82 ps a code at the lock
   code (tt/ss/ff, b_dline), with code 0 at ss 414.5 ps (< 425) and code 127 at ff 585.8 ps (> 575).
-  Cause: the first span was 32 ps wider than ss needs. Still over 4 ps away from the lock: 4.11 ps at ff,
-  codes 84-88.
-- **vctl ripple at ff — cause found.** Each cell puts about 0.18 mA at 2 GHz on vctl; the four cancel at
+  Cause: the first span was 32 ps wider than ss needs: with it, ss code 0 sat 32 ps inside its 425 ps
+  and ff code 127 was at 583 ps (b_dline, runs build/h-bias/w16_dline_ss, _ff). The narrower span's
+  figures come from runs build/h-bias/fin_dline_tt, fin2_dline_ss and fin_dline_ff. Still over 4 ps away
+  from the lock: 4.11 ps at ff, codes 84-88.
+- **vctl ripple at ff — cause found.** Each cell puts about 0.18 mA at 2 GHz on vctl (the cells' vctl
+  currents split in a scratch run of the line at ff); the four cancel at
   T/8 a stage, so the ripple is small at the lock (1.49 mV pp at ff) and large where the line runs far from
   it (8.8 mV at code 64 at ff, 92 ps a stage).
 - **clk_rx duty error with unequal input edges 7.4 -> 12.5 ps after the W=16 stage 2.** Cause: the wider
@@ -143,8 +150,9 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   junctions load dp/dm, xp/xm and the outputs. clk->q at 10 mV 150/153 -> 176/184 ps (tt), aperture 27 ->
   39 ps (tt); kickback fell slightly (24.1 -> 22.0 mV pp). No resizing tried yet.
 - **Divider's clk4b a whole ck period late at ss (found at the crossed corners).** Cause: the retiming
-  flop sampled the buffered clk4, 448 ps after ck, against a ckb edge at 500 ps. Fix: it samples clk4
-  before its buffers; clk4b - clk4 374-425 ps at every crossed corner, 381 ps at ss.
+  flop sampled the buffered clk4, 448 ps after ck, against a ckb edge at 500 ps, so clk4b came 1415 ps
+  after clk4 (b_clkdiv, junction areas on). Fix: it samples clk4 before its buffers; clk4b - clk4
+  374-425 ps at every crossed corner, 381 ps at ss.
 - **CML-to-CMOS duty error 27 ps at ss and -40 C (crossed corner) — open.** Not yet studied; -2.9..4.5 ps
   at the other crossings.
 - **Lane stopped at ss on two more patterns (review L3, second cause): "Timestep too small" at rx_pad's

@@ -2,7 +2,7 @@
 
 Each file holds one leaf block of the lane as a hand-written SPICE subcircuit in SKY130 devices.
 `lane.spice` only connects them (`lane_line` for the forwarded-clock path up to the ring, `lane` for
-the whole lane) and holds no devices of its own. `beh/` holds a behavioural view of each block, with
+the whole lane). Its only elements of its own are the 0 V ammeters on each block group's supply. `beh/` holds a behavioural view of each block, with
 the same name and ports, used only while the lane is closed on behavioural blocks.
 
 | File | Block |
