@@ -22,7 +22,7 @@ XRr8 x7   x    vss sky130_fd_pr__res_high_po W=2.85 L=4.2   $ load unit 8
 XMri x    vdd  y   vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ on side, gate at vdd; 1/8 of the first W=8 pair, so tail Vds a little below a cell's
 XMrt y    vbn  vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2   $ 2 unit sinks, 1/8 of a cell's 16
 
-* vbn node
+* vbn node: one unit sink (W=2 L=0.5), the unit of every tail here
 XR1  vdd  vbn  vss sky130_fd_pr__res_high_po W=2.85 L=72   $ ~8.5 kohm: ~98 uA, two units; the correction takes one back
 XMD  vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ one unit sink, diode-connected: vbn is its own Vgs
 
@@ -30,7 +30,7 @@ XMD  vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd
 XMp1 oa   x    sp  vss sky130_fd_pr__nfet_01v8 W=10 L=0.8 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   $ 8 um2 a side: ~2 mV sigma, 0.4 % of the swing; L=0.8, the L=1 bin warns at ss
 XMp2 ob   vref sp  vss sky130_fd_pr__nfet_01v8 W=10 L=0.8 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   $ matched half
 XMpt sp   vbn  vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2   $ 2 unit sinks
-XRLa vdd  oa   vss sky130_fd_pr__res_high_po W=0.69 L=10   $ ~5 kohm: low gain, loop gain ~5, no ringing at ff
+XRLa vdd  oa   vss sky130_fd_pr__res_high_po W=0.69 L=10   $ ~5 kohm: loop gain ~5, no ringing at ff; outputs ~0.25 V below vdd
 XRLb vdd  ob   vss sky130_fd_pr__res_high_po W=0.69 L=10   $ matched load
 
 * correction pair: x below vref takes more from vbn

@@ -1,8 +1,9 @@
 * clk_wdiv: common clocks of the 16 lanes (ck, ckb, rstb in; clk250, clk250q, clk125 out; vdd, vss)
 * A synchroniser releases rstb on ck (run), and Johnson counters held at 0 until run give clk250 = ck/4,
 * clk250q one ck period later and clk125 = ck/8, with no runt at release. A, B and C0 carry equal
-* loads and equal output buffers, so the three outputs move together. ck and ckb must be complements,
-* because the flops' true and complement clocks come from them through equal buffers.
+* loads and equal output buffers, so the three outputs move together. ck and ckb must be
+* complements (within cml2cmos's 5 ps skew limit), because the flops' true and complement clocks
+* come from them through equal buffers.
 * junction geometry: spice/README.md
 .subckt clk_wdiv ck ckb rstb clk250 clk250q clk125 vdd vss
 

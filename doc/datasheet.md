@@ -513,7 +513,8 @@ peak to peak.
 | Supply current a cell (mA) | 0.80 | 0.64 | 1.01 |
 
 A run of the same bench at tt on the current netlist (`signoff sim signoff/lane.toml b_dcell
---corner tt --out build/style_dcell`) gave 0.406 V of swing at vctl = 1.0 V and 0.803 mA a cell.
+--corner tt --out build/style_dcell`) gave 0.406 V of swing at vctl = 1.0 V and 0.803 mA a cell. Its
+delay fell at every vctl step from 0.70 to 1.40 V, by 2.65 ps at the least step.
 
 ### clk_div
 
