@@ -5,6 +5,7 @@
 * The input is CML from pi_mux, high level ~vdd, 0.3-0.4 V swing; ck and ckb each drive 40 fF.
 * junction geometry: spice/README.md
 .subckt cml2cmos inp inn ck ckb vdd vss
+
 * self bias: 50 uA unit
 XMr vbc vbc vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ one unit, diode-connected
 XRr vdd vbc vss sky130_fd_pr__res_high_po W=0.69 L=35.0   $ ~17 kohm: 50 uA = (vdd - Vgs)/Rref
