@@ -8,7 +8,7 @@
 .subckt clk_wdiv ck ckb rstb clk250 clk250q clk125 vdd vss
 
 * clock buffers: ck -> cp (true), ckb -> cn (complement), 8 flops x 4 TG gates each
-* We take cn from ckb rather than from cp so that both phases cross together and the slave TG passes
+* cn comes from ckb, not from cp, so that both phases cross together and the slave TG passes
 * a rising and a falling value alike.
 XK1p  k1  ck  vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ small load on ck, one for 16 lanes
 XK1n  k1  ck  vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86

@@ -24,8 +24,8 @@ the same name and ports, used only while the lane is closed on behavioural block
 ## Junction geometry
 
 Every MOS device carries the drain and source areas and perimeters of its drawn fingers. The kit's
-models take zero junction capacitance when `ad as pd ps` are left out. We draw 0.29 um of diffusion
-beside each gate, as the kit's xschem symbols do. For nf fingers of width Wf = W/nf, one unit has
+models take zero junction capacitance when `ad as pd ps` are left out. The diffusion is 0.29 um
+beside each gate, as the kit's xschem symbols draw it. For nf fingers of width Wf = W/nf, one unit has
 
 | Parameter | Value (um2, um) |
 |---|---|
