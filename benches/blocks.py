@@ -1,7 +1,7 @@
 """The lane's block measurements at a corner (the `model` bench's first stage, also the `lane` bench's):
 delay line against DAC code, the pulse and crosstalk responses at the slicer input (and the pad eye
 from them), the sampling clock against PI code, ring and delay-cell swings, the slicer (aperture,
-offset, clk->q, sensitivity, kickback), the phase detector's offset and the common clocks' delays
+offset through rx_pad, clk->q, sensitivity, kickback), the phase detector's offset and the common clocks' delays
 (clk_wdiv, printed only); measure_blocks returns measure.json's dict (the model's input).
 
 Two model keys come from no block run at the corner: the slicer's offset sigma and the clock path's
@@ -171,6 +171,7 @@ def eye(t, v, vref, since):
 PI_CODES = list(range(0, 64, 8))
 PI_HOLD = 2e-9                    # one code every 2 ns, its ck edge read in the hold's last ns
 PI_START = 6e-9
+CLK4_PERIOD = 4 * T               # clk250_lane = ck / 4
 
 
 def sampling_clock(run, dac):
@@ -190,7 +191,7 @@ def sampling_clock(run, dac):
             phases[name].append(((edges[-1] - T0) % T) if len(edges) else np.nan)
     # ck rise to clk250_lane (clk4) rise, at the last code: each clk4 rise from the ck rise before it
     ck_rises, clk4_rises = crossings(t, ck, run.vdd / 2, +1), crossings(t, clk4, run.vdd / 2, +1)
-    clk4_rises = clk4_rises[clk4_rises > tstop - 2 * PI_HOLD]      # the last two codes' holds: one clk4 period
+    clk4_rises = clk4_rises[clk4_rises > tstop - 1.5 * CLK4_PERIOD]  # 1.5 clk4 periods: one rise at least, the last read
     clk250 = [edge - ck_rises[ck_rises < edge][-1] for edge in clk4_rises if (ck_rises < edge).any()]
     started, last = t > PI_START - 2e-9, t > tstop - PI_HOLD
     rise_in, rise_out = crossings(t, line_in, 0, +1), crossings(t, line_out, 0, +1)
@@ -213,19 +214,23 @@ def sampling_clock(run, dac):
 # ---------------------------------------------------------------- the slicer at the corner
 
 # One deck, instances side by side (benches/blocks.py writes it): the slicer's aperture, systematic
-# offset, clk->q against overdrive (its sensitivity) and kickback at the pad, each defined as the
-# slicer block bench defines it (the phase detector's offset rides in the delay-line deck). Cycle 0 is a warm-up (every
+# offset (from an ideal source, and through rx_pad with both slicers firing), clk->q against overdrive
+# (its sensitivity), kickback at the pad and at din at the other slicer's sampling instant, each defined
+# as the slicer block bench defines it (the phase detector's offset rides in the delay-line deck).
+# Every slicer that sits behind rx_pad takes vref through vref_path, as spice/lane.spice wires it. Cycle 0 is a warm-up (every
 # slicer decides once from its operating point); cycles 1..BLK_CYCLES are read. A sweep of N points
 # is cut into instances of BLK_CYCLES points each, run in parallel: instance k, cycle n holds point
 # k*BLK_CYCLES + n - 1, and the points read in that order make the block bench's one long sweep.
 BLK_E0 = 1.015e-9                 # ck's first rising vdd/2 crossing (pulse from 1 ns, 30 ps edges)
 BLK_CYCLES = 8                    # read cycles an instance, one a ns
-BLK_STOP = BLK_E0 + (BLK_CYCLES + 0.9) * T
+BLK_STOP = BLK_E0 + (BLK_CYCLES + 1.45) * T       # the odd slicers' last read, 1.4 ns after the last ck edge
 BLK_READ = 0.9e-9                 # a decision is read 0.9 ns after its edge (q settled, next edge not yet)
-AP_TAU0, AP_DTAU, AP_INST = -15e-12, 3e-12, 6      # aperture: step times -15 .. +126 ps after the edge (3 ps: as the block bench)
+AP_TAU0, AP_DTAU, AP_INST = -15e-12, 3e-12, 9      # aperture: step times -15 .. +198 ps after the edge (3 ps: as the
+                                                  # block bench; +126 ps found no flip at ss, 1.71 V, -40 C)
 AP_EDGE = 30e-12                  # the steps' linear edge (slicer bench: tre = 30 ps)
 AP_RETURN = 0.4e-9                # the input returns 400 ps after the edge (evaluation over)
-OFS_LO, OFS_STEP, OFS_INST = -4e-3, 0.5e-3, 2      # offset: levels -4 .. +3.5 mV about vdd/2
+OFS_LO, OFS_STEP, OFS_INST = -6e-3, 0.5e-3, 3      # offset: levels -6 .. +5.5 mV about vdd/2 (hysteresis 5 mV at ff)
+PAD_LO, PAD_STEP, PAD_INST = -12e-3, 0.5e-3, 6     # offset through rx_pad: pad levels -12 .. +11.5 mV about vdd/2
 CLKQ_OD = [2e-3, 5e-3, 10e-3, 20e-3, 400e-3]      # overdrives of the clk->q instances, and full swing:
                                                   # vdd/2 - 0.1 V, the pad's range (0.1 .. vdd - 0.1 V)
 CLKQ_BUDGET = 200e-12             # architecture, "Blocks and ports", slicer: clk->q <= 200 ps (printed against it)
@@ -290,15 +295,32 @@ def slicer_and_pd(run):
     for k, od in enumerate(overdrives):
         body.append(levels_pwl(f"cq{k}", f"cq{k}", [half + (od if n % 2 else -od) for n in range(BLK_CYCLES + 1)]))
         slicer(f"cq{k}", f"cq{k}")
-    # kickback: pad held through 50 ohm, rx_pad, even and odd slicers on its input, own divider
-    body += [".subckt blk_kick ck ckb vdd lvl=0.9",
-             "vs src 0 {lvl}", "rs src pad 50", "xp pad in vdd 0 rx_pad",
-             "rk1 vdd vr 10k", "rk2 vr 0 10k", "ck vr 0 2p",
-             "xe in vr ck qe qeb vdd 0 slicer", "xo in vr ckb qo qob vdd 0 slicer", ".ends blk_kick"]
+    # the lane's front end: a source behind 50 ohm at the pad, rx_pad, its own vref divider (the bench
+    # part) through vref_path, and the even (ck) and odd (ckb) slicers on in / vrs as spice/lane.spice has them
+    body += [".subckt blk_front src ck ckb vdd",
+             "rs src pad 50", "xp pad in vdd 0 rx_pad", "xr vr vdd 0 vref_div", "xv vr vrs vdd 0 vref_path",
+             "xe in vrs ck qe qeb vdd 0 slicer", "xo in vrs ckb qo qob vdd 0 slicer", ".ends blk_front"]
+
+    def front(name, src, ckb="ckb", first=0):
+        body.append(f"x{name} {src} ck {ckb} vdd blk_front")
+        ics.append(" ".join(f"v(x{name}.{q})={first * vdd} v(x{name}.{q}b)={(1 - first) * vdd}" for q in ("qe", "qo")))
+
+    # offset through rx_pad, both slicers firing: pad levels rising (pu, after -30 mV) and falling (pd)
+    for k in range(PAD_INST):
+        up = [PAD_LO + PAD_STEP * (k * BLK_CYCLES + n) for n in range(BLK_CYCLES)]
+        body.append(levels_pwl(f"pu{k}", f"pu{k}", [half - 30e-3] + [half + v for v in up]))
+        body.append(levels_pwl(f"pd{k}", f"pd{k}", [half + 30e-3] + [half - v for v in up]))
+        front(f"pu{k}", f"pu{k}")
+        front(f"pd{k}", f"pd{k}", first=1)
+        probes += [f"v(xpu{k}.qe)", f"v(xpu{k}.qo)", f"v(xpd{k}.qe)", f"v(xpd{k}.qo)"]
+    # kickback: the pad held at a level, both slicers firing (k: the pad's peak to peak), and the even
+    # slicer alone firing, the odd one in reset as a load (q: din at the odd one's sampling instants)
     for name, level in zip(KICK_LEVELS, (0.1, half + 10e-3, vdd - 0.1)):
-        body.append(f"xk{name} ck ckb vdd blk_kick lvl={level:.6g}")
-        probes.append(f"v(xk{name}.pad)")
-        ics.append(" ".join(f"v(xk{name}.{q})=0 v(xk{name}.{q}b)={vdd}" for q in ("qe", "qo")))
+        body.append(f"vk{name} k{name} 0 {level:.6g}")
+        front(f"k{name}", f"k{name}")
+        front(f"q{name}", f"k{name}", ckb="0")
+        probes += [f"v(xk{name}.pad)", f"v(xq{name}.in)", f"v(xq{name}.vrs)"]
+    probes.append("v(ckb)")
     body += [".ic " + " ".join(ics), ".tran 10p {tstop}", ".control", "run",
              f"wrdata blocks.dat {' '.join(probes)}", "rusage all", ".endc"]
     where = run.deck("blocks", stimulus(vdd, BLK_STOP, data=False, clock=False), {"tstop": BLK_STOP},
@@ -306,9 +328,11 @@ def slicer_and_pd(run):
     t, waves = columns(where / "blocks.dat", len(probes))
     wave_of = dict(zip(probes, waves))
 
-    def decisions(name):
-        """The instance's decision (0/1) in cycles 1..BLK_CYCLES, read BLK_READ after each edge."""
-        return [int(np.interp(edges[n] + BLK_READ, t, wave_of[f"v(q{name})"]) > half) for n in range(1, BLK_CYCLES + 1)]
+    def decisions(name, probe=None, late=0.0):
+        """The instance's decision (0/1) in cycles 1..BLK_CYCLES, read BLK_READ after each edge (plus
+        `late`: an odd slicer decides T/2 after the ck edge)."""
+        wave = wave_of[probe or f"v(q{name})"]
+        return [int(np.interp(edges[n] + late + BLK_READ, t, wave) > half) for n in range(1, BLK_CYCLES + 1)]
 
     def flip(sequence, before, what):
         """Index i of the one change of a 0/1 sweep from `before` (the point between i-1 and i)."""
@@ -327,8 +351,17 @@ def slicer_and_pd(run):
     down = [d for k in range(OFS_INST) for d in decisions(f"ofd{k}")]
     trip_up = OFS_LO + OFS_STEP * (flip(up, 0, "offset rising") - 0.5)
     trip_down = -(OFS_LO + OFS_STEP * (flip(down, 1, "offset falling") - 0.5))
-    figures["slicer_offset_v"] = (trip_up + trip_down) / 2
+    figures["slicer_offset_ideal_v"] = (trip_up + trip_down) / 2
     figures["slicer_hysteresis_v"] = trip_up - trip_down
+    # through rx_pad: each slicer's trip points; the model takes the one further from vref
+    for side, late in (("e", 0.0), ("o", T / 2)):
+        up = [d for k in range(PAD_INST) for d in decisions(None, f"v(xpu{k}.q{side})", late)]
+        down = [d for k in range(PAD_INST) for d in decisions(None, f"v(xpd{k}.q{side})", late)]
+        trip_up = PAD_LO + PAD_STEP * (flip(up, 0, f"pad offset rising ({side})") - 0.5)
+        trip_down = -(PAD_LO + PAD_STEP * (flip(down, 1, f"pad offset falling ({side})") - 0.5))
+        figures[f"slicer_offset_pad_{side}_v"] = (trip_up + trip_down) / 2
+        figures[f"slicer_hysteresis_pad_{side}_v"] = trip_up - trip_down
+    figures["slicer_offset_v"] = max(figures["slicer_offset_pad_e_v"], figures["slicer_offset_pad_o_v"], key=abs)
     # clk->q: each read cycle's edge to q's vdd/2 crossing (rising after +od, falling after -od);
     # a cycle in which q does not change counts as unresolved (infinite)
     clkq = []
@@ -367,6 +400,16 @@ def slicer_and_pd(run):
     kicks = {name: float(np.ptp(wave_of[f"v(xk{name}.pad)"][late_part])) for name in KICK_LEVELS}
     figures["slicer_kickback"] = kicks
     figures["slicer_kickback_v"] = max(kicks.values())
+    # at din when the other (odd) slicer samples: ckb's rising vdd/2 crossings from the third read cycle,
+    # din from its DC level (the source's) and din - vrs (what the sampling slicer sees)
+    instants = crossings(t, wave_of["v(ckb)"], half, +1)
+    instants = instants[instants > edges[3] - 0.5e-9]
+    other, other_diff = {}, {}
+    for name, level in zip(KICK_LEVELS, (0.1, half + 10e-3, vdd - 0.1)):
+        din = np.interp(instants, t, wave_of[f"v(xq{name}.in)"])
+        vrs = np.interp(instants, t, wave_of[f"v(xq{name}.vrs)"])
+        other[name], other_diff[name] = float(np.max(np.abs(din - level))), float(np.max(np.abs(din - vrs)))
+    figures["slicer_kick_other"], figures["slicer_kick_other_diff"] = other, other_diff
     return figures
 
 
@@ -452,8 +495,12 @@ def measure_blocks(run):
     for name, value in ring.items():
         print(f"{name} = {value:.4f}")
     print(f"slicer_aperture_ps = {blocks['slicer_aperture_s'] * 1e12:.2f}")
-    print(f"slicer_offset_mv = {blocks['slicer_offset_v'] * 1e3:.3f}")
+    print(f"slicer_offset_ideal_mv = {blocks['slicer_offset_ideal_v'] * 1e3:.3f}")
     print(f"slicer_hysteresis_mv = {blocks['slicer_hysteresis_v'] * 1e3:.3f}")
+    for side in ("e", "o"):
+        print(f"slicer_offset_pad_{side}_mv = {blocks[f'slicer_offset_pad_{side}_v'] * 1e3:.3f}")
+        print(f"slicer_hysteresis_pad_{side}_mv = {blocks[f'slicer_hysteresis_pad_{side}_v'] * 1e3:.3f}")
+    print(f"slicer_offset_mv = {blocks['slicer_offset_v'] * 1e3:.3f}")      # the model's: through rx_pad, the worse slicer
     for name, value in blocks["slicer_clkq"].items():
         print(f"slicer_clkq_{name}_ps = {value * 1e12:.1f}")
     worst_clkq = max(blocks["slicer_clkq"].values())
@@ -470,6 +517,11 @@ def measure_blocks(run):
     for name, value in blocks["slicer_kickback"].items():
         print(f"slicer_kickback_{name}_mv = {value * 1e3:.2f}")
     print(f"slicer_kickback_mv = {blocks['slicer_kickback_v'] * 1e3:.2f}")
+    for name in KICK_LEVELS:
+        print(f"slicer_kick_other_{name}_mv = {blocks['slicer_kick_other'][name] * 1e3:.2f}")
+        print(f"slicer_kick_other_diff_{name}_mv = {blocks['slicer_kick_other_diff'][name] * 1e3:.2f}")
+    print(f"slicer_kick_other_mv = {max(blocks['slicer_kick_other'].values()) * 1e3:.2f}")
+    print(f"slicer_kick_other_diff_mv = {max(blocks['slicer_kick_other_diff'].values()) * 1e3:.2f}")
     print(f"pd_offset_ps = {blocks['pd_offset_s'] * 1e12:.3f}")
     for name, value in wdiv.items():                 # printed only: no model key reads them
         print(f"{name} = {value:.2f}")

@@ -1,8 +1,9 @@
-b_slicer: slicer clk->q, offset and hysteresis, aperture, kickback at the pad, supply current
+b_slicer: slicer clk->q, offset and hysteresis, aperture, kickback at the pad, offset through the pad, supply current
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/rx_pad.spice
 .include ../spice/slicer.spice
+.include ../spice/vref_path.spice
 *
 * Clocks: 1 GHz CMOS, 50 % duty, 30 ps edges. ck's rising edge crosses vdd/2 at t0 + n ns,
 * t0 = 1.015 ns; ckb is its complement from 0.5 ns on (both start low: all slicers in reset at the
@@ -56,7 +57,8 @@ Xsd   rd vr2 ck qd qdb vdd 0 slicer
 .meas tran hyst_mv     param='vtrip_up_mv - vtrip_dn_mv'
 *
 * 3) Aperture, swept in time: in cycle n (clock edge at t0 + n ns) the input steps at
-*    tau_n = -30 ps + 3 ps*n relative to the clock's mid crossing (30 ps linear edge), and returns
+*    tau_n = -30 ps + 3 ps*n relative to the clock's mid crossing (30 ps linear edge; to +192 ps by
+*    the run's end, wide enough for the flip at ss, 1.71 V, -40 C), and returns
 *    400 ps after the edge (evaluation is over). The decision flips once along the sweep; reference: an ideal
 *    vdd/2 source, so the figure is the slicer's window and not its reference's kickback.
 *    fr / ff: full-swing rising / falling steps (0.1 <-> vdd-0.1): flip points t_r, t_f;
@@ -89,9 +91,11 @@ Xaw9  aw9 vri ck qw9 qw9b vdd 0 slicer
 .meas tran aperture_w_ps  param='t90_ps - t10_ps'
 *
 * 4) Kickback at the pad: a 50 ohm source holds the pad at a DC level; rx_pad (200 fF) and two
-*    slicers (even on ck, odd on ckb, as in the lane) on in; own vref divider each.
+*    slicers (even on ck, odd on ckb, as in the lane) on in, their inm on vrs through vref_path from
+*    an own vref divider each (as spice/lane.spice wires them).
 *    Levels: 0.1 V, vref + 10 mV, vdd - 0.1 V. Figures: largest excursion from the DC level and
-*    peak-to-peak at the pad (and peak-to-peak at in and at the vref node).
+*    peak-to-peak at the pad (and peak-to-peak at in, at the vref node, and of in - vrs, the
+*    differential part the slicers see).
 .subckt kbcell ck ckb vdd lvl=0.9
 Vs   src 0 {lvl}
 Rs   src pad 50
@@ -99,8 +103,9 @@ Xp   pad in vdd 0 rx_pad
 Rk1  vdd vr 10k
 Rk2  vr 0 10k
 Ck   vr 0 2p
-Xe   in vr ck  qe qeb vdd 0 slicer
-Xo   in vr ckb qo qob vdd 0 slicer
+Xvp  vr vrs vdd 0 vref_path
+Xe   in vrs ck  qe qeb vdd 0 slicer
+Xo   in vrs ckb qo qob vdd 0 slicer
 .ends kbcell
 Xk1  ck ckb vdd kbcell lvl=0.1
 Xk2  ck ckb vdd kbcell lvl={vdd/2+10m}
@@ -110,6 +115,7 @@ Xk3  ck ckb vdd kbcell lvl={vdd-0.1}
 .meas tran kph pp v(xk3.pad) from=4n to=8n
 .meas tran kim pp v(xk2.in)  from=4n to=8n
 .meas tran kvr pp v(xk2.vr)  from=4n to=8n
+.meas tran kdf pp par('v(xk2.in) - v(xk2.vrs)') from=4n to=8n
 .meas tran kminl min v(xk1.pad) from=4n to=8n
 .meas tran kmaxl max v(xk1.pad) from=4n to=8n
 .meas tran kminm min v(xk2.pad) from=4n to=8n
@@ -125,10 +131,41 @@ Xk3  ck ckb vdd kbcell lvl={vdd-0.1}
 .meas tran kick_pad_hi_mv  param='kph*1e3'
 .meas tran kick_in_mid_mv  param='kim*1e3'
 .meas tran kick_vref_mv    param='kvr*1e3'
+.meas tran kick_diff_mid_mv param='kdf*1e3'
+*
+* 5) Offset through the pad, both slicers firing: the pad ramps 0.5 mV a cycle through vdd/2 behind
+*    50 ohm, up in Xou and down in Xod; rx_pad, vref_path from an own divider, even (ck) and odd
+*    (ckb) slicers as in the lane. The even slicer samples the ramp at t0 + n ns, the odd one at
+*    t0 + n ns - 0.5 ns; each one's first changed decision gives its trip point (midway).
+.subckt ofcell ck ckb vdd dir=1
+Bs   src 0 V = {vdd/2} + dir*(-20m + 0.5m*(time - 1.015n)*1e9)
+Rs   src pad 50
+Xp   pad in vdd 0 rx_pad
+Rk1  vdd vr 10k
+Rk2  vr 0 10k
+Ck   vr 0 2p
+Xvp  vr vrs vdd 0 vref_path
+Xe   in vrs ck  qe qeb vdd 0 slicer
+Xo   in vrs ckb qo qob vdd 0 slicer
+.ends ofcell
+Xou  ck ckb vdd ofcell dir=1
+Xod  ck ckb vdd ofcell dir=-1
+.meas tran tpeu when v(xou.qe)={vdd/2} rise=1 td=2n
+.meas tran tpou when v(xou.qo)={vdd/2} rise=1 td=2n
+.meas tran tped when v(xod.qe)={vdd/2} fall=1 td=2n
+.meas tran tpod when v(xod.qo)={vdd/2} fall=1 td=2n
+.meas tran pad_trip_up_e_mv param='-20 + 0.5*(floor((tpeu-t0)*1e9) - 0.5)'
+.meas tran pad_trip_dn_e_mv param='20 - 0.5*(floor((tped-t0)*1e9) - 0.5)'
+.meas tran pad_trip_up_o_mv param='-20 + 0.5*(floor((tpou-t0+0.5n)*1e9) - 1)'
+.meas tran pad_trip_dn_o_mv param='20 - 0.5*(floor((tpod-t0+0.5n)*1e9) - 1)'
+.meas tran pad_offset_e_mv param='(pad_trip_up_e_mv + pad_trip_dn_e_mv)/2'
+.meas tran pad_offset_o_mv param='(pad_trip_up_o_mv + pad_trip_dn_o_mv)/2'
 *
 .ic v(q10)=0 v(q10b)={vdd} v(q400)=0 v(q400b)={vdd} v(qu)=0 v(qub)={vdd} v(qd)={vdd} v(qdb)=0
 + v(qfr)=0 v(qfrb)={vdd} v(qff)=0 v(qffb)={vdd} v(qw1)=0 v(qw1b)={vdd} v(qw9)=0 v(qw9b)={vdd}
 + v(xk1.qe)=0 v(xk1.qeb)={vdd} v(xk1.qo)=0 v(xk1.qob)={vdd} v(xk2.qe)=0 v(xk2.qeb)={vdd}
 + v(xk2.qo)=0 v(xk2.qob)={vdd} v(xk3.qe)=0 v(xk3.qeb)={vdd} v(xk3.qo)=0 v(xk3.qob)={vdd}
-.tran 5p 53n
++ v(xou.qe)=0 v(xou.qeb)={vdd} v(xou.qo)=0 v(xou.qob)={vdd} v(xod.qe)={vdd} v(xod.qeb)=0
++ v(xod.qo)={vdd} v(xod.qob)=0
+.tran 5p 75n
 .end

@@ -4,7 +4,8 @@
 *
 * Data:   pad -> rx_pad -> din -> slicer E (clocked by ck) -> demux14 E (shift on ck,  load on clk4b)
 *                              -> slicer O (clocked by ckb) -> demux14 O (shift on ckb, load on clk4)
-*         vref (mid-supply, from the bench's divider) is the slicers' reference.
+*         vref (mid-supply, from the bench's divider) -> vref_path (rx_pad's series path) -> vrs,
+*         the slicers' inm: both inputs see the same source, so kickback is common mode.
 * Clock:  forwarded clock pads -> rx_pad x2 -> clk_rx -> cml_dcell x4 (vctl from bias_dac, code b6..b0)
 *         taps t0..t3 -> pi_ring (64 nodes) -> pi_mux (code s5..s0) -> cml2cmos -> ck, ckb
 *         dll_pd compares the line input (l0) with the inverted output of stage 3 (t3n/t3p) -> late
@@ -63,8 +64,9 @@ xmux
 xc2c  mxp mxn ck ckb vdd_c2c vss cml2cmos
 * data path; clk250_lane is clk4
 xpad  pad din vdd_pad vss rx_pad
-xse   din vref ck  qe qeb vdd_slc vss slicer
-xso   din vref ckb qo qob vdd_slc vss slicer
+xvrp  vref vrs vdd_pad vss vref_path
+xse   din vrs ck  qe qeb vdd_slc vss slicer
+xso   din vrs ckb qo qob vdd_slc vss slicer
 xde   qe ck  clk4b q1 q3 q5 q7 vdd_dmx vss demux14
 xdo   qo ckb clk250_lane q0 q2 q4 q6 vdd_dmx vss demux14
 xdiv  ck ckb rstb clk250_lane clk4b vdd_dmx vss clk_div
