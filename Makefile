@@ -11,13 +11,14 @@
 #   make channel   regenerate channel/pkg_trace.spice from channel/fit.py (and its plot)
 #   make lane-patterns  the lane at ss with four other PRBS7 and aggressor patterns (doc/lane-patterns.md)
 #   make crossed   every block bench once at the crossed corners of benches/crossed.toml (outside CI)
+#   make crossed-lane  the lane bench, trained, at ss 1.71 V -40 C and ff 1.71 V 105 C (doc/crossed-lane.md)
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 SIGNOFF ?= signoff
 LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt
 
-.PHONY: lane test channel generated-check pytest signoff pending clean lane-patterns crossed
+.PHONY: lane test channel generated-check pytest signoff pending clean lane-patterns crossed crossed-lane
 
 lane: layout
 	@mkdir -p build
@@ -79,6 +80,19 @@ BLOCK_BENCHES := $(shell sed -n 's/^name = "\(b_[a-z0-9]*\)"/\1/p' benches/cross
 crossed:
 	@mkdir -p build
 	$(SIGNOFF) sim benches/crossed.toml $(BLOCK_BENCHES) -j 4 --out build/crossed | tee build/crossed.txt
+
+# Design review R11: the lane bench (blocks, model, training, the whole lane at the trained codes) at
+# the two crossings where it stopped, the locked corner's process and passives with the supply and
+# temperature set by --at (benches/crossed.toml's ss_cold_lv and ff_hot_lv); one after the other, each
+# on two threads. A run that fails is recorded as failed; doc/crossed-lane.md is written from the runs.
+CROSSED_LANE := ss_cold_lv:ss:1.71:-40 ff_hot_lv:ff:1.71:105
+crossed-lane: layout
+	@rm -rf build/crossed-lane; mkdir -p build/crossed-lane
+	@for c in $(CROSSED_LANE); do IFS=: read name corner vdd temp <<< "$$c"; \
+	  echo "lane at $$name: $$corner, $$vdd V, $$temp C"; \
+	  $(SIGNOFF) sim signoff/lane.toml lane --corner $$corner --at vdd=$$vdd --at temp=$$temp \
+	    --out build/crossed-lane/$$name > build/crossed-lane/$$name.log 2>&1 || true; done
+	$(PYTHON) benches/crossed_lane.py build/crossed-lane > doc/crossed-lane.md
 
 clean:
 	rm -rf build
