@@ -230,7 +230,7 @@ AP_TAU0, AP_DTAU, AP_INST = -15e-12, 3e-12, 9      # aperture: step times -15 ..
 AP_EDGE = 30e-12                  # the steps' linear edge (slicer bench: tre = 30 ps)
 AP_RETURN = 0.4e-9                # the input returns 400 ps after the edge (evaluation over)
 OFS_LO, OFS_STEP, OFS_INST = -6e-3, 0.5e-3, 3      # offset: levels -6 .. +5.5 mV about vdd/2 (hysteresis 5 mV at ff)
-PAD_LO, PAD_STEP, PAD_INST = -12e-3, 0.5e-3, 6     # offset through rx_pad: pad levels -12 .. +11.5 mV about vdd/2
+PAD_LO, PAD_STEP, PAD_INST = -10e-3, 1e-3, 3       # offset through rx_pad: pad levels -10 .. +13 mV about vdd/2
 CLKQ_OD = [2e-3, 5e-3, 10e-3, 20e-3, 400e-3]      # overdrives of the clk->q instances, and full swing:
                                                   # vdd/2 - 0.1 V, the pad's range (0.1 .. vdd - 0.1 V)
 CLKQ_BUDGET = 200e-12             # architecture, "Blocks and ports", slicer: clk->q <= 200 ps (printed against it)
@@ -401,14 +401,16 @@ def slicer_and_pd(run):
     figures["slicer_kickback"] = kicks
     figures["slicer_kickback_v"] = max(kicks.values())
     # at din when the other (odd) slicer samples: ckb's rising vdd/2 crossings from the third read cycle,
-    # din from its DC level (the source's) and din - vrs (what the sampling slicer sees)
+    # din from its DC level (the source's), and din - vrs (what the sampling slicer sees) from its DC
+    # value (vrs sits at the divider's vdd/2)
     instants = crossings(t, wave_of["v(ckb)"], half, +1)
     instants = instants[instants > edges[3] - 0.5e-9]
     other, other_diff = {}, {}
     for name, level in zip(KICK_LEVELS, (0.1, half + 10e-3, vdd - 0.1)):
         din = np.interp(instants, t, wave_of[f"v(xq{name}.in)"])
         vrs = np.interp(instants, t, wave_of[f"v(xq{name}.vrs)"])
-        other[name], other_diff[name] = float(np.max(np.abs(din - level))), float(np.max(np.abs(din - vrs)))
+        other[name] = float(np.max(np.abs(din - level)))
+        other_diff[name] = float(np.max(np.abs(din - vrs - (level - half))))
     figures["slicer_kick_other"], figures["slicer_kick_other_diff"] = other, other_diff
     return figures
 
