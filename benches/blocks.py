@@ -341,6 +341,15 @@ def slicer_and_pd(run):
             raise SimulationFailed(f"blocks: the {what} sweep did not flip once from {before} (read {sequence})")
         return changes[0]
 
+    def first_flips(sequence, before, what):
+        """Index of the first and the last change of a 0/1 sweep from `before` that ends changed. Behind
+        rx_pad a decision moves the next ones' threshold (kickback through the pad), so near the trip
+        point the decisions may toggle for a few levels; that span is printed."""
+        changes = [i for i in range(1, len(sequence)) if sequence[i] != sequence[i - 1]]
+        if sequence[0] != before or not changes or sequence[-1] == before:
+            raise SimulationFailed(f"blocks: the {what} sweep did not flip from {before} (read {sequence})")
+        return changes[0], changes[-1]
+
     figures = {}
     rise = [d for k in range(AP_INST) for d in decisions(f"apr{k}")]
     fall = [d for k in range(AP_INST) for d in decisions(f"apf{k}")]
@@ -353,14 +362,18 @@ def slicer_and_pd(run):
     trip_down = -(OFS_LO + OFS_STEP * (flip(down, 1, "offset falling") - 0.5))
     figures["slicer_offset_ideal_v"] = (trip_up + trip_down) / 2
     figures["slicer_hysteresis_v"] = trip_up - trip_down
-    # through rx_pad: each slicer's trip points; the model takes the one further from vref
+    # through rx_pad: each slicer's trip points (the first change of each sweep); the model takes the
+    # one further from vref
     for side, late in (("e", 0.0), ("o", T / 2)):
         up = [d for k in range(PAD_INST) for d in decisions(None, f"v(xpu{k}.q{side})", late)]
         down = [d for k in range(PAD_INST) for d in decisions(None, f"v(xpd{k}.q{side})", late)]
-        trip_up = PAD_LO + PAD_STEP * (flip(up, 0, f"pad offset rising ({side})") - 0.5)
-        trip_down = -(PAD_LO + PAD_STEP * (flip(down, 1, f"pad offset falling ({side})") - 0.5))
+        (up_first, up_last), (down_first, down_last) = (first_flips(up, 0, f"pad offset rising ({side})"),
+                                                         first_flips(down, 1, f"pad offset falling ({side})"))
+        trip_up = PAD_LO + PAD_STEP * (up_first - 0.5)
+        trip_down = -(PAD_LO + PAD_STEP * (down_first - 0.5))
         figures[f"slicer_offset_pad_{side}_v"] = (trip_up + trip_down) / 2
         figures[f"slicer_hysteresis_pad_{side}_v"] = trip_up - trip_down
+        figures[f"slicer_toggle_span_pad_{side}_v"] = PAD_STEP * max(up_last - up_first, down_last - down_first)
     figures["slicer_offset_v"] = max(figures["slicer_offset_pad_e_v"], figures["slicer_offset_pad_o_v"], key=abs)
     # clk->q: each read cycle's edge to q's vdd/2 crossing (rising after +od, falling after -od);
     # a cycle in which q does not change counts as unresolved (infinite)
@@ -502,6 +515,7 @@ def measure_blocks(run):
     for side in ("e", "o"):
         print(f"slicer_offset_pad_{side}_mv = {blocks[f'slicer_offset_pad_{side}_v'] * 1e3:.3f}")
         print(f"slicer_hysteresis_pad_{side}_mv = {blocks[f'slicer_hysteresis_pad_{side}_v'] * 1e3:.3f}")
+        print(f"slicer_toggle_span_pad_{side}_mv = {blocks[f'slicer_toggle_span_pad_{side}_v'] * 1e3:.3f}")
     print(f"slicer_offset_mv = {blocks['slicer_offset_v'] * 1e3:.3f}")      # the model's: through rx_pad, the worse slicer
     for name, value in blocks["slicer_clkq"].items():
         print(f"slicer_clkq_{name}_ps = {value * 1e12:.1f}")
@@ -523,7 +537,9 @@ def measure_blocks(run):
         print(f"slicer_kick_other_{name}_mv = {blocks['slicer_kick_other'][name] * 1e3:.2f}")
         print(f"slicer_kick_other_diff_{name}_mv = {blocks['slicer_kick_other_diff'][name] * 1e3:.2f}")
     print(f"slicer_kick_other_mv = {max(blocks['slicer_kick_other'].values()) * 1e3:.2f}")
-    print(f"slicer_kick_other_diff_mv = {max(blocks['slicer_kick_other_diff'].values()) * 1e3:.2f}")
+    # the differential part at vref + 10 mV, where it can move a decision (at 0.1 V and vdd - 0.1 V the
+    # reset of the deciding slicer's one discharged side shows, against an input 0.8 V from vref)
+    print(f"slicer_kick_other_diff_mv = {blocks['slicer_kick_other_diff']['mid'] * 1e3:.2f}")
     print(f"pd_offset_ps = {blocks['pd_offset_s'] * 1e12:.3f}")
     for name, value in wdiv.items():                 # printed only: no model key reads them
         print(f"{name} = {value:.2f}")
