@@ -1,12 +1,13 @@
 * slicer: StrongARM latch with an output latch (inp, inm, clk in; q, qb out; vdd, vss)
 * On clk rising, q = 1 when inp > inm; while clk is low the StrongARM is precharged and the keeper
 * holds q and qb. The inputs sit at vdd/2, where a standard-Vt pair barely conducts at ss, 1.71 V,
-* -40 C, so the pair, the tail and the latch nmos are low-Vt.
+* -40 C, so the pair and the latch nmos are low-Vt. The tail stays standard-Vt: with it low-Vt too,
+* the lane's operating point at ff did not converge.
 * junction geometry: spice/README.md
 .subckt slicer inp inm clk q qb vdd vss
 
 * clocked tail
-XMt   tail clk vss vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ wide: short integration window
+XMt   tail clk vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ wide: short integration window
 
 * input pair
 XMip  dp   inp  tail vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32  $ W*L 2.4 um2: offset; L 0.2: clk->q
