@@ -9,6 +9,9 @@ ns and Newton iterations per point; `finish` prints bench_cpu_s (the bench's ngs
 Icarus runs). LANE_PRBS7_START and LANE_AGGRESSOR_SEED set the victim's PRBS7 start state and the
 aggressor's PRBS9 seed (defaults 0x7F and 0x0AB).
 
+The forwarded clock starts from its crossing level (clock_from_mid): both pads at vdd/2 in the
+operating point, then the clock.
+
 Design-only switch, never set by sign-off: LANE_BEH="all" (or a list of block names) runs the decks
 with the behavioural views of spice/beh/ in place of those transistor blocks and prints
 behavioural_blocks = N.
@@ -39,6 +42,9 @@ SETTLE = 5e-9                     # start of the eye, ck phase and energy window
                                   # its operating point, the channel fills in 1 ns, the divider's reset
                                   # ends at 3.05 ns and the ck phase is within 6 ps of its value at 8 ns
                                   # by 5 ns (run base_tt); the bits are read from FIRST_LOAD on
+CK_READ = 14e-9                   # ring and ck phases are read from here on, 8.5 tau of tap_dcb after the
+                                  # forwarded clock starts: its operating point leaves the taps at the line's
+                                  # DC gain times its offsets (~0.45 V), which must decay below 0.1 mV
 PARTS = ["channel/pkg_trace.spice", "benches/parts/tx_drv.spice", "benches/parts/vref_div.spice",
          "benches/lane_far_data.cir", "benches/lane_far_clock.cir", "spice/lane.spice"]
 
@@ -92,6 +98,22 @@ def code_sources(prefix, width, codes, vdd, hold, start=0.0):
                    for b in range(width))
 
 
+def clock_from_mid(name, node, vdd, tstop, edge, start, invert=False):
+    """A 1 GHz square wave 0..vdd, `edge` long linear edges, that holds the crossing level vdd/2 until
+    its first edge, a rise (a fall if invert) crossing at start + edge/2, and toggles every UI after.
+    A deck whose clock pads start at the crossing level has no pad at a rail in its operating point
+    (design review D1). The line's DC gain still carries its own offsets to the taps there (about
+    0.45 V), which tap_dcb's capacitors hold until they settle: ring and ck phases are read from
+    CK_READ on."""
+    mid, level = vdd / 2, (0 if invert else 1)
+    points, t = [(0.0, mid), (start + edge / 2, mid), (start + edge, level * vdd)], start
+    while t + UI < tstop + T:
+        t += UI
+        points += [(t, level * vdd), (t + edge, (1 - level) * vdd)]
+        level = 1 - level
+    return f"v{name} {node} 0 pwl({' '.join(f'{a:.6g} {b:.4g}' for a, b in points)})\n"
+
+
 def stimulus(vdd, tstop, data=True, clock=True, dac=None, pi=None):
     """stim.spice: the far-end drivers' inputs for the far ends the deck has (data: victim PRBS7 and
     aggressor PRBS9; clock: the forwarded clock and the divider reset), and fixed codes if given."""
@@ -100,8 +122,9 @@ def stimulus(vdd, tstop, data=True, clock=True, dac=None, pi=None):
     if data:
         text += pwl("txd", "txd_i", prbs7(nbits), vdd) + pwl("txa", "txa_i", prbs9(nbits), vdd)
     if clock:
-        wave = [1 - (k % 2) for k in range(nbits)]          # rising edge at every even bit boundary
-        text += pwl("txc", "txc_i", wave, vdd) + pwl("txcb", "txcb_i", [1 - c for c in wave], vdd)
+        # rising edge at every even bit boundary, the first at T0 - T = 0, from the crossing level
+        text += clock_from_mid("txc", "txc_i", vdd, tstop, EDGE, T0 - T)
+        text += clock_from_mid("txcb", "txcb_i", vdd, tstop, EDGE, T0 - T, invert=True)
         text += f"vrstb rstb 0 pwl(0 0 3n 0 3.05n {vdd})\n"
     if dac is not None:
         text += code_sources("b", 7, [dac], vdd, tstop)

@@ -25,7 +25,7 @@ import sys
 
 import numpy as np
 
-from deck import (ROOT, SETTLE, T, T0, UI, Run, SimulationFailed, circular_spread, columns, crossings, finish,
+from deck import (CK_READ, ROOT, SETTLE, T, T0, UI, Run, SimulationFailed, circular_spread, columns, crossings, finish,
                   prbs7, show, stimulus)
 from blocks import eye, measure_blocks, write_measure
 
@@ -102,10 +102,10 @@ def whole_lane(run, dac, pi):
     # for the model comparison: din's crossings at vref, and ck's and ckb's rising vdd/2 crossings at
     # the slicers as phases (mean, mod T) on the far-end bit grid, as the clock deck reads them
     lane = {"din_crossings_s": din_crossings}
-    for name, wave in (("ck", ck), ("ckb", ckb)):
-        rises = crossings(t[t > SETTLE], wave[t > SETTLE], run.vdd / 2, +1)
+    for name, wave in (("ck", ck), ("ckb", ckb)):          # from CK_READ: tap_dcb settled
+        rises = crossings(t[t > CK_READ], wave[t > CK_READ], run.vdd / 2, +1)
         if len(rises) < 2:
-            raise SimulationFailed(f"full: {name} has no rising edges after {SETTLE * 1e9:g} ns")
+            raise SimulationFailed(f"full: {name} has no rising edges after {CK_READ * 1e9:g} ns")
         lane[f"{name}_phase_s"] = float(circular_spread(rises - T0, T)[1])
     figures["ck_phase_ps"] = lane["ck_phase_s"] % UI * 1e12
     if not iavg:
@@ -191,8 +191,8 @@ def capture_margins(t, vdd, ck, ckb, qe, qo, clk4, clk4b):
     change, to be held against the flop's hold window, from the demux bench) and must have changed
     before the next edge (setup). Load: the time from the last shift edge to the load edge, and from
     the load edge to the next shift edge (E loads on clk4b between ck edges, O on clk4 between ckb
-    edges)."""
-    keep = t > SETTLE
+    edges). Read from CK_READ on (tap_dcb settled)."""
+    keep = t > CK_READ
     out = {}
     for name, clock, q in (("e", ck, qe), ("o", ckb, qo)):
         edges = crossings(t[keep], clock[keep], vdd / 2, +1)
