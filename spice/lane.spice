@@ -6,7 +6,7 @@
 *                              -> slicer O (clocked by ckb) -> demux14 O (shift on ckb, load on clk4)
 *         vref (mid-supply, from the bench's divider) is the slicers' reference.
 * Clock:  forwarded clock pads -> rx_pad x2 -> clk_rx -> cml_dcell x4 (vctl from bias_dac, code b6..b0)
-*         taps t0..t3 -> pi_ring (64 nodes) -> pi_mux (code s5..s0) -> cml2cmos -> ck, ckb
+*         taps t0..t3 -> tap_dcb -> pi_ring (64 nodes) -> pi_mux (code s5..s0) -> cml2cmos -> ck, ckb
 *         dll_pd compares the line input (l0) with the inverted output of stage 3 (t3n/t3p) -> late
 *         bias_gen makes vbn for clk_rx, the delay cells and the ring buffers.
 *
@@ -41,7 +41,9 @@ xd3   t2p t2n t3p t3n vctl vbn vdd vss cml_dcell
 * the phase detector sees the line input and the inverted output of stage 3 (T/2 at lock)
 xpd   l0p l0n t3n t3p late vdd vss dll_pd
 xdac  b0 b1 b2 b3 b4 b5 b6 vctl vdd vss bias_dac
-xring t0p t0n t1p t1n t2p t2n t3p t3n
+* the ring buffers take the taps through a DC block: the taps' offsets stay out of the ring (R5)
+xdcb  l0p l0n t0p t0n t1p t1n t2p t2n t3p t3n g0p g0n g1p g1n g2p g2n g3p g3n vss tap_dcb
+xring g0p g0n g1p g1n g2p g2n g3p g3n
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23
 + n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47
 + n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
