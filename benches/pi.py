@@ -7,9 +7,10 @@
 
 One ngspice deck (benches/pi.py writes it), one circuit instance, so one mismatch sample throughout:
 the clock path from the forwarded-clock pads to ck and ckb (rx_pad x2, clk_rx, four cml_dcell, dll_pd,
-bias_dac, bias_gen, pi_ring, pi_mux, cml2cmos with the architecture's 40 fF on ck and ckb), the pads
-driven by an ideal 1 GHz differential clock with the channel's edges. Its control section runs three
-parts in turn, each a transient from the operating point of its DAC code:
+bias_dac, bias_gen, tap_dcb, pi_ring, pi_mux, cml2cmos with the architecture's 40 fF on ck and ckb), the
+pads driven by an ideal 1 GHz differential clock with the channel's edges, which starts from the
+crossing level (both pads at vdd/2 in the operating point, none at a rail). Its control section runs
+three parts in turn, each a transient from the operating point of its DAC code:
 
   1. curve: DAC codes 24, 56, 88, 120, the half-period delay of the line (input l0 to stage-3
      output t3, rising zero crossings) read in the last ns of each; the preset code is where the
@@ -24,7 +25,8 @@ parts in turn, each a transient from the operating point of its DAC code:
      states the locked loop takes);
   3. sweep: PI code FIRST (4) until SWEEP_T0 + HOLD, then the codes after it round the circle, each
      for HOLD; a code's ck rise is the last one from READ_FROM after its select bits change to the
-     next change (a window longer than T, so there is one).
+     next change (a window longer than T, so there is one). Taps, ring and buffer inputs are read
+     in one period from TAP_READ, in the first hold, once tap_dcb has settled (deck.py's CK_READ).
 
 Each transient holds vctl at the DAC's own operating-point voltage of that code (this instance's DAC)
 through a 50 ohm switch for the first CLAMP_END: when the delay cells start switching from rest their
@@ -38,19 +40,25 @@ Figures (LSB = T/64 = 15.625 ps; the 64 steps of the circle, 63 -> 0 included):
                      and its offset the mean (best fit); inl_ep_lsb: end-point line through codes 0, 63
   monotonic          1 if every step is positive
   tap_msq_ps2        mean square of the eight tap phase errors (t0p t1p t2p t3p t0n t1n t2n t3n against
-                     k*T/8), their common offset removed, read at the sweep's code in the last ns of
-                     its track transient, the mux at code FIRST (no driven ring node carries its buses)
+                     k*T/8), their common offset removed, read at the sweep's code from TAP_READ, the
+                     mux at code FIRST (no driven ring node carries its buses)
   ring_msq_ps2       the same for the eight driven ring nodes (n8 n16 .. n56, n0)
   ring_node_dnl_lsb  the ring's own step DNL over its 64 nodes (node-to-complement crossings), read there
   settle_ps          largest move of the ck phase between the last two ck rises read in a hold
   lock_half_error_ps line input rise to stage-3 rise, less T/2, at the sweep's code (the phase
                      detector compares the input's rise with stage 3's fall, so this holds the line's
                      duty error besides the detector's offset)
-  lock_span_error_ps t0p to t3p (three stages) times 4/3, less T/2: the rising edges' span of the line
+  lock_span_error_ps the DLL's residual under mismatch: t0p to t3p (three stages) times 4/3, less
+                     T/2, the rising edges' span of the line
   tap_duty_error_max_ps  the largest |fall - rise - T/2| of the four differential taps
-  ring_floor_ratio, ring_duty_ratio  model/ring.py for the drawn ring (its extracted node capacitance
+  tap_dc_max_mv      the largest differential DC (mean over the read period) of the four taps
+  buffer_input_dc_max_mv  the same at the ring buffers' inputs g0..g3, after tap_dcb: what is left of
+                     the taps' offsets and of the blocking capacitors' settling
+  ring_floor_ratio, ring_offset_ratio  model/ring.py for the drawn ring (its extracted node capacitance
                      from the netlist signoff gives) with ideal buffers: the tap-to-ring sigma ratio
-                     for stage delay errors (design review F4's floor) and for stage duty errors
+                     for stage delay errors (design review F4's floor) and for the taps' DC offsets
+  ring_model_ratio_open, ring_model_ratio_blocked  model/ring.py's sigma ratio for the drawn ring with
+                     the error sizes of MODEL below, without and with the DC block
 and the preset, the walk, the code swept, ring swing, and CPU.
 """
 
@@ -62,24 +70,36 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import deck as D  # noqa: E402  (deck runner, stimulus and crossing helpers)
-from model.ring import duty_ratio, floor_ratio  # noqa: E402
+sys.path.insert(0, str(D.ROOT))
+from model.ring import floor_ratio, offset_ratio, sigma_ratio  # noqa: E402
 
 T, LSB, T0 = D.T, D.LSB, D.T0
 CURVE_CODES = [24, 56, 88, 120]   # about every lock at tt, ss and ff with mismatch lies between them
 TSTEP = os.environ.get("PI_TSTEP", "10p")   # design only: the transients' largest step
-CK_START = 0.2e-9                 # the pads' clock starts here (the phases are read against the line input)
+CK_START = 0.2e-9                 # the pads' clock starts here, from the crossing level (pad_clock)
+PAD_EDGE = 130e-12                # the pad clock's edges (the channel's)
 STEP_STOP = 4e-9                  # one curve or track transient; read in its last ns
 CLAMP_END = 2.5e-9                # vctl switch opens here (every transient)
 WALK_MAX = 11                     # track steps at most after the first (a walk that finds no pair fails)
 GALLOP = 4                        # the track's first moves, in codes
-SWEEP_T0 = 4e-9                   # sweep: hold 0 from 0 to SWEEP_T0 + HOLD, hold j from SWEEP_T0 + j*HOLD
+SWEEP_T0 = 12.5e-9                # sweep: hold 0 from 0 to SWEEP_T0 + HOLD, hold j from SWEEP_T0 + j*HOLD;
+                                  # hold 0 long enough for tap_dcb to settle (TAP_READ)
 HOLD = 3e-9                       # a code's hold, whole periods, so that each code's rise is read alike;
                                   # pi_mux needs more than 1.6 ns to settle at ss (design failures, Interpolator)
 SWEEP_STOP = SWEEP_T0 + 64 * HOLD
 READ_FROM = 2e-9                  # the last ck rise from here after a code change to the next change is read
 FIRST = 4                         # the sweep's first code, held through curve and track: member 4's nodes
                                   # carry the mux's buses, and no driven ring node does (read there)
+TAP_READ = SWEEP_T0 + HOLD - 1.5e-9   # taps, ring and buffer inputs read in the sweep's first hold, one
+                                  # period from here, D.CK_READ on: tap_dcb settled within 0.1 mV
 RING_PAIRS = 32                   # n(i) - n(i+32), i = 0..31
+
+
+def pad_clock(vdd, stop):
+    """The forwarded clock at the pads, ideal, PAD_EDGE edges, from the crossing level (deck.py's
+    clock_from_mid): both pads at vdd/2 until CK_START, the first rise crossing at CK_START + 65 ps."""
+    return [D.clock_from_mid("ckp", "ckpad_p", vdd, stop, PAD_EDGE, CK_START).strip(),
+            D.clock_from_mid("ckn", "ckpad_n", vdd, stop, PAD_EDGE, CK_START, invert=True).strip()]
 
 
 def body(vdd, extra=(), probes="", sweep_stop=SWEEP_STOP):
@@ -88,12 +108,9 @@ def body(vdd, extra=(), probes="", sweep_stop=SWEEP_STOP):
     circuit lines placed before the control section; `probes`, more vectors on the sweep's wrdata
     line, after this bench's own; `sweep_stop`, the sweep's end (pi_sources' `every`)."""
     nodes = " ".join(f"n{i}" for i in range(64))
-    taps = " ".join(f"v(xline.t{k}p)-v(xline.t{k}n)" for k in range(4))
-    ring = " ".join(f"v(n{i})-v(n{i + 32})" for i in range(RING_PAIRS))
     lines = [
         "* generated by benches/pi.py: the clock path from the forwarded-clock pads to ck, one instance",
-        f"vckp ckpad_p 0 pulse(0 {vdd} {CK_START:.4g} 130p 130p {D.UI - 130e-12:.4g} {T:.4g})",
-        f"vckn ckpad_n 0 pulse({vdd} 0 {CK_START:.4g} 130p 130p {D.UI - 130e-12:.4g} {T:.4g})",
+        *pad_clock(vdd, max(sweep_stop, STEP_STOP)),
         f"xline ckpad_p ckpad_n b0 b1 b2 b3 b4 b5 b6 {nodes} late vdd 0 lane_line",
         f"xmux {nodes} s0 s1 s2 s3 s4 s5 mp mn vdd 0 pi_mux",
         "xc2c mp mn ck ckb vdd 0 cml2cmos",
@@ -134,7 +151,7 @@ def body(vdd, extra=(), probes="", sweep_stop=SWEEP_STOP):
         out += ["op", "let vq = v(xline.vctl)", "alter vclamp dc = $&vq"]
         return out
 
-    def step(expr, half_into, late_into=None, write=None):
+    def step(expr, half_into, late_into=None):
         """One transient at the code `expr`: its half-period delay (and late level) into const vectors."""
         out = set_code(expr) + [f"tran {TSTEP} {STEP_STOP:.4g}",
                                 "let l0 = v(xline.l0p)-v(xline.l0n)",
@@ -145,8 +162,6 @@ def body(vdd, extra=(), probes="", sweep_stop=SWEEP_STOP):
                                 f"let {half_into} = tb - ta"]
         if late_into:
             out.append(f"let {late_into} = lv")
-        if write:
-            out.append(f"wrdata {write} v(xline.l0p)-v(xline.l0n) {taps} {ring} v(late) v(ck)")
         return out
 
     # 1. curve: the preset where the straight line between the two curve codes about T/2 crosses it
@@ -181,7 +196,7 @@ def body(vdd, extra=(), probes="", sweep_stop=SWEEP_STOP):
     lines += ["let st[1] = st[0]", "let st[2] = 0", "let st[3] = 0", "let st[4] = -1",
               "let st[12] = 0", "let st[13] = 0"]
     for s in range(WALK_MAX + 1):
-        body_s = step("st[1]", f"hpw[{s}]", f"lvw[{s}]", f"w{s}.dat") + [
+        body_s = step("st[1]", f"hpw[{s}]", f"lvw[{s}]") + [
             f"let cww[{s}] = st[1]",
             f"let ev = cww[{s}]", f"echo track_step{s}_code = $&ev",
             f"let ev = hpw[{s}]", f"echo track_step{s}_half_s = $&ev",
@@ -213,10 +228,42 @@ def body(vdd, extra=(), probes="", sweep_stop=SWEEP_STOP):
               "  let sc = cx[0]"] + ["  " + x for x in set_code("sc")] + [
               f"  tran {TSTEP} {sweep_stop:.4g}",
               "  wrdata sweep.dat v(xline.l0p)-v(xline.l0n) v(ck) v(ckb) v(late)" + (" " + probes if probes else ""),
-              "  let ev = cx[0]", "  echo sweep_code = $&ev",
+              "  let ev = cx[0]", "  echo sweep_code = $&ev"] + ["  " + x for x in tap_read()] + [
               "end",
               "rusage all", ".endc"]
     return "\n".join(lines)
+
+
+def tap_read():
+    """Control lines after the sweep's transient: in one period from TAP_READ, the line input's rises
+    before it, each tap's and ring pair's rising and falling zero crossings, the ring pairs' swings, and
+    the differential DC (mean over the period) at the taps and at the ring buffers' inputs g0..g3 (after
+    the DC block), each echoed as rd_NAME. A DC is the difference of the running integral at the
+    period's ends over T: `meas avg` ends its window on the next time point, which put mV of a 0.4 V
+    swing into it."""
+    win = f"from={TAP_READ:.6g} to={TAP_READ + T:.6g}"
+    out = ["let l0 = v(xline.l0p)-v(xline.l0n)"]
+    for r in (1, 2):
+        out.append(f"meas tran rd_ref{r} when l0=0 rise={r} td={TAP_READ - 1.2e-9:.6g}")
+    for k in range(4):
+        out += [f"let tk{k} = v(xline.t{k}p)-v(xline.t{k}n)", f"let gk{k} = v(xline.g{k}p)-v(xline.g{k}n)",
+                f"meas tran rd_tr{k} when tk{k}=0 rise=1 td={TAP_READ:.6g}",
+                f"meas tran rd_tf{k} when tk{k}=0 fall=1 td={TAP_READ:.6g}",
+                f"let itk{k} = integ(tk{k})", f"let igk{k} = integ(gk{k})"]
+        for name, vec in ((f"tdc{k}", f"itk{k}"), (f"gdc{k}", f"igk{k}")):
+            out += [f"meas tran ia_{name} find {vec} at={TAP_READ:.6g}",
+                    f"meas tran ib_{name} find {vec} at={TAP_READ + T:.6g}",
+                    f"let rd_{name} = (ib_{name} - ia_{name}) / {T:.6g}"]
+    for i in range(RING_PAIRS):
+        out += [f"let rg{i} = v(n{i})-v(n{i + 32})",
+                f"meas tran rd_rr{i} when rg{i}=0 rise=1 td={TAP_READ:.6g}",
+                f"meas tran rd_rf{i} when rg{i}=0 fall=1 td={TAP_READ:.6g}",
+                f"meas tran rd_sw{i} pp rg{i} {win}"]
+    names = ["rd_ref1", "rd_ref2"] + [f"rd_{q}{k}" for k in range(4) for q in ("tr", "tf", "tdc", "gdc")]
+    names += [f"rd_{q}{i}" for i in range(RING_PAIRS) for q in ("rr", "rf", "sw")]
+    for n in names:
+        out.append(f"echo {n} = $&{n}")
+    return out
 
 
 def pi_sources(vdd, every=1):
@@ -284,6 +331,13 @@ POLY_F = 1.5e-15                  # a node's share of the units' poly capacitanc
 MUX_OFF_F = 1.2e-15               # the mux's off level-1 pass gate on every node (b_mux)
 
 
+# model/ring.py's error sizes for the drawn line and buffers (sigma_ratio's arguments), fitted to the
+# 30-seed means at tt: the taps' delay and offset parts (26.8 and 26.9 ps^2) and the ring's (13.2 and
+# 2.8 ps^2) with ideal DC blocks (design run ideal30), and the ring's 38.0 ps^2 without (CI run of
+# commit 7a22531); growth from the line's tap duty sigmas 4.9 / 8.0 / 10.8 / 15.9 ps
+MODEL = dict(stage_ps=9.26, offset_ps=2.34, growth=1.3, buffer_ps=2.46, buffer_delay_ps=5.52, dc_gain=0.8)
+
+
 def ring_node_wiring(netlist):
     """Mean wiring capacitance (F) on the ring nodes n0..n63 inside pi_ring's subcircuit of the netlist
     signoff gives (the extraction once the ring is drawn, the schematic's estimate before)."""
@@ -312,7 +366,9 @@ def main():
     print(f"ring_node_wiring_ff = {wiring * 1e15:.3f}")
     print(f"ring_floor_ratio = {floor:.4f}")       # model/ring.py: ideal buffers, these sizes (F4)
     print(f"ring_floor_kappa_seg = {kappa:.4f}")
-    print(f"ring_duty_ratio = {duty_ratio(RING_R, c_node, 1 / T):.4f}")   # the same for rise/fall (duty) errors
+    print(f"ring_offset_ratio = {offset_ratio(RING_R, c_node, 1 / T):.4f}")   # the taps' DC offsets alone (R5)
+    for name, blocked in (("open", False), ("blocked", True)):
+        print(f"ring_model_ratio_{name} = {sigma_ratio(RING_R, c_node, 1 / T, **MODEL, blocked=blocked):.4f}")
     vdd = run.vdd
     simulated = len(CURVE_CODES) * STEP_STOP + (WALK_MAX + 1) * STEP_STOP + SWEEP_STOP   # at most
     where = run.deck("pi", pi_sources(vdd), {"tstop": simulated}, body=body(vdd), transients=None)
@@ -339,25 +395,21 @@ def main():
     print(f"lock_half_period_ps = {got[f'track_step{at}_half_s'] * 1e12:.2f}")
     print(f"lock_half_error_ps = {(got[f'track_step{at}_half_s'] - T / 2) * 1e12:.2f}")
 
-    # taps and ring at the sweep's code, in the last ns of its track step (PI code FIRST)
-    data = np.loadtxt(where / f"w{at}.dat")
-    t = data[:, 0]
-    cols = [data[:, 2 * k + 1] for k in range((data.shape[1]) // 2)]
-    l0, taps, ring = cols[0], cols[1:5], cols[5:5 + RING_PAIRS]
-    keep = t > STEP_STOP - 1.5e-9
-    ref = D.crossings(t, l0, 0, +1)
-
-    def node_phase(wave, direction):
-        x = D.crossings(t[keep], wave[keep], 0, direction)
-        x = x[x > ref[0]] if len(ref) else x
-        return phase_after(ref, x[-1:])[0] if len(x) else np.nan
-
-    tap = [node_phase(taps[k], +1) for k in range(4)] + [node_phase(taps[k], -1) for k in range(4)]
-    node = [node_phase(ring[i], +1) for i in range(RING_PAIRS)] + [node_phase(ring[i], -1) for i in range(RING_PAIRS)]
-    if np.isnan(tap).any() or np.isnan(node).any():
-        raise D.SimulationFailed(f"pi: a tap or ring node did not cross in the read window ({where / f'w{at}.dat'})")
+    # taps, ring and buffer inputs at the sweep's code, in the sweep's first hold (PI code FIRST), one
+    # period from TAP_READ (tap_read)
+    names = ["rd_ref1", "rd_ref2"] + [f"rd_{q}{k}" for k in range(4) for q in ("tr", "tf", "tdc", "gdc")]
+    names += [f"rd_{q}{i}" for i in range(RING_PAIRS) for q in ("rr", "rf", "sw")]
+    missing = [n for n in names if n not in got]
+    if missing:
+        raise D.SimulationFailed(f"pi: {len(missing)} tap, ring or buffer-input reads missing ({missing[0]} ...) "
+                                 f"in {where / 'pi.log'}")
+    ref = np.array([got["rd_ref1"], got["rd_ref2"]])
+    at_read = lambda key: phase_after(ref, [got[key]])[0]     # noqa: E731
+    tap = [at_read(f"rd_tr{k}") for k in range(4)] + [at_read(f"rd_tf{k}") for k in range(4)]
+    node = [at_read(f"rd_rr{i}") for i in range(RING_PAIRS)] + [at_read(f"rd_rf{i}") for i in range(RING_PAIRS)]
     driven = [node[(8 * k + 8) % 64] for k in range(8)]         # n8 n16 .. n56 n0: t0p t1p t2p t3p t0n .. t3n
-    # the rising edges' span of the line: t0p to t3p is three stages of the four between t0p and t0n
+    # the DLL's residual under mismatch: the rising edges' span of the line, t0p to t3p (three stages of
+    # the four between t0p and t0n) times 4/3, less T/2
     span = ((tap[3] - tap[0]) % T) * 4 / 3 - T / 2
     print(f"lock_span_error_ps = {span * 1e12:.2f}")
     duty = [((tap[k + 4] - tap[k]) % T - T / 2) for k in range(4)]     # tk's falling against rising crossing
@@ -366,9 +418,13 @@ def main():
     print(f"ring_msq_ps2 = {msq_error(driven, T / 8) * 1e24:.4f}")
     rdnl = linearity(node)[0]
     print(f"ring_node_dnl_lsb = {rdnl:.4f}")
-    swing = [np.ptp(ring[i][keep]) for i in range(RING_PAIRS)]
+    swing = [got[f"rd_sw{i}"] for i in range(RING_PAIRS)]
     print(f"ring_swing_min_vpp = {min(swing):.4f}")
     print(f"ring_swing_max_vpp = {max(swing):.4f}")
+    # differential DC over a period: at the taps (their offsets), and left at the buffers' inputs
+    print(f"tap_dc_max_mv = {max(abs(got[f'rd_tdc{k}']) for k in range(4)) * 1e3:.3f}")
+    print(f"buffer_input_dc_max_mv = {max(abs(got[f'rd_gdc{k}']) for k in range(4)) * 1e3:.3f}")
+    print(f"read_after_clock_start_ns = {(TAP_READ - CK_START) * 1e9:.2f}")
 
     # the sweep
     data = np.loadtxt(where / "sweep.dat")
