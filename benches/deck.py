@@ -42,7 +42,7 @@ SETTLE = 5e-9                     # start of the eye, ck phase and energy window
                                   # its operating point, the channel fills in 1 ns, the divider's reset
                                   # ends at 3.05 ns and the ck phase is within 6 ps of its value at 8 ns
                                   # by 5 ns (run base_tt); the bits are read from FIRST_LOAD on
-CK_READ = 14e-9                   # ring and ck phases are read from here on, 8.5 tau of tap_dcb after the
+CK_READ = 16e-9                   # ring and ck phases are read from here on, 8.5 tau of tap_dcb after the
                                   # forwarded clock starts: its operating point leaves the taps at the line's
                                   # DC gain times its offsets (~0.45 V), which must decay below 0.1 mV
 PARTS = ["channel/pkg_trace.spice", "benches/parts/tx_drv.spice", "benches/parts/vref_div.spice",

@@ -82,7 +82,7 @@ STEP_STOP = 4e-9                  # one curve or track transient; read in its la
 CLAMP_END = 2.5e-9                # vctl switch opens here (every transient)
 WALK_MAX = 11                     # track steps at most after the first (a walk that finds no pair fails)
 GALLOP = 4                        # the track's first moves, in codes
-SWEEP_T0 = 12.5e-9                # sweep: hold 0 from 0 to SWEEP_T0 + HOLD, hold j from SWEEP_T0 + j*HOLD;
+SWEEP_T0 = 14.5e-9                # sweep: hold 0 from 0 to SWEEP_T0 + HOLD, hold j from SWEEP_T0 + j*HOLD;
                                   # hold 0 long enough for tap_dcb to settle (TAP_READ)
 HOLD = 3e-9                       # a code's hold, whole periods, so that each code's rise is read alike;
                                   # pi_mux needs more than 1.6 ns to settle at ss (design failures, Interpolator)
