@@ -9,8 +9,7 @@ ns and Newton iterations per point; `finish` prints bench_cpu_s (the bench's ngs
 Icarus runs). LANE_PRBS7_START and LANE_AGGRESSOR_SEED set the victim's PRBS7 start state and the
 aggressor's PRBS9 seed (defaults 0x7F and 0x0AB).
 
-The forwarded clock starts from its crossing level (clock_from_mid): both pads at vdd/2 in the
-operating point, then the clock.
+The forwarded clock starts with both legs at one level (clock_from_rest), then the clock.
 
 Design-only switch, never set by sign-off: LANE_BEH="all" (or a list of block names) runs the decks
 with the behavioural views of spice/beh/ in place of those transistor blocks and prints
@@ -98,14 +97,16 @@ def code_sources(prefix, width, codes, vdd, hold, start=0.0):
                    for b in range(width))
 
 
-def clock_from_mid(name, node, vdd, tstop, edge, start, invert=False):
-    """A 1 GHz square wave 0..vdd, `edge` long linear edges, that holds the crossing level vdd/2 until
-    its first edge, a rise (a fall if invert) crossing at start + edge/2, and toggles every UI after.
-    A deck whose clock pads start at the crossing level has no pad at a rail in its operating point
-    (design review D1). The line's DC gain still carries its own offsets to the taps there (about
-    0.45 V), which tap_dcb's capacitors hold until they settle: ring and ck phases are read from
-    CK_READ on."""
-    mid, level = vdd / 2, (0 if invert else 1)
+def clock_from_rest(name, node, vdd, tstop, edge, start, invert=False, rest=None):
+    """A 1 GHz square wave 0..vdd, `edge` long linear edges, that holds `rest` (default the crossing
+    level vdd/2) until its first edge, a rise (a fall if invert) crossing at start + edge/2, and
+    toggles every UI after. Both legs of a clock held at one level give an operating point with no
+    differential at the pads (design review D1). The line's DC gain still carries its own offsets to
+    the taps there (about 0.45 V), which tap_dcb's capacitors hold until they settle: ring and ck
+    phases are read from CK_READ on. The far-end drivers rest both legs at 0, as an operating point
+    with their inverter chains at the crossing level does not converge."""
+    mid = vdd / 2 if rest is None else rest
+    level = 0 if invert else 1
     points, t = [(0.0, mid), (start + edge / 2, mid), (start + edge, level * vdd)], start
     while t + UI < tstop + T:
         t += UI
@@ -122,9 +123,9 @@ def stimulus(vdd, tstop, data=True, clock=True, dac=None, pi=None):
     if data:
         text += pwl("txd", "txd_i", prbs7(nbits), vdd) + pwl("txa", "txa_i", prbs9(nbits), vdd)
     if clock:
-        # rising edge at every even bit boundary, the first at T0 - T = 0, from the crossing level
-        text += clock_from_mid("txc", "txc_i", vdd, tstop, EDGE, T0 - T)
-        text += clock_from_mid("txcb", "txcb_i", vdd, tstop, EDGE, T0 - T, invert=True)
+        # rising edge at every even bit boundary, the first at T0 - T = 0, both legs low before it
+        text += clock_from_rest("txc", "txc_i", vdd, tstop, EDGE, T0 - T, rest=0.0)
+        text += clock_from_rest("txcb", "txcb_i", vdd, tstop, EDGE, T0 - T, invert=True, rest=0.0)
         text += f"vrstb rstb 0 pwl(0 0 3n 0 3.05n {vdd})\n"
     if dac is not None:
         text += code_sources("b", 7, [dac], vdd, tstop)

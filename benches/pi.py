@@ -97,9 +97,9 @@ RING_PAIRS = 32                   # n(i) - n(i+32), i = 0..31
 
 def pad_clock(vdd, stop):
     """The forwarded clock at the pads, ideal, PAD_EDGE edges, from the crossing level (deck.py's
-    clock_from_mid): both pads at vdd/2 until CK_START, the first rise crossing at CK_START + 65 ps."""
-    return [D.clock_from_mid("ckp", "ckpad_p", vdd, stop, PAD_EDGE, CK_START).strip(),
-            D.clock_from_mid("ckn", "ckpad_n", vdd, stop, PAD_EDGE, CK_START, invert=True).strip()]
+    clock_from_rest): both pads at vdd/2 until CK_START, the first rise crossing at CK_START + 65 ps."""
+    return [D.clock_from_rest("ckp", "ckpad_p", vdd, stop, PAD_EDGE, CK_START).strip(),
+            D.clock_from_rest("ckn", "ckpad_n", vdd, stop, PAD_EDGE, CK_START, invert=True).strip()]
 
 
 def body(vdd, extra=(), probes="", sweep_stop=SWEEP_STOP):
