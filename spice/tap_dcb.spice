@@ -4,9 +4,9 @@
 * the clock starts. Not drawn: wire loads estimated.
 .subckt tap_dcb l0p l0n t0p t0n t1p t1n t2p t2n t3p t3n g0p g0n g1p g1n g2p g2n g3p g3n vss
 * buffer 0
-XC0p t0p g0p sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1   $ 151 fF, 4x the pair's gate and wiring: 0.8 of the tap reaches it
+XC0p t0p g0p sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1   $ 150 fF, 4x the pair's gate and wiring: 0.8 of the tap reaches it
 XC0n t0n g0n sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1   $ matched
-XRb0p g0p m0 vss sky130_fd_pr__res_high_po W=1.41 L=40     $ 9.4 kohm: tau = R (C + C_gate) = 1.8 ns; ~13 kohm AC load on the tap
+XRb0p g0p m0 vss sky130_fd_pr__res_high_po W=1.41 L=40     $ 9.3 kohm: tau = R (C + C_gate) = 1.75 ns; ~13 kohm AC load on the tap
 XRb0n g0n m0 vss sky130_fd_pr__res_high_po W=1.41 L=40     $ matched; no DC current, so its mismatch adds no offset. 4.7 kohm (0.3 pF) moved dll_pd's flip 40 ps
 XRm0p t0p m0 vss sky130_fd_pr__res_xhigh_po W=0.35 L=15    $ 110 kohm: the pair's common mode, 0.6 % tap load
 XRm0n t0n m0 vss sky130_fd_pr__res_xhigh_po W=0.35 L=15    $ other half
