@@ -9,6 +9,8 @@ ns and Newton iterations per point; `finish` prints bench_cpu_s (the bench's ngs
 Icarus runs). LANE_PRBS7_START and LANE_AGGRESSOR_SEED set the victim's PRBS7 start state and the
 aggressor's PRBS9 seed (defaults 0x7F and 0x0AB).
 
+The forwarded clock starts with both legs at one level (clock_from_rest), then the clock.
+
 Design-only switch, never set by sign-off: LANE_BEH="all" (or a list of block names) runs the decks
 with the behavioural views of spice/beh/ in place of those transistor blocks and prints
 behavioural_blocks = N.
@@ -39,6 +41,9 @@ SETTLE = 5e-9                     # start of the eye, ck phase and energy window
                                   # its operating point, the channel fills in 1 ns, the divider's reset
                                   # ends at 3.05 ns and the ck phase is within 6 ps of its value at 8 ns
                                   # by 5 ns (run base_tt); the bits are read from FIRST_LOAD on
+CK_READ = 16e-9                   # ring and ck phases are read from here on, 8.5 tau of tap_dcb after the
+                                  # forwarded clock starts: its operating point leaves the taps at the line's
+                                  # DC gain times its offsets (~0.45 V), which must decay below 0.1 mV
 PARTS = ["channel/pkg_trace.spice", "benches/parts/tx_drv.spice", "benches/parts/vref_div.spice",
          "benches/lane_far_data.cir", "benches/lane_far_clock.cir", "spice/lane.spice"]
 
@@ -92,6 +97,24 @@ def code_sources(prefix, width, codes, vdd, hold, start=0.0):
                    for b in range(width))
 
 
+def clock_from_rest(name, node, vdd, tstop, edge, start, invert=False, rest=None):
+    """A 1 GHz square wave 0..vdd, `edge` long linear edges, that holds `rest` (default the crossing
+    level vdd/2) until its first edge, a rise (a fall if invert) crossing at start + edge/2, and
+    toggles every UI after. Both legs of a clock held at one level give an operating point with no
+    differential at the pads (design review D1). The line's DC gain still carries its own offsets to
+    the taps there (about 0.45 V), which tap_dcb's capacitors hold until they settle: ring and ck
+    phases are read from CK_READ on. The far-end drivers rest both legs at 0, as an operating point
+    with their inverter chains at the crossing level does not converge."""
+    mid = vdd / 2 if rest is None else rest
+    level = 0 if invert else 1
+    points, t = [(0.0, mid), (start + edge / 2, mid), (start + edge, level * vdd)], start
+    while t + UI < tstop + T:
+        t += UI
+        points += [(t, level * vdd), (t + edge, (1 - level) * vdd)]
+        level = 1 - level
+    return f"v{name} {node} 0 pwl({' '.join(f'{a:.6g} {b:.4g}' for a, b in points)})\n"
+
+
 def stimulus(vdd, tstop, data=True, clock=True, dac=None, pi=None):
     """stim.spice: the far-end drivers' inputs for the far ends the deck has (data: victim PRBS7 and
     aggressor PRBS9; clock: the forwarded clock and the divider reset), and fixed codes if given."""
@@ -100,8 +123,9 @@ def stimulus(vdd, tstop, data=True, clock=True, dac=None, pi=None):
     if data:
         text += pwl("txd", "txd_i", prbs7(nbits), vdd) + pwl("txa", "txa_i", prbs9(nbits), vdd)
     if clock:
-        wave = [1 - (k % 2) for k in range(nbits)]          # rising edge at every even bit boundary
-        text += pwl("txc", "txc_i", wave, vdd) + pwl("txcb", "txcb_i", [1 - c for c in wave], vdd)
+        # rising edge at every even bit boundary, the first at T0 - T = 0, both legs low before it
+        text += clock_from_rest("txc", "txc_i", vdd, tstop, EDGE, T0 - T, rest=0.0)
+        text += clock_from_rest("txcb", "txcb_i", vdd, tstop, EDGE, T0 - T, invert=True, rest=0.0)
         text += f"vrstb rstb 0 pwl(0 0 3n 0 3.05n {vdd})\n"
     if dac is not None:
         text += code_sources("b", 7, [dac], vdd, tstop)
