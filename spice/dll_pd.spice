@@ -1,55 +1,32 @@
-* dll_pd: bang-bang phase detector of the DLL (line input against the inverted output of stage 3).
-*
-* Function: late = vdd when the fb rising edge (fbp - fbn rising) comes after the ref rising edge
-* (refp - refn rising), i.e. the line is too slow; late = 0 when fb rises first. late is a CMOS
-* level, decided once a period and held until the next decision.
-* Topology: symmetric by construction, so that the static offset is set by matching, not by a
-* set-up time:
-*   1. Two identical CML-to-CMOS converters, one for ref, one for fb: an NMOS pair with a PMOS
-*      mirror load (output ~0.6..1.78 V), a PMOS common-source stage with a 2-unit sink (sized
-*      so that it switches near the pair's balance) and an inverter. Their delays are equal for equal
-*      input edges and cancel; a slower input edge reads later, which is why clk_rx shapes the line
-*      input like a delay stage's output. A 0.2 V, slow fb is not read right (b_dllpd, tt): without
-*      junction areas it read late even 100 ps early; with them it reads early even 50 ps late:
-*      the converter has too little gain for the line's smallest swing (open; failures record).
-*   2. An arbiter (two cross-coupled NAND2, external input on the same pin of each): the first of
-*      rc, fc to rise pulls its own output low and locks the other out; both reset when rc and fc
-*      are low again.
-*   3. A D latch takes the arbiter's result only while rc and fc are both high (en = rc AND fc):
-*      then the arbiter holds the winner of the rising-edge race. When either falls the latch holds
-*      (the arbiter's falling-edge race comes three gate delays later and is ignored), so late is
-*      held between decisions. Near zero skew the arbiter resolves slowly and late may glitch for
-*      ~0.1 ns before it settles (the synchroniser samples it much later). Two inverters buffer late.
-*   Local bias: the block has no vbn port, so a res_high_po resistor and one diode-connected unit
-*   sink make its own 50 uA tail bias (pvbn), as bias_gen does.
-* Current: 2 x (150 uA pair + 100 uA sink, half the time) + 50 uA bias = ~0.45 mA, plus the CMOS switching.
-* Junction geometry (every MOS device): the areas and perimeters of its drawn fingers, finger width
-* Wf = W/nf with 0.29 um of diffusion beside each gate (the rule of the kit's xschem symbols):
-* ad = int((nf+1)/2)*Wf*0.29, pd = 2*int((nf+1)/2)*(Wf+0.29), as = int((nf+2)/2)*Wf*0.29,
-* ps = 2*int((nf+2)/2)*(Wf+0.29) (um2, um) for one unit; m=N units carry mult=N beside it, so the
-* kit's mismatch is that of N units.
+* dll_pd: bang-bang phase detector of the DLL; ports refp refn (line input), fbp fbn (stage 3, inverted), late (CMOS, 1 = fb rises after ref), vdd vss.
+* Two identical CML-to-CMOS converters (NMOS pair into a low-Vt PMOS mirror, PMOS common source, inverter), an
+* arbiter of two cross-coupled NAND2 on the rising-edge race, and a latch that takes its result only while both
+* requests are high (en = rc AND fc), so late holds between decisions. Own 50 uA bias (no vbn port).
+* junction geometry: spice/README.md
 .subckt dll_pd refp refn fbp fbn late vdd vss
 * local tail bias
 XRB  vdd  pvbn vss sky130_fd_pr__res_high_po W=0.69 L=35     $ ~17 kohm: (vdd - Vgs)/R = 50 uA into one unit
 XMB  pvbn pvbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode-connected unit sink: pvbn = the unit's Vgs at 50 uA
 XMBC vss  pvbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pvbn decoupling, ~0.14 pF
 * ref converter: rc high when refp > refn
-XR1  rd   refp rt  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ input pair (+): 150 uA steered fully by ~0.15 V (the first cut, W=2 at 100 uA, lost the line's small top-code swing)
+XR1  rd   refp rt  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ input pair (+): 150 uA steered fully by ~0.15 V
 XR2  ro   refn rt  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ input pair (-)
-XR3  rd   rd   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror diode
-XR4  ro   rd   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror output: ro rises when refp > refn (~0.6..1.78 V)
+XR3  rd   rd   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ mirror diode, low Vt and wide: Vsg ~0.72 V at 75 uA keeps the pair's drains up (pair in saturation at the crossing)
+XR4  ro   rd   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ mirror output: ro rises when refp > refn
 XR5  rt   pvbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3  $ tail 3 units = 150 uA
-XR6  rs   ro   vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS common source, twice the mirror's W at 4/3 its current: switches near balance
+XRc  ro   rd   vss sky130_fd_pr__res_high_po W=0.69 L=5  $ ~2.5 kohm ro to rd: holds ro within ~0.2 V of balance, so XR2 stays in saturation at the crossing (ro fell to 0.45 V without it)
+XR6  rs   ro   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ PMOS common source, 4/3 the mirror's W at 4/3 its current: switches at balance
 XR7  rs   pvbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ its 2-unit sink (100 uA): rs low when ro is high
 XR8  rc   rs   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ inverter: rc = not rs = high when refp > refn
 XR9  rc   rs   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * fb converter: identical; fc high when fbp > fbn
 XF1  fd   fbp  ft  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ as XR1
 XF2  fo   fbn  ft  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ as XR2
-XF3  fd   fd   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XR3
-XF4  fo   fd   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XR4
+XF3  fd   fd   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ as XR3
+XF4  fo   fd   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ as XR4
 XF5  ft   pvbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3  $ as XR5
-XF6  fs   fo   vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XR6
+XFc  fo   fd   vss sky130_fd_pr__res_high_po W=0.69 L=5  $ as XRc
+XF6  fs   fo   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ as XR6
 XF7  fs   pvbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ as XR7
 XF8  fc   fs   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XR8
 XF9  fc   fs   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XR9
