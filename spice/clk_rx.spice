@@ -1,7 +1,7 @@
 * clk_rx: receiver of the 1 GHz forwarded clock; ports inp inn (0..vdd pair from the pads), outp outn (CML, to the line and dll_pd), vbn, vdd, vss.
 * Each input leg reaches stage 1's gate through a compensated divider to vdd (gate = (in + vdd)/2, 0.9 V pp a leg),
 * so the pair's gates cross at about 0.75*vdd and the tail and pair keep their headroom at the crossing (the far
-* end's supply 5 % off moves it by 2.5 % of vdd). Stage 1 squares; stage 2 is a cml_dcell with its varactors held
+* end's supply 5 % off moves it by 1.25 % of vdd). Stage 1 squares; stage 2 is a cml_dcell with its varactors held
 * at vdd/2, near the line's lock point, so the line input's edges are those of a delay stage at lock.
 * junction geometry: spice/README.md
 .subckt clk_rx inp inn outp outn vbn vdd vss

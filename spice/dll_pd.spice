@@ -14,7 +14,7 @@ XR2  ro   refn rt  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 p
 XR3  rd   rd   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ mirror diode, low Vt and wide: Vsg ~0.72 V at 75 uA keeps the pair's drains up (pair in saturation at the crossing)
 XR4  ro   rd   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ mirror output: ro rises when refp > refn
 XR5  rt   pvbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3  $ tail 3 units = 150 uA
-XRc  ro   rd   vss sky130_fd_pr__res_high_po W=0.69 L=5  $ ~2.5 kohm ro to rd: holds ro within ~0.2 V of balance, so XR2 stays in saturation at the crossing (ro fell to 0.45 V without it)
+XRc  ro   rd   vss sky130_fd_pr__res_high_po W=0.69 L=5  $ ~2.9 kohm ro to rd: holds ro within ~0.2 V of balance, so XR2 stays in saturation at the crossing (ro fell to 0.45 V without it)
 XR6  rs   ro   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ PMOS common source, 4/3 the mirror's W at 4/3 its current: switches at balance
 XR7  rs   pvbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ its 2-unit sink (100 uA): rs low when ro is high
 XR8  rc   rs   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ inverter: rc = not rs = high when refp > refn
