@@ -1,32 +1,12 @@
-* pi_mux: 64:1 differential multiplexer of the ring, one shared differential pair (design review F5).
-*
-* Code c = s5..s0 (s0 = LSB, static CMOS levels) routes ring node n(c) to the outp side and node
-* n((c+32) mod 64) to the outn side; outp - outn rises when n(c) - n(c+32) rises. CML output, loads to
-* vdd (high level vdd - 0.1 V, about 0.3 V single-ended swing), for cml2cmos.
-*
-* Topology (8 x 8 tree of pass gates, no active device per node, so no per-code offset):
-*  - level 1: one pfet pass gate per node, node n(i) -> group bus b(i/8), enabled (gate low) by the
-*    member line mb(c mod 8): in every group the node of member c mod 8 drives its bus, so no bus
-*    floats and a code change moves each bus by one ring step only (a bus left floating and then
-*    reconnected took over 1 ns to settle: doc/failures). Nodes of other members see one off pass
-*    gate (1.2 fF, b_mux); the eight driving nodes, alike in their place between taps, each carry a
-*    bus (about 25 fF through the pass gate).
-*  - level 2: pfet pass gates b(g) -> xp when g = c/8, and b(g) -> xn when g = c/8 xor 4 (gate pg(g^4)).
-*  - one nfet pair (xp, xn) with a 300 uA tail and 2 kohm poly loads: the only active input, shared
-*    by all codes, so its offset is a common delay and does not move one code against another.
-* Pass devices are pfets only: the ring's common mode is vdd - 0.31 V (1.37-1.63 V over corners),
-* where an nfet pass gate is off (Vgs < Vth with body effect) and would add only capacitance.
-* Decoders: static CMOS from s5..s0 inside the block; select bits change only in a quiet window of ck.
-* Bias: self-biased; a poly resistor from vdd into a diode nfet sets 50 uA, I = (vdd - Vgs)/Rref, and
-* the tail mirrors 6 units of it; the swing I*RL then follows a resistor ratio over corners.
-* Current: 300 uA tail + 50 uA reference; the decoders draw only leakage between code changes.
-* Junction geometry (every MOS device): the areas and perimeters of its drawn fingers, finger width
-* Wf = W/nf with 0.29 um of diffusion beside each gate (the rule of the kit's xschem symbols):
-* ad = int((nf+1)/2)*Wf*0.29, pd = 2*int((nf+1)/2)*(Wf+0.29), as = int((nf+2)/2)*Wf*0.29,
-* ps = 2*int((nf+2)/2)*(Wf+0.29) (um2, um) for one unit; m=N units carry mult=N beside it, so the
-* kit's mismatch is that of N units.
-* Repeated rows are the small subcircuits at the end of this file (pi_mux_inv, pi_mux_nand3,
-* pi_mux_l1, pi_mux_l2); pi_mux below places them.
+* pi_mux: 64:1 differential multiplexer of the ring; ports n0..n63 (ring nodes), s0..s5 (code c, s0 LSB, from pi_sel), outp outn (CML to cml2cmos), vdd vss.
+* Code c routes n(c) to the outp side and n((c+32) mod 64) to the outn side (outp - outn rises when n(c) - n(c+32)
+* rises), through an 8 x 8 tree of pfet pass gates into one shared nfet pair (design review F5: no active device
+* a node, so no per-code offset). Level 1: in every group the node of member c mod 8 drives the group's bus b(g), so
+* no bus floats and a code change moves each bus by one ring step. Level 2: b(c/8) to xp, b(c/8 xor 4) to xn.
+* Pfet pass gates only: the ring's common mode (vdd - 0.31 V) turns an nfet pass gate off. Static CMOS decoders;
+* pi_sel changes the code at a fixed time after ck rises. Self-biased: 50 uA reference, tail 6 units.
+* junction geometry: spice/README.md
+* Repeated rows are the subcircuits at the end (pi_mux_inv, pi_mux_nand3, pi_mux_l1, pi_mux_l2).
 
 .subckt pi_mux n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22
 + n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46
