@@ -55,13 +55,11 @@ xline ckpad_p ckpad_n b0 b1 b2 b3 b4 b5 b6
 + n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47
 + n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
 + late vdd_line vss lane_line
-* the PI code reaches pi_mux through pi_sel, retimed on ck (a skewed code step never shows pi_mux a third code)
-xsel  s0 s1 s2 s3 s4 s5 ck r0 r1 r2 r3 r4 r5 vdd_mux vss pi_sel
 xmux
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23
 + n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47
 + n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
-+ r0 r1 r2 r3 r4 r5 mxp mxn vdd_mux vss pi_mux
++ s0 s1 s2 s3 s4 s5 mxp mxn vdd_mux vss pi_mux
 xc2c  mxp mxn ck ckb vdd_c2c vss cml2cmos
 * data path; clk250_lane is clk4
 xpad  pad din vdd_pad vss rx_pad

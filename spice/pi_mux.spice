@@ -1,10 +1,10 @@
-* pi_mux: 64:1 differential multiplexer of the ring; ports n0..n63 (ring nodes), s0..s5 (code c, s0 LSB, from pi_sel), outp outn (CML to cml2cmos), vdd vss.
+* pi_mux: 64:1 differential multiplexer of the ring; ports n0..n63 (ring nodes), s0..s5 (code c, s0 LSB), outp outn (CML to cml2cmos), vdd vss.
 * Code c routes n(c) to the outp side and n((c+32) mod 64) to the outn side (outp - outn rises when n(c) - n(c+32)
 * rises), through an 8 x 8 tree of pfet pass gates into one shared nfet pair (design review F5: no active device
 * a node, so no per-code offset). Level 1: in every group the node of member c mod 8 drives the group's bus b(g), so
 * no bus floats and a code change moves each bus by one ring step. Level 2: b(c/8) to xp, b(c/8 xor 4) to xn.
-* Pfet pass gates only: the ring's common mode (vdd - 0.31 V) turns an nfet pass gate off. Static CMOS decoders;
-* pi_sel changes the code at a fixed time after ck rises. Self-biased: 50 uA reference, tail 6 units.
+* Pfet pass gates only: the ring's common mode (vdd - 0.31 V) turns an nfet pass gate off. Static CMOS decoders:
+* the code must change in a quiet window of ck, all bits at once. Self-biased: 50 uA reference, tail 6 units.
 * junction geometry: spice/README.md
 * Repeated rows are the subcircuits at the end (pi_mux_inv, pi_mux_nand3, pi_mux_l1, pi_mux_l2).
 
