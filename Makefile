@@ -36,8 +36,9 @@ generated-check:
 	$(PYTHON) channel/fit.py
 	$(PYTHON) benches/gen/dline_tb.py > benches/dline_tb.spice
 	$(PYTHON) benches/gen/bias_dac_tb.py > benches/bias_dac_tb.spice
+	$(PYTHON) benches/gen/pi_sel_tb.py > benches/pi_sel_tb.spice
 	$(PYTHON) -m model tests/cases/measure_tt.json --tables tests/cases/model_tables_tt > /dev/null
-	git diff --exit-code --stat -- channel/pkg_trace.spice benches/dline_tb.spice benches/bias_dac_tb.spice \
+	git diff --exit-code --stat -- channel/pkg_trace.spice benches/dline_tb.spice benches/bias_dac_tb.spice benches/pi_sel_tb.spice \
 	  tests/cases/model_tables_tt
 	@untracked=$$(git ls-files --others --exclude-standard -- tests/cases/model_tables_tt); \
 	  test -z "$$untracked" || { echo "generated-check: tables written but not committed: $$untracked"; exit 1; }

@@ -13,7 +13,7 @@ crossing level (both pads at vdd/2 in the operating point, none at a rail). Its 
 three parts in turn, each a transient from the operating point of its DAC code:
 
   1. curve: DAC codes 24, 56, 88, 120, the half-period delay of the line (input l0 to stage-3
-     output t3, rising zero crossings) read in the last ns of each; the preset code is where the
+     output t3, rising zero crossings) read from the first l0 rise after the clamp opens; the preset code is where the
      straight line between the two codes about T/2 crosses it (the architecture's "preset from the
      delay-against-code curve");
   2. track: the phase detector's `late` read as the logic reads it (its level in the last ns of a
@@ -78,7 +78,9 @@ CURVE_CODES = [24, 56, 88, 120]   # about every lock at tt, ss and ff with misma
 TSTEP = os.environ.get("PI_TSTEP", "10p")   # design only: the transients' largest step
 CK_START = 0.2e-9                 # the pads' clock starts here, from the crossing level (pad_clock)
 PAD_EDGE = 130e-12                # the pad clock's edges (the channel's)
-STEP_STOP = 4e-9                  # one curve or track transient; read in its last ns
+STEP_STOP = 4.5e-9                # one curve or track transient: the half-period from the first line-input
+                                  # rise after the clamp opens (any phase of l0 leaves its stage-3 rise inside),
+                                  # `late` in the last ns
 CLAMP_END = 2.5e-9                # vctl switch opens here (every transient)
 WALK_MAX = 11                     # track steps at most after the first (a walk that finds no pair fails)
 GALLOP = 4                        # the track's first moves, in codes
@@ -156,7 +158,7 @@ def body(vdd, extra=(), probes="", sweep_stop=SWEEP_STOP):
         out = set_code(expr) + [f"tran {TSTEP} {STEP_STOP:.4g}",
                                 "let l0 = v(xline.l0p)-v(xline.l0n)",
                                 "let t3 = v(xline.t3p)-v(xline.t3n)",
-                                f"meas tran ta when l0=0 rise=1 td={STEP_STOP - 1.6e-9:.4g}",
+                                f"meas tran ta when l0=0 rise=1 td={CLAMP_END:.4g}",
                                 "meas tran tb when t3=0 rise=1 td=ta",
                                 f"meas tran lv avg v(late) from={STEP_STOP - 1e-9:.4g} to={STEP_STOP:.4g}",
                                 f"let {half_into} = tb - ta"]
