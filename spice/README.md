@@ -8,6 +8,7 @@ the same name and ports, used only while the lane is closed on behavioural block
 | File | Block |
 |---|---|
 | `rx_pad.spice` | receive pad with ESD, data and forwarded-clock legs alike |
+| `vref_path.spice` | vref to the slicers' inm through a copy of the pad's series path (kickback common mode) |
 | `slicer.spice` | StrongARM data slicer with its output latch |
 | `demux14.spice` | 1:4 demultiplexer of one slicer's decisions |
 | `clk_div.spice` | divide-by-4 of the sampling clock (clk4, clk4b) with a reset synchroniser |
@@ -16,7 +17,9 @@ the same name and ports, used only while the lane is closed on behavioural block
 | `dll_pd.spice` | bang-bang phase detector of the DLL |
 | `bias_dac.spice` | 7-bit R-2R DAC for the line's vctl |
 | `bias_gen.spice` | replica bias of the CML tails (vbn) |
+| `tap_dcb.spice` | DC block from the line's taps to the ring's buffers, each gate at its tap pair's common mode |
 | `pi_ring.spice` | four isolation buffers into a closed ring of 64 resistors (the drawn block) |
+| `pi_sel.spice` | PI code retimer on ck (built and benched, not in `lane` yet) |
 | `pi_mux.spice` | 64:1 multiplexer of the ring nodes into one shared pair |
 | `cml2cmos.spice` | CML to rail-to-rail CMOS, complementary ck and ckb |
 | `clk_wdiv.spice` | the common clocks clk250, clk250q and clk125 for all lanes (not in `lane`) |
