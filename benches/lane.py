@@ -8,9 +8,10 @@
                                     lane 0's dac_code and pi_code (draw1), the trained pass windows'
                                     least and largest length
     python3 benches/lane.py lane    the same, then the whole transistor lane at lane 0's trained codes:
-                                    PRBS7 through driver, channel and pad with the aggressor switching;
-                                    errors, eye, energy, and the model against the lane at that code
-                                    (model_eye_error_pct, model_margin_error_pct)
+                                    PRBS7 through driver, channel and pad with the aggressor switching at
+                                    the skew the model finds worst; errors, eye, energy, and the model
+                                    against the lane at that code (model_eye_error_pct,
+                                    model_margin_error_pct, model_minus_lane_eye_ui)
 
 The deck runner and stimulus are deck.py's. A failed simulation, model or training run exits non-zero
 (a training that fails is its failure_code, not an exit, for the `model` bench; the `lane` bench has
@@ -26,7 +27,7 @@ import sys
 import numpy as np
 
 from deck import (ROOT, SETTLE, T, T0, UI, Run, SimulationFailed, circular_spread, columns, crossings, finish,
-                  prbs7, show, stimulus)
+                  prbs7, prbs9, pwl, show, stimulus)
 from blocks import eye, measure_blocks, write_measure
 
 sys.path.insert(0, str(ROOT))
@@ -62,10 +63,14 @@ FULL_EXTRA = "\n".join(
     + [".endc"])
 
 
-def whole_lane(run, dac, pi):
+def whole_lane(run, dac, pi, skew=0.0):
+    """The lane at DAC code dac and PI code pi, its aggressor's bits `skew` (s) after the victim's."""
     tstop = FULL_STOP
     body = f".include {ROOT / 'benches/lane_full.cir'}\n{FULL_EXTRA}"
-    where = run.deck("full", stimulus(run.vdd, tstop, dac=dac, pi=pi), {"tstop": tstop, "tmeas": SETTLE}, body=body)
+    nbits = int((tstop - T0) / UI) + 2
+    stim = (stimulus(run.vdd, tstop, data=False, dac=dac, pi=pi) + pwl("txd", "txd_i", prbs7(nbits), run.vdd)
+            + pwl("txa", "txa_i", prbs9(nbits), run.vdd, start=T0 + skew))
+    where = run.deck("full", stim, {"tstop": tstop, "tmeas": SETTLE}, body=body)
     t, (din, vref, clk4, *rest) = columns(where / "full.dat", 16)
     q, ck, ckb, qe, qo, clk4b = rest[:8], rest[8], rest[9], rest[10], rest[11], rest[12]
     t_pad, (pad,) = columns(where / "pad.dat", 1)
@@ -276,9 +281,10 @@ def train(run, tables, draws):
 
 
 def compare(model, code, lane, aperture):
-    """The model against the transistor lane at the trained PI code: eye width and the sampling-phase
-    margin, both by the one definition of model/margin.py (the lane's from its own crossing times and
-    its own ck and ckb edges)."""
+    """The model against the transistor lane at the trained PI code, the lane's aggressor at the
+    model's worst skew: eye width and the sampling-phase margin, both by the one definition of
+    model/margin.py (the lane's from its own crossing times and its own ck and ckb edges), and the
+    signed eye difference model less lane, which is <= 0 where the model bounds the lane."""
     at = model.at_code(code)
     left, width = eye_from_crossings(lane["din_crossings_s"], T0)
     margin = sampling_margin(left, width, lane["ck_phase_s"], lane["ckb_phase_s"], aperture)
@@ -290,6 +296,7 @@ def compare(model, code, lane, aperture):
         "model_trained_ck_phase_ps": at["ck_phase_s"] * 1e12, "model_trained_ckb_phase_ps": at["ckb_phase_s"] * 1e12,
         "model_trained_margin_ps": at["margin_s"] * 1e12,
         "model_eye_error_pct": 100 * abs(at["eye_width_ui"] - width / UI) / (width / UI),
+        "model_minus_lane_eye_ui": at["eye_width_ui"] - width / UI,
         "model_margin_error_pct": 100 * abs(at["margin_s"] - margin) / abs(margin) if margin else float("inf"),
     }
     return out
@@ -322,7 +329,8 @@ def main(bench):
         if "pi_code" not in trained:
             raise SimulationFailed(f"the training of {TRAINED_DRAWS[bench][0]} failed (failure code "
                                    f"{trained['failure_code']}): no trained codes to run the lane at")
-        figures, lane = whole_lane(run, trained["dac_code"], trained["pi_code"])
+        print(f"lane_aggressor_skew_ps = {model.worst_skew * 1e12:.4g}")     # the model's worst skew
+        figures, lane = whole_lane(run, trained["dac_code"], trained["pi_code"], model.worst_skew)
         show(figures)
         show(compare(model, trained["pi_code"], lane, measure["slicer_aperture_s"]))
     return finish(run)

@@ -33,10 +33,27 @@ grid_t0_s, folded into the period named.
                                   zero; same time base and the same record rule
   aggressor_launch_s       s      far-end start of the aggressor's bit
   aggressor_extra_skew_s   [s, s] range of further delay of the aggressor's bit grid beyond its
-                                  launch, over which the budget's eye takes the worst: the far
-                                  end's lane-to-lane skew, as the bench states it; shorter than one
-                                  UI (the aggressor shares the victim's bit grid). The figures
-                                  compared with the lane use the launches alone.
+                                  launch: the far end's lane-to-lane skew, a stated input with no
+                                  block run (the bench lists it under `stated`); shorter than one UI
+                                  (the aggressor shares the victim's bit grid). The eye compared
+                                  with the lane is the one at the worst skew of the range; the
+                                  budget's is open at every skew of it
+  joint_skews_s            [s]    skews s of the joint-edge deck (the aggressor's edges s after the
+                                  victim's); they must hold every extra skew of the range that the
+                                  model reads, both ends included
+  joint_victim_bits        [0/1]  the joint-edge deck's victim pattern, bit k from grid_t0_s + k UI
+  joint_aggressor_bits     [0/1]  its aggressor pattern, bit k from grid_t0_s + k UI + s; the two
+                                  hold one joint edge of each direction pair rr, rf, fr, ff
+  joint_window_s           s      the crossings of each joint edge are read this long after its
+                                  far-end boundary
+  joint_<p>_crossings_s    [[s, s]] for p in rr, rf, fr, ff (victim direction, aggressor
+                                  direction), a pair a skew: din's first and last crossing of vref
+                                  in that window, from the boundary (joint-edge deck: transistor
+                                  far ends, channel, pad and both slicers, clocks held low)
+  slicer_shift_<w>_<d>_s   s      for w in late, early and d in rise, fall: the largest shift of
+                                  din's rising (falling) crossings later (earlier) with the slicers
+                                  clocked than with their clocks held low, >= 0 (data-path deck as
+                                  the lane connects it, ck at the pad eye's centre, PRBS7 and PRBS9)
   pi_codes                 [int]  PI codes at which the sampling clock was measured (0..63)
   ck_rise_phase_s          [s]    ck's rising vdd/2 crossing at the slicers, phase mod T, a code each
                                   (the lane bench's clock deck, line at its DAC code)
@@ -61,12 +78,18 @@ grid_t0_s, folded into the period named.
                                   clock path at the corner (none exists yet: the bench must give it)
 
 Figures printed (model_ prefix; ps, mV, UI; phases on the far-end bit grid mod UI):
-  eye in the lane's alignment: model_eye_width_ui, model_eye_left_ps, model_eye_centre_ps,
+  eye at the worst skew: model_eye_width_ui, model_eye_left_ps, model_eye_centre_ps,
        model_eye_height_mv, and the cursor sums at its centre model_main_cursor_mv,
        model_isi_low_mv, model_isi_high_mv, model_xtalk_low_mv, model_xtalk_high_mv (low: the sum
        of the negative cursors, which pulls a one down; high: of the positive ones)
-  eye over the skew range: model_eye_width_skewed_ui, model_eye_width_banded_ui (at vref -+ the
-       voltage budget)
+  the bound: model_worst_skew_ps (the skew of the range whose eye is narrowest, at which the lane
+       runs its aggressor; the eye figures above are at it), model_eye_width_linear_ui (the linear
+       superposition alone there), model_joint_edge_cost_ui and model_slicer_shift_cost_ui (the
+       width the joint edges and then the clocked slicers take off it), model_joint_late_rise_ps,
+       _early_rise_ps, _late_fall_ps, _early_fall_ps (the joint-edge shifts there), and the width
+       at each skew of the range, model_eye_width_skew_m50_ui .. _p50_ui
+  eye over the skew range: model_eye_width_skewed_ui (open at every skew), model_eye_width_banded_ui
+       (the same at vref -+ the voltage budget)
   voltage budget: model_vbudget_offset_mv, _kickback_mv, _sensitivity_mv, _total_mv
   timing budget: model_tbudget_aperture_ps, _offset_time_ps, _pi_ps, _dll_ps, _duty_ps,
        _jitter_ps, _total_ps, _left_ps (eye half width less the total)
@@ -119,6 +142,15 @@ def figures(model, drawn):
         ("model_isi_high_mv", at(e.isi_up) * mv),
         ("model_xtalk_low_mv", at(e.xt_down) * mv),
         ("model_xtalk_high_mv", at(e.xt_up) * mv),
+        ("model_worst_skew_ps", model.worst_skew * ps),
+        ("model_eye_width_linear_ui", model.linear_width / UI),
+        ("model_joint_edge_cost_ui", (model.linear_width - model.joint_width) / UI),
+        ("model_slicer_shift_cost_ui", (model.joint_width - model.eye_width) / UI),
+    ]
+    out += [(f"model_joint_{name}_ps", value * ps) for name, value in model.joint_shift(model.worst_skew)._asdict().items()]
+    out += [(f"model_eye_width_skew_{'m' if delta < 0 else 'p'}{abs(delta) * ps:.0f}_ui", width / UI)
+            for delta, width in model.widths.items()]
+    out += [
         ("model_eye_width_skewed_ui", model.skewed_width / UI),
         ("model_eye_width_banded_ui", model.banded_width / UI),
         ("model_vbudget_offset_mv", vb["offset"] * mv),

@@ -5,10 +5,11 @@ clock path (ck and ckb phase against PI code, clk250_lane delay), the measured d
 slicer's figures; Model holds them and answers, at any PI code, the sampling-phase margin of the
 architecture's definition and the pass test of the budget (budget.py).
 
-Two eyes are read. The eye at the lane's own alignment (the aggressor where its launch puts it, as
-in the transistor lane) gives the figures compared with the lane: eye width, edges, centre, the
-margin at a code. The eye taken worst over the far end's skew range (aggressor_extra_skew_s) is
-the one the budget and the pass tables are read on.
+Two eyes are read, both with the joint-edge and clocked-slicer shifts (joint.py). The eye at the
+worst skew of the far end's range (aggressor_extra_skew_s, read at the joint-edge deck's skews),
+where the lane bench runs its aggressor, gives the figures compared with the lane: eye width, edges,
+centre, the margin at a code. The eye open at every skew of the range is the one the budget and the
+pass tables are read on.
 
 Lanes of the tables. The 16 lanes share the measured data path and the corner's measured curves,
 and each carries its own mismatch and placement: lane l of a draw has
@@ -62,6 +63,7 @@ import numpy as np
 from . import budget
 from .clocking import LSB, PI_CODES, T, DelayLine, PhaseCurve, duty_error, wrap
 from .margin import UI, edge_distance, sampling_margin
+from .joint import SKEW_MATCH, EdgeShift, JointEdges, add
 from .pda import Response, worst_case_eye
 from .seeds import linearity
 
@@ -70,6 +72,18 @@ DRAWS = {"draw1": 1001, "draw2": 1002, "draw3": 1003}   # generator seed of each
 MEASURED_DRAW = "draw1"       # its lane 0 is the measured lane
 LANE_DLL_SPREAD = 8           # lanes' line delay offsets: +- this many mean DAC steps
 PS = 1e-12
+
+
+def skews_of_range(joint_skews, offset, extra_skew):
+    """The extra skews delta in [lo, hi] at which the joint edges were measured (s = offset + delta,
+    offset = aggressor launch - victim launch, mod UI); both ends of the range must be among them."""
+    lo, hi = extra_skew
+    deltas = sorted(float(wrap(s - offset, UI)) for s in joint_skews)
+    inside = [d for d in deltas if lo - SKEW_MATCH <= d <= hi + SKEW_MATCH]
+    if not inside or abs(inside[0] - lo) > SKEW_MATCH or abs(inside[-1] - hi) > SKEW_MATCH:
+        raise ValueError(f"the joint edges were measured at skews {[round(d * 1e12, 2) for d in deltas]} ps, "
+                         f"which do not span the extra skew range [{lo * 1e12:g}, {hi * 1e12:g}] ps")
+    return inside
 
 
 class Lane:
@@ -95,20 +109,33 @@ class Model:
                              m["aggressor_launch_s"], "aggressor_pulse_v")
         self.victim, self.aggressor = victim, aggressor
         v0 = float(np.mean(zero))                 # the level the eye sits on
+        self.joint = JointEdges(m, victim, aggressor, v0, self.vref)
+        self.slicer_shift = EdgeShift(m["slicer_shift_late_rise_s"], m["slicer_shift_early_rise_s"],
+                                      m["slicer_shift_late_fall_s"], m["slicer_shift_early_fall_s"])
+        self.skews = skews_of_range(self.joint.skews, m["aggressor_launch_s"] - m["victim_launch_s"],
+                                    m["aggressor_extra_skew_s"])
 
-        def eye(skews):
+        def shift(delta):
+            return add(self.joint_shift(delta), self.slicer_shift)
+
+        def eye(skews, edges=shift):
             return worst_case_eye(victim, aggressor, v0, m["victim_launch_s"], m["aggressor_launch_s"],
-                                  skews, m["grid_t0_s"])
+                                  m["aggressor_extra_skew_s"], m["grid_t0_s"], edges, skews)
 
-        # the lane's own alignment (the launches, no extra skew): the eye compared with the lane's
-        self.eye_lane = eye((0.0, 0.0))
+        # the eye at each skew of the range, alone: the worst is the one compared with the lane, which
+        # runs its aggressor at that skew (lowest |skew| first on a tie)
+        self.widths = {delta: eye([delta]).opening(self.vref, self.vref)[2] for delta in self.skews}
+        self.worst_skew = min(self.skews, key=lambda delta: (round(self.widths[delta] / 1e-15), abs(delta), delta))
+        self.eye_lane = eye([self.worst_skew])
         left, right, self.eye_width = self.eye_lane.opening(self.vref, self.vref)
         self.eye_left = self.eye_lane.phase(left)
         self.eye_centre_tau = (left + right) / 2
         self.eye_centre = self.eye_lane.phase(self.eye_centre_tau)
         self.eye_height, _ = self.eye_lane.height()
-        # worst over the far end's skew range: the eye the budget and the tables are read on
-        self.eye = eye(tuple(m["aggressor_extra_skew_s"]))
+        self.linear_width = eye([self.worst_skew], None).opening(self.vref, self.vref)[2]
+        self.joint_width = eye([self.worst_skew], self.joint_shift).opening(self.vref, self.vref)[2]
+        # open at every skew of the range: the eye the budget and the tables are read on
+        self.eye = eye(self.skews)
         left_s, right_s, self.skewed_width = self.eye.opening(self.vref, self.vref)
         self.skewed_centre_tau = (left_s + right_s) / 2
         # voltage budget and the skewed eye at vref -+ V_b
@@ -129,6 +156,11 @@ class Model:
                                             m["clock_jitter_rms_s"])
         self.unheld = budget.unheld_terms(self.line.residual(), m["clock_jitter_rms_s"], self.pi_inl)
         self._lane_eyes = {}
+
+    def joint_shift(self, delta):
+        """The joint-edge shifts (joint.EdgeShift) with the aggressor's grid at extra skew delta."""
+        offset = self.m["aggressor_launch_s"] - self.m["victim_launch_s"]
+        return self.joint.shift(float(wrap(offset + delta, UI)))
 
     # ---- at a PI code (lane: one lane of a draw; None for the measured lane under the budget)
 

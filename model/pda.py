@@ -29,6 +29,16 @@ vref, so when every trace crosses vref once per transition it equals one UI less
 all crossing times at vref: the lane's eye width (one UI less the crossing spread of its PRBS7
 record) measures the same thing over the patterns the record holds, and is no smaller than the
 model's in a linear lane.
+
+The lane is not linear where both lines switch together, and its clocked slicers move din's
+crossings: those edges are moved in afterwards by measured shifts (joint.py). The zeros of
+f1 = low1 - th_hi are rising crossings on the left and falling ones on the right, those of
+f0 = th_lo - high0 the other way round, so at each skew delta
+
+    left  = max(z1_left + late_rise,  z0_left + late_fall)
+    right = min(z1_right - early_fall, z0_right - early_rise)
+
+and an eye over a range of skews is the one open at all of them: max of the lefts, min of the rights.
 """
 
 import numpy as np
@@ -80,13 +90,14 @@ class Response:
 
 
 class Eye:
-    """Worst-case levels low1, high0 on a grid of tau (s after the victim's launch, +-1.5 UI about
-    the main cursor's peak), and the phase of that grid on the far-end bit grid:
-    phase(tau) = (victim launch + tau - grid_t0) mod UI. The responses are already less the
-    all-zero level; low1 and high0 sit on v0, that level as one number."""
+    """Worst-case levels on a grid of tau (s after the victim's launch, +-1.5 UI about the main
+    cursor's peak), at each of the aggressor's extra skews delta, and the phase of that grid on the
+    far-end bit grid: phase(tau) = (victim launch + tau - grid_t0) mod UI. The responses are already
+    less the all-zero level; the levels sit on v0, that level as one number. shift(delta) gives the
+    edges' joint-edge and slicer shifts at that skew (joint.EdgeShift), or None for none."""
 
-    def __init__(self, victim, aggressor, v0, d, skews, grid_t0, launch):
-        self.grid_t0, self.launch = grid_t0, launch
+    def __init__(self, victim, aggressor, v0, d, skews, grid_t0, launch, shift=None):
+        self.grid_t0, self.launch, self.skews = grid_t0, launch, np.asarray(skews, dtype=float)
         peak = victim.t[np.argmax(victim.v)]
         self.taus = np.arange(peak - 1.5 * UI, peak + 1.5 * UI + STEP / 2, STEP)
         ks, h = victim.cursors(self.taus)
@@ -95,16 +106,20 @@ class Eye:
         isi = h[:, ~main]
         self.isi_down = np.minimum(isi, 0).sum(axis=1)
         self.isi_up = np.maximum(isi, 0).sum(axis=1)
-        # crosstalk, worst over the aggressor's extra skews delta (d already holds the launches)
-        self.xt_down = np.zeros_like(self.taus)
-        self.xt_up = np.zeros_like(self.taus)
+        # crosstalk at each extra skew delta (d already holds the launches)
+        self.xt_downs = np.zeros((len(self.skews), len(self.taus)))
+        self.xt_ups = np.zeros_like(self.xt_downs)
         if aggressor is not None:
-            for delta in skews:
+            for i, delta in enumerate(self.skews):
                 _, x = aggressor.cursors(self.taus, d - delta)
-                self.xt_down = np.minimum(self.xt_down, np.minimum(x, 0).sum(axis=1))
-                self.xt_up = np.maximum(self.xt_up, np.maximum(x, 0).sum(axis=1))
+                self.xt_downs[i] = np.minimum(x, 0).sum(axis=1)
+                self.xt_ups[i] = np.maximum(x, 0).sum(axis=1)
+        self.shifts = [shift(delta) if shift else None for delta in self.skews]
+        # the envelope over the skews: the levels any skew of the range can give
+        self.xt_down, self.xt_up = self.xt_downs.min(axis=0), self.xt_ups.max(axis=0)
         self.low1 = v0 + self.main + self.isi_down + self.xt_down
         self.high0 = v0 + self.isi_up + self.xt_up
+        self.v0 = v0
 
     def phase(self, tau):
         return (self.launch + tau - self.grid_t0) % UI
@@ -114,29 +129,44 @@ class Eye:
         return near + (phase - self.phase(near) + UI / 2) % UI - UI / 2
 
     def levels(self, tau):
-        """(low1, high0) at tau, linear between grid points."""
+        """(low1, high0) at tau over the skews, linear between grid points."""
         return np.interp(tau, self.taus, self.low1), np.interp(tau, self.taus, self.high0)
 
-    def opening(self, th_lo, th_hi):
-        """Horizontal eye against the band [th_lo, th_hi]: (left tau, right tau, width s).
-
-        The edges are the zeros of g around its largest value; a closed eye (g <= 0 everywhere)
-        has width 0 and both edges at the least closed point."""
-        g = np.minimum(self.low1 - th_hi, th_lo - self.high0)
-        best = int(np.argmax(g))
-        if g[best] <= 0:
-            return self.taus[best], self.taus[best], 0.0
-        left = best
-        while left > 0 and g[left - 1] > 0:
-            left -= 1
-        right = best
-        while right < len(g) - 1 and g[right + 1] > 0:
-            right += 1
-        if left == 0 or right == len(g) - 1:
+    def _zero(self, f, i, way):
+        """The zero of f next to grid point i (f > 0 there) in direction way (-1 left, +1 right)."""
+        while 0 < i < len(f) - 1 and f[i + way] > 0:
+            i += way
+        if i in (0, len(f) - 1):
             raise ValueError("eye open to the end of the +-1.5 UI scan: the responses are not a data eye")
-        t_left = self.taus[left - 1] + STEP * g[left - 1] / (g[left - 1] - g[left])
-        t_right = self.taus[right] + STEP * g[right] / (g[right] - g[right + 1])
-        return t_left, t_right, t_right - t_left
+        a, b = (i + way, i) if way < 0 else (i, i + way)
+        return self.taus[a] + STEP * f[a] / (f[a] - f[b])
+
+    def opening(self, th_lo, th_hi):
+        """Horizontal eye against the band [th_lo, th_hi]: (left tau, right tau, width s), open at
+        every skew of the range (the intersection of the skews' eyes).
+
+        At each skew the linear edges are the zeros of f1 = low1 - th_hi and f0 = th_lo - high0 around
+        the largest value of g = min(f1, f0); the edge shifts then move them in: the left edge is
+        max(f1's + late rise, f0's + late fall), the right edge min(f1's - early fall, f0's - early
+        rise). A closed eye (g <= 0 at some skew, or edges that cross) has width 0 and both edges at
+        the least closed point."""
+        left, right, worst = -np.inf, np.inf, None
+        for i, shift in enumerate(self.shifts):
+            f1 = self.v0 + self.main + self.isi_down + self.xt_downs[i] - th_hi
+            f0 = th_lo - (self.v0 + self.isi_up + self.xt_ups[i])
+            g = np.minimum(f1, f0)
+            best = int(np.argmax(g))
+            if worst is None or g[best] < worst[0]:
+                worst = (g[best], self.taus[best])
+            if g[best] <= 0:
+                return self.taus[best], self.taus[best], 0.0
+            shift = shift or (0.0, 0.0, 0.0, 0.0)
+            late_rise, early_rise, late_fall, early_fall = shift
+            left = max(left, self._zero(f1, best, -1) + late_rise, self._zero(f0, best, -1) + late_fall)
+            right = min(right, self._zero(f1, best, +1) - early_fall, self._zero(f0, best, +1) - early_rise)
+        if right <= left:
+            return worst[1], worst[1], 0.0
+        return left, right, right - left
 
     def height(self):
         """Largest vertical opening low1 - high0 over tau, and the tau where it is."""
@@ -144,15 +174,20 @@ class Eye:
         return self.low1[k] - self.high0[k], self.taus[k]
 
 
-def worst_case_eye(victim, aggressor, v0, victim_launch, aggressor_launch, extra_skew, grid_t0):
+def worst_case_eye(victim, aggressor, v0, victim_launch, aggressor_launch, extra_skew, grid_t0, shift=None,
+                   skews=None):
     """The peak-distortion eye of victim and aggressor responses (Response or None for no aggressor),
     on the all-zero level v0 (volts).
 
     extra_skew = (lo, hi): the aggressor's bit grid may sit later than its launch says by any delta
-    in [lo, hi] (seconds); the worst over that range is taken, sampled every STEP."""
+    in [lo, hi] (seconds); the eye is the one open at every delta, sampled every STEP or at the
+    skews given (each within the range). shift(delta): the edges' shifts at that skew (Eye)."""
     lo, hi = extra_skew
     if hi < lo or hi - lo >= UI:
         raise ValueError("aggressor extra skew must be a range [lo, hi] shorter than one UI "
                          "(the aggressor shares the victim's bit grid)")
-    skews = np.unique(np.append(np.arange(lo, hi, STEP), hi))
-    return Eye(victim, aggressor, v0, victim_launch - aggressor_launch, skews, grid_t0, victim_launch)
+    if skews is None:
+        skews = np.unique(np.append(np.arange(lo, hi, STEP), hi))
+    elif not len(skews) or min(skews) < lo - STEP or max(skews) > hi + STEP:
+        raise ValueError("the skews of an eye must lie in its extra skew range")
+    return Eye(victim, aggressor, v0, victim_launch - aggressor_launch, skews, grid_t0, victim_launch, shift)

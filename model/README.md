@@ -10,16 +10,18 @@ the logic bench.
 
 It exits non-zero, with the reason, when a key is missing or malformed or a measurement can't be
 used (a record that ends before the response has died away, a delay curve not measured at DAC codes
-0 and 127, clock phases that don't advance once round the period). Nothing is defaulted: a budget
-term with no block run yet (the slicer's offset sigma, the clock's random jitter) is an input key,
-and the model does not run without it.
+0 and 127, clock phases that don't advance once round the period, joint edges not measured at the
+skews it reads). Nothing is defaulted: a budget term with no block run yet (the slicer's offset
+sigma, the clock's random jitter) and the far end's lane-to-lane skew range are input keys, and the
+model does not run without them.
 
 ## Equations
 
 Times are on the far-end bit grid: a phase is (t - grid_t0) mod UI (or mod T for clocks).
 UI = 500 ps, T = 1000 ps, LSB = T/64 (specification).
 
-**Eye (pda.py).** The slicer input is taken as linear about its all-zero record: with unipolar bits,
+**Eye (pda.py).** The slicer input is taken as linear about its all-zero record, and the edges that
+this misses are moved afterwards (joint.py, below). With unipolar bits,
 v(tau) = v0 + sum_k b_k h(tau + k UI) + sum_j a_j x(tau + d + j UI), h and x the victim's and the
 aggressor's single-bit responses less the all-zero record, each from its own launch, and
 d = victim launch - aggressor launch - delta. Worst-case levels over every pattern:
@@ -35,6 +37,42 @@ lane's eye width (one UI less the crossing spread of its PRBS7 record) measures 
 the patterns its record holds. The aggressor is a neighbouring lane on the same forwarded clock: it
 shares the victim's bit grid, so delta spans only the far end's lane-to-lane skew range; free to
 take any alignment, its spike would count against every bit and close the eye.
+
+A lane pair has one skew, not one a bit, so the levels are read at each skew delta of the range
+alone. At delta, the linear edges are the zeros of f1 = low1 - th_hi (a rising crossing on the left,
+a falling one on the right) and f0 = th_lo - high0 (falling on the left, rising on the right) around
+the most open point, and the edge shifts of that skew move them in:
+
+    left(delta)  = max(z1_left + late_r(delta),  z0_left + late_f(delta))
+    right(delta) = min(z1_right - early_f(delta), z0_right - early_r(delta))
+    W(delta)     = right(delta) - left(delta)
+
+The eye compared with the lane is the one at the worst skew, delta* = argmin W(delta); the lane bench
+runs its aggressor at delta*. The budget's eye is open at every skew of the range:
+[max left(delta), min right(delta)].
+
+**Joint edges and the clocked slicers (joint.py).** The far-end drivers are CMOS, not linear
+sources, and the slicers load and kick `din` while they are clocked, so two things move a crossing
+that the sum of single-bit responses does not. Both are measured at the corner. The joint-edge deck
+drives victim and aggressor patterns (bits b_k, a_k, bit k from t_k = grid_t0 + k UI, the
+aggressor's s later) through the transistor far end, channel and pad; they hold one joint edge of
+each direction pair p in rr, rf, fr, ff (victim direction first), and the deck gives din's first and
+last crossing of vref after each, t_meas, at every skew s of the stated range. The linear
+superposition of the same patterns
+
+    v_lin(t) = v0 + sum_k b_k h(t - t_k) + sum_k a_k x(t - t_k - s)
+
+crosses vref at t_lin, and D_p(s) = t_meas - t_lin. A victim edge moves at most
+
+    late_r(s) = max(0, D_rr,last, D_rf,last)      early_r(s) = max(0, -D_rr,first, -D_rf,first)
+    late_f(s) = max(0, D_fr,last, D_ff,last)      early_f(s) = max(0, -D_fr,first, -D_ff,first)
+
+whichever way the aggressor switches, s = aggressor launch + delta - victim launch (mod UI). The
+crossing-shift deck runs the lane's data path (as the `lane` subcircuit connects it) twice on the
+lane's patterns, its slicers clocked at the pad eye's centre and held; every clocked crossing less
+its unclocked twin gives the slicers' own late and early shifts of rising and falling crossings,
+added to the joint ones at every skew. Each shift is the worst over the crossings it was read on,
+so the model's eye is a bound, not a fit.
 
 **Clock (clocking.py).** The line's half-period delay D(c) is straight between the measured DAC
 codes; the detector reads late(c) = [D(c) > T/2 + pd_offset]; the lock code is the code with D
@@ -98,8 +136,12 @@ clk250_lane's phase at code c less clkdly + c LSB, in ps, wrapped to a clock per
 ## Two eyes
 
 The figures compared with the transistor lane (`model_eye_width_ui`, `model_margin_ps`, and
-`Model.at_code`) use the aggressor where its launch puts it, as in the lane's own run. The budget
-and the tables use the eye taken worst over `aggressor_extra_skew_s`.
+`Model.at_code`) use the eye at the worst skew of the range (`model_worst_skew_ps`), where the lane
+bench runs its aggressor; the lane bench prints `model_minus_lane_eye_ui`, which is at most 0 where
+the model bounds the lane. The budget and the tables use the eye open at every skew of
+`aggressor_extra_skew_s`, the far end's lane-to-lane skew of +-50 ps, a stated input with no block
+run (listed under `stated` in measure.json). The skews are those of the joint-edge deck, every
+10 ps.
 
 ## Use from the lane bench
 
@@ -122,8 +164,12 @@ largest slicer offset drawn.
 
 ## What the model does not hold
 
-It is linear: the single-bit responses stand for every pattern, so unequal rising and falling edges
-of the far-end driver or the pad's diodes are not represented (the `model_eye` row compares it with
-the transistor lane). The lanes' mismatch is the clock path's from the pi bench (at tt, added at
+It is linear between edges: the single-bit responses stand for every pattern, and only the crossings
+of a victim edge that the aggressor switches with, and the slicers' shift of every crossing, are
+corrected by measurement. A victim edge with the aggressor quiet keeps the linear crossing, and a
+run of ones is the sum of its pulses (a pulse's rise and fall are not alike, so that sum has a
+bump at each boundary inside the run, away from the crossings). The joint shifts are
+taken worst over both aggressor directions and added to the slicers' worst, and each is applied
+at every edge, so the model's eye sits below the lane's by up to their overlap. The lanes' mismatch is the clock path's from the pi bench (at tt, added at
 every corner) and the slicers' offsets; the data path and the line's delay curve under mismatch are
 not from seeds (the line's is the drawn offset h_l). Its tests (`tests/test_model_*.py`) run on hand-made cases in `tests/cases/`.
