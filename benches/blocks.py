@@ -298,11 +298,17 @@ def crossing_shift(run, centre):
             "wrdata shift.dat v(xsdc.din) v(xsdu.din) v(vref)", "rusage all", ".endc"]
     where = run.deck("shift", stimulus(vdd, SHIFT_STOP, clock=False), {"tstop": SHIFT_STOP}, body="\n".join(body))
     t, (clocked, unclocked, vref) = columns(where / "shift.dat", 3)
-    level, keep = float(np.median(vref)), t > SETTLE
+    keep = t > SETTLE
+    return shifts_of(t[keep], clocked[keep], unclocked[keep], float(np.median(vref)))
+
+
+def shifts_of(t, clocked, unclocked, level):
+    """Each crossing of `clocked` less its twin in `unclocked` (the nearest of the same direction): the
+    largest late and early shift of the rising and of the falling crossings (s, >= 0)."""
     out = {}
     for name, direction in (("rise", +1), ("fall", -1)):
-        mine = crossings(t[keep], clocked[keep], level, direction)
-        twin = crossings(t[keep], unclocked[keep], level, direction)
+        mine = crossings(t, clocked, level, direction)
+        twin = crossings(t, unclocked, level, direction)
         if len(mine) < 10 or len(twin) < 10:
             raise SimulationFailed(f"shift: too few {name} crossings of din ({len(mine)}, {len(twin)})")
         shifts = np.array([c - twin[np.argmin(abs(twin - c))] for c in mine])
