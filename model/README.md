@@ -24,10 +24,11 @@ UI = 500 ps, T = 1000 ps, LSB = T/64 (specification).
 this misses are moved afterwards (joint.py, below). With unipolar bits,
 v(tau) = v0 + sum_k b_k h(tau + k UI) + sum_j a_j x(tau + d + j UI), h and x the victim's and the
 aggressor's single-bit responses less the all-zero record, each from its own launch, and
-d = victim launch - aggressor launch - delta. Worst-case levels over every pattern:
+d = victim launch - aggressor launch - delta. Worst-case levels over every pattern, at an extra
+skew delta of the aggressor's grid:
 
-    low1(tau)  = v0 + h(tau) + sum_{k!=0} min(0, h_k) + min_delta sum_j min(0, x_j)
-    high0(tau) = v0 +          sum_{k!=0} max(0, h_k) + max_delta sum_j max(0, x_j)
+    low1(tau)  = v0 + h(tau) + sum_{k!=0} min(0, h_k) + sum_j min(0, x_j)
+    high0(tau) = v0 +          sum_{k!=0} max(0, h_k) + sum_j max(0, x_j)
 
 The eye against a threshold band [lo, hi] is open where min(low1 - hi, lo - high0) > 0; its edges
 are the zeros of that function around its largest value, its width their distance. At the band
