@@ -16,7 +16,8 @@
 The deck runner and stimulus are deck.py's. A failed simulation, model or training run exits non-zero
 (a training that fails is its failure_code, not an exit, for the `model` bench; the `lane` bench has
 no codes then and exits non-zero). Design only, never set by sign-off: LANE_CODES="DAC,PI" runs only
-the whole lane at those codes.
+the whole lane at those codes, its aggressor LANE_SKEW_PS after the victim, compared with the model
+of LANE_MEASURE (a measure.json) if given.
 """
 
 import os
@@ -309,11 +310,19 @@ def main(bench):
         # design only: LANE_CODES="DAC,PI" skips the block measurements, the model and the training
         # and runs the whole lane at those codes (to rerun a pattern at a corner's known codes);
         # sign-off never sets it
+        # LANE_SKEW_PS puts the aggressor that much after the victim, and LANE_MEASURE (a measure.json
+        # of the same corner) adds the model's comparison at the given PI code
         dac, pi = (int(x) for x in given.split(","))
+        skew = float(os.environ.get("LANE_SKEW_PS", "0")) * 1e-12
         print("given_codes = 1")
         print(f"dac_code = {dac}")
         print(f"pi_code = {pi}")
-        show(whole_lane(run, dac, pi)[0])
+        print(f"lane_aggressor_skew_ps = {skew * 1e12:.4g}")
+        figures, lane = whole_lane(run, dac, pi, skew)
+        show(figures)
+        if os.environ.get("LANE_MEASURE"):
+            measure = load_measure(os.environ["LANE_MEASURE"])
+            show(compare(Model(measure), pi, lane, measure["slicer_aperture_s"]))
         return finish(run)
     measure = measure_blocks(run)
     measure_path, tables = run.folder / "measure.json", run.folder / "tables"
