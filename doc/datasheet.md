@@ -571,6 +571,116 @@ and ckb from a CML input of 0.3-0.4 V swing with its high level near vdd, and dr
 four 50 µA mirror legs and a 50 µA reference, plus the inverters' C·V·f. Its current in the lane is
 in section 9.
 
+### rx_pad and vref_path
+
+`rx_pad`'s CDM series resistor is about 1.2 kΩ (res_high_po W=2.85 L=9.5). `vref_path` copies its
+series path (the resistor, the two secondary clamps and 5 fF of wire) from vref to both slicers'
+inm, so each slicer sees the same source impedance on both inputs and its kickback is common mode
+(design review R3).
+
+| Figure (`b_pad`, design run pad4) | tt | ss | ff |
+|---|---|---|---|
+| CDM resistor (Ω) | 1225 | 1447 | 1024 |
+| Pad capacitance at mid-level (fF) | 195.8 | 205.3 | 185.6 |
+| in node alone (fF) | 11.4 | 12.2 | 10.6 |
+| in node with both slicers (in reset) and vref_path (fF) | 29.9 | 30.9 | 29.2 |
+
+### slicer
+
+The input pair and the latch's nmos are low-Vt (pair W=12 L=0.2): the inputs sit at vdd/2, where a
+standard-Vt pair barely conducts at ss, 1.71 V, −40 °C (design review R11). The tail is
+standard-Vt. Both slicers' inm take vref through `vref_path`.
+
+| Figure (`b_slicer`, design runs slicer_final and slicer_sscold2) | tt | ss | ff | ss, 1.71 V, −40 °C |
+|---|---|---|---|---|
+| clk->q at 10 mV, rise / fall (ps) | 123 / 127 | 162 / 174 | 96 / 94 | 165 / 174 |
+| clk->q at 400 mV, rise / fall (ps) | 80 / 99 | 102 / 141 | 64 / 70 | 101 / 147 |
+| Aperture, full swing (ps) | 9 | 21 | 3 | 24 |
+| Kickback at the pad (mV pp) | 15.0 | 11.4 | 19.6 | 11.9 |
+| Offset through rx_pad, both slicers firing, even / odd (mV) | +1.5 / +1.25 | +1.0 / +1.0 | +1.5 / +1.75 | +1.0 / +1.0 |
+| Kick at din at the other slicer's instant, single-ended / differential (mV) | 23.9 / 1.63 | 25.9 / 1.50 | 19.9 / 1.20 | — / 1.58 |
+| Hysteresis, ideal source / through rx_pad (mV) | 2.5 / 9 | 1.5 / 11 | 5.5 / 10 | — |
+| Supply current (µA) | 119 | 116 | 123 | 103 |
+
+Before the balanced inputs the trip point through the pad was +20…+45 mV (design review R3).
+
+### clk_rx
+
+Each input leg reaches stage 1's gate through a compensated divider to vdd (about 9.8 kΩ and
+9.8 kΩ, 14 fF MIM across the series leg), so the pair's gates cross near 0.75·vdd and the tail keeps
+its headroom at the crossing (design review R7).
+
+| Figure (`b_clkrx`, design runs f_b_clkrx*) | tt | ss | ff | ss, 1.71 V, −40 °C |
+|---|---|---|---|---|
+| Tail Vds / Vdsat at the crossing (V) | 0.436 / 0.252 | 0.405 / 0.293 | 0.484 / 0.212 | 0.349 / 0.190 |
+| Tail margin with the far end's supply at 0.95 / 1.05 of vdd (V) | 0.163 / 0.205 | 0.090 / 0.134 | 0.250 / 0.292 | 0.138 / 0.180 |
+| Tail current at the crossing / mean (µA) | 289 / 302 | 231 / 243 | 363 / 378 | 245 / 257 |
+| Pair Vov / Vdsat (V) | 0.089 / 0.108 | 0.092 / 0.122 | 0.081 / 0.090 | 0.044 / 0.077 |
+| Duty error, 100 ps input edges (ps) | 0.10 | 0.13 | 0.07 | 0.15 |
+| Delay (ps) / swing (V pp) / current (mA) | 134.2 / 0.424 / 1.24 | 152.6 / 0.355 / 1.00 | 116.4 / 0.488 / 1.56 | 122.1 / 0.419 / 1.06 |
+
+With the far end's supply 5 % off, the duty error stays within 0.16 ps and the delay moves less than
+0.4 ps.
+
+### dll_pd
+
+Two CML-to-CMOS converters (NMOS pair into a low-Vt PMOS mirror, with a 2.9 kΩ clamp from each
+output to its diode node) race into an arbiter. The clamp holds the outputs near balance so the input
+pairs stay in saturation at the crossing (design review R6). The bench bisects the line's vctl until
+`late` flips with a `clk_rx` and four `cml_dcell` driving the detector.
+
+| Figure (`b_dllpd`, design runs f_b_dllpd*) | tt | ss | ff | ss, 1.71 V, −40 °C |
+|---|---|---|---|---|
+| Least pair Vds − Vdsat at the crossing (V) | 0.230 | 0.237 | 0.237 | 0.163 |
+| Tail Vds / Vdsat (V) | 0.623 / 0.253 | 0.565 / 0.290 | 0.693 / 0.216 | 0.509 / 0.188 |
+| Flip on the line's own edges (ps) | +6.60 | +13.02 | −0.89 | +3.17 |
+| Flip on ideal edges (ps) | −0.67 | −0.80 | −0.53 | −0.62 |
+| Small swing, 0.2 V input 50 ps late / 100 ps early | read right | read right | read right | read right |
+| Supply current (µA) | 595 | 486 | 760 | 489 |
+
+### tap_dcb
+
+Between the delay line's taps and `pi_ring`'s buffers. Each tap reaches its buffer's gate through a
+150 fF MIM capacitor, and each gate is held by 9.3 kΩ to its own tap pair's common mode (two 110 kΩ
+res_xhigh_po from the taps). τ is about 1.75 ns, a corner near 90 MHz. A fifth channel on the line
+input l0 is a dummy, so that `dll_pd` sees matched loads. About 0.8 of the tap swing reaches the
+gate, and each tap sees about a 13 kΩ AC load. Wire loads are estimated (6 fF a tap, 4 fF a gate):
+the block is not drawn.
+
+| Figure (`pi` bench, nominal, design runs /work/runs/s7/merged/pi_<corner>) | tt | ss | ff |
+|---|---|---|---|
+| Residual DC at the buffer inputs at the read, largest (mV) | 0.062 | 0.319 | 0.032 |
+| Ring node-to-complement swing, least of 32 pairs (V pp) | 0.331 | 0.257 | 0.404 |
+| Lock half-period error (ps) | −2.75 | −6.16 | −5.43 |
+| DNL / INL (LSB) | 0.345 / 0.579 | 0.625 / 0.739 | 0.281 / 0.438 |
+
+### pi_ring
+
+| Figure (drawn ring, ideal 0.4 V taps, bench `ring` of `signoff/ring.toml`, `make ring`) | tt | ss | ff |
+|---|---|---|---|
+| Ring common mode (V) | 1.49 | 1.42 | 1.56 |
+| Mid-segment / tap-node swing (V pp) | 0.46 / 0.49 | 0.40 / 0.43 | 0.51 / 0.54 |
+| Current (mA) | 1.00 | 0.80 | 1.25 |
+| Ring-only DNL / INL (LSB) | 0.35 / 0.55 | 0.38 / 0.61 | 0.34 / 0.49 |
+
+Node capacitance from the drawn wiring (Magic, C only): 4.8 / 5.7 / 6.2 fF (least / mean / most) at
+the 56 nodes between taps plus 1.6 fF of poly, and 12.6-19.4 fF at the 8 taps; r·C_node is about
+0.9 ps between taps.
+
+### pi_sel
+
+Built and benched, not in the lane yet (pending `review_R8`). Two registers on ck's rise: A samples
+the code, and B takes A only while the code still equals A, so a half-changed code never reaches
+`pi_mux`. `b_pisel` steps 7↔8, 31↔32 and 63↔0 with the select bits 200 ps apart, through `pi_mux`,
+`cml2cmos` and `clk_div`.
+
+| Figure (`b_pisel`, design runs f_b_pisel*) | tt | ss | ff | ss, 1.71 V, −40 °C |
+|---|---|---|---|---|
+| Shortest ck high / low (ps) | 438.8 / 490.1 | 271.6 / 503.1 | 500.9 / 399.4 | 296.2 / 478.3 |
+| clk4 periods slipped | 0 of 13 | 6 of 13 | 0 of 13 | 6 of 13 |
+| Code to pi_mux switching, after ck's rise (ps) | 303 | 407 | 227 | 397 |
+| Latency, code change to new ck (ns) | 1.89 | 2.11 | 1.71 | 2.09 |
+
 ## 9. Energy by block
 
 The whole lane draws 14.25 mW at tt, 7.13 pJ/bit, from every IP supply over the whole PRBS record
