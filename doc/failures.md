@@ -54,7 +54,22 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   clocks). Fix: the deviation is written in 12 signed bits, wrapped to a clock period; the faulted
   `model` bench at ff then gave 8192 word clocks and failure code 2 (a design run of the fault's
   patch on the tree of commit 0aa1e1b).
-
+- **The model's eye was no bound (design review R4, D5).** Cause: the far-end CMOS drivers switching
+  together move a crossing that a linear sum of pulses misses, the clocked slicers move din's
+  crossings, and the skew range was fixed at zero. Fix: joint-edge decks (victim and aggressor edges
+  together, four direction pairs, -50..+50 ps every 10 ps), a crossing-shift deck with the lane's own
+  data path clocked and held, the far end's +-50 ps lane-to-lane skew a stated input, the lane's
+  aggressor at the model's worst skew. The first cut took the joint term as a voltage waveform: a
+  pulse's rise and fall are not alike, so the model's sum over a run of ones was off by about
+  240 mV at each boundary inside it and the term moved neighbouring crossings (run dev/j1 of the
+  bound helper); it is now a crossing-time shift. The crossing-shift deck first asked for 20
+  crossings a direction where a 40 ns record holds 16 (run dev/s1); it reads 10.
+- **The lane bench at ff did not finish in 45 minutes on the bound helper's branch** (run lane_ff,
+  aggressor at -40 ps): its whole-lane deck's operating point fell back to a transient operating
+  point and the transient ran 43 CPU-min unfinished. On the merged tree the operating point converges
+  by dynamic gmin stepping (the far-end clock drivers rest low, the slicer's tail is standard-Vt).
+- **pi.py stopped on `ModuleNotFoundError: model` after the bench split** (commit e2b55f4): it took
+  the repository root on its path from lane.py. Fix: pi.py puts it there itself.
 
 ## Channel (channel/fit.py)
 
@@ -129,7 +144,29 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
 - **Phase detector misreads a 0.2 V slow input — open.** Cause: its converter's gain is too low at that
   swing: after L1 b_dllpd at tt reads early even 50 ps late in that case (fc peaks at 1.28 V, not 1.73 V).
   The line's taps swing 0.31-0.48 V, above that case.
-
+- **dll_pd's input pairs in triode (design review R6).** Cause: each converter's PMOS mirror diode
+  (W=2, Vsg 1.13 V at 75 µA) pulled the drains down to about the sources' level; on the new bench
+  (`b_dllpd` driven by the line itself) the old block's least margin Vds - Vdsat was -0.080 V and it
+  misread the small-swing case. Low-Vt PMOS loads alone left the output-side device at Vds 0.067 V
+  against Vdsat 0.127 V, because ro swung 0.45-1.8 V behind the input. Fix: low-Vt loads and a
+  2.9 kΩ clamp from each output to its diode node (ro stays within 0.88-1.28 V): least margin
+  0.230 V at tt, 0.163 V at ss, 1.71 V, -40 °C (clock helper's design runs f_b_dllpd*). A 4.6 kΩ
+  clamp gave 0.173 V and the same flip point. Still open: on the line's own edges it flips
+  +6.6 / +13.0 / -0.9 ps at tt / ss / ff (pending `pd_line_flip`).
+- **clk_rx's first stage starved at the crossing (design review R7).** Cause: the pair's gates crossed
+  at vdd/2, which left the tail 0.048 V of Vds at ss cold. Fix: compensated dividers to vdd at
+  stage 1's gates, so the gates cross near 0.75·vdd: tail margin 0.112-0.271 V over the corners,
+  0.090 V at ss with the far end's supply 5 % low (runs f_b_clkrx*). The faster edge then put the
+  line input's rise 5 ps before the pi bench's fixed 2.4 ns read window, and the curve read fell off
+  the transient's end ("measure tb out of interval", run g_pi_tt of the clock helper); the pi bench
+  now reads from the first line-input rise after the clamp opens, 4.5 ns a transient.
+- **pi_sel, the retimed PI select (design review R8), not in the lane.** Attempt 1 (A on ckb, B on
+  ck): at tt the compare settled about 480 ps after A's clock, so B took mixed codes (7 -> 0 held
+  1.7 ns, 32 -> 0 -> 31) and ck lost a pulse (runs in a scratch folder of the clock helper). Attempt 2
+  (A on ck's fall) missed B's setup. Attempt 3, in the tree: both registers on ck's rise, a
+  NAND3/NOR2 compare and a 4x clock buffer; clean at tt and ff, but at ss the shortest ck high is
+  272 ps and clk4 slips in 6 of 13 periods, cause not found; in the pi bench's deck it lost a ck rise
+  at code 62 and took 750 CPU-s. Kept out of the lane (pending `review_R8`).
 
 ## Data path (rx_pad, slicer, demux14, clk_div)
 
@@ -180,7 +217,30 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   from ckb through a buffer like ck's (the cml2cmos holds ck to ckb within its skew limit), the slave
   gate's pfet 0.84 um, the output buffer's first nfet 0.84 um: rise and fall 389 / 391 ps, duty 50.0-50.1 %
   at tt.
-
+- **Slicer offset from its own kickback (design review R3).** Cause: din sat behind the pad's series
+  resistor and inm on 20 pF of vref, so each slicer's kick became a differential error of +20..+45 mV.
+  Fix: `vref_path` (a copy of the pad's series path) on inm; the offset through rx_pad is then
+  -1.0..+0.5 mV in the model's slicer deck (slicer helper's design runs model_ss2, model_ff2,
+  lane_tt2).
+- **clk->q 343 / 370 ps at ss, 1.71 V, -40 °C (design review R11).** Cause: at vdd/2 a standard-Vt
+  pair barely conducts cold; the reference-side device limited the 0 decision (fall 344 ps even at
+  400 mV, run base_sscold). A low-Vt tail and latch alone gave 324 / 341 ps. Fix: low-Vt pair
+  (W=12 L=0.2) and latch nmos: 165 / 174 ps; the aperture sweep is wider (to +192 ps) and finds the
+  flip.
+- **Kickback grew with the low-Vt pair.** Cause: in reset the tail charges higher, so the gates see a
+  larger step: 24.8 mV at -40 °C and 38.9 mV at ff with W=16. Fix: the CDM resistor from 410 Ω to
+  about 1.2 kΩ (19.8 mV at ff); the cost is the pulse-response eye at din at tt, 0.875 -> 0.857 UI.
+  The first longer resistor (W=5.73 L=20) added 8.5 fF to the pad (205.7 fF at tt, run pad3); a
+  narrower one (W=2.85 L=9.5) gives 195.8 fF (run pad4).
+- **The model bench's clock deck did not converge at ff with a low-Vt slicer tail** (gmin and source
+  stepping failed, run model_ff of the slicer helper). Fix: standard-Vt tail (at ss cold 165 / 174 ps
+  against 162 / 171).
+- **The model bench stopped on a NaN at ff, 1.71 V, 105 °C (design review R11).** Cause: the clk250
+  delay window was exactly one clk4 period long and the last clk4 rise fell 10 ps before it. Fix: the
+  window is 1.5 periods; the crossed run reads 309 ps.
+- **The offset sweep through the pad toggled at ss (run model_ss).** Cause: behind rx_pad a decision
+  moves the next threshold, so decisions toggled over +5..+7 mV. Fix: the first change of each sweep
+  is the trip point, and the toggling span is printed (2 mV at ss).
 
 ## Interpolator (pi_ring, pi_mux, cml2cmos)
 
@@ -260,6 +320,38 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   loosely (correlation 0.45), and the part common to all 64 codes dominates, which points past the
   ring to `pi_mux`'s shared pair or `cml2cmos`. No fix yet; it goes with the ring's offsets (next
   issue).
+- **Attempt 3 on `ring_sigma_ratio`: the taps' DC offsets blocked before the ring (design review R5).**
+  Design run first, on a copy of the tree: ideal DC blocks (a VCVS copy of each tap through 10 pF and
+  160 Ω to the pair's common mode) at the four buffers' inputs, the pi bench over the 30 seeds with
+  its sweep cut after the first hold (run ideal30): tap 53.62, ring 16.04 ps² means, ratio 0.547.
+  Split into a shared-delay part and an offset part (fall - rise), the taps carry 26.78 + 26.85 ps²,
+  the ring 13.24 + 2.80 ps² (10.73 + 27.31 without the block, CI run of commit 7a22531): the block
+  takes the offsets out, and the buffers' own share is the 2.80 ps² of offset and about 5.6 ps² of
+  delay error above the ideal-buffer floor. Built: `tap_dcb` (150 fF MIM, 9.3 kΩ to each tap pair's
+  own common mode). The same cut bench over the 30 seeds with it (run prod30, before the merge with
+  the new dll_pd and clk_rx): tap 92.56, ring 27.94 ps², ratio 0.549; the ring's own error fell from
+  38.0 to 27.9 ps², and the taps' rose, since the DLL's lock spread widened (residual -63.7..+71.3 ps,
+  against -41.5..+55.4). The whole pi bench over the 30 seeds is CI's.
+- **The first tap_dcb cut (297 fF, 4.8 kΩ) moved dll_pd's flip about 40 ps.** Cause: a ~6 kΩ AC load
+  on the taps cut t3's swing, to which dll_pd is sensitive: nominal lock half error -28.9 / -27.4 /
+  -29.7 ps at tt / ss / ff against +9.8 before; a matched dummy load on l0 did not help. Fix: 150 fF
+  and 9.3 kΩ (-11 ps with the old dll_pd; -2.8 / -6.2 / -5.4 ps with the new one, runs
+  /work/runs/s7/merged/pi_<corner>). The runs of the first cut were overwritten; these figures are
+  from their logs.
+- **The buffers' DC read 1.4-6 mV with ideal blocks.** Cause: ngspice's `meas avg` ends its window on
+  the next time point, which adds mV of the 0.4 V swing, and the operating point still puts the taps
+  at the line's DC gain times its offsets. Fix: the DC from the running integral (`integ` and
+  `find at=`), read 8.5 τ after the clock starts: seed 1's gate DC -8.4 mV at 4 ns, -0.017 mV at
+  14 ns.
+- **The far-end clock drivers at vdd/2 left the clock deck's operating point stuck** until the bench's
+  20-minute limit. Fix: both legs rest low before the first edge (the pads' ideal sources in the pi
+  and latency decks rest at vdd/2).
+- **pi_ring's buffers as an inner subcircuit.** LVS matched, but the extraction names the tail net
+  `xb0_s` where the schematic gives `xb0.s`, so the lane clock deck's probe of the tail failed. Kept
+  flat (pending `pi_ring_buffer_subckt`).
+- **ck's duty error under mismatch does not come from the taps' offsets.** With the ideal DC blocks
+  (run ideal30) ckb - ck - T/2 at code 4 has rms 45.3 ps over the 30 seeds against 44.1 before, seed by
+  seed correlation 0.99 (pending `ck_duty_mismatch`).
 
 ## Lane integration
 
