@@ -133,9 +133,9 @@ meas tran swing_far105 pp v(o5p) from=20n to=26n
 meas tran idd1 avg i(vdd1) from=20n to=26n
 let idd_rx = -idd1
 * stage 1 at its gates' rising crossing
-let g1 = v(xrx1.gp) - v(xrx1.gn)
-let g4 = v(xrx4.gp) - v(xrx4.gn)
-let g5 = v(xrx5.gp) - v(xrx5.gn)
+let g1 = v(i1p) - v(i1n)
+let g4 = v(i4p) - v(i4n)
+let g5 = v(i5p) - v(i5n)
 meas tran tx1 when g1=0 rise=1 td=20n
 meas tran tx4 when g4=0 rise=1 td=20n
 meas tran tx5 when g5=0 rise=1 td=20n
@@ -178,8 +178,8 @@ meas tran far105_pair_vds find a5 at=$&tx5
 meas tran far105_pair_vdsat find b5 at=$&tx5
 meas tran far105_tail_vds find at5 at=$&tx5
 meas tran far105_tail_vdsat find bt5 at=$&tx5
-meas tran gate_cross find v(xrx1.gp) at=$&tx1
-meas tran gate_cross_far095 find v(xrx4.gp) at=$&tx4
+meas tran gate_cross find v(i1p) at=$&tx1
+meas tran gate_cross_far095 find v(i4p) at=$&tx4
 let tail_margin = tail_vds - tail_vdsat
 let far095_tail_margin = far095_tail_vds - far095_tail_vdsat
 let far105_tail_margin = far105_tail_vds - far105_tail_vdsat

@@ -1,22 +1,16 @@
 * clk_rx: receiver of the 1 GHz forwarded clock; ports inp inn (0..vdd pair from the pads), outp outn (CML, to the line and dll_pd), vbn, vdd, vss.
-* Each input leg reaches stage 1's gate through a compensated divider to vdd (gate = (in + vdd)/2, 0.9 V pp a leg),
-* so the pair's gates cross at about 0.75*vdd and the tail and pair keep their headroom at the crossing (the far
-* end's supply 5 % off moves it by 1.25 % of vdd). Stage 1 squares; stage 2 is a cml_dcell with its varactors held
-* at vdd/2, near the line's lock point, so the line input's edges are those of a delay stage at lock.
+* Stage 1 squares the rail-to-rail pair on an NMOS pair, fully differential, so both edges turn alike; stage 2 is a
+* cml_dcell with its varactors held at vdd/2, near the line's lock point, so the line input's edges are those of a
+* delay stage at lock and dll_pd compares two edges of the same shape.
+* Stage 1's tail is starved at the crossing (design review R7, pending review_R7): the divider fix raised its
+* headroom but made the line's taps carry tens of mV of DC offset under mismatch, and was taken back out.
 * junction geometry: spice/README.md
 .subckt clk_rx inp inn outp outn vbn vdd vss
-* input dividers: gate = (in + vdd)/2 at DC and, with Cs = the gate node's C, at the edges
-XRsp inp  gp   vss sky130_fd_pr__res_high_po W=0.69 L=20      $ series leg ~10 kohm: 90 uA at most from vdd to a low pad, 45 uA mean a leg
-XRup vdd  gp   vss sky130_fd_pr__res_high_po W=0.69 L=20      $ pull-up leg, equal: gate at (in + vdd)/2; ratio of like resistors, so no corner moves it
-XCsp inp  gp   sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=1     $ ~14 fF across the series leg, about the gate node's own C: the divider passes edges at the same ratio
-XRsn inn  gn   vss sky130_fd_pr__res_high_po W=0.69 L=20      $ as XRsp
-XRun vdd  gn   vss sky130_fd_pr__res_high_po W=0.69 L=20      $ as XRup
-XCsn inn  gn   sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=1     $ as XCsp
 * stage 1: input squarer
 XR1p vdd  an   vss sky130_fd_pr__res_high_po W=1.41 L=5.6      $ load ~1.5 kohm: 0.3 mA x 1.5 k = 0.45 V into stage 2
 XR1n vdd  ap   vss sky130_fd_pr__res_high_po W=1.41 L=5.6      $ matched load
-XM1  an   gp   t1  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ input pair: 0.9 V a leg steers fully; gates cross near 0.75*vdd, source ~0.5 V above the tail's vss
-XM2  ap   gn   t1  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ matched pair half
+XM1  an   inp  t1  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ input pair: 1.8 V overdrive steers fully; small W keeps the pad load ~10 fF
+XM2  ap   inn  t1  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ matched pair half
 XMT1 t1   vbn  vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6   $ tail 6 units = 0.3 mA
 * stage 2: CML buffer to the line
 XR2p vdd  outn vss sky130_fd_pr__res_high_po W=2.85 L=4.2      $ load ~620 ohm at tt, as the delay cell: 16 units x ~49 uA x 620 = 0.49 V DC swing

@@ -606,21 +606,21 @@ Before the balanced inputs the trip point through the pad was +20…+45 mV (desi
 
 ### clk_rx
 
-Each input leg reaches stage 1's gate through a compensated divider to vdd (about 9.8 kΩ and
-9.8 kΩ, 14 fF MIM across the series leg), so the pair's gates cross near 0.75·vdd and the tail keeps
-its headroom at the crossing (design review R7).
+Stage 1 takes the rail-to-rail pair straight on an NMOS pair (tail 6 units, 0.3 mA); stage 2 is built
+as a `cml_dcell` with its varactors held at vdd/2, so the line's input has a delay stage's edges.
+Stage 1's tail is starved at the crossing (design review R7, pending `review_R7`).
 
-| Figure (`b_clkrx`, design runs f_b_clkrx*) | tt | ss | ff | ss, 1.71 V, −40 °C |
-|---|---|---|---|---|
-| Tail Vds / Vdsat at the crossing (V) | 0.436 / 0.252 | 0.405 / 0.293 | 0.484 / 0.212 | 0.349 / 0.190 |
-| Tail margin with the far end's supply at 0.95 / 1.05 of vdd (V) | 0.163 / 0.205 | 0.090 / 0.134 | 0.250 / 0.292 | 0.138 / 0.180 |
-| Tail current at the crossing / mean (µA) | 289 / 302 | 231 / 243 | 363 / 378 | 245 / 257 |
-| Pair Vov / Vdsat (V) | 0.089 / 0.108 | 0.092 / 0.122 | 0.081 / 0.090 | 0.044 / 0.077 |
-| Duty error, 100 ps input edges (ps) | 0.10 | 0.13 | 0.07 | 0.15 |
-| Delay (ps) / swing (V pp) / current (mA) | 134.2 / 0.424 / 1.24 | 152.6 / 0.355 / 1.00 | 116.4 / 0.488 / 1.56 | 122.1 / 0.419 / 1.06 |
+| Figure (`b_clkrx`, runs build/h-bias/fin_clkrx_<corner>, as the block's notes recorded them) | tt | ss | ff |
+|---|---|---|---|
+| Output swing (V) | 0.42 | 0.35 | 0.49 |
+| Duty error, 100 ps input edges (ps) | 0.57 | 0.39 | 0.67 |
+| Delay, input to output crossing (ps) | 147 | 168 | 126 |
+| Output duty error with 10.5 ps of duty error in the input (ps) | 12.5 | 12.0 | 12.2 |
 
-With the far end's supply 5 % off, the duty error stays within 0.16 ps and the delay moves less than
-0.4 ps.
+A variant with compensated dividers to vdd at stage 1's gates held the tail in saturation at every
+corner (margin 0.112-0.271 V, 0.090 V with the far end's supply 5 % low) but was taken back out:
+under mismatch the line's taps then carried up to 61 mV of DC offset (Design failures, "Clock path
+and DLL").
 
 ### dll_pd
 

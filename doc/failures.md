@@ -153,13 +153,19 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   0.230 V at tt, 0.163 V at ss, 1.71 V, -40 °C (clock helper's design runs f_b_dllpd*). A 4.6 kΩ
   clamp gave 0.173 V and the same flip point. Still open: on the line's own edges it flips
   +6.6 / +13.0 / -0.9 ps at tt / ss / ff (pending `pd_line_flip`).
-- **clk_rx's first stage starved at the crossing (design review R7).** Cause: the pair's gates crossed
-  at vdd/2, which left the tail 0.048 V of Vds at ss cold. Fix: compensated dividers to vdd at
-  stage 1's gates, so the gates cross near 0.75·vdd: tail margin 0.112-0.271 V over the corners,
-  0.090 V at ss with the far end's supply 5 % low (runs f_b_clkrx*). The faster edge then put the
-  line input's rise 5 ps before the pi bench's fixed 2.4 ns read window, and the curve read fell off
-  the transient's end ("measure tb out of interval", run g_pi_tt of the clock helper); the pi bench
-  now reads from the first line-input rise after the clamp opens, 4.5 ns a transient.
+- **clk_rx's first stage starved at the crossing (design review R7), fix taken back out.** Cause: the
+  pair's gates cross at vdd/2, which leaves the tail 0.048 V of Vds at ss cold. Tried: compensated
+  dividers to vdd at stage 1's gates (res_high_po W=0.69 L=20, 14 fF MIM across the series leg), so
+  the gates cross near 0.75·vdd: tail margin 0.112-0.271 V over the corners, 0.090 V at ss with the
+  far end's supply 5 % low (clock helper's runs f_b_clkrx*). Under mismatch the line then went wrong:
+  the pi bench cut after its first hold, samples 1-3 at tt, gave lock half errors -28.0 / -45.2 /
+  +120.7 ps, tap DC offsets up to 61 mV and tap duty errors up to 78 ps (run chk30-out, merged tree);
+  the same tree with the old clk_rx gave -11.4 / -4.0 / -3.2 ps and 2.7-14.3 mV (run v_oldrx-out),
+  and with the old dll_pd instead +94.0 ps at sample 3 (run v_oldpd-out), so the dividers were the
+  cause. The old clk_rx is back (pending `review_R7`). The divider version's faster edge had also put
+  the line input's rise 5 ps before the pi bench's fixed 2.4 ns read window ("measure tb out of
+  interval", run g_pi_tt of the clock helper); the pi bench now reads from the first line-input rise
+  after the clamp opens, 4.5 ns a transient.
 - **pi_sel, the retimed PI select (design review R8), not in the lane.** Attempt 1 (A on ckb, B on
   ck): at tt the compare settled about 480 ps after A's clock, so B took mixed codes (7 -> 0 held
   1.7 ns, 32 -> 0 -> 31) and ck lost a pulse (runs in a scratch folder of the clock helper). Attempt 2
