@@ -1,7 +1,8 @@
 * dll_pd: bang-bang phase detector of the DLL; ports refp refn (line input), fbp fbn (stage 3, inverted), late (CMOS, 1 = fb rises after ref), vdd vss.
-* Two identical CML-to-CMOS converters (NMOS pair into a low-Vt PMOS mirror, PMOS common source, inverter), an
-* arbiter of two cross-coupled NAND2 on the rising-edge race, and a latch that takes its result only while both
-* requests are high (en = rc AND fc), so late holds between decisions. Own 50 uA bias (no vbn port).
+* Two identical CML-to-CMOS converters (NMOS pair into a PMOS mirror, PMOS common source, inverter), an arbiter of
+* two cross-coupled NAND2 on the rising-edge race, and a latch that takes its result only while both converters are
+* high; symmetric, so its offset is set by matching. The input pairs sit in triode at the crossing (design review R6,
+* pending review_R6): the low-Vt-load fix let the detector stick under mismatch and was taken back out.
 * junction geometry: spice/README.md
 .subckt dll_pd refp refn fbp fbn late vdd vss
 * local tail bias
@@ -9,24 +10,22 @@ XRB  vdd  pvbn vss sky130_fd_pr__res_high_po W=0.69 L=35     $ ~17 kohm: (vdd - 
 XMB  pvbn pvbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode-connected unit sink: pvbn = the unit's Vgs at 50 uA
 XMBC vss  pvbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pvbn decoupling, ~0.14 pF
 * ref converter: rc high when refp > refn
-XR1  rd   refp rt  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ input pair (+): 150 uA steered fully by ~0.15 V
+XR1  rd   refp rt  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ input pair (+): 150 uA steered fully by ~0.15 V (the first cut, W=2 at 100 uA, lost the line's small top-code swing)
 XR2  ro   refn rt  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ input pair (-)
-XR3  rd   rd   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ mirror diode, low Vt and wide: Vsg ~0.72 V at 75 uA keeps the pair's drains up (pair in saturation at the crossing)
-XR4  ro   rd   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ mirror output: ro rises when refp > refn
+XR3  rd   rd   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror diode
+XR4  ro   rd   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror output: ro rises when refp > refn (~0.6..1.78 V)
 XR5  rt   pvbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3  $ tail 3 units = 150 uA
-XRc  ro   rd   vss sky130_fd_pr__res_high_po W=0.69 L=5  $ ~2.9 kohm ro to rd: holds ro within ~0.2 V of balance, so XR2 stays in saturation at the crossing (ro fell to 0.45 V without it)
-XR6  rs   ro   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ PMOS common source, 4/3 the mirror's W at 4/3 its current: switches at balance
+XR6  rs   ro   vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS common source, twice the mirror's W at 4/3 its current: switches near balance
 XR7  rs   pvbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ its 2-unit sink (100 uA): rs low when ro is high
 XR8  rc   rs   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ inverter: rc = not rs = high when refp > refn
 XR9  rc   rs   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * fb converter: identical; fc high when fbp > fbn
 XF1  fd   fbp  ft  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ as XR1
 XF2  fo   fbn  ft  vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ as XR2
-XF3  fd   fd   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ as XR3
-XF4  fo   fd   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ as XR4
+XF3  fd   fd   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XR3
+XF4  fo   fd   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XR4
 XF5  ft   pvbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3  $ as XR5
-XFc  fo   fd   vss sky130_fd_pr__res_high_po W=0.69 L=5  $ as XRc
-XF6  fs   fo   vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ as XR6
+XF6  fs   fo   vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XR6
 XF7  fs   pvbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ as XR7
 XF8  fc   fs   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XR8
 XF9  fc   fs   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XR9

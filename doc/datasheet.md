@@ -624,19 +624,20 @@ and DLL").
 
 ### dll_pd
 
-Two CML-to-CMOS converters (NMOS pair into a low-Vt PMOS mirror, with a 2.9 kΩ clamp from each
-output to its diode node) race into an arbiter. The clamp holds the outputs near balance so the input
-pairs stay in saturation at the crossing (design review R6). The bench bisects the line's vctl until
-`late` flips with a `clk_rx` and four `cml_dcell` driving the detector.
+Two identical CML-to-CMOS converters (NMOS pair into a PMOS mirror, PMOS common source, inverter)
+race into an arbiter of two cross-coupled NAND2, and a latch takes the result while both are high.
+The input pairs sit in triode at the crossing (design review R6, pending `review_R6`).
 
-| Figure (`b_dllpd`, design runs f_b_dllpd*) | tt | ss | ff | ss, 1.71 V, −40 °C |
-|---|---|---|---|---|
-| Least pair Vds − Vdsat at the crossing (V) | 0.230 | 0.237 | 0.237 | 0.163 |
-| Tail Vds / Vdsat (V) | 0.623 / 0.253 | 0.565 / 0.290 | 0.693 / 0.216 | 0.509 / 0.188 |
-| Flip on the line's own edges (ps) | +6.60 | +13.02 | −0.89 | +3.17 |
-| Flip on ideal edges (ps) | −0.67 | −0.80 | −0.53 | −0.62 |
-| Small swing, 0.2 V input 50 ps late / 100 ps early | read right | read right | read right | read right |
-| Supply current (µA) | 595 | 486 | 760 | 489 |
+| Figure (`b_dllpd` at tt, run /work/runs/s7/dllpd_old: a `clk_rx` and four `cml_dcell` drive it, the line's vctl bisected to the flip) | tt |
+|---|---|
+| Flip on the line's own edges (ps) | +6.78 |
+| Offset on ideal edges (ps) | −0.54 |
+| Least pair Vds − Vdsat at the crossing (V) | −0.091 |
+| Tail Vds / Vdsat (V) | 0.546 / 0.255 |
+| Line's vctl at the flip (V) | 0.975 |
+
+A variant with low-Vt mirror loads and a 2.9 kΩ output clamp held the pairs in saturation at every
+corner but stuck under mismatch (Design failures, "Clock path and DLL").
 
 ### tap_dcb
 

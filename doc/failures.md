@@ -144,15 +144,18 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
 - **Phase detector misreads a 0.2 V slow input — open.** Cause: its converter's gain is too low at that
   swing: after L1 b_dllpd at tt reads early even 50 ps late in that case (fc peaks at 1.28 V, not 1.73 V).
   The line's taps swing 0.31-0.48 V, above that case.
-- **dll_pd's input pairs in triode (design review R6).** Cause: each converter's PMOS mirror diode
-  (W=2, Vsg 1.13 V at 75 µA) pulled the drains down to about the sources' level; on the new bench
-  (`b_dllpd` driven by the line itself) the old block's least margin Vds - Vdsat was -0.080 V and it
-  misread the small-swing case. Low-Vt PMOS loads alone left the output-side device at Vds 0.067 V
-  against Vdsat 0.127 V, because ro swung 0.45-1.8 V behind the input. Fix: low-Vt loads and a
-  2.9 kΩ clamp from each output to its diode node (ro stays within 0.88-1.28 V): least margin
-  0.230 V at tt, 0.163 V at ss, 1.71 V, -40 °C (clock helper's design runs f_b_dllpd*). A 4.6 kΩ
-  clamp gave 0.173 V and the same flip point. Still open: on the line's own edges it flips
-  +6.6 / +13.0 / -0.9 ps at tt / ss / ff (pending `pd_line_flip`).
+- **dll_pd's input pairs in triode (design review R6), fix taken back out.** Cause: each converter's
+  PMOS mirror diode (W=2, Vsg 1.13 V at 75 µA) pulls the drains down to about the sources' level; on
+  the new bench (`b_dllpd` driven by a `clk_rx` and four `cml_dcell`) the block as in the lane has a
+  least margin Vds - Vdsat of -0.091 V at tt and misreads the small-swing case (run
+  /work/runs/s7/dllpd_old). Tried: low-Vt PMOS loads alone left the output-side device at Vds
+  0.067 V against Vdsat 0.127 V, since ro swung 0.45-1.8 V behind the input; with a 2.9 kΩ clamp from
+  each output to its diode node (ro within 0.88-1.28 V) the least margin was 0.230 V at tt and
+  0.163 V at ss, 1.71 V, -40 °C (clock helper's runs f_b_dllpd*). Under mismatch that detector
+  stuck: in sample 30 of the pi bench at tt `late` stayed 1 while the walk took the half-period from
+  500 to 399 ps (run v_oldrx30-out, the tree with tap_dcb and the old clk_rx), most likely the
+  clamped 0.4 V swing against the following inverter's threshold. Taken back out (pending
+  `review_R6`, `pd_small_swing`).
 - **clk_rx's first stage starved at the crossing (design review R7), fix taken back out.** Cause: the
   pair's gates cross at vdd/2, which leaves the tail 0.048 V of Vds at ss cold. Tried: compensated
   dividers to vdd at stage 1's gates (res_high_po W=0.69 L=20, 14 fF MIM across the series leg), so
