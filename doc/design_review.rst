@@ -279,45 +279,62 @@ Severity is one of four words: row (in the failing case a row of the specificati
        through the pad is +20…+25 mV at tt and +40…+45 mV at ff, against −2…0 mV from an ideal
        source.
      - product
-     - Not built (next issue): balanced inputs, the offset measured through ``rx_pad``.
-     - None yet. Planned: the model's slicer deck through ``rx_pad`` at tt, ss and ff.
+     - ``vref_path``, a copy of the pad's series path, takes vref to both slicers' ``inm``, so each
+       slicer's kick is common mode. The model's slicer deck measures the offset through ``rx_pad``
+       with both slicers firing and the kick at ``din`` at the other slicer's sampling instant.
+     - ``model`` prints ``slicer_offset_pad_e_mv`` and ``_o_mv`` at tt / ss / ff: {R3_CI} (CI-15).
+       ``b_slicer`` through the pad: +1.0…+1.75 mV at the three corners and at ss, 1.71 V, −40 °C
+       (design run slicer_final).
    * - R4 The model's eye is not a bound
      - The model gives 0.875 / 0.849 / 0.908 UI against the lane's 0.833 / 0.794 / 0.879. The far-end
        drivers switching together move a crossing by 11.5 ps, the clocked slicers by 0.010 UI, and the
        budget's aggressor skew range is fixed at zero.
      - bench
-     - Not built (next issue): joint-edge responses, a clocked-slicer crossing shift, the far end's
-       ±50 ps lane-to-lane skew as an input.
-     - None yet. Planned: ``lane`` prints the model's error, signed, at tt, ss and ff.
+     - Joint-edge decks (victim and aggressor edges together, four direction pairs, −50…+50 ps) and a
+       crossing-shift deck (the lane's data path with its slicers clocked and held) at each corner;
+       the far end's ±50 ps lane-to-lane skew a stated input; the model's eye at its worst skew.
+     - ``lane`` prints ``model_minus_lane_eye_ui``, the lane's aggressor at the model's worst skew:
+       {R4_CI} UI at tt / ss / ff (CI-15). Test: ``tests/cases/model_joint_case.json``.
    * - R5 The ring passes the taps' DC offsets
      - At lock the delay cells are linear, so their input pairs' Vt mismatch reaches each tap as a
        DC offset (its duty error). The ring is resistive at DC and passes it. The ring model treats a
        duty error as a common-mode phase shift, which cancels.
      - row
-     - Not built (next issue): DC-blocked buffer inputs or an offset-cancelling loop a buffer, and
-       the ring model corrected.
-     - None yet. Planned: ``ring_sigma_ratio`` over 30 seeds, attempt 3 recorded. Pending
-       ``lane:goals:ring_sigma_ratio`` and ``dline_duty_mismatch``.
+     - ``tap_dcb``: a 150 fF MIM capacitor from each tap to its buffer's gate, each gate held by
+       9.3 kΩ at its own tap pair's common mode (τ ≈ 1.75 ns). ``model/ring.py`` treats a tap's
+       offset as a DC pattern (``offset_ratio`` 0.850 for the drawn ring). Attempt 3 on the goal.
+     - Design run with ideal DC blocks over the 30 seeds: 0.547 (Design failures, "Interpolator").
+       {R5_CI}
    * - R6 ``dll_pd`` input pairs in triode
      - The drains sit one PMOS diode below vdd and the gates at the CML level. Vds against Vdsat is
        0.109 / 0.126 V at tt and 0.050 / 0.113 V at ss, 1.71 V, −40 °C.
      - product
-     - Not built (next issue): loads that leave headroom, the flip point measured on the line's own
-       edges. Related: pending ``pd_small_swing``.
-     - None yet. Planned: ``b_dllpd`` at tt, ss, ff and the crossed slow cold corner.
+     - Not kept: low-Vt mirror loads with a 2.9 kΩ output clamp held the pairs in saturation at every
+       corner, but under mismatch the detector stuck at late = 1 (pi sample 30). Pending
+       ``review_R6``, ``pd_small_swing``.
+     - ``b_dllpd`` (now driven by the line itself, flip point bisected on its edges): the block in the
+       lane flips +6.78 ps at tt with a least pair margin of −0.091 V (run
+       /work/runs/s7/dllpd_old); the variant's figures at tt, ss, ff and ss cold in the datasheet's
+       "Block characterisation".
    * - R7 ``clk_rx`` first stage starved at the crossing
      - At ss cold the tail's Vds is 0.048 V against 0.2–0.3 V of Vdsat, and it draws 88 µA against
        about 245 µA. Every bench ties the far end's supply to the receiver's.
      - product
-     - Not built (next issue): headroom at the crossing at every corner.
-     - None yet. Planned: ``b_clkrx`` at the corners and the crossed slow cold corner, and a run with
-       the far end's supply 5 % off.
+     - Not kept: compensated dividers to vdd at stage 1's gates gave headroom at every corner and with
+       the far end's supply 5 % off, but put up to 61 mV of DC offset on the line's taps under
+       mismatch (pi samples 1–3). Pending ``review_R7``.
+     - ``b_clkrx`` runs the far end's supply at 0.95 and 1.05 of vdd and prints stage 1's tail and
+       pair at the crossing: tail Vds 0.183 V against Vdsat 0.250 V at tt for the block in the lane
+       (run /work/runs/s7/clkrx_old).
    * - R8 A code step can make a runt ck
      - The select is binary, so 31→32 flips all six bits. Through the decoder a skewed transition can
        select a code up to 7 LSB away or the complement pair (ck inverted).
      - product
-     - Not built (next issue): a Gray-coded or ck-retimed select.
-     - None yet. Planned: a bench stepping across group boundaries with skewed bits and ``clk_div``.
+     - ``pi_sel`` (two registers on ck's rise; the second takes the first only while the code still
+       equals it) is built but not in the lane: at ss clk4 slips. Pending ``review_R8``.
+     - ``b_pisel`` steps 7↔8, 31↔32, 63↔0 with the bits 200 ps apart through ``pi_mux``,
+       ``cml2cmos`` and ``clk_div``: no runt or slip at tt and ff, slips in 6 of 13 periods at ss
+       (design runs f_b_pisel*).
    * - R9 Retrain reads stale status
      - ``train_seq`` reads ``locked``, ``fail_lo`` and ``fail_hi`` one clock after ``start``, before
        ``dll_ctrl`` clears them, so after a range failure every retrain fails at once. ``freeze``
@@ -347,9 +364,11 @@ Severity is one of four words: row (in the failing case a row of the specificati
        ``lane`` stop in their block stage. At ff, 1.71 V, 105 °C ``model`` stops on a NaN, because
        its clk250 delay window is one clk4 period long.
      - product
-     - Not built (next issue): a faster slicer at that crossing, a sweep that finds its flip, the
-       clk250 delay read where an edge is sure. Pending ``crossed_slicer_ss_cold``.
-     - None yet. Planned: ``make crossed-lane`` and its record.
+     - Low-Vt slicer pair and latch nmos (clk->q 165 / 174 ps there), an aperture sweep to +192 ps,
+       the clk250 delay read over 1.5 clk4 periods.
+     - ``make crossed-lane`` (doc/crossed-lane.md, recorded on commit 7cb2130): the trained lane
+       carried PRBS7 with 0 errors at ss, 1.71 V, −40 °C (eye 0.747 UI) and at ff, 1.71 V, 105 °C
+       (eye 0.771 UI).
    * - R12 The specification lacked paragraphs
      - The project's copy of the specification lacked its style, design-review, evidence and
        out-of-scope paragraphs, and with them the place of the review table.
@@ -362,9 +381,10 @@ Severity is one of four words: row (in the failing case a row of the specificati
        capacitors hold ±0.49 V. With a corner at 1/50 of the clock, 0.32 V is left at the ``pi``
        bench's 4 ns read, about 130 ps of ring error.
      - bench
-     - Not built (next issue): clock inputs that start at their crossing level, a corner near 1/10
-       of the clock, reads at least 5τ after the clock starts.
-     - None yet. Planned: ``pi`` at tt and over 30 seeds, the residual offset printed.
+     - Every forwarded clock starts from rest (the pads at the crossing level, the far-end drivers
+       low), ``tap_dcb``'s corner is near 90 MHz, and the ring and ck are read from 16 ns, 8.5 τ
+       after the clock starts.
+     - ``pi`` prints ``buffer_input_dc_max_mv``: {D1_CI} mV at tt / ss / ff (CI-15).
    * - D2 Pair mode: the second mux breaks the ring's DNL
      - The selected member loads its 8 nodes with about 25 fF. The other bit's steps move by up to
        0.46 LSB, and a bit's phase moves 21 ps between training and traffic.
@@ -392,6 +412,6 @@ Severity is one of four words: row (in the failing case a row of the specificati
        0.055 UI wider than the lane's, and the ±50 ps skew that closes the rest is never applied in
        the lane.
      - bench
-     - Not built (next issue): the terms measured at each corner, and the lane's aggressor at the
-       model's worst skew.
-     - None yet. Planned: ``lane`` prints the model's error, signed, at tt, ss and ff.
+     - The joint-edge and crossing-shift terms are measured at each corner, and the lane's aggressor
+       runs at the model's worst skew (row R4).
+     - ``lane`` prints ``model_minus_lane_eye_ui`` at tt / ss / ff: {R4_CI} UI (CI-15).

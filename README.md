@@ -19,18 +19,18 @@ the lane, whose parameters come from block simulations at the same corner. The
 ```
  far end (bench)             package (bench)                  receiver (IP, spice/)
  tx_drv 50 ohm  --> pkg_trace victim  ---> rx_pad --+--> slicer E (ck)  --> demux14 E (shift ck,  load clk4b) --\
- tx_drv aggr.   --> pkg_trace aggressor -> rx_pad   |    vref = vdd/2 (bench divider)                           +-> q0..q7
+ tx_drv aggr.   --> pkg_trace aggressor -> rx_pad   |    vref = vdd/2 (bench divider) --> vref_path --> both slicers' inm  +-> q0..q7
                                         (neighbour) +--> slicer O (ckb) --> demux14 O (shift ckb, load clk4)  --/   o0 e0 o1 e1 o2 e2 o3 e3
  tx_drv clk+/-  --> pkg_trace pair ----> rx_pad x2 --> clk_rx --> cml_dcell x4 (vctl) --+--> dll_pd --> late
                                                                        ^                 |
                                                 bias_gen (vbn)    bias_dac <- code b6..b0  |
-                                                 taps t0..t3 (45 deg apart) --> pi_ring (4 buffers, 64-unit ring; drawn)
+                                                 taps t0..t3 (45 deg apart) --> tap_dcb (DC block) --> pi_ring (4 buffers, 64-unit ring; drawn)
                                                  64 nodes --> pi_mux <- code s5..s0 --> cml2cmos --> ck, ckb --> slicers, clk_div
                                                  clk_div: ck / 4 --> clk4 (= clk250_lane), clk4b (retimed on ckb)
  common (one for 16 lanes): forwarded clock --> cml2cmos --> clk_wdiv --> clk250 (/4), clk250q (/4, 90 deg), clk125 (/8)
 ```
 
-`spice/lane.spice` connects the twelve leaf blocks of a lane (one file each in `spice/`, behavioural views in
+`spice/lane.spice` connects the fourteen leaf blocks of a lane (one file each in `spice/`, behavioural views in
 `spice/beh/`) and writes down the order of the eight bits a group delivers. The logic (`rtl/`,
 SystemVerilog) takes sixteen such lanes:
 
