@@ -340,7 +340,11 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   own common mode). The same cut bench over the 30 seeds with it (run prod30, before the merge with
   the new dll_pd and clk_rx): tap 92.56, ring 27.94 ps², ratio 0.549; the ring's own error fell from
   38.0 to 27.9 ps², and the taps' rose, since the DLL's lock spread widened (residual -63.7..+71.3 ps,
-  against -41.5..+55.4). The whole pi bench over the 30 seeds is CI's.
+  against -41.5..+55.4). The whole pi bench over the first 15 seeds with tap_dcb, the lane's dll_pd and
+  clk_rx (run vB-out, the tree of commit 626adc6 less its docs): ratio 0.49 (tap 93.0, ring 22.4 ps²),
+  DNL 0.595 and INL 1.54 LSB at worst, INL 1.54 at sample 15 whose lock half error is +82.2 ps
+  (2.36 LSB at +61.9 ps before the block, CI run of commit 2b78f87): with the taps' offsets out of the
+  ring, the ring's INL no longer follows the lock error. The 30-seed figure is CI's.
 - **The first tap_dcb cut (297 fF, 4.8 kΩ) moved dll_pd's flip about 40 ps.** Cause: a ~6 kΩ AC load
   on the taps cut t3's swing, to which dll_pd is sensitive: nominal lock half error -28.9 / -27.4 /
   -29.7 ps at tt / ss / ff against +9.8 before; a matched dummy load on l0 did not help. Fix: 150 fF
