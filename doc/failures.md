@@ -341,7 +341,7 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   the new dll_pd and clk_rx): tap 92.56, ring 27.94 ps², ratio 0.549; the ring's own error fell from
   38.0 to 27.9 ps², and the taps' rose, since the DLL's lock spread widened (residual -63.7..+71.3 ps,
   against -41.5..+55.4). The whole pi bench over the first 15 seeds with tap_dcb, the lane's dll_pd and
-  clk_rx (run vB-out, the tree of commit 626adc6 less its docs): ratio 0.49 (tap 93.0, ring 22.4 ps²),
+  clk_rx (run vB-out: commit f2a5f04 with the dll_pd of commit 1973413, the same netlists as CI's): ratio 0.49 (tap 93.0, ring 22.4 ps²),
   DNL 0.595 and INL 1.54 LSB at worst, INL 1.54 at sample 15 whose lock half error is +82.2 ps
   (2.36 LSB at +61.9 ps before the block, CI run of commit 2b78f87): with the taps' offsets out of the
   ring, the ring's INL no longer follows the lock error. The 30-seed figure is CI's.
