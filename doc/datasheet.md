@@ -628,13 +628,13 @@ Two identical CML-to-CMOS converters (NMOS pair into a PMOS mirror, PMOS common 
 race into an arbiter of two cross-coupled NAND2, and a latch takes the result while both are high.
 The input pairs sit in triode at the crossing (design review R6, pending `review_R6`).
 
-| Figure (`b_dllpd` at tt, run /work/runs/s7/dllpd_old: a `clk_rx` and four `cml_dcell` drive it, the line's vctl bisected to the flip) | tt |
-|---|---|
-| Flip on the line's own edges (ps) | +6.78 |
-| Offset on ideal edges (ps) | −0.54 |
-| Least pair Vds − Vdsat at the crossing (V) | −0.091 |
-| Tail Vds / Vdsat (V) | 0.546 / 0.255 |
-| Line's vctl at the flip (V) | 0.975 |
+| Figure (`b_dllpd`, runs /work/runs/s7/dllpd_old (tt) and b_dllpd_ssff (ss, ff): a `clk_rx` and four `cml_dcell` drive it, the line's vctl bisected to the flip) | tt | ss | ff |
+|---|---|---|---|
+| Flip on the line's own edges (ps) | +6.78 | +10.89 | −1.08 |
+| Offset on ideal edges (ps) | −0.54 | −0.60 | −0.47 |
+| Least pair Vds − Vdsat at the crossing (V) | −0.091 | −0.097 | −0.082 |
+| Tail Vds / Vdsat (V) | 0.546 / 0.255 | 0.502 / 0.293 | 0.597 / 0.217 |
+| Line's vctl at the flip (V) | 0.975 | 1.042 | 0.932 |
 
 A variant with low-Vt mirror loads and a 2.9 kΩ output clamp held the pairs in saturation at every
 corner but stuck under mismatch (Design failures, "Clock path and DLL").
