@@ -298,16 +298,19 @@ def crossing_shift(run, centre):
             "wrdata shift.dat v(xsdc.din) v(xsdu.din) v(vref)", "rusage all", ".endc"]
     where = run.deck("shift", stimulus(vdd, SHIFT_STOP, clock=False), {"tstop": SHIFT_STOP}, body="\n".join(body))
     t, (clocked, unclocked, vref) = columns(where / "shift.dat", 3)
-    keep = t > SETTLE
-    return shifts_of(t[keep], clocked[keep], unclocked[keep], float(np.median(vref)))
+    keep = t > SETTLE - T     # a clocked crossing just after SETTLE may have its twin just before it
+    return shifts_of(t[keep], clocked[keep], unclocked[keep], float(np.median(vref[t > SETTLE])), since=SETTLE)
 
 
-def shifts_of(t, clocked, unclocked, level):
-    """Each crossing of `clocked` less its twin in `unclocked` (the nearest of the same direction): the
-    largest late and early shift of the rising and of the falling crossings (s, >= 0)."""
+def shifts_of(t, clocked, unclocked, level, since=None):
+    """Each crossing of `clocked` (from `since` on) less its twin in `unclocked` (the nearest of the same
+    direction, anywhere in the record, so that a twin just before `since` is found): the largest late
+    and early shift of the rising and of the falling crossings (s, >= 0)."""
     out = {}
     for name, direction in (("rise", +1), ("fall", -1)):
         mine = crossings(t, clocked, level, direction)
+        if since is not None:
+            mine = mine[mine >= since]
         twin = crossings(t, unclocked, level, direction)
         if len(mine) < 10 or len(twin) < 10:
             raise SimulationFailed(f"shift: too few {name} crossings of din ({len(mine)}, {len(twin)})")
