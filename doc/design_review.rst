@@ -6,7 +6,9 @@ no part in it. They work concrete cases through it and report only faults that t
 with its failing case, and the plan is then fixed. F marks the review of the architecture, Case the
 second review of the plan, L the review of the first lane, S the review of the next three issues,
 R the review of the built specification and D the review of the plan's changes. "CI" is the CI run
-of commit 2b78f87, "next issue" is the issue "Offsets out of the ring, the slicer balanced, the
+of commit 2b78f87; "CI-15" is the CI run of commit 626adc6, stopped in its faults stage after its
+model and lane benches had stopped at ss in the crossing-shift deck (fixed in commit d90c1a5, whose
+CI run was started at the end of the session), "next issue" is the issue "Offsets out of the ring, the slicer balanced, the
 model a bound, and the clock path's headroom", and "pair mode" is the later work of the
 specification ("Later work: two bits on one clock path, and lane repair").
 
@@ -28,7 +30,7 @@ Severity is one of four words: row (in the failing case a row of the specificati
      - Buffer loads with low common-mode and high differential resistance hold the ring's common
        mode where ``pi_mux`` needs it.
      - ``lane`` prints ``ring_cm_v``: 1.49 / 1.42 / 1.56 V at tt / ss / ff (CI). The pi rows at ss
-       and ff are met (CI). Ring swing at ss: pending ``ring_swing_ss``.
+       and ff are met (CI). Ring swing: pending ``ring_swing``.
    * - F2 Ring current of 6 mA impossible
      - The ring's differential impedance is about 1–2 kΩ, so 1.5 mA a buffer asks for 4–6 V pp and
        the outputs fall into triode.
@@ -282,7 +284,7 @@ Severity is one of four words: row (in the failing case a row of the specificati
      - ``vref_path``, a copy of the pad's series path, takes vref to both slicers' ``inm``, so each
        slicer's kick is common mode. The model's slicer deck measures the offset through ``rx_pad``
        with both slicers firing and the kick at ``din`` at the other slicer's sampling instant.
-     - ``model`` prints ``slicer_offset_pad_e_mv`` and ``_o_mv`` at tt / ss / ff: {R3_CI} (CI-15).
+     - ``model`` prints ``slicer_offset_pad_e_mv`` and ``_o_mv`` at tt / ss / ff: 0.0 / 0.0 at tt and +0.5 / +0.5 at ff (CI-15; ss stopped before it).
        ``b_slicer`` through the pad: +1.0…+1.75 mV at the three corners and at ss, 1.71 V, −40 °C
        (design run slicer_final).
    * - R4 The model's eye is not a bound
@@ -294,7 +296,7 @@ Severity is one of four words: row (in the failing case a row of the specificati
        crossing-shift deck (the lane's data path with its slicers clocked and held) at each corner;
        the far end's ±50 ps lane-to-lane skew a stated input; the model's eye at its worst skew.
      - ``lane`` prints ``model_minus_lane_eye_ui``, the lane's aggressor at the model's worst skew:
-       {R4_CI} UI at tt / ss / ff (CI-15). Test: ``tests/cases/model_joint_case.json``.
+       −0.0129 UI at tt and −0.0321 UI at ff (CI-15); at ss not measured in CI (pending ``review_R4_D5``). Test: ``tests/cases/model_joint_case.json``.
    * - R5 The ring passes the taps' DC offsets
      - At lock the delay cells are linear, so their input pairs' Vt mismatch reaches each tap as a
        DC offset (its duty error). The ring is resistive at DC and passes it. The ring model treats a
@@ -304,7 +306,8 @@ Severity is one of four words: row (in the failing case a row of the specificati
        9.3 kΩ at its own tap pair's common mode (τ ≈ 1.75 ns). ``model/ring.py`` treats a tap's
        offset as a DC pattern (``offset_ratio`` 0.850 for the drawn ring). Attempt 3 on the goal.
      - Design run with ideal DC blocks over the 30 seeds: 0.547 (Design failures, "Interpolator").
-       {R5_CI}
+       ``ring_sigma_ratio`` over the 30 seeds with ``tap_dcb``: 0.511 (tap 77.4, ring 20.2 ps² means;
+       ring 38.0 before), INL 1.54 LSB at worst (2.36 before), goal met (CI-15).
    * - R6 ``dll_pd`` input pairs in triode
      - The drains sit one PMOS diode below vdd and the gates at the CML level. Vds against Vdsat is
        0.109 / 0.126 V at tt and 0.050 / 0.113 V at ss, 1.71 V, −40 °C.
@@ -313,8 +316,8 @@ Severity is one of four words: row (in the failing case a row of the specificati
        corner, but under mismatch the detector stuck at late = 1 (pi sample 30). Pending
        ``review_R6``, ``pd_small_swing``.
      - ``b_dllpd`` (now driven by the line itself, flip point bisected on its edges): the block in the
-       lane flips +6.78 ps at tt with a least pair margin of −0.091 V (run
-       /work/runs/s7/dllpd_old); the variant's figures at tt, ss, ff and ss cold in the datasheet's
+       lane flips +6.78 / +10.89 / −1.08 ps at tt / ss / ff with a least pair margin of −0.091 /
+       −0.097 / −0.082 V (runs /work/runs/s7/dllpd_old, b_dllpd_ssff); the variant's figures at tt, ss, ff and ss cold in the datasheet's
        "Block characterisation".
    * - R7 ``clk_rx`` first stage starved at the crossing
      - At ss cold the tail's Vds is 0.048 V against 0.2–0.3 V of Vdsat, and it draws 88 µA against
@@ -384,7 +387,7 @@ Severity is one of four words: row (in the failing case a row of the specificati
      - Every forwarded clock starts from rest (the pads at the crossing level, the far-end drivers
        low), ``tap_dcb``'s corner is near 90 MHz, and the ring and ck are read from 16 ns, 8.5 τ
        after the clock starts.
-     - ``pi`` prints ``buffer_input_dc_max_mv``: {D1_CI} mV at tt / ss / ff (CI-15).
+     - ``pi`` prints ``buffer_input_dc_max_mv``: 0.099 / 0.311 / 0.027 mV at tt / ss / ff, at most 0.232 mV over the 30 seeds (CI-15).
    * - D2 Pair mode: the second mux breaks the ring's DNL
      - The selected member loads its 8 nodes with about 25 fF. The other bit's steps move by up to
        0.46 LSB, and a bit's phase moves 21 ps between training and traffic.
@@ -414,4 +417,4 @@ Severity is one of four words: row (in the failing case a row of the specificati
      - bench
      - The joint-edge and crossing-shift terms are measured at each corner, and the lane's aggressor
        runs at the model's worst skew (row R4).
-     - ``lane`` prints ``model_minus_lane_eye_ui`` at tt / ss / ff: {R4_CI} UI (CI-15).
+     - ``lane`` prints ``model_minus_lane_eye_ui``: −0.0129 UI at tt and −0.0321 UI at ff (CI-15); at ss not measured in CI (pending ``review_R4_D5``).
