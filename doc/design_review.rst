@@ -53,8 +53,8 @@ Severity is one of four words: row (in the failing case a row of the specificati
      - Buffer phase mismatch ≤ 0.25 of a stage's σ and output resistance ≥ 20 times the ring's.
        The goal is still missed for another cause, the delay line's duty error under mismatch
        (Design failures, "Interpolator"). R5 carries the next fix.
-     - Goal ``ring_sigma_ratio`` over 30 seeds (``pi``): pending ``lane:goals:ring_sigma_ratio``
-       and ``dline_duty_mismatch``. ``pi`` prints the model's floor for the drawn ring.
+     - Goal ``ring_sigma_ratio`` over 30 seeds (``pi``): 0.511 with ``tap_dcb`` (CI-15, row R5).
+       ``pi`` prints the model's floor for the drawn ring; pending ``dline_duty_mismatch``.
    * - F5 Mux offset breaks DNL over 30 seeds
      - Input pairs small enough for 8 fF a node have about 6–7 mV σ offset, 4–6 ps a code. The
        worst of 64 codes and 30 seeds reaches 1.2–1.8 LSB, some codes non-monotonic.
