@@ -46,35 +46,38 @@ SystemVerilog) takes sixteen such lanes:
 
 ## Results
 
-Figures come from the CI run of commit 2b78f87. It ran `.ci/run` on a clean clone with the shared
-lock beside it and an empty HOME, and it exited 0 after 3378 s of wall time on 8 cores, 3227 s of
-them in `signoff run signoff/lane.toml`. The drawn ring's configuration ended in `SIGNOFF PASS ring`
-(DRC, LVS, extraction, `ring_dnl` at each corner, its layout fault). The lane's configuration ended
-in `SIGNOFF OPEN lane`, with all 22 of the specification's rows met and the goal open. Only
-`SIGNOFF PASS` is signed off, so the lane is not signed off yet. A second CI run, of commit 00ac8b8
-(the same product; the 16-lane assembly's floorplan scripts merged), exited 0 after 3153 s with the
-same figure for every row at every corner; its logic bench took 160.7 CPU-s and its flow 16.1 CPU-min.
+The last whole CI run is of commit 626adc6 (`.ci/run` on a clean clone with an empty HOME, issue
+"Offsets out of the ring, the slicer balanced, the model a bound, and the clock path's headroom"). It
+did not pass: the drawn ring's configuration ended in `SIGNOFF PASS ring`, but at ss the `model` and
+`lane` benches stopped in their new crossing-shift deck (a clocked crossing just after the deck's
+window start, whose unclocked twin fell just before it), so the rows of those two benches at ss have
+no figure, and the run was stopped in its faults stage after about 63 minutes. Commit d90c1a5 fixes
+the deck; the `model` bench at ss then ran through it (design run /work/runs/s7/fix/model_ss2). The CI
+run of commit d90c1a5 was started at the end of the session and is not read here. Only `SIGNOFF PASS`
+is signed off, so the lane is not signed off. Figures below are from the CI run of commit 626adc6
+("CI-15"); the planted faults and the CI budget table are still those of the CI run of commit 2b78f87
+(an earlier design: no DC block, the unbalanced slicer), since CI-15 stopped in its faults stage.
 
 Every row, budget and part not met or not built stands in `signoff/pending` with its figure, its
 reason and its attempts, and CI prints that list.
 
 | Row (specification) | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
-| Error-free PRBS7, errors (bits compared) | 0 (≥ 127) | 0 (136) | 0 (128) | 0 (136) | met, extracted ring |
-| Eye width at the slicer input, aggressor switching | ≥ 0.55 UI | 0.833 | 0.794 | 0.879 | met |
-| Receiver energy (tt only) | ≤ 35 pJ/bit | 7.13 | (5.50) | (9.27) | met at tt |
-| DLL lock and deskew of 16 lanes, RTL on the model, largest of three lane draws | ≤ 4096 word clocks | 2983 | 2983 | 2983 | met (the plan's figure is pending, `train_time_plan`) |
-| Model against transistors: eye width | ≤ 20 % | 5.0 | 6.9 | 3.3 | met |
-| Model against transistors: sampling-phase margin | ≤ 20 % | 14.6 | 12.4 | 6.0 | met |
-| Logic bench failures / checks, reset unknowns | 0 / ≥ 1, 0 | 0 / 270, 0 | — | — | met (logic only, one corner) |
-| Interpolator DNL, 30 mismatch seeds at tt (largest) | ≤ 1 LSB | 0.603 | — | — | met |
-| Interpolator INL, 30 seeds (largest) | ≤ 3 LSB | 2.36 | — | — | met |
-| Interpolator INL, stretch (printed, gates nothing) | ≤ 1.5 LSB | 2.36 | — | — | missed (seeds 12, 15, 16, 27 over 1.5) |
-| Interpolator monotonic, 30 seeds | 1 | 1 (all 30) | — | — | met |
-| Interpolator DNL / INL / monotonic at each corner, nominal | ≤ 1 LSB, ≤ 3 LSB, 1 | 0.350 / 0.669 / 1 | 0.570 / 0.836 / 1 | 0.299 / 0.515 / 1 | met |
-| Ring-to-tap phase-error sigma ratio, 30 seeds (goal) | ≤ 0.6 | — | — | — | not met, pending `lane:goals:ring_sigma_ratio` |
-| Drawn ring alone: DNL of its 64 nodes (ring configuration) | ≤ 0.5 LSB | 0.354 | 0.379 | 0.343 | met, extracted |
-| Latency, first bit at the pad to the word register, worst over 64 codes, 4 divider states and 16 word offsets | ≤ 64 UI | 51.07 | 51.51 | 50.74 | met (the plan's figure is pending, `latency_plan`) |
+| Error-free PRBS7, errors (bits compared) | 0 (≥ 127) | 0 (136) | not run in CI-15 | 0 (136) | met at tt and ff, extracted ring (CI-15) |
+| Eye width at the slicer input, aggressor at the model's worst skew | ≥ 0.55 UI | 0.777 | not run in CI-15 | 0.831 | met at tt and ff (CI-15) |
+| Receiver energy (tt only) | ≤ 35 pJ/bit | 7.12 | — | (9.29) | met (CI-15) |
+| DLL lock and deskew of 16 lanes, RTL on the model, largest of three lane draws | ≤ 4096 word clocks | 2983 | not run in CI-15 (2982, design run model_ss2) | 2983 | met at tt and ff (CI-15; the plan's figure is pending, `train_time_plan`) |
+| Model against transistors: eye width (signed, model − lane, printed) | ≤ 20 % | 1.66 (−0.0129 UI) | not run in CI-15 | 3.87 (−0.0321 UI) | met at tt and ff (CI-15) |
+| Model against transistors: sampling-phase margin | ≤ 20 % | 0.40 | not run in CI-15 | 6.00 | met at tt and ff (CI-15) |
+| Logic bench failures / checks, reset unknowns | 0 / ≥ 1, 0 | 0 / 270, 0 | — | — | met (logic only, one corner; CI-15) |
+| Interpolator DNL, 30 mismatch seeds at tt (largest) | ≤ 1 LSB | 0.595 | — | — | met (CI-15) |
+| Interpolator INL, 30 seeds (largest) | ≤ 3 LSB | 1.54 | — | — | met (CI-15) |
+| Interpolator INL, stretch (printed, gates nothing) | ≤ 1.5 LSB | 1.54 | — | — | missed by seed 15 alone (CI-15) |
+| Interpolator monotonic, 30 seeds | 1 | 1 (all 30) | — | — | met (CI-15) |
+| Interpolator DNL / INL / monotonic at each corner, nominal | ≤ 1 LSB, ≤ 3 LSB, 1 | 0.338 / 0.537 / 1 | 0.619 / 0.739 / 1 | 0.283 / 0.415 / 1 | met (CI-15) |
+| Ring-to-tap phase-error sigma ratio, 30 seeds (goal) | ≤ 0.6 | 0.511 | — | — | met with `tap_dcb` (CI-15; tap 77.4, ring 20.2 ps²) |
+| Drawn ring alone: DNL of its 64 nodes (ring configuration) | ≤ 0.5 LSB | 0.354 | 0.379 | 0.343 | met, extracted (CI-15) |
+| Latency, first bit at the pad to the word register, worst over 64 codes, 4 divider states and 16 word offsets | ≤ 64 UI | 51.10 | 51.56 | 50.75 | met (CI-15; the plan's figure is pending, `latency_plan`) |
 | Flow, worse of `rx_lane` and `rx_ctrl`: route violations; setup and hold slack at the slow and fast Liberty corners with a 5 % derate (ns) | 0; ≥ 0 | 0; 0.050 and 0.082 slow, 0.134 and 0.061 fast | — | — | met (one run of the flow, its own two corners) |
 
 The lane runs at the DAC and PI codes that the real logic found. The `model` and `lane` benches
@@ -89,7 +92,7 @@ pending `flow_top_timing`). In
 every run of `signoff/lane.toml`, `pi_ring` is its capacitance extraction (Magic) and the other twelve
 blocks are their schematics, so signoff's own table calls the rows "on the schematic".
 
-All four planted faults were caught, the lane's three in 694 s:
+In the CI run of commit 2b78f87 all four planted faults were caught, the lane's three in 694 s (all four patches still apply to the tree; CI-15 stopped before its faults were judged):
 
 | Fault | Configuration | Caught by |
 |---|---|---|
@@ -103,7 +106,7 @@ the plots.
 
 ### CI budget
 
-Each bench's CPU time in CI as `benches/cpu_table.py` printed it (the simulator and flow runs of the
+Each bench's CPU time in the CI run of commit 2b78f87 as `benches/cpu_table.py` printed it (CI-15's, higher with this issue's decks, stand in `signoff/pending`) (the simulator and flow runs of the
 bench), and the tests from pytest's own timing. Budgets are the architecture's and the issues'.
 
 | Item | Corners × samples | CPU-min measured | Budget |
