@@ -32,7 +32,11 @@ hand-written SPICE leaf blocks, of which `pi_ring` is also drawn, and the common
 `clk_wdiv`. The logic is SystemVerilog for sixteen lanes.
 
 Figures on this page come from the CI run of commit 2b78f87 (`.ci/run` on a clean clone, exit 0,
-3378 s wall on 8 cores), called "CI" below, unless another run is named beside the figure. Every row,
+3378 s wall on 8 cores), called "CI" below, unless another run is named beside the figure. This
+issue's blocks (`tap_dcb`, `vref_path`, the balanced low-Vt slicer) and bench changes came after it:
+their figures are in section 8 and in the README's results, from the CI run of commit 626adc6, which
+stopped at ss in the `model` and `lane` benches (fixed in commit d90c1a5, whose CI run is not read
+here). Section 7 is still the earlier design's. Every row,
 budget and part not met or not built stands in `signoff/pending` with its figure and reason, and
 this page does not repeat them.
 
@@ -648,12 +652,13 @@ input l0 is a dummy, so that `dll_pd` sees matched loads. About 0.8 of the tap s
 gate, and each tap sees about a 13 kΩ AC load. Wire loads are estimated (6 fF a tap, 4 fF a gate):
 the block is not drawn.
 
-| Figure (`pi` bench, nominal, design runs /work/runs/s7/merged/pi_<corner>) | tt | ss | ff |
+| Figure (`pi` bench, nominal at each corner and 30 seeds at tt, CI run of commit 626adc6) | tt | ss | ff |
 |---|---|---|---|
-| Residual DC at the buffer inputs at the read, largest (mV) | 0.062 | 0.319 | 0.032 |
-| Ring node-to-complement swing, least of 32 pairs (V pp) | 0.331 | 0.257 | 0.404 |
-| Lock half-period error (ps) | −2.75 | −6.16 | −5.43 |
-| DNL / INL (LSB) | 0.345 / 0.579 | 0.625 / 0.739 | 0.281 / 0.438 |
+| Residual DC at the buffer inputs at the read, largest (mV) | 0.099 (0.232 over 30 seeds) | 0.311 | 0.027 |
+| Ring node-to-complement swing, least of 32 pairs (V pp) | 0.331 | 0.256 | 0.404 |
+| Lock half-period error (ps) | −6.31 (−52.8..+82.2 over 30 seeds) | −3.13 | −8.52 |
+| DNL / INL (LSB) | 0.338 / 0.537 (0.595 / 1.54 over 30 seeds) | 0.619 / 0.739 | 0.283 / 0.415 |
+| Ring-to-tap sigma ratio over 30 seeds (tap / ring mean square, ps²) | 0.511 (77.4 / 20.2) | — | — |
 
 ### pi_ring
 
