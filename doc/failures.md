@@ -68,6 +68,12 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   aggressor at -40 ps): its whole-lane deck's operating point fell back to a transient operating
   point and the transient ran 43 CPU-min unfinished. On the merged tree the operating point converges
   by dynamic gmin stepping (the far-end clock drivers rest low, the slicer's tail is standard-Vt).
+- **The crossing-shift deck stopped the model and lane benches at ss (CI run of commit 626adc6).**
+  Cause: it kept only the record after SETTLE, and a clocked fall crossing 26 ps after SETTLE had its
+  unclocked twin just before it, so the nearest twin was a whole bit pattern away ("a clocked fall
+  crossing has no unclocked twin within 125 ps"). Fix (commit d90c1a5): the clocked crossings are
+  taken from SETTLE on and their twins from the whole record; the model bench at ss then ran through
+  the deck (design run /work/runs/s7/fix/model_ss2: late shifts 33.8 / 34.4 ps rising / falling).
 - **pi.py stopped on `ModuleNotFoundError: model` after the bench split** (commit e2b55f4): it took
   the repository root on its path from lane.py. Fix: pi.py puts it there itself.
 
