@@ -621,6 +621,13 @@ Stage 1's tail is starved at the crossing (design review R7, pending `review_R7`
 | Delay, input to output crossing (ps) | 147 | 168 | 126 |
 | Output duty error with 10.5 ps of duty error in the input (ps) | 12.5 | 12.0 | 12.2 |
 
+| Stage 1 at its gates' crossing (`b_clkrx`, runs /work/runs/s7/clkrx_old (tt), b_clkrx_ssff (ss, ff)) | tt | ss | ff |
+|---|---|---|---|
+| Tail Vds / Vdsat (V) | 0.183 / 0.250 | 0.204 / 0.291 | 0.174 / 0.210 |
+| Tail current at the crossing (µA) | 227 | 185 | 291 |
+| Tail Vds with the far end's supply at 0.95 / 1.05 of vdd (V) | 0.157 / 0.212 | 0.177 / 0.234 | 0.146 / 0.205 |
+| Delay, input to output crossing (ps) | 146.5 | 167.9 | 126.0 |
+
 A variant with compensated dividers to vdd at stage 1's gates held the tail in saturation at every
 corner (margin 0.112-0.271 V, 0.090 V with the far end's supply 5 % low) but was taken back out:
 under mismatch the line's taps then carried up to 61 mV of DC offset (Design failures, "Clock path
