@@ -296,7 +296,7 @@ Severity is one of four words: row (in the failing case a row of the specificati
        crossing-shift deck (the lane's data path with its slicers clocked and held) at each corner;
        the far end's ±50 ps lane-to-lane skew a stated input; the model's eye at its worst skew.
      - ``lane`` prints ``model_minus_lane_eye_ui``, the lane's aggressor at the model's worst skew:
-       −0.0129 UI at tt and −0.0321 UI at ff (CI-15); at ss not measured in CI (pending ``review_R4_D5``). Test: ``tests/cases/model_joint_case.json``.
+       −0.0129 UI at tt and −0.0321 UI at ff (CI-15); −0.0098 UI at ss (the lane bench at ss of the CI run of commit d90c1a5, read while that run went on). Test: ``tests/cases/model_joint_case.json``.
    * - R5 The ring passes the taps' DC offsets
      - At lock the delay cells are linear, so their input pairs' Vt mismatch reaches each tap as a
        DC offset (its duty error). The ring is resistive at DC and passes it. The ring model treats a
@@ -417,4 +417,4 @@ Severity is one of four words: row (in the failing case a row of the specificati
      - bench
      - The joint-edge and crossing-shift terms are measured at each corner, and the lane's aggressor
        runs at the model's worst skew (row R4).
-     - ``lane`` prints ``model_minus_lane_eye_ui``: −0.0129 UI at tt and −0.0321 UI at ff (CI-15); at ss not measured in CI (pending ``review_R4_D5``).
+     - ``lane`` prints ``model_minus_lane_eye_ui``: −0.0129 UI at tt and −0.0321 UI at ff (CI-15); −0.0098 UI at ss (the lane bench at ss of the CI run of commit d90c1a5, read while that run went on).

@@ -67,7 +67,7 @@ reason and its attempts, and CI prints that list.
 | Eye width at the slicer input, aggressor at the model's worst skew | ≥ 0.55 UI | 0.777 | not run in CI-15 | 0.831 | met at tt and ff (CI-15) |
 | Receiver energy (tt only) | ≤ 35 pJ/bit | 7.12 | — | (9.29) | met (CI-15) |
 | DLL lock and deskew of 16 lanes, RTL on the model, largest of three lane draws | ≤ 4096 word clocks | 2983 | not run in CI-15 (2982, design run model_ss2) | 2983 | met at tt and ff (CI-15; the plan's figure is pending, `train_time_plan`) |
-| Model against transistors: eye width (signed, model − lane, printed) | ≤ 20 % | 1.66 (−0.0129 UI) | not run in CI-15 | 3.87 (−0.0321 UI) | met at tt and ff (CI-15) |
+| Model against transistors: eye width (signed, model − lane, printed) | ≤ 20 % | 1.66 (−0.0129 UI) | 1.36 (−0.0098 UI; CI run of d90c1a5, its lane bench at ss) | 3.87 (−0.0321 UI) | met at tt and ff (CI-15) |
 | Model against transistors: sampling-phase margin | ≤ 20 % | 0.40 | not run in CI-15 | 6.00 | met at tt and ff (CI-15) |
 | Logic bench failures / checks, reset unknowns | 0 / ≥ 1, 0 | 0 / 270, 0 | — | — | met (logic only, one corner; CI-15) |
 | Interpolator DNL, 30 mismatch seeds at tt (largest) | ≤ 1 LSB | 0.595 | — | — | met (CI-15) |
