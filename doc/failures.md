@@ -371,6 +371,11 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
 - **ck's duty error under mismatch does not come from the taps' offsets.** With the ideal DC blocks
   (run ideal30) ckb - ck - T/2 at code 4 has rms 45.3 ps over the 30 seeds against 44.1 before, seed by
   seed correlation 0.99 (pending `ck_duty_mismatch`).
+- **The pi bench ran past its 10-minute time-out in the CI run of commit d2e58f8 (exit 2, 4790 s).**
+  Cause: 326-476 CPU-s a run, and with the machine full the last nine seeds and the three nominal
+  corners passed 10 minutes of wall time; pi_dnl_pvt and the goal then had no figure, and the
+  mux_row_swap fault could catch nothing. Fix: the time-out is 25 minutes (the bench's CPU stays
+  pending `pi_bench_cpu`); the flow's, 1131 CPU-s in the same run, is 30.
 
 ## Lane integration
 
