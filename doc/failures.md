@@ -375,7 +375,7 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   Cause: 326-476 CPU-s a run, and with the machine full the last nine seeds and the three nominal
   corners passed 10 minutes of wall time; pi_dnl_pvt and the goal then had no figure, and the
   mux_row_swap fault could catch nothing. Fix: the time-out is 25 minutes (the bench's CPU stays
-  pending `pi_bench_cpu`); the flow's, 1131 CPU-s in the same run, is 30.
+  pending `pi_bench_cpu`); the flow's (1131 CPU-s in the same run) and the model's (624-760) are 30.
 
 ## Lane integration
 
