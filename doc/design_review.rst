@@ -6,9 +6,8 @@ no part in it. They work concrete cases through it and report only faults that t
 with its failing case, and the plan is then fixed. F marks the review of the architecture, Case the
 second review of the plan, L the review of the first lane, S the review of the next three issues,
 R the review of the built specification and D the review of the plan's changes. "CI" is the CI run
-of commit 2b78f87; "CI-15" is the CI run of commit 626adc6, stopped in its faults stage after its
-model and lane benches had stopped at ss in the crossing-shift deck (fixed in commit d90c1a5, whose
-CI run was started at the end of the session), "next issue" is the issue "Offsets out of the ring, the slicer balanced, the
+of commit 2b78f87; "CI-15" is the CI run of commit 8ebbeef (exit 0, ``SIGNOFF PASS lane``; the design of
+commit 626adc6, whose CI run stopped at ss in the crossing-shift deck, with that deck fixed), "next issue" is the issue "Offsets out of the ring, the slicer balanced, the
 model a bound, and the clock path's headroom", and "pair mode" is the later work of the
 specification ("Later work: two bits on one clock path, and lane repair").
 
@@ -284,7 +283,7 @@ Severity is one of four words: row (in the failing case a row of the specificati
      - ``vref_path``, a copy of the pad's series path, takes vref to both slicers' ``inm``, so each
        slicer's kick is common mode. The model's slicer deck measures the offset through ``rx_pad``
        with both slicers firing and the kick at ``din`` at the other slicer's sampling instant.
-     - ``model`` prints ``slicer_offset_pad_e_mv`` and ``_o_mv`` at tt / ss / ff: 0.0 / 0.0 at tt and +0.5 / +0.5 at ff (CI-15; ss stopped before it).
+     - ``model`` prints ``slicer_offset_pad_e_mv`` and ``_o_mv`` at tt / ss / ff: 0.0 / 0.0 at tt, −1.0 / 0.0 at ss and +0.5 / +0.5 at ff (CI-15).
        ``b_slicer`` through the pad: +1.0…+1.75 mV at the three corners and at ss, 1.71 V, −40 °C
        (design run slicer_final).
    * - R4 The model's eye is not a bound
@@ -296,7 +295,7 @@ Severity is one of four words: row (in the failing case a row of the specificati
        crossing-shift deck (the lane's data path with its slicers clocked and held) at each corner;
        the far end's ±50 ps lane-to-lane skew a stated input; the model's eye at its worst skew.
      - ``lane`` prints ``model_minus_lane_eye_ui``, the lane's aggressor at the model's worst skew:
-       −0.0129 UI at tt and −0.0321 UI at ff (CI-15); −0.0098 UI at ss (the lane bench at ss of the CI run of commit d90c1a5, read while that run went on). Test: ``tests/cases/model_joint_case.json``.
+       −0.0129 / −0.0098 / −0.0321 UI at tt / ss / ff (CI-15). Test: ``tests/cases/model_joint_case.json``.
    * - R5 The ring passes the taps' DC offsets
      - At lock the delay cells are linear, so their input pairs' Vt mismatch reaches each tap as a
        DC offset (its duty error). The ring is resistive at DC and passes it. The ring model treats a
@@ -417,4 +416,4 @@ Severity is one of four words: row (in the failing case a row of the specificati
      - bench
      - The joint-edge and crossing-shift terms are measured at each corner, and the lane's aggressor
        runs at the model's worst skew (row R4).
-     - ``lane`` prints ``model_minus_lane_eye_ui``: −0.0129 UI at tt and −0.0321 UI at ff (CI-15); −0.0098 UI at ss (the lane bench at ss of the CI run of commit d90c1a5, read while that run went on).
+     - ``lane`` prints ``model_minus_lane_eye_ui``: −0.0129 / −0.0098 / −0.0321 UI at tt / ss / ff (CI-15).

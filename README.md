@@ -46,38 +46,31 @@ SystemVerilog) takes sixteen such lanes:
 
 ## Results
 
-The last whole CI run is of commit 626adc6 (`.ci/run` on a clean clone with an empty HOME, issue
-"Offsets out of the ring, the slicer balanced, the model a bound, and the clock path's headroom"). It
-did not pass: the drawn ring's configuration ended in `SIGNOFF PASS ring`, but at ss the `model` and
-`lane` benches stopped in their new crossing-shift deck (a clocked crossing just after the deck's
-window start, whose unclocked twin fell just before it), so the rows of those two benches at ss have
-no figure, and the run was stopped in its faults stage after about 63 minutes. Commit d90c1a5 fixes
-the deck; the `model` bench at ss then ran through it (design run /work/runs/s7/fix/model_ss2). The CI
-run of commit d90c1a5 was started at the end of the session and is not read here. Only `SIGNOFF PASS`
-is signed off, so the lane is not signed off. Figures below are from the CI run of commit 626adc6
-("CI-15"); the planted faults and the CI budget table are still those of the CI run of commit 2b78f87
-(an earlier design: no DC block, the unbalanced slicer), since CI-15 stopped in its faults stage.
+The last whole CI run is of commit 8ebbeef ("CI-15": `.ci/run` on a clean clone with an empty HOME,
+4162 s of wall time, exit 0). It ended in `SIGNOFF PASS ring` and `SIGNOFF PASS lane`: every row of
+the specification holds at its corners, the goal `ring_sigma_ratio` is met, and the four planted
+faults were caught. Only `SIGNOFF PASS` is signed off. Figures below are from that run.
 
 Every row, budget and part not met or not built stands in `signoff/pending` with its figure, its
 reason and its attempts, and CI prints that list.
 
 | Row (specification) | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
-| Error-free PRBS7, errors (bits compared) | 0 (≥ 127) | 0 (136) | not run in CI-15 | 0 (136) | met at tt and ff, extracted ring (CI-15) |
-| Eye width at the slicer input, aggressor at the model's worst skew | ≥ 0.55 UI | 0.777 | not run in CI-15 | 0.831 | met at tt and ff (CI-15) |
-| Receiver energy (tt only) | ≤ 35 pJ/bit | 7.12 | — | (9.29) | met (CI-15) |
-| DLL lock and deskew of 16 lanes, RTL on the model, largest of three lane draws | ≤ 4096 word clocks | 2983 | not run in CI-15 (2982, design run model_ss2) | 2983 | met at tt and ff (CI-15; the plan's figure is pending, `train_time_plan`) |
-| Model against transistors: eye width (signed, model − lane, printed) | ≤ 20 % | 1.66 (−0.0129 UI) | 1.36 (−0.0098 UI; CI run of d90c1a5, its lane bench at ss) | 3.87 (−0.0321 UI) | met at tt and ff (CI-15) |
-| Model against transistors: sampling-phase margin | ≤ 20 % | 0.40 | not run in CI-15 | 6.00 | met at tt and ff (CI-15) |
-| Logic bench failures / checks, reset unknowns | 0 / ≥ 1, 0 | 0 / 270, 0 | — | — | met (logic only, one corner; CI-15) |
-| Interpolator DNL, 30 mismatch seeds at tt (largest) | ≤ 1 LSB | 0.595 | — | — | met (CI-15) |
-| Interpolator INL, 30 seeds (largest) | ≤ 3 LSB | 1.54 | — | — | met (CI-15) |
-| Interpolator INL, stretch (printed, gates nothing) | ≤ 1.5 LSB | 1.54 | — | — | missed by seed 15 alone (CI-15) |
-| Interpolator monotonic, 30 seeds | 1 | 1 (all 30) | — | — | met (CI-15) |
-| Interpolator DNL / INL / monotonic at each corner, nominal | ≤ 1 LSB, ≤ 3 LSB, 1 | 0.338 / 0.537 / 1 | 0.619 / 0.739 / 1 | 0.283 / 0.415 / 1 | met (CI-15) |
-| Ring-to-tap phase-error sigma ratio, 30 seeds (goal) | ≤ 0.6 | 0.511 | — | — | met with `tap_dcb` (CI-15; tap 77.4, ring 20.2 ps²) |
-| Drawn ring alone: DNL of its 64 nodes (ring configuration) | ≤ 0.5 LSB | 0.354 | 0.379 | 0.343 | met, extracted (CI-15) |
-| Latency, first bit at the pad to the word register, worst over 64 codes, 4 divider states and 16 word offsets | ≤ 64 UI | 51.10 | 51.56 | 50.75 | met (CI-15; the plan's figure is pending, `latency_plan`) |
+| Error-free PRBS7, errors (bits compared) | 0 (≥ 127) | 0 (136) | 0 (128) | 0 (136) | met, extracted ring |
+| Eye width at the slicer input, aggressor at the model's worst skew | ≥ 0.55 UI | 0.777 | 0.718 | 0.831 | met |
+| Receiver energy (tt only) | ≤ 35 pJ/bit | 7.12 | — | (9.29) | met |
+| DLL lock and deskew of 16 lanes, RTL on the model, largest of three lane draws | ≤ 4096 word clocks | 2983 | 2982 | 2983 | met (the plan's figure is pending, `train_time_plan`) |
+| Model against transistors: eye width (signed, model − lane, printed) | ≤ 20 % | 1.66 (−0.0129 UI) | 1.36 (−0.0098 UI) | 3.87 (−0.0321 UI) | met; the model's eye is the narrower at every corner |
+| Model against transistors: sampling-phase margin | ≤ 20 % | 0.40 | 6.18 | 6.00 | met |
+| Logic bench failures / checks, reset unknowns | 0 / ≥ 1, 0 | 0 / 270, 0 | — | — | met (logic only, one corner) |
+| Interpolator DNL, 30 mismatch seeds at tt (largest) | ≤ 1 LSB | 0.595 | — | — | met |
+| Interpolator INL, 30 seeds (largest) | ≤ 3 LSB | 1.54 | — | — | met |
+| Interpolator INL, stretch (printed, gates nothing) | ≤ 1.5 LSB | 1.54 | — | — | missed by seed 15 alone |
+| Interpolator monotonic, 30 seeds | 1 | 1 (all 30) | — | — | met |
+| Interpolator DNL / INL / monotonic at each corner, nominal | ≤ 1 LSB, ≤ 3 LSB, 1 | 0.338 / 0.537 / 1 | 0.619 / 0.739 / 1 | 0.283 / 0.415 / 1 | met |
+| Ring-to-tap phase-error sigma ratio, 30 seeds (goal) | ≤ 0.6 | 0.511 | — | — | met with `tap_dcb` (tap 77.4, ring 20.2 ps²) |
+| Drawn ring alone: DNL of its 64 nodes (ring configuration) | ≤ 0.5 LSB | 0.354 | 0.379 | 0.343 | met, extracted |
+| Latency, first bit at the pad to the word register, worst over 64 codes, 4 divider states and 16 word offsets | ≤ 64 UI | 51.10 | 51.56 | 50.75 | met (the plan's figure is pending, `latency_plan`) |
 | Flow, worse of `rx_lane` and `rx_ctrl`: route violations; setup and hold slack at the slow and fast Liberty corners with a 5 % derate (ns) | 0; ≥ 0 | 0; 0.050 and 0.082 slow, 0.134 and 0.061 fast | — | — | met (one run of the flow, its own two corners) |
 
 The lane runs at the DAC and PI codes that the real logic found. The `model` and `lane` benches
@@ -92,13 +85,13 @@ pending `flow_top_timing`). In
 every run of `signoff/lane.toml`, `pi_ring` is its capacitance extraction (Magic) and the other twelve
 blocks are their schematics, so signoff's own table calls the rows "on the schematic".
 
-In the CI run of commit 2b78f87 all four planted faults were caught, the lane's three in 694 s (all four patches still apply to the tree; CI-15 stopped before its faults were judged):
+In CI-15 all four planted faults were caught, the lane's three in 629 s of wall time:
 
 | Fault | Configuration | Caught by |
 |---|---|---|
 | The DAC's span resistor with a slipped decimal point (`tests/faults/dac_span_decimal.patch`) | lane | every corner's training ends in the DLL's range failure, `train_time` 8192 |
 | A PRBS7 checker blind to all-zero words (`tests/faults/chk_zero_blind.patch`) | lane | `logic_failures` 1 |
-| Two member lines crossed in one of `pi_mux`'s level-1 rows (`tests/faults/mux_row_swap.patch`) | lane | `pi_dnl_pvt` 1.06-1.09 LSB at the three corners |
+| Two member lines crossed in one of `pi_mux`'s level-1 rows (`tests/faults/mux_row_swap.patch`) | lane | `pi_dnl_pvt` 1.068-1.097 LSB at the three corners |
 | A metal strap across one ring unit (`tests/faults/ring_unit_short.patch`) | ring | LVS finds ports n4 and n5 shorted |
 
 The datasheet carries the pins, registers, training, latency chain, the other measured figures and
@@ -106,30 +99,30 @@ the plots.
 
 ### CI budget
 
-Each bench's CPU time in the CI run of commit 2b78f87 as `benches/cpu_table.py` printed it (CI-15's, higher with this issue's decks, stand in `signoff/pending`) (the simulator and flow runs of the
-bench), and the tests from pytest's own timing. Budgets are the architecture's and the issues'.
+Each bench's CPU time in CI-15 as `benches/cpu_table.py` printed it (the simulator and flow runs of
+the bench), and the tests from pytest's own timing. Budgets are the architecture's and the issues'.
 
 | Item | Corners × samples | CPU-min measured | Budget |
 |---|---|---|---|
-| `lane` | tt, ss, ff | 11.9 + 12.8 + 18.9 = 43.6 | 3 × 6 (over: pending `lane_bench_cpu`) |
-| `model` | tt, ss, ff | 5.2 + 5.5 + 7.9 = 18.6 | 3 × 3 (over: pending `model_bench_cpu`) |
-| `pi` | tt × 30 seeds, tt, ss, ff | 33 runs of 287.1-396.1 CPU-s, 184.5 in all | 33 × 3 (over: pending `pi_bench_cpu`) |
-| `latency` | tt, ss, ff | 6.6 + 6.5 + 6.8 = 19.9 | 3 × 4 (over: pending `latency_bench_cpu`) |
-| `logic` | one | 3.00 (180.1 CPU-s) | 3 (over by 0.1 s: pending `logic_bench_cpu`) |
-| `flow` | one (its own slow and fast corners) | 17.0 (11.4 min wall, the two blocks side by side) | 20 |
-| `ring` (`signoff/ring.toml`) | tt, ss, ff | in its 40 s wall (DRC, LVS, extraction and the three ring runs) | 3 × 2 |
-| faults `dac_span_decimal` (reruns `model`), `mux_row_swap` (reruns `pi` at three corners), `chk_zero_blind` (reruns `logic`), `ring_unit_short` (LVS) | 3 corners, 3 corners, one, — | not split by signoff: 694 s of wall time for the lane's three | — |
-| own tests (pytest, incl. Yosys synthesis of the logic) | — | 94.9 s wall in pytest's own timing, 144 tests (CPU not taken) | — |
-| **sum of the benches** | | **43.6 + 18.6 + 184.5 + 19.9 + 3.0 + 17.0 = 286.6** | ≤ 240 |
+| `lane` | tt, ss, ff | 21.0 + 19.9 + 25.2 = 66.1 | 3 × 6 (over: pending `lane_bench_cpu`) |
+| `model` | tt, ss, ff | 10.5 + 9.8 + 11.8 = 32.1 | 3 × 3 (over: pending `model_bench_cpu`) |
+| `pi` | tt × 30 seeds, tt, ss, ff | 33 runs of 342.1-478.0 CPU-s, 234.3 in all | 33 × 3 (over: pending `pi_bench_cpu`) |
+| `latency` | tt, ss, ff | 8.0 + 7.5 + 8.3 = 23.9 | 3 × 4 (over: pending `latency_bench_cpu`) |
+| `logic` | one | 3.11 (186.4 CPU-s) | 3 (over: pending `logic_bench_cpu`) |
+| `flow` | one (its own slow and fast corners) | 16.5 | 20 |
+| `ring` (`signoff/ring.toml`) | tt, ss, ff | in its 45 s wall (DRC, LVS, extraction and the three ring runs) | 3 × 2 |
+| faults `dac_span_decimal` (reruns `model`), `mux_row_swap` (reruns `pi` at three corners), `chk_zero_blind` (reruns `logic`), `ring_unit_short` (LVS) | 3 corners, 3 corners, one, — | not split by signoff: 629 s of wall time for the lane's three | — |
+| own tests (pytest, incl. Yosys synthesis of the logic) | — | 120.3 s wall in pytest's own timing, 165 tests (CPU not taken) | — |
+| **sum of the benches** | | **66.1 + 32.1 + 234.3 + 23.9 + 3.1 + 16.5 = 376.0** | ≤ 240 |
 
-The whole run took 3378 s of wall time against CI's aim of 30 minutes (pending `ci_wall`). The
-benches' 286.6 CPU-min need at least 36 minutes on 8 cores before the faults' 12 minutes. Nothing was
-cut in this issue: the flow bench that the flat logic could not finish now runs in 17 CPU-min. What
-stays over is the transistor benches, `pi` most of all (two thirds of the CPU). Their decks have not
-changed since commit 79bb7b6, whose CI ran the 33 `pi` runs in 128.8-250.7 CPU-s each and the whole
-in 1988 s; on this machine one nominal `pi` run alone took 372 CPU-s (a design run of commit
-0aa1e1b). The decks run about 1.5 times slower here than in that run, and their budgets stand
-pending with today's figures.
+The whole run took 4162 s of wall time against CI's aim of 30 minutes (pending `ci_wall`): the
+benches' 376.0 CPU-min need at least 47 minutes on 8 cores, and the faults 10.5 more. `pi` is 62 %
+of the CPU: its sweep is 206.5 ns of the whole clock path at a 10 ps largest step. A 20 ps step saves
+about 30 % of a run but moves the line's half-period by about 1.2 ps, while 5 ps and 10 ps agree
+within 0.4 ps and 0.01 LSB of DNL and INL (design runs /work/runs/s8/ts5p, ts10p, ts20p on one
+seed), so the step stays at 10 ps. In the CI run of commit d2e58f8 the last nine `pi` seeds and its
+nominal corners passed the bench's 10-minute time-out on a full machine; the time-out is now 25
+minutes (design failures, "Interpolator").
 
 ## Set-up and use
 

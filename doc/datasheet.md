@@ -31,14 +31,10 @@ The block diagram is in the [README](../README.md) ("Block diagram"). The analog
 hand-written SPICE leaf blocks, of which `pi_ring` is also drawn, and the common-clock block
 `clk_wdiv`. The logic is SystemVerilog for sixteen lanes.
 
-Figures on this page come from the CI run of commit 2b78f87 (`.ci/run` on a clean clone, exit 0,
-3378 s wall on 8 cores), called "CI" below, unless another run is named beside the figure. This
-issue's blocks (`tap_dcb`, `vref_path`, the balanced low-Vt slicer) and bench changes came after it:
-their figures are in section 8 and in the README's results, from the CI run of commit 626adc6, which
-stopped at ss in the `model` and `lane` benches (fixed in commit d90c1a5, whose CI run is not read
-here). Section 7 is still the earlier design's. Every row,
-budget and part not met or not built stands in `signoff/pending` with its figure and reason, and
-this page does not repeat them.
+Figures on this page come from the CI run of commit 8ebbeef (`.ci/run` on a clean clone, exit 0,
+4162 s wall on 8 cores), called "CI" below, unless another run is named beside the figure (section 8
+also names it "CI-15", after the issue whose design it judged). Every row, budget and part not met or
+not built stands in `signoff/pending` with its figure and reason, and this page does not repeat them.
 
 ## 1. Features
 
@@ -385,30 +381,29 @@ The lane bench prints its own pad-to-q at its trained code as a cross-check, by 
 
 ## 7. Results: every row at every corner
 
-In CI the drawn ring's configuration (`signoff/ring.toml`) ended in `SIGNOFF PASS ring`. The lane's
-configuration (`signoff/lane.toml`) ended in `SIGNOFF OPEN lane`: all 22 of the specification's rows
-were met, and the goal `ring_sigma_ratio` stands open. Only `SIGNOFF PASS` is signed off, so the lane
-is not signed off yet. All four planted faults were caught (the lane's three in 694 s). In every
-bench of the lane configuration `pi_ring` is its capacitance extraction (Magic), and the other twelve
-blocks are their transistor schematics. The bench that printed each figure is named beside it.
+In CI the drawn ring's configuration (`signoff/ring.toml`) ended in `SIGNOFF PASS ring` and the
+lane's (`signoff/lane.toml`) in `SIGNOFF PASS lane`: all 22 of the specification's rows were met, the
+goal `ring_sigma_ratio` was met, and all four planted faults were caught (the lane's three in 629 s).
+In every bench of the lane configuration `pi_ring` is its capacitance extraction (Magic), and the
+other blocks are their transistor schematics. The bench that printed each figure is named beside it.
 
 | Row | Limit | tt | ss | ff | Met? | Run |
 |---|---|---|---|---|---|---|
 | `prbs_errors` (`prbs_bits`: bits compared) | 0 errors (≥ 127 bits) | 0 (136) | 0 (128) | 0 (136) | met | CI, `lane` |
-| `eye_width`, slicer input, aggressor switching | ≥ 0.55 UI | 0.833 | 0.794 | 0.879 | met | CI, `lane` |
-| `energy` (tt only; ss, ff printed, not judged) | ≤ 35 pJ/bit | 7.13 | (5.50) | (9.27) | met | CI, `lane` |
-| `latency`, pad to word register | ≤ 64 UI | 51.07 | 51.51 | 50.74 | met | CI, `latency` |
-| `pi_dnl`, 30 seeds at tt (largest) | ≤ 1 LSB | 0.603 | — | — | met | CI, `pi` |
-| `pi_inl`, 30 seeds at tt (largest) | ≤ 3 LSB | 2.36 | — | — | met | CI, `pi` |
-| `pi_inl_stretch` (stretch: printed, gates nothing) | ≤ 1.5 LSB | 2.36 | — | — | missed (seeds 12, 15, 16, 27 over 1.5) | CI, `pi` |
+| `eye_width`, slicer input, aggressor at the model's worst skew | ≥ 0.55 UI | 0.777 | 0.718 | 0.831 | met | CI, `lane` |
+| `energy` (tt only; ss, ff printed, not judged) | ≤ 35 pJ/bit | 7.12 | (5.51) | (9.29) | met | CI, `lane` |
+| `latency`, pad to word register | ≤ 64 UI | 51.10 | 51.56 | 50.75 | met | CI, `latency` |
+| `pi_dnl`, 30 seeds at tt (largest) | ≤ 1 LSB | 0.595 | — | — | met | CI, `pi` |
+| `pi_inl`, 30 seeds at tt (largest) | ≤ 3 LSB | 1.54 | — | — | met | CI, `pi` |
+| `pi_inl_stretch` (stretch: printed, gates nothing) | ≤ 1.5 LSB | 1.54 | — | — | missed (seed 15 alone over 1.5) | CI, `pi` |
 | `pi_monotonic`, 30 seeds at tt | 1 | 1 (all 30) | — | — | met | CI, `pi` |
-| `pi_dnl_pvt`, nominal | ≤ 1 LSB | 0.350 | 0.570 | 0.299 | met | CI, `pi` |
-| `pi_inl_pvt`, nominal | ≤ 3 LSB | 0.669 | 0.836 | 0.515 | met | CI, `pi` |
+| `pi_dnl_pvt`, nominal | ≤ 1 LSB | 0.338 | 0.619 | 0.283 | met | CI, `pi` |
+| `pi_inl_pvt`, nominal | ≤ 3 LSB | 0.537 | 0.739 | 0.415 | met | CI, `pi` |
 | `pi_monotonic_pvt`, nominal | 1 | 1 | 1 | 1 | met | CI, `pi` |
-| goal `ring_sigma_ratio` = √(ring / tap mean-square phase error), 30 seeds | ≤ 0.6 | — | — | — | not met | pending `lane:goals:ring_sigma_ratio` |
-| `train_time`, 16 lanes, RTL on the model, largest of three lane draws | ≤ 4096 word clocks | 2983 | 2983 | 2983 | met | CI, `model` |
-| `model_eye`, model against transistors | ≤ 20 % | 5.0 | 6.9 | 3.3 | met | CI, `lane` |
-| `model_margin`, model against transistors | ≤ 20 % | 14.6 | 12.4 | 6.0 | met | CI, `lane` |
+| goal `ring_sigma_ratio` = √(ring / tap mean-square phase error), 30 seeds | ≤ 0.6 | 0.511 (tap 77.4, ring 20.2 ps²) | — | — | met | CI, `pi` |
+| `train_time`, 16 lanes, RTL on the model, largest of three lane draws | ≤ 4096 word clocks | 2983 | 2982 | 2983 | met | CI, `model` |
+| `model_eye`, model against transistors | ≤ 20 % | 1.7 | 1.4 | 3.9 | met | CI, `lane` |
+| `model_margin`, model against transistors | ≤ 20 % | 0.4 | 6.2 | 6.0 | met | CI, `lane` |
 | `logic_failures` / `logic_checks` (one corner) | 0 / ≥ 1 | 0 / 270 | — | — | met | CI, `logic` |
 | `reset_unknowns` (one corner) | 0 | 0 | — | — | met | CI, `logic` |
 | `route_violations`, worse of `rx_lane` and `rx_ctrl` | 0 | 0 | — | — | met | CI, `flow` |
@@ -420,7 +415,8 @@ blocks are their transistor schematics. The bench that printed each figure is na
 
 The logic rows and the flow rows run at one corner, because the logic bench simulates logic only and
 the flow times its own slow and fast Liberty corners. The PRBS row compares at least one whole PRBS7
-pattern through pads and channel, with the lane at lane 0's trained codes.
+pattern through pads and channel, with the lane at lane 0's trained codes. The model's eye is the
+narrower at every corner (model − lane −0.0129 / −0.0098 / −0.0321 UI), so it bounds the lane.
 
 ### Other measured figures (not rows)
 
@@ -428,19 +424,19 @@ The `model` bench prints these, the `lane` bench compares, and the `pi` bench sw
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Receiver power, whole lane (mW) | 14.3 | 11.0 | 18.5 |
-| Eye width: lane / model (UI) | 0.833 / 0.875 | 0.794 / 0.849 | 0.879 / 0.908 |
-| Sampling-phase margin at the trained code: lane / model (ps) | 156 / 179 | 126 / 142 | 187 / 198 |
-| Timing budget left each side of the sampling point, model (ps) | 136 | 85 | 164 |
-| DAC lock code, model | 77 | 46 | 100 |
-| Line half-period delay at DAC code 0 / 127 (ps) | 301 / 643 | 390 / 697 | 233 / 578 |
-| Line delay step at the lock code, model (ps) | 3.82 | 2.90 | 3.55 |
-| Slicer aperture / clk->q at 10 mV / kickback at the pad (ps, ps, mV) | 39 / 182 / 21.8 | 63 / 242 / 16.5 | 21 / 135 / 28.1 |
-| Ring common mode (V) / tap and mid-segment swing (V pp), lane's clock deck | 1.49 / 0.42, 0.40 | 1.42 / 0.345, 0.32 | 1.56 / 0.49, 0.47 |
-| Delay-cell output swing, differential (V pp) | 0.76 | 0.66 | 0.84 |
-| Demux shift hold slack, least (ps) | 80.5 | 106.2 | 61.8 |
-| `pi` bench: DAC codes the locked DLL dithers on (swept at) | 79-80 (80) | 50-51 (51) | 100-101 (101) |
-| `pi` bench: rising-edge span of the line (t0p..t3p × 4/3 − T/2) / largest tap duty error, nominal (ps) | 5.0 / 0.4 | 3.6 / 0.4 | 1.9 / 1.7 |
+| Receiver power, whole lane (mW) | 14.2 | 11.0 | 18.6 |
+| Eye width: lane / model (UI) | 0.777 / 0.764 | 0.718 / 0.709 | 0.831 / 0.799 |
+| Sampling-phase margin at the trained code: lane / model (ps) | 175 / 174 | 158 / 148 | 204 / 191 |
+| Timing budget left each side of the sampling point, model (ps) | 137 | 87 | 154 |
+| DAC lock code, model | 78 | 48 | 101 |
+| Line half-period delay at DAC code 0 / 127 (ps) | 304 / 625 | 393 / 657 | 236 / 570 |
+| Line delay step at the lock code, model (ps) | 3.69 | 2.89 | 3.48 |
+| Slicer aperture / clk->q at 10 mV / kickback at the pad (ps, ps, mV) | 9 / 128 / 15.2 | 21 / 169 / 11.4 | 3 / 100 / 19.8 |
+| Ring common mode (V) / tap and mid-segment swing (V pp), lane's clock deck | 1.49 / 0.374, 0.355 | 1.42 / 0.293, 0.275 | 1.56 / 0.455, 0.431 |
+| Delay-cell output swing, differential (V pp) | 0.71 | 0.61 | 0.79 |
+| Demux shift hold slack, least (ps) | 74.6 | 97.3 | 57.1 |
+| `pi` bench: DAC code the locked DLL is swept at | 77 | 47 | 99 |
+| `pi` bench: rising-edge span error of the line / largest tap duty error, nominal (ps) | −9.2 / 0.8 | −8.5 / 0.6 | −9.2 / 0.8 |
 
 The model assumes a slicer offset sigma of 6 mV and a clock random jitter of 1.5 ps rms. Both are the
 architecture's allocations, because no block run gives them yet (pending). The lane at ss with four
@@ -659,7 +655,7 @@ input l0 is a dummy, so that `dll_pd` sees matched loads. About 0.8 of the tap s
 gate, and each tap sees about a 13 kΩ AC load. Wire loads are estimated (6 fF a tap, 4 fF a gate):
 the block is not drawn.
 
-| Figure (`pi` bench, nominal at each corner and 30 seeds at tt, CI run of commit 626adc6) | tt | ss | ff |
+| Figure (`pi` bench, nominal at each corner and 30 seeds at tt, CI) | tt | ss | ff |
 |---|---|---|---|
 | Residual DC at the buffer inputs at the read, largest (mV) | 0.099 (0.232 over 30 seeds) | 0.311 | 0.027 |
 | Ring node-to-complement swing, least of 32 pairs (V pp) | 0.331 | 0.256 | 0.404 |
