@@ -5,8 +5,10 @@ pi_mux_tb: 64:1 mux from 64 ideal ring phases at 1 GHz, all 64 codes, node load
 * window. At each code the first rising zero crossing of outp - outn 1.6 ns or more after the change
 * (settled) is taken; its phase against i*LSB gives the mux's own DNL/INL (LSB = 15.625 ps; INL:
 * offset best fit, slope fixed at the LSB). Node load: current into n5 (member 5: its pass gate is off
-* at code 0, held before t0) and into n0 (selected at code 0) over their sine swing: C =
-* i_pp/(2*pi*f*v_pp) of the 0 V sense sources.
+* at code 0, held before t0), into n0 (selected at code 0, routed to xp) and into n8 (member 0 of group 1:
+* on, driving its bus, not routed) over their sine swing: C = i_pp/(2*pi*f*v_pp) of the 0 V sense sources.
+* Settling: at each code, the first rising crossing 0.5 ns or more after the select bits change against the one read
+* (1.6 ns or more after the change), less whole periods; mux_settle_ps is the largest.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/pi_mux.spice
@@ -33,7 +35,8 @@ Rn6 u6 n6 500
 Vn7 u7 0 SIN({cm} {a} 1G 0 0 -39.375)
 Rn7 u7 n7 500
 Vn8 u8 0 SIN({cm} {a} 1G 0 0 -45.0)
-Rn8 u8 n8 500
+Rn8 u8 w8 500
+Vi8 w8 n8 0
 Vn9 u9 0 SIN({cm} {a} 1G 0 0 -50.625)
 Rn9 u9 n9 500
 Vn10 u10 0 SIN({cm} {a} 1G 0 0 -56.25)
@@ -176,20 +179,29 @@ meas tran in5_pp pp i(Vi5) from=2n to=4n
 meas tran in0_pp pp i(Vi0) from=2n to=4n
 meas tran vn5_pp pp v(n5) from=2n to=4n
 meas tran vn0_pp pp v(n0) from=2n to=4n
+meas tran in8_pp pp i(Vi8) from=2n to=4n
+meas tran vn8_pp pp v(n8) from=2n to=4n
 let node_c_off_ff = in5_pp/(2*3.14159265*1e9*vn5_pp)*1e15
 let node_c_sel_ff = in0_pp/(2*3.14159265*1e9*vn0_pp)*1e15
-print node_c_off_ff node_c_sel_ff
+let node_c_member_ff = in8_pp/(2*3.14159265*1e9*vn8_pp)*1e15
+print node_c_off_ff node_c_sel_ff node_c_member_ff
 let per = 1e-9
 let lsb = per/64
 let ph = vector(64)
+let sett = vector(64)
 let k = 0
 while k < 64
   let ts = t0 + tc*k + 1e-9
   let td = t0 + tc*k + 1.9e-9
+  let ta = t0 + tc*k + 0.8e-9
   meas tran tz when dd=0 rise=1 td=$&td
+  meas tran ty when dd=0 rise=1 td=$&ta
   let ph[k] = tz - ts
+  let sett[k] = abs(tz - ty - floor((tz - ty)/per + 0.5)*per)
   let k = k + 1
 end
+let mux_settle_ps = vecmax(sett)*1e12
+print mux_settle_ps
 let u = ph
 let k = 1
 while k < 64

@@ -56,7 +56,7 @@ XP2_5 b5 pg5 pg1 xp xn vdd pi_mux_l2
 XP2_6 b6 pg6 pg2 xp xn vdd pi_mux_l2
 XP2_7 b7 pg7 pg3 xp xn vdd pi_mux_l2
 * shared pair: xp up -> outp up
-XMp outp xn xtail vss sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16    $ shared pair: gm ~2 mS at 150 uA, gain ~3-4 with 2 kohm; ~5 fF on each bus
+XMp outp xn xtail vss sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16    $ shared pair: gm ~2 mS at 150 uA, gain ~3-4 with 2 kohm; ~5 fF on xp, xn (kept: a smaller pair saves 1 fF on n(c) and costs 20 % of the swing)
 XMn outn xp xtail vss sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ shared pair, other side
 XRLp vdd outp vss sky130_fd_pr__res_high_po W=1.41 L=7.5   $ 2 kohm load: ~0.3 V single-ended swing (pair not fully switched by the ~0.2 V it gets)
 XRLn vdd outn vss sky130_fd_pr__res_high_po W=1.41 L=7.5   $ 2 kohm load, other side
@@ -82,21 +82,25 @@ XNc n2 c vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 
 .ends pi_mux_nand3
 *
 * pi_mux_l1: one group of the level-1 row: nodes n0..n7 of the group onto its bus b, member k's
-* pass gate on while mk is low. pfet W=2: about 2 kohm at 1.5 V; 1.2 fF on a node when off (b_mux).
+* pass gate on while mk is low. pfet W=0.6, sized for pair mode (two muxes on every ring node, design
+* review D2): about 7 kohm at 1.5 V. A node of the selected member carries its gate and its bus, 5.5 fF;
+* n(c) and n(c+32) also carry xp or xn, 12 fF; an off node 0.38 fF (b_mux at tt). A third of the W=2
+* row's load; the bus settles in about 20 ps (7 kohm, ~3 fF).
 .subckt pi_mux_l1 n0 n1 n2 n3 n4 n5 n6 n7 b m0 m1 m2 m3 m4 m5 m6 m7 vdd
-XP0 b m0 n0 vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ level-1 pass, W=2
-XP1 b m1 n1 vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2 b m2 n2 vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP3 b m3 n3 vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP4 b m4 n4 vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP5 b m5 n5 vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP6 b m6 n6 vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP7 b m7 n7 vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP0 b m0 n0 vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ level-1 pass, W=0.6: a third of the load on the selected member (pair mode, design review D2)
+XP1 b m1 n1 vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XP2 b m2 n2 vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XP3 b m3 n3 vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XP4 b m4 n4 vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XP5 b m5 n5 vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XP6 b m6 n6 vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XP7 b m7 n7 vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 .ends pi_mux_l1
 *
 * pi_mux_l2: one bus's pair of level-2 pass gates: b to xp while gp is low, b to xn while gn is low.
-* pfet W=4: 8 of them on each main bus.
+* pfet W=1.2: about 3.5 kohm, half the level-1 gate's, so the selected path stays about 10 kohm;
+* 8 of them on each main bus, where the shared pair's gate is the larger part.
 .subckt pi_mux_l2 b gp gn xp xn vdd
-XPp xp gp b vdd sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ level-2 pass to the outp side, W=4
-XPn xn gn b vdd sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ level-2 pass to the outn side
+XPp xp gp b vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ level-2 pass to the outp side, W=1.2
+XPn xn gn b vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ level-2 pass to the outn side
 .ends pi_mux_l2
