@@ -55,11 +55,19 @@ ENERGY_GROUPS = {
     "demux_div": ["v.xl.vidmx"],                   # the two demux14 and clk_div
     "rx_pad": ["v.xl.vipad"],                      # the data pad
 }
+
+
+def meter_key(name):
+    """The key of an ammeter's mean-current measure (ib_<key>): its path below the deck's instance,
+    v.xl.vimux -> vimux, v.xp.xa.vimux -> xa_vimux."""
+    return "_".join(name.split(".")[2:])
+
+
 # A second control section, after lane_full.cir's own (ngspice runs them in turn, on the same
 # transient): the data pad's waveform for pad_to_q, and each ammeter's mean current.
 FULL_EXTRA = "\n".join(
     [".control", "wrdata pad.dat v(pad)"]
-    + [f"meas tran ib_{name.split('.')[-1]} avg i({name}) from=$&tmeas to=$&tstop"
+    + [f"meas tran ib_{meter_key(name)} avg i({name}) from=$&tmeas to=$&tstop"
        for names in ENERGY_GROUPS.values() for name in names]
     + [".endc"])
 
@@ -73,47 +81,13 @@ def whole_lane(run, dac, pi, skew=0.0):
             + pwl("txa", "txa_i", prbs9(nbits), run.vdd, start=T0 + skew))
     where = run.deck("full", stim, {"tstop": tstop, "tmeas": SETTLE}, body=body)
     t, (din, vref, clk4, *rest) = columns(where / "full.dat", 16)
-    q, ck, ckb, qe, qo, clk4b = rest[:8], rest[8], rest[9], rest[10], rest[11], rest[12]
+    waves = {"din": din, "clk4": clk4, "q": rest[:8], "ck": rest[8], "ckb": rest[9], "qe": rest[10],
+             "qo": rest[11], "clk4b": rest[12]}
     t_pad, (pad,) = columns(where / "pad.dat", 1)
     log = (where / "full.log").read_text(errors="replace")
-    iavg = [float(line.split("=")[1].split()[0]) for line in log.splitlines() if line.strip().startswith("iavg")]
-    ib = {line.split("=")[0].strip()[3:]: float(line.split("=")[1].split()[0])
-          for line in log.splitlines() if line.strip().startswith("ib_") and "=" in line}
-    figures = {}
-    # bits: each clk4 rise loads a group; read all eight 2.5 ns later, between clk4b and the next clk4
-    loads = crossings(t, clk4, run.vdd / 2, +1)
-    loads = loads[(loads > FIRST_LOAD) & (loads + 2.5e-9 < tstop)]
-    got = []
-    for edge in loads:
-        i = np.searchsorted(t, edge + 2.5e-9)
-        got += [int(q[k][i] > run.vdd / 2) for k in range(8)]
-    # the recorded groups, q0..q7 a line in time order, for the logic bench's replay
-    (where / "groups.txt").write_text("".join("".join(map(str, got[k:k + 8])) + "\n" for k in range(0, len(got), 8)))
+    iavg, ib = supply_means(log)
     sent = prbs7(int((tstop - T0) / UI) + 2)
-    if len(got) >= 8:
-        best = min(range(len(sent) - len(got)), key=lambda lag: sum(a != b for a, b in zip(got, sent[lag:])))
-        errors = sum(a != b for a, b in zip(got, sent[best:]))
-        figures["prbs_bits"] = len(got)
-        figures["prbs_errors"] = errors
-        figures["prbs_lag_bits"] = best
-    else:
-        figures["prbs_bits"] = len(got)
-        figures["prbs_errors"] = float("nan")
-        best = None
-    figures.update(capture_margins(t, run.vdd, ck, ckb, qe, qo, clk4, clk4b))
-    figures["demux_shift_hold_min_ps"] = min(figures["demux_e_shift_hold_ps"], figures["demux_o_shift_hold_ps"])
-    width, crossing, din_crossings = eye(t, din, vref, SETTLE)
-    figures["eye_width_ui"] = width
-    figures["eye_centre_ps"] = (crossing + UI / 2) % UI * 1e12
-    # for the model comparison: din's crossings at vref, and ck's and ckb's rising vdd/2 crossings at
-    # the slicers as phases (mean, mod T) on the far-end bit grid, as the clock deck reads them
-    lane = {"din_crossings_s": din_crossings}
-    for name, wave in (("ck", ck), ("ckb", ckb)):          # from CK_READ: tap_dcb settled
-        rises = crossings(t[t > CK_READ], wave[t > CK_READ], run.vdd / 2, +1)
-        if len(rises) < 2:
-            raise SimulationFailed(f"full: {name} has no rising edges after {CK_READ * 1e9:g} ns")
-        lane[f"{name}_phase_s"] = float(circular_spread(rises - T0, T)[1])
-    figures["ck_phase_ps"] = lane["ck_phase_s"] % UI * 1e12
+    figures, lane, best, loads = read_bit(run, where, "full", tstop, t, vref, waves, sent)
     if not iavg:
         raise SimulationFailed(f"full: the supply-current measure iavg is missing from {where / 'full.log'}")
     if iavg:
@@ -124,24 +98,77 @@ def whole_lane(run, dac, pi, skew=0.0):
     if best is None:                                   # no bits read: no alignment, nothing to time
         figures.update({"pad_to_q0_ps": float("nan"), "pad_to_q7_ps": float("nan")})
     else:
-        figures.update(pad_to_q(t_pad, pad, vref, sent, best, loads, t, q, run.vdd))
+        figures.update(pad_to_q(t_pad, pad, vref, sent, best, loads, t, waves["q"], run.vdd))
     return figures, lane
 
 
-def energy_by_group(ib, itotal, vdd):
-    """energy_<group>_pj_bit from the ammeters' mean currents (A, into each group), and the check that
-    they add up to the lane's own energy_pj_bit (the vdd source's current, which flows out of it:
-    itotal < 0): energy_groups_sum_error_pct, within 1 % (noise of the averages only: KCL makes the
-    groups' currents the supply's)."""
+def supply_means(log):
+    """From a whole-lane deck's log: the supply's mean currents (iavg lines) and each ammeter's
+    (ib_<key> lines) as {key: A}."""
+    iavg = [float(line.split("=")[1].split()[0]) for line in log.splitlines() if line.strip().startswith("iavg")]
+    ib = {line.split("=")[0].strip()[3:]: float(line.split("=")[1].split()[0])
+          for line in log.splitlines() if line.strip().startswith("ib_") and "=" in line}
+    return iavg, ib
+
+
+def read_bit(run, where, deck, tstop, t, vref, waves, sent, groups="groups.txt"):
+    """One data bit of a whole-lane deck: its bits read from q0..q7 and compared with `sent`, the
+    demux capture margins, the eye at the slicer input and the sampling clock's phases. waves holds
+    the bit's din, clk4, q (eight arrays), ck, ckb, qe, qo and clk4b. Returns the figures, the lane
+    dict for the model comparison, the PRBS alignment (None if no bits) and the load times."""
+    din, clk4, q, ck, ckb = waves["din"], waves["clk4"], waves["q"], waves["ck"], waves["ckb"]
+    figures = {}
+    # bits: each clk4 rise loads a group; read all eight 2.5 ns later, between clk4b and the next clk4
+    loads = crossings(t, clk4, run.vdd / 2, +1)
+    loads = loads[(loads > FIRST_LOAD) & (loads + 2.5e-9 < tstop)]
+    got = []
+    for edge in loads:
+        i = np.searchsorted(t, edge + 2.5e-9)
+        got += [int(q[k][i] > run.vdd / 2) for k in range(8)]
+    # the recorded groups, q0..q7 a line in time order, for the logic bench's replay
+    (where / groups).write_text("".join("".join(map(str, got[k:k + 8])) + "\n" for k in range(0, len(got), 8)))
+    if len(got) >= 8:
+        best = min(range(len(sent) - len(got)), key=lambda lag: sum(a != b for a, b in zip(got, sent[lag:])))
+        errors = sum(a != b for a, b in zip(got, sent[best:]))
+        figures["prbs_bits"] = len(got)
+        figures["prbs_errors"] = errors
+        figures["prbs_lag_bits"] = best
+    else:
+        figures["prbs_bits"] = len(got)
+        figures["prbs_errors"] = float("nan")
+        best = None
+    figures.update(capture_margins(t, run.vdd, ck, ckb, waves["qe"], waves["qo"], clk4, waves["clk4b"]))
+    figures["demux_shift_hold_min_ps"] = min(figures["demux_e_shift_hold_ps"], figures["demux_o_shift_hold_ps"])
+    width, crossing, din_crossings = eye(t, din, vref, SETTLE)
+    figures["eye_width_ui"] = width
+    figures["eye_centre_ps"] = (crossing + UI / 2) % UI * 1e12
+    # for the model comparison: din's crossings at vref, and ck's and ckb's rising vdd/2 crossings at
+    # the slicers as phases (mean, mod T) on the far-end bit grid, as the clock deck reads them
+    lane = {"din_crossings_s": din_crossings}
+    for name, wave in (("ck", ck), ("ckb", ckb)):          # from CK_READ: tap_dcb settled
+        rises = crossings(t[t > CK_READ], wave[t > CK_READ], run.vdd / 2, +1)
+        if len(rises) < 2:
+            raise SimulationFailed(f"{deck}: {name} has no rising edges after {CK_READ * 1e9:g} ns")
+        lane[f"{name}_phase_s"] = float(circular_spread(rises - T0, T)[1])
+    figures["ck_phase_ps"] = lane["ck_phase_s"] % UI * 1e12
+    return figures, lane, best, loads
+
+
+def energy_by_group(ib, itotal, vdd, groups=None, bits=1):
+    """energy_<group>_pj_bit from the ammeters' mean currents (A, into each group; keyed by
+    meter_key), over `bits` bits a unit interval, and the check that they add up to the lane's own
+    energy_pj_bit (the vdd source's current, which flows out of it: itotal < 0):
+    energy_groups_sum_error_pct, within 1 % (noise of the averages only: KCL makes the groups'
+    currents the supply's)."""
     out, total = {}, 0.0
-    for group, names in ENERGY_GROUPS.items():
-        keys = [name.split(".")[-1] for name in names]
+    for group, names in (groups or ENERGY_GROUPS).items():
+        keys = [meter_key(name) for name in names]
         missing = [k for k in keys if k not in ib]
         if missing:
             raise SimulationFailed(f"full: the ammeter measure(s) {', '.join('ib_' + k for k in missing)} missing from the log")
         current = sum(ib[k] for k in keys)
         total += current
-        out[f"energy_{group}_pj_bit"] = vdd * current * UI * 1e12
+        out[f"energy_{group}_pj_bit"] = vdd * current * UI * 1e12 / bits
     out["energy_groups_sum_error_pct"] = 100 * (total - abs(itotal)) / abs(itotal)
     out["energy_groups_sum_ok"] = int(abs(out["energy_groups_sum_error_pct"]) <= 1.0)
     return out
@@ -221,10 +248,11 @@ def capture_margins(t, vdd, ck, ckb, qe, qo, clk4, clk4b):
     return out
 
 
-def run_model(run, measure_path, tables):
-    """python3 -m model on the corner's measure.json: its figures printed as it prints them."""
-    done = subprocess.run([sys.executable, "-m", "model", str(measure_path), "--tables", str(tables)],
-                          cwd=ROOT, capture_output=True, text=True)
+def run_model(run, measure_path, tables, pair=False):
+    """python3 -m model on the corner's measure.json (--pair: the pair's tables, 8 clock paths of two
+    bits): its figures printed as it prints them."""
+    done = subprocess.run([sys.executable, "-m", "model", str(measure_path), "--tables", str(tables)]
+                          + (["--pair"] if pair else []), cwd=ROOT, capture_output=True, text=True)
     (run.folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise SimulationFailed(f"model: exit {done.returncode}: {done.stderr.strip()}")
@@ -237,12 +265,15 @@ def run_model(run, measure_path, tables):
 TRAINED_DRAWS = {"model": ["draw1", "draw2", "draw3"], "lane": ["draw1"]}
 
 
-def train(run, tables, draws):
+def train(run, tables, draws, pair=False):
     """tb/train.py on each of the draws in turn: the logic trains 16 lanes on that draw's tables in
     Icarus (the first draw's trace in train/, the others' in train_DRAW/). Each draw's lines are printed with the draw's name added (train_word_clocks_draw1 ...), then
     the bench's own: train_word_clocks the longest over the draws, lock_word_clocks likewise,
     failure_code the first draw's that is not 0 (else 0), dac_code and pi_code draw1's lane 0, and
-    trained_window_min_codes and trained_window_max_codes over every lane of every draw.
+    trained_window_min_codes and trained_window_max_codes over every lane of every draw. pair: the
+    tables are the pair's (16 bits on 8 clock paths, python3 -m model --pair), tb/train.py trains
+    them in rx_top's pair setting (--pair), and pi_code_b (draw1's bit 1, path 0's second bit) is
+    printed after pi_code.
 
     Returns those figures (a dict of ints); train.py itself prints a failed training's time as the
     length it simulated, a lower bound, with a comment line."""
@@ -250,7 +281,8 @@ def train(run, tables, draws):
     for name in draws:
         out = run.folder / ("train" if name == draws[0] else f"train_{name}")
         done = subprocess.run([sys.executable, str(ROOT / "tb/train.py"), "--tables", str(tables / name),
-                               "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+                               "--out", str(out)] + (["--pair"] if pair else []), cwd=ROOT, capture_output=True,
+                              text=True)
         (run.folder / f"train_{name}.log").write_text(done.stdout + done.stderr)
         if done.returncode:
             raise SimulationFailed(f"training {name}: tb/train.py exit {done.returncode}: {done.stderr.strip()}")
@@ -273,6 +305,10 @@ def train(run, tables, draws):
            "failure_code": failures[0] if failures else 0}
     if first["failure_code"] == 0:
         out.update(dac_code=first["dac_code"], pi_code=first["pi_code"])
+        if pair:
+            if "pi_code_lane1" not in first:
+                raise SimulationFailed(f"training {draws[0]}: tb/train.py printed no pi_code_lane1 (bit 1)")
+            out["pi_code_b"] = first["pi_code_lane1"]
     trained = [f for f in drawn.values() if f["failure_code"] == 0]
     if trained:
         out["trained_window_min_codes"] = min(f["trained_window_min_codes"] for f in trained)

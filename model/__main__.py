@@ -1,9 +1,11 @@
-"""python3 -m model MEASURE.json --tables DIR [--seeds CK.csv --seeds-ckb CKB.csv]
+"""python3 -m model MEASURE.json --tables DIR [--pair] [--seeds CK.csv --seeds-ckb CKB.csv]
 
 Reads the block measurements of one corner, prints every figure of the peak-distortion model as
 `name = number` and writes the logic bench's six tables of each lane draw into DIR/draw1, DIR/draw2
-and DIR/draw3 (lanes.py). The lanes' interpolator mismatch comes from the pi bench's mismatch seeds
-at tt, ck's and ckb's tables (seeds.py; default tests/cases/pi_phase_seeds_tt.csv and
+and DIR/draw3 (lanes.py); with --pair, the pair mode's draws: 16 bits on 8 clock paths, bit 2p and
+2p + 1 on path p, sharing its DLL code and keeping their own PI code and deskew (lanes.pair_draw).
+The lanes' interpolator mismatch comes from the pi bench's mismatch seeds at tt, ck's and ckb's
+tables (seeds.py; default tests/cases/pi_phase_seeds_tt.csv and
 tests/cases/pi_ckb_phase_seeds_tt.csv). Exits non-zero, with
 the reason on stderr, if a key is missing or malformed or a measurement cannot be used (a record
 too short, a curve that does not cover the codes, ...): nothing is defaulted.
@@ -105,6 +107,9 @@ Figures printed (model_ prefix; ps, mV, UI; phases on the far-end bit grid mod U
        model_D_window_min_codes and _max_codes (the largest circular pass window modulo 32, as the
        deskew searches it), model_D_pi_inl_max_lsb (the lanes' ck INL), model_D_duty_error_max_ps
        (the lanes' largest |ckb - ck - T/2|), model_D_offset_max_mv (largest |slicer offset| drawn)
+  with --pair, each draw's lanes are its 16 bits, and also model_D_paths_without_lock (clock paths
+       whose DLL finds no lock: both bits lost) and model_D_data_skew_max_ps (the largest |data skew|
+       of a path's second bit)
 """
 
 import argparse
@@ -123,8 +128,9 @@ from .seeds import seed_deviations
 CASES = Path(__file__).resolve().parents[1] / "tests/cases"
 
 
-def figures(model, drawn):
-    """Every figure as (name, value), in print order; drawn: {draw: per-lane figures}."""
+def figures(model, drawn, pair=False):
+    """Every figure as (name, value), in print order; drawn: {draw: per-lane figures}; pair: the
+    draws are pair draws (bit 2p and 2p + 1 on clock path p)."""
     ps, mv = 1e12, 1e3
     e, tb, vb, line = model.eye_lane, model.tbudget, model.vbudget, model.line
     def at(levels):                     # a cursor sum at the eye centre
@@ -194,6 +200,11 @@ def figures(model, drawn):
             (f"model_{name}_duty_error_max_ps", max(lane["duty_s"] for lane in lanes) * ps),
             (f"model_{name}_offset_max_mv", max(abs(o) for lane in lanes for o in lane["offsets_v"]) * mv),
         ]
+        if pair:
+            out += [
+                (f"model_{name}_paths_without_lock", sum(lane["lock_found"] == 0 for lane in lanes[::2])),
+                (f"model_{name}_data_skew_max_ps", max(abs(lane["data_skew_s"]) for lane in lanes) * ps),
+            ]
     return out
 
 
@@ -201,6 +212,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model", description=__doc__.splitlines()[2])
     parser.add_argument("measure", help="MEASURE.json of one corner")
     parser.add_argument("--tables", required=True, help="folder for the draws' tables (DIR/draw1 ...)")
+    parser.add_argument("--pair", action="store_true",
+                        help="pair mode: 16 bits on 8 clock paths (lanes.pair_draw)")
     parser.add_argument("--seeds", default=str(CASES / "pi_phase_seeds_tt.csv"),
                         help="ck's phases over the pi bench's mismatch seeds (seeds.py)")
     parser.add_argument("--seeds-ckb", default=str(CASES / "pi_ckb_phase_seeds_tt.csv"),
@@ -208,8 +221,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         model = Model(load_measure(args.measure))
-        drawn = write_draws(model, seed_deviations(args.seeds, args.seeds_ckb), args.tables)
-        rows = figures(model, drawn)
+        drawn = write_draws(model, seed_deviations(args.seeds, args.seeds_ckb), args.tables, args.pair)
+        rows = figures(model, drawn, args.pair)
     except (OSError, ValueError, KeyError, TypeError) as failure:
         sys.stderr.write(f"model: {failure}\n")
         return 1

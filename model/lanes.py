@@ -88,12 +88,15 @@ def skews_of_range(joint_skews, offset, extra_skew):
 
 class Lane:
     """One lane of a draw: mismatch seed (0: the nominal curves), its ck and ckb deviations d_s and
-    b_s at the 64 codes (s), clock-path skew (s), line delay offset (s), even and odd slicer offsets (V)."""
+    b_s at the 64 codes (s), clock-path skew (s), line delay offset (s), even and odd slicer offsets
+    (V), and in pair mode the bit's data skew (s, its bits that much later than its clock path's
+    first bit's; 0 for a lane of its own)."""
 
-    def __init__(self, seed, deviations, skew, shift, offsets):
+    def __init__(self, seed, deviations, skew, shift, offsets, data_skew=0.0):
         self.seed = seed
         self.deviation, self.deviation_b = (np.asarray(d, dtype=float) for d in deviations)
         self.skew, self.shift, self.offsets = skew, shift, tuple(offsets)
+        self.data_skew = data_skew
 
 
 class Model:
@@ -169,8 +172,9 @@ class Model:
         if lane is None:
             return self.ck(code) % T, self.ckb(code) % T
         c = code % PI_CODES
-        return ((self.ck(code) + lane.deviation[c] + lane.skew) % T,
-                (self.ckb(code) + lane.deviation_b[c] + lane.skew) % T)
+        late = lane.skew - lane.data_skew       # the clock's phase on this bit's own grid
+        return ((self.ck(code) + lane.deviation[c] + late) % T,
+                (self.ckb(code) + lane.deviation_b[c] + late) % T)
 
     def margin(self, code):
         """The architecture's sampling-phase margin (s) at a code: the eye at vref in the lane's own
@@ -275,6 +279,61 @@ def draws(model, seed_deviations):
     return out
 
 
+# ---- pair mode: 8 clock paths of two bits
+
+PATHS = 8
+PAIR_DRAWS = {"draw1": 2001, "draw2": 2002, "draw3": 2003}   # generator seed of each pair draw
+
+
+def pair_draw(name, seed_deviations, mean_step, offset, offset_sigma, data_skew_range, taken=()):
+    """The 16 bits of pair draw `name` on 8 clock paths, bit 2p and 2p + 1 on path p: Lane objects,
+    bit 0 first. The two bits of a path share its clock-path skew s_p (uniform over [0, T)) and line
+    delay offset h_p (one DLL code); each has its own mismatch seed (its own pi_mux and cml2cmos; the
+    seed's curve also holds the line's and the ring's share, which the two bits in fact share, so the
+    draw spreads a path's two bits more than one clock path can), its own slicer offsets and a data
+    skew: 0 for the path's first bit, uniform over data_skew_range (the far end's lane-to-lane skew)
+    for the second. Path 0 of draw1 is the measured pair: both bits on the nominal curves, no skew, no
+    line offset, the systematic slicer offset, as the transistor pair has them. Seeds are taken as
+    lane_draw takes them: those the draws before it left out first, none twice in a draw."""
+    if name not in PAIR_DRAWS:
+        raise ValueError(f"no pair draw {name!r} (draws: {', '.join(PAIR_DRAWS)})")
+    measured = name == MEASURED_DRAW
+    paths = PATHS - measured
+    count = 2 * paths
+    if len(seed_deviations) < count:
+        raise ValueError(f"{len(seed_deviations)} mismatch seeds, a pair draw takes {count}")
+    rng = np.random.default_rng(PAIR_DRAWS[name])
+    fresh = [s for s in sorted(seed_deviations) if s not in taken]
+    used = [s for s in sorted(seed_deviations) if s in taken]
+    if len(fresh) >= count:
+        seeds = rng.choice(fresh, count, replace=False)
+    else:
+        seeds = rng.permutation(np.concatenate([fresh, rng.choice(used, count - len(fresh), replace=False)]))
+    skews = rng.uniform(0.0, T, paths)
+    shifts = rng.uniform(-1.0, 1.0, paths) * LANE_DLL_SPREAD * mean_step
+    offsets = offset + offset_sigma * rng.standard_normal((count, 2))
+    lo, hi = data_skew_range
+    data_skews = rng.uniform(lo, hi, paths)
+    nominal = (np.zeros(PI_CODES),) * 2
+    bits = [Lane(0, nominal, 0.0, 0.0, (offset, offset)), Lane(0, nominal, 0.0, 0.0, (offset, offset))] if measured else []
+    for p in range(paths):
+        for k in range(2):
+            seed = seeds[2 * p + k]
+            bits.append(Lane(int(seed), seed_deviations[seed], skews[p], shifts[p], tuple(offsets[2 * p + k]),
+                             data_skews[p] if k else 0.0))
+    return bits
+
+
+def pair_draws(model, seed_deviations):
+    """Every pair draw's 16 bits at the model's corner, in turn: {name: [Lane]}."""
+    out, taken = {}, set()
+    for name in PAIR_DRAWS:
+        out[name] = pair_draw(name, seed_deviations, model.line.mean_step(), model.m["slicer_offset_v"],
+                              model.m["slicer_offset_sigma_v"], model.m["aggressor_extra_skew_s"], taken)
+        taken |= {lane.seed for lane in out[name] if lane.seed}
+    return out
+
+
 # ---- tables
 
 def bits(values):
@@ -324,7 +383,8 @@ def tables(model, lanes):
         out["pidev.mem"] += [f"{int(v) & 0xFFF:03x}" for v in dev]
         figures.append({"seed": lane.seed, "skew_s": lane.skew, "shift_s": lane.shift, "offsets_v": lane.offsets,
                         "passing": int(passing.sum()), "window": window(passing), "centre": centre,
-                        "inl_s": model.lane_inl(lane), "duty_s": model.lane_duty(lane), "lock": line.lock_code(), "lock_found": line.lock_found()})
+                        "inl_s": model.lane_inl(lane), "duty_s": model.lane_duty(lane), "lock": line.lock_code(), "lock_found": line.lock_found(),
+                        "data_skew_s": lane.data_skew})
     return out, figures
 
 
@@ -338,7 +398,9 @@ def write_tables(model, lanes, folder):
     return figures
 
 
-def write_draws(model, seed_deviations, folder):
-    """Every draw's tables into folder/<draw>; returns {draw: per-lane figures}."""
-    return {name: write_tables(model, lanes, Path(folder) / name)
-            for name, lanes in draws(model, seed_deviations).items()}
+def write_draws(model, seed_deviations, folder, pair=False):
+    """Every draw's tables into folder/<draw>; returns {draw: per-lane figures}. pair: the pair
+    draws, 16 bits on 8 clock paths (a line a bit, bit 2p and 2p + 1 on path p: their pd_late.mem
+    and dac_lock.mem lines are the path's, the same in both)."""
+    drawn = pair_draws(model, seed_deviations) if pair else draws(model, seed_deviations)
+    return {name: write_tables(model, lanes, Path(folder) / name) for name, lanes in drawn.items()}
