@@ -473,7 +473,8 @@ module rx_tb;
   // ---------------------------------------------------------------- main
   localparam int C_NORMAL = 0, C_TRAIN = 1, C_PINLOW = 2, C_PINHIGH = 3, C_NOCODE = 4,
                  C_REPLAY = 6, C_RESETX = 7, C_LOCKTMO = 8, C_SCANTMO = 9, C_LOCKLOSS = 10,
-                 C_RETRAIN = 11, C_FREEZE = 12, C_SCANLOSS = 13, C_LANETRAIN = 14;
+                 C_RETRAIN = 11, C_FREEZE = 12, C_SCANLOSS = 13, C_LANETRAIN = 14, C_PAIRBIT = 15,
+                 C_REPAIR = 16, C_REPAIR2 = 17, C_REPLANE = 18;
   int cid;
   function automatic int case_id(input string n);
     if (n == "normal")    return C_NORMAL;
@@ -490,6 +491,10 @@ module rx_tb;
     if (n == "freeze")    return C_FREEZE;
     if (n == "scanloss")  return C_SCANLOSS;
     if (n == "lanetrain") return C_LANETRAIN;
+    if (n == "pairbit")   return C_PAIRBIT;
+    if (n == "repair")    return C_REPAIR;
+    if (n == "repair2")   return C_REPAIR2;
+    if (n == "replane")   return C_REPLANE;
     return -1;
   endfunction
 
@@ -939,6 +944,58 @@ module rx_tb;
               $sformatf("%0d words of the other 15 lanes compared over %0d word clocks, %0d wrong, %s",
                         mon_words, mon_clocks, mon_bad, $sformatf("%0d without rx_valid", mon_invalid)));
         check(seen_low > 0 && rx_valid[L] === 1'b1, "lane_out_of_service",
+              $sformatf("lane %0d without rx_valid for %0d word clocks, rx_valid %0b at the end", L,
+                        seen_low, rx_valid[L]));
+        check_codes("after_");
+        check_payload("after");
+      end
+
+      C_PAIRBIT: begin
+        // pair: lane 4, the lane of clock path 2's DLL, retrained alone (its pass map turned by 8
+        // codes) while the other fifteen bits carry traffic: the path's DLL must stay locked at its
+        // code (+-1 tracking) under lane 5's words, never restarting from code 0
+        localparam int L = 4, PTN = 5, PATH = 2;
+        int r, seen_low, lo, hi, c0, c, unl;
+        train(wc);
+        check(trained && fail_code == FAIL_NONE, "trained",
+              $sformatf("trained %0d, failure code %0d after %0d word clocks", trained, fail_code, wc));
+        check_payload("before");
+        r = 8;
+        pass_l[L] = (pass_l[L] << r) | (pass_l[L] >> (64 - r));
+        centre_l[L] = (centre_l[L] + r) % 32;
+        c0 = dac_code[7*PATH +: 7];  lo = c0;  hi = c0;  unl = 0;
+        mon_skip = L;  mon_words = 0;  mon_bad = 0;  mon_invalid = 0;  mon_clocks = 0;
+        seen_low = 0;
+        @(negedge clk125);
+        mon_on = 1;
+        train_start(L);
+        while (!train_over()) begin
+          train_step();
+          if (rx_valid[L] !== 1'b1) seen_low++;
+          c = dac_code[7*PATH +: 7];
+          if (c < lo) lo = c;
+          if (c > hi) hi = c;
+          if (!dll_locked[L] || !dll_locked[PTN]) unl++;
+        end
+        @(negedge clk125);
+        mon_on = 0;
+        reg_read(A_TTIME, d);
+        fig("bit_train_word_clocks", d);
+        fig("traffic_words", mon_words);
+        fig("path_code_lo", lo);
+        fig("path_code_hi", hi);
+        check(trained && fail_code == FAIL_NONE, "bit_trained",
+              $sformatf("lane %0d: trained %0d, failure code %0d after %0d word clocks", L, trained,
+                        fail_code, train_wc));
+        check(lo >= c0 - 1 && hi <= c0 + 1 && unl == 0, "path_dll_held",
+              $sformatf("path %0d's DAC code %0d..%0d during the retrain (before %0d, +-1), %0d %s",
+                        PATH, lo, hi, c0, unl, "word clocks with lanes 4 or 5 unlocked"));
+        check(mon_clocks > train_wc && mon_words == (LANES - 1) * mon_clocks && mon_bad == 0 &&
+              mon_invalid == 0, "traffic_held",
+              $sformatf("%0d words of the other 15 bits (lane %0d's partner %0d among them) %s %0d %s, %0d wrong, %0d %s",
+                        mon_words, L, PTN, "compared over", mon_clocks, "word clocks", mon_bad,
+                        mon_invalid, "without rx_valid"));
+        check(seen_low > 0 && rx_valid[L] === 1'b1, "bit_out_of_service",
               $sformatf("lane %0d without rx_valid for %0d word clocks, rx_valid %0b at the end", L,
                         seen_low, rx_valid[L]));
         check_codes("after_");
