@@ -3,7 +3,8 @@
 
     python3 benches/pair.py     the blocks at the corner (blocks.py), the model with its tables for 8
                                 clock paths of two bits (python3 -m model --pair), the logic training
-                                16 bits on 8 clock paths in Icarus (tb/train.py --pair) on draw1, then
+                                16 bits on 8 clock paths in Icarus (tb/train.py --pair) on each of the
+                                three pair draws, then
                                 the whole two-bit transistor lane (spice/lane.spice, pair) at path 0's
                                 trained DAC code and each bit's own PI code: PRBS7 on both bits through
                                 driver, coupled trace and pad, each with its own neighbour switching
@@ -48,6 +49,9 @@ PAIR_EXTRA = "\n".join(
     + [f"meas tran ib_{meter_key(name)} avg i({name}) from=$&tmeas to=$&tstop"
        for names in PAIR_GROUPS.values() for name in names]
     + [".endc"])
+# The pair draws the logic trains on (model/lanes.py, PAIR_DRAWS); the whole pair runs at draw1's path 0,
+# the measured pair (about 16 CPU-s of Icarus a draw).
+PAIR_TRAINED = ["draw1", "draw2", "draw3"]
 # pair.dat: vref, then per bit din, clk250, q0..q7, ck, ckb, qe, qo, clk4b (benches/pair_full.cir)
 BIT_COLUMNS = 15
 
@@ -113,7 +117,7 @@ def main():
     measure_path, tables = run.folder / "measure.json", run.folder / "tables"
     write_measure(measure_path, measure)
     run_model(run, measure_path, tables, pair=True)
-    trained = train(run, tables, ["draw1"], pair=True)
+    trained = train(run, tables, PAIR_TRAINED, pair=True)
     if "pi_code" not in trained or "pi_code_b" not in trained:
         raise SimulationFailed(f"the training of draw1 failed (failure code {trained['failure_code']}): "
                                "no trained codes to run the pair at")
