@@ -17,6 +17,11 @@ block group (energy_line_pj_bit, energy_a_<group>_pj_bit ...), train_word_clocks
 comparison as the lane bench prints it (model_eye_error_pct ...), so that this deck could carry the
 single bit's rows for bit 0.
 
+The blocks are measured as the lane's model bench measures them: the sampling clock against PI code
+(the clock deck) has one mux on the ring, so the model's curve does not hold the partner mux's load;
+the pair deck's ck phases (ck_phase_ps_a, _b) and bit 0's comparison show how far it moves (the
+pair_pi bench sweeps it).
+
 The deck runner and stimulus are deck.py's, the bit decoding and the energy split lane.py's. Bit 0
 sends PRBS7 from LANE_PRBS7_START, its neighbour PRBS9 from LANE_AGGRESSOR_SEED (deck.py); bit 1 and
 its neighbour have their own start states (B_PRBS7_START, B_PRBS9_SEED), so the two bits carry
