@@ -12,13 +12,15 @@
 #   make lane-patterns  the lane at ss with four other PRBS7 and aggressor patterns (doc/lane-patterns.md)
 #   make crossed   every block bench once at the crossed corners of benches/crossed.toml (outside CI)
 #   make crossed-lane  the lane bench, trained, at ss 1.71 V -40 C and ff 1.71 V 105 C (doc/crossed-lane.md)
+#   make pair      make layout, then signoff run signoff/pair.toml (pair mode: two bits on one clock
+#                  path; recorded outside CI for now, about 110 CPU-min)
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 SIGNOFF ?= signoff
 LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt
 
-.PHONY: lane test channel generated-check pytest signoff pending clean lane-patterns crossed crossed-lane
+.PHONY: lane test channel generated-check pytest signoff pending clean lane-patterns crossed crossed-lane pair
 
 lane: layout
 	@mkdir -p build
@@ -38,9 +40,10 @@ generated-check:
 	$(PYTHON) benches/gen/bias_dac_tb.py > benches/bias_dac_tb.spice
 	$(PYTHON) benches/gen/pi_sel_tb.py > benches/pi_sel_tb.spice
 	$(PYTHON) -m model tests/cases/measure_tt.json --tables tests/cases/model_tables_tt > /dev/null
+	$(PYTHON) -m model tests/cases/measure_tt.json --tables tests/cases/model_tables_tt_pair --pair > /dev/null
 	git diff --exit-code --stat -- channel/pkg_trace.spice benches/dline_tb.spice benches/bias_dac_tb.spice benches/pi_sel_tb.spice \
-	  tests/cases/model_tables_tt
-	@untracked=$$(git ls-files --others --exclude-standard -- tests/cases/model_tables_tt); \
+	  tests/cases/model_tables_tt tests/cases/model_tables_tt_pair
+	@untracked=$$(git ls-files --others --exclude-standard -- tests/cases/model_tables_tt tests/cases/model_tables_tt_pair); \
 	  test -z "$$untracked" || { echo "generated-check: tables written but not committed: $$untracked"; exit 1; }
 
 pytest:
@@ -57,6 +60,13 @@ signoff: layout
 	$(PYTHON) benches/cpu_table.py build/signoff/lane/spec; \
 	echo "figures of every row at every corner (signoff's build/signoff/lane/spec/values.csv):"; \
 	cat build/signoff/lane/spec/values.csv || rc=1; exit $$rc
+
+pair: layout
+	@mkdir -p build
+	@start=$$(date +%s); rc=0; \
+	$(SIGNOFF) run signoff/pair.toml || rc=$$?; \
+	echo "signoff run signoff/pair.toml: $$(( $$(date +%s) - start )) s wall"; \
+	$(PYTHON) benches/cpu_table.py build/signoff/pair/spec; exit $$rc
 
 pending:
 	@echo "---- signoff/pending: every row, cell and fault not met or not built yet ----"
