@@ -377,6 +377,25 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   mux_row_swap fault could catch nothing. Fix: the time-out is 25 minutes (the bench's CPU stays
   pending `pi_bench_cpu`); the flow's (1131 CPU-s in the same run) and the model's (624-760) are 30.
 
+- **The mux's selected member loaded the ring three times what pair mode allows (design review D2).**
+  Cause: level-1 pass gates W=2 and level-2 W=4 put 17.3 fF on each member node and 37.1 fF on n(c)
+  (b_mux at tt, run bmux_base of the mux helper). Fix: W=0.6 and 1.2: 5.5 / 12.2 fF, the output swing
+  0.635 -> 0.534 V pp (run bmux_tt2).
+- **With the lighter mux the pi bench's DNL at ss rose from 0.619 to 0.737 LSB** (run build/pi_ss of
+  the mux helper). Cause: the routed bus (about 10 kohm into the shared pair's gate) settles with about
+  0.27 ns at ss, so steps into even codes read late. Tried: level-2 W doubled (worse); a W=2 pair
+  (half the settling, ss swing 0.337 V), not kept. Open (pending `pi_mux_settling`).
+- **The lighter mux worsens the clock at ss** (the pair bench's block measurement, run build/pairm_ss of
+  the pair helper): the model's duty error 46.1 against 15.0 ps, 42 ps of timing budget left against
+  87. Cause not checked (likely the smaller swing into cml2cmos). Open (pending `mux_ss_clock`).
+- **pair_pi's first transient read two rises in its last window.** Cause: the window ran one period past
+  its hold. Fix: the window ends at the hold's end.
+- **A decoder slip for the pair fault left the row unmeasured.** Cause: sb0 for s0 stopped ck at codes 3
+  mod 8, so the bench read no rise. Replaced by ring nodes n26 and n29 crossed (caught); nodes n28 and
+  n29 crossed stay in as a listed miss (DNL 0.989 LSB at tt, inside both bars).
+- **pair_pi misses its 3 CPU-min budget** (attempt 1: hold 2T + LSB, each change placed from the last
+  track transient's ck rise): 462 / 436 / 501 CPU-s at tt / ss / ff (pending `pair_pi_cpu`).
+
 ## Lane integration
 
 - **Transistor lane stopped at 52.5 ns (tt): "timestep too small".** Cause: the same ramp-end stall as in
@@ -396,6 +415,14 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   (forwarded-clock pads, clk_rx, delay line, dll_pd, bias, ring buffers) are one energy group in the
   lane bench. The split inside that group was read once from a design run with the ammeters inside
   (the lane bench at tt on the tree of commit bab6edb), not in CI.
+
+- **The partner mux moved a bit's sampling phase** (pair bench at tt with the earlier mux, run
+  build/pair_tt of the pair helper, both bits at code 3): +25.6 ps against the single lane, the model's
+  margin error 17.2 %. Cause: both muxes' selected members on the same ring nodes. Fix: the lighter
+  pi_mux; the model-lane ck difference then 9.3 ps and the margin error 1.4 % (run build/pairm_tt).
+  The model's clock curve is still measured with one mux (the pair bench's header says so).
+- **The pair's whole-lane deck is 1.46-1.79 times the lane's** against 1.5 (pending `pair_deck_cpu`):
+  11591 equations against 6906, a second data path, mux and far end with its trace ladder.
 
 ## Logic (rtl/, tb/)
 
