@@ -733,7 +733,52 @@ architecture's ("Link budget at 2 Gb/s"), at 0.9 pJ/bit a mA (1.8 V, 500 ps).
 | [margin scan against PI code](plots/margin_scan.png) | the model's sampling-phase margin and budgeted margin against the 64 codes at tt, ss and ff, the trained code marked | `lane` bench's measure.json at each corner, CI run of commit d962da6 (`make plots`) |
 | [routed lane logic](plots/rx_lane_routed.png) | `rx_lane` after detailed routing: cells, clock trees, the pins on its edges | `make flow-plot` (flow/plot_routed.py) from the GDS of a design run of `make flow` on commit 1361276 |
 
-## 11. How to reproduce
+## 11. Pair mode: two bits on one clock path
+
+The pair is the specification's first later mode. One clock path (forwarded-clock pads, `clk_rx`,
+delay line, `dll_pd`, DAC, bias, `tap_dcb`, ring) serves two data bits. Each bit has its own pad,
+slicers, demultiplexers, `clk_div`, `pi_mux` and `cml2cmos`, so it keeps its own PI code and deskew
+(`spice/lane.spice`: `pair` = one `lane_line` and two `pair_bit`s, both muxes on every ring node).
+`rx_top` serves one or two bits a clock path (`BITS_PER_PATH`), one `dll_ctrl` a path, `deskew` a
+bit. The clock path is the unit of lock and retrain. A retrain of one bit (`CTRL.one`) leaves its
+path's DLL running, and a DLL range failure answers on both bits.
+
+For the pair, `pi_mux`'s load on its selected member is cut to a third: level-1 pass gates W=0.6 and
+level-2 W=1.2 (were 2 and 4). The single lane uses the same mux. b_mux at tt gives 5.5 fF on each
+member node (was 17.3), 12.2 fF on n(c) (was 37.1) and an output swing of 0.534 V pp (was 0.635).
+
+Its configuration, `signoff/pair.toml` (limits locked in `signoff/pair.limits.toml`, `make pair`),
+is not run by CI yet (pending `pair_mode`). The figures below are design runs of its two benches at
+each corner (`signoff sim signoff/pair.toml BENCH --corner C`): `pair` on branch `pair` at commit
+8c519c1 (build/pairm_tt, _ss, _ff in /work/wt-pair), `pair_pi` on branch `mux` (build/pairpi_tt, _ss,
+_ff in /work/wt-mux; the tt figures from that run's sweep read again after a read-window fix). Both
+branches are merged into the tree at commit 77b9da6.
+
+| Row (pair) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| `prbs_errors`, both bits (`prbs_bits`, the fewer) | 0 (≥ 127) | 0 (136) | 0 (128) | 0 (136) |
+| `eye_width`, the narrower bit | ≥ 0.55 UI | 0.7766 | 0.7145 | 0.8306 |
+| `energy`, clock path and both data paths over two bits (tt) | ≤ 35 pJ/bit (stretch 4.5) | 4.174 | (3.269) | (5.388) |
+| `train_time`, 16 bits on 8 clock paths, RTL on the model | ≤ 4096 word clocks | 2983 | 2983 | 2983 |
+| `pi_dnl_pvt`, second bit's mux swept, first parked at code 7 | ≤ 1 LSB | 0.392 | 0.783 | 0.289 |
+| `pi_inl_pvt`, same | ≤ 3 LSB | 0.460 | 0.748 | 0.331 |
+| `pi_monotonic_pvt`, same | 1 | 1 | 1 | 1 |
+
+| Other figures (design runs) | tt | ss | ff |
+|---|---|---|---|
+| Trained DAC code / PI code bit a / bit b | 78 / 1 / 1 | 48 / 21 / 21 | 101 / 10 / 10 |
+| First bit's phase move over the second's 64 codes, peak to peak (LSB; plan ≤ 0.25) | 0.253 | 0.429 | 0.231 |
+| Ring swing with both muxes (V pp) | 0.349-0.387 | 0.274-0.304 | 0.417-0.466 |
+| Drawn ring's DNL with two whole muxes at codes 7 and 39 / with one (LSB; ring bench) | 0.387 / 0.335 | 0.411 / 0.356 | 0.379 / 0.328 |
+| Bit 0: model eye / margin error (%) | 1.61 / 1.36 | 0.82 / 3.54 | 3.84 / 8.89 |
+| Pair deck / whole bench CPU (s) | 942 / 1462 | 1115 / 1719 | 1201 / 1927 |
+| pair_pi CPU (s; budget 180) | 462 | 436 | 501 |
+
+Energy at tt by block group, over two bits (pJ/bit): clock path 2.954, `pi_mux` 0.303, `cml2cmos`
+0.500, slicers 0.187, demultiplexers and divider 0.229, pads about 0. The clock path is most of it,
+as with one bit (7.12 pJ/bit a bit there).
+
+## 12. How to reproduce
 
 The [README](../README.md) ("Set-up and use") lists the tools the project needs and its two commands. `make lane` runs
 the whole lane at typical, trained by the logic on the model. `make test` runs what CI runs and ends
