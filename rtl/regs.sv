@@ -11,25 +11,18 @@
 //   0x00          CTRL     rw      0 start (write 1: pulse, reads 0), 1 freeze, 2 manual,
 //                                  3 count clear (every lane's WORDS, ERRS and lost flag; pulse,
 //                                  reads 0), 4 realign (pulse, reads 0), 5 one lane: start and
-//                                  realign act on lane LANE alone, 12:8 LANE
+//                                  realign act on lane LANE alone, 11:8 LANE
 //   0x01          MANUAL   rw      6:0 DAC code, 13:8 PI code (every lane, while CTRL.manual)
 //   0x02          STATUS   r       0 every DLL locked, 1 trained (every lane in service), 2 busy,
 //                                  3 a DLL lost lock (any lane's LSTAT bit 1), 7:4 failure code,
-//                                  11:8 failing lane bits 3:0, 14:12 training step (rx_pkg),
-//                                  15 failing lane bit 4
+//                                  11:8 failing lane, 14:12 training step (rx_pkg)
 //   0x03          TTIME    r       word clocks of the last training
-//   0x04          REPAIR   r       15 a clock path mapped out (the spare carries the last bits),
-//                                  4:0 its first lane
-//   0x05          LPAGE    rw      0: the lane page (0x80..0xFF) reads lanes 16..31
-//   0x08 + k      FKIND    r       failure code of lanes 4k..4k+3 (rx_pkg), lane 4k in 3:0; kept
-//                                  until the next training of every lane
-//   0x80 + 8l + r lane l (+ 16 with LPAGE), register r:
+//   0x80 + 8l + r lane l, register r:
 //     r = 0       LSTAT    r       0 DLL locked, 1 DLL lost lock since the training start or the
 //                                  last count clear (sticky while tracking runs on), 2 in service
 //                                  (rx_valid), 3 DLL range failure at code 0, 4 at code 127, 5 no
 //                                  passing PI code, 6 errors at the trained code, 7 trained code
-//                                  verified, 8 word marker aligned, 9 no data transition in the
-//                                  last scan (stuck), 10 out of the word map (repair)
+//                                  verified, 8 word marker aligned
 //     r = 1       CODES    r       6:0 DAC code, 13:8 PI code
 //     r = 2       ERRS     r       payload words in error since count clear (saturates)
 //     r = 3       WORDS    r       payload words judged since count clear (saturates)
@@ -37,9 +30,7 @@
 //     r = 5       WINDOW   r       4:0 start and 13:8 length of the chosen pass window (PI codes,
 //                                  modulo 32)
 //     r = 6, 7    PMAP     r       folded pass map of the last scan, bits 15:0 and 31:16
-module regs import rx_pkg::*; #(
-  parameter int LANES = 17
-) (
+module regs import rx_pkg::*; (
   input  logic        clk,        // word clock
   input  logic        rst,        // active high
   input  logic [7:0]  addr,
@@ -50,14 +41,14 @@ module regs import rx_pkg::*; #(
   output logic        start,      // one-clock pulse
   output logic        realign,    // one-clock pulse
   output logic        one,
-  output logic [4:0]  lane,
+  output logic [3:0]  lane,
   output logic        freeze,
   output logic        manual,
   output logic        cnt_clr,    // one-clock pulse
   output logic [6:0]  man_dac,
   output logic [5:0]  man_pi,
   // lane read bus
-  output logic [4:0]  rd_lane,
+  output logic [3:0]  rd_lane,
   output logic [2:0]  rd_addr,
   input  logic [15:0] rd_data,
   // status
@@ -66,17 +57,10 @@ module regs import rx_pkg::*; #(
   input  logic        busy,
   input  logic        any_lost,
   input  logic [3:0]  fail_code,
-  input  logic [4:0]  fail_lane,
+  input  logic [3:0]  fail_lane,
   input  logic [2:0]  step,
-  input  logic [15:0] train_clks,
-  input  logic        rep,
-  input  logic [4:0]  out_lane,
-  input  logic [LANES*4-1:0] kind
+  input  logic [15:0] train_clks
 );
-
-  logic [127:0] kinds;                      // FKIND 0x08..0x0F, lanes 0..31
-  assign kinds = 128'(kind);
-  logic lpage;
 
   // the port's inputs, registered; the lane page's address goes to the lanes at once
   logic [7:0]  a_r;
@@ -84,16 +68,16 @@ module regs import rx_pkg::*; #(
   logic [15:0] wd_r;
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
-      a_r <= 8'h00;  we_r <= 1'b0;  wd_r <= 16'h0;  rd_lane <= 5'd0;  rd_addr <= 3'd0;
+      a_r <= 8'h00;  we_r <= 1'b0;  wd_r <= 16'h0;  rd_lane <= 4'd0;  rd_addr <= 3'd0;
     end else begin
       a_r <= addr;  we_r <= we;  wd_r <= wdata;
-      rd_lane <= {lpage, addr[6:3]};
+      rd_lane <= addr[6:3];
       rd_addr <= addr[2:0];
     end
 
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
-      start <= 1'b0;  cnt_clr <= 1'b0;  realign <= 1'b0;  one <= 1'b0;  lane <= 5'd0;  lpage <= 1'b0;
+      start <= 1'b0;  cnt_clr <= 1'b0;  realign <= 1'b0;  one <= 1'b0;  lane <= 4'd0;
       freeze <= 1'b0;  manual <= 1'b0;  man_dac <= 7'd0;  man_pi <= 6'd0;
     end else begin
       start   <= we_r && a_r == 8'h00 && wd_r[0];
@@ -103,9 +87,8 @@ module regs import rx_pkg::*; #(
         freeze <= wd_r[1];
         manual <= wd_r[2];
         one    <= wd_r[5];
-        lane   <= wd_r[12:8];
+        lane   <= wd_r[11:8];
       end
-      if (we_r && a_r == 8'h05) lpage <= wd_r[0];
       if (we_r && a_r == 8'h01) begin
         man_dac <= wd_r[6:0];
         man_pi  <= wd_r[13:8];
@@ -120,14 +103,11 @@ module regs import rx_pkg::*; #(
     end else begin
       page_r <= a_r[7];
       case (a_r)
-        8'h00:   own <= {3'h0, lane, 2'b00, one, 2'b00, manual, freeze, 1'b0};
+        8'h00:   own <= {4'h0, lane, 2'b00, one, 2'b00, manual, freeze, 1'b0};
         8'h01:   own <= {2'b00, man_pi, 1'b0, man_dac};
-        8'h02:   own <= {fail_lane[4], step, fail_lane[3:0], fail_code, any_lost, busy, trained,
-                         all_locked};
+        8'h02:   own <= {1'b0, step, fail_lane, fail_code, any_lost, busy, trained, all_locked};
         8'h03:   own <= train_clks;
-        8'h04:   own <= {rep, 10'd0, out_lane};
-        8'h05:   own <= {15'd0, lpage};
-        default: own <= (a_r[7:3] == 5'b00001) ? kinds[16*a_r[2:0] +: 16] : 16'h0;
+        default: own <= 16'h0;
       endcase
       rdata <= page_r ? rd_data : own;
     end

@@ -1,8 +1,6 @@
 // rx_ctrl: the receiver's shared controller, train_seq and regs, on the word clock.
 module rx_ctrl import rx_pkg::*; #(
-  parameter int LANES = 17,    // lanes, the spare's included
-  parameter int UNIT  = 1,     // lanes a clock path: 1, or 2 (pair)
-  parameter int SPARE = 1      // the last clock path is a spare (train_seq)
+  parameter int LANES = 16
 ) (
   input  logic               clk125,
   input  logic               reset,
@@ -18,7 +16,7 @@ module rx_ctrl import rx_pkg::*; #(
   output logic [6:0]         man_dac,
   output logic [5:0]         man_pi,
   input  logic [LANES*3-1:0] sts,
-  output logic [4:0]         rd_lane,
+  output logic [3:0]         rd_lane,
   output logic [2:0]         rd_addr,
   input  logic [15:0]        rd_data
 );
@@ -32,21 +30,19 @@ module rx_ctrl import rx_pkg::*; #(
   assign rst = r125[1];
 
   logic        start, realign, one, busy, all_locked, any_lost;
-  logic [4:0]  lane, fail_lane, out_lane;
-  logic        rep;
-  logic [LANES*4-1:0] kind;
+  logic [3:0]  lane, fail_lane;
   logic [15:0] train_clks;
 
-  train_seq #(.LANES(LANES), .UNIT(UNIT), .SPARE(SPARE)) u_seq (
+  train_seq #(.LANES(LANES)) u_seq (
     .clk(clk125), .rst, .start, .realign, .one, .lane, .manual, .sts, .step, .tsel, .busy,
-    .trained, .fail_code, .fail_lane, .train_clks, .all_locked, .any_lost, .rep, .out_lane, .kind
+    .trained, .fail_code, .fail_lane, .train_clks, .all_locked, .any_lost
   );
 
-  regs #(.LANES(LANES)) u_regs (
+  regs u_regs (
     .clk(clk125), .rst, .addr(reg_addr), .we(reg_we), .wdata(reg_wdata), .rdata(reg_rdata),
     .start, .realign, .one, .lane, .freeze, .manual, .cnt_clr, .man_dac, .man_pi,
     .rd_lane, .rd_addr, .rd_data, .all_locked, .trained, .busy, .any_lost, .fail_code, .fail_lane,
-    .step, .train_clks, .rep, .out_lane, .kind
+    .step, .train_clks
   );
 
 endmodule

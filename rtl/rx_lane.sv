@@ -5,25 +5,12 @@
 // broadcasts when `tsel` names it and answers on `sts`, and otherwise keeps its state, so one lane
 // can be retrained while the others carry traffic. rx_ctrl reads its status registers over the
 // narrow read bus (register map in regs).
-//
-// Pair (architecture, "Modes beyond the specification"): with `pair` tied high two lanes share one
-// clock path, the even lane_id's DLL serving both; the odd lane's own DLL stays idle and it reads
-// its partner's DLL flags on `p_dll`. The clock path is the unit of lock: a step for one lane of a
-// pair leaves the DLL running (CLEAR does not stop it, LOCK answers from its flags), so a bit's
-// retrain does not move its partner's clock; only a step for every lane restarts the DLL.
-//
-// Repair: STEP_OUT for the lane's clock path sets `out` (rx_top's word map then skips the path),
-// until the next CLEAR for every lane.
 module rx_lane import rx_pkg::*; (
   input  logic        clk250,       // forwarded clock / 4
   input  logic        clk250q,      // clk250 delayed 1 ns
   input  logic        clk125,       // word clock, rising edges on clk250's
   input  logic        reset,        // asynchronous, active high
-  input  logic [4:0]  lane_id,
-  input  logic        pair,         // tie: this lane shares its clock path with lane_id ^ 1
-  input  logic [3:0]  p_dll,        // the partner's DLL: {locked, lost, fail_lo, fail_hi}
-  output logic [3:0]  dll,          // this lane's DLL, same order (to the partner)
-  output logic        out,          // out of the word map (repair)
+  input  logic [3:0]  lane_id,
   input  logic [7:0]  q,            // the 8-bit group, q0 (o0) ... q7 (e3)
   input  logic        clk250_lane,  // the group clock (clk4)
   input  logic        late,         // DLL phase detector
@@ -39,7 +26,7 @@ module rx_lane import rx_pkg::*; (
   input  logic [6:0]  man_dac,
   input  logic [5:0]  man_pi,
   output logic [2:0]  sts,
-  input  logic [4:0]  rd_lane,
+  input  logic [3:0]  rd_lane,
   input  logic [2:0]  rd_addr,
   output logic [15:0] rd_data
 );
@@ -58,19 +45,16 @@ module rx_lane import rx_pkg::*; (
 
   // rx_ctrl's controls, registered at the lane
   logic [2:0] lstep;
-  logic       mine, mine_path, all, frz, man, clr;
+  logic       mine, frz, man, clr;
   logic [6:0] mdac;
   logic [5:0] mpi;
   always_ff @(posedge clk125 or posedge rst125)
     if (rst125) begin
-      lstep <= STEP_IDLE;  mine <= 1'b0;  mine_path <= 1'b0;  all <= 1'b0;
-      frz <= 1'b0;  man <= 1'b0;  clr <= 1'b0;
+      lstep <= STEP_IDLE;  mine <= 1'b0;  frz <= 1'b0;  man <= 1'b0;  clr <= 1'b0;
       mdac <= 7'd0;  mpi <= 6'd0;
     end else begin
       lstep <= step;
-      all   <= tsel == TSEL_ALL;
-      mine  <= tsel == TSEL_ALL || tsel == lane_id;
-      mine_path <= pair ? tsel[4:1] == lane_id[4:1] : tsel == lane_id;
+      mine  <= tsel[4] || tsel[3:0] == lane_id;
       frz   <= freeze;
       man   <= manual;
       clr   <= cnt_clr;
@@ -81,26 +65,20 @@ module rx_lane import rx_pkg::*; (
   // the step this lane takes part in
   logic [2:0] act, act_d;
   logic       align_en, dsk_clear, dsk_start;
-  assign act       = (lstep == STEP_OUT) ? (mine_path ? STEP_OUT : STEP_IDLE) :
-                     mine ? lstep : STEP_IDLE;
+  assign act       = mine ? lstep : STEP_IDLE;
   assign align_en  = act == STEP_ALIGN;
   assign dsk_clear = act == STEP_CLEAR;
   assign dsk_start = act == STEP_SCAN && act_d != STEP_SCAN;
 
-  // DLL run and service state. In a pair only a step for every lane stops the path's DLL, and only
-  // the even lane's runs.
-  logic dll_run, serve, keep, follow;
-  assign keep   = pair && !all;
-  assign follow = pair && lane_id[0];
+  // DLL run and service state
+  logic dll_run, serve;
   always_ff @(posedge clk125 or posedge rst125)
     if (rst125) begin
-      act_d <= STEP_IDLE;  dll_run <= 1'b0;  serve <= 1'b0;  rx_valid <= 1'b0;  out <= 1'b0;
+      act_d <= STEP_IDLE;  dll_run <= 1'b0;  serve <= 1'b0;  rx_valid <= 1'b0;
     end else begin
       act_d <= act;
-      if (man || act == STEP_CLEAR && !keep || follow) dll_run <= 1'b0;
+      if (man || act == STEP_CLEAR)      dll_run <= 1'b0;
       else if (act == STEP_LOCK)         dll_run <= 1'b1;
-      if (act == STEP_CLEAR && all)      out <= 1'b0;
-      else if (act == STEP_OUT)          out <= 1'b1;
       if (man || act == STEP_CLEAR || act == STEP_ALIGN) serve <= 1'b0;
       else if (act == STEP_SERVE)        serve <= 1'b1;
       rx_valid <= man || serve;
@@ -108,9 +86,7 @@ module rx_lane import rx_pkg::*; (
 
   // blocks
   logic        pick, take, chk_valid, chk_err, chk_masked;
-  logic        aligned, edge_fall, dsk_done, no_pass, vfail;
-  logic        d_locked, d_lost, d_fail_lo, d_fail_hi;   // this lane's DLL
-  logic        locked, lost, fail_lo, fail_hi;           // its clock path's DLL
+  logic        aligned, edge_fall, locked, lost, fail_lo, fail_hi, dsk_done, no_pass, vfail;
   logic [3:0]  slip;
   logic [31:0] pmap;
   logic [4:0]  win_start;
@@ -129,24 +105,14 @@ module rx_lane import rx_pkg::*; (
 
   dll_ctrl u_dll (
     .clk(clk125), .rst(rst125), .run(dll_run), .freeze(frz), .manual(man), .man_code(mdac),
-    .late, .clr, .code(dac_code), .locked(d_locked), .lost(d_lost), .fail_lo(d_fail_lo),
-    .fail_hi(d_fail_hi)
+    .late, .clr, .code(dac_code), .locked, .lost, .fail_lo, .fail_hi
   );
-  assign dll = {d_locked, d_lost, d_fail_lo, d_fail_hi};
-  assign {locked, lost, fail_lo, fail_hi} = follow ? p_dll : dll;
 
   deskew u_dsk (
     .clk(clk125), .rst(rst125), .clear(dsk_clear), .start(dsk_start), .freeze(frz), .manual(man), .man_code(mpi),
     .chk_valid(chk_valid && !rx_valid), .chk_err, .take, .code(pi_code), .pick,
     .done(dsk_done), .no_pass, .vfail, .pmap, .win_start, .win_len
   );
-
-  // a stuck lane: no word of the scan held a data transition (all zeros or all ones)
-  logic seen_data;
-  always_ff @(posedge clk125 or posedge rst125)
-    if (rst125)                                          seen_data <= 1'b0;
-    else if (dsk_start || act == STEP_CLEAR)             seen_data <= 1'b0;
-    else if (take && rx_word != 16'h0000 && rx_word != 16'hFFFF) seen_data <= 1'b1;
 
   // payload words and errors in service
   logic [15:0] err_cnt, word_cnt;
@@ -164,13 +130,12 @@ module rx_lane import rx_pkg::*; (
   logic [1:0] ans;
   always_comb
     case (act)
-      STEP_CLEAR: ans = (!keep && (dll_run || locked || lost || fail_lo || fail_hi) || dsk_done ||
-                         no_pass || vfail || aligned || serve) ? ANS_BUSY : ANS_DONE;
+      STEP_CLEAR: ans = (dll_run || locked || lost || fail_lo || fail_hi || dsk_done || no_pass ||
+                         vfail || aligned || serve) ? ANS_BUSY : ANS_DONE;
       STEP_LOCK:  ans = fail_lo ? ANS_FAIL1 : fail_hi ? ANS_FAIL2 : locked ? ANS_DONE : ANS_BUSY;
       STEP_SCAN:  ans = no_pass ? ANS_FAIL1 : vfail ? ANS_FAIL2 : dsk_done ? ANS_DONE : ANS_BUSY;
       STEP_ALIGN: ans = aligned ? ANS_DONE : ANS_BUSY;
       STEP_SERVE: ans = serve ? ANS_DONE : ANS_BUSY;
-      STEP_OUT:   ans = out ? ANS_DONE : ANS_BUSY;
       default:    ans = {lost, serve};
     endcase
 
@@ -182,7 +147,7 @@ module rx_lane import rx_pkg::*; (
     if (rst125) begin
       sts <= 3'b000;  ef_r <= 1'b0;
     end else begin
-      sts  <= {locked && !(act == STEP_SCAN && no_pass && !seen_data), ans};
+      sts  <= {locked, ans};
       ef_r <= edge_fall;
     end
 
@@ -192,8 +157,8 @@ module rx_lane import rx_pkg::*; (
     else if (rd_lane != lane_id) rd_data <= 16'h0;
     else
       case (rd_addr)
-        3'd0: rd_data <= {5'd0, out, !seen_data, aligned, dsk_done, vfail, no_pass, fail_hi, fail_lo,
-                          rx_valid, lost, locked};
+        3'd0: rd_data <= {7'd0, aligned, dsk_done, vfail, no_pass, fail_hi, fail_lo, rx_valid, lost,
+                          locked};
         3'd1: rd_data <= {2'b00, pi_code, 1'b0, dac_code};
         3'd2: rd_data <= err_cnt;
         3'd3: rd_data <= word_cnt;

@@ -21,20 +21,16 @@ package rx_pkg;
   localparam logic [3:0] FAIL_VERIFY    = 4'd6;  // errors at a lane's trained PI code
   localparam logic [3:0] FAIL_ALIGN_TMO = 4'd7;  // word marker not found twice at one offset in time
   localparam logic [3:0] FAIL_LOCK_LOST = 4'd8;  // a DLL lost lock after the lock step
-  localparam logic [3:0] FAIL_STUCK     = 4'd9;  // no passing PI code, no data transition in the scan
 
   // Training steps, rx_ctrl to the lanes (`step`). A lane takes part in a step when `tsel` names
-  // it: TSEL_ALL for every lane, else tsel is the one lane (0..30). STEP_OUT names a failed clock
-  // path's first lane: its lanes (one, or the pair) leave the word map until the next training of
-  // every lane.
+  // it: tsel[4] set for every lane, else tsel[3:0] is the one lane.
   localparam logic [2:0] STEP_IDLE  = 3'd0;  // no step: every lane keeps its state
   localparam logic [2:0] STEP_CLEAR = 3'd1;  // DLL stopped, deskew idle, flags and counts cleared, out of service
   localparam logic [2:0] STEP_LOCK  = 3'd2;  // DLL acquires from code 0
   localparam logic [2:0] STEP_SCAN  = 3'd3;  // PI code scan, window, walk to the centre and verify
   localparam logic [2:0] STEP_ALIGN = 3'd4;  // word-marker search and bit-slip, out of service
   localparam logic [2:0] STEP_SERVE = 3'd5;  // into service (rx_valid)
-  localparam logic [2:0] STEP_OUT   = 3'd6;  // out of the word map (lane repair)
-  localparam logic [4:0] TSEL_ALL   = 5'b1_1111;
+  localparam logic [4:0] TSEL_ALL   = 5'b1_0000;
 
   // Lane status to rx_ctrl (`sts`), from a flop in the lane: sts[2] is the DLL's lock flag. sts[1:0]
   // answers the step when the lane takes part in one: busy, done, or one of the step's two
@@ -42,9 +38,6 @@ package rx_pkg;
   //   step   ANS_FAIL1                  ANS_FAIL2
   //   LOCK   range failure at code 0    range failure at code 127
   //   SCAN   no passing PI code         errors at the trained code
-  //   OUT    -                          -                 (done once the lane is out)
-  // In SCAN a no-passing-code answer comes with sts[2] low when the lane saw no data transition in
-  // the scan (a stuck lane; its DLL's lock is then not read: a lost lock is answered outside SCAN).
   // The lane registers step and tsel before it answers, and rx_ctrl registers the answers, so an
   // answer is read three word clocks after the step that it answers.
   localparam logic [1:0] ANS_BUSY  = 2'd0;

@@ -45,22 +45,19 @@ def sources():
     return files
 
 
-def build(out, bpp=1, spare=0):
-    """Compile bench and RTL with iverilog -g2012 into out/rx_tb[_BPP_SPARE].vvp, rx_top set to bpp
-    bits a clock path (1, or 2: pair) and spare spare clock paths (0 or 1)."""
+def build(out):
+    """Compile bench and RTL with iverilog -g2012 into out/rx_tb.vvp."""
     out.mkdir(parents=True, exist_ok=True)
-    name = "rx_tb" if (bpp, spare) == (1, 0) else f"rx_tb_{bpp}_{spare}"
-    vvp = out / f"{name}.vvp"
-    cmd = ["iverilog", "-g2012", "-Wall", f"-DBPP={bpp}", f"-DSPARE={spare}", "-o", str(vvp)] + \
+    vvp = out / "rx_tb.vvp"
+    cmd = ["iverilog", "-g2012", "-Wall", "-o", str(vvp)] + \
           [str(ROOT / f) for f in sources() + TB]
     try:
         r = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT_S)
     except (OSError, subprocess.TimeoutExpired) as e:
         raise RunError(f"iverilog did not run: {e}")
-    log = out / f"{name}.build.log"
-    log.write_text(r.stdout + r.stderr)
+    (out / "build.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0 or not vvp.exists():
-        raise RunError(f"iverilog failed (exit {r.returncode}), see {log}")
+        raise RunError(f"iverilog failed (exit {r.returncode}), see {out / 'build.log'}")
     return vvp
 
 

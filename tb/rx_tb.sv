@@ -40,22 +40,10 @@
 `timescale 1ps/1fs
 `define LANE(l) dut.g_lane[l].u_lane
 `define SEQ dut.u_ctrl.u_seq
-`ifndef BPP
-`define BPP 1
-`endif
-`ifndef SPARE
-`define SPARE 0
-`endif
 module rx_tb;
   import rx_pkg::*, far_end_pkg::*;
 
-  // rx_top's setting (tb/run_tb.py builds one a setting): LANES bits, BPP lanes a clock path,
-  // SPARE a spare path; NL lanes (stand-ins) on NP clock paths. Lane l reads table row l % 16.
   localparam int LANES = 16;
-  localparam int BPP   = `BPP;
-  localparam int SPARE = `SPARE;
-  localparam int NL    = LANES + SPARE * BPP;
-  localparam int NP    = NL / BPP;
   int MAXWC = 4500;                  // word clocks a training may take before the bench gives up (+maxwc=N)
 
   // ---------------------------------------------------------------- clocks, DUT
@@ -64,11 +52,10 @@ module rx_tb;
   initial begin #3000; forever begin clk250q = 1; #2000; clk250q = 0; #2000; end end
   initial begin #2000; forever begin clk125  = 1; #4000; clk125  = 0; #4000; end end
 
-  logic [NL*8-1:0]     q;
-  logic [NL-1:0]       clk_lane, lane_late;
-  logic [NP-1:0]       late;
-  logic [NP*7-1:0]     dac_code;
-  logic [NL*6-1:0]     pi_code;
+  logic [LANES*8-1:0]  q;
+  logic [LANES-1:0]    clk_lane, late;
+  logic [LANES*7-1:0]  dac_code;
+  logic [LANES*6-1:0]  pi_code;
   logic [LANES*16-1:0] rx_word;
   logic [LANES-1:0]    rx_valid;
   logic                trained;
@@ -77,7 +64,7 @@ module rx_tb;
   logic                reg_we = 1'b0;
   logic [15:0]         reg_wdata = 16'h0, reg_rdata;
 
-  rx_top #(.LANES(LANES), .BITS_PER_PATH(BPP), .SPARE(SPARE)) dut (
+  rx_top #(.LANES(LANES)) dut (
     .clk250, .clk250q, .clk125, .reset, .q, .clk250_lane(clk_lane), .late,
     .dac_code, .pi_code, .rx_word, .rx_valid, .trained, .fail_code,
     .reg_addr, .reg_we, .reg_wdata, .reg_rdata
@@ -91,44 +78,38 @@ module rx_tb;
   logic [7:0]   lock_tab [0:LANES-1];
   logic [11:0]  dev_tab  [0:LANES*64-1];
 
-  logic [127:0] pd_l   [0:NL-1];
-  logic [63:0]  pass_l [0:NL-1];
-  logic [767:0] dev_l  [0:NL-1];
-  int centre_l [0:NL-1];
-  int clkdly_l [0:NL-1];
-  int k_l      [0:NL-1];
-  int base_l   [0:NL-1];
-  int mode_l   [0:NL-1];
-  int noise_l  [0:NL-1];             // phase detector's noisy band, +-codes (lockloss)
+  logic [127:0] pd_l   [0:LANES-1];
+  logic [63:0]  pass_l [0:LANES-1];
+  logic [767:0] dev_l  [0:LANES-1];
+  int centre_l [0:LANES-1];
+  int clkdly_l [0:LANES-1];
+  int k_l      [0:LANES-1];
+  int base_l   [0:LANES-1];
+  int mode_l   [0:LANES-1];
+  int noise_l  [0:LANES-1];          // phase detector's noisy band, +-codes (lockloss)
 
   initial far_init();   // the far end's stream, before the lanes start
 
   // The stand-ins' outputs go through variables into the packed buses: a bus driven by sixteen
   // port connections is a net that Icarus rebuilds whole at every change of any lane.
-  // In a pair both lanes' stand-ins see their path's DAC code, and the path's phase detector is its
-  // even lane's.
-  for (genvar l = 0; l < NL; l++) begin : g_lane
+  for (genvar l = 0; l < LANES; l++) begin : g_lane
     logic [7:0] lq;
     logic       lclk, llate;
     lane_standin #(.LANE(l)) u_lane (
-      .dac(dac_code[7*(l / BPP) +: 7]), .pi(pi_code[6*l +: 6]), .pd_row(pd_l[l]), .pass_row(pass_l[l]),
+      .dac(dac_code[7*l +: 7]), .pi(pi_code[6*l +: 6]), .pd_row(pd_l[l]), .pass_row(pass_l[l]),
       .dev_row(dev_l[l]), .centre(centre_l[l]), .clkdly(clkdly_l[l]), .k0(k_l[l]),
       .base(base_l[l]), .mode(mode_l[l]), .q(lq), .clk_lane(lclk), .late(llate)
     );
     always @(lq)    q[8*l +: 8] = lq;
     always @(lclk)  clk_lane[l] = lclk;
-    always @(llate) lane_late[l] = llate;
-    if (l % BPP == 0) begin : g_pd
-      always @(llate) late[l / BPP] = llate;
-    end
+    always @(llate) late[l] = llate;
     always @(noise_l[l]) u_lane.pd_noise = noise_l[l];
   end
 
   // lanes' DLL lock and deskew scan, from the hierarchy
-  // (a lane's lock is its clock path's DLL's)
-  logic [NL-1:0] dll_locked, dsk_scanning;
-  for (genvar l = 0; l < NL; l++) begin : g_probe
-    assign dll_locked[l]   = `LANE(l).locked;
+  logic [LANES-1:0] dll_locked, dsk_scanning;
+  for (genvar l = 0; l < LANES; l++) begin : g_probe
+    assign dll_locked[l]   = `LANE(l).u_dll.locked;
     assign dsk_scanning[l] = `LANE(l).u_dsk.scanning;
   end
 
@@ -161,7 +142,7 @@ module rx_tb;
   // lane's last change of edge_fall; a word judged sooner is counted in stale_judged.
   bit watch_edges = 0;
   int stale_judged = 0, judged = 0;
-  for (genvar l = 0; l < NL; l++) begin : g_edge
+  for (genvar l = 0; l < LANES; l++) begin : g_edge
     realtime t_ef = -1.0e9;
     always @(`LANE(l).u_rt.edge_fall) t_ef = $realtime;
     always @(posedge clk125)
@@ -180,7 +161,7 @@ module rx_tb;
   // the code moves one step an update, down when late and up when early) is kept in pd_run_max.
   bit count_runs = 0;
   int pd_run_max = 0;
-  for (genvar l = 0; l < NP; l++) begin : g_run
+  for (genvar l = 0; l < LANES; l++) begin : g_run
     int prev, dir, len, c;
     always @(posedge clk125)
       if (!count_runs) begin
@@ -242,39 +223,32 @@ module rx_tb;
     d = reg_rdata;
   endtask
 
-  // lanes 16 and up through the lane page (LPAGE)
-  localparam logic [7:0] A_LPAGE = 8'h05;
   task automatic lane_read(input int l, input int r, output logic [15:0] d);
-    if (l >= 16) reg_write(A_LPAGE, 16'h0001);
-    reg_read(8'h80 + 8'(8 * (l % 16) + r), d);
-    if (l >= 16) reg_write(A_LPAGE, 16'h0000);
+    reg_read(8'h80 + 8'(8 * l + r), d);
   endtask
 
   // register r of every lane into lane_rd[], the reads pipelined (an address a word clock)
-  logic [15:0] lane_rd [0:NL-1];
+  logic [15:0] lane_rd [0:LANES-1];
   task automatic read_lanes(input int r);
-    for (int i = 0; i < 16 + 3; i++) begin
+    for (int i = 0; i < LANES + 3; i++) begin
       @(negedge clk125);
       if (i >= 3) lane_rd[i - 3] = reg_rdata;
-      if (i < 16) begin
+      if (i < LANES) begin
         reg_addr = 8'h80 + 8'(8 * i + r);  reg_we = 1'b0;
       end
     end
-    for (int l = 16; l < NL; l++) lane_read(l, r, lane_rd[l]);
   endtask
 
   // bit b of every lane's LSTAT, lane l in bit l
-  task automatic lane_bits(input int b, output logic [31:0] v);
+  task automatic lane_bits(input int b, output logic [15:0] v);
     read_lanes(R_LSTAT);
-    v = '0;
-    for (int l = 0; l < NL; l++) v[l] = lane_rd[l][b];
+    for (int l = 0; l < LANES; l++) v[l] = lane_rd[l][b];
   endtask
 
   // lanes whose deskew failed (no passing code, or errors at the trained code)
-  task automatic dsk_fail_lanes(output logic [31:0] v);
+  task automatic dsk_fail_lanes(output logic [15:0] v);
     read_lanes(R_LSTAT);
-    v = '0;
-    for (int l = 0; l < NL; l++) v[l] = lane_rd[l][B_NO_PASS] | lane_rd[l][B_VFAIL];
+    for (int l = 0; l < LANES; l++) v[l] = lane_rd[l][B_NO_PASS] | lane_rd[l][B_VFAIL];
   endtask
 
   function automatic int mod32dist(input int a, input int b);
@@ -289,13 +263,13 @@ module rx_tb;
   // been unlocked since the start in lock_wc. A training is over at DONE or a failure code, read
   // from the fourth word clock on (the start takes three to reach the sequencer).
   int lock_wc, train_wc;
-  logic [NL-1:0] unlocked_seen;
+  logic [LANES-1:0] unlocked_seen;
   integer trace_fd = 0;
 
   task automatic train_start(input int one_lane);
     lock_wc = -1;  train_wc = 0;  unlocked_seen = '0;
     if (one_lane < 0) reg_write(A_CTRL, 16'h0001);
-    else              reg_write(A_CTRL, 16'h0021 | (16'(one_lane) << 8));   // LANE 12:8
+    else              reg_write(A_CTRL, 16'h0021 | (16'(one_lane) << 8));
   endtask
 
   task automatic train_step();
@@ -326,29 +300,23 @@ module rx_tb;
     train(wc);
     reg_read(A_STATUS, d);
     fig("failure_code", fail_code);
-    check(!trained && fail_code == want_code && d[7:4] == want_code &&
-          {d[15], d[11:8]} == want_lane,
+    check(!trained && fail_code == want_code && d[7:4] == want_code && d[11:8] == want_lane,
           "failure_code", $sformatf("code %0d lane %0d after %0d word clocks (want %0d lane %0d)",
-                                    d[7:4], {d[15], d[11:8]}, wc, want_code, want_lane));
+                                    d[7:4], d[11:8], wc, want_code, want_lane));
   endtask
 
-  // codes after training, against the model's tables: every lane's PI code, every clock path's DAC
-  // code (its even lane's); lanes in codes_skip (mapped out) are not read
-  logic [31:0] codes_skip = '0;
+  // codes after training, against the model's tables
   task automatic check_codes(input string tag);
-    int dac, pic, lk;
+    int dac, pic;
     read_lanes(R_CODES);
-    for (int l = 0; l < NL; l++) begin
-      if (codes_skip[l]) continue;
+    for (int l = 0; l < LANES; l++) begin
       dac = lane_rd[l][6:0];  pic = lane_rd[l][13:8];
-      lk = lock_tab[l % 16];
-      if (l % BPP == 0)
-        check(dac >= lk - 1 && dac <= lk + 1, $sformatf("%slane%0d_dac_code", tag, l),
-              $sformatf("trained %0d, model %0d (+-1)", dac, lk));
+      check(dac >= int'(lock_tab[l]) - 1 && dac <= int'(lock_tab[l]) + 1,
+            $sformatf("%slane%0d_dac_code", tag, l),
+            $sformatf("trained %0d, model %0d (+-1)", dac, lock_tab[l]));
       check(mod32dist(pic, centre_l[l]) <= 2, $sformatf("%slane%0d_pi_code", tag, l),
             $sformatf("trained %0d, model centre %0d (+-2 modulo 32)", pic, centre_l[l]));
-      if (l % BPP == 0) fig($sformatf("dac_code_lane%0d", l), dac);
-      if (BPP > 1 && l % BPP == 0) fig($sformatf("dac_code_path%0d", l / BPP), dac);
+      fig($sformatf("dac_code_lane%0d", l), dac);
       fig($sformatf("pi_code_lane%0d", l), pic);
     end
   endtask
@@ -473,8 +441,7 @@ module rx_tb;
   // ---------------------------------------------------------------- main
   localparam int C_NORMAL = 0, C_TRAIN = 1, C_PINLOW = 2, C_PINHIGH = 3, C_NOCODE = 4,
                  C_REPLAY = 6, C_RESETX = 7, C_LOCKTMO = 8, C_SCANTMO = 9, C_LOCKLOSS = 10,
-                 C_RETRAIN = 11, C_FREEZE = 12, C_SCANLOSS = 13, C_LANETRAIN = 14, C_PAIRBIT = 15,
-                 C_REPAIR = 16, C_REPAIR2 = 17, C_REPLANE = 18;
+                 C_RETRAIN = 11, C_FREEZE = 12, C_SCANLOSS = 13, C_LANETRAIN = 14;
   int cid;
   function automatic int case_id(input string n);
     if (n == "normal")    return C_NORMAL;
@@ -491,10 +458,6 @@ module rx_tb;
     if (n == "freeze")    return C_FREEZE;
     if (n == "scanloss")  return C_SCANLOSS;
     if (n == "lanetrain") return C_LANETRAIN;
-    if (n == "pairbit")   return C_PAIRBIT;
-    if (n == "repair")    return C_REPAIR;
-    if (n == "repair2")   return C_REPAIR2;
-    if (n == "replane")   return C_REPLANE;
     return -1;
   endfunction
 
@@ -535,10 +498,10 @@ module rx_tb;
     end
 
     // lanes as the tables give them; divider start states and word offsets from the seed
-    for (int l = 0; l < NL; l++) begin
-      pd_l[l] = pd_tab[l % 16];  pass_l[l] = pass_tab[l % 16];
-      centre_l[l] = cen_tab[l % 16];  clkdly_l[l] = dly_tab[l % 16];
-      for (int c = 0; c < 64; c++) dev_l[l][12*c +: 12] = dev_tab[64*(l % 16) + c];
+    for (int l = 0; l < LANES; l++) begin
+      pd_l[l] = pd_tab[l];  pass_l[l] = pass_tab[l];
+      centre_l[l] = cen_tab[l];  clkdly_l[l] = dly_tab[l];
+      for (int c = 0; c < 64; c++) dev_l[l][12*c +: 12] = dev_tab[64*l + c];
       k_l[l] = draw(4);  base_l[l] = 16 + draw(16);  mode_l[l] = 0;  noise_l[l] = 0;
     end
 
@@ -611,7 +574,7 @@ module rx_tb;
         check(trained && fail_code == FAIL_NONE, "trained",
               $sformatf("trained %0d, failure code %0d after %0d word clocks", trained, fail_code, wc));
         check(lock_wc > 0 && lock_wc <= 400, "lock_time",
-              $sformatf("all %0d DLLs locked at word clock %0d (plan <= 400)", NP, lock_wc));
+              $sformatf("all 16 DLLs locked at word clock %0d (plan <= 400)", lock_wc));
         check(d > 0 && d <= 4096, "train_time", $sformatf("%0d word clocks (limit 4096)", d));
         check(judged > 0 && stale_judged == 0, "judged_after_edge",
               $sformatf("%0d of %0d words judged within 36 ns of a capture-edge change", stale_judged,
@@ -944,58 +907,6 @@ module rx_tb;
               $sformatf("%0d words of the other 15 lanes compared over %0d word clocks, %0d wrong, %s",
                         mon_words, mon_clocks, mon_bad, $sformatf("%0d without rx_valid", mon_invalid)));
         check(seen_low > 0 && rx_valid[L] === 1'b1, "lane_out_of_service",
-              $sformatf("lane %0d without rx_valid for %0d word clocks, rx_valid %0b at the end", L,
-                        seen_low, rx_valid[L]));
-        check_codes("after_");
-        check_payload("after");
-      end
-
-      C_PAIRBIT: begin
-        // pair: lane 4, the lane of clock path 2's DLL, retrained alone (its pass map turned by 8
-        // codes) while the other fifteen bits carry traffic: the path's DLL must stay locked at its
-        // code (+-1 tracking) under lane 5's words, never restarting from code 0
-        localparam int L = 4, PTN = 5, PATH = 2;
-        int r, seen_low, lo, hi, c0, c, unl;
-        train(wc);
-        check(trained && fail_code == FAIL_NONE, "trained",
-              $sformatf("trained %0d, failure code %0d after %0d word clocks", trained, fail_code, wc));
-        check_payload("before");
-        r = 8;
-        pass_l[L] = (pass_l[L] << r) | (pass_l[L] >> (64 - r));
-        centre_l[L] = (centre_l[L] + r) % 32;
-        c0 = dac_code[7*PATH +: 7];  lo = c0;  hi = c0;  unl = 0;
-        mon_skip = L;  mon_words = 0;  mon_bad = 0;  mon_invalid = 0;  mon_clocks = 0;
-        seen_low = 0;
-        @(negedge clk125);
-        mon_on = 1;
-        train_start(L);
-        while (!train_over()) begin
-          train_step();
-          if (rx_valid[L] !== 1'b1) seen_low++;
-          c = dac_code[7*PATH +: 7];
-          if (c < lo) lo = c;
-          if (c > hi) hi = c;
-          if (!dll_locked[L] || !dll_locked[PTN]) unl++;
-        end
-        @(negedge clk125);
-        mon_on = 0;
-        reg_read(A_TTIME, d);
-        fig("bit_train_word_clocks", d);
-        fig("traffic_words", mon_words);
-        fig("path_code_lo", lo);
-        fig("path_code_hi", hi);
-        check(trained && fail_code == FAIL_NONE, "bit_trained",
-              $sformatf("lane %0d: trained %0d, failure code %0d after %0d word clocks", L, trained,
-                        fail_code, train_wc));
-        check(lo >= c0 - 1 && hi <= c0 + 1 && unl == 0, "path_dll_held",
-              $sformatf("path %0d's DAC code %0d..%0d during the retrain (before %0d, +-1), %0d %s",
-                        PATH, lo, hi, c0, unl, "word clocks with lanes 4 or 5 unlocked"));
-        check(mon_clocks > train_wc && mon_words == (LANES - 1) * mon_clocks && mon_bad == 0 &&
-              mon_invalid == 0, "traffic_held",
-              $sformatf("%0d words of the other 15 bits (lane %0d's partner %0d among them) %s %0d %s, %0d wrong, %0d %s",
-                        mon_words, L, PTN, "compared over", mon_clocks, "word clocks", mon_bad,
-                        mon_invalid, "without rx_valid"));
-        check(seen_low > 0 && rx_valid[L] === 1'b1, "bit_out_of_service",
               $sformatf("lane %0d without rx_valid for %0d word clocks, rx_valid %0b at the end", L,
                         seen_low, rx_valid[L]));
         check_codes("after_");

@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
 """Train 16 lanes on the model's tables with the real logic (rx_top in Icarus).
 
-    python3 tb/train.py --tables DIR/drawN [--out DIR] [--pair]
-
---pair: rx_top with two bits a clock path (16 bits on 8 clock paths, no spare); lane l reads table
-row l, and clock path p's DLL (DAC code, phase detector) is its even lane 2p's. The DAC codes are
-then printed for the even lanes (dac_code_lane<2p>) and as dac_code_path<p>.
+    python3 tb/train.py --tables DIR/drawN [--out DIR]
 
 Prints `name = number` lines: train_word_clocks, lock_word_clocks, failure_code, lane 0's dac_code
 and pi_code, every lane's dac_code_lane<N>, pi_code_lane<N> and trained_window_lane<N> (the pass
@@ -45,15 +41,12 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--tables", required=True)
     ap.add_argument("--out", default=str(ROOT / "build/train"))
-    ap.add_argument("--pair", action="store_true", help="two bits a clock path")
     a = ap.parse_args()
-    bpp = 2 if a.pair else 1
-    dac_lanes = list(range(0, LANES, bpp))
     out = Path(a.out).resolve()
     tables = Path(a.tables).resolve()
     try:
         run_tb.check_tables(tables)
-        vvp = run_tb.build(out, bpp=bpp, spare=0)
+        vvp = run_tb.build(out)
         trace = out / "train_trace.csv"
         checks, figs = run_tb.run_case(vvp, out, "train", tables,
                                        [f"+trace={trace}", f"+maxwc={RUN_WORD_CLOCKS}"])
@@ -69,7 +62,7 @@ def main():
         return 1
     done = trained[0] and figs.get("failure_code", 1) == 0
     needed = ["train_word_clocks", "lock_word_clocks", "failure_code"] + \
-             [f"dac_code_lane{n}" for n in dac_lanes] + [f"pi_code_lane{n}" for n in range(LANES)]
+             [f"{k}_lane{n}" for n in range(LANES) for k in ("dac_code", "pi_code")]
     if not done:
         needed = needed[:3]           # a failed training has no codes to report
     missing = [k for k in needed if k not in figs]
@@ -93,11 +86,8 @@ def main():
     if done:
         print(f"dac_code = {figs['dac_code_lane0']}")
         print(f"pi_code = {figs['pi_code_lane0']}")
-        for n in dac_lanes:
+        for n in range(16):
             print(f"dac_code_lane{n} = {figs[f'dac_code_lane{n}']}")
-        if a.pair:
-            for p, n in enumerate(dac_lanes):
-                print(f"dac_code_path{p} = {figs[f'dac_code_lane{n}']}")
         for n in range(16):
             print(f"pi_code_lane{n} = {figs[f'pi_code_lane{n}']}")
         for n in range(LANES):

@@ -739,9 +739,12 @@ The pair is the specification's first later mode. One clock path (forwarded-cloc
 delay line, `dll_pd`, DAC, bias, `tap_dcb`, ring) serves two data bits. Each bit has its own pad,
 slicers, demultiplexers, `clk_div`, `pi_mux` and `cml2cmos`, so it keeps its own PI code and deskew
 (`spice/lane.spice`: `pair` = one `lane_line` and two `pair_bit`s, both muxes on every ring node).
-`rx_top` serves one or two bits a clock path (`BITS_PER_PATH`), one `dll_ctrl` a path, `deskew` a
-bit. The clock path is the unit of lock and retrain. A retrain of one bit (`CTRL.one`) leaves its
-path's DLL running, and a DLL range failure answers on both bits.
+The logic's pair setting (`rx_top` with one or two bits a clock path, one active `dll_ctrl` a path,
+`deskew` a bit; a one-bit retrain leaves its path's DLL running, a DLL range failure answers on both
+bits) and lane repair are built on branch `repair` and not yet in this tree: with them `rx_ctrl` did
+not route cleanly in the `flow` bench (10 met3 spacing violations after 11 detailed-route
+iterations), so `make pair`, whose training runs that setting, does not run on this tree (pending
+`pair_mode`, `lane_repair`).
 
 For the pair, `pi_mux`'s load on its selected member is cut to a third: level-1 pass gates W=0.6 and
 level-2 W=1.2 (were 2 and 4). The single lane uses the same mux. b_mux at tt gives 5.5 fF on each

@@ -538,6 +538,12 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   from `rx_ctrl`'s; keep `rx_ctrl`'s logic together (a placement region or a third hardened block) or
   add a register stage in tsel's decode.
 
+- **rx_ctrl with lane repair did not route cleanly** (the flow bench on branch `repair`, commit
+  f7b5661, run build/flow of the repair helper): at 17 lanes (147 pins, per-lane failure codes) its
+  detailed router stayed at 10 met3 spacing violations from the 7th to the 11th iteration and was
+  stopped at 26 min; rx_lane routed with 0. Not fixed yet, so lane repair is not in this tree
+  (pending `lane_repair`).
+
 ## Layout (pi_ring)
 
 - **Magic's rules refused every ring unit (P+ poly.1a, 72 errors; the kit's KLayout deck passed them).**
