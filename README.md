@@ -160,6 +160,12 @@ from the last `make test`. Two recorded sweeps run outside CI: `make lane-patter
 with four other patterns) and `make crossed` (every block bench at the crossed corners of
 `benches/crossed.toml`).
 
+The pair mode (two data bits on one clock path, datasheet "Pair mode") has its own configuration,
+`signoff/pair.toml` with the locked `signoff/pair.limits.toml`, and benches `pair` and `pair_pi`;
+`make pair` signs it off outside CI (about 110 CPU-min). Its training needs the logic's pair
+setting, which is not in this tree yet (pending `pair_mode`), so today its benches run one at a time
+on the branch that has it.
+
 ## Tree
 
 | Folder | What |
@@ -168,10 +174,10 @@ with four other patterns) and `make crossed` (every block bench at the crossed c
 | `rtl/` | the receive logic for 16 lanes: `rx_top` (16 `rx_lane` and `rx_ctrl`); `rx_lane` (`retime_2to1`, `prbs7_chk`, `dll_ctrl`, `deskew`, the lane's status registers); `rx_ctrl` (`train_seq`, `regs`); `rx_pkg` (steps, word marker, failure codes); `sources.f`, the file list |
 | `tb/` | the Icarus bench of the logic (`rx_tb.sv`, the per-lane analog stand-in reading the model's tables, the far end's word marker and PRBS7); `train.py` trains 16 lanes for the `model` bench; `latency_tb.sv`, the latency bench's harness around `retime_2to1` |
 | `model/` | the peak-distortion model: eye against sampling phase from pulse and crosstalk responses, voltage and timing budgets, DLL delay against code, sampling-phase margin, the logic bench's tables, the ring's phase averaging (`model/README.md`) |
-| `benches/` | `lane.py` (benches `model` and `lane`) and its decks `lane_*.cir`; `pi.py` (bench `pi`); `latency.py` (bench `latency`); `flow.py` (bench `flow`); `ring.sp` (bench `ring` of `signoff/ring.toml`); `logic.py` (bench `logic`); block benches `*_tb.spice` (`b_*`); `crossed.toml`; plots; `parts/` far-end driver and reference divider; `gen/` generators of two block decks |
+| `benches/` | `lane.py` (benches `model` and `lane`) and its decks `lane_*.cir`; `pair.py` and `pair_full.cir` (bench `pair`), `pair_pi.py` (bench `pair_pi`); `pi.py` (bench `pi`); `latency.py` (bench `latency`); `flow.py` (bench `flow`); `ring.sp` (bench `ring` of `signoff/ring.toml`); `logic.py` (bench `logic`); block benches `*_tb.spice` (`b_*`); `crossed.toml`; plots; `parts/` far-end driver and reference divider; `gen/` generators of two block decks |
 | `flow/` | the logic's stock OpenROAD flow: `constraint.sdc` (the shared budgets: clocks, status bus, the lane's own pins, 5 % derate); `rx_lane/` and `rx_ctrl/` (each block's config and SDC, bench `flow`); `common.mk`, `route.tcl` (pin access once), `post_cts.tcl` (the lane's trees balanced, clk250q's lead); `sta_corner.tcl` (each Liberty corner timed alone); the 16-lane assembly of `make flow-top`: `config.mk`, `rx_top.sdc`, `top_grid.tcl` (the lanes' grid), `top_macros.tcl`, `top_io.tcl`, `extract.tcl`; `plot_routed.py` |
 | `layout/` | `pi_ring.tcl` (the drawn ring, Magic) and `plot_layout.py` (its plot); the GDS is built, not committed |
 | `channel/` | `fit.py` and the generated 10 mm coupled RLGC ladder `pkg_trace.spice` |
-| `signoff/` | `lane.toml` (cells, benches, faults) and `ring.toml` (the drawn ring: layout, bench, fault), the locked `lane.limits.toml`, `ring.limits.toml` and `pair.limits.toml` (the pair mode's rows, not built yet), `pending` |
+| `signoff/` | `lane.toml` (cells, benches, faults), `ring.toml` (the drawn ring: layout, bench, fault) and `pair.toml` (pair mode: benches `pair`, `pair_pi`, faults), the locked `lane.limits.toml`, `ring.limits.toml` and `pair.limits.toml`, `pending` |
 | `doc/` | `datasheet.md` (what a user of the IP reads), `design_review.rst` (the review table: every finding, its fix and the run that covers it), `failures.md`, `lane-patterns.md`, `crossed-corners.md`, `plots/` |
 | `tests/` | own tests (pytest): channel, lane-bench glue, latency-bench arithmetic, the flow bench's report reader, devices' junction geometry and mult, model (and the ring's averaging and lane draws), Yosys synthesis of the logic; `cases/` (the model's tt measurement and the three lane draws' tables generated from it, the 30 pi seeds' ck and ckb phase deviations with the command that recorded them, the transistor lane's recorded groups), `faults/` (the planted faults) |
