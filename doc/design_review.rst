@@ -391,24 +391,32 @@ Severity is one of four words: row (in the failing case a row of the specificati
      - The selected member loads its 8 nodes with about 25 fF. The other bit's steps move by up to
        0.46 LSB, and a bit's phase moves 21 ps between training and traffic.
      - row
-     - Not built (pair mode): the mux's load on its member cut to a third, and the pair's bits
-       scanned one after the other.
-     - None yet. Planned: ``pair_pi`` at tt, ss and ff.
+     - Built: ``pi_mux``'s pass gates W=0.6 / 1.2 (were 2 / 4), 5.5 fF on a member node and 12.2 fF
+       on n(c) (b_mux at tt); ``pair_pi`` sweeps the second bit's mux with the first parked at code 7.
+       Open: the first bit's phase moves 0.429 LSB at ss against 0.25 (pending ``pair_cross_move``).
+     - ``pair_pi`` (design runs at tt / ss / ff, not in CI yet): DNL 0.392 / 0.783 / 0.289 LSB, INL
+       0.460 / 0.748 / 0.331, monotonic; the drawn ring with two whole muxes 0.387 / 0.411 / 0.379
+       LSB (bench ``ring``, printed beside ``ring_dnl``).
    * - D3 Pair mode: a bit's retrain or repair hits its partner
      - Retraining a bit restarts the shared ``dll_ctrl`` at code 0, and the taps move 110–267 ps
        under the partner's traffic. A range failure takes out two bits, which a one-lane shift
        cannot repair.
      - product
-     - Not built (pair mode): the clock path is the unit of lock, retrain and repair, with a spare
-       pair in pair mode.
-     - None yet. Planned: ``logic`` cases in both settings.
+     - Built on branch ``repair``, not in this tree (``rx_ctrl`` did not route cleanly with it;
+       pending ``lane_repair``): a one-bit retrain leaves its path's DLL running, a range failure
+       answers on both bits, the spare is a pair in pair mode.
+     - ``logic`` case ``pairbit`` on that branch (path 2's DAC code held at 82–83 while lane 4
+       retrained, 0 wrong of 41190 words on the other 15 bits) and ``repair_pair``, ``replane_pair``;
+       not in CI yet.
    * - D4 CI has no room for new rows
      - 170 CPU-min measured and about 19 for the faults, with the wall time already over 30 min. The
        hardened flow adds 19–22 CPU-min, and pair rows at every corner push the sum past 250.
      - bench
-     - Not built (pair mode): every new bench in the CI budget table. The pair's whole-lane deck may
-       carry the single bit's lane rows for bit 0.
-     - None yet. Planned: README, "CI budget".
+     - Open: ``signoff/pair.toml`` is outside CI (``make pair``); its benches' CPU measured in design
+       runs (``pair`` 1462 / 1719 / 1927 CPU-s, ``pair_pi`` 462 / 436 / 501 at tt / ss / ff). The pair
+       deck carrying bit 0's lane rows would fit five of the six lane rows (not the single bit's
+       energy).
+     - Datasheet, "Pair mode"; pending ``pair_deck_cpu``, ``pair_pi_cpu``, ``ci_wall``.
    * - D5 The model is not yet a bound at ss
      - The two new terms of R4 remove 0.040 of the 0.042 UI at tt only. At ss the model's eye is
        0.055 UI wider than the lane's, and the ±50 ps skew that closes the rest is never applied in
