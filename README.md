@@ -46,10 +46,12 @@ SystemVerilog) takes sixteen such lanes:
 
 ## Results
 
-The last whole CI run is of commit 8ebbeef ("CI-15": `.ci/run` on a clean clone with an empty HOME,
-4162 s of wall time, exit 0). It ended in `SIGNOFF PASS ring` and `SIGNOFF PASS lane`: every row of
-the specification holds at its corners, the goal `ring_sigma_ratio` is met, and the four planted
-faults were caught. Only `SIGNOFF PASS` is signed off. Figures below are from that run.
+The last whole CI run is of commit 26ed9b6 ("CI-16": `.ci/run` on a clean clone with an empty HOME,
+4929 s of wall time, exit 0), the tree with issue 16's lighter `pi_mux` (a third of its load on
+the ring, for the pair mode). It ended in `SIGNOFF PASS ring` and `SIGNOFF PASS lane`: every row of the specification holds at its corners, the goal `ring_sigma_ratio` is met (0.451), and the four planted faults were caught. Only `SIGNOFF PASS` is signed off. Figures below are from
+that run. The lighter mux left every row met but took timing budget at ss: the model's duty error
+there is 46.1 ps (15.0 with the earlier mux in CI-15, the CI run of commit 8ebbeef) and 42 ps of
+timing budget is left each side of the sampling point (87 before; pending `mux_ss_clock`).
 
 Every row, budget and part not met or not built stands in `signoff/pending` with its figure, its
 reason and its attempts, and CI prints that list.
@@ -57,19 +59,19 @@ reason and its attempts, and CI prints that list.
 | Row (specification) | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
 | Error-free PRBS7, errors (bits compared) | 0 (≥ 127) | 0 (136) | 0 (128) | 0 (136) | met, extracted ring |
-| Eye width at the slicer input, aggressor at the model's worst skew | ≥ 0.55 UI | 0.777 | 0.718 | 0.831 | met |
+| Eye width at the slicer input, aggressor at the model's worst skew | ≥ 0.55 UI | 0.779 | 0.717 | 0.831 | met |
 | Receiver energy (tt only) | ≤ 35 pJ/bit | 7.12 | — | (9.29) | met |
-| DLL lock and deskew of 16 lanes, RTL on the model, largest of three lane draws | ≤ 4096 word clocks | 2983 | 2982 | 2983 | met (the plan's figure is pending, `train_time_plan`) |
-| Model against transistors: eye width (signed, model − lane, printed) | ≤ 20 % | 1.66 (−0.0129 UI) | 1.36 (−0.0098 UI) | 3.87 (−0.0321 UI) | met; the model's eye is the narrower at every corner |
-| Model against transistors: sampling-phase margin | ≤ 20 % | 0.40 | 6.18 | 6.00 | met |
+| DLL lock and deskew of 16 lanes, RTL on the model, largest of three lane draws | ≤ 4096 word clocks | 2983 | 2983 | 2983 | met (the plan's figure is pending, `train_time_plan`) |
+| Model against transistors: eye width (signed, model − lane, printed) | ≤ 20 % | 1.85 (−0.0144 UI) | 1.13 (−0.0081 UI) | 3.88 (−0.0323 UI) | met; the model's eye is the narrower at every corner |
+| Model against transistors: sampling-phase margin | ≤ 20 % | 3.78 | 5.11 | 4.72 | met |
 | Logic bench failures / checks, reset unknowns | 0 / ≥ 1, 0 | 0 / 270, 0 | — | — | met (logic only, one corner) |
-| Interpolator DNL, 30 mismatch seeds at tt (largest) | ≤ 1 LSB | 0.595 | — | — | met |
-| Interpolator INL, 30 seeds (largest) | ≤ 3 LSB | 1.54 | — | — | met |
-| Interpolator INL, stretch (printed, gates nothing) | ≤ 1.5 LSB | 1.54 | — | — | missed by seed 15 alone |
+| Interpolator DNL, 30 mismatch seeds at tt (largest) | ≤ 1 LSB | 0.782 | — | — | met |
+| Interpolator INL, 30 seeds (largest) | ≤ 3 LSB | 1.64 | — | — | met |
+| Interpolator INL, stretch (printed, gates nothing) | ≤ 1.5 LSB | 1.64 | — | — | missed by seed 15 alone |
 | Interpolator monotonic, 30 seeds | 1 | 1 (all 30) | — | — | met |
-| Interpolator DNL / INL / monotonic at each corner, nominal | ≤ 1 LSB, ≤ 3 LSB, 1 | 0.338 / 0.537 / 1 | 0.619 / 0.739 / 1 | 0.283 / 0.415 / 1 | met |
-| Ring-to-tap phase-error sigma ratio, 30 seeds (goal) | ≤ 0.6 | 0.511 | — | — | met with `tap_dcb` (tap 77.4, ring 20.2 ps²) |
-| Drawn ring alone: DNL of its 64 nodes (ring configuration) | ≤ 0.5 LSB | 0.354 | 0.379 | 0.343 | met, extracted |
+| Interpolator DNL / INL / monotonic at each corner, nominal | ≤ 1 LSB, ≤ 3 LSB, 1 | 0.346 / 0.490 / 1 | 0.737 / 0.760 / 1 | 0.251 / 0.386 / 1 | met |
+| Ring-to-tap phase-error sigma ratio, 30 seeds (goal) | ≤ 0.6 | 0.451 | — | — | met (tap 77.2, ring 15.7 ps²) |
+| Drawn ring alone: DNL of its 64 nodes (ring configuration; printed beside it, with two whole muxes: 0.387 / 0.411 / 0.379) | ≤ 0.5 LSB | 0.335 | 0.356 | 0.328 | met, extracted |
 | Latency, first bit at the pad to the word register, worst over 64 codes, 4 divider states and 16 word offsets | ≤ 64 UI | 51.10 | 51.56 | 50.75 | met (the plan's figure is pending, `latency_plan`) |
 | Flow, worse of `rx_lane` and `rx_ctrl`: route violations; setup and hold slack at the slow and fast Liberty corners with a 5 % derate (ns) | 0; ≥ 0 | 0; 0.050 and 0.082 slow, 0.134 and 0.061 fast | — | — | met (one run of the flow, its own two corners) |
 
@@ -85,13 +87,13 @@ pending `flow_top_timing`). In
 every run of `signoff/lane.toml`, `pi_ring` is its capacitance extraction (Magic) and the other twelve
 blocks are their schematics, so signoff's own table calls the rows "on the schematic".
 
-In CI-15 all four planted faults were caught, the lane's three in 629 s of wall time:
+In CI-16 all four planted faults were caught, the lane's three in 829 s of wall time (`mux_row_swap` with the lighter mux: `pi_dnl_pvt` 1.085 / 1.210 / 1.104 LSB at tt / ss / ff in a design run, /work/runs/s8/mrs):
 
 | Fault | Configuration | Caught by |
 |---|---|---|
 | The DAC's span resistor with a slipped decimal point (`tests/faults/dac_span_decimal.patch`) | lane | every corner's training ends in the DLL's range failure, `train_time` 8192 |
 | A PRBS7 checker blind to all-zero words (`tests/faults/chk_zero_blind.patch`) | lane | `logic_failures` 1 |
-| Two member lines crossed in one of `pi_mux`'s level-1 rows (`tests/faults/mux_row_swap.patch`) | lane | `pi_dnl_pvt` 1.068-1.097 LSB at the three corners |
+| Two member lines crossed in one of `pi_mux`'s level-1 rows (`tests/faults/mux_row_swap.patch`) | lane | `pi_dnl_pvt` above 1 LSB at the three corners |
 | A metal strap across one ring unit (`tests/faults/ring_unit_short.patch`) | ring | LVS finds ports n4 and n5 shorted |
 
 The datasheet carries the pins, registers, training, latency chain, the other measured figures and
@@ -99,30 +101,32 @@ the plots.
 
 ### CI budget
 
-Each bench's CPU time in CI-15 as `benches/cpu_table.py` printed it (the simulator and flow runs of
+Each bench's CPU time in CI-16 as `benches/cpu_table.py` printed it (the simulator and flow runs of
 the bench), and the tests from pytest's own timing. Budgets are the architecture's and the issues'.
+The pair mode's benches are not in CI yet (datasheet, "Pair mode": `pair` 1462 / 1719 / 1927 and
+`pair_pi` 462 / 436 / 501 CPU-s at tt / ss / ff in design runs).
 
 | Item | Corners × samples | CPU-min measured | Budget |
 |---|---|---|---|
-| `lane` | tt, ss, ff | 21.0 + 19.9 + 25.2 = 66.1 | 3 × 6 (over: pending `lane_bench_cpu`) |
-| `model` | tt, ss, ff | 10.5 + 9.8 + 11.8 = 32.1 | 3 × 3 (over: pending `model_bench_cpu`) |
-| `pi` | tt × 30 seeds, tt, ss, ff | 33 runs of 342.1-478.0 CPU-s, 234.3 in all | 33 × 3 (over: pending `pi_bench_cpu`) |
-| `latency` | tt, ss, ff | 8.0 + 7.5 + 8.3 = 23.9 | 3 × 4 (over: pending `latency_bench_cpu`) |
-| `logic` | one | 3.11 (186.4 CPU-s) | 3 (over: pending `logic_bench_cpu`) |
-| `flow` | one (its own slow and fast corners) | 16.5 | 20 |
-| `ring` (`signoff/ring.toml`) | tt, ss, ff | in its 45 s wall (DRC, LVS, extraction and the three ring runs) | 3 × 2 |
-| faults `dac_span_decimal` (reruns `model`), `mux_row_swap` (reruns `pi` at three corners), `chk_zero_blind` (reruns `logic`), `ring_unit_short` (LVS) | 3 corners, 3 corners, one, — | not split by signoff: 629 s of wall time for the lane's three | — |
-| own tests (pytest, incl. Yosys synthesis of the logic) | — | 120.3 s wall in pytest's own timing, 165 tests (CPU not taken) | — |
-| **sum of the benches** | | **66.1 + 32.1 + 234.3 + 23.9 + 3.1 + 16.5 = 376.0** | ≤ 240 |
+| `lane` | tt, ss, ff | 20.7 + 20.7 + 26.1 = 67.6 | 3 × 6 (over: pending `lane_bench_cpu`) |
+| `model` | tt, ss, ff | 10.1 + 9.8 + 11.7 = 31.6 | 3 × 3 (over: pending `model_bench_cpu`) |
+| `pi` | tt × 30 seeds, tt, ss, ff | 33 runs of 411.2-508.9 CPU-s, 252.1 in all | 33 × 3 (over: pending `pi_bench_cpu`) |
+| `latency` | tt, ss, ff | 8.5 + 8.1 + 9.1 = 25.7 | 3 × 4 (over: pending `latency_bench_cpu`) |
+| `logic` | one | 3.11 (186.7 CPU-s) | 3 (over: pending `logic_bench_cpu`) |
+| `flow` | one (its own slow and fast corners) | 18.0 | 20 |
+| `ring` (`signoff/ring.toml`) | tt, ss, ff | in its ring run (DRC, LVS, extraction and the three ring runs with the two-mux copy) | 3 × 2 |
+| faults `dac_span_decimal` (reruns `model`), `mux_row_swap` (reruns `pi` at three corners), `chk_zero_blind` (reruns `logic`), `ring_unit_short` (LVS) | 3 corners, 3 corners, one, — | not split by signoff: 829 s of wall time for the lane's three | — |
+| own tests (pytest, incl. Yosys synthesis of the logic) | — | 133.43 s wall in pytest's own timing, 175 tests (CPU not taken) | — |
+| **sum of the benches** | | **67.6 + 31.6 + 252.1 + 25.7 + 3.1 + 18.0 = 398.1** | ≤ 240 |
 
-The whole run took 4162 s of wall time against CI's aim of 30 minutes (pending `ci_wall`): the
-benches' 376.0 CPU-min need at least 47 minutes on 8 cores, and the faults 10.5 more. `pi` is 62 %
-of the CPU: its sweep is 206.5 ns of the whole clock path at a 10 ps largest step. A 20 ps step saves
-about 30 % of a run but moves the line's half-period by about 1.2 ps, while 5 ps and 10 ps agree
-within 0.4 ps and 0.01 LSB of DNL and INL (design runs /work/runs/s8/ts5p, ts10p, ts20p on one
-seed), so the step stays at 10 ps. In the CI run of commit d2e58f8 the last nine `pi` seeds and its
-nominal corners passed the bench's 10-minute time-out on a full machine; the time-out is now 25
-minutes (design failures, "Interpolator").
+The whole run took 4929 s of wall time against CI's aim of 30 minutes (pending `ci_wall`): the
+benches' 398.1 CPU-min need at least 50 minutes on 8 cores. `pi` is 63 % of the CPU: its sweep is
+206.5 ns of the whole clock path at a 10 ps largest step. A 20 ps step saves about 30 % of a run but
+moves the line's half-period by about 1.2 ps, while 5 ps and 10 ps agree within 0.4 ps and 0.01 LSB
+of DNL and INL (design runs /work/runs/s8/ts5p, ts10p, ts20p on one seed), so the step stays at
+10 ps. In the CI run of commit d2e58f8 the last nine `pi` seeds and its nominal corners passed the
+bench's 10-minute time-out on a full machine; the time-out is now 25 minutes (design failures,
+"Interpolator").
 
 ## Set-up and use
 

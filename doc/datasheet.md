@@ -35,6 +35,9 @@ Figures on this page come from the CI run of commit 8ebbeef (`.ci/run` on a clea
 4162 s wall on 8 cores), called "CI" below, unless another run is named beside the figure (section 8
 also names it "CI-15", after the issue whose design it judged). Every row, budget and part not met or
 not built stands in `signoff/pending` with its figure and reason, and this page does not repeat them.
+Since that run `pi_mux` carries a third of its earlier load on the ring (issue 16, section 11): the
+CI run of the tree with it ("CI-16") is in the README's results, and sections 7 and 8 are still
+CI-15's, the earlier mux's.
 
 ## 1. Features
 

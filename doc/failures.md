@@ -541,8 +541,9 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
 - **rx_ctrl with lane repair did not route cleanly** (the flow bench on branch `repair`, commit
   f7b5661, run build/flow of the repair helper): at 17 lanes (147 pins, per-lane failure codes) its
   detailed router stayed at 10 met3 spacing violations from the 7th to the 11th iteration and was
-  stopped at 26 min; rx_lane routed with 0. Not fixed yet, so lane repair is not in this tree
-  (pending `lane_repair`).
+  stopped at 26 min; rx_lane routed with 0. At CORE_UTILIZATION 30 (design run build/flow_u30) it
+  routed with 0 violations but missed setup by 4.886 ns at the slow corner. Not fixed yet, so lane
+  repair is not in this tree (pending `lane_repair`).
 
 ## Layout (pi_ring)
 
