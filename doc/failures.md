@@ -483,6 +483,15 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   (CTRL bits 5 and 11:8, carried to the lanes on `tsel`), and `rx_valid` is one a lane; the case
   compares 45030 words of the other fifteen lanes across the retrain with none wrong or invalid.
 
+- **A stuck lane and a lane with no passing code at the same clock gave the wrong failure** (branch
+  `repair`, the logic bench's `nocode` case, run build/logic of the repair helper): code 9 on lane 11
+  where code 4 on lane 6 was due. Cause: the new stuck-lane check ran ahead of "no passing code".
+  Fix (branch `repair`, commit 8b3ae6e): failures at one clock are taken in order of failure code;
+  run build/logic2 passes (0 of 1304 checks failed).
+- **A repaired alignment time-out failed the service step at once** (branch `repair`, case `repair`).
+  Cause: the service step's time-out counted from the start of alignment. Fix (commit 8df24b2): it
+  counts from its own start.
+
 ## Logic flow (flow/, benches/flow.py)
 
 - **The retime's quarter period collapsed in the routed block.** Cause: the flow builds one tree a
