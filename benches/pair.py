@@ -45,10 +45,12 @@ from model import Model, load_measure  # noqa: E402
 B_PRBS7_START = 0x0E              # bit 1's PRBS7 start state: bit 0's sequence 64 bits on (half a period)
 B_PRBS9_SEED = 0x1C7              # bit 1's neighbour's PRBS9 seed
 
-# Energy by block group: lane_line once, each bit's five groups (spice/lane.spice, pair_bit).
-BIT_GROUPS = {"pi_mux": "vimux", "cml2cmos": "vic2c", "slicers": "vislc", "demux_div": "vidmx", "rx_pad": "vipad"}
+# Energy by block group: lane_line once, each bit's five groups (spice/lane.spice: its mux's and
+# converter's ammeters in pair, its data path's in pair_bit).
+BIT_GROUPS = {"pi_mux": "vimux{bit}", "cml2cmos": "vic2c{bit}", "slicers": "x{bit}.vislc",
+              "demux_div": "x{bit}.vidmx", "rx_pad": "x{bit}.vipad"}
 PAIR_GROUPS = {"line": ["v.xp.viline"]}
-PAIR_GROUPS.update({f"{bit}_{group}": [f"v.xp.x{bit}.{meter}"] for bit in "ab" for group, meter in BIT_GROUPS.items()})
+PAIR_GROUPS.update({f"{bit}_{group}": ["v.xp." + meter.format(bit=bit)] for bit in "ab" for group, meter in BIT_GROUPS.items()})
 PAIR_EXTRA = "\n".join(
     [".control"]
     + [f"meas tran ib_{meter_key(name)} avg i({name}) from=$&tmeas to=$&tstop"

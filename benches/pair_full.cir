@@ -23,7 +23,7 @@ let vq = v(xp.xline.vctl)
 alter vclamp dc = $&vq
 run
 meas tran iavg avg i(vdd) from=$&tmeas to=$&tstop
-wrdata pair.dat v(vref) v(xp.xa.din) v(clk250a) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(xp.xa.ck) v(xp.xa.ckb) v(xp.xa.qe) v(xp.xa.qo) v(xp.xa.clk4b) v(xp.xb.din) v(clk250b) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(xp.xb.ck) v(xp.xb.ckb) v(xp.xb.qe) v(xp.xb.qo) v(xp.xb.clk4b)
+wrdata pair.dat v(vref) v(xp.xa.din) v(clk250a) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(xp.ck_a) v(xp.ckb_a) v(xp.xa.qe) v(xp.xa.qo) v(xp.xa.clk4b) v(xp.xb.din) v(clk250b) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(xp.ck_b) v(xp.ckb_b) v(xp.xb.qe) v(xp.xb.qo) v(xp.xb.clk4b)
 wrdata pads.dat v(pada) v(padb)
 rusage all
 .endc

@@ -4,8 +4,9 @@
     python3 benches/pair_pi.py      one run at the corner signoff gives, nominal devices
 
 One deck: the pi bench's clock path (benches/pi.py, locked by its own walk on the phase detector) with
-a second pi_mux and cml2cmos on the same 64 ring nodes, 40 fF on each ck and ckb. Bit 1's mux is parked
-at code PARK; bit 2's mux is stepped over all 64 codes from pi.py's FIRST.
+the pair's two muxes and converters (spice/lane.spice, pair_mux, as the pair has them) in place of its
+own, 40 fF on each ck and ckb. Bit 1's mux (pair_mux's bit a) is parked at code PARK; bit 2's (bit b)
+is stepped over all 64 codes from pi.py's FIRST.
 
 PARK: an RC solve of the ring (model/ring.py's ring, buffers as currents, 9.2 fF a node: the drawn
 wiring 6.9 fF, poly 1.5 fF, two off level-1 gates; the mux's loads from b_mux at tt: 5.5 fF on each node
@@ -50,15 +51,16 @@ CHANGE_MIN = 9e-9                 # the first change no earlier: the clamp opens
                                   # read in the period before 8.8 ns
 RING_AT = CHANGE_MIN - 1.2e-9     # tap_read's period starts here (pi.py's tap_read)
 CURVE = P.CURVE_CODES
+# the pair's own muxes (spice/lane.spice, pair_mux): bit 1 is its bit a (code p0..p5, ck1 and ckb1), bit 2
+# its bit b (the pi bench's code s0..s5, ck and ckb)
+MUX = ("xpm " + " ".join(f"n{i}" for i in range(64)) + " p0 p1 p2 p3 p4 p5 s0 s1 s2 s3 s4 s5 ck1 ckb1 ck ckb vdd vdd vdd vdd 0 "
+       "pair_mux")
 SWEEP_STOP = CHANGE_MIN + T + 63 * HOLD + 2.2e-9
 
 
 def circuit(vdd):
-    """Bit 1's mux and cml2cmos on the ring, its code fixed at PARK."""
-    nodes = " ".join(f"n{i}" for i in range(64))
-    lines = [f"xmux1 {nodes} p0 p1 p2 p3 p4 p5 mp1 mn1 vdd 0 pi_mux",
-             "xc2c1 mp1 mn1 ck1 ckb1 vdd 0 cml2cmos",
-             "cck1 ck1 0 40f   $ bit 1's slicer clocks, demux tree and divider, as bit 2's",
+    """Bit 1's slicer-clock loads and its code sources, fixed at PARK."""
+    lines = ["cck1 ck1 0 40f   $ bit 1's slicer clocks, demux tree and divider, as bit 2's",
              "cckb1 ckb1 0 40f"]
     lines += [f"vp{b} p{b} 0 dc {((PARK >> b) & 1) * vdd:.4g}" for b in range(6)]
     return lines
@@ -102,7 +104,7 @@ def main():
     run = D.Run()
     vdd = run.vdd
     sources, vectors = select_sources(vdd)
-    text = P.body(vdd, extra=circuit(vdd), probes="v(ck1)", sweep_stop=SWEEP_STOP, gallop=1,
+    text = P.body(vdd, extra=circuit(vdd), probes="v(ck1)", sweep_stop=SWEEP_STOP, gallop=1, mux=[MUX],
                   tap_at=RING_AT, before_sweep=placing(vectors), ck_probe=True)
     stim = sources                # the pad clock is in pi.py's body
     simulated = len(CURVE) * P.STEP_STOP + (P.WALK_MAX + 1) * P.STEP_STOP + SWEEP_STOP   # at most

@@ -23,8 +23,8 @@
 *
 * Two levels: lane_line is the clock path from the forwarded-clock pads to the 64 ring nodes (the
 * line's own benches run it alone); lane adds the mux, CML-to-CMOS converter and the data path.
-* Pair mode (below lane_line): pair_bit is one bit's mux, converter and data path, pair is one
-* lane_line with two pair_bits.
+* Pair mode (below lane_line): pair_mux is both bits' muxes and converters on the ring, pair_bit one
+* bit's data path, pair is one lane_line, one pair_mux and two pair_bits.
 * lane ports: data pad, forwarded-clock pads (+,-), vref, DAC code b0..b6 (b0 LSB), PI code s0..s5
 * (s0 LSB), divider reset rstb (active low), bits q0..q7, clk250_lane (= clk4), late, vdd, vss.
 .subckt lane_line ckpad_p ckpad_n b0 b1 b2 b3 b4 b5 b6
@@ -54,22 +54,33 @@ xring g0p g0n g1p g1n g2p g2n g3p g3n
 .ends lane_line
 
 * ---- Pair mode (architecture, Modes beyond the specification): one clock path, two data bits ----
-* pair_bit is one bit's share: its own pi_mux on the shared ring, cml2cmos, data pad, reference path,
-* slicers, demuxes and divider, connected as in lane (the lane's own text is kept as it is, so the
-* single lane's node names and figures stay). pair is lane_line once and pair_bit twice, both muxes
-* on every ring node. Ports as lane's, a bit's own with a or b: pads pada/padb, PI codes sa0..sa5 and
-* sb0..sb5, bits qa0..qa7 and qb0..qb7, clk250a/clk250b; one DAC code b0..b6 and one `late`.
-.subckt pair_bit pad vref
+* pair_mux is the pair's clock share of the ring: both bits' pi_mux on every ring node, each into its
+* own cml2cmos; bit a's mux takes select bus sa0..sa5, bit b's sb0..sb5 (the pair_pi bench runs this
+* subcircuit with bit a parked and bit b swept); a supply port for each of the four blocks. pair_bit is one bit's data path (pad, reference path,
+* slicers, demuxes, divider) on its own ck and ckb, connected as in lane (the lane's own text is kept
+* as it is, so the single lane's node names and figures stay). pair is lane_line, pair_mux and two
+* pair_bits. Ports as lane's, a bit's own with a or b: pads pada/padb, PI codes sa0..sa5 and sb0..sb5,
+* bits qa0..qa7 and qb0..qb7, clk250a/clk250b; one DAC code b0..b6 and one `late`.
+.subckt pair_mux
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23
 + n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47
 + n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
-+ s0 s1 s2 s3 s4 s5 rstb q0 q1 q2 q3 q4 q5 q6 q7 clk250_lane vdd vss
-xmux
++ sa0 sa1 sa2 sa3 sa4 sa5 sb0 sb1 sb2 sb3 sb4 sb5 ck_a ckb_a ck_b ckb_b vdd_muxa vdd_c2ca vdd_muxb vdd_c2cb vss
+xmuxa
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23
 + n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47
 + n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
-+ s0 s1 s2 s3 s4 s5 mxp mxn vdd_mux vss pi_mux
-xc2c  mxp mxn ck ckb vdd_c2c vss cml2cmos
++ sa0 sa1 sa2 sa3 sa4 sa5 mxpa mxna vdd_muxa vss pi_mux
+xc2ca mxpa mxna ck_a ckb_a vdd_c2ca vss cml2cmos
+xmuxb
++ n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23
++ n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47
++ n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
++ sb0 sb1 sb2 sb3 sb4 sb5 mxpb mxnb vdd_muxb vss pi_mux
+xc2cb mxpb mxnb ck_b ckb_b vdd_c2cb vss cml2cmos
+.ends pair_mux
+
+.subckt pair_bit pad vref ck ckb rstb q0 q1 q2 q3 q4 q5 q6 q7 clk250_lane vdd vss
 xpad  pad din vdd_pad vss rx_pad
 xvrp  vref vrs vdd_pad vss vref_path
 xse   din vrs ck  qe qeb vdd_slc vss slicer
@@ -78,8 +89,6 @@ xde   qe ck  clk4b q1 q3 q5 q7 vdd_dmx vss demux14
 xdo   qo ckb clk250_lane q0 q2 q4 q6 vdd_dmx vss demux14
 xdiv  ck ckb rstb clk250_lane clk4b vdd_dmx vss clk_div
 * supply ammeters as in lane, one a block group of this bit
-vimux   vdd vdd_mux 0
-vic2c   vdd vdd_c2c 0
 vipad   vdd vdd_pad 0
 vislc   vdd vdd_slc 0
 vidmx   vdd vdd_dmx 0
@@ -93,18 +102,21 @@ xline ckpad_p ckpad_n b0 b1 b2 b3 b4 b5 b6
 + n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47
 + n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
 + late vdd_line vss lane_line
-xa pada vref
+xpm
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23
 + n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47
 + n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
-+ sa0 sa1 sa2 sa3 sa4 sa5 rstb qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 clk250a vdd vss pair_bit
-xb padb vref
-+ n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23
-+ n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47
-+ n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
-+ sb0 sb1 sb2 sb3 sb4 sb5 rstb qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 clk250b vdd vss pair_bit
-* lane_line's ammeter, as in lane (none inside lane_line)
++ sa0 sa1 sa2 sa3 sa4 sa5 sb0 sb1 sb2 sb3 sb4 sb5 ck_a ckb_a ck_b ckb_b vdd_muxa vdd_c2ca vdd_muxb vdd_c2cb vss
++ pair_mux
+xa pada vref ck_a ckb_a rstb qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 clk250a vdd vss pair_bit
+xb padb vref ck_b ckb_b rstb qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 clk250b vdd vss pair_bit
+* supply ammeters: lane_line's, as in lane (none inside lane_line), and each bit's mux and converter
+* (pair_mux has a supply port for each, and no ammeter inside: the pair_pi bench ties them to vdd)
 viline  vdd vdd_line 0
+vimuxa  vdd vdd_muxa 0
+vic2ca  vdd vdd_c2ca 0
+vimuxb  vdd vdd_muxb 0
+vic2cb  vdd vdd_c2cb 0
 .ends pair
 
 .subckt lane pad ckpad_p ckpad_n vref b0 b1 b2 b3 b4 b5 b6 s0 s1 s2 s3 s4 s5 rstb

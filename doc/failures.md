@@ -423,6 +423,12 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   The model's clock curve is still measured with one mux (the pair bench's header says so).
 - **The pair's whole-lane deck is 1.46-1.79 times the lane's** against 1.5 (pending `pair_deck_cpu`):
   11591 equations against 6906, a second data path, mux and far end with its trace ladder.
+- **pair_pi passed its 20-minute time-out once it ran the pair's own muxes** (`pair_mux`, with the
+  energy ammeters inside it; the bench's deck cut to 12 ns: 71200 Newton iterations and 441 rejected
+  points against 5201 and 44 with the muxes written into the deck, run /work/runs/s9/speed). Cause: the
+  same as the pi bench's earlier stall, 0 V ammeters inside a subcircuit of the clock path under KLU.
+  Fix: `pair_mux` has a supply port for each mux and converter, the ammeters sit in `pair`, and
+  pair_pi ties the ports to vdd (5201 iterations, 44 rejected, the same cut deck).
 
 ## Logic (rtl/, tb/)
 
