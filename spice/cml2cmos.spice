@@ -2,14 +2,14 @@
 * ck rises when inp - inn rises through zero. An nfet pair into pfet diodes feeds a symmetrical
 * comparator whose nodes a and b swing rail to rail through identical halves, so the ck and ckb rises
 * come through equal paths. Weak cross-coupled inverters keep ck and ckb complementary.
-* The input is CML from pi_mux, high level ~vdd, 0.3-0.4 V swing; ck and ckb each drive 40 fF.
+* The input is CML from pi_mux, common mode vdd - 0.32..0.35 V, 0.40-0.50 V pp differential (ss, tt); ck and ckb each drive 40 fF.
 * junction geometry: spice/README.md
 .subckt cml2cmos inp inn ck ckb vdd vss
 
 * self bias: 50 uA unit
 XMr vbc vbc vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ one unit, diode-connected
 XRr vdd vbc vss sky130_fd_pr__res_high_po W=0.69 L=35.0   $ ~17 kohm: 50 uA = (vdd - Vgs)/Rref
-XMt tl vbc vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2   $ tail 100 uA = 2 units
+XMt tl vbc vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4   $ tail 200 uA = 4 units: at 100 uA a and b slewed so slowly at ss that an input offset came out as 2-3x its duty error
 
 * input pair into pfet diodes
 XM1 dA inp tl vss sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ fully switched by 0.3 V; L=0.15 for speed
@@ -29,9 +29,9 @@ XMnb b cA vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4
 
 * inverters: a -> a1 -> ck, b -> b1 -> ckb
 XIa1p a1 a vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ small: light load on a
-XIa1n a1 a vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIa1n a1 a vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ W=0.84 with the 200 uA tail: a's trip point puts ck's high time back at T/2 (1.0 gave +8 ps at tt)
 XIb1p b1 b vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XIb1n b1 b vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIb1n b1 b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIa2p ck a1 vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=0.15 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16   $ 40 fF; p 2.5x n for equal edges
 XIa2n ck a1 vss vss sky130_fd_pr__nfet_01v8 W=3.0 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XIb2p ckb b1 vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=0.15 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16

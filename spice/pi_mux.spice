@@ -56,10 +56,10 @@ XP2_5 b5 pg5 pg1 xp xn vdd pi_mux_l2
 XP2_6 b6 pg6 pg2 xp xn vdd pi_mux_l2
 XP2_7 b7 pg7 pg3 xp xn vdd pi_mux_l2
 * shared pair: xp up -> outp up
-XMp outp xn xtail vss sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16    $ shared pair: gm ~2 mS at 150 uA, gain ~3-4 with 2 kohm; ~5 fF on xp, xn (kept: W=2 saves 1 fF on n(c), halves the routed bus's settling at ss, costs a fifth of the swing)
-XMn outn xp xtail vss sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ shared pair, other side
-XRLp vdd outp vss sky130_fd_pr__res_high_po W=1.41 L=7.5   $ 2 kohm load: ~0.3 V single-ended swing (pair not fully switched by the ~0.2 V it gets)
-XRLn vdd outn vss sky130_fd_pr__res_high_po W=1.41 L=7.5   $ 2 kohm load, other side
+XMp outp xn xtail vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ shared pair, W=2: less gate load on xp, xn, so the routed bus settles sooner (59 against 76 ps off at ss, b_mux); cml2cmos turns what is left into duty error
+XMn outn xp xtail vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ shared pair, other side
+XRLp vdd outp vss sky130_fd_pr__res_high_po W=1.41 L=9.6   $ 2.5 kohm load: gives back the swing the W=2 pair loses; output CM vdd - 0.32..0.35 V (ss, tt), inside cml2cmos's range
+XRLn vdd outn vss sky130_fd_pr__res_high_po W=1.41 L=9.6   $ 2.5 kohm load, other side
 XMt xtail vbm vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6  $ tail 300 uA = 6 reference units
 XRr vdd vbm vss sky130_fd_pr__res_high_po W=0.69 L=35.0   $ ~17 kohm: 50 uA reference = (vdd - Vgs)/Rref
 XMr vbm vbm vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ reference diode, one unit
@@ -84,9 +84,9 @@ XNc n2 c vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 
 * pi_mux_l1: one group of the level-1 row: nodes n0..n7 of the group onto its bus b, member k's
 * pass gate on while mk is low. pfet W=0.6, sized for pair mode (two muxes on every ring node, design
 * review D2): about 7 kohm at 1.5 V. A node of the selected member carries its gate and its bus, 5.5 fF;
-* n(c) and n(c+32) also carry xp or xn, 12 fF; an off node 0.38 fF (b_mux at tt). A third of the W=2
+* n(c) and n(c+32) also carry xp or xn, 11.6 fF; an off node 0.38 fF (b_mux at tt). A third of the W=2
 * row's load. A bus not routed settles in about 20 ps (7 kohm, ~3 fF); the routed one, with xp or xn
-* and the pair's gate behind about 10 kohm, with about 0.27 ns at ss (mux alone, codes 11-16).
+* and the W=2 pair's gate behind about 10 kohm, is 59 ps off 0.5 ns after a change at ss (76 with a W=4 pair).
 .subckt pi_mux_l1 n0 n1 n2 n3 n4 n5 n6 n7 b m0 m1 m2 m3 m4 m5 m6 m7 vdd
 XP0 b m0 n0 vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ level-1 pass, W=0.6: a third of the load on the selected member (pair mode, design review D2)
 XP1 b m1 n1 vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
