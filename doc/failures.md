@@ -385,9 +385,23 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   the mux helper). Cause: the routed bus (about 10 kohm into the shared pair's gate) settles with about
   0.27 ns at ss, so steps into even codes read late. Tried: level-2 W doubled (worse); a W=2 pair
   (half the settling, ss swing 0.337 V), not kept. Open (pending `pi_mux_settling`).
-- **The lighter mux worsens the clock at ss** (the pair bench's block measurement, run build/pairm_ss of
-  the pair helper): the model's duty error 46.1 against 15.0 ps, 42 ps of timing budget left against
-  87. Cause not checked (likely the smaller swing into cml2cmos). Open (pending `mux_ss_clock`).
+- **The lighter mux worsened the clock at ss** (pending `mux_ss_clock`; model bench at ss, run
+  build/model_ss of the clock helper: duty error 46.1 ps against 15.0 with the W=2 mux, INL 1.74 LSB,
+  42.1 ps of budget left). Cause: the clock deck reads each code's ck and ckb rises 1-2 ns after the code
+  change, while the routed bus still carries a decaying differential offset (76 ps off 0.5 ns after a
+  change at ss, b_mux), and cml2cmos at ss, a and b slewing on 50 uA copies, turned an input offset into
+  2.5 times its duty error (2 mV on a 0.23 V pp sine at 1.448 V: 13.8 ps for 5.5 ps). With the code held
+  the error is zero; the mux's smaller swing counts only through that gain, and its common mode is inside
+  cml2cmos's range. Fix: pi_mux's shared pair W=4 -> 2 with 2.5 kohm loads (59 ps off, swing 0.400 V pp
+  at ss), cml2cmos's tail 100 -> 150 uA with 2:1 copies into a and b (8.8 ps for the same 5.5): model at
+  ss 8.4 ps, INL 0.64 LSB, 97.1 ps left, 30 passing codes, narrowest trained window 7 (run
+  build/model_ss_a3). Attempts: (1) the same mux with a 200 uA tail, 1:1 copies: 8.4 ps at ss (run
+  build/model_ss_a1), but ck's high time +8.2 ps at tt (b_cml2cmos; skew budget 5 ps); (2) with the
+  first inverters' nfet 0.84: -0.8 ps at tt, but 52.7 ps at ss 1.71 V -40 C against 27.2 before
+  (b_cml2cmos); (3) the fix, 23.3 ps there. b_cml2cmos's input (common mode vdd - 0.15 V, 0.6 V pp) is
+  no longer the mux's (vdd - 0.32..0.35 V, 0.40-0.50 V pp): driven by the mux (a design deck, not
+  committed: b_mux's ideal ring at 0.079 V into pi_mux and cml2cmos), ck's high time is +1.2 / -7.6 /
+  +4.8 / +15.7 ps at tt / ss / ff / ss 1.71 V -40 C (-2.8 / -9.6 / -1.0 / +28.3 before).
 - **pair_pi's first transient read two rises in its last window.** Cause: the window ran one period past
   its hold. Fix: the window ends at the hold's end.
 - **A decoder slip for the pair fault left the row unmeasured.** Cause: sb0 for s0 stopped ck at codes 3
