@@ -569,10 +569,12 @@ With `clk_div`'s retiming flop fed from a, clk4 comes 25 ps later and demux O's 
 
 ### cml2cmos
 
-The block's notes give no measured figures of their own. By design it drives 40 fF on each of ck
-and ckb from a CML input of 0.3-0.4 V swing with its high level near vdd, and draws a 100 µA tail,
-four 50 µA mirror legs and a 50 µA reference, plus the inverters' C·V·f. Its current in the lane is
-in section 9.
+By design it drives 40 fF on each of ck and ckb from `pi_mux`'s output (common mode vdd − 0.32..0.35 V,
+0.40-0.50 V pp differential at ss and tt), and draws a 150 µA tail, two 75 µA legs into the mirror
+diodes cA and cB, two 2:1 copies into a and b (150 µA each at the crossing) and a 50 µA reference,
+plus the inverters' C·V·f. The 2:1 copies and the tail (were 1:1 and 100 µA) let a and b slew fast
+enough at ss that an input offset comes out as 1.6 times its duty error, not 2.5 (design failures,
+Interpolator). Its current in the lane is in section 9.
 
 ### rx_pad and vref_path
 
@@ -752,6 +754,9 @@ iterations), so `make pair`, whose training runs that setting, does not run on t
 For the pair, `pi_mux`'s load on its selected member is cut to a third: level-1 pass gates W=0.6 and
 level-2 W=1.2 (were 2 and 4). The single lane uses the same mux. b_mux at tt gives 5.5 fF on each
 member node (was 17.3), 12.2 fF on n(c) (was 37.1) and an output swing of 0.534 V pp (was 0.635).
+Its shared pair is now W=2 with 2.5 kΩ loads (was W=4, 2 kΩ), and `cml2cmos` has a 150 µA tail with
+2:1 copies, for the clock's duty error at ss (pending `mux_ss_clock`): b_mux at tt gives 11.6 fF on
+n(c) and 0.503 V pp (design run bmux_tt_a1 of the clock helper).
 
 Its configuration, `signoff/pair.toml` (limits locked in `signoff/pair.limits.toml`, `make pair`),
 is not run by CI yet (pending `pair_mode`). The figures below are design runs of its two benches at
