@@ -206,7 +206,9 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   after clk4 (b_clkdiv, junction areas on). Fix: it samples clk4 before its buffers; clk4b - clk4
   374-425 ps at every crossed corner, 381 ps at ss.
 - **CML-to-CMOS duty error 27 ps at ss and -40 C (crossed corner) — open.** Not yet studied; -2.9..4.5 ps
-  at the other crossings.
+  at the other crossings. With the 150 uA tail and 2:1 copies (Interpolator) 23.3 ps, -2.6..4.9 ps at
+  the others (b_cml2cmos, runs build/crossed_c2c_a3_* of the clock helper). Likely cause, not checked:
+  a falls through one mirror more than it rises (cB into Mna), and that pole is slower when cold.
 - **Lane stopped at ss on two more patterns (review L3, second cause): "Timestep too small" at rx_pad's
   secondary diode node (33.5002 ns with PRBS7 start 0x41 and aggressor seed 0x155; 29.5005 ns with 0x66 and
   0x03A).** Cause: in ngspice the kit's n+/pwell diode (`pw2nd_05v5` and its `_esd` flavour) has a step in
