@@ -34,7 +34,9 @@ data pad starts at n*UI, and the forwarded clock's differential pad voltage rise
    after its load edge, the bits, and pad_to_q0_ps / pad_to_q7_ps at each pair: from the start of the
    bit's unit interval at the pad (the pad waveform's vref-crossing grid) to q_k's vdd/2 crossing at
    that bit's load, mean over the loads where q_k changed (the lane bench's definition).
-3. Logic (Icarus; rtl/retime_2to1.sv as it is, harness tb/latency_tb.sv). One retime_2to1 a PI code
+3. Logic (Icarus; rtl/retime_2to1.sv as it is and behind it rtl/repair_mux.sv with the instance mapped
+   into an output position as the spare is after a repair, harness tb/latency_tb.sv; the mux is one
+   2:1 level and adds no word clock, its gate delay is the flow's). One retime_2to1 a PI code
    (64) x start state (4) x word offset (16), and for the pairs next to a flip two copies with their
    clk250q FLIP_PAST either side of the lane clock's edge, so that both choices the sampling flop may
    make there are taken. clk250_lane rises at ck's rise of the code + the divider's delay, on the start state's ck
@@ -568,12 +570,13 @@ def payload_word(w):
 
 
 def run_logic(run, rows, clocks):
-    """tb/latency_tb.sv around rtl/retime_2to1.sv in Icarus: its words.txt and trace.txt lines."""
+    """tb/latency_tb.sv around rtl/retime_2to1.sv and rtl/repair_mux.sv in Icarus: its words.txt and
+    trace.txt lines."""
     where = run.folder / "logic"
     where.mkdir(exist_ok=True)
     (where / "rows.txt").write_text("".join(" ".join(str(v) for v in r) + "\n" for r in rows))
     (where / "clocks.txt").write_text(" ".join(str(v) for v in clocks) + "\n")
-    sources = [ROOT / "rtl/rx_pkg.sv", ROOT / "rtl/retime_2to1.sv", TB]
+    sources = [ROOT / "rtl/rx_pkg.sv", ROOT / "rtl/retime_2to1.sv", ROOT / "rtl/repair_mux.sv", TB]
     build = subprocess.run(["iverilog", "-g2012", "-o", str(where / "lat.vvp"), f"-Platency_tb.NR={len(rows)}",
                             f"-Platency_tb.M={min(H_INSTANCES, len(rows))}",
                             "-s", "latency_tb"] + [str(s) for s in sources], capture_output=True, text=True)

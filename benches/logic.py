@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
 """logic: the sign-off bench of the receive logic (Icarus; no transistor corner bears on it).
 
-Builds tb/rx_tb.sv around rx_top (rtl/sources.f) and runs its cases on the model's first lane draw
-(DIR/draw1), each lane with its own PI phase deviation and pass map:
-  normal    training of 16 lanes (random divider start state a lane, lane 5's window straddling
+Builds tb/rx_tb.sv around rx_top (rtl/sources.f: 17 lanes, 16 and the spare) and runs its cases on
+the model's first lane draw (DIR/draw1), each lane with its own PI phase deviation and pass map (the
+spare reads lane 0's rows):
+  normal    training of 17 lanes (random divider start state a lane, lane 5's window straddling
             31/0, lane 12 with two equal windows), trained DAC codes (+-1) and PI codes (+-2 modulo
             32) against the model, lock and training time, payload after the word marker at every
             bit-slip 0..15, one lane realigned alone under traffic, no DLL's lock lost; then a lane
             whose far end sends no marker: the alignment time-out
   pinlow    a DLL pinned at code 0, pinhigh  a DLL pinned at code 127: range failure codes
-  nocode    a lane with no passing PI code and a lane stuck at 0: the no-passing-code failure
+  nocode    a lane stuck at 0 taken out (stuck, code 9, in REPAIR) and a lane with no passing PI
+            code: the second failure ends training in the no-passing-code failure
   locktmo   a lane whose DAC and line settle five times slower: its code hunts, never locks, and
             training ends in the lock time-out
   scantmo   a lane whose checker never gives a verdict: training ends in the scan time-out
@@ -24,7 +26,19 @@ Builds tb/rx_tb.sv around rx_top (rtl/sources.f) and runs its cases on the model
   lanetrain one lane retrained alone while the other fifteen carry traffic, every word compared
   replay    the transistor lane's recorded groups through retime and PRBS7 checker
   resetx    every output of rx_top for X or Z from reset to 384 word clocks after its release
-and trains on the second and third draws (case train: training, codes against the model's, payload).
+  repair    each of the 17 lanes failed in turn (stuck, DLL range at code 0 and 127, no passing code,
+            errors at the trained code, round in that order): the spare mapped in, REPAIR read,
+            every output position's words compared through the map; two lanes failing at one clock:
+            the second failure ends training in its code
+(pinlow, pinhigh and retrain with repair off, CTRL bit 6), trains on the second and third draws (case
+train: training, codes against the model's, payload), and in the pair setting (rx_top's
+BITS_PER_PATH = 2, 18 bit-lanes on 9 clock paths) on the pair tables' first draw (PAIR_TABLES):
+  pair_train  training, codes, payload
+  pairbit   bit 6 and then bit 7 retrained alone under the partner's traffic: path 3's DLL not restarted
+  pairrange path 4's DLL pinned at code 0: both bits answer; repair off: failure code 1 on bit 8;
+            repair: the spare pair mapped in, words compared
+  pair_resetx  the reset-X run in the pair setting
+reset_unknowns is the sum over both settings' reset-X runs.
 Every draw's tables are checked first (files, lines, digits, range). Prints failures, checks,
 reset_unknowns and bench_cpu_s as `name = number`, and each draw's training and lock time. Exits
 non-zero when a table is missing or wrong, or a build or a run does not complete or prints a line
@@ -43,10 +57,13 @@ sys.path.insert(0, str(ROOT / "tb"))
 import run_tb  # noqa: E402
 
 TABLES = "tests/cases/model_tables_tt"        # the model's tables: three lane draws
+PAIR_TABLES = "tests/cases/model_tables_tt_pair"   # ... of the pair: 8 clock paths of two bits
 GROUPS = "tests/cases/lane_groups_tt.txt"      # the transistor lane's recorded groups (replay)
 DRAWS = ["draw1", "draw2", "draw3"]
 CASES = ["normal", "pinlow", "pinhigh", "nocode", "locktmo", "scantmo", "lockloss", "retrain",
-         "freeze", "scanloss", "lanetrain", "replay", "resetx"]
+         "freeze", "scanloss", "lanetrain", "replay", "resetx", "repair"]
+PAIR_CASES = [("pair_train", "train"), ("pairbit", "pairbit"), ("pairrange", "pairrange"),
+              ("pair_resetx", "resetx")]
 
 
 def cpu_s():
@@ -62,34 +79,38 @@ def main():
     a = ap.parse_args()
     out = Path(a.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic").resolve()
     tables = (ROOT / a.tables).resolve()
+    pair_tables = (ROOT / PAIR_TABLES).resolve()
     groups = (ROOT / a.groups).resolve()
 
     failures, checks, unknowns, draw_figs = 0, 0, None, {}
     try:
         for d in DRAWS:
             run_tb.check_tables(tables / d)
+        run_tb.check_tables(pair_tables / "draw1")
         if not groups.is_file():
             raise run_tb.RunError(f"replay: no record of lane groups at {groups}")
         vvp = run_tb.build(out)
-        runs = [(case, case, "draw1", []) for case in CASES] + \
-               [(f"train_{d}", "train", d, [f"+seed={n + 1}"]) for n, d in enumerate(DRAWS)
-                if d != "draw1"]
-        for tag, case, draw, extra in runs:
+        vvp_pair = run_tb.build(out, bpp=2)
+        runs = [(case, case, "draw1", [], vvp, tables) for case in CASES] + \
+               [(f"train_{d}", "train", d, [f"+seed={n + 1}"], vvp, tables) for n, d in enumerate(DRAWS)
+                if d != "draw1"] + \
+               [(tag, case, "draw1", [], vvp_pair, pair_tables) for tag, case in PAIR_CASES]
+        for tag, case, draw, extra, build, tabs in runs:
             if case == "replay":
                 extra = extra + [f"+groups={groups}"]
             t0 = cpu_s()
-            res, figs = run_tb.run_case(vvp, out, case, tables / draw, extra, tag=tag)
+            res, figs = run_tb.run_case(build, out, case, tabs / draw, extra, tag=tag)
             if case == "resetx":
                 if "reset_unknowns" not in figs:
-                    raise run_tb.RunError("resetx printed no reset_unknowns")
-                unknowns = figs["reset_unknowns"]
+                    raise run_tb.RunError(f"{tag} printed no reset_unknowns")
+                unknowns = (unknowns or 0) + figs["reset_unknowns"]
             elif not res:
                 raise run_tb.RunError(f"case {tag} made no check")
             if case in ("normal", "train"):
                 for k in ("train_word_clocks", "lock_word_clocks"):
                     if k not in figs:
                         raise run_tb.RunError(f"case {tag} printed no {k}")
-                    draw_figs[f"{k}_{draw}"] = figs[k]
+                    draw_figs[f"{k}_{draw}" if tabs == tables else f"{k}_pair_{draw}"] = figs[k]
             for ok, name, detail in res:
                 checks += 1
                 if not ok:

@@ -7,4 +7,5 @@ rtl/rx_lane.sv
 rtl/train_seq.sv
 rtl/regs.sv
 rtl/rx_ctrl.sv
+rtl/repair_mux.sv
 rtl/rx_top.sv

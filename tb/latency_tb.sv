@@ -1,6 +1,8 @@
 // latency_tb: the latency bench's harness (benches/latency.py writes its inputs and reads its output).
 //
-// M instances of rtl/retime_2to1.sv as it is, run in rounds: round r gives instance i row r*M + i of
+// M instances of rtl/retime_2to1.sv as it is, each followed by rtl/repair_mux.sv as rx_top has it,
+// with the instance in the spare's place (mapped in by a STEP_OUT at word clock OUT_AT, so the
+// word leaves through the mux's mapped input), run in rounds: round r gives instance i row r*M + i of
 // rows.txt (NR rows), one lane each, built from the bench's transistor runs:
 //   code state offset t_lane0 clk4_high clk4b_after dq0 .. dq7 n_first qshift trace
 // Times are in ps from the round's start; bit n of the far end's stream starts at the data pad at
@@ -18,8 +20,9 @@
 // is each instance's own, moved by its row's qshift (the bench's second copy of a lane next to a flip
 // of the capture-edge choice).
 // Schedule of a round, in word clocks (clk125 rising edges) after rst125's release: pick high for one
-// word clock from PICK_AT, align_en high from ALIGN_FROM to ALIGN_TO, the word register written to
-// words.txt (W row edge_ps word_hex) at every edge from READ_FROM on; at the round's last word clock
+// word clock from PICK_AT, the repair mux's STEP_OUT at OUT_AT (its mask set two word clocks later),
+// align_en high from ALIGN_FROM to ALIGN_TO, the repair mux's output written to words.txt (W row
+// edge_ps word_hex) at every edge from READ_FROM on; at the round's last word clock
 // each row's edge choice, aligned flag (read at ALIGN_TO - 1) and slip (E row edge_fall aligned slip).
 // q changes of the rows marked trace go to trace.txt (Q row position time_ps). DONE at the end.
 `timescale 1ps/1ps
@@ -29,6 +32,7 @@ module latency_tb;
   parameter int M = 1;            // instances
   localparam int ROUNDS = (NR + M - 1) / M;
   localparam int NB = 1024;       // stream bits held, from bit -64
+  localparam int OUT_AT = 4;      // word clock of the repair mux's STEP_OUT (before READ_FROM)
 
   int c250, h250, c250q, h250q, c125, h125, ht0, pick_at, align_from, align_to, read_from, nwords;
   int row [0:NR-1][0:16];
@@ -76,6 +80,7 @@ module latency_tb;
 
   // shared clocks, and the rounds with the word clock domain's control
   logic clk250 = 0, clk125 = 0, rst250 = 1, rst125 = 1, pick = 0, align_en = 0;
+  logic [2:0] mux_step = STEP_IDLE;
   int wc = -1, round = -1;
   longint S = 0;
   event go;
@@ -106,6 +111,7 @@ module latency_tb;
         wc++;
         pick = (wc == pick_at);
         align_en = (wc >= align_from && wc < align_to);
+        mux_step = (wc == OUT_AT) ? STEP_OUT : STEP_IDLE;
       end
     end
     #10;
@@ -118,13 +124,20 @@ module latency_tb;
   for (genvar i = 0; i < M; i++) begin : g
     logic clk250q = 0, clk_lane = 0, aligned, edge_fall, got_aligned = 0;
     logic [7:0] q = 8'h00;
-    logic [15:0] word;
+    logic [15:0] word_lane, word;
     logic [3:0] slip;
     int ri = -1;
 
     retime_2to1 u (
       .clk250, .clk250q, .clk125, .rst250, .rst125, .q, .clk250_lane(clk_lane), .pick, .align_en,
-      .word, .aligned, .slip, .edge_fall
+      .word(word_lane), .aligned, .slip, .edge_fall
+    );
+
+    // one output position whose lane (input 0, held at zero) is out: the STEP_OUT naming it maps
+    // this instance (input 1, the spare) into its place
+    repair_mux #(.LANES(1), .BPP(1), .NB(2)) m (
+      .clk125, .reset(rst125), .step(mux_step), .tsel(6'd0), .word_in({word_lane, 16'h0000}),
+      .valid_in(2'b10), .word_out(word), .valid_out()
     );
 
     // this instance's clk250q and lane, round by round (each loop ends before the round does)

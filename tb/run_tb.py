@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TB = ["tb/far_end_pkg.sv", "tb/lane_standin.sv", "tb/rx_tb.sv"]
-LANES = 16
+LANES = 16                            # the tables' rows: 16 lanes (bits), the spare reads rows 0 on
 TIMEOUT_S = 600                       # a hung simulator is a failed run, never a pass
 
 # one lane draw's tables: lines, hex digits a line, largest value (None: any)
@@ -45,19 +45,21 @@ def sources():
     return files
 
 
-def build(out):
-    """Compile bench and RTL with iverilog -g2012 into out/rx_tb.vvp."""
+def build(out, bpp=1):
+    """Compile bench and RTL with iverilog -g2012 into out/rx_tb.vvp (bpp 2: out/rx_tb_pair.vvp, the
+    bench and rx_top in the pair setting, BITS_PER_PATH = 2)."""
     out.mkdir(parents=True, exist_ok=True)
-    vvp = out / "rx_tb.vvp"
-    cmd = ["iverilog", "-g2012", "-Wall", "-o", str(vvp)] + \
+    vvp = out / ("rx_tb.vvp" if bpp == 1 else "rx_tb_pair.vvp")
+    cmd = ["iverilog", "-g2012", "-Wall", f"-Prx_tb.BPP={bpp}", "-o", str(vvp)] + \
           [str(ROOT / f) for f in sources() + TB]
     try:
         r = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT_S)
     except (OSError, subprocess.TimeoutExpired) as e:
         raise RunError(f"iverilog did not run: {e}")
-    (out / "build.log").write_text(r.stdout + r.stderr)
+    log = out / ("build.log" if bpp == 1 else "build_pair.log")
+    log.write_text(r.stdout + r.stderr)
     if r.returncode != 0 or not vvp.exists():
-        raise RunError(f"iverilog failed (exit {r.returncode}), see {out / 'build.log'}")
+        raise RunError(f"iverilog failed (exit {r.returncode}), see {log}")
     return vvp
 
 

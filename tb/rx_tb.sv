@@ -1,4 +1,9 @@
-// rx_tb: self-checking bench of rx_top with 16 lane stand-ins reading the model's tables.
+// rx_tb: self-checking bench of rx_top with its lane stand-ins reading the model's tables.
+//
+// Parameter BPP: rx_top's BITS_PER_PATH (1: 17 lanes, 16 and the spare; 2: the pair setting, 18
+// bit-lanes on 9 clock paths, the spare pair last). The tables hold 16 lanes (bits); the spare's
+// stand-ins read rows 0 (and 1) again. In the pair setting rows 2p and 2p+1 share the path's
+// dac_lock and pd_late, and bit 2p's stand-in drives the path's phase detector.
 //
 // Plusargs: +tables=DIR (one lane draw: pd_late.mem, pass.mem, centre.mem, clkdly.mem,
 //                        dac_lock.mem, pidev.mem)
@@ -30,6 +35,18 @@
 //                                one of their words compared with the far end's
 //                       replay   a record of lane groups through retime and checker
 //                       resetx   outputs after reset
+//                       repair   each of the 17 lanes failed in turn (stuck, DLL range at code
+//                                0 and at 127, no passing code, errors at the trained code, in
+//                                that order round): the spare mapped in, the map and its failure
+//                                code in REPAIR, every output position's words compared through
+//                                the map; then lanes 2 and 12 failing at one clock: lane 2 taken
+//                                out, lane 12's second failure ends training in its code
+//                       pairbit  (BPP 2) training, then bit 6 alone and bit 7 alone retrained
+//                                under their partner's traffic: path 3's DLL keeps running, its
+//                                code and lock, and every other position's words are compared
+//                       pairrange (BPP 2) path 4's DLL pinned at code 0: both bits answer the range
+//                                failure (repair off: failure code 1 on bit 8), then with repair
+//                                the spare pair mapped in and the words compared
 //           +groups=FILE (replay: one group a line, eight 0/1 characters q0..q7, '#' comments)
 //           +trace=FILE  (train, normal: lane 0's DAC code, PI code, lock and done a word clock, CSV)
 // normal and train also check that no word judged in deskew rests on a group loaded before the
@@ -43,7 +60,10 @@
 module rx_tb;
   import rx_pkg::*, far_end_pkg::*;
 
-  localparam int LANES = 16;
+  parameter  int BPP   = 1;            // bits a clock path (rx_top's BITS_PER_PATH)
+  localparam int LANES = 16;           // data bits: output positions and table rows
+  localparam int NB    = LANES + BPP;  // bit-lanes, the spare unit last
+  localparam int NP    = NB / BPP;     // clock paths
   int MAXWC = 4500;                  // word clocks a training may take before the bench gives up (+maxwc=N)
 
   // ---------------------------------------------------------------- clocks, DUT
@@ -52,10 +72,11 @@ module rx_tb;
   initial begin #3000; forever begin clk250q = 1; #2000; clk250q = 0; #2000; end end
   initial begin #2000; forever begin clk125  = 1; #4000; clk125  = 0; #4000; end end
 
-  logic [LANES*8-1:0]  q;
-  logic [LANES-1:0]    clk_lane, late;
-  logic [LANES*7-1:0]  dac_code;
-  logic [LANES*6-1:0]  pi_code;
+  logic [NB*8-1:0]     q;
+  logic [NB-1:0]       clk_lane;
+  logic [NP-1:0]       late;
+  logic [NP*7-1:0]     dac_code;
+  logic [NB*6-1:0]     pi_code;
   logic [LANES*16-1:0] rx_word;
   logic [LANES-1:0]    rx_valid;
   logic                trained;
@@ -64,7 +85,7 @@ module rx_tb;
   logic                reg_we = 1'b0;
   logic [15:0]         reg_wdata = 16'h0, reg_rdata;
 
-  rx_top #(.LANES(LANES)) dut (
+  rx_top #(.LANES(LANES), .BITS_PER_PATH(BPP)) dut (
     .clk250, .clk250q, .clk125, .reset, .q, .clk250_lane(clk_lane), .late,
     .dac_code, .pi_code, .rx_word, .rx_valid, .trained, .fail_code,
     .reg_addr, .reg_we, .reg_wdata, .reg_rdata
@@ -78,40 +99,46 @@ module rx_tb;
   logic [7:0]   lock_tab [0:LANES-1];
   logic [11:0]  dev_tab  [0:LANES*64-1];
 
-  logic [127:0] pd_l   [0:LANES-1];
-  logic [63:0]  pass_l [0:LANES-1];
-  logic [767:0] dev_l  [0:LANES-1];
-  int centre_l [0:LANES-1];
-  int clkdly_l [0:LANES-1];
-  int k_l      [0:LANES-1];
-  int base_l   [0:LANES-1];
-  int mode_l   [0:LANES-1];
-  int noise_l  [0:LANES-1];          // phase detector's noisy band, +-codes (lockloss)
+  logic [127:0] pd_l   [0:NB-1];
+  logic [63:0]  pass_l [0:NB-1];
+  logic [767:0] dev_l  [0:NB-1];
+  int centre_l [0:NB-1];
+  int clkdly_l [0:NB-1];
+  int k_l      [0:NB-1];
+  int base_l   [0:NB-1];
+  int mode_l   [0:NB-1];
+  int noise_l  [0:NB-1];             // phase detector's noisy band, +-codes (lockloss)
 
   initial far_init();   // the far end's stream, before the lanes start
 
   // The stand-ins' outputs go through variables into the packed buses: a bus driven by sixteen
   // port connections is a net that Icarus rebuilds whole at every change of any lane.
-  for (genvar l = 0; l < LANES; l++) begin : g_lane
+  for (genvar l = 0; l < NB; l++) begin : g_lane
     logic [7:0] lq;
     logic       lclk, llate;
     lane_standin #(.LANE(l)) u_lane (
-      .dac(dac_code[7*l +: 7]), .pi(pi_code[6*l +: 6]), .pd_row(pd_l[l]), .pass_row(pass_l[l]),
+      .dac(dac_code[7*(l/BPP) +: 7]), .pi(pi_code[6*l +: 6]), .pd_row(pd_l[l]), .pass_row(pass_l[l]),
       .dev_row(dev_l[l]), .centre(centre_l[l]), .clkdly(clkdly_l[l]), .k0(k_l[l]),
       .base(base_l[l]), .mode(mode_l[l]), .q(lq), .clk_lane(lclk), .late(llate)
     );
     always @(lq)    q[8*l +: 8] = lq;
     always @(lclk)  clk_lane[l] = lclk;
-    always @(llate) late[l] = llate;
+    if (l % BPP == 0) begin : g_pd
+      always @(llate) late[l/BPP] = llate;
+    end
     always @(noise_l[l]) u_lane.pd_noise = noise_l[l];
   end
 
-  // lanes' DLL lock and deskew scan, from the hierarchy
-  logic [LANES-1:0] dll_locked, dsk_scanning;
-  for (genvar l = 0; l < LANES; l++) begin : g_probe
-    assign dll_locked[l]   = `LANE(l).u_dll.locked;
+  // lanes' DLL lock (their clock path's), deskew scan and state, out of service, from the hierarchy
+  logic [NB-1:0] dll_locked, dsk_scanning, lane_out;
+  logic [2:0]    dsk_st [0:NB-1];
+  for (genvar l = 0; l < NB; l++) begin : g_probe
+    assign dll_locked[l]   = `LANE(l).plk;
     assign dsk_scanning[l] = `LANE(l).u_dsk.scanning;
+    assign lane_out[l]     = `LANE(l).out;
+    assign dsk_st[l]       = `LANE(l).u_dsk.st;
   end
+  localparam logic [NB-1:0] ALL = {NB{1'b1}};
 
   // ---------------------------------------------------------------- results
   string case_name, tables, groups_file, trace_file;
@@ -142,7 +169,7 @@ module rx_tb;
   // lane's last change of edge_fall; a word judged sooner is counted in stale_judged.
   bit watch_edges = 0;
   int stale_judged = 0, judged = 0;
-  for (genvar l = 0; l < LANES; l++) begin : g_edge
+  for (genvar l = 0; l < NB; l++) begin : g_edge
     realtime t_ef = -1.0e9;
     always @(`LANE(l).u_rt.edge_fall) t_ef = $realtime;
     always @(posedge clk125)
@@ -161,7 +188,7 @@ module rx_tb;
   // the code moves one step an update, down when late and up when early) is kept in pd_run_max.
   bit count_runs = 0;
   int pd_run_max = 0;
-  for (genvar l = 0; l < LANES; l++) begin : g_run
+  for (genvar l = 0; l < NP; l++) begin : g_run
     int prev, dir, len, c;
     always @(posedge clk125)
       if (!count_runs) begin
@@ -186,6 +213,7 @@ module rx_tb;
   int wclk = 0;
   always @(posedge clk125) wclk++;
   int  mon_off [0:LANES-1];
+  logic [NB-1:0] v, vlk;               // one bit a lane, from lane_bits
   bit  mon_on = 0;
   int  mon_skip = -1, mon_words = 0, mon_bad = 0, mon_invalid = 0, mon_clocks = 0;
   always @(posedge clk125)
@@ -204,9 +232,11 @@ module rx_tb;
   end
 
   // ---------------------------------------------------------------- register port
-  localparam logic [7:0] A_CTRL = 8'h00, A_MANUAL = 8'h01, A_STATUS = 8'h02, A_TTIME = 8'h03;
+  localparam logic [7:0] A_CTRL = 8'h00, A_MANUAL = 8'h01, A_STATUS = 8'h02, A_TTIME = 8'h03,
+                         A_REPAIR = 8'h04, A_LPAGE = 8'h05;
   localparam int R_LSTAT = 0, R_CODES = 1, R_ERRS = 2, R_WORDS = 3, R_ALIGN = 4, R_WINDOW = 5;
-  localparam int B_LOCKED = 0, B_LOST = 1, B_NO_PASS = 5, B_VFAIL = 6;
+  localparam int B_LOCKED = 0, B_LOST = 1, B_VALID = 2, B_FAIL_LO = 3, B_FAIL_HI = 4, B_NO_PASS = 5,
+                 B_VFAIL = 6, B_STUCK = 9, B_OUT = 10;
 
   task automatic reg_write(input logic [7:0] a, input logic [15:0] d);
     @(negedge clk125);
@@ -223,32 +253,42 @@ module rx_tb;
     d = reg_rdata;
   endtask
 
+  // lane l's register r; lanes 16 and up on lane page 1
   task automatic lane_read(input int l, input int r, output logic [15:0] d);
-    reg_read(8'h80 + 8'(8 * l + r), d);
+    if (l >= 16) reg_write(A_LPAGE, 16'h0001);
+    reg_read(8'h80 + 8'(8 * (l % 16) + r), d);
+    if (l >= 16) reg_write(A_LPAGE, 16'h0000);
   endtask
 
-  // register r of every lane into lane_rd[], the reads pipelined (an address a word clock)
-  logic [15:0] lane_rd [0:LANES-1];
-  task automatic read_lanes(input int r);
-    for (int i = 0; i < LANES + 3; i++) begin
+  // register r of every lane into lane_rd[], the reads pipelined (an address a word clock), page 0
+  // and then page 1
+  logic [15:0] lane_rd [0:NB-1];
+  task automatic read_page(input int r, input int first, input int n);
+    for (int i = 0; i < n + 3; i++) begin
       @(negedge clk125);
-      if (i >= 3) lane_rd[i - 3] = reg_rdata;
-      if (i < LANES) begin
+      if (i >= 3) lane_rd[first + i - 3] = reg_rdata;
+      if (i < n) begin
         reg_addr = 8'h80 + 8'(8 * i + r);  reg_we = 1'b0;
       end
     end
   endtask
+  task automatic read_lanes(input int r);
+    read_page(r, 0, 16);
+    reg_write(A_LPAGE, 16'h0001);
+    read_page(r, 16, NB - 16);
+    reg_write(A_LPAGE, 16'h0000);
+  endtask
 
   // bit b of every lane's LSTAT, lane l in bit l
-  task automatic lane_bits(input int b, output logic [15:0] v);
+  task automatic lane_bits(input int b, output logic [NB-1:0] v);
     read_lanes(R_LSTAT);
-    for (int l = 0; l < LANES; l++) v[l] = lane_rd[l][b];
+    for (int l = 0; l < NB; l++) v[l] = lane_rd[l][b];
   endtask
 
   // lanes whose deskew failed (no passing code, or errors at the trained code)
-  task automatic dsk_fail_lanes(output logic [15:0] v);
+  task automatic dsk_fail_lanes(output logic [NB-1:0] v);
     read_lanes(R_LSTAT);
-    for (int l = 0; l < LANES; l++) v[l] = lane_rd[l][B_NO_PASS] | lane_rd[l][B_VFAIL];
+    for (int l = 0; l < NB; l++) v[l] = lane_rd[l][B_NO_PASS] | lane_rd[l][B_VFAIL];
   endtask
 
   function automatic int mod32dist(input int a, input int b);
@@ -262,22 +302,28 @@ module rx_tb;
   // training's word clocks in train_wc, and the first at which every DLL is locked after each had
   // been unlocked since the start in lock_wc. A training is over at DONE or a failure code, read
   // from the fourth word clock on (the start takes three to reach the sequencer).
+  // norep: the starts carry CTRL's no-repair bit (a training's first failure ends it)
   int lock_wc, train_wc;
-  logic [LANES-1:0] unlocked_seen;
+  logic [NB-1:0] unlocked_seen;
   integer trace_fd = 0;
+  bit norep = 0;
 
   task automatic train_start(input int one_lane);
+    logic [15:0] nr;
     lock_wc = -1;  train_wc = 0;  unlocked_seen = '0;
-    if (one_lane < 0) reg_write(A_CTRL, 16'h0001);
-    else              reg_write(A_CTRL, 16'h0021 | (16'(one_lane) << 8));
+    nr = norep ? 16'h0040 : 16'h0000;
+    if (one_lane < 0) reg_write(A_CTRL, 16'h0001 | nr);
+    else              reg_write(A_CTRL, 16'h0021 | nr | (16'(one_lane) << 8));
   endtask
 
+  // every DLL locked after each had been unlocked: the lanes out of service are left aside (a lane
+  // taken out mid-step may have locked before)
   task automatic train_step();
     @(posedge clk125);
     #1;
     train_wc++;
     unlocked_seen |= ~dll_locked;
-    if (lock_wc < 0 && &unlocked_seen && &dll_locked) lock_wc = train_wc;
+    if (lock_wc < 0 && &(unlocked_seen | lane_out) && &(dll_locked | lane_out)) lock_wc = train_wc;
     if (trace_fd != 0)
       $fwrite(trace_fd, "%0d,%0d,%0d,%0d,%0d\n", train_wc, dac_code[6:0], pi_code[5:0],
               dll_locked[0], trained);
@@ -300,20 +346,23 @@ module rx_tb;
     train(wc);
     reg_read(A_STATUS, d);
     fig("failure_code", fail_code);
-    check(!trained && fail_code == want_code && d[7:4] == want_code && d[11:8] == want_lane,
+    check(!trained && fail_code == want_code && d[7:4] == want_code && {d[15], d[11:8]} == want_lane,
           "failure_code", $sformatf("code %0d lane %0d after %0d word clocks (want %0d lane %0d)",
-                                    d[7:4], d[11:8], wc, want_code, want_lane));
+                                    d[7:4], {d[15], d[11:8]}, wc, want_code, want_lane));
   endtask
 
-  // codes after training, against the model's tables
+  // codes after training, against the model's tables (the lanes in service; the DAC code is the
+  // clock path's, in its first bit's CODES)
   task automatic check_codes(input string tag);
-    int dac, pic;
+    int dac, pic, row;
     read_lanes(R_CODES);
-    for (int l = 0; l < LANES; l++) begin
-      dac = lane_rd[l][6:0];  pic = lane_rd[l][13:8];
-      check(dac >= int'(lock_tab[l]) - 1 && dac <= int'(lock_tab[l]) + 1,
+    for (int l = 0; l < NB; l++) begin
+      if (lane_out[l]) continue;
+      row = l % LANES;
+      dac = lane_rd[l - l % BPP][6:0];  pic = lane_rd[l][13:8];
+      check(dac >= int'(lock_tab[row]) - 1 && dac <= int'(lock_tab[row]) + 1,
             $sformatf("%slane%0d_dac_code", tag, l),
-            $sformatf("trained %0d, model %0d (+-1)", dac, lock_tab[l]));
+            $sformatf("trained %0d, model %0d (+-1)", dac, lock_tab[row]));
       check(mod32dist(pic, centre_l[l]) <= 2, $sformatf("%slane%0d_pi_code", tag, l),
             $sformatf("trained %0d, model centre %0d (+-2 modulo 32)", pic, centre_l[l]));
       fig($sformatf("dac_code_lane%0d", l), dac);
@@ -321,9 +370,15 @@ module rx_tb;
     end
   endtask
 
-  // delivered payload against the words sent, every lane; leaves the lanes' bit-slips in slips
-  // and each lane's far-end word index less wclk in mon_off
-  int slips [0:LANES-1];
+  // delivered payload against the words sent, every output position (through the repair map);
+  // leaves the lanes' bit-slips in slips and each position's far-end word index less wclk in
+  // mon_off. exp_out: the first bit-lane of the unit the bench expects out of service (-1: none),
+  // so position i carries lane i, or i + BPP from exp_out up
+  int slips [0:NB-1];
+  int exp_out = -1;
+  function automatic int phys(input int i);
+    return (exp_out >= 0 && i >= exp_out) ? i + BPP : i;
+  endfunction
   task automatic check_payload(input string tag);
     logic [15:0] got [0:LANES-1][0:139];
     int m, i0, bad, cmp, ok_lanes, wclk0, invalid, errs, words_min;
@@ -339,7 +394,7 @@ module rx_tb;
       end
     end
     read_lanes(R_ALIGN);
-    for (int l = 0; l < LANES; l++) slips[l] = lane_rd[l][3:0];
+    for (int l = 0; l < NB; l++) slips[l] = lane_rd[l][3:0];
     ok_lanes = 0;
     for (int l = 0; l < LANES; l++) begin
       m = -1;
@@ -358,26 +413,28 @@ module rx_tb;
       end
       mon_off[l] = i0 - (wclk0 + m);
       if (m >= 0 && i0 >= 0 && bad == 0 && cmp == MK_PERIOD) ok_lanes++;
-      else $display("NOTE %s lane %0d: marker at word %0d, frame %0d, %0d of %0d words differ",
-                    tag, l, m, i0, bad, cmp);
+      else $display("NOTE %s position %0d (lane %0d): marker at word %0d, frame %0d, %0d of %0d %s",
+                    tag, l, phys(l), m, i0, bad, cmp, "words differ");
     end
     check(ok_lanes == LANES && invalid == 0, {tag, "_payload"},
-          $sformatf("%0d of %0d lanes deliver the 64 words after a marker as sent, %0d %s", ok_lanes,
-                    LANES, invalid, "words without rx_valid"));
+          $sformatf("%0d of %0d positions deliver the 64 words after a marker as sent, %0d %s%0d",
+                    ok_lanes, LANES, invalid, "words without rx_valid; lane out ", exp_out));
+    // the checkers of the lanes that carry the positions
     read_lanes(R_ERRS);
     errs = 0;
-    for (int l = 0; l < LANES; l++) errs += lane_rd[l];
+    for (int i = 0; i < LANES; i++) errs += lane_rd[phys(i)];
     read_lanes(R_WORDS);
     words_min = 16'hFFFF;
-    for (int l = 0; l < LANES; l++) if (lane_rd[l] < words_min) words_min = lane_rd[l];
+    for (int i = 0; i < LANES; i++) if (lane_rd[phys(i)] < words_min) words_min = lane_rd[phys(i)];
     check(errs == 0 && words_min > 64, {tag, "_checker"},
-          $sformatf("%0d checker errors on 16 lanes, at least %0d words a lane", errs, words_min));
+          $sformatf("%0d checker errors on the 16 lanes in use, at least %0d words a lane", errs,
+                    words_min));
   endtask
 
   // the chosen pass windows' lengths
   task automatic window_figs();
     read_lanes(R_WINDOW);
-    for (int l = 0; l < LANES; l++) fig($sformatf("win_len_lane%0d", l), lane_rd[l][13:8]);
+    for (int l = 0; l < NB; l++) fig($sformatf("win_len_lane%0d", l), lane_rd[l][13:8]);
   endtask
 
   // ---------------------------------------------------------------- replay record
@@ -441,7 +498,8 @@ module rx_tb;
   // ---------------------------------------------------------------- main
   localparam int C_NORMAL = 0, C_TRAIN = 1, C_PINLOW = 2, C_PINHIGH = 3, C_NOCODE = 4,
                  C_REPLAY = 6, C_RESETX = 7, C_LOCKTMO = 8, C_SCANTMO = 9, C_LOCKLOSS = 10,
-                 C_RETRAIN = 11, C_FREEZE = 12, C_SCANLOSS = 13, C_LANETRAIN = 14;
+                 C_RETRAIN = 11, C_FREEZE = 12, C_SCANLOSS = 13, C_LANETRAIN = 14, C_REPAIR = 15,
+                 C_PAIRBIT = 16, C_PAIRRANGE = 17;
   int cid;
   function automatic int case_id(input string n);
     if (n == "normal")    return C_NORMAL;
@@ -458,6 +516,9 @@ module rx_tb;
     if (n == "freeze")    return C_FREEZE;
     if (n == "scanloss")  return C_SCANLOSS;
     if (n == "lanetrain") return C_LANETRAIN;
+    if (n == "repair")    return C_REPAIR;
+    if (n == "pairbit")   return (BPP == 2) ? C_PAIRBIT : -1;
+    if (n == "pairrange") return (BPP == 2) ? C_PAIRRANGE : -1;
     return -1;
   endfunction
 
@@ -497,11 +558,12 @@ module rx_tb;
       $finish(2);
     end
 
-    // lanes as the tables give them; divider start states and word offsets from the seed
-    for (int l = 0; l < LANES; l++) begin
-      pd_l[l] = pd_tab[l];  pass_l[l] = pass_tab[l];
-      centre_l[l] = cen_tab[l];  clkdly_l[l] = dly_tab[l];
-      for (int c = 0; c < 64; c++) dev_l[l][12*c +: 12] = dev_tab[64*l + c];
+    // lanes as the tables give them (the spare unit from rows 0 on); divider start states and word
+    // offsets from the seed
+    for (int l = 0; l < NB; l++) begin
+      pd_l[l] = pd_tab[l % LANES];  pass_l[l] = pass_tab[l % LANES];
+      centre_l[l] = cen_tab[l % LANES];  clkdly_l[l] = dly_tab[l % LANES];
+      for (int c = 0; c < 64; c++) dev_l[l][12*c +: 12] = dev_tab[64*(l % LANES) + c];
       k_l[l] = draw(4);  base_l[l] = 16 + draw(16);  mode_l[l] = 0;  noise_l[l] = 0;
     end
 
@@ -518,9 +580,18 @@ module rx_tb;
         pass_l[12] = 64'h01F8_01F8_01F8_01F8;
         centre_l[12] = 5;
       end
-      C_PINLOW, C_RETRAIN: pd_l[3] = {128{1'b1}};    // late at every code: too slow at code 0
-      C_PINHIGH: pd_l[9] = {128{1'b0}};       // never late: line faster than T/2 at code 127
+      // repair off: the range failure ends training
+      C_PINLOW, C_RETRAIN: begin
+        pd_l[3] = {128{1'b1}};                // late at every code: too slow at code 0
+        norep = 1;
+      end
+      C_PINHIGH: begin
+        pd_l[9] = {128{1'b0}};                // never late: line faster than T/2 at code 127
+        norep = 1;
+      end
+      C_PAIRRANGE: pd_l[8] = {128{1'b1}};     // path 4's phase detector (bit 8's stand-in)
       C_NOCODE: begin
+        // with repair: lane 11 taken out in the clear step, lane 6's failure the second
         pass_l[6] = 64'h0;                    // no PI code passes
         mode_l[11] = 1;                       // data stuck at 0 (second review, case 3)
       end
@@ -589,18 +660,18 @@ module rx_tb;
             // compared
             int slips_met, r;
             slips_met = 0;
-            for (int l = 0; l < LANES; l++) slips_met |= 1 << slips[l];
+            for (int l = 0; l < NB; l++) slips_met |= 1 << slips[l];
             r = 0;
             while ((slips_met != 16'hFFFF || r < 4) && r < 16) begin
               r++;
-              for (int l = 0; l < LANES; l++) base_l[l] = base_l[l] + 1;
+              for (int l = 0; l < NB; l++) base_l[l] = base_l[l] + 1;
               reg_write(A_CTRL, 16'h0010);
               wc = 0;
               while (wc < 400 && !(trained && wc > 3)) begin @(posedge clk125); #1; wc++; end
               check(trained && fail_code == FAIL_NONE, $sformatf("realign%0d", r),
                     $sformatf("aligned after %0d word clocks, failure code %0d", wc, fail_code));
               check_payload($sformatf("align%0d", r));
-              for (int l = 0; l < LANES; l++) slips_met |= 1 << slips[l];
+              for (int l = 0; l < NB; l++) slips_met |= 1 << slips[l];
             end
             check(slips_met == 16'hFFFF, "marker_offsets",
                   $sformatf("bit-slips met %04h after %0d realigns (all 16 wanted)", slips_met, r));
@@ -621,24 +692,25 @@ module rx_tb;
                             mon_invalid, "without rx_valid"));
             check_payload("lane_realign");
             // no DLL lost lock from the training start through the realigns
-            lane_bits(B_LOST, d);
-            check(d == 16'h0, "no_lock_loss", $sformatf("lock-loss flags %04h (want 0000)", d));
+            lane_bits(B_LOST, v);
+            check(v == '0, "no_lock_loss", $sformatf("lock-loss flags %05h (want 0)", v));
             // lane 3 stops sending the marker: a realign ends in the alignment time-out
             mode_l[3] = 3;
             reg_write(A_CTRL, 16'h0010);
             wc = 0;
             while (wc < 400 && fail_code == FAIL_NONE) begin @(posedge clk125); #1; wc++; end
             reg_read(A_STATUS, d);
-            check(fail_code == FAIL_ALIGN_TMO && d[11:8] == 4'd3, "align_timeout",
+            check(fail_code == FAIL_ALIGN_TMO && {d[15], d[11:8]} == 5'd3, "align_timeout",
                   $sformatf("failure code %0d lane %0d after %0d word clocks (want %0d lane 3)",
-                            fail_code, d[11:8], wc, FAIL_ALIGN_TMO));
+                            fail_code, {d[15], d[11:8]}, wc, FAIL_ALIGN_TMO));
           end else
-            for (int l = 0; l < LANES; l++) fig($sformatf("slip_lane%0d", l), slips[l]);
+            for (int l = 0; l < NB; l++) fig($sformatf("slip_lane%0d", l), slips[l]);
         end
       end
 
       C_PINLOW, C_PINHIGH, C_NOCODE: begin
         int want_code, want_lane;
+        logic [15:0] st;
         case (cid)
           C_PINLOW:  begin want_code = FAIL_RANGE_LO;  want_lane = 3;  end
           C_PINHIGH: begin want_code = FAIL_RANGE_HI;  want_lane = 9;  end
@@ -649,15 +721,20 @@ module rx_tb;
           lane_read(want_lane, R_CODES, d);
           check(d[6:0] == ((cid == C_PINLOW) ? 7'd0 : 7'd127), "rail_code",
                 $sformatf("lane %0d DAC code %0d", want_lane, d[6:0]));
-          lane_bits(B_LOCKED, d);
-          check(d[want_lane] == 1'b0, "no_lock_at_rail", $sformatf("lock bits %04h", d));
+          lane_bits(B_LOCKED, v);
+          check(v[want_lane] == 1'b0, "no_lock_at_rail", $sformatf("lock bits %05h", v));
         end
         if (cid == C_NOCODE) begin
+          // the stuck lane went first: out of service, the map and its code in REPAIR
+          reg_read(A_REPAIR, d);
+          lane_read(11, R_LSTAT, st);
+          check(d == {4'h0, FAIL_STUCK, 1'b1, 2'b00, 5'd11} && st[B_OUT] && st[B_STUCK], "stuck_out",
+                $sformatf("REPAIR %04h (want 098b: lane 11 out, code 9), lane 11 LSTAT %04h", d, st));
           // both lanes, and no other, end without a code: the lane with no passing code and the
           // stuck lane, whose all-zero words count as errors
-          dsk_fail_lanes(d);
-          check(d == 16'h0840, "no_code_lanes",
-                $sformatf("deskew failed on lanes %04h (want 6 and 11: 0840)", d));
+          dsk_fail_lanes(v);
+          check(v == NB'(1 << 6), "no_code_lanes",
+                $sformatf("deskew failed on lanes %05h (want lane 6 alone: 00040)", v));
         end
       end
 
@@ -675,8 +752,8 @@ module rx_tb;
           // the step ends at its time-out, not before: the other 15 lanes locked, lane 10 never did
           check(d >= tmo && d <= tmo + 8, "at_timeout",
                 $sformatf("failed at word clock %0d of training (lock time-out %0d)", d, tmo));
-          lane_bits(B_LOCKED, d);
-          check(d == 16'hFBFF, "lock_bits", $sformatf("lock bits %04h (want FBFF)", d));
+          lane_bits(B_LOCKED, v);
+          check(v == ~NB'(1 << 10), "lock_bits", $sformatf("lock bits %05h (all but lane 10 wanted)", v));
           // the fault's mechanism: lane 10's code still hunts (the DLL runs on in FAIL)
           lo = 127;  hi = 0;
           repeat (256) begin
@@ -695,8 +772,8 @@ module rx_tb;
           check(d >= lock_wc + tmo && d <= lock_wc + tmo + 8, "at_timeout",
                 $sformatf("failed at word clock %0d of training (locked at %0d, scan time-out %0d)",
                           d, lock_wc, tmo));
-          dsk_fail_lanes(d);
-          check(d == 16'h0, "no_deskew_verdict", $sformatf("deskew failed on lanes %04h (want 0000)", d));
+          dsk_fail_lanes(v);
+          check(v == '0, "no_deskew_verdict", $sformatf("deskew failed on lanes %05h (want 0)", v));
         end
       end
 
@@ -707,27 +784,27 @@ module rx_tb;
         fig("train_word_clocks", wc);
         check(trained && fail_code == FAIL_NONE, "trained",
               $sformatf("trained %0d, failure code %0d after %0d word clocks", trained, fail_code, wc));
-        lane_bits(B_LOST, d);
+        lane_bits(B_LOST, v);
         reg_read(A_STATUS, st);
-        check(d == 16'h0 && st[3] == 1'b0, "no_loss_in_training",
-              $sformatf("lock-loss flags %04h, status bit 3 %0d (want 0000, 0)", d, st[3]));
+        check(v == '0 && st[3] == 1'b0, "no_loss_in_training",
+              $sformatf("lock-loss flags %05h, status bit 3 %0d (want 0, 0)", v, st[3]));
 
         // 1. a noisy phase detector on every lane: offsets -2..+2 codes, twice the band that the
         // architecture's 1.5 ps rms clock jitter gives at about 4 ps a code; runs of one sign up to
         // 2 * 2 + 1 = 5 updates, against the 8 that declare a loss
         noise_wc = 4000;                     // 500 updates a lane, 8000 over the lanes
         @(negedge clk125);
-        for (int l = 0; l < LANES; l++) noise_l[l] = 2;
+        for (int l = 0; l < NB; l++) noise_l[l] = 2;
         count_runs = 1;
         repeat (noise_wc) @(posedge clk125);
         count_runs = 0;
-        for (int l = 0; l < LANES; l++) noise_l[l] = 0;
+        for (int l = 0; l < NB; l++) noise_l[l] = 0;
         fig("noise_longest_run", pd_run_max);
-        lane_bits(B_LOST, d);
-        lane_bits(B_LOCKED, lk);
-        check(d == 16'h0 && lk == 16'hFFFF && trained, "no_false_loss",
-              $sformatf("lock-loss flags %04h, lock bits %04h after %0d word clocks of noisy detectors",
-                        d, lk, noise_wc));
+        lane_bits(B_LOST, v);
+        lane_bits(B_LOCKED, vlk);
+        check(v == '0 && vlk == ALL && trained, "no_false_loss",
+              $sformatf("lock-loss flags %05h, lock bits %05h after %0d word clocks of noisy detectors",
+                        v, vlk, noise_wc));
         // the noise acted: runs longer than the +-1 dither's one, none as long as a loss
         check(pd_run_max >= 3 && pd_run_max <= 5, "noise_runs",
               $sformatf("longest run of one sign %0d updates (want 3..5: noise acted, band +-2)",
@@ -746,54 +823,54 @@ module rx_tb;
           if (t_lost < 0 && `LANE(4).u_dll.lost) t_lost = t_step;
         end
         fig("loss_detect_word_clocks", t_lost);
-        lane_bits(B_LOST, d);
+        lane_bits(B_LOST, v);
         reg_read(A_STATUS, st);
-        check(d == 16'h0010 && st[3] == 1'b1, "step_loss",
-              $sformatf("lock-loss flags %04h, status bit 3 %0d (want 0010, 1)", d, st[3]));
+        check(v == NB'(1 << 4) && st[3] == 1'b1, "step_loss",
+              $sformatf("lock-loss flags %05h, status bit 3 %0d (want 00010, 1)", v, st[3]));
         check(t_lost > 0 && t_lost <= 10 * 8, "detect_time",
               $sformatf("lane 4's loss flagged %0d word clocks after the step (want <= 80: %s)",
                         t_lost, "8 updates and the synchroniser"));
         lane_read(4, R_CODES, d);  c4 = d[6:0];
         lane_read(2, R_CODES, d);  c2 = d[6:0];
-        lane_bits(B_LOCKED, lk);
-        check(lk == 16'hFFFF && trained && fail_code == FAIL_NONE &&
+        lane_bits(B_LOCKED, vlk);
+        check(vlk == ALL && trained && fail_code == FAIL_NONE &&
               c4 >= int'(lock_tab[4]) + 11 && c4 <= int'(lock_tab[4]) + 13 &&
               c2 >= int'(lock_tab[2]) - 5 && c2 <= int'(lock_tab[2]) - 3, "step_tracked",
-              $sformatf("lock bits %04h, trained %0d, lane 4 code %0d (model %0d + 12), lane 2 %0d (%0d - 4)",
-                        lk, trained, c4, lock_tab[4], c2, lock_tab[2]));
+              $sformatf("lock bits %05h, trained %0d, lane 4 code %0d (model %0d + 12), lane 2 %0d (%0d - 4)",
+                        vlk, trained, c4, lock_tab[4], c2, lock_tab[2]));
 
         // 3. count clear clears the flags
         reg_write(A_CTRL, 16'h0008);
-        lane_bits(B_LOST, d);
+        lane_bits(B_LOST, v);
         reg_read(A_STATUS, st);
-        check(d == 16'h0 && st[3] == 1'b0, "clear",
-              $sformatf("after count clear: lock-loss flags %04h, status bit 3 %0d", d, st[3]));
+        check(v == '0 && st[3] == 1'b0, "clear",
+              $sformatf("after count clear: lock-loss flags %05h, status bit 3 %0d", v, st[3]));
 
         // 4. lane 9's line too fast even at code 127 (drift beyond the DAC's range): the code
         // pins at 127 and the loss is flagged, with no range failure in service; then back
         @(negedge clk125);
         pd_l[9] = '0;
         repeat (560) @(posedge clk125);     // 127 - 78 = 49 updates up, 392 word clocks
-        lane_bits(B_LOST, d);
+        lane_bits(B_LOST, v);
         lane_read(9, R_CODES, st);
-        lane_bits(B_LOCKED, lk);
-        check(d == 16'h0200 && st[6:0] == 7'd127 && lk == 16'hFDFF && trained &&
+        lane_bits(B_LOCKED, vlk);
+        check(v == NB'(1 << 9) && st[6:0] == 7'd127 && vlk == ~NB'(1 << 9) && trained &&
               fail_code == FAIL_NONE, "rail_loss",
-              $sformatf("lock-loss flags %04h, lane 9 code %0d, lock bits %04h, trained %0d, %s %0d",
-                        d, st[6:0], lk, trained, "failure code", fail_code));
+              $sformatf("lock-loss flags %05h, lane 9 code %0d, lock bits %05h, trained %0d, %s %0d",
+                        v, st[6:0], vlk, trained, "failure code", fail_code));
         pd_l[9] = pd_tab[9];
         repeat (560) @(posedge clk125);     // 49 down and 8 to lock again, 456 word clocks
         lane_read(9, R_CODES, st);
-        lane_bits(B_LOCKED, lk);
-        check(lk == 16'hFFFF && st[6:0] >= lock_tab[9] - 1 && st[6:0] <= lock_tab[9] + 1,
-              "rail_recovered", $sformatf("lock bits %04h, lane 9 code %0d (model %0d +-1)", lk, st[6:0],
+        lane_bits(B_LOCKED, vlk);
+        check(vlk == ALL && st[6:0] >= lock_tab[9] - 1 && st[6:0] <= lock_tab[9] + 1,
+              "rail_recovered", $sformatf("lock bits %05h, lane 9 code %0d (model %0d +-1)", vlk, st[6:0],
                                           lock_tab[9]));
       end
 
       C_RETRAIN: begin
         // 1. lane 3's DLL pinned at code 0: range failure, as in pinlow
         int t_scan, t_relock, bad_dac;
-        logic [LANES-1:0] unl;
+        logic [NB-1:0] unl;
         train_to_failure(FAIL_RANGE_LO, 3, wc);
 
         // 2. the line repaired: the retrain must not read the failed run's range flag
@@ -817,8 +894,9 @@ module rx_tb;
           if (t_relock < 0 && &unl && &dll_locked) t_relock = train_wc;
           if (|dsk_scanning) begin
             t_scan = train_wc;
-            for (int l = 0; l < LANES; l++)
-              if (dac_code[7*l +: 7] < lock_tab[l] - 1 || dac_code[7*l +: 7] > lock_tab[l] + 1)
+            for (int p = 0; p < NP; p++)
+              if (dac_code[7*p +: 7] < lock_tab[(p*BPP) % LANES] - 1 ||
+                  dac_code[7*p +: 7] > lock_tab[(p*BPP) % LANES] + 1)
                 bad_dac++;
           end
         end
@@ -865,9 +943,9 @@ module rx_tb;
         fig("failure_code", fail_code);
         fig("loss_fail_word_clocks", t_fail);
         check(!trained && fail_code == FAIL_LOCK_LOST && st[7:4] == FAIL_LOCK_LOST &&
-              st[11:8] == 4'd4, "failure_code",
+              {st[15], st[11:8]} == 5'd4, "failure_code",
               $sformatf("code %0d lane %0d %0d word clocks after the step (want %0d lane 4)",
-                        st[7:4], st[11:8], t_fail, FAIL_LOCK_LOST));
+                        st[7:4], {st[15], st[11:8]}, t_fail, FAIL_LOCK_LOST));
         check(t_fail > 0 && t_fail <= 10 * 8 + 8 && d[B_LOST], "loss_time",
               $sformatf("failed %0d word clocks after the step, lane 4's loss flag %0d (want <= 88, 1)",
                         t_fail, d[B_LOST]));
@@ -931,6 +1009,126 @@ module rx_tb;
         end
       end
 
+      C_REPAIR: begin
+        // each lane failed in turn, the kinds in order round: stuck, range at code 0, range at
+        // code 127, no passing code, errors at the trained code
+        int kind, want, t_break, nrep;
+        logic [15:0] rp, ls;
+        if (!$value$plusargs("nrep=%d", nrep)) nrep = NB;
+        for (int l = 0; l < nrep; l++) begin
+          kind = l % 5;
+          case (kind)
+            0:       begin mode_l[l] = 1;            want = FAIL_STUCK;    end
+            1:       begin pd_l[l] = {128{1'b1}};    want = FAIL_RANGE_LO; end
+            2:       begin pd_l[l] = {128{1'b0}};    want = FAIL_RANGE_HI; end
+            3:       begin pass_l[l] = 64'h0;        want = FAIL_NO_PASS;  end
+            default: want = FAIL_VERIFY;
+          endcase
+          t_break = -1;
+          train_start(-1);
+          while (!train_over()) begin
+            train_step();
+            // errors at the trained code: the lane's line changes once its scan is over (in the
+            // window search), so the code it chose fails its verification
+            if (kind == 4 && t_break < 0 && dsk_st[l] == 3'd2) begin
+              pass_l[l] = 64'h0;  t_break = train_wc;
+            end
+          end
+          reg_read(A_TTIME, d);
+          reg_read(A_REPAIR, rp);
+          lane_read(l, R_LSTAT, ls);
+          fig($sformatf("repair_lane%0d_word_clocks", l), d);
+          check(trained && fail_code == FAIL_NONE && rp == {4'h0, 4'(want), 1'b1, 2'b00, 5'(l)} &&
+                ls[B_OUT] && !ls[B_VALID] && (kind != 4 || t_break > 0) && d <= 4096,
+                $sformatf("lane%0d_repaired", l),
+                $sformatf("trained %0d, failure code %0d after %0d word clocks; REPAIR %04h %s %0d %s %0d; LSTAT %04h",
+                          trained, fail_code, d, rp, "(want lane", l, "code", want, ls));
+          exp_out = l;
+          if (trained) check_payload($sformatf("lane%0d_out", l));
+          exp_out = -1;
+          // the lane mended for the next training
+          mode_l[l] = 0;  pd_l[l] = pd_tab[l % LANES];  pass_l[l] = pass_tab[l % LANES];
+        end
+        // two lanes fail at one clock (both DLLs pinned at code 0): the lower is taken out, the
+        // other's failure is the second and ends training in its code
+        pd_l[2] = {128{1'b1}};  pd_l[12] = {128{1'b1}};
+        train_to_failure(FAIL_RANGE_LO, 12, wc);
+        reg_read(A_REPAIR, rp);
+        check(rp == {4'h0, FAIL_RANGE_LO, 1'b1, 2'b00, 5'd2}, "second_failure_map",
+              $sformatf("REPAIR %04h (want 0182: lane 2 out, code 1)", rp));
+      end
+
+      C_PAIRBIT: begin
+        // training; then bit 6 alone and bit 7 alone (clock path 3) retrained, each with its pass
+        // map turned by 8 codes, while the other fifteen positions carry traffic; path 3's DLL
+        // must keep running and locked, its code within +-2 of where it was
+        int b, dac0, dac_off, unlocked, stops, seen_low;
+        train(wc);
+        check(trained && fail_code == FAIL_NONE, "trained",
+              $sformatf("trained %0d, failure code %0d after %0d word clocks", trained, fail_code, wc));
+        check_codes("");
+        if (trained) check_payload("before");
+        for (int j = 0; j < 2; j++) begin
+          b = 6 + j;
+          pass_l[b] = (pass_l[b] << 8) | (pass_l[b] >> 56);
+          centre_l[b] = (centre_l[b] + 8) % 32;
+          mon_skip = b;  mon_words = 0;  mon_bad = 0;  mon_invalid = 0;  mon_clocks = 0;
+          dac0 = dac_code[7*3 +: 7];  dac_off = 0;  unlocked = 0;  stops = 0;  seen_low = 0;
+          @(negedge clk125);
+          mon_on = 1;
+          train_start(b);
+          while (!train_over()) begin
+            train_step();
+            if (dac_code[7*3 +: 7] > dac0 + 2 || dac_code[7*3 +: 7] + 2 < dac0) dac_off++;
+            if (!`LANE(6).u_dll.locked) unlocked++;
+            if (!`LANE(6).dll_run) stops++;
+            if (rx_valid[b] !== 1'b1) seen_low++;
+          end
+          @(negedge clk125);
+          mon_on = 0;
+          reg_read(A_TTIME, d);
+          fig($sformatf("bit%0d_train_word_clocks", b), d);
+          check(trained && fail_code == FAIL_NONE && seen_low > 0, $sformatf("bit%0d_trained", b),
+                $sformatf("trained %0d, failure code %0d after %0d word clocks, bit out of service %0d",
+                          trained, fail_code, train_wc, seen_low));
+          check(unlocked == 0 && stops == 0 && dac_off == 0, $sformatf("bit%0d_dll_held", b),
+                $sformatf("path 3's DLL: %0d word clocks unlocked, %0d stopped, %0d off %0d by more than 2",
+                          unlocked, stops, dac_off, dac0));
+          check(mon_clocks > train_wc && mon_words == (LANES - 1) * mon_clocks && mon_bad == 0 &&
+                mon_invalid == 0, $sformatf("bit%0d_traffic_held", b),
+                $sformatf("%0d words of the other 15 positions over %0d word clocks, %0d wrong, %0d %s",
+                          mon_words, mon_clocks, mon_bad, mon_invalid, "without rx_valid"));
+          check_codes($sformatf("after_bit%0d_", b));
+          check_payload($sformatf("after_bit%0d", b));
+        end
+        mon_skip = -1;
+      end
+
+      C_PAIRRANGE: begin
+        // path 4's DLL pinned at code 0: repair off, both bits answer and training ends in code 1 on
+        // bit 8; with repair the pair is taken out and the spare pair carries positions 8..15
+        logic [15:0] rp, l8, l9;
+        norep = 1;
+        train_to_failure(FAIL_RANGE_LO, 8, wc);
+        lane_read(8, R_LSTAT, l8);
+        lane_read(9, R_LSTAT, l9);
+        check(l8[B_FAIL_LO] && l9[B_FAIL_LO] && !l8[B_LOCKED] && !l9[B_LOCKED], "both_bits",
+              $sformatf("LSTAT bit 8 %04h, bit 9 %04h (range failure at code 0 on both)", l8, l9));
+        norep = 0;
+        train(wc);
+        reg_read(A_REPAIR, rp);
+        lane_read(8, R_LSTAT, l8);
+        lane_read(9, R_LSTAT, l9);
+        check(trained && fail_code == FAIL_NONE && rp == {4'h0, FAIL_RANGE_LO, 1'b1, 2'b00, 5'd8} &&
+              l8[B_OUT] && l9[B_OUT], "pair_repaired",
+              $sformatf("trained %0d, failure code %0d after %0d word clocks; REPAIR %04h %s; LSTAT %04h %04h",
+                        trained, fail_code, wc, rp, "(want 0188: bit 8 out, code 1)", l8, l9));
+        exp_out = 8;
+        check_codes("repaired_");
+        if (trained) check_payload("pair_out");
+        exp_out = -1;
+      end
+
       default: ;
     endcase
 
@@ -944,7 +1142,7 @@ module rx_tb;
   // every output bit of rx_top, at every word clock from the second after reset to 384 after its
   // release, while the bench reads every register address: a bit counts once if it is ever X or Z
   initial begin
-    logic [LANES*7 + LANES*6 + LANES*16 + LANES + 1 + 4 + 16 - 1:0] outs, ever;
+    logic [NP*7 + NB*6 + LANES*16 + LANES + 1 + 4 + 16 - 1:0] outs, ever;
     string c;
     if (!$value$plusargs("case=%s", c)) c = "normal";
     if (c == "resetx") begin

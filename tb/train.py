@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
 """Train 16 lanes on the model's tables with the real logic (rx_top in Icarus).
 
-    python3 tb/train.py --tables DIR/drawN [--out DIR]
+    python3 tb/train.py --tables DIR/drawN [--out DIR] [--pair]
+
+rx_top carries its spare (the stand-in reads the table's first rows again) and trains it with the
+others. --pair: rx_top's pair setting (BITS_PER_PATH = 2, 16 bits on 8 clock paths and the spare
+pair) on the pair's tables (python3 -m model --pair); dac_code_lane<N> is then bit N's clock path's
+code, and pi_code_lane1 is path 0's second bit.
 
 Prints `name = number` lines: train_word_clocks, lock_word_clocks, failure_code, lane 0's dac_code
 and pi_code, every lane's dac_code_lane<N>, pi_code_lane<N> and trained_window_lane<N> (the pass
@@ -41,12 +46,13 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--tables", required=True)
     ap.add_argument("--out", default=str(ROOT / "build/train"))
+    ap.add_argument("--pair", action="store_true", help="the pair setting (two bits a clock path)")
     a = ap.parse_args()
     out = Path(a.out).resolve()
     tables = Path(a.tables).resolve()
     try:
         run_tb.check_tables(tables)
-        vvp = run_tb.build(out)
+        vvp = run_tb.build(out, bpp=2 if a.pair else 1)
         trace = out / "train_trace.csv"
         checks, figs = run_tb.run_case(vvp, out, "train", tables,
                                        [f"+trace={trace}", f"+maxwc={RUN_WORD_CLOCKS}"])
@@ -86,9 +92,9 @@ def main():
     if done:
         print(f"dac_code = {figs['dac_code_lane0']}")
         print(f"pi_code = {figs['pi_code_lane0']}")
-        for n in range(16):
+        for n in range(LANES):
             print(f"dac_code_lane{n} = {figs[f'dac_code_lane{n}']}")
-        for n in range(16):
+        for n in range(LANES):
             print(f"pi_code_lane{n} = {figs[f'pi_code_lane{n}']}")
         for n in range(LANES):
             print(f"trained_window_lane{n} = {figs[f'win_len_lane{n}']}")

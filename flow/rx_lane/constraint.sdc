@@ -4,13 +4,13 @@ source $::env(RX_FLOW)/constraint.sdc
 rx_clocks {clk250 clk250q clk125} $clk_jitter_ns [expr {$wdiv_skew_ns + $top_skew_ns}]
 
 # ---- Drivers and loads (before the port delays: at_mean_arrival times the tree with them) ----
-# Data inputs come from rx_ctrl's flops over rx_top's repeated wires, or from the analog lane's
-# CMOS outputs: a buf_2's drive.
-set data_inputs [get_ports {q[*] clk250_lane late reset lane_id[*] step[*] tsel[*] freeze manual
-                            cnt_clr man_dac[*] man_pi[*] rd_lane[*] rd_addr[*]}]
+# Data inputs come from rx_ctrl's flops over rx_top's repeated wires, from the partner lane's flops
+# (pair setting), or from the analog lane's CMOS outputs: a buf_2's drive.
+set data_inputs [get_ports {q[*] clk250_lane late reset lane_id[*] pair step[*] tsel[*] freeze manual
+                            cnt_clr man_dac[*] man_pi[*] rd_lane[*] rd_addr[*] p_valid p_dll[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 set_load $code_load_pf [get_ports {dac_code[*] pi_code[*]}]
-set_load $core_load_pf [get_ports {rx_word[*] rx_valid sts[*] rd_data[*]}]
+set_load $core_load_pf [get_ports {rx_word[*] rx_valid sts[*] rd_data[*] dll_st[*]}]
 
 # ---- Lane data (flow/constraint.sdc, "The lane's own pins") ----
 # Each corner is timed alone with RX_CORNER set. The flow repairs both corners in one session,
@@ -51,8 +51,8 @@ set_false_path -hold -from [get_ports late]
 set_input_delay 0 -clock clk125 [get_ports reset]
 set_max_delay [expr {$reset_ns - $reset_wire_ns}] -ignore_clock_latency -from [get_ports reset]
 set_false_path -hold -from [get_ports reset]
-# lane_id is tied to the lane's index at rx_top and never changes: no path from it is timed.
-set_false_path -from [get_ports {lane_id[*]}]
+# lane_id and pair are tied at rx_top and never change: no path from them is timed.
+set_false_path -from [get_ports {lane_id[*] pair}]
 
 # ---- The bus from and to rx_ctrl, and the outputs, on clk125 ----
 set word_clock [at_mean_arrival clk125]
@@ -60,9 +60,14 @@ set ctrl_inputs [get_ports {step[*] tsel[*] freeze manual cnt_clr man_dac[*] man
                             rd_lane[*] rd_addr[*]}]
 set_input_delay {*}$word_clock -max [expr {$ctrl_out_ns + $bus_wire_ns + $top_skew_ns}] $ctrl_inputs
 set_input_delay {*}$word_clock -min [expr {$bus_out_min_ns - $top_skew_ns}] $ctrl_inputs
-set status_outputs [get_ports {sts[*] rd_data[*]}]
+set status_outputs [get_ports {sts[*] rd_data[*] dll_st[*]}]
 set_output_delay {*}$word_clock -max [expr {8.0 - $lane_out_ns + $top_skew_ns}] $status_outputs
 set_output_delay {*}$word_clock -min [expr {-$top_skew_ns}] $status_outputs
+# The partner lane's flags (pair setting: its rx_valid and DLL flags), from its flops as the status
+# outputs leave them, over rx_top's wire between neighbours.
+set partner_inputs [get_ports {p_valid p_dll[*]}]
+set_input_delay {*}$word_clock -max [expr {$lane_out_ns + $bus_wire_ns + $top_skew_ns}] $partner_inputs
+set_input_delay {*}$word_clock -min [expr {$bus_out_min_ns - $top_skew_ns}] $partner_inputs
 # codes to the analog lane beside the block: any change after the edge is a legal start of the
 # next quiet window, so no minimum
 set_output_delay {*}$word_clock -max $code_out_ns [get_ports {dac_code[*] pi_code[*]}]

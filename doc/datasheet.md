@@ -105,13 +105,21 @@ clock at the pad, through the lane's clock receiver and a `cml2cmos`, clk250 com
 pad clock at tt (a design run of the `latency` bench, `signoff sim signoff/lane.toml latency --corner
 tt`).
 
-### 2.3 The logic (`rx_top`, `LANES` = 16)
+### 2.3 The logic (`rx_top`, `LANES` = 16, `BITS_PER_PATH` = 1, `SPARE` = 1)
 
-Synthesisable SystemVerilog for the sky130hd standard cells (1.8 V CMOS). `rx_top` is sixteen
-`rx_lane` blocks, one `rx_ctrl` and the OR of the lanes' read data. Each `rx_lane` is hardened once
-and placed beside its lane's analog side. `rx_ctrl` holds the training sequencer and the register
-block, and reads the lanes' own registers over a narrow read bus. Per-lane buses are packed with
-lane 0 lowest.
+Synthesisable SystemVerilog for the sky130hd standard cells (1.8 V CMOS). `rx_top` carries `LANES`
+data bits on NB = `LANES` + `SPARE`·`BITS_PER_PATH` `rx_lane` blocks (17 by default: 16 and the
+spare, the last), one `rx_ctrl`, the repair mux and the OR of the lanes' read data. Each `rx_lane`
+is hardened once and placed beside its lane's analog side. `rx_ctrl` holds the training sequencer
+and the register block, and reads the lanes' own registers over a narrow read bus. Per-lane buses
+are packed with lane 0 lowest and stay per physical lane; the words leave by output position
+through the repair mux (section 5, Repair).
+
+Pair setting (`BITS_PER_PATH` = 2): two data bits on one clock path, 18 bit-lanes on NP = 9 clock
+paths (16 and the spare pair). Path p carries bit-lanes 2p and 2p+1, each with its own PI code,
+deskew and alignment; the path's DLL is bit-lane 2p's `dll_ctrl` (`late[p]` in, `dac_code[p]` out),
+and bit-lane 2p+1 takes its lock and failure flags. The clock path is the unit of lock, retrain and
+repair.
 
 | Port | Dir | Width | Clock | Meaning; from / to |
 |---|---|---|---|---|
@@ -119,21 +127,24 @@ lane 0 lowest.
 | `clk250q` | in | 1 | — | `clk250` 1 ns (90°) later; from `clk_wdiv` |
 | `clk125` | in | 1 | — | word clock (forwarded clock / 8), rising with `clk250`; from `clk_wdiv` |
 | `reset` | in | 1 | async | active high; each block releases it through two flops a clock domain |
-| `q` | in | 8·LANES | lane's own | lane l's group at `[8l +: 8]`, q0 first in time; from the lanes |
-| `clk250_lane` | in | LANES | — | each lane's group clock (clk4), sampled as data on `clk250q` |
-| `late` | in | LANES | async | each lane's phase detector; two-flop synchroniser on `clk125` |
-| `dac_code` | out | 7·LANES | clk125 | bias DAC code a lane (MANUAL's code in manual mode); to `b0..b6` |
-| `pi_code` | out | 6·LANES | clk125 | PI code a lane; to `s0..s5` |
-| `rx_word` | out | 16·LANES | clk125 | word register a lane, bit 0 first in time |
-| `rx_valid` | out | LANES | clk125 | lane l's words are payload: the lane is in service, or manual mode |
-| `trained` | out | 1 | clk125 | training done, every lane in service |
+| `q` | in | 8·NB | lane's own | bit-lane l's group at `[8l +: 8]`, q0 first in time; from the lanes |
+| `clk250_lane` | in | NB | — | each bit-lane's group clock (clk4), sampled as data on `clk250q` |
+| `late` | in | NP | async | each clock path's phase detector; two-flop synchroniser on `clk125` |
+| `dac_code` | out | 7·NP | clk125 | bias DAC code a clock path (MANUAL's code in manual mode); to `b0..b6` |
+| `pi_code` | out | 6·NB | clk125 | PI code a bit-lane; to `s0..s5` |
+| `rx_word` | out | 16·LANES | clk125 | data bit i's words at `[16i +: 16]`, bit 0 first in time: bit-lane i's word register, or that of the lane mapped into its place |
+| `rx_valid` | out | LANES | clk125 | data bit i's words are payload: its lane is in service, or manual mode |
+| `trained` | out | 1 | clk125 | training done, every lane in service but a unit taken out |
 | `fail_code` | out | 4 | clk125 | failure code of the last training (section 5) |
 | `reg_addr`, `reg_we`, `reg_wdata`, `reg_rdata` | in, in, in, out | 8, 1, 16, 16 | clk125 | register port (section 4) |
 
-Inside `rx_top`, `rx_ctrl` has 143 pins and `rx_lane` 98. `rx_ctrl` sends every lane the training
-step and the lanes it is for (`step`, `tsel`), the freeze, manual and count-clear controls, the
-manual codes, and the read bus's lane and address. Each lane answers on three status bits (`sts`)
-and returns its read data registered. Every lane output that `rx_ctrl` reads comes from a flop.
+Inside `rx_top`, `rx_ctrl` has 148 pins at 17 lanes (143 at 16 without the spare) and `rx_lane`
+111. `rx_ctrl` sends every lane the training step and the lanes it is for (`step`, `tsel`), the
+freeze, manual and count-clear controls, the manual codes, and the read bus's lane and address.
+Each lane answers on three status bits (`sts`) and returns its read data registered. Every lane
+output that `rx_ctrl` reads comes from a flop. The repair map leaves `rx_ctrl` on `step` and `tsel`
+(STEP_OUT), so it adds no per-lane bus; in the pair setting neighbouring lanes exchange their
+`rx_valid` and the path DLL's four flags (`p_valid`, `p_dll`, `dll_st`).
 
 ### 2.4 Hardened blocks
 
@@ -229,12 +240,15 @@ bit resets to 0.
 | | | | 3 count clear | write 1: one-clock pulse that clears every lane's WORDS, ERRS and lost-lock flag; reads 0 |
 | | | | 4 realign | write 1: one-clock pulse that runs the alignment step again from DONE; reads 0 |
 | | | | 5 one lane | with start or realign, act on lane LANE alone |
-| | | | 11:8 LANE | the lane for bit 5 |
+| | | | 6 no repair | a training's first failure ends it (no unit is taken out) |
+| | | | 12:8 LANE | the lane for bit 5 |
 | 0x01 | MANUAL | rw | 6:0 DAC code, 13:8 PI code | every lane's codes while CTRL.manual; the PI code walks there one code a word clock |
-| 0x02 | STATUS | r | 0 every DLL locked, 1 trained, 2 busy, 3 a lane lost lock, 7:4 failure code, 11:8 failing lane, 14:12 training step | the failing lane is the lowest that failed |
+| 0x02 | STATUS | r | 0 every DLL locked, 1 trained, 2 busy, 3 a lane lost lock, 7:4 failure code, 11:8 failing lane bits 3:0, 14:12 training step, 15 failing lane bit 4 | the failing lane is the lowest that failed |
 | 0x03 | TTIME | r | 15:0 | word clocks of the last training, start to DONE or FAIL (saturates) |
-| 0x80 + 8l | LSTAT_l | r | 0 locked, 1 lost lock, 2 in service, 3 range failure at code 0, 4 range failure at code 127, 5 no passing code, 6 errors at the trained code, 7 trained code verified, 8 aligned | lane l's state; bit 1 is sticky until the next start or count clear |
-| 0x80 + 8l + 1 | CODES_l | r | 6:0 DAC code, 13:8 PI code | lane l's codes now |
+| 0x04 | REPAIR | r | 4:0 lane, 7 a unit out, 11:8 its failure code | the unit taken out of service (its first bit-lane) and why (1, 2 DLL range, 4 no passing code, 6 errors at the trained code, 9 stuck); cleared by a start of every lane |
+| 0x05 | LPAGE | rw | 0 lane page | the lane window at 0x80 shows lanes 16 + l |
+| 0x80 + 8l | LSTAT_l | r | 0 locked, 1 lost lock, 2 in service, 3 range failure at code 0, 4 range failure at code 127, 5 no passing code, 6 errors at the trained code, 7 trained code verified, 8 aligned, 9 stuck, 10 out of service | lane l's state; bit 1 is sticky until the next start or count clear; bits 0, 1, 3, 4 are the clock path's DLL in the pair setting |
+| 0x80 + 8l + 1 | CODES_l | r | 6:0 DAC code, 13:8 PI code | lane l's codes now (the path's DAC code in its first bit's CODES in the pair setting) |
 | 0x80 + 8l + 2 | ERRS_l | r | 15:0 | lane l's payload words in error since count clear or its start (saturates) |
 | 0x80 + 8l + 3 | WORDS_l | r | 15:0 | lane l's payload words judged since count clear or its start (saturates) |
 | 0x80 + 8l + 4 | ALIGN_l | r | 3:0 bit-slip, 4 capture on `clk250`'s falling edge | lane l's alignment |
@@ -243,17 +257,19 @@ bit resets to 0.
 
 ## 5. Training sequence
 
-A write of CTRL.start trains every lane, and a write with CTRL bit 5 set and a lane in bits 11:8
+A write of CTRL.start trains every lane, and a write with CTRL bit 5 set and a lane in bits 12:8
 trains that lane alone while the others carry traffic. `rx_ctrl` broadcasts each step with the lanes
 it is for, and moves on only when every named lane answers that it is done. A lane's answer reaches
-`rx_ctrl` three word clocks after the step it answers, so `rx_ctrl` reads an answer only once the
-step and lane selection of three clocks back are the ones in force. Any failure answer or time-out
-stops the sequence in FAIL with a failure code and the lowest failing lane in STATUS. TTIME counts
-the word clocks from start to DONE or FAIL.
+`rx_ctrl` three word clocks after the step it answers and one more register sorts the answers by
+kind (any lane, lowest lane), so `rx_ctrl` reads an answer only once the step and lane selection of
+the four clocks back are the ones in force. In a training of every lane the first repairable failure
+takes its unit out (Repair, below); any other failure answer, a second failure, or a time-out stops
+the sequence in FAIL with a failure code and the lowest failing lane in STATUS. Failures seen at one
+clock are taken in order of failure code. TTIME counts the word clocks from start to DONE or FAIL.
 
 | Step | What a named lane does | Answers done when | Failure answers |
 |---|---|---|---|
-| CLEAR | stops its DLL, idles deskew, clears its flags and counts, leaves service (`rx_valid` = 0) | its DLL has stopped and every flag is down | — |
+| CLEAR | stops its DLL, idles deskew, clears its flags and counts, leaves service (`rx_valid` = 0) | its DLL has stopped, every flag is down and its words have changed | stuck: its words held one value for 32 word clocks |
 | LOCK | `dll_ctrl` walks up from code 0 and locks | locked | range failure at code 0 or at code 127 |
 | SCAN | `deskew` scans PI codes 0..63, takes the window's centre and verifies it | the trained code is verified | no passing code; errors at the trained code; lost lock |
 | ALIGN | `retime_2to1` finds the word marker and sets the bit-slip | marker found twice at one offset | lost lock |
@@ -314,14 +330,35 @@ is loaded again after every PI code move.
 | 6 | FAIL_VERIFY | errors at a lane's trained PI code |
 | 7 | FAIL_ALIGN_TMO | word marker not found twice at one offset in time |
 | 8 | FAIL_LOCK_LOST | a named lane's DLL lost lock after the lock step |
+| 9 | FAIL_STUCK | a lane's words held one value through 32 word clocks of the clear step |
 
-Range, no-pass, verify and lost-lock failures end the sequence at once, without waiting for a
-time-out. The logic bench drives every failure code and sequence rule:
+Range, no-pass, verify, stuck and lost-lock failures act at once, without waiting for a time-out.
+
+**Repair.** In a training of every lane (repair not turned off by CTRL bit 6) the first unit to fail
+by a DLL range failure, a stuck lane, no passing code or errors at its trained code is taken out of
+service: for one word clock `rx_ctrl` broadcasts STEP_OUT naming the unit's first bit-lane, the unit
+stops (DLL, deskew, service) and the repair mux maps the spare in, and the step goes on with the
+other lanes, which are neither restarted nor retrained. The mux sits behind the lanes' word registers
+as one 2:1 level: output position i takes bit-lane i, or bit-lane i + `BITS_PER_PATH` when its bit in
+a thermometer mask is set, the mask decoded in a register from STEP_OUT (bits of the unit's first
+lane and up). REPAIR shows the unit and its failure code, the unit's LSTAT bit 10 that it is out. A
+second failure in the same training ends it in FAIL with its own code; a start of every lane clears
+the map and retrains every lane, the one taken out included. In the pair setting the unit is the
+clock path: a DLL range failure answers on both bits, and the spare pair takes the pair's place.
+
+**The pair setting's retrain.** A step naming one bit moves its clock path's DLL too, unless the
+path's other bit is in service: then the DLL keeps running and locked (at code 0 the taps would move
+110-267 ps under the partner's traffic), and the bit retrains its own PI code and alignment.
+
+The logic bench drives every failure code and sequence rule:
 
 | Case | What it drives | Ends in |
 |---|---|---|
-| `pinlow`, `pinhigh` | a DLL pinned at code 0, at code 127 | code 1, code 2, the lane's code at its rail |
-| `nocode` | a lane with no passing code and a lane stuck at 0 | code 4, both lanes' LSTAT bit 5 |
+| `pinlow`, `pinhigh` | a DLL pinned at code 0, at code 127, repair off | code 1, code 2, the lane's code at its rail |
+| `repair` | each of the 17 lanes failed in turn, every repairable kind (codes 1, 2, 4, 6, 9) at least three times; then two lanes failing at one clock | trained with the spare mapped in, REPAIR as due, every position's words compared through the map; then code 1 on the second lane |
+| `pairbit` | pair setting: bit 6 and then bit 7 retrained alone | trained; path 3's DLL never stopped or unlocked, its code within ±2; the other fifteen positions' words compared across it |
+| `pairrange` | pair setting: path 4's DLL pinned at code 0 | repair off: code 1 on bit 8, both bits' LSTAT bit 3; repair: the spare pair mapped in, words compared |
+| `nocode` | a lane stuck at 0, then a lane with no passing code | the stuck lane taken out (REPAIR: code 9), then code 4 as the second failure |
 | `locktmo` | a lane whose DAC and line settle five times slower, so that its code hunts | code 3 at the lock time-out |
 | `scantmo` | a lane whose checker never gives a verdict | code 5 |
 | `normal` | a lane whose far end sends no marker, after training and 16 realigns | code 7 |

@@ -492,6 +492,20 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   Cause: the service step's time-out counted from the start of alignment. Fix (commit 8df24b2): it
   counts from its own start.
 
+- **Repair rebuilt (branch `repair2`): a lane taken out came straight back** (case `nocode`: code 9 on
+  lane 11 after 42 word clocks, where lane 11 was to be taken out and code 4 on lane 6 was due).
+  Cause: the lane left "out of service" at any clear step naming it, and the training's own clear
+  step resumed on the clock after STEP_OUT. Fix: only the first clock of a clear step brings a lane
+  back; the repair mux clears its mask the same way.
+- **The unit taken out was read again as a second failure.** Cause: train_seq read an answer when the
+  step and selection of four clocks back equalled the present ones, and a one-clock STEP_OUT between
+  two clocks of one step passed unseen, so the answers of the clocks before the map was in force
+  counted. Fix: the step and selection must be unchanged over all four clocks back.
+- **A lane mended after a stuck run was taken out again** (case `repair`: lane 1's range failure read
+  as a second failure, REPAIR 0980: lane 0, code 9, from the run before). Cause: the lane's stuck flag
+  is cleared at the first clock of its clear step, and that clock already answered with the last
+  run's flag. Fix: a stuck lane answers from the clear step's second clock on.
+
 ## Logic flow (flow/, benches/flow.py)
 
 - **The retime's quarter period collapsed in the routed block.** Cause: the flow builds one tree a
