@@ -149,7 +149,7 @@ flow-plot:
 	$(KLAYOUT_PYTHON) flow/plot_routed.py build/flow/work/results/sky130hd/rx_lane/base/6_final.gds \
 	  doc/plots/rx_lane_routed.png --run "make flow, build/flow"
 
-# rx_top, sixteen hardened lanes and rx_ctrl's logic, through the stock flow's hierarchical mode
+# rx_top, seventeen hardened lanes (16 and the spare) and rx_ctrl's logic, through the stock flow's hierarchical mode
 # (flow/config.mk), then timed flat with the lanes' netlists at each corner (flow/extract.tcl,
 # flow/sta_corner.tcl). Recorded, not in CI. The run goes to build/flow-top/, the figures to
 # build/flow-top/flow-top.txt.

@@ -1,6 +1,7 @@
 # rx_top through the stock OpenROAD flow's hierarchical mode on sky130hd (make flow-top): rx_lane is
-# hardened once (flow/rx_lane/config.mk, BLOCKS) and placed sixteen times by its abstract; rx_ctrl's
-# logic, the read bus's OR and the three common clock trees are placed and routed at the top.
+# hardened once (flow/rx_lane/config.mk, BLOCKS) and placed seventeen times by its abstract (16 and
+# the spare); rx_ctrl's logic, the repair mux, the read bus's OR and the three common clock trees
+# are placed and routed at the top.
 # Run with RX_TOP=rx_top on the command line (the lane's results go under the top's name).
 export DESIGN_NAME     = rx_top
 export DESIGN_NICKNAME = rx_top
@@ -9,10 +10,11 @@ export SDC_FILE = $(RX_FLOW)/rx_top.sdc
 export BLOCKS   = rx_lane
 export VERILOG_TOP_PARAMS = LANES 16
 
-# Two rows of eight lanes (230 um square, 20 um apart) facing a 150 um channel (flow/top_macros.tcl),
-# 40 um from the die's edge for the wires from the ports to each lane's outer edge.
-export DIE_AREA     = 0 0 2060 690
-export CORE_AREA    = 40 40 2020 650
+# Two rows of lanes, nine and eight (230 um square, 20 um apart), facing a 150 um channel
+# (flow/top_macros.tcl), 40 um from the die's edge for the wires from the ports to each lane's outer
+# edge.
+export DIE_AREA     = 0 0 2310 690
+export CORE_AREA    = 40 40 2270 650
 export MACRO_PLACEMENT_TCL = $(RX_FLOW)/top_macros.tcl
 export IO_CONSTRAINTS      = $(RX_FLOW)/top_io.tcl
 export MACRO_PLACE_HALO    = 4 4

@@ -21,7 +21,7 @@ if {$flat} {
         if {[get_property $inst ref_name] eq "rx_lane"} { lappend lanes [get_full_name $inst] }
     }
     set lanes [lsort -dictionary $lanes]
-    if {[llength $lanes] != 16} { error "sta_corner: [llength $lanes] rx_lane instances, not 16" }
+    if {[llength $lanes] != 17} { error "sta_corner: [llength $lanes] rx_lane instances, not 17" }
     lassign $::env(RX_SPEFS) top_spef lane_spef
     proc rx_parasitics {} {
         upvar #0 top_spef top_spef lane_spef lane_spef lanes lanes
@@ -223,7 +223,7 @@ if {$flat} {
     puts $f "skew_q_min [format %.4f [sta::time_sta_ui [tcl::mathfunc::min {*}$skews]]]"
     close $f
     # Size: the netlists' standard cells (fill, decap and tap cells left out), rx_top's own and the
-    # sixteen lanes'.
+    # lanes'.
     set top_cells 0
     set lane_cells 0
     foreach inst [get_cells -hierarchical *] {

@@ -1,8 +1,8 @@
 # rx_top's lane grid, shared by its floorplan (flow/top_macros.tcl) and its ports (flow/top_io.tcl):
-# sixteen lanes in two rows of eight spread over the core as the floorplan snapped it, lane 0 at the
-# left of the bottom row. Returns a dict of um: width, height (a lane), x0 y0 x1 y1 (the core) and
-# pitch (lane to lane in a row).
-proc rx_lane_grid {block master} {
+# the lanes in two rows of `cols` (seventeen: nine below, eight above) spread over the core as the
+# floorplan snapped it, lane 0 at the left of the bottom row. Returns a dict of um: width, height (a
+# lane), x0 y0 x1 y1 (the core) and pitch (lane to lane in a row).
+proc rx_lane_grid {block master cols} {
     set dbu [$block getDbUnitsPerMicron]
     set core [$block getCoreArea]
     set grid [dict create \
@@ -11,6 +11,6 @@ proc rx_lane_grid {block master} {
         x0 [expr {double([$core xMin]) / $dbu}] y0 [expr {double([$core yMin]) / $dbu}] \
         x1 [expr {double([$core xMax]) / $dbu}] y1 [expr {double([$core yMax]) / $dbu}]]
     dict with grid {}
-    dict set grid pitch [expr {($x1 - $x0 - $width) / 7}]
+    dict set grid pitch [expr {($x1 - $x0 - $width) / ($cols - 1)}]
     return $grid
 }

@@ -1,5 +1,5 @@
-# rx_top's floorplan (stock flow, MACRO_PLACEMENT_TCL): the sixteen lanes in two rows of eight facing
-# a channel, lanes 0..7 below it and 8..15 above it mirrored, so that every lane's analog side
+# rx_top's floorplan (stock flow, MACRO_PLACEMENT_TCL): the seventeen lanes (16 and the spare) in two
+# rows facing a channel, lanes 0..8 below it and 9..16 above it mirrored, so that every lane's analog side
 # (q, clk250_lane, late and the codes, its bottom edge: flow/rx_lane/io.tcl) lies on the die's edge
 # and its clocks, reset and bus face the channel, where rx_ctrl, the read bus's OR and the three
 # trees are placed.
@@ -13,15 +13,17 @@ foreach inst [$block getInsts] {
     }
     dict set lanes $l $inst
 }
-if {[dict size $lanes] != 16} { error "top_macros: [dict size $lanes] lanes, not 16" }
+set n [dict size $lanes]
+if {$n != 17} { error "top_macros: $n lanes, not 17" }
+set cols [expr {($n + 1) / 2}]
 
 source $::env(RX_FLOW)/top_grid.tcl
-set grid [rx_lane_grid $block [[dict get $lanes 0] getMaster]]
+set grid [rx_lane_grid $block [[dict get $lanes 0] getMaster] $cols]
 dict with grid {}
 # each lane on the placement grid (site 0.46 x 2.72 um)
-for {set l 0} {$l < 16} {incr l} {
-    set x [expr {$x0 + ($l % 8) * $pitch}]
-    if {$l < 8} {
+for {set l 0} {$l < $n} {incr l} {
+    set x [expr {$x0 + ($l % $cols) * $pitch}]
+    if {$l < $cols} {
         set y $y0
         set orient R0
     } else {
@@ -32,4 +34,4 @@ for {set l 0} {$l < 16} {incr l} {
     set y [expr {$y0 + floor(($y - $y0) / 2.72) * 2.72}]
     place_macro -macro_name [[dict get $lanes $l] getName] -location [list $x $y] -orientation $orient
 }
-puts [format "top_macros: 16 lanes of %.2f x %.2f um, pitch %.2f um" $width $height $pitch]
+puts [format "top_macros: %d lanes of %.2f x %.2f um, pitch %.2f um" $n $width $height $pitch]

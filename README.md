@@ -32,15 +32,18 @@ the lane, whose parameters come from block simulations at the same corner. The
 
 `spice/lane.spice` connects the fourteen leaf blocks of a lane (one file each in `spice/`, behavioural views in
 `spice/beh/`) and writes down the order of the eight bits a group delivers. The logic (`rtl/`,
-SystemVerilog) takes sixteen such lanes:
+SystemVerilog) takes sixteen such lanes and a spare (or, in the pair setting, eight clock paths of two
+bits and a spare pair):
 
 ```
- rx_top = 16 x rx_lane + rx_ctrl + the OR of the lanes' read data
+ rx_top = 17 x rx_lane (16 + spare) + rx_ctrl + repair_mux (words by output position) + the OR of the lanes' read data
  rx_lane (hardened once): q0..q7 + clk250_lane --> retime_2to1 (capture edge from a clk250q sample, 2:1, bit-slip, word register) --> rx_word, rx_valid
                           late --> dll_ctrl (walk-up, lock, loss of lock, range failure) --> dac_code    prbs7_chk (16-bit, all-zero word = error)
                           deskew (64-code scan, largest window mod 32, centre) --> pi_code              status registers, read bus
- rx_ctrl (hardened once): train_seq (CLEAR -> LOCK -> SCAN -> ALIGN -> SERVE; lanes named, time-outs, failure codes), regs
+ rx_ctrl (hardened once): train_seq (CLEAR -> LOCK -> SCAN -> ALIGN -> SERVE; lanes named, time-outs, failure codes,
+                          the first failed unit taken out: STEP_OUT), regs (REPAIR: the map and why)
                           --> step, tsel, controls, read lane and address to every lane;  <-- sts (3 bits a lane), read data
+ repair_mux: rx_word/rx_valid position i <- lane i, or lane i+1 from the failed unit up (a thermometer mask, one 2:1 level)
  common clocks clk250, clk250q (90 deg), clk125 from clk_wdiv
 ```
 
@@ -166,17 +169,16 @@ with four other patterns) and `make crossed` (every block bench at the crossed c
 
 The pair mode (two data bits on one clock path, datasheet "Pair mode") has its own configuration,
 `signoff/pair.toml` with the locked `signoff/pair.limits.toml`, and benches `pair` and `pair_pi`;
-`make pair` signs it off outside CI (about 110 CPU-min). Its training needs the logic's pair
-setting, which is not in this tree yet (pending `pair_mode`), so today its benches run one at a time
-on the branch that has it.
+`make pair` signs it off outside CI (about 110 CPU-min). Its training runs the logic's pair setting
+(`rx_top`'s `BITS_PER_PATH` = 2, `tb/train.py --pair`).
 
 ## Tree
 
 | Folder | What |
 |---|---|
 | `spice/` | the twelve leaf blocks of a lane and the common-clock block `clk_wdiv`, each with the reasons for its sizes beside its devices; `lane.spice` connects a lane's blocks; `beh/` behavioural views used while designing |
-| `rtl/` | the receive logic for 16 lanes: `rx_top` (16 `rx_lane` and `rx_ctrl`); `rx_lane` (`retime_2to1`, `prbs7_chk`, `dll_ctrl`, `deskew`, the lane's status registers); `rx_ctrl` (`train_seq`, `regs`); `rx_pkg` (steps, word marker, failure codes); `sources.f`, the file list |
-| `tb/` | the Icarus bench of the logic (`rx_tb.sv`, the per-lane analog stand-in reading the model's tables, the far end's word marker and PRBS7); `train.py` trains 16 lanes for the `model` bench; `latency_tb.sv`, the latency bench's harness around `retime_2to1` |
+| `rtl/` | the receive logic for 16 lanes and a spare: `rx_top` (17 `rx_lane`, `rx_ctrl` and `repair_mux`; `BITS_PER_PATH` 2 for the pair setting); `rx_lane` (`retime_2to1`, `prbs7_chk`, `dll_ctrl`, `deskew`, the lane's status registers); `rx_ctrl` (`train_seq`, `regs`); `rx_pkg` (steps, word marker, failure codes); `sources.f`, the file list |
+| `tb/` | the Icarus bench of the logic (`rx_tb.sv`, the per-lane analog stand-in reading the model's tables, the far end's word marker and PRBS7); `train.py` trains 16 lanes for the `model` bench; `latency_tb.sv`, the latency bench's harness around `retime_2to1` and `repair_mux` |
 | `model/` | the peak-distortion model: eye against sampling phase from pulse and crosstalk responses, voltage and timing budgets, DLL delay against code, sampling-phase margin, the logic bench's tables, the ring's phase averaging (`model/README.md`) |
 | `benches/` | `lane.py` (benches `model` and `lane`) and its decks `lane_*.cir`; `pair.py` and `pair_full.cir` (bench `pair`), `pair_pi.py` (bench `pair_pi`); `pi.py` (bench `pi`); `latency.py` (bench `latency`); `flow.py` (bench `flow`); `ring.sp` (bench `ring` of `signoff/ring.toml`); `logic.py` (bench `logic`); block benches `*_tb.spice` (`b_*`); `crossed.toml`; plots; `parts/` far-end driver and reference divider; `gen/` generators of two block decks |
 | `flow/` | the logic's stock OpenROAD flow: `constraint.sdc` (the shared budgets: clocks, status bus, the lane's own pins, 5 % derate); `rx_lane/` and `rx_ctrl/` (each block's config and SDC, bench `flow`); `common.mk`, `route.tcl` (pin access once), `post_cts.tcl` (the lane's trees balanced, clk250q's lead); `sta_corner.tcl` (each Liberty corner timed alone); the 16-lane assembly of `make flow-top`: `config.mk`, `rx_top.sdc`, `top_grid.tcl` (the lanes' grid), `top_macros.tcl`, `top_io.tcl`, `extract.tcl`; `plot_routed.py` |
