@@ -11,10 +11,12 @@ export BLOCKS   = rx_lane
 export VERILOG_TOP_PARAMS = LANES 16
 
 # Two rows of lanes, nine and eight (230 um square, 20 um apart), facing a 150 um channel
-# (flow/top_macros.tcl), 40 um from the die's edge for the wires from the ports to each lane's outer
-# edge.
-export DIE_AREA     = 0 0 2310 690
-export CORE_AREA    = 40 40 2270 650
+# (flow/top_macros.tcl), each 40 um inside the core for the repair mux between the lanes' word pins
+# and the word ports, and the core 40 um from the die's edge for the wires from the ports. With the
+# lanes on the core's edge the mux had room only in the channel, each word went round its lane and
+# back, and global placement diverged (GPL-0305, routability inflation +120 %).
+export DIE_AREA     = 0 0 2310 770
+export CORE_AREA    = 40 40 2270 730
 export MACRO_PLACEMENT_TCL = $(RX_FLOW)/top_macros.tcl
 export IO_CONSTRAINTS      = $(RX_FLOW)/top_io.tcl
 export MACRO_PLACE_HALO    = 4 4

@@ -21,7 +21,7 @@ proc rx_bits {bus first count} {
     return $names
 }
 for {set l 0} {$l < $n} {incr l} {
-    set left [expr {$x0 + ($l % $cols) * $pitch}]
+    set left [expr {$x0 + [rx_lane_col $l $cols] * $pitch}]
     set edge [expr {$l < $cols ? "bottom" : "top"}]
     set names [concat [rx_bits q [expr {8 * $l}] 8] [rx_bits clk250_lane $l 1] [rx_bits late $l 1] \
                    [rx_bits dac_code [expr {7 * $l}] 7] [rx_bits pi_code [expr {6 * $l}] 6]]
@@ -31,8 +31,8 @@ for {set l 0} {$l < $n} {incr l} {
     set_io_pin_constraint -region [format "%s:%.2f-%.2f" $edge $left [expr {$left + $width}]] \
         -pin_names $names
 }
-# the channel lies between the rows, a lane's height from either edge of the core
-set channel [format "%.2f-%.2f" [expr {$y0 + $height}] [expr {$y1 - $height}]]
+# the channel lies between the rows, a band and a lane's height from either edge of the core
+set channel [format "%.2f-%.2f" [expr {$y0 + $band + $height}] [expr {$y1 - $band - $height}]]
 set gap [format "%.2f-%.2f" [expr {$x0 + 3 * $pitch + $width + 5}] [expr {$x0 + 4 * $pitch - 5}]]
 set_io_pin_constraint -region bottom:$gap -pin_names {clk250 clk250q clk125}
 set_io_pin_constraint -region left:$channel -pin_names [concat reset \

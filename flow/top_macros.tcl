@@ -1,5 +1,6 @@
 # rx_top's floorplan (stock flow, MACRO_PLACEMENT_TCL): the seventeen lanes (16 and the spare) in two
-# rows facing a channel, lanes 0..8 below it and 9..16 above it mirrored, so that every lane's analog side
+# rows facing a channel, lanes 0..8 below it left to right and 9..16 above it mirrored, right to left
+# (flow/top_grid.tcl), so that every lane's analog side
 # (q, clk250_lane, late and the codes, its bottom edge: flow/rx_lane/io.tcl) lies on the die's edge
 # and its clocks, reset and bus face the channel, where rx_ctrl, the read bus's OR and the three
 # trees are placed.
@@ -22,12 +23,12 @@ set grid [rx_lane_grid $block [[dict get $lanes 0] getMaster] $cols]
 dict with grid {}
 # each lane on the placement grid (site 0.46 x 2.72 um)
 for {set l 0} {$l < $n} {incr l} {
-    set x [expr {$x0 + ($l % $cols) * $pitch}]
+    set x [expr {$x0 + [rx_lane_col $l $cols] * $pitch}]
     if {$l < $cols} {
-        set y $y0
+        set y [expr {$y0 + $band}]
         set orient R0
     } else {
-        set y [expr {$y1 - $height}]
+        set y [expr {$y1 - $band - $height}]
         set orient MX
     }
     set x [expr {$x0 + floor(($x - $x0) / 0.46) * 0.46}]

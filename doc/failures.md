@@ -568,6 +568,23 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   routed with 0 violations but missed setup by 4.886 ns at the slow corner. Not fixed yet, so lane
   repair is not in this tree (pending `lane_repair`).
 
+- **The seventeen-lane assembly's global placement diverged** (`make flow-top`, branch `repair2`,
+  GPL-0305 with routability inflation +120 %). Cause: the repair mux sits between each lane's word
+  pins (its outer edge) and rx_top's word ports, but the lanes touched the core's edge, so the mux's
+  cells had room only in the channel and every word went round its lane and back. Fix: each row of
+  lanes 40 um inside the core (standard-cell rows for the mux beside the word pins), and the top row
+  placed right to left so that lane l + 1, which the mux maps into position l, is lane l's neighbour
+  (lanes 8 and 9 face each other). Run build/flow-top of that branch: inflation +24.6 %, routed with 0
+  violations.
+- **The seventeen-lane assembly misses timing** (run build/flow-top of branch `repair2`, commit of
+  the floorplan fix). Setup -0.378 ns at slow on the read bus: lane 7's read data through rx_top's
+  17-lane OR (buffered across the 2230 um row) into `rx_ctrl`'s read register; hold -0.089 ns at fast
+  inside lane 5, clk250 to clk125 in the retime's marker search (clk125 reaches the lanes 0.19-0.23 ns
+  after clk250 at fast, 0.42-0.53 at slow, against the 0.05 ns the lanes were hardened with; the
+  16-lane run's hold miss, larger); clk125's top tree 1.863 ns against 1.3. Fixes not run: the read
+  bus's OR registered once a row (a read one word clock longer), and clk125's top tree balanced to
+  clk250's at the lanes' pins.
+
 ## Layout (pi_ring)
 
 - **Magic's rules refused every ring unit (P+ poly.1a, 72 errors; the kit's KLayout deck passed them).**
