@@ -579,9 +579,9 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
 - **The seventeen-lane assembly misses timing** (run build/flow-top of branch `repair2`, commit of
   the floorplan fix). Setup -0.378 ns at slow on the read bus: lane 7's read data through rx_top's
   17-lane OR (buffered across the 2230 um row) into `rx_ctrl`'s read register; hold -0.089 ns at fast
-  inside lane 5, clk250 to clk125 in the retime's marker search (clk125 reaches the lanes 0.19-0.23 ns
-  after clk250 at fast, 0.42-0.53 at slow, against the 0.05 ns the lanes were hardened with; the
-  16-lane run's hold miss, larger); clk125's top tree 1.863 ns against 1.3. Fixes not run: the read
+  inside lane 5, clk250 to clk125 in the retime's marker search (clk125 reaches lanes 1-16 0.19-0.23 ns
+  after clk250 at fast, 0.50-0.56 at slow, and lane 0 0.03 / 0.09 ns before it, against the 0.05 ns
+  the lanes were hardened with; the 16-lane run's hold miss, larger); clk125's top tree 1.863 ns against 1.3. Fixes not run: the read
   bus's OR registered once a row (a read one word clock longer), and clk125's top tree balanced to
   clk250's at the lanes' pins.
 
