@@ -26,10 +26,11 @@ spare reads lane 0's rows):
   lanetrain one lane retrained alone while the other fifteen carry traffic, every word compared
   replay    the transistor lane's recorded groups through retime and PRBS7 checker
   resetx    every output of rx_top for X or Z from reset to 384 word clocks after its release
-  repair    each of the 17 lanes failed in turn (stuck, DLL range at code 0 and 127, no passing code,
-            errors at the trained code, round in that order): the spare mapped in, REPAIR read,
-            every output position's words compared through the map; two lanes failing at one clock:
-            the second failure ends training in its code
+  repair_a, repair_b  each of the 17 lanes failed in turn (stuck, DLL range at code 0 and 127, no
+            passing code, errors at the trained code, round in that order; lanes 0-8 and 9-16): the
+            spare mapped in, REPAIR read, every output position's words compared through the map;
+            then (repair_b) two lanes failing at one clock: the second failure ends training in its
+            code
 (pinlow, pinhigh and retrain with repair off, CTRL bit 6), trains on the second and third draws (case
 train: training, codes against the model's, payload), and in the pair setting (rx_top's
 BITS_PER_PATH = 2, 18 bit-lanes on 9 clock paths) on the pair tables' first draw (PAIR_TABLES):
@@ -38,7 +39,8 @@ BITS_PER_PATH = 2, 18 bit-lanes on 9 clock paths) on the pair tables' first draw
   pairrange path 4's DLL pinned at code 0: both bits answer; repair off: failure code 1 on bit 8;
             repair: the spare pair mapped in, words compared
   pair_resetx  the reset-X run in the pair setting
-reset_unknowns is the sum over both settings' reset-X runs.
+reset_unknowns is the sum over both settings' reset-X runs. The runs go two at a time (one thread each);
+each run's CPU time is its own rusage.
 Every draw's tables are checked first (files, lines, digits, range). Prints failures, checks,
 reset_unknowns and bench_cpu_s as `name = number`, and each draw's training and lock time. Exits
 non-zero when a table is missing or wrong, or a build or a run does not complete or prints a line
@@ -47,6 +49,7 @@ it does not understand.
     python3 benches/logic.py [--tables DIR] [--groups FILE] [--out DIR]
 """
 import argparse
+import concurrent.futures
 import os
 import resource
 import sys
@@ -61,7 +64,10 @@ PAIR_TABLES = "tests/cases/model_tables_tt_pair"   # ... of the pair: 8 clock pa
 GROUPS = "tests/cases/lane_groups_tt.txt"      # the transistor lane's recorded groups (replay)
 DRAWS = ["draw1", "draw2", "draw3"]
 CASES = ["normal", "pinlow", "pinhigh", "nocode", "locktmo", "scantmo", "lockloss", "retrain",
-         "freeze", "scanloss", "lanetrain", "replay", "resetx", "repair"]
+         "freeze", "scanloss", "lanetrain", "replay", "resetx"]
+# the repair case in two runs, lanes 0-8 and 9-16 (seventeen trainings)
+REPAIR_RUNS = [("repair_a", ["+rep_to=9", "+second=0"]), ("repair_b", ["+rep_from=9"])]
+JOBS = 2
 PAIR_CASES = [("pair_train", "train"), ("pairbit", "pairbit"), ("pairrange", "pairrange"),
               ("pair_resetx", "resetx")]
 
@@ -92,14 +98,18 @@ def main():
         vvp = run_tb.build(out)
         vvp_pair = run_tb.build(out, bpp=2)
         runs = [(case, case, "draw1", [], vvp, tables) for case in CASES] + \
+               [(tag, "repair", "draw1", extra, vvp, tables) for tag, extra in REPAIR_RUNS] + \
                [(f"train_{d}", "train", d, [f"+seed={n + 1}"], vvp, tables) for n, d in enumerate(DRAWS)
                 if d != "draw1"] + \
                [(tag, case, "draw1", [], vvp_pair, pair_tables) for tag, case in PAIR_CASES]
-        for tag, case, draw, extra, build, tabs in runs:
+        def one(run):
+            tag, case, draw, extra, build, tabs = run
             if case == "replay":
                 extra = extra + [f"+groups={groups}"]
-            t0 = cpu_s()
-            res, figs = run_tb.run_case(build, out, case, tabs / draw, extra, tag=tag)
+            return run_tb.run_case_cpu(build, out, case, tabs / draw, extra, tag=tag)
+        with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+            results = list(pool.map(one, runs))
+        for (tag, case, draw, extra, build, tabs), (res, figs, run_cpu) in zip(runs, results):
             if case == "resetx":
                 if "reset_unknowns" not in figs:
                     raise run_tb.RunError(f"{tag} printed no reset_unknowns")
@@ -117,7 +127,7 @@ def main():
                     failures += 1
                     print(f"# FAIL {tag}/{name}: {detail}")
             print(f"# {tag} ({draw}): {sum(ok for ok, _, _ in res)} of {len(res)} checks pass, "
-                  f"{cpu_s() - t0:.1f} CPU-s")
+                  f"{run_cpu:.1f} CPU-s")
     except run_tb.RunError as e:
         print(f"logic: {e}", file=sys.stderr)
         return 1

@@ -4,8 +4,10 @@ Used by benches/logic.py (the `logic` sign-off bench) and tb/train.py (training 
 tables). A build or run that does not complete, or an output line that is not one of the bench's
 own (CHECK, FIG, NOTE, END), raises RunError: it is never read as a pass.
 """
+import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -84,17 +86,34 @@ def check_tables(tables):
 def run_case(vvp, out, case, tables, extra=(), tag=None):
     """Run one case; return (checks, figures): checks as (ok, name, detail), figures as a dict.
     The log is out/TAG.log (TAG defaults to the case)."""
+    checks, figs, _ = run_case_cpu(vvp, out, case, tables, extra, tag)
+    return checks, figs
+
+
+def run_case_cpu(vvp, out, case, tables, extra=(), tag=None):
+    """run_case, and the run's own CPU seconds (its rusage, so that runs side by side are told apart)."""
     tag = tag or case
     cmd = ["vvp", "-n", str(vvp), f"+tables={tables}", f"+case={case}"] + list(extra)
+    log = out / f"{tag}.log"
     try:
-        r = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT_S, cwd=ROOT)
-    except (OSError, subprocess.TimeoutExpired) as e:
-        raise RunError(f"case {tag}: vvp did not complete: {e}")
-    (out / f"{tag}.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise RunError(f"case {tag}: vvp exit {r.returncode}, see {out / (tag + '.log')}")
+        with open(log, "w") as f:
+            p = subprocess.Popen(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=ROOT)
+            timer = threading.Timer(TIMEOUT_S, p.kill)
+            timer.start()
+            try:
+                _, status, ru = os.wait4(p.pid, 0)
+            finally:
+                timer.cancel()
+            p.returncode = os.waitstatus_to_exitcode(status)
+    except OSError as e:
+        raise RunError(f"case {tag}: vvp did not run: {e}")
+    cpu = ru.ru_utime + ru.ru_stime
+    text = log.read_text(errors="replace")
+    if p.returncode != 0:
+        raise RunError(f"case {tag}: vvp exit {p.returncode} (killed after {TIMEOUT_S} s if -9), "
+                       f"see {log}")
     checks, figs, ended = [], {}, False
-    for line in r.stdout.splitlines() + r.stderr.splitlines():
+    for line in text.splitlines():
         line = line.rstrip()
         if not line:
             continue
@@ -114,4 +133,4 @@ def run_case(vvp, out, case, tables, extra=(), tag=None):
         raise RunError(f"case {tag}: line not understood: {line!r}")
     if not ended:
         raise RunError(f"case {tag}: no END line, the run stopped early")
-    return checks, figs
+    return checks, figs, cpu

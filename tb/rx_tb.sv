@@ -41,6 +41,8 @@
 //                                code in REPAIR, every output position's words compared through
 //                                the map; then lanes 2 and 12 failing at one clock: lane 2 taken
 //                                out, lane 12's second failure ends training in its code
+//                                (+rep_from=A +rep_to=B: lanes A..B-1 only; +second=0: not the
+//                                last part)
 //                       pairbit  (BPP 2) training, then bit 6 alone and bit 7 alone retrained
 //                                under their partner's traffic: path 3's DLL keeps running, its
 //                                code and lock, and every other position's words are compared
@@ -1012,10 +1014,11 @@ module rx_tb;
       C_REPAIR: begin
         // each lane failed in turn, the kinds in order round: stuck, range at code 0, range at
         // code 127, no passing code, errors at the trained code
-        int kind, want, t_break, nrep;
+        int kind, want, t_break, rep_from, rep_to;
         logic [15:0] rp, ls;
-        if (!$value$plusargs("nrep=%d", nrep)) nrep = NB;
-        for (int l = 0; l < nrep; l++) begin
+        if (!$value$plusargs("rep_from=%d", rep_from)) rep_from = 0;
+        if (!$value$plusargs("rep_to=%d", rep_to)) rep_to = NB;
+        for (int l = rep_from; l < rep_to; l++) begin
           kind = l % 5;
           case (kind)
             0:       begin mode_l[l] = 1;            want = FAIL_STUCK;    end
@@ -1050,12 +1053,14 @@ module rx_tb;
           mode_l[l] = 0;  pd_l[l] = pd_tab[l % LANES];  pass_l[l] = pass_tab[l % LANES];
         end
         // two lanes fail at one clock (both DLLs pinned at code 0): the lower is taken out, the
-        // other's failure is the second and ends training in its code
-        pd_l[2] = {128{1'b1}};  pd_l[12] = {128{1'b1}};
-        train_to_failure(FAIL_RANGE_LO, 12, wc);
-        reg_read(A_REPAIR, rp);
-        check(rp == {4'h0, FAIL_RANGE_LO, 1'b1, 2'b00, 5'd2}, "second_failure_map",
-              $sformatf("REPAIR %04h (want 0182: lane 2 out, code 1)", rp));
+        // other's failure is the second and ends training in its code (unless +second=0)
+        if (!$test$plusargs("second=0")) begin
+          pd_l[2] = {128{1'b1}};  pd_l[12] = {128{1'b1}};
+          train_to_failure(FAIL_RANGE_LO, 12, wc);
+          reg_read(A_REPAIR, rp);
+          check(rp == {4'h0, FAIL_RANGE_LO, 1'b1, 2'b00, 5'd2}, "second_failure_map",
+                $sformatf("REPAIR %04h (want 0182: lane 2 out, code 1)", rp));
+        end
       end
 
       C_PAIRBIT: begin
