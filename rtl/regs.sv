@@ -3,9 +3,10 @@
 //
 // The port's inputs (addr, we, wdata) are registered first: the host's budget leaves them half the
 // word period (the constraints' input delay, 4 ns). A write takes effect at the clock edge after
-// the one with we high. A read returns its data three clocks after the address: the address is
-// registered and sent to the lanes, the selected lane registers its data, and the block registers
-// the lanes' OR (or its own register, read one clock earlier to match). Unused addresses read 0.
+// the one with we high. A read returns its data four clocks after the address: the address is
+// registered and sent to the lanes, the selected lane registers its data, rx_top registers the OR of
+// each row of lanes, and the block registers the rows' OR (or its own register, read two clocks
+// earlier and held one to match). Unused addresses read 0.
 //
 //   addr          name     access  bits
 //   0x00          CTRL     rw      0 start (write 1: pulse, reads 0), 1 freeze, 2 manual,
@@ -111,13 +112,16 @@ module regs import rx_pkg::*; (
       end
     end
 
-  // own registers one clock after the address, the lanes' a clock later
-  logic [15:0] own;
+  // own registers one clock after the address, held one clock; the lanes' two clocks later
+  logic [15:0] own, own_r;
+  logic        page_p;
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
-      own <= 16'h0;  page_r <= 1'b0;  rdata <= 16'h0;
+      own <= 16'h0;  own_r <= 16'h0;  page_r <= 1'b0;  page_p <= 1'b0;  rdata <= 16'h0;
     end else begin
-      page_r <= a_r[7];
+      page_p <= a_r[7];
+      page_r <= page_p;
+      own_r  <= own;
       case (a_r)
         8'h00:   own <= {3'h0, lane, 1'b0, norep, one, 2'b00, manual, freeze, 1'b0};
         8'h01:   own <= {2'b00, man_pi, 1'b0, man_dac};
@@ -128,7 +132,7 @@ module regs import rx_pkg::*; (
         8'h05:   own <= {15'h0, lpage};
         default: own <= 16'h0;
       endcase
-      rdata <= page_r ? rd_data : own;
+      rdata <= page_r ? rd_data : own_r;
     end
 
 endmodule

@@ -8,7 +8,9 @@
 // first and stay per physical lane: q[8*l +: 8], clk250_lane[l], pi_code[6*l +: 6]; per path:
 // late[p], dac_code[7*p +: 7]. The words leave through the repair mux by output position:
 // rx_word[16*i +: 16] and rx_valid[i] for data bit i (0 .. LANES-1). The lanes' read-bus data is
-// zero unless the lane is selected, so the bus is their OR.
+// zero unless the lane is selected, so the bus is their OR, registered here for each half of the
+// lanes (a row of the floorplan) before rx_ctrl ORs the two: across seventeen lanes the one-clock OR
+// from a lane's register to rx_ctrl's missed setup at the slow corner.
 module rx_top import rx_pkg::*; #(
   parameter int LANES         = 16,
   parameter int BITS_PER_PATH = 1,   // 1, or 2 (pair setting)
@@ -89,10 +91,25 @@ module rx_top import rx_pkg::*; #(
     );
   end
 
-  // read bus
+  // read bus: the OR of each half of the lanes, registered
+  localparam int HALF = (NB + 1) / 2;
+  logic [15:0] rd_lo, rd_hi, rd_lo_r, rd_hi_r;
   always_comb begin
-    rd_data = 16'h0;
-    for (int l = 0; l < NB; l++) rd_data = rd_data | rd_lane_data[l];
+    rd_lo = 16'h0;  rd_hi = 16'h0;
+    for (int l = 0; l < NB; l++)
+      if (l < HALF) rd_lo = rd_lo | rd_lane_data[l];
+      else          rd_hi = rd_hi | rd_lane_data[l];
   end
+  logic [1:0] r125;
+  always_ff @(posedge clk125 or posedge reset)
+    if (reset) r125 <= 2'b11;
+    else       r125 <= {r125[0], 1'b0};
+  always_ff @(posedge clk125 or posedge r125[1])
+    if (r125[1]) begin
+      rd_lo_r <= 16'h0;  rd_hi_r <= 16'h0;
+    end else begin
+      rd_lo_r <= rd_lo;  rd_hi_r <= rd_hi;
+    end
+  assign rd_data = rd_lo_r | rd_hi_r;
 
 endmodule

@@ -247,11 +247,11 @@ module rx_tb;
     reg_we = 1'b0;
   endtask
 
-  // data three word clocks after the address
+  // data four word clocks after the address
   task automatic reg_read(input logic [7:0] a, output logic [15:0] d);
     @(negedge clk125);
     reg_addr = a;  reg_we = 1'b0;
-    repeat (3) @(negedge clk125);
+    repeat (4) @(negedge clk125);
     d = reg_rdata;
   endtask
 
@@ -266,9 +266,9 @@ module rx_tb;
   // and then page 1
   logic [15:0] lane_rd [0:NB-1];
   task automatic read_page(input int r, input int first, input int n);
-    for (int i = 0; i < n + 3; i++) begin
+    for (int i = 0; i < n + 4; i++) begin
       @(negedge clk125);
-      if (i >= 3) lane_rd[first + i - 3] = reg_rdata;
+      if (i >= 4) lane_rd[first + i - 4] = reg_rdata;
       if (i < n) begin
         reg_addr = 8'h80 + 8'(8 * i + r);  reg_we = 1'b0;
       end

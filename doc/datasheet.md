@@ -227,9 +227,10 @@ corners". They are not signed off, and what failed there stands in `signoff/pend
 
 Synchronous port on the word clock `clk125`. The port's inputs are registered first (the slow
 Liberty corner's timing), so a write takes effect at the clock edge after the one with `reg_we` high.
-A read returns its data three clocks after the address: the address is registered and sent to the
-lanes, the selected lane registers its data, and `rx_ctrl` registers the OR of the lanes (its own
-registers are read one clock later to match). Unused addresses and bits read 0, and every control
+A read returns its data four clocks after the address: the address is registered and sent to the
+lanes, the selected lane registers its data, `rx_top` registers the OR of each half of the lanes (a
+row of the floorplan), and `rx_ctrl` registers the OR of the two (its own registers are read two
+clocks earlier and held to match). Unused addresses and bits read 0, and every control
 bit resets to 0.
 
 | Address | Name | Access | Bits | Meaning |
