@@ -579,11 +579,18 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
 - **The seventeen-lane assembly misses timing** (run build/flow-top of branch `repair2`, commit of
   the floorplan fix). Setup -0.378 ns at slow on the read bus: lane 7's read data through rx_top's
   17-lane OR (buffered across the 2230 um row) into `rx_ctrl`'s read register; hold -0.089 ns at fast
-  inside lane 5, clk250 to clk125 in the retime's marker search (clk125 reaches lanes 1-16 0.19-0.23 ns
-  after clk250 at fast, 0.50-0.56 at slow, and lane 0 0.03 / 0.09 ns before it, against the 0.05 ns
-  the lanes were hardened with; the 16-lane run's hold miss, larger); clk125's top tree 1.863 ns against 1.3. Fixes not run: the read
-  bus's OR registered once a row (a read one word clock longer), and clk125's top tree balanced to
-  clk250's at the lanes' pins.
+  inside lane 5, clk250 to clk125 in the retime's marker search (clk125 reaches lanes 1-16 0.19-0.23
+  ns after clk250 at fast, 0.50-0.56 at slow, and lane 0 0.03 / 0.09 ns before it, against the 0.05
+  ns the lanes were hardened with; the 16-lane run's hold miss, larger); clk125's top tree 1.863 ns
+  against 1.3. Attempt 1: the read bus's OR registered for each half of the lanes in rx_top (a read
+  one word clock longer; logic bench and flow rows unchanged). Run build/flow-top2 routed with 0
+  violations and the read bus passes, but setup -0.263 ns at slow inside lane 0, clk250 to clk125
+  (the retime's word register: lane 0's clk125 reaches it 0.086 ns before its clk250, on a branch of
+  its own) and hold -0.071 ns at fast inside lane 4, clk250 to clk125 (clk125 0.17-0.21 ns after
+  clk250 at lanes 1-16, 0.43-0.54 at slow); the top trees 1.371 / 1.303 / 1.927 ns (clk250 / clk250q /
+  clk125, slow, late) against 1.3. Both misses are the top's clk125 tree against clk250 at the lanes'
+  pins; the fix (the trees balanced at the lanes' pins, or clk125 built to the lanes apart from
+  `rx_ctrl`) is not run.
 
 ## Layout (pi_ring)
 
