@@ -4,13 +4,15 @@ Used by benches/logic.py (the `logic` sign-off bench) and tb/train.py (training 
 tables). A build or run that does not complete, or an output line that is not one of the bench's
 own (CHECK, FIG, NOTE, END), raises RunError: it is never read as a pass.
 """
+import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TB = ["tb/far_end_pkg.sv", "tb/lane_standin.sv", "tb/rx_tb.sv"]
-LANES = 16
+LANES = 16                            # the tables' rows: 16 lanes (bits), the spare reads rows 0 on
 TIMEOUT_S = 600                       # a hung simulator is a failed run, never a pass
 
 # one lane draw's tables: lines, hex digits a line, largest value (None: any)
@@ -45,19 +47,21 @@ def sources():
     return files
 
 
-def build(out):
-    """Compile bench and RTL with iverilog -g2012 into out/rx_tb.vvp."""
+def build(out, bpp=1):
+    """Compile bench and RTL with iverilog -g2012 into out/rx_tb.vvp (bpp 2: out/rx_tb_pair.vvp, the
+    bench and rx_top in the pair setting, BITS_PER_PATH = 2)."""
     out.mkdir(parents=True, exist_ok=True)
-    vvp = out / "rx_tb.vvp"
-    cmd = ["iverilog", "-g2012", "-Wall", "-o", str(vvp)] + \
+    vvp = out / ("rx_tb.vvp" if bpp == 1 else "rx_tb_pair.vvp")
+    cmd = ["iverilog", "-g2012", "-Wall", f"-Prx_tb.BPP={bpp}", "-o", str(vvp)] + \
           [str(ROOT / f) for f in sources() + TB]
     try:
         r = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT_S)
     except (OSError, subprocess.TimeoutExpired) as e:
         raise RunError(f"iverilog did not run: {e}")
-    (out / "build.log").write_text(r.stdout + r.stderr)
+    log = out / ("build.log" if bpp == 1 else "build_pair.log")
+    log.write_text(r.stdout + r.stderr)
     if r.returncode != 0 or not vvp.exists():
-        raise RunError(f"iverilog failed (exit {r.returncode}), see {out / 'build.log'}")
+        raise RunError(f"iverilog failed (exit {r.returncode}), see {log}")
     return vvp
 
 
@@ -82,17 +86,34 @@ def check_tables(tables):
 def run_case(vvp, out, case, tables, extra=(), tag=None):
     """Run one case; return (checks, figures): checks as (ok, name, detail), figures as a dict.
     The log is out/TAG.log (TAG defaults to the case)."""
+    checks, figs, _ = run_case_cpu(vvp, out, case, tables, extra, tag)
+    return checks, figs
+
+
+def run_case_cpu(vvp, out, case, tables, extra=(), tag=None):
+    """run_case, and the run's own CPU seconds (its rusage, so that runs side by side are told apart)."""
     tag = tag or case
     cmd = ["vvp", "-n", str(vvp), f"+tables={tables}", f"+case={case}"] + list(extra)
+    log = out / f"{tag}.log"
     try:
-        r = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT_S, cwd=ROOT)
-    except (OSError, subprocess.TimeoutExpired) as e:
-        raise RunError(f"case {tag}: vvp did not complete: {e}")
-    (out / f"{tag}.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise RunError(f"case {tag}: vvp exit {r.returncode}, see {out / (tag + '.log')}")
+        with open(log, "w") as f:
+            p = subprocess.Popen(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=ROOT)
+            timer = threading.Timer(TIMEOUT_S, p.kill)
+            timer.start()
+            try:
+                _, status, ru = os.wait4(p.pid, 0)
+            finally:
+                timer.cancel()
+            p.returncode = os.waitstatus_to_exitcode(status)
+    except OSError as e:
+        raise RunError(f"case {tag}: vvp did not run: {e}")
+    cpu = ru.ru_utime + ru.ru_stime
+    text = log.read_text(errors="replace")
+    if p.returncode != 0:
+        raise RunError(f"case {tag}: vvp exit {p.returncode} (killed after {TIMEOUT_S} s if -9), "
+                       f"see {log}")
     checks, figs, ended = [], {}, False
-    for line in r.stdout.splitlines() + r.stderr.splitlines():
+    for line in text.splitlines():
         line = line.rstrip()
         if not line:
             continue
@@ -112,4 +133,4 @@ def run_case(vvp, out, case, tables, extra=(), tag=None):
         raise RunError(f"case {tag}: line not understood: {line!r}")
     if not ended:
         raise RunError(f"case {tag}: no END line, the run stopped early")
-    return checks, figs
+    return checks, figs, cpu

@@ -514,6 +514,20 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   Cause: the service step's time-out counted from the start of alignment. Fix (commit 8df24b2): it
   counts from its own start.
 
+- **Repair rebuilt (branch `repair2`): a lane taken out came straight back** (case `nocode`: code 9 on
+  lane 11 after 42 word clocks, where lane 11 was to be taken out and code 4 on lane 6 was due).
+  Cause: the lane left "out of service" at any clear step naming it, and the training's own clear
+  step resumed on the clock after STEP_OUT. Fix: only the first clock of a clear step brings a lane
+  back; the repair mux clears its mask the same way.
+- **The unit taken out was read again as a second failure.** Cause: train_seq read an answer when the
+  step and selection of four clocks back equalled the present ones, and a one-clock STEP_OUT between
+  two clocks of one step passed unseen, so the answers of the clocks before the map was in force
+  counted. Fix: the step and selection must be unchanged over all four clocks back.
+- **A lane mended after a stuck run was taken out again** (case `repair`: lane 1's range failure read
+  as a second failure, REPAIR 0980: lane 0, code 9, from the run before). Cause: the lane's stuck flag
+  is cleared at the first clock of its clear step, and that clock already answered with the last
+  run's flag. Fix: a stuck lane answers from the clear step's second clock on.
+
 ## Logic flow (flow/, benches/flow.py)
 
 - **The retime's quarter period collapsed in the routed block.** Cause: the flow builds one tree a
@@ -575,6 +589,30 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   stopped at 26 min; rx_lane routed with 0. At CORE_UTILIZATION 30 (design run build/flow_u30) it
   routed with 0 violations but missed setup by 4.886 ns at the slow corner. Not fixed yet, so lane
   repair is not in this tree (pending `lane_repair`).
+
+- **The seventeen-lane assembly's global placement diverged** (`make flow-top`, branch `repair2`,
+  GPL-0305 with routability inflation +120 %). Cause: the repair mux sits between each lane's word
+  pins (its outer edge) and rx_top's word ports, but the lanes touched the core's edge, so the mux's
+  cells had room only in the channel and every word went round its lane and back. Fix: each row of
+  lanes 40 um inside the core (standard-cell rows for the mux beside the word pins), and the top row
+  placed right to left so that lane l + 1, which the mux maps into position l, is lane l's neighbour
+  (lanes 8 and 9 face each other). Run build/flow-top of that branch: inflation +24.6 %, routed with 0
+  violations.
+- **The seventeen-lane assembly misses timing** (run build/flow-top of branch `repair2`, commit of
+  the floorplan fix). Setup -0.378 ns at slow on the read bus: lane 7's read data through rx_top's
+  17-lane OR (buffered across the 2230 um row) into `rx_ctrl`'s read register; hold -0.089 ns at fast
+  inside lane 5, clk250 to clk125 in the retime's marker search (clk125 reaches lanes 1-16 0.19-0.23
+  ns after clk250 at fast, 0.50-0.56 at slow, and lane 0 0.03 / 0.09 ns before it, against the 0.05
+  ns the lanes were hardened with; the 16-lane run's hold miss, larger); clk125's top tree 1.863 ns
+  against 1.3. Attempt 1: the read bus's OR registered for each half of the lanes in rx_top (a read
+  one word clock longer; logic bench and flow rows unchanged). Run build/flow-top2 routed with 0
+  violations and the read bus passes, but setup -0.263 ns at slow inside lane 0, clk250 to clk125
+  (the retime's word register: lane 0's clk125 reaches it 0.086 ns before its clk250, on a branch of
+  its own) and hold -0.071 ns at fast inside lane 4, clk250 to clk125 (clk125 0.17-0.21 ns after
+  clk250 at lanes 1-16, 0.43-0.54 at slow); the top trees 1.371 / 1.303 / 1.927 ns (clk250 / clk250q /
+  clk125, slow, late) against 1.3. Both misses are the top's clk125 tree against clk250 at the lanes'
+  pins; the fix (the trees balanced at the lanes' pins, or clk125 built to the lanes apart from
+  `rx_ctrl`) is not run.
 
 ## Layout (pi_ring)
 
