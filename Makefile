@@ -1,8 +1,9 @@
 # pulseringlane: receiver lane of a die-to-die link (SKY130, transistor level).
 #   make lane      the whole lane at typical, trained by the logic on the model: PRBS7 errors, eye,
 #                  energy, model comparison; writes the eye and training-trace plots
-#   make test      everything CI checks: rebuild from source, own tests, signoff run on both
-#                  configurations (signoff/ring.toml, signoff/lane.toml), pending list
+#   make test      everything CI checks: rebuild from source, own tests, signoff run on the three
+#                  configurations (signoff/ring.toml, then signoff/lane.toml and signoff/pair.toml side
+#                  by side), pending list
 #   make layout    draw pi_ring (layout/pi_ring.tcl in Magic): build/layout/pi_ring.gds, which both
 #                  configurations read (the lane simulates its extraction)
 #   make ring      make layout, then signoff run signoff/ring.toml (DRC, LVS, ring_dnl, layout fault)
@@ -12,8 +13,8 @@
 #   make lane-patterns  the lane at ss with four other PRBS7 and aggressor patterns (doc/lane-patterns.md)
 #   make crossed   every block bench once at the crossed corners of benches/crossed.toml (outside CI)
 #   make crossed-lane  the lane bench, trained, at ss 1.71 V -40 C and ff 1.71 V 105 C (doc/crossed-lane.md)
-#   make pair      make layout, then signoff run signoff/pair.toml (pair mode: two bits on one clock
-#                  path; recorded outside CI for now, about 110 CPU-min)
+#   make pair      make layout, then signoff run signoff/pair.toml alone (pair mode: two bits on one
+#                  clock path; make test runs it too)
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
@@ -49,17 +50,30 @@ generated-check:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The ring's configuration first, then the lane's and the pair's side by side on split cores
+# (LANE_CORES and PAIR_CORES, about their share of the CPU), each printing its wall time; the exit
+# is non-zero when any run's is.
+LANE_CORES ?= 6
+PAIR_CORES ?= 2
 signoff: layout
 	@mkdir -p build
-	@start=$$(date +%s); rc=0; \
+	@rm -f build/signoff_pair.rc build/signoff_pair.txt; start=$$(date +%s); rc=0; \
 	$(SIGNOFF) run signoff/ring.toml || rc=$$?; \
 	echo "signoff run signoff/ring.toml: $$(( $$(date +%s) - start )) s wall"; \
 	start=$$(date +%s); \
-	$(SIGNOFF) run signoff/lane.toml || rc=$$?; \
+	{ $(SIGNOFF) run signoff/pair.toml -j $(PAIR_CORES) > build/signoff_pair.txt 2>&1; echo $$? > build/signoff_pair.rc; \
+	  echo "signoff run signoff/pair.toml: $$(( $$(date +%s) - start )) s wall" >> build/signoff_pair.txt; } & \
+	$(SIGNOFF) run signoff/lane.toml -j $(LANE_CORES) || rc=$$?; \
 	echo "signoff run signoff/lane.toml: $$(( $$(date +%s) - start )) s wall"; \
+	wait; echo "---- signoff run signoff/pair.toml (run beside the lane's, its output kept until here) ----"; \
+	cat build/signoff_pair.txt; \
+	prc=$$(cat build/signoff_pair.rc 2>/dev/null || echo 1); [ "$$prc" = 0 ] || rc=$$prc; \
 	$(PYTHON) benches/cpu_table.py build/signoff/lane/spec; \
+	$(PYTHON) benches/cpu_table.py build/signoff/pair/spec; \
 	echo "figures of every row at every corner (signoff's build/signoff/lane/spec/values.csv):"; \
-	cat build/signoff/lane/spec/values.csv || rc=1; exit $$rc
+	cat build/signoff/lane/spec/values.csv || rc=1; \
+	echo "figures of every pair row at every corner (build/signoff/pair/spec/values.csv):"; \
+	cat build/signoff/pair/spec/values.csv || rc=1; exit $$rc
 
 pair: layout
 	@mkdir -p build

@@ -152,8 +152,9 @@ and calls the second):
 
     make lane     # the whole lane at typical, trained by the logic on the model: PRBS7 errors, eye,
                   # energy, model comparison; writes doc/plots/eye_tt.png and training_tt.png
-    make test     # what CI runs: generated files rebuilt, own tests, signoff run on signoff/ring.toml
-                  # and signoff/lane.toml (the ring's layout drawn first), the pending list
+    make test     # what CI runs: generated files rebuilt, own tests, signoff run on signoff/ring.toml,
+                  # then on signoff/lane.toml and signoff/pair.toml side by side on 6 and 2 cores
+                  # (the ring's layout drawn first), the pending list
 
 While designing, run one bench at one corner, for example
 `signoff sim signoff/lane.toml lane --corner tt`. The other benches are `model`, `pi`, `latency`,
@@ -169,8 +170,8 @@ with four other patterns) and `make crossed` (every block bench at the crossed c
 
 The pair mode (two data bits on one clock path, datasheet "Pair mode") has its own configuration,
 `signoff/pair.toml` with the locked `signoff/pair.limits.toml`, and benches `pair` and `pair_pi`;
-`make pair` signs it off outside CI (about 110 CPU-min). Its training runs the logic's pair setting
-(`rx_top`'s `BITS_PER_PATH` = 2, `tb/train.py --pair`).
+`make test` runs it beside the lane's, and `make pair` alone. Its training runs the logic's pair
+setting (`rx_top`'s `BITS_PER_PATH` = 2, `tb/train.py --pair`).
 
 ## Tree
 
