@@ -12,6 +12,8 @@ spare reads lane 0's rows):
   pinlow    a DLL pinned at code 0, pinhigh  a DLL pinned at code 127: range failure codes
   nocode    a lane stuck at 0 taken out (stuck, code 9, in REPAIR) and a lane with no passing PI
             code: the second failure ends training in the no-passing-code failure
+  zeroscan  repair off, a lane whose data sticks at 0 once the scan starts (after the clear step's
+            stuck check): its all-zero words are errors, so it ends training without a passing code
   locktmo   a lane whose DAC and line settle five times slower: its code hunts, never locks, and
             training ends in the lock time-out
   scantmo   a lane whose checker never gives a verdict: training ends in the scan time-out
@@ -63,7 +65,7 @@ TABLES = "tests/cases/model_tables_tt"        # the model's tables: three lane d
 PAIR_TABLES = "tests/cases/model_tables_tt_pair"   # ... of the pair: 8 clock paths of two bits
 GROUPS = "tests/cases/lane_groups_tt.txt"      # the transistor lane's recorded groups (replay)
 DRAWS = ["draw1", "draw2", "draw3"]
-CASES = ["normal", "pinlow", "pinhigh", "nocode", "locktmo", "scantmo", "lockloss", "retrain",
+CASES = ["normal", "pinlow", "pinhigh", "nocode", "zeroscan", "locktmo", "scantmo", "lockloss", "retrain",
          "freeze", "scanloss", "lanetrain", "replay", "resetx"]
 # the repair case in two runs, lanes 0-8 and 9-16 (seventeen trainings)
 REPAIR_RUNS = [("repair_a", ["+rep_to=9", "+second=0"]), ("repair_b", ["+rep_from=9"])]

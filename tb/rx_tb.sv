@@ -15,6 +15,8 @@
 //                                without marker: alignment time-out
 //                       pinlow | pinhigh   a DLL pinned at a rail: range failure
 //                       nocode   lane 6 without a passing code, lane 11 stuck at 0
+//                       zeroscan repair off, lane 11's data stuck at 0 from the scan step on (after
+//                                the clear step's stuck check): no passing code on lane 11
 //                       locktmo  lane 10's DAC and line settle five times slower: its code hunts
 //                                and never locks: lock time-out
 //                       scantmo  lane 7's checker never gives a verdict: scan time-out
@@ -501,7 +503,7 @@ module rx_tb;
   localparam int C_NORMAL = 0, C_TRAIN = 1, C_PINLOW = 2, C_PINHIGH = 3, C_NOCODE = 4,
                  C_REPLAY = 6, C_RESETX = 7, C_LOCKTMO = 8, C_SCANTMO = 9, C_LOCKLOSS = 10,
                  C_RETRAIN = 11, C_FREEZE = 12, C_SCANLOSS = 13, C_LANETRAIN = 14, C_REPAIR = 15,
-                 C_PAIRBIT = 16, C_PAIRRANGE = 17;
+                 C_PAIRBIT = 16, C_PAIRRANGE = 17, C_ZEROSCAN = 18;
   int cid;
   function automatic int case_id(input string n);
     if (n == "normal")    return C_NORMAL;
@@ -509,6 +511,7 @@ module rx_tb;
     if (n == "pinlow")    return C_PINLOW;
     if (n == "pinhigh")   return C_PINHIGH;
     if (n == "nocode")    return C_NOCODE;
+    if (n == "zeroscan")  return C_ZEROSCAN;
     if (n == "replay")    return C_REPLAY;
     if (n == "resetx")    return C_RESETX;
     if (n == "locktmo")   return C_LOCKTMO;
@@ -596,6 +599,15 @@ module rx_tb;
         // with repair: lane 11 taken out in the clear step, lane 6's failure the second
         pass_l[6] = 64'h0;                    // no PI code passes
         mode_l[11] = 1;                       // data stuck at 0 (second review, case 3)
+      end
+      // repair off: lane 11's data stuck at 0 from the scan step on, after the clear step's stuck
+      // check: only the checker's all-zero words as errors leave the lane without a passing code
+      C_ZEROSCAN: begin
+        norep = 1;
+        fork begin
+          wait (`SEQ.step == STEP_SCAN);
+          mode_l[11] = 1;
+        end join_none
       end
       C_REPLAY:  mode_l[0] = 2;
       // lane 10: the DAC and line settle five times slower than designed (tau about 50 ns, a bias
@@ -710,12 +722,13 @@ module rx_tb;
         end
       end
 
-      C_PINLOW, C_PINHIGH, C_NOCODE: begin
+      C_PINLOW, C_PINHIGH, C_NOCODE, C_ZEROSCAN: begin
         int want_code, want_lane;
         logic [15:0] st;
         case (cid)
           C_PINLOW:  begin want_code = FAIL_RANGE_LO;  want_lane = 3;  end
           C_PINHIGH: begin want_code = FAIL_RANGE_HI;  want_lane = 9;  end
+          C_ZEROSCAN: begin want_code = FAIL_NO_PASS;  want_lane = 11; end
           default:   begin want_code = FAIL_NO_PASS;   want_lane = 6;  end
         endcase
         train_to_failure(want_code, want_lane, wc);
