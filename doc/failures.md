@@ -527,6 +527,12 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   as a second failure, REPAIR 0980: lane 0, code 9, from the run before). Cause: the lane's stuck flag
   is cleared at the first clock of its clear step, and that clock already answered with the last
   run's flag. Fix: a stuck lane answers from the clear step's second clock on.
+- **The fault chk_zero_blind was no longer caught** (the CI run of commit 66fb6d9: "no item of
+  spec:logic_failures went from pass to fail"). Cause: with repair, `nocode`'s lane stuck at 0 is
+  taken out by the clear step's stuck check before any word is judged, so no case leaned on the
+  checker counting all-zero words as errors. Fix: case `zeroscan` (repair off): the lane sticks at 0
+  once the scan step has started and must end without a passing code (run /work/runs/s9/logic_zs:
+  passes; with the fault it ends in code 7 after 3086 word clocks, run /work/runs/s9/logic_cz).
 
 ## Logic flow (flow/, benches/flow.py)
 
