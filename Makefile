@@ -61,7 +61,8 @@ signoff: layout
 	$(SIGNOFF) run signoff/ring.toml || rc=$$?; \
 	echo "signoff run signoff/ring.toml: $$(( $$(date +%s) - start )) s wall"; \
 	start=$$(date +%s); \
-	{ $(SIGNOFF) run signoff/pair.toml -j $(PAIR_CORES) > build/signoff_pair.txt 2>&1; echo $$? > build/signoff_pair.rc; \
+	{ prc=0; $(SIGNOFF) run signoff/pair.toml -j $(PAIR_CORES) > build/signoff_pair.txt 2>&1 || prc=$$?; \
+	  echo $$prc > build/signoff_pair.rc; \
 	  echo "signoff run signoff/pair.toml: $$(( $$(date +%s) - start )) s wall" >> build/signoff_pair.txt; } & \
 	$(SIGNOFF) run signoff/lane.toml -j $(LANE_CORES) || rc=$$?; \
 	echo "signoff run signoff/lane.toml: $$(( $$(date +%s) - start )) s wall"; \
