@@ -391,32 +391,34 @@ Severity is one of four words: row (in the failing case a row of the specificati
      - The selected member loads its 8 nodes with about 25 fF. The other bit's steps move by up to
        0.46 LSB, and a bit's phase moves 21 ps between training and traffic.
      - row
-     - Built: ``pi_mux``'s pass gates W=0.6 / 1.2 (were 2 / 4), 5.5 fF on a member node and 12.2 fF
-       on n(c) (b_mux at tt); ``pair_pi`` sweeps the second bit's mux with the first parked at code 7.
-       Open: the first bit's phase moves 0.429 LSB at ss against 0.25 (pending ``pair_cross_move``).
-     - ``pair_pi`` (design runs at tt / ss / ff, not in CI yet): DNL 0.392 / 0.783 / 0.289 LSB, INL
-       0.460 / 0.748 / 0.331, monotonic; the drawn ring with two whole muxes 0.387 / 0.411 / 0.379
-       LSB (bench ``ring``, printed beside ``ring_dnl``).
+     - Built: ``pi_mux``'s pass gates W=0.6 / 1.2 (were 2 / 4) and its shared pair W=2 (was 4), 5.5 fF
+       on a member node and 11.6 fF on n(c) (b_mux at tt); ``pair_mux`` holds both bits' muxes, and
+       ``pair_pi`` sweeps the second bit's mux with the first parked at code 7. Open: the first bit's
+       phase moves 0.315 LSB at ss against 0.25 (pending ``pair_cross_move``); the bits of a pair are
+       scanned at once, not one after the other (pending ``pair_scan_order``).
+     - ``pair_pi`` (CI-18): DNL 0.378 / 0.500 / 0.313 LSB, INL 0.487 / 0.649 / 0.411, monotonic,
+       partner move 0.221 / 0.315 / 0.239 LSB at tt / ss / ff; the drawn ring with two whole muxes
+       0.397 / 0.420 / 0.387 LSB (bench ``ring``, printed beside ``ring_dnl``).
    * - D3 Pair mode: a bit's retrain or repair hits its partner
      - Retraining a bit restarts the shared ``dll_ctrl`` at code 0, and the taps move 110–267 ps
        under the partner's traffic. A range failure takes out two bits, which a one-lane shift
        cannot repair.
      - product
-     - Built on branch ``repair``, not in this tree (``rx_ctrl`` did not route cleanly with it;
-       pending ``lane_repair``): a one-bit retrain leaves its path's DLL running, a range failure
-       answers on both bits, the spare is a pair in pair mode.
-     - ``logic`` case ``pairbit`` on that branch (path 2's DAC code held at 82–83 while lane 4
-       retrained, 0 wrong of 41190 words on the other 15 bits) and ``repair_pair``, ``replane_pair``;
-       not in CI yet.
+     - Built: in ``rx_top``'s pair setting a one-bit retrain leaves its path's DLL running while the
+       partner is in service, a DLL range failure answers on both bits, and repair maps the spare
+       pair in.
+     - ``logic`` cases ``pairbit`` (bits 6 and 7 retrained alone under the partner's traffic, path 3's
+       DLL not restarted) and ``pairrange`` (path 4's DLL pinned at code 0: both bits answer; the
+       spare pair mapped in, words compared), CI-18.
    * - D4 CI has no room for new rows
      - 170 CPU-min measured and about 19 for the faults, with the wall time already over 30 min. The
        hardened flow adds 19–22 CPU-min, and pair rows at every corner push the sum past 250.
      - bench
-     - Open: ``signoff/pair.toml`` is outside CI (``make pair``); its benches' CPU measured in design
-       runs (``pair`` 1462 / 1719 / 1927 CPU-s, ``pair_pi`` 462 / 436 / 501 at tt / ss / ff). The pair
-       deck carrying bit 0's lane rows would fit five of the six lane rows (not the single bit's
-       energy).
-     - Datasheet, "Pair mode"; pending ``pair_deck_cpu``, ``pair_pi_cpu``, ``ci_wall``.
+     - ``signoff/pair.toml`` runs in CI beside the lane's configuration, on 2 of the 8 cores (the
+       lane's on 6), so the pair's benches and faults add wall time only where they outlast the
+       lane's. The pair deck does not carry the lane's rows (it would fit five of the six, not the
+       single bit's energy). Open: the wall time (pending ``ci_wall``).
+     - README, "CI budget" (CI-18); pending ``pair_deck_cpu``, ``pair_pi_cpu``, ``ci_wall``.
    * - D5 The model is not yet a bound at ss
      - The two new terms of R4 remove 0.040 of the 0.042 UI at tt only. At ss the model's eye is
        0.055 UI wider than the lane's, and the ±50 ps skew that closes the rest is never applied in

@@ -49,12 +49,16 @@ bits and a spare pair):
 
 ## Results
 
-The last whole CI run is of commit 26ed9b6 ("CI-16": `.ci/run` on a clean clone with an empty HOME,
-4929 s of wall time, exit 0), the tree with issue 16's lighter `pi_mux` (a third of its load on
-the ring, for the pair mode). It ended in `SIGNOFF PASS ring` and `SIGNOFF PASS lane`: every row of the specification holds at its corners, the goal `ring_sigma_ratio` is met (0.451), and the four planted faults were caught. Only `SIGNOFF PASS` is signed off. Figures below are from
-that run. The lighter mux left every row met but took timing budget at ss: the model's duty error
-there is 46.1 ps (15.0 with the earlier mux in CI-15, the CI run of commit 8ebbeef) and 42 ps of
-timing budget is left each side of the sampling point (87 before; pending `mux_ss_clock`).
+The last whole CI run is of commit a6ae8b6 ("CI-18": `.ci/run` on a clean clone with an empty HOME,
+4312 s of wall time), the tree of issue 16: the pair mode's circuits and configuration, seventeen
+lanes with repair, and `pi_mux` with a third of its earlier load on the ring (its shared pair W=2,
+`cml2cmos` with a 150 µA tail). It ended in `SIGNOFF PASS ring` and `SIGNOFF PASS lane`: every row
+of the specification holds at its corners, the goal `ring_sigma_ratio` is met (0.454), and the ring's
+and the lane's four planted faults were caught. The pair's configuration met all its rows, but its
+run ended in `SIGNOFF FAIL pair` and CI in exit 2: the fault `pair_mux_adjacent`, a listed miss
+before, is now caught, so its pending row had nothing under it, and signoff fails a stale row. The
+row is removed (commit f544afd); `make pair` on a clean clone of the tree after it ended in
+PAIRVERDICT. Only `SIGNOFF PASS` is signed off. Figures below are from CI-18.
 
 Every row, budget and part not met or not built stands in `signoff/pending` with its figure, its
 reason and its attempts, and CI prints that list.
@@ -62,74 +66,85 @@ reason and its attempts, and CI prints that list.
 | Row (specification) | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
 | Error-free PRBS7, errors (bits compared) | 0 (≥ 127) | 0 (136) | 0 (128) | 0 (136) | met, extracted ring |
-| Eye width at the slicer input, aggressor at the model's worst skew | ≥ 0.55 UI | 0.779 | 0.717 | 0.831 | met |
-| Receiver energy (tt only) | ≤ 35 pJ/bit | 7.12 | — | (9.29) | met |
-| DLL lock and deskew of 16 lanes, RTL on the model, largest of three lane draws | ≤ 4096 word clocks | 2983 | 2983 | 2983 | met (the plan's figure is pending, `train_time_plan`) |
-| Model against transistors: eye width (signed, model − lane, printed) | ≤ 20 % | 1.85 (−0.0144 UI) | 1.13 (−0.0081 UI) | 3.88 (−0.0323 UI) | met; the model's eye is the narrower at every corner |
-| Model against transistors: sampling-phase margin | ≤ 20 % | 3.78 | 5.11 | 4.72 | met |
-| Logic bench failures / checks, reset unknowns | 0 / ≥ 1, 0 | 0 / 270, 0 | — | — | met (logic only, one corner) |
-| Interpolator DNL, 30 mismatch seeds at tt (largest) | ≤ 1 LSB | 0.782 | — | — | met |
-| Interpolator INL, 30 seeds (largest) | ≤ 3 LSB | 1.64 | — | — | met |
-| Interpolator INL, stretch (printed, gates nothing) | ≤ 1.5 LSB | 1.64 | — | — | missed by seed 15 alone |
+| Eye width at the slicer input, aggressor at the model's worst skew | ≥ 0.55 UI | 0.779 | 0.716 | 0.831 | met |
+| Receiver energy (tt only) | ≤ 35 pJ/bit | 7.32 | — | (9.54) | met |
+| DLL lock and deskew of 16 lanes and the spare, RTL on the model, largest of three lane draws | ≤ 4096 word clocks | 2985 | 2985 | 2985 | met (the plan's figure is pending, `train_time_plan`) |
+| Model against transistors: eye width (signed, model − lane, printed) | ≤ 20 % | 1.92 (−0.0149 UI) | 1.01 (−0.0073 UI) | 3.83 (−0.0318 UI) | met; the model's eye is the narrower at every corner |
+| Model against transistors: sampling-phase margin | ≤ 20 % | 3.91 | 2.86 | 5.41 | met |
+| Logic bench failures / checks, reset unknowns | 0 / ≥ 1, 0 | 0 / 537, 0 | — | — | met (logic only, one corner; both settings) |
+| Interpolator DNL, 30 mismatch seeds at tt (largest) | ≤ 1 LSB | 0.808 | — | — | met |
+| Interpolator INL, 30 seeds (largest) | ≤ 3 LSB | 1.57 | — | — | met |
+| Interpolator INL, stretch (printed, gates nothing) | ≤ 1.5 LSB | 1.57 | — | — | missed by seed 15 alone |
 | Interpolator monotonic, 30 seeds | 1 | 1 (all 30) | — | — | met |
-| Interpolator DNL / INL / monotonic at each corner, nominal | ≤ 1 LSB, ≤ 3 LSB, 1 | 0.346 / 0.490 / 1 | 0.737 / 0.760 / 1 | 0.251 / 0.386 / 1 | met |
-| Ring-to-tap phase-error sigma ratio, 30 seeds (goal) | ≤ 0.6 | 0.451 | — | — | met (tap 77.2, ring 15.7 ps²) |
-| Drawn ring alone: DNL of its 64 nodes (ring configuration; printed beside it, with two whole muxes: 0.387 / 0.411 / 0.379) | ≤ 0.5 LSB | 0.335 | 0.356 | 0.328 | met, extracted |
-| Latency, first bit at the pad to the word register, worst over 64 codes, 4 divider states and 16 word offsets | ≤ 64 UI | 51.10 | 51.56 | 50.75 | met (the plan's figure is pending, `latency_plan`) |
-| Flow, worse of `rx_lane` and `rx_ctrl`: route violations; setup and hold slack at the slow and fast Liberty corners with a 5 % derate (ns) | 0; ≥ 0 | 0; 0.050 and 0.082 slow, 0.134 and 0.061 fast | — | — | met (one run of the flow, its own two corners) |
+| Interpolator DNL / INL / monotonic at each corner, nominal | ≤ 1 LSB, ≤ 3 LSB, 1 | 0.330 / 0.507 / 1 | 0.478 / 0.712 / 1 | 0.275 / 0.428 / 1 | met |
+| Ring-to-tap phase-error sigma ratio, 30 seeds (goal) | ≤ 0.6 | 0.454 | — | — | met (tap 77.3, ring 15.9 ps²) |
+| Drawn ring alone: DNL of its 64 nodes (ring configuration; printed beside it, with two whole muxes: 0.397 / 0.420 / 0.387) | ≤ 0.5 LSB | 0.335 | 0.356 | 0.328 | met, extracted |
+| Latency, first bit at the pad to the word register through the repair mux, worst over 64 codes, 4 divider states and 16 word offsets | ≤ 64 UI | 50.99 | 51.41 | 50.67 | met (the plan's figure is pending, `latency_plan`) |
+| Flow, worse of `rx_lane` and `rx_ctrl` (17 lanes): route violations; setup and hold slack at the slow and fast Liberty corners with a 5 % derate (ns) | 0; ≥ 0 | 0; 0.068 and 0.075 slow, 0.139 and 0.059 fast | — | — | met (one run of the flow, its own two corners) |
+| Pair mode: PRBS7 errors of both bits (bits, the fewer) | 0 (≥ 127) | 0 (136) | 0 (128) | 0 (136) | met |
+| Pair mode: eye width, the narrower bit | ≥ 0.55 UI | 0.777 | 0.713 | 0.830 | met |
+| Pair mode: energy over two bits (tt only; stretch 4.5) | ≤ 35 pJ/bit | 4.37 | (3.43) | (5.64) | met, stretch met |
+| Pair mode: training, 16 bits on 8 clock paths and the spare pair | ≤ 4096 word clocks | 2985 | 2985 | 2985 | met |
+| Pair mode: second bit's interpolator DNL / INL / monotonic, first bit parked at code 7 | ≤ 1 LSB, ≤ 3 LSB, 1 | 0.378 / 0.487 / 1 | 0.500 / 0.649 / 1 | 0.313 / 0.411 / 1 | met |
 
 The lane runs at the DAC and PI codes that the real logic found. The `model` and `lane` benches
-measure the blocks at the corner, the model writes its tables, `rx_top` trains 16 lanes on them in
-Icarus, and the transistor lane then runs at lane 0's trained codes. The `pi` bench locks the line by
-its own phase detector and steps all 64 codes (30 mismatch seeds at tt, nominal at each corner). The
-`latency` bench joins the transistor clock and data paths with `retime_2to1` in Icarus over every
-code, and it does not train. The `flow` bench hardens `rx_lane` and `rx_ctrl` through the stock
-OpenROAD flow and times each at the slow and fast Liberty corners; the 16-lane assembly (`make
-flow-top`) is recorded outside CI and misses timing by small amounts (datasheet, "Hardened blocks";
-pending `flow_top_timing`). In
-every run of `signoff/lane.toml`, `pi_ring` is its capacitance extraction (Magic) and the other twelve
-blocks are their schematics, so signoff's own table calls the rows "on the schematic".
+measure the blocks at the corner, the model writes its tables, `rx_top` trains 16 lanes and the
+spare on them in Icarus, and the transistor lane then runs at lane 0's trained codes. The `pi` bench
+locks the line by its own phase detector and steps all 64 codes (30 mismatch seeds at tt, nominal at
+each corner). The `latency` bench joins the transistor clock and data paths with `retime_2to1` and
+`repair_mux` in Icarus over every code, and it does not train. The `flow` bench hardens `rx_lane`
+and `rx_ctrl` through the stock OpenROAD flow and times each at the slow and fast Liberty corners;
+the 17-lane assembly (`make flow-top`) is recorded outside CI and misses timing by small amounts
+(datasheet, "Hardened blocks"; pending `flow_top_timing`). The pair's benches do the same for two bits
+on one clock path: `pair` trains 16 bits on 8 clock paths and runs the two-bit transistor lane,
+`pair_pi` sweeps the second bit's mux with the first one parked (datasheet, "Pair mode"). In every
+run of `signoff/lane.toml` and `signoff/pair.toml`, `pi_ring` is its capacitance extraction (Magic)
+and the other blocks are their schematics, so signoff's own table calls the rows "on the schematic".
 
-In CI-16 all four planted faults were caught, the lane's three in 829 s of wall time (`mux_row_swap` with the lighter mux: `pi_dnl_pvt` 1.085 / 1.210 / 1.104 LSB at tt / ss / ff in a design run, /work/runs/s8/mrs):
+Planted faults in CI-18 (the lane's in 451 s of wall time, the pair's in 1692 s on 2 cores):
 
 | Fault | Configuration | Caught by |
 |---|---|---|
 | The DAC's span resistor with a slipped decimal point (`tests/faults/dac_span_decimal.patch`) | lane | every corner's training ends in the DLL's range failure, `train_time` 8192 |
-| A PRBS7 checker blind to all-zero words (`tests/faults/chk_zero_blind.patch`) | lane | `logic_failures` 1 |
-| Two member lines crossed in one of `pi_mux`'s level-1 rows (`tests/faults/mux_row_swap.patch`) | lane | `pi_dnl_pvt` above 1 LSB at the three corners |
+| A PRBS7 checker blind to all-zero words (`tests/faults/chk_zero_blind.patch`) | lane | `logic_failures` 1 (case `zeroscan`: the lane stuck once the scan has started ends in code 7, not 4) |
+| Two member lines crossed in one of `pi_mux`'s level-1 rows (`tests/faults/mux_row_swap.patch`) | lane | `pi_dnl_pvt` 1.044-1.132 LSB at the three corners |
 | A metal strap across one ring unit (`tests/faults/ring_unit_short.patch`) | ring | LVS finds ports n4 and n5 shorted |
+| Ring nodes n26 and n29 crossed in a level-1 row of `pi_mux` (`tests/faults/pair_mux_nodes.patch`) | pair | `pi_monotonic_pvt` 0 at the three corners (DNL 1.89-2.02 LSB) |
+| Bit b's select bits 3 and 4 crossed in `pair_mux` (`tests/faults/pair_select_bits.patch`) | pair | `pi_monotonic_pvt` 0 at the three corners (DNL 16.2-16.6 LSB) |
+| Ring nodes n28 and n29 crossed (`tests/faults/pair_mux_adjacent.patch`) | pair | `pi_monotonic_pvt` 0 at the three corners, by a small margin (smallest step −0.013 / −0.008 / −0.013 LSB); a listed miss with the earlier W=4 shared pair |
+| The two bits' select buses crossed in `pair_mux` (`tests/faults/pair_select_crossed.patch`) | pair | not caught: a listed miss (pending) |
 
 The datasheet carries the pins, registers, training, latency chain, the other measured figures and
 the plots.
 
 ### CI budget
 
-Each bench's CPU time in CI-16 as `benches/cpu_table.py` printed it (the simulator and flow runs of
+Each bench's CPU time in CI-18 as `benches/cpu_table.py` printed it (the simulator and flow runs of
 the bench), and the tests from pytest's own timing. Budgets are the architecture's and the issues'.
-The pair mode's benches are not in CI yet (datasheet, "Pair mode": `pair` 1462 / 1719 / 1927 and
-`pair_pi` 462 / 436 / 501 CPU-s at tt / ss / ff in design runs).
+`make test` runs the ring's configuration first, then the lane's on 6 cores and the pair's on 2 side
+by side. CPU times are lower than in CI-16 (the `pi` runs 151-239 CPU-s against 411-509 there, the
+same deck) with 8 jobs on the 8 cores than with more: each run's own CPU time grows with the load.
 
 | Item | Corners × samples | CPU-min measured | Budget |
 |---|---|---|---|
-| `lane` | tt, ss, ff | 20.7 + 20.7 + 26.1 = 67.6 | 3 × 6 (over: pending `lane_bench_cpu`) |
-| `model` | tt, ss, ff | 10.1 + 9.8 + 11.7 = 31.6 | 3 × 3 (over: pending `model_bench_cpu`) |
-| `pi` | tt × 30 seeds, tt, ss, ff | 33 runs of 411.2-508.9 CPU-s, 252.1 in all | 33 × 3 (over: pending `pi_bench_cpu`) |
-| `latency` | tt, ss, ff | 8.5 + 8.1 + 9.1 = 25.7 | 3 × 4 (over: pending `latency_bench_cpu`) |
-| `logic` | one | 3.11 (186.7 CPU-s) | 3 (over: pending `logic_bench_cpu`) |
-| `flow` | one (its own slow and fast corners) | 18.0 | 20 |
-| `ring` (`signoff/ring.toml`) | tt, ss, ff | in its ring run (DRC, LVS, extraction and the three ring runs with the two-mux copy) | 3 × 2 |
-| faults `dac_span_decimal` (reruns `model`), `mux_row_swap` (reruns `pi` at three corners), `chk_zero_blind` (reruns `logic`), `ring_unit_short` (LVS) | 3 corners, 3 corners, one, — | not split by signoff: 829 s of wall time for the lane's three | — |
-| own tests (pytest, incl. Yosys synthesis of the logic) | — | 133.43 s wall in pytest's own timing, 175 tests (CPU not taken) | — |
-| **sum of the benches** | | **67.6 + 31.6 + 252.1 + 25.7 + 3.1 + 18.0 = 398.1** | ≤ 240 |
+| `lane` | tt, ss, ff | 13.5 + 13.7 + 17.5 = 44.7 | 3 × 6 (over: pending `lane_bench_cpu`) |
+| `model` | tt, ss, ff | 6.5 + 6.4 + 8.4 = 21.4 | 3 × 3 (over: pending `model_bench_cpu`) |
+| `pi` | tt × 30 seeds, tt, ss, ff | 33 runs of 151.4-238.6 CPU-s, 102.9 in all | 33 × 3 (over in 20 of the 33 runs: pending `pi_bench_cpu`) |
+| `latency` | tt, ss, ff | 4.3 + 4.3 + 4.6 = 13.3 | 3 × 4 (over: pending `latency_bench_cpu`) |
+| `logic` | one, both settings | 5.9 (354.0 CPU-s) | 3 (over: pending `logic_bench_cpu`) |
+| `flow` | one (its own slow and fast corners) | 11.4 | 20 |
+| `ring` (`signoff/ring.toml`) | tt, ss, ff | in its ring run of 145 s (DRC, LVS, extraction and the three ring runs with the two-mux copy) | 3 × 2 |
+| `pair` (`signoff/pair.toml`) | tt, ss, ff | 18.8 + 19.1 + 22.8 = 60.7 (the pair deck 727 / 739 / 915 CPU-s) | the pair deck ≤ 1.5 × the lane's (over: pending `pair_deck_cpu`) |
+| `pair_pi` | tt, ss, ff | 4.6 + 4.0 + 5.8 = 14.4 | 3 × 3 (over at every corner: pending `pair_pi_cpu`) |
+| faults of the lane: `dac_span_decimal` (reruns `model`), `mux_row_swap` (reruns `pi` at three corners), `chk_zero_blind` (reruns `logic`); of the ring: `ring_unit_short` (LVS) | 3 corners, 3 corners, one, — | not split by signoff: 451 s of wall time for the lane's three | — |
+| faults of the pair: `pair_mux_nodes`, `pair_mux_adjacent`, `pair_select_bits`, `pair_select_crossed` (each reruns `pair_pi` at three corners) | 4 × 3 corners | not split by signoff: 1692 s of wall time on 2 cores | — |
+| own tests (pytest, incl. Yosys synthesis of the logic) | — | 75.40 s wall in pytest's own timing, 175 tests (CPU not taken) | — |
+| **sum of the benches** | | **44.7 + 21.4 + 102.9 + 13.3 + 5.9 + 11.4 = 199.6 (lane) + 60.7 + 14.4 = 75.1 (pair) = 274.7** | ≤ 240 |
 
-The whole run took 4929 s of wall time against CI's aim of 30 minutes (pending `ci_wall`): the
-benches' 398.1 CPU-min need at least 50 minutes on 8 cores. `pi` is 63 % of the CPU: its sweep is
-206.5 ns of the whole clock path at a 10 ps largest step. A 20 ps step saves about 30 % of a run but
-moves the line's half-period by about 1.2 ps, while 5 ps and 10 ps agree within 0.4 ps and 0.01 LSB
-of DNL and INL (design runs /work/runs/s8/ts5p, ts10p, ts20p on one seed), so the step stays at
-10 ps. In the CI run of commit d2e58f8 the last nine `pi` seeds and its nominal corners passed the
-bench's 10-minute time-out on a full machine; the time-out is now 25 minutes (design failures,
-"Interpolator").
+The whole run took 4312 s of wall time against CI's aim of 30 minutes (pending `ci_wall`): the ring's
+run 145 s, then the lane's 2627 s (its faults 451 s) and beside it the pair's 4079 s (its faults 1692
+s on 2 cores), which set the end. The pair's share of the cores is low for its work: its two runs at
+a time left 6 cores idle for its last 24 minutes.
 
 ## Set-up and use
 
@@ -161,9 +176,9 @@ While designing, run one bench at one corner, for example
 `logic` and the block benches `b_NAME` listed in `signoff/lane.toml`, and `pi` with `--samples 0`
 runs the nominal case alone. `make layout` draws the ring into `build/layout/pi_ring.gds`, which those
 benches extract, and `make ring` signs it off alone. `make flow` runs the logic's flow alone (both
-blocks), `make flow-plot` draws the routed lane, and `make flow-top` takes the 16-lane assembly
-through the flow and times it flat (recorded, not in CI: 48 CPU-min and 25 minutes on 3
-threads in its run 7 on commit 430810a). `make plots` and `make pi-plot` draw the datasheet's plots
+blocks), `make flow-plot` draws the routed lane, and `make flow-top` takes the 17-lane assembly
+through the flow and times it flat (recorded, not in CI: 1887 CPU-s of flow and 862 s of wall in a
+design run of the repair helper, build/flow-top2 on branch repair2). `make plots` and `make pi-plot` draw the datasheet's plots
 from the last `make test`. Two recorded sweeps run outside CI: `make lane-patterns` (the lane at ss
 with four other patterns) and `make crossed` (every block bench at the crossed corners of
 `benches/crossed.toml`).
@@ -182,7 +197,7 @@ setting (`rx_top`'s `BITS_PER_PATH` = 2, `tb/train.py --pair`).
 | `tb/` | the Icarus bench of the logic (`rx_tb.sv`, the per-lane analog stand-in reading the model's tables, the far end's word marker and PRBS7); `train.py` trains 16 lanes for the `model` bench; `latency_tb.sv`, the latency bench's harness around `retime_2to1` and `repair_mux` |
 | `model/` | the peak-distortion model: eye against sampling phase from pulse and crosstalk responses, voltage and timing budgets, DLL delay against code, sampling-phase margin, the logic bench's tables, the ring's phase averaging (`model/README.md`) |
 | `benches/` | `lane.py` (benches `model` and `lane`) and its decks `lane_*.cir`; `pair.py` and `pair_full.cir` (bench `pair`), `pair_pi.py` (bench `pair_pi`); `pi.py` (bench `pi`); `latency.py` (bench `latency`); `flow.py` (bench `flow`); `ring.sp` (bench `ring` of `signoff/ring.toml`); `logic.py` (bench `logic`); block benches `*_tb.spice` (`b_*`); `crossed.toml`; plots; `parts/` far-end driver and reference divider; `gen/` generators of two block decks |
-| `flow/` | the logic's stock OpenROAD flow: `constraint.sdc` (the shared budgets: clocks, status bus, the lane's own pins, 5 % derate); `rx_lane/` and `rx_ctrl/` (each block's config and SDC, bench `flow`); `common.mk`, `route.tcl` (pin access once), `post_cts.tcl` (the lane's trees balanced, clk250q's lead); `sta_corner.tcl` (each Liberty corner timed alone); the 16-lane assembly of `make flow-top`: `config.mk`, `rx_top.sdc`, `top_grid.tcl` (the lanes' grid), `top_macros.tcl`, `top_io.tcl`, `extract.tcl`; `plot_routed.py` |
+| `flow/` | the logic's stock OpenROAD flow: `constraint.sdc` (the shared budgets: clocks, status bus, the lane's own pins, 5 % derate); `rx_lane/` and `rx_ctrl/` (each block's config and SDC, bench `flow`); `common.mk`, `route.tcl` (pin access once), `post_cts.tcl` (the lane's trees balanced, clk250q's lead); `sta_corner.tcl` (each Liberty corner timed alone); the 17-lane assembly of `make flow-top`: `config.mk`, `rx_top.sdc`, `top_grid.tcl` (the lanes' grid), `top_macros.tcl`, `top_io.tcl`, `extract.tcl`; `plot_routed.py` |
 | `layout/` | `pi_ring.tcl` (the drawn ring, Magic) and `plot_layout.py` (its plot); the GDS is built, not committed |
 | `channel/` | `fit.py` and the generated 10 mm coupled RLGC ladder `pkg_trace.spice` |
 | `signoff/` | `lane.toml` (cells, benches, faults), `ring.toml` (the drawn ring: layout, bench, fault) and `pair.toml` (pair mode: benches `pair`, `pair_pi`, faults), the locked `lane.limits.toml`, `ring.limits.toml` and `pair.limits.toml`, `pending` |

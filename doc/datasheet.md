@@ -29,15 +29,17 @@ at the same corner, stands in for the sixteen analog lanes while the logic train
 
 The block diagram is in the [README](../README.md) ("Block diagram"). The analog part is one lane of twelve
 hand-written SPICE leaf blocks, of which `pi_ring` is also drawn, and the common-clock block
-`clk_wdiv`. The logic is SystemVerilog for sixteen lanes.
+`clk_wdiv`. The logic is SystemVerilog for sixteen lanes and a spare (section 12), or eight clock
+paths of two bits and a spare pair (section 11).
 
-Figures on this page come from the CI run of commit 8ebbeef (`.ci/run` on a clean clone, exit 0,
-4162 s wall on 8 cores), called "CI" below, unless another run is named beside the figure (section 8
-also names it "CI-15", after the issue whose design it judged). Every row, budget and part not met or
-not built stands in `signoff/pending` with its figure and reason, and this page does not repeat them.
-Since that run `pi_mux` carries a third of its earlier load on the ring (issue 16, section 11): the
-CI run of the tree with it ("CI-16") is in the README's results, and sections 7 and 8 are still
-CI-15's, the earlier mux's.
+Figures marked "CI" on this page come from the CI run of commit 8ebbeef (`.ci/run` on a clean clone,
+exit 0, 4162 s wall on 8 cores; section 8 also names it "CI-15", after the issue whose design it
+judged). Sections 7, 11 and 12 and every figure marked "CI-18" come from the CI run of commit a6ae8b6
+("CI-18", exit 2 for the pair's stale pending row, section 11; 4312 s wall), the tree of issue 16: `pi_mux` with a third of its earlier load on
+the ring and a W=2 shared pair, `cml2cmos` with a 150 µA tail, the pair mode and lane repair. CI-15's
+figures of the clock path (sections 2, 8 and 9) are therefore those of the earlier mux and
+converter. Another run is named beside its figure. Every row, budget and part not met or not built
+stands in `signoff/pending` with its figure and reason, and this page does not repeat them.
 
 ## 1. Features
 
@@ -52,7 +54,8 @@ CI-15's, the earlier mux's.
   range failure, deskew by a timing-margin scan over all 64 PI codes, a capture edge chosen by
   measurement, bit-slip 0..15 on a far-end word marker, a 16-bit parallel PRBS7 checker, a training
   sequencer with a time-out and a failure code for each step, and a register block.
-- Receiver energy 7.13 pJ/bit at tt with the whole clock path included (`lane` bench, CI).
+- Receiver energy 7.32 pJ/bit at tt with the whole clock path included (`lane` bench, CI-18); 4.37
+  pJ/bit in the pair mode, one clock path for two bits (`pair` bench, CI-18).
 
 ## 2. Pins and levels
 
@@ -175,8 +178,13 @@ lane's own pins", for the windows). The routed `rx_lane` is in [the layout plot]
 
 The sixteen-lane assembly (`make flow-top`: the stock flow's hierarchical mode with the lane's
 abstract, `rx_ctrl`'s logic and the three common clock trees at the top, then the whole timed flat at
-each corner with the same SDC) is recorded, not in CI. Its last run, on commit 430810a with the timing
-script of commit 6cfda0e, routed without violations and misses timing by small amounts (pending
+each corner with the same SDC) is recorded, not in CI. The table is its last
+16-lane run, on commit 430810a with the timing script of commit 6cfda0e, which routed without
+violations and missed timing by small amounts. The 17-lane assembly (16 and the spare, in rows of nine
+and eight, the read bus registered for each half of the lanes) routed in a design run of the repair
+helper (build/flow-top2 on branch repair2) with 0 violations and 44321 cells, and misses setup by
+0.263 ns at slow inside lane 0 and hold by 0.071 ns at fast inside lane 4, both from the top's clk125
+tree against clk250 at the lanes (top trees 1.371 / 1.303 / 1.927 ns against 1.3; pending
 `flow_top_timing`):
 
 | Figure, `make flow-top` | Slow | Fast | Budget |
@@ -422,62 +430,65 @@ The lane bench prints its own pad-to-q at its trained code as a cross-check, by 
 
 ## 7. Results: every row at every corner
 
-In CI the drawn ring's configuration (`signoff/ring.toml`) ended in `SIGNOFF PASS ring` and the
+In CI-18 the drawn ring's configuration (`signoff/ring.toml`) ended in `SIGNOFF PASS ring` and the
 lane's (`signoff/lane.toml`) in `SIGNOFF PASS lane`: all 22 of the specification's rows were met, the
-goal `ring_sigma_ratio` was met, and all four planted faults were caught (the lane's three in 629 s).
+goal `ring_sigma_ratio` was met, and the ring's and the lane's four planted faults were caught (the
+lane's three in 451 s). The pair's configuration is in section 11.
 In every bench of the lane configuration `pi_ring` is its capacitance extraction (Magic), and the
 other blocks are their transistor schematics. The bench that printed each figure is named beside it.
 
 | Row | Limit | tt | ss | ff | Met? | Run |
 |---|---|---|---|---|---|---|
-| `prbs_errors` (`prbs_bits`: bits compared) | 0 errors (≥ 127 bits) | 0 (136) | 0 (128) | 0 (136) | met | CI, `lane` |
-| `eye_width`, slicer input, aggressor at the model's worst skew | ≥ 0.55 UI | 0.777 | 0.718 | 0.831 | met | CI, `lane` |
-| `energy` (tt only; ss, ff printed, not judged) | ≤ 35 pJ/bit | 7.12 | (5.51) | (9.29) | met | CI, `lane` |
-| `latency`, pad to word register | ≤ 64 UI | 51.10 | 51.56 | 50.75 | met | CI, `latency` |
-| `pi_dnl`, 30 seeds at tt (largest) | ≤ 1 LSB | 0.595 | — | — | met | CI, `pi` |
-| `pi_inl`, 30 seeds at tt (largest) | ≤ 3 LSB | 1.54 | — | — | met | CI, `pi` |
-| `pi_inl_stretch` (stretch: printed, gates nothing) | ≤ 1.5 LSB | 1.54 | — | — | missed (seed 15 alone over 1.5) | CI, `pi` |
-| `pi_monotonic`, 30 seeds at tt | 1 | 1 (all 30) | — | — | met | CI, `pi` |
-| `pi_dnl_pvt`, nominal | ≤ 1 LSB | 0.338 | 0.619 | 0.283 | met | CI, `pi` |
-| `pi_inl_pvt`, nominal | ≤ 3 LSB | 0.537 | 0.739 | 0.415 | met | CI, `pi` |
-| `pi_monotonic_pvt`, nominal | 1 | 1 | 1 | 1 | met | CI, `pi` |
-| goal `ring_sigma_ratio` = √(ring / tap mean-square phase error), 30 seeds | ≤ 0.6 | 0.511 (tap 77.4, ring 20.2 ps²) | — | — | met | CI, `pi` |
-| `train_time`, 16 lanes, RTL on the model, largest of three lane draws | ≤ 4096 word clocks | 2983 | 2982 | 2983 | met | CI, `model` |
-| `model_eye`, model against transistors | ≤ 20 % | 1.7 | 1.4 | 3.9 | met | CI, `lane` |
-| `model_margin`, model against transistors | ≤ 20 % | 0.4 | 6.2 | 6.0 | met | CI, `lane` |
-| `logic_failures` / `logic_checks` (one corner) | 0 / ≥ 1 | 0 / 270 | — | — | met | CI, `logic` |
-| `reset_unknowns` (one corner) | 0 | 0 | — | — | met | CI, `logic` |
-| `route_violations`, worse of `rx_lane` and `rx_ctrl` | 0 | 0 | — | — | met | CI, `flow` |
-| `slow_setup_slack`, 5 % derate, worse block | ≥ 0 ns | 0.050 | — | — | met | CI, `flow` |
-| `slow_hold_slack`, 5 % derate, worse block | ≥ 0 ns | 0.082 | — | — | met | CI, `flow` |
-| `fast_setup_slack`, 5 % derate, worse block | ≥ 0 ns | 0.134 | — | — | met | CI, `flow` |
-| `fast_hold_slack`, 5 % derate, worse block | ≥ 0 ns | 0.061 | — | — | met | CI, `flow` |
-| `ring_dnl`, drawn ring alone, 64 nodes (ring configuration) | ≤ 0.5 LSB | 0.354 | 0.379 | 0.343 | met | CI, `ring` of `signoff/ring.toml` |
+| `prbs_errors` (`prbs_bits`: bits compared) | 0 errors (≥ 127 bits) | 0 (136) | 0 (128) | 0 (136) | met | CI-18, `lane` |
+| `eye_width`, slicer input, aggressor at the model's worst skew | ≥ 0.55 UI | 0.779 | 0.716 | 0.831 | met | CI-18, `lane` |
+| `energy` (tt only; ss, ff printed, not judged) | ≤ 35 pJ/bit | 7.32 | (5.68) | (9.54) | met | CI-18, `lane` |
+| `latency`, pad to word register | ≤ 64 UI | 50.99 | 51.41 | 50.67 | met | CI-18, `latency` |
+| `pi_dnl`, 30 seeds at tt (largest) | ≤ 1 LSB | 0.808 | — | — | met | CI-18, `pi` |
+| `pi_inl`, 30 seeds at tt (largest) | ≤ 3 LSB | 1.57 | — | — | met | CI-18, `pi` |
+| `pi_inl_stretch` (stretch: printed, gates nothing) | ≤ 1.5 LSB | 1.57 | — | — | missed (seed 15 alone over 1.5) | CI-18, `pi` |
+| `pi_monotonic`, 30 seeds at tt | 1 | 1 (all 30) | — | — | met | CI-18, `pi` |
+| `pi_dnl_pvt`, nominal | ≤ 1 LSB | 0.330 | 0.478 | 0.275 | met | CI-18, `pi` |
+| `pi_inl_pvt`, nominal | ≤ 3 LSB | 0.507 | 0.712 | 0.428 | met | CI-18, `pi` |
+| `pi_monotonic_pvt`, nominal | 1 | 1 | 1 | 1 | met | CI-18, `pi` |
+| goal `ring_sigma_ratio` = √(ring / tap mean-square phase error), 30 seeds | ≤ 0.6 | 0.454 (tap 77.3, ring 15.9 ps²) | — | — | met | CI-18, `pi` |
+| `train_time`, 16 lanes and the spare, RTL on the model, largest of three lane draws | ≤ 4096 word clocks | 2985 | 2985 | 2985 | met | CI-18, `model` |
+| `model_eye`, model against transistors | ≤ 20 % | 1.9 | 1.0 | 3.8 | met | CI-18, `lane` |
+| `model_margin`, model against transistors | ≤ 20 % | 3.9 | 2.9 | 5.4 | met | CI-18, `lane` |
+| `logic_failures` / `logic_checks` (one corner) | 0 / ≥ 1 | 0 / 537 | — | — | met | CI-18, `logic` |
+| `reset_unknowns` (one corner) | 0 | 0 | — | — | met | CI-18, `logic` |
+| `route_violations`, worse of `rx_lane` and `rx_ctrl` | 0 | 0 | — | — | met | CI-18, `flow` |
+| `slow_setup_slack`, 5 % derate, worse block | ≥ 0 ns | 0.068 | — | — | met | CI-18, `flow` |
+| `slow_hold_slack`, 5 % derate, worse block | ≥ 0 ns | 0.075 | — | — | met | CI-18, `flow` |
+| `fast_setup_slack`, 5 % derate, worse block | ≥ 0 ns | 0.139 | — | — | met | CI-18, `flow` |
+| `fast_hold_slack`, 5 % derate, worse block | ≥ 0 ns | 0.059 | — | — | met | CI-18, `flow` |
+| `ring_dnl`, drawn ring alone, 64 nodes (ring configuration) | ≤ 0.5 LSB | 0.335 | 0.356 | 0.328 | met | CI-18, `ring` of `signoff/ring.toml` |
 
 The logic rows and the flow rows run at one corner, because the logic bench simulates logic only and
 the flow times its own slow and fast Liberty corners. The PRBS row compares at least one whole PRBS7
 pattern through pads and channel, with the lane at lane 0's trained codes. The model's eye is the
-narrower at every corner (model − lane −0.0129 / −0.0098 / −0.0321 UI), so it bounds the lane.
+narrower at every corner (model − lane −0.0149 / −0.0073 / −0.0318 UI), so it bounds the lane.
 
 ### Other measured figures (not rows)
 
-The `model` bench prints these, the `lane` bench compares, and the `pi` bench sweeps (CI).
+The `model` bench prints these, the `lane` bench compares, and the `pi` bench sweeps (CI-18).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Receiver power, whole lane (mW) | 14.2 | 11.0 | 18.6 |
-| Eye width: lane / model (UI) | 0.777 / 0.764 | 0.718 / 0.709 | 0.831 / 0.799 |
-| Sampling-phase margin at the trained code: lane / model (ps) | 175 / 174 | 158 / 148 | 204 / 191 |
-| Timing budget left each side of the sampling point, model (ps) | 137 | 87 | 154 |
+| Receiver power, whole lane (mW) | 14.6 | 11.4 | 19.1 |
+| Eye width: lane / model (UI) | 0.779 / 0.764 | 0.716 / 0.709 | 0.831 / 0.799 |
+| Sampling-phase margin at the trained code: lane / model (ps) | 184 / 177 | 143 / 147 | 201 / 188 |
+| Timing budget left each side of the sampling point, model (ps) | 137 | 97 | 155 |
+| ck against ckb duty error, model (ps) | 0.8 | 8.4 | 0.3 |
+| PI INL of the measured codes, model (LSB) | 0.26 | 0.64 | 0.25 |
 | DAC lock code, model | 78 | 48 | 101 |
 | Line half-period delay at DAC code 0 / 127 (ps) | 304 / 625 | 393 / 657 | 236 / 570 |
 | Line delay step at the lock code, model (ps) | 3.69 | 2.89 | 3.48 |
-| Slicer aperture / clk->q at 10 mV / kickback at the pad (ps, ps, mV) | 9 / 128 / 15.2 | 21 / 169 / 11.4 | 3 / 100 / 19.8 |
-| Ring common mode (V) / tap and mid-segment swing (V pp), lane's clock deck | 1.49 / 0.374, 0.355 | 1.42 / 0.293, 0.275 | 1.56 / 0.455, 0.431 |
+| Slicer aperture / clk->q at 10 mV / kickback at the pad (ps, ps, mV) | 9 / 128 / 15.2 | 21 / 168 / 11.4 | 3 / 100 / 19.8 |
+| Ring common mode (V) / tap and mid-segment swing (V pp), lane's clock deck | 1.49 / 0.399, 0.377 | 1.42 / 0.318, 0.298 | 1.56 / 0.473, 0.447 |
 | Delay-cell output swing, differential (V pp) | 0.71 | 0.61 | 0.79 |
-| Demux shift hold slack, least (ps) | 74.6 | 97.3 | 57.1 |
+| Demux shift hold slack, least (ps) | 74.7 | 97.7 | 57.2 |
 | `pi` bench: DAC code the locked DLL is swept at | 77 | 47 | 99 |
-| `pi` bench: rising-edge span error of the line / largest tap duty error, nominal (ps) | −9.2 / 0.8 | −8.5 / 0.6 | −9.2 / 0.8 |
+| `pi` bench: rising-edge span error of the line / largest tap duty error, nominal (ps) | −9.1 / 0.8 | −8.4 / 0.5 | −9.1 / 0.7 |
 
 The model assumes a slicer offset sigma of 6 mV and a clock random jitter of 1.5 ps rms. Both are the
 architecture's allocations, because no block run gives them yet (pending). The lane at ss with four
@@ -780,56 +791,89 @@ architecture's ("Link budget at 2 Gb/s"), at 0.9 pJ/bit a mA (1.8 V, 500 ps).
 
 The pair is the specification's first later mode. One clock path (forwarded-clock pads, `clk_rx`,
 delay line, `dll_pd`, DAC, bias, `tap_dcb`, ring) serves two data bits. Each bit has its own pad,
-slicers, demultiplexers, `clk_div`, `pi_mux` and `cml2cmos`, so it keeps its own PI code and deskew
-(`spice/lane.spice`: `pair` = one `lane_line` and two `pair_bit`s, both muxes on every ring node).
-The logic's pair setting (`rx_top` with one or two bits a clock path, one active `dll_ctrl` a path,
-`deskew` a bit; a one-bit retrain leaves its path's DLL running, a DLL range failure answers on both
-bits) and lane repair are built on branch `repair` and not yet in this tree: with them `rx_ctrl` did
-not route cleanly in the `flow` bench (10 met3 spacing violations after 11 detailed-route
-iterations), so `make pair`, whose training runs that setting, does not run on this tree (pending
-`pair_mode`, `lane_repair`).
+slicers, demultiplexers, `clk_div`, `pi_mux` and `cml2cmos`, so it keeps its own PI code and deskew.
+In `spice/lane.spice`, `pair` is one `lane_line`, one `pair_mux` (both bits' muxes on every ring
+node, each into its own `cml2cmos`; bit a on select bus sa0..sa5, bit b on sb0..sb5) and two
+`pair_bit`s (a bit's data path). The `pair_pi` bench runs `pair_mux` itself, so a slip in the
+pair's mux wiring reaches it.
 
-For the pair, `pi_mux`'s load on its selected member is cut to a third: level-1 pass gates W=0.6 and
-level-2 W=1.2 (were 2 and 4). The single lane uses the same mux. b_mux at tt gives 5.5 fF on each
-member node (was 17.3), 12.2 fF on n(c) (was 37.1) and an output swing of 0.534 V pp (was 0.635).
-Its shared pair is now W=2 with 2.5 kΩ loads (was W=4, 2 kΩ), and `cml2cmos` has a 150 µA tail with
-2:1 copies, for the clock's duty error at ss (pending `mux_ss_clock`): b_mux at tt gives 11.6 fF on
-n(c) and 0.503 V pp (design run bmux_tt_a1 of the clock helper).
+The logic's pair setting is `rx_top` with `BITS_PER_PATH` = 2: 18 bit-lanes on 9 clock paths (16 bits
+and the spare pair). Path p carries bit-lanes 2p and 2p+1, each with its own `deskew` and PI code;
+the path's DAC code comes from its first bit-lane's `dll_ctrl`. The clock path is the unit of lock,
+retrain and repair (design review D3): a one-bit retrain leaves its path's DLL running while the
+partner is in service, a DLL range failure answers on both bits, and repair maps the spare pair in
+(section 12). The training scans a pair's two bits at once (pending `pair_scan_order`).
 
-Its configuration, `signoff/pair.toml` (limits locked in `signoff/pair.limits.toml`, `make pair`),
-is not run by CI yet (pending `pair_mode`). The figures below are design runs of its two benches at
-each corner (`signoff sim signoff/pair.toml BENCH --corner C`): `pair` on branch `pair` at commit
-8c519c1 (build/pairm_tt, _ss, _ff in /work/wt-pair), `pair_pi` on branch `mux` (build/pairpi_tt, _ss,
-_ff in /work/wt-mux; the tt figures from that run's sweep read again after a read-window fix). Both
-branches are merged into the tree at commit 77b9da6.
+For the pair, `pi_mux`'s load on its selected member is a third of the earlier mux's: level-1 pass
+gates W=0.6 and level-2 W=1.2 (were 2 and 4), the shared pair W=2 with 2.5 kΩ loads (was W=4, 2 kΩ);
+`cml2cmos` has a 150 µA tail with 2:1 copies into its nodes a and b, which keeps the clock's duty
+error at ss where it was (design failures, Interpolator). The single lane uses the same mux and
+converter. b_mux at tt: 5.5 fF on each member node (17.3 with the earlier mux), 11.6 fF on n(c)
+(37.1), 0.503 V pp out (0.635).
+
+`signoff/pair.toml` (limits locked in `signoff/pair.limits.toml`) is run by `make test` beside the
+lane's configuration, on 2 of CI's 8 cores; `make pair` runs it alone. Figures from CI-18, the CI
+run of commit a6ae8b6. Every pair row was met; the run ended in `SIGNOFF FAIL pair` only because the
+pending row of the fault `pair_mux_adjacent`, a listed miss before, had nothing under it: that fault
+is now caught (below), and the row is gone (pair verdict PAIRVERDICT).
 
 | Row (pair) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | `prbs_errors`, both bits (`prbs_bits`, the fewer) | 0 (≥ 127) | 0 (136) | 0 (128) | 0 (136) |
-| `eye_width`, the narrower bit | ≥ 0.55 UI | 0.7766 | 0.7145 | 0.8306 |
-| `energy`, clock path and both data paths over two bits (tt) | ≤ 35 pJ/bit (stretch 4.5) | 4.174 | (3.269) | (5.388) |
-| `train_time`, 16 bits on 8 clock paths, RTL on the model | ≤ 4096 word clocks | 2983 | 2983 | 2983 |
-| `pi_dnl_pvt`, second bit's mux swept, first parked at code 7 | ≤ 1 LSB | 0.392 | 0.783 | 0.289 |
-| `pi_inl_pvt`, same | ≤ 3 LSB | 0.460 | 0.748 | 0.331 |
+| `eye_width`, the narrower bit | ≥ 0.55 UI | 0.777 | 0.713 | 0.830 |
+| `energy`, clock path and both data paths over two bits (tt) | ≤ 35 pJ/bit (stretch 4.5) | 4.37 | (3.43) | (5.64) |
+| `train_time`, 16 bits on 8 clock paths and the spare pair, RTL on the model | ≤ 4096 word clocks | 2985 | 2985 | 2985 |
+| `pi_dnl_pvt`, second bit's mux swept, first parked at code 7 | ≤ 1 LSB | 0.378 | 0.500 | 0.313 |
+| `pi_inl_pvt`, same | ≤ 3 LSB | 0.487 | 0.649 | 0.411 |
 | `pi_monotonic_pvt`, same | 1 | 1 | 1 | 1 |
 
-| Other figures (design runs) | tt | ss | ff |
+| Other figures (CI-18) | tt | ss | ff |
 |---|---|---|---|
-| Trained DAC code / PI code bit a / bit b | 78 / 1 / 1 | 48 / 21 / 21 | 101 / 10 / 10 |
-| First bit's phase move over the second's 64 codes, peak to peak (LSB; plan ≤ 0.25) | 0.253 | 0.429 | 0.231 |
-| Ring swing with both muxes (V pp) | 0.349-0.387 | 0.274-0.304 | 0.417-0.466 |
-| Drawn ring's DNL with two whole muxes at codes 7 and 39 / with one (LSB; ring bench) | 0.387 / 0.335 | 0.411 / 0.356 | 0.379 / 0.328 |
-| Bit 0: model eye / margin error (%) | 1.61 / 1.36 | 0.82 / 3.54 | 3.84 / 8.89 |
-| Pair deck / whole bench CPU (s) | 942 / 1462 | 1115 / 1719 | 1201 / 1927 |
-| pair_pi CPU (s; budget 180) | 462 | 436 | 501 |
+| Trained DAC code / PI code bit a / bit b | 78 / 5 / 5 | 48 / 27 / 27 | 101 / 14 / 14 |
+| First bit's phase move over the second's 64 codes, peak to peak (LSB; plan ≤ 0.25) | 0.221 | 0.315 | 0.239 |
+| Ring swing with both muxes (V pp) | 0.352-0.388 | 0.275-0.304 | 0.421-0.467 |
+| Drawn ring's DNL with two whole muxes at codes 7 and 39 / with one (LSB; `ring` bench) | 0.397 / 0.335 | 0.420 / 0.356 | 0.387 / 0.328 |
+| Bit 0: model eye / margin error (%) | 1.67 / 0.46 | 0.70 / 12.06 | 3.79 / 4.63 |
+| Pair deck / whole bench CPU (s) | 727 / 1131 | 739 / 1144 | 915 / 1368 |
+| `pair_pi` CPU (s; budget 180) | 274 | 240 | 350 |
 
-Energy at tt by block group, over two bits (pJ/bit): clock path 2.954, `pi_mux` 0.303, `cml2cmos`
-0.500, slicers 0.187, demultiplexers and divider 0.229, pads about 0. The clock path is most of it,
-as with one bit (7.12 pJ/bit a bit there).
+Energy at tt by block group, over two bits (pJ/bit): clock path 2.954, `pi_mux` 0.299, `cml2cmos`
+0.705, slicers 0.187, demultiplexers and divider 0.229, pads about 0. The clock path is most of it,
+as with one bit (7.32 pJ/bit a bit there).
 
-## 12. How to reproduce
+The pair's two bits run the same trace model and the measured pair has no skew between them, so they
+train to the same PI code; the pair bench runs each at its own trained code. Planted faults of the
+pair (`signoff/pair.toml`): ring nodes n26 and n29 crossed in a level-1 row of `pi_mux`
+(`pair_mux_nodes`) and bit b's select bits 3 and 4 crossed in `pair_mux` (`pair_select_bits`) are
+caught by `pair_pi` (non-monotonic at all three corners in CI-18), and so are nodes n28 and n29 crossed
+(`pair_mux_adjacent`), by a small margin: its smallest step is −0.013 / −0.008 / −0.013 LSB at tt /
+ss / ff (with the earlier W=4 shared pair it was +0.011 at tt, a miss). The two bits' select buses
+crossed (`pair_select_crossed`) is a listed miss (pending): the pair bench's equal codes cannot see
+it, and `pair_pi`'s read stops when bit b's clock stands still.
+
+Open (pending): the bits of a pair are scanned at once, not one after the other (`pair_scan_order`);
+the partner's move at ss (`pair_cross_move`); the pair deck's and `pair_pi`'s CPU (`pair_deck_cpu`,
+`pair_pi_cpu`).
+
+## 12. Lane repair
+
+Seventeen hardened lanes carry sixteen bits (eight clock paths and a spare pair in the pair setting).
+Training takes the first unit that fails out of service and maps the spare into its place (sections
+2.3, 4 and 5: STEP_OUT, the repair mux, REPAIR and LPAGE, CTRL bit 6); the good lanes go on with the
+step and are not retrained. Failure kinds that take a unit out: DLL range failure at code 0 or 127,
+a stuck lane (checked in the clear step), no passing PI code, errors at the trained code; a second
+failure in the same training ends it in its own failure code.
+
+| Figure | Value | Run |
+|---|---|---|
+| `logic`: every lane failed in turn, every kind (cases `repair_a`, `repair_b`, `pairrange`, `nocode`, `zeroscan`), words through the map compared | 0 failures of 537 checks in both settings (`repair_a` 27 and `repair_b` 26 checks, 158 CPU-s of the bench's 354) | CI-18, `logic` |
+| `latency` through the repair mux, worst over 64 codes, 4 divider states and 16 word offsets | 50.99 / 51.41 / 50.67 UI at tt / ss / ff (limit 64) | CI-18, `latency` |
+| `flow`: `rx_ctrl` at 17 lanes (148 pins) and `rx_lane` (111) hardened, worse block | 0 route violations; slack at slow setup / hold, fast setup / hold 0.068 / 0.075 / 0.139 / 0.059 ns (`rx_lane`, 2455 cells), `rx_ctrl` (1647 cells) 0.345 / 0.314 / 1.408 / 0.117 | CI-18, `flow` |
+| The 17-lane assembly (`make flow-top`, outside CI): route violations, cells; setup at slow, hold at fast | 0, 44321; −0.263 ns, −0.071 ns (pending `flow_top_timing`) | design run build/flow-top2 of the repair helper |
+
+## 13. How to reproduce
 
 The [README](../README.md) ("Set-up and use") lists the tools the project needs and its two commands. `make lane` runs
 the whole lane at typical, trained by the logic on the model. `make test` runs what CI runs and ends
-with `signoff run` on both configurations and the pending list. This page ran nothing itself, and
+with `signoff run` on the ring's, the lane's and the pair's configurations and the pending list. This page ran nothing itself, and
 every figure is copied from the run named with it.
