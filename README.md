@@ -57,8 +57,9 @@ of the specification holds at its corners, the goal `ring_sigma_ratio` is met (0
 and the lane's four planted faults were caught. The pair's configuration met all its rows, but its
 run ended in `SIGNOFF FAIL pair` and CI in exit 2: the fault `pair_mux_adjacent`, a listed miss
 before, is now caught, so its pending row had nothing under it, and signoff fails a stale row. The
-row is removed (commit f544afd); `make pair` on a clean clone of the tree after it ended in
-PAIRVERDICT. Only `SIGNOFF PASS` is signed off. Figures below are from CI-18.
+row is removed (commit f544afd); `make pair` on a clean clone of that commit ended in
+`SIGNOFF OPEN pair`, exit 0, after 1266 s on 8 cores: its one open item is the listed miss
+`pair_select_crossed`. Only `SIGNOFF PASS` is signed off. Figures below are from CI-18.
 
 Every row, budget and part not met or not built stands in `signoff/pending` with its figure, its
 reason and its attempts, and CI prints that list.

@@ -815,7 +815,9 @@ converter. b_mux at tt: 5.5 fF on each member node (17.3 with the earlier mux), 
 lane's configuration, on 2 of CI's 8 cores; `make pair` runs it alone. Figures from CI-18, the CI
 run of commit a6ae8b6. Every pair row was met; the run ended in `SIGNOFF FAIL pair` only because the
 pending row of the fault `pair_mux_adjacent`, a listed miss before, had nothing under it: that fault
-is now caught (below), and the row is gone (pair verdict PAIRVERDICT).
+is now caught (below), and the row is gone. `make pair` on a clean clone of the commit that removes it (f544afd) ended in
+`SIGNOFF OPEN pair`, exit 0, after 1266 s on 8 cores: its one open item is the listed miss
+`pair_select_crossed`.
 
 | Row (pair) | Limit | tt | ss | ff |
 |---|---|---|---|---|
