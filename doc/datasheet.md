@@ -808,7 +808,8 @@ For the pair, `pi_mux`'s load on its selected member is a third of the earlier m
 gates W=0.6 and level-2 W=1.2 (were 2 and 4), the shared pair W=2 with 2.5 kΩ loads (was W=4, 2 kΩ);
 `cml2cmos` has a 150 µA tail with 2:1 copies into its nodes a and b, which keeps the clock's duty
 error at ss where it was (design failures, Interpolator). The single lane uses the same mux and
-converter. b_mux at tt: 5.5 fF on each member node (17.3 with the earlier mux), 11.6 fF on n(c)
+converter. b_mux at tt (design run bmux_tt_a1 of the clock helper; the earlier mux's figures from run
+bmux_base of the mux helper): 5.5 fF on each member node (17.3 with the earlier mux), 11.6 fF on n(c)
 (37.1), 0.503 V pp out (0.635).
 
 `signoff/pair.toml` (limits locked in `signoff/pair.limits.toml`) is run by `make test` beside the

@@ -534,6 +534,13 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   once the scan step has started and must end without a passing code (run /work/runs/s9/logic_zs:
   passes; with the fault it ends in code 7 after 3086 word clocks, run /work/runs/s9/logic_cz).
 
+- **CI of commit a6ae8b6 ended in exit 2 with every row met.** Causes: the fault `pair_mux_adjacent`,
+  a listed miss with the W=4 shared pair, was caught with the W=2 pair (smallest step -0.013 LSB), so
+  its pending row had nothing under it and signoff failed the stale row; and `make signoff` lost the
+  pair run's exit code and wall time, because the shell's -e ended the background group at signoff's
+  non-zero exit. Fixes: the row removed (commit f544afd; `make pair` on a clean clone then ended in
+  SIGNOFF OPEN pair, exit 0), and the group keeps the exit code with `|| prc=$?` (commit 414ec16).
+
 ## Logic flow (flow/, benches/flow.py)
 
 - **The retime's quarter period collapsed in the routed block.** Cause: the flow builds one tree a
