@@ -1,9 +1,9 @@
 # pulseringlane: receiver lane of a die-to-die link (SKY130, transistor level).
 #   make lane      the whole lane at typical, trained by the logic on the model: PRBS7 errors, eye,
 #                  energy, model comparison; writes the eye and training-trace plots
-#   make test      everything CI checks: rebuild from source, own tests, signoff run on the three
-#                  configurations (signoff/ring.toml, then signoff/lane.toml and signoff/pair.toml side
-#                  by side), pending list
+#   make test      everything CI checks: rebuild from source, then side by side the own tests and
+#                  signoff run on the three configurations (signoff/ring.toml, signoff/lane.toml and
+#                  signoff/pair.toml, the cores split by their measured CPU), pending list, CPU table
 #   make layout    draw pi_ring (layout/pi_ring.tcl in Magic): build/layout/pi_ring.gds, which both
 #                  configurations read (the lane simulates its extraction)
 #   make ring      make layout, then signoff run signoff/ring.toml (DRC, LVS, ring_dnl, layout fault)
@@ -20,6 +20,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt
+
 
 .PHONY: lane test channel generated-check pytest signoff pending clean lane-patterns crossed crossed-lane pair
 
@@ -50,44 +51,76 @@ generated-check:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The ring's configuration first, then the lane's and the pair's side by side on split cores
-# (LANE_CORES and PAIR_CORES, about their share of the CPU), each printing its wall time; the exit
-# is non-zero when any run's is.
-LANE_CORES ?= 6
-PAIR_CORES ?= 2
+# make test (CI): the generated files first (they are rewritten in place), then side by side the own
+# tests, the ring's configuration and the lane's and the pair's; each run's output is printed whole
+# when it ends (make's --output-sync), then the figures, the pending list and the CPU table.
+# Cores: CORES, all that this process may use (nproc follows taskset). The lane's and the pair's
+# configurations share them in proportion to their measured CPU (PAIR_SHARE, the pair's part of the
+# two in the CPU table of the run named there), side by side from SIDE_MIN cores on; below it each runs
+# on every core, the pair's after the lane's (on 2 cores a split would leave the lane's three quarters
+# of the work one core). The ring's run and the tests run beside them. Every bench runs one simulator
+# at a time (BENCH_JOBS=1, deck.py), so that signoff's count of cores is the count of processes.
+# Each signoff run and the tests are timed by /usr/bin/time into build/cpu/ (the CPU of every tool
+# they ran); benches/cpu_table.py prints the table by configuration, bench, corner or sample.
+CORES ?= $(shell nproc)
+PAIR_SHARE ?= 0.25
+SIDE_MIN ?= 4
+PAIR_CORES = $(shell $(PYTHON) -c "print(max(1, round($(CORES) * $(PAIR_SHARE))))")
+LANE_CORES = $(shell echo $$(( $(CORES) - $(PAIR_CORES) )))
+TIMED = /usr/bin/time -f "%U %S %e" -o build/cpu/$(1).time
+.PHONY: test-parts tests-timed ring-run lane-run pair-run configs-run cpu-table
+
+test:
+	@mkdir -p build/cpu; rm -f build/cpu/*.time
+	$(call TIMED,build) $(MAKE) --no-print-directory generated-check layout
+	@start=$$(date +%s); rc=0; \
+	$(MAKE) --no-print-directory -k -j 3 --output-sync=target test-parts || rc=$$?; \
+	echo "tests and signoff runs: $$(( $$(date +%s) - start )) s wall on $(CORES) cores"; \
+	for name in lane pair; do echo "figures of every $$name row at every corner (build/signoff/$$name/spec/values.csv):"; \
+	  cat build/signoff/$$name/spec/values.csv || rc=1; done; \
+	$(MAKE) --no-print-directory pending; \
+	$(PYTHON) benches/cpu_table.py build || rc=1; exit $$rc
+
+test-parts: tests-timed ring-run configs-run
+
+tests-timed:
+	@mkdir -p build/cpu
+	$(call TIMED,tests) $(PYTHON) -m pytest -q tests
+
+ring-run:
+	@mkdir -p build/cpu
+	@start=$$(date +%s); rc=0; BENCH_JOBS=1 $(call TIMED,ring) $(SIGNOFF) run signoff/ring.toml -j 1 || rc=$$?; \
+	echo "signoff run signoff/ring.toml: $$(( $$(date +%s) - start )) s wall on 1 core"; exit $$rc
+
+lane-run pair-run:
+	@mkdir -p build/cpu
+	@name=$(@:-run=); cores=$(if $(SPLIT),$(if $(filter lane-run,$@),$(LANE_CORES),$(PAIR_CORES)),$(CORES)); \
+	start=$$(date +%s); rc=0; BENCH_JOBS=1 $(call TIMED,$(@:-run=)) $(SIGNOFF) run signoff/$$name.toml -j $$cores || rc=$$?; \
+	echo "signoff run signoff/$$name.toml: $$(( $$(date +%s) - start )) s wall on $$cores cores"; exit $$rc
+
+ifeq ($(shell [ $(CORES) -ge $(SIDE_MIN) ] && echo side),side)
+configs-run:
+	@$(MAKE) --no-print-directory -k -j 2 --output-sync=target SPLIT=1 lane-run pair-run
+else
+configs-run:
+	@rc=0; $(MAKE) --no-print-directory lane-run || rc=$$?; $(MAKE) --no-print-directory pair-run || rc=$$?; exit $$rc
+endif
+
+# `make signoff`: the three configurations alone (no own tests), as make test runs them. The ring's
+# layout is drawn once before (the runs read build/layout/pi_ring.gds; redrawn in a run it would vanish
+# under another)
 signoff: layout
-	@mkdir -p build
-	@rm -f build/signoff_pair.rc build/signoff_pair.txt; start=$$(date +%s); rc=0; \
-	$(SIGNOFF) run signoff/ring.toml || rc=$$?; \
-	echo "signoff run signoff/ring.toml: $$(( $$(date +%s) - start )) s wall"; \
-	start=$$(date +%s); \
-	{ prc=0; $(SIGNOFF) run signoff/pair.toml -j $(PAIR_CORES) > build/signoff_pair.txt 2>&1 || prc=$$?; \
-	  echo $$prc > build/signoff_pair.rc; \
-	  echo "signoff run signoff/pair.toml: $$(( $$(date +%s) - start )) s wall" >> build/signoff_pair.txt; } & \
-	$(SIGNOFF) run signoff/lane.toml -j $(LANE_CORES) || rc=$$?; \
-	echo "signoff run signoff/lane.toml: $$(( $$(date +%s) - start )) s wall"; \
-	wait; echo "---- signoff run signoff/pair.toml (run beside the lane's, its output kept until here) ----"; \
-	cat build/signoff_pair.txt; \
-	prc=$$(cat build/signoff_pair.rc 2>/dev/null || echo 1); [ "$$prc" = 0 ] || rc=$$prc; \
-	$(PYTHON) benches/cpu_table.py build/signoff/lane/spec; \
-	$(PYTHON) benches/cpu_table.py build/signoff/pair/spec; \
-	echo "figures of every row at every corner (signoff's build/signoff/lane/spec/values.csv):"; \
-	cat build/signoff/lane/spec/values.csv || rc=1; \
-	echo "figures of every pair row at every corner (build/signoff/pair/spec/values.csv):"; \
-	cat build/signoff/pair/spec/values.csv || rc=1; exit $$rc
+	@mkdir -p build/cpu; $(MAKE) --no-print-directory -k -j 2 --output-sync=target ring-run configs-run
+
+cpu-table:
+	$(PYTHON) benches/cpu_table.py build
 
 pair: layout
-	@mkdir -p build
-	@start=$$(date +%s); rc=0; \
-	$(SIGNOFF) run signoff/pair.toml || rc=$$?; \
-	echo "signoff run signoff/pair.toml: $$(( $$(date +%s) - start )) s wall"; \
-	$(PYTHON) benches/cpu_table.py build/signoff/pair/spec; exit $$rc
+	@$(MAKE) --no-print-directory pair-run
 
 pending:
 	@echo "---- signoff/pending: every row, cell and fault not met or not built yet ----"
 	@cat signoff/pending
-
-test: generated-check pytest signoff pending
 
 # L3: the lane at ss with four other PRBS7 start states and aggressor PRBS9 seeds than the bench's own;
 # the record (errors, eye, any failure) is doc/lane-patterns.md, written from the runs.

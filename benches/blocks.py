@@ -8,7 +8,7 @@ offset through rx_pad, clk->q, sensitivity, kickback), the phase detector's offs
 Two model keys come from no block run at the corner: the slicer's offset sigma and the clock path's
 random jitter carry the architecture's allocations (ALLOCATED below), listed under `allocated` in
 measure.json and printed as such. The far end's lane-to-lane skew range is a stated input (STATED),
-listed under `stated`. LANE_JOBS=1 (design only) runs the block decks in turn.
+listed under `stated`. The block decks run deck.JOBS at a time (BENCH_JOBS, deck.py).
 """
 
 import concurrent.futures
@@ -18,7 +18,7 @@ import sys
 
 import numpy as np
 
-from deck import (CK_READ, ROOT, SETTLE, SimulationFailed, T, T0, UI, circular_spread, clock_from_rest, code_sources,
+from deck import (CK_READ, JOBS, ROOT, SETTLE, SimulationFailed, T, T0, UI, circular_spread, clock_from_rest, code_sources,
                   columns, crossings, prbs7, prbs9, pwl, stimulus)
 
 sys.path.insert(0, str(ROOT))
@@ -661,8 +661,7 @@ def measure_blocks(run):
         measure.update(crossing_shift(run, centre))
         return measure, slicer_and_pd(run), wdiv_delays(run)
 
-    jobs = int(os.environ.get("LANE_JOBS", "2"))             # design only: 1 runs the decks in turn
-    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:   # two ngspice runs at once, one thread each
+    with concurrent.futures.ThreadPoolExecutor(min(2, JOBS)) as pool:   # two chains, one ngspice thread each, or in turn
         clock_job, data_job = pool.submit(line_then_clock), pool.submit(pulse_then_blocks)
         (delays, pd_offset, (phases, phases_b, ring)), (measure, blocks, wdiv) = clock_job.result(), data_job.result()
     blocks["pd_offset_s"] = pd_offset

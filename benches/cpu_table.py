@@ -1,38 +1,117 @@
 #!/usr/bin/env python3
-"""Print each bench's CPU time from a signoff run's folders (the `bench_cpu_s` figure of the benches, the
-flow's `flow_cpu_min` in seconds),
-and for the lane benches each deck's CPU time and its CPU seconds per simulated ns.
+"""The CPU table of a `make test` run: CPU seconds by configuration, bench and corner or sample, each
+fault's reruns, and the sum.
 
-    python3 benches/cpu_table.py build/signoff/lane/spec
+    python3 benches/cpu_table.py build          after make test (or make signoff)
+
+Sources: build/cpu/NAME.time, /usr/bin/time's "user sys wall" line for each timed part (the own tests
+and each signoff run, with every tool that run started); each bench run's command.log under
+build/signoff/CONFIG/spec/BENCH/POINT/ and, for a fault's reruns, build/signoff/CONFIG/faults/FAULT/
+run/spec/BENCH/POINT/: the bench's own `bench_cpu_s` (its simulator, model and Icarus runs; the flow
+bench's `flow_cpu_min`); a deck bench's run.log where its deck prints NAME_cpu_s (the ring's). A
+configuration's `rest` is its timed total less its benches' and faults' runs: signoff's own work,
+extraction, DRC, LVS and deck benches that print no CPU time. The sum is that of the timed
+totals. A timed part that is missing, or a bench run that printed no CPU time, makes the table
+incomplete: it says so and exits 1.
 """
 import re
 import sys
 from pathlib import Path
 
-DECKS = ["dline", "pulse", "blocks", "clock", "full"]
+PARTS = ["build", "tests", "ring", "lane", "pair"]   # the timed parts of make test, in build/cpu/: build is
+                                                     # generated-check and the ring's layout
+BUDGET_MIN = 200                                  # CI's CPU budget (design review M11)
 
 
-def main(spec):
-    rows = []
-    for log in sorted(Path(spec).glob("*/*/command.log")):
-        text = log.read_text(errors="replace")
-        found = re.findall(r"(?m)^bench_cpu_s = (\S+)", text)
-        if not found:                                   # the flow bench prints minutes
-            found = [f"{float(m) * 60:.1f}" for m in re.findall(r"(?m)^flow_cpu_min = (\S+)", text)]
-        decks = []
-        for deck in DECKS:
-            cpu = re.findall(rf"(?m)^{deck}_cpu_s = (\S+)", text)
-            per_ns = re.findall(rf"(?m)^{deck}_sim_cpu_s_per_ns = (\S+)", text)
-            if cpu:
-                decks.append(f"{deck} {cpu[-1]} s ({per_ns[-1] if per_ns else '?'} s/ns)")
-        rows.append((log.parent.parent.name, log.parent.name, found[-1] if found else "none printed (the run failed?)",
-                     ", ".join(decks)))
-    print("bench CPU time (the simulator and flow runs of each bench, s; decks: CPU s and analysis CPU s per simulated ns):")
-    for bench, corner, cpu, decks in rows:
-        print(f"  {bench:6s} {corner:3s} {cpu:>8s}  {decks}")
-    if not rows:
-        print("  no bench run folders found")
+def timed(path):
+    """user + sys and wall (s) from a /usr/bin/time -f "%U %S %e" file; its last line (a failed command
+    adds a line before it). None for a missing or garbled file."""
+    if not path.is_file():
+        return None
+    lines = path.read_text(errors="replace").strip().splitlines()
+    words = lines[-1].split() if lines else []
+    if len(words) != 3:
+        return None
+    try:
+        user, system, wall = map(float, words)
+    except ValueError:
+        return None
+    return user + system, wall
+
+
+def bench_cpu(log):
+    """The CPU seconds a bench run printed (bench_cpu_s, or the flow's flow_cpu_min), None if none."""
+    text = log.read_text(errors="replace")
+    found = re.findall(r"(?m)^bench_cpu_s = (\S+)", text)
+    if found:
+        return float(found[-1])
+    found = re.findall(r"(?m)^flow_cpu_min = (\S+)", text)
+    return float(found[-1]) * 60 if found else None
+
+
+def deck_cpu(log):
+    """A deck bench's own CPU line (NAME_cpu_s = value, ngspice's number format), None if none."""
+    found = re.findall(r"(?m)^\w+_cpu_s\s*=\s*(\S+)", log.read_text(errors="replace"))
+    return float(found[-1]) if found else None
+
+
+def runs(spec):
+    """[(bench, point, cpu or None)] of a spec folder, in name order: every command bench's run, and every
+    deck bench's run that printed its CPU time."""
+    found = [(log.parent.parent.name, log.parent.name, bench_cpu(log)) for log in sorted(Path(spec).glob("*/*/command.log"))]
+    for log in sorted(Path(spec).glob("*/*/run.log")):
+        if not (log.parent / "command.log").exists() and (cpu := deck_cpu(log)) is not None:
+            found.append((log.parent.parent.name, log.parent.name, cpu))
+    return found
+
+
+def table(build):
+    """The rows [(configuration, item, point, cpu_s or None)], the sum (s) and the list of what is missing."""
+    build = Path(build)
+    rows, missing, total = [], [], 0.0
+    for part in PARTS:
+        got = timed(build / "cpu" / f"{part}.time")
+        if got is None:
+            missing.append(f"build/cpu/{part}.time")
+            continue
+        cpu, wall = got
+        total += cpu
+        counted = 0.0
+        if part not in ("build", "tests"):
+            for bench, point, value in runs(build / "signoff" / part / "spec"):
+                rows.append((part, bench, point, value))
+                counted += value or 0.0
+                if value is None:
+                    missing.append(f"{part}/{bench}/{point}: no CPU time printed")
+            for fault in sorted(p for p in (build / "signoff" / part / "faults").glob("*") if p.is_dir()):
+                for bench, point, value in runs(fault / "run" / "spec"):
+                    rows.append((part, f"fault {fault.name}: {bench}", point, value))
+                    counted += value or 0.0
+                    if value is None:
+                        missing.append(f"{part}/faults/{fault.name}/{bench}/{point}: no CPU time printed")
+            rows.append((part, "rest (signoff, extraction, DRC, LVS, deck benches)", "", cpu - counted))
+        rows.append((part, f"total ({wall:.0f} s wall)", "", cpu))
+    return rows, total, missing
+
+
+def main(build):
+    rows, total, missing = table(build)
+    print("CPU table of this run (CPU-s: each bench run's own simulator, model and Icarus runs as it printed them;")
+    print("each part's total from /usr/bin/time over it, every tool it started included):")
+    print(f"  {'configuration':13s} {'bench':52s} {'corner/sample':16s} {'CPU-s':>9s}")
+    for config, item, point, cpu in rows:
+        shown = "none" if cpu is None else f"{cpu:.1f}"
+        print(f"  {config:13s} {item:52s} {point:16s} {shown:>9s}")
+    minutes = total / 60
+    verdict = "within" if minutes <= BUDGET_MIN else "over"
+    print(f"  {'sum':13s} {'':52s} {'':16s} {total:9.1f}  = {minutes:.1f} CPU-min, {verdict} the {BUDGET_MIN} CPU-min of design review M11")
+    if missing:
+        print(f"CPU table incomplete: {'; '.join(missing)}")
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 benches/cpu_table.py BUILD_FOLDER")
+    sys.exit(main(sys.argv[1]))

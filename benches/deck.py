@@ -11,6 +11,10 @@ aggressor's PRBS9 seed (defaults 0x7F and 0x0AB).
 
 The forwarded clock starts with both legs at one level (clock_from_rest), then the clock.
 
+BENCH_JOBS (default 2) is how many simulator runs a bench may have at once (the model and lane benches'
+block decks, the latency bench's data decks, the logic bench's Icarus runs); `make test` sets 1, so that
+each bench holds the one core that signoff gives it and no run's CPU time grows with a neighbour's.
+
 Design-only switch, never set by sign-off: LANE_BEH="all" (or a list of block names) runs the decks
 with the behavioural views of spice/beh/ in place of those transistor blocks and prints
 behavioural_blocks = N.
@@ -41,6 +45,7 @@ SETTLE = 5e-9                     # start of the eye, ck phase and energy window
                                   # its operating point, the channel fills in 1 ns, the divider's reset
                                   # ends at 3.05 ns and the ck phase is within 6 ps of its value at 8 ns
                                   # by 5 ns (run base_tt); the bits are read from FIRST_LOAD on
+JOBS = max(1, int(os.environ.get("BENCH_JOBS", "2")))   # simulator runs a bench has at once (above)
 CK_READ = 16e-9                   # ring and ck phases are read from here on, 8.5 tau of tap_dcb after the
                                   # forwarded clock starts: its operating point leaves the taps at the line's
                                   # DC gain times its offsets (~0.45 V), which must decay below 0.1 mV

@@ -20,7 +20,7 @@ data pad starts at n*UI, and the forwarded clock's differential pad voltage rise
    on l0 into clk_wdiv, 50 fF on each of its outputs (the logic's clock-tree roots, as clk_wdiv's
    header takes them): clk_wdiv's delays from the pad clock; and a lane divider on ideal clocks with
    ck's edge, clk4 and clk4b loaded as the demuxes load them, for its delay (to choose the codes of 2).
-2. Data path (transistors). Decks `dataJ`, one a chosen (code, state), two at a time: pad -> rx_pad ->
+2. Data path (transistors). Decks `dataJ`, one a chosen (code, state), BENCH_JOBS at a time (deck.py): pad -> rx_pad ->
    two slicers -> two demux14 -> clk_div as spice/lane.spice wires them, the pad driven by an ideal PWL
    source with the pi bench's pad-clock edge (PAD_EDGE, linear) crossing vdd/2 on the bit grid (no
    channel: the latency starts at the pad), ck and ckb ideal PULSE sources crossing vdd/2 at step 1's
@@ -93,7 +93,7 @@ DATA_STOP = 16.2e-9               # data decks: rstb released by 5.5 ns; two gro
 FIRST_EDGE = 5                    # a load on ck edge m holds instants 2m-9 .. 2m-2: from m = 5 on, all were
                                   # decided after ck started (its edge 0, at TG0 + phase); q_k's changes
                                   # are read from m = FIRST_EDGE + 4 on, where the group before was whole
-JOBS = 2                          # data decks run two at a time, one ngspice thread each
+JOBS = D.JOBS                      # data decks at a time, one ngspice thread each (BENCH_JOBS, deck.py)
 PAD_TO_DIN_GUESS = 15e-12         # to choose the eye-centre code before the data decks measure it
                                   # (rx_pad's series R into the slicers; 11-16 ps at tt in design runs)
 READ_AFTER = 1.5e-9               # a group's bits are read this long after its clk4 rise (the even bits

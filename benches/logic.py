@@ -41,7 +41,7 @@ BITS_PER_PATH = 2, 18 bit-lanes on 9 clock paths) on the pair tables' first draw
   pairrange path 4's DLL pinned at code 0: both bits answer; repair off: failure code 1 on bit 8;
             repair: the spare pair mapped in, words compared
   pair_resetx  the reset-X run in the pair setting
-reset_unknowns is the sum over both settings' reset-X runs. The runs go two at a time (one thread each);
+reset_unknowns is the sum over both settings' reset-X runs. The runs go BENCH_JOBS at a time (deck.py; one thread each);
 each run's CPU time is its own rusage.
 Every draw's tables are checked first (files, lines, digits, range). Prints failures, checks,
 reset_unknowns and bench_cpu_s as `name = number`, and each draw's training and lock time. Exits
@@ -69,7 +69,7 @@ CASES = ["normal", "pinlow", "pinhigh", "nocode", "zeroscan", "locktmo", "scantm
          "freeze", "scanloss", "lanetrain", "replay", "resetx"]
 # the repair case in two runs, lanes 0-8 and 9-16 (seventeen trainings)
 REPAIR_RUNS = [("repair_a", ["+rep_to=9", "+second=0"]), ("repair_b", ["+rep_from=9"])]
-JOBS = 2
+JOBS = max(1, int(os.environ.get("BENCH_JOBS", "2")))   # runs at a time (deck.py's BENCH_JOBS)
 PAIR_CASES = [("pair_train", "train"), ("pairbit", "pairbit"), ("pairrange", "pairrange"),
               ("pair_resetx", "resetx")]
 
