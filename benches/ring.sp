@@ -73,7 +73,9 @@ Co1n o1n 0 15f
 Co2p o2p 0 15f
 Co2n o2n 0 15f
 
-.tran 1p 11.5n
+* 5 ps largest step: node phases within 0.021 ps of 1 ps steps at tt, ss, ff, a quarter of the CPU
+* (design failures, "Sign-off CPU")
+.tran 5p 11.5n
 
 .control
 run

@@ -720,3 +720,29 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   and the single copy, moved to the side the bench's arithmetic called high, took the same choice.
   Fix: two copies a pair, clk250q 20 ps either side of the lane clock's edge; the bench prints how
   many copied rows saw both choices.
+
+## Sign-off CPU (issue "Sign-off within 200 CPU-minutes")
+
+- **CI's CPU times were two to three times a quiet run's.** Cause: more processes than cores. `make
+  test` ran the lane's configuration on 6 cores and the pair's on 2, but the model, lane and pair
+  benches ran two ngspice at once, the latency bench two data decks and the logic bench two Icarus
+  runs, each counted by signoff as one core; each run's own CPU time grows with its neighbours. The
+  same benches alone on this machine (`signoff sim signoff/lane.toml BENCH --corner tt`), against the
+  CI run of commit a6ae8b6:
+
+  | Run | Alone, CPU-s | Beside others, CPU-s | CI run of commit a6ae8b6, CPU-s |
+  |---|---|---|---|
+  | `pi` at tt, nominal | 98.3 | 102-106 (8 copies on 8 cores); 117-123 (16 copies) | 151-239 (the 33 runs) |
+  | `pi` at tt, seeds 1, 2 | 96.4, 97.1 | | |
+  | `lane` at tt (its whole-lane deck) | 289.7 (135.4) | 426-445 (194-210): 8 copies, each with its two block decks at once, beside other work | 810.5 (408) |
+  | `model` at tt | 167.7 | | 392.8 |
+  | `logic` | 154.7 | | 354.0 |
+
+  Fix: every bench runs one simulator at a time under `make test` (BENCH_JOBS=1, benches/deck.py),
+  so that signoff's count of cores is the count of processes, and the cores follow nproc.
+- **The ring bench stepped at 1 ps.** Cause: `.tran 1p` in benches/ring.sp, 73-85 CPU-s a corner.
+  Fix: 5 ps. The 64 node phases move at most 0.021 / 0.015 / 0.021 ps at tt / ss / ff, ring_dnl
+  0.33498 / 0.35614 / 0.32851 LSB against 0.33498 / 0.35607 / 0.32832, inl at most 0.0005 LSB
+  apart, the two-mux copy's dnl2 and inl2 at most 0.0002 LSB apart; 17-24 CPU-s a corner
+  (`signoff sim signoff/ring.toml ring --corner tt,ss,ff -j 3`, the deck with `print ph` added, at
+  1 ps and at 5 ps).
