@@ -5,7 +5,8 @@ signoff runs a bench once per corner with SIGNOFF_HEADER (the corner's models), 
 blocks' subcircuits), SIGNOFF_DIR (the run folder) and SIGNOFF_VDD set; Run holds them and runs a deck
 in the folder. Every figure is printed as `name = number`, a remark as a line starting with `#`. Each
 deck prints its CPU seconds (DECK_cpu_s), its analysis CPU seconds per simulated ns, time points per
-ns and Newton iterations per point; `finish` prints bench_cpu_s (the bench's ngspice, model and
+ns and Newton iterations per point (a deck of operating points only: their count, its Newton
+iterations and equations); `finish` prints bench_cpu_s (the bench's ngspice, model and
 Icarus runs). LANE_PRBS7_START and LANE_AGGRESSOR_SEED set the victim's PRBS7 start state and the
 aggressor's PRBS9 seed (defaults 0x7F and 0x0AB).
 
@@ -173,13 +174,14 @@ class Run:
             self.cells.write_text(without(netlist.read_text(), views) + "".join(p.read_text() for p in views.values()))
             print(f"behavioural_blocks = {len(views)}")
 
-    def deck(self, name, stim, params, body=None, transients=1):
+    def deck(self, name, stim, params, body=None, transients=1, operating_points=0):
         """Write and run NAME: header, blocks, parts, supplies, the bench body; return the run folder.
 
         The body is benches/lane_NAME.cir, or the text given (a deck the script writes). A deck of
         several transient analyses (its control section runs them) gives their count as
         `transients`, or None when its own logic decides it; params["tstop"] is then the simulated
-        time of them all, for the cost a ns."""
+        time of them all, for the cost a ns. A deck of operating points only (`op` in its control
+        section, no transient) gives their count as `operating_points`, and its cost is read as such."""
         where = self.folder / name
         where.mkdir(exist_ok=True)
         (where / "stim.spice").write_text(stim)
@@ -189,17 +191,48 @@ class Run:
         lines += [".include stim.spice", f".include {ROOT / 'benches/lane_supply.cir'}"]
         lines += [body or f".include {ROOT / 'benches' / ('lane_' + name + '.cir')}", ".end"]
         (where / f"{name}.sp").write_text("\n".join(lines) + "\n")
-        with open(where / f"{name}.log", "w") as log:
-            child = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT)
+        # an operating-point deck's stderr (ngspice's notes on gmin stepping) goes to NAME.err: in the
+        # log, unbuffered among the buffered printout, it broke printed lines (run clean_mux at ff)
+        errors = where / f"{name}.err"
+        with open(where / f"{name}.log", "w") as log, open(errors if operating_points else os.devnull, "w") as err:
+            child = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=where, stdout=log,
+                                     stderr=err if operating_points else subprocess.STDOUT)
             _, status, used = os.wait4(child.pid, 0)        # this run's own CPU time, not its neighbour's
             child.returncode = os.waitstatus_to_exitcode(status)
         text = (where / f"{name}.log").read_text(errors="replace")
+        if operating_points:
+            text += errors.read_text(errors="replace")
         bad = [line for line in text.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))
                or "Timestep too small" in line or "simulation(s) aborted" in line]
         if child.returncode or bad:
             raise SimulationFailed(f"ngspice failed in {where}: {(bad or ['exit ' + str(child.returncode)])[0]}")
-        self.report_cost(name, text, used.ru_utime + used.ru_stime, params["tstop"], transients)
+        if operating_points:
+            self.report_op_cost(name, (where / f"{name}.log").read_text(errors="replace"),
+                                used.ru_utime + used.ru_stime, operating_points)
+        else:
+            self.report_cost(name, text, used.ru_utime + used.ru_stime, params["tstop"], transients)
         return where
+
+    def report_op_cost(self, name, log, cpu, count):
+        """An operating-point deck's cost: process CPU s, and from its `rusage all` the equations and
+        the Newton iterations (rusage's total). A deck that printed none, ran a transient or ran
+        another count of analyses than `count` fails."""
+        found = {}
+        for key, label in (("iterations", "Total iterations"), ("equations", "Circuit Equations"),
+                           ("points", "Transient timepoints")):
+            values = [line.split("=")[1] for line in log.splitlines()
+                      if line.split("=")[0].strip() == label and "=" in line]
+            if not values:
+                raise SimulationFailed(f"{name}: no '{label}' in the log (the deck must end with rusage all)")
+            found[key] = float(values[-1].split()[0])
+        runs = log.count("Doing analysis at TEMP")
+        if runs != count or found["points"] or "Initial Transient Solution" in log:
+            raise SimulationFailed(f"{name}: {runs} analyses and {found['points']:.0f} transient points, "
+                                   f"{count} operating points and no transient expected")
+        print(f"{name}_cpu_s = {cpu:.1f}")
+        print(f"{name}_operating_points = {count}")
+        print(f"{name}_newton_iterations = {found['iterations']:.0f}")
+        print(f"{name}_equations = {found['equations']:.0f}")
 
     def report_cost(self, name, log, cpu, tstop, transients=1):
         """The deck's cost: process CPU s, and from its `rusage all` the analysis CPU s per simulated ns,
