@@ -114,7 +114,8 @@ def body(mode, vdd, steps):
                  "cckbb ckb_b 0 40f"]
     # where Newton from zero fails (ff, -40 C: every code), source stepping alone: the pair deck took
     # 29154 Newton iterations at ff against 162080 with ngspice's gmin stepping first, its levels
-    # within 0.3 uV of that run's (design runs); an operating point that still fails fails the bench
+    # within 0.3 uV of that run's (design runs clean_pair_ff, exp3); an operating point that still
+    # fails fails the bench
     lines += [".options gminsteps=0", ".control", "set numdgt=10"]
     held = {}                     # each select source's level: stim() sets the first step's
     for j, step in enumerate(steps):
@@ -134,7 +135,7 @@ def body(mode, vdd, steps):
                       f"let {tag}_out = v({op}) - v({on})", f"let {tag}_ck = v({ck}) - v({ckb})"]
             names += [f"{tag}_{q}" for q in QUANTITIES]
         lines += ["print " + " ".join(names),
-                  "destroy all"]  # each op's plot dropped once printed: kept, they cost 15 of 22 CPU-s at tt (pair)
+                  "destroy all"]  # each op's plot dropped once printed: kept, they cost 15 of 22 CPU-s at tt (pair, run exp2)
     lines += ["rusage all", ".endc"]
     return "\n".join(lines)
 

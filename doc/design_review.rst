@@ -60,7 +60,8 @@ Severity is one of four words: row (in the failing case a row of the specificati
      - row
      - An offset-free pass-gate first level into one shared pair.
      - ``pi_dnl`` 0.603 LSB and ``pi_monotonic`` in all 30 seeds (``pi``, CI). The fault
-       ``mux_row_swap`` is caught by ``pi_dnl_pvt`` (CI).
+       ``mux_row_swap`` is caught by ``pi_dnl_pvt`` (CI), and since by the short DC bench's
+       ``pi_mux_select``, which it now reruns (design runs).
    * - F6 Even demux loaded on its own shift edge
      - Demux E shifts at ck plus the latch delay and loads on clk4, 100–200 ps later. The race flips
        with the corner and swaps the bits of each pair, which a bit-slip cannot undo.
@@ -225,7 +226,9 @@ Severity is one of four words: row (in the failing case a row of the specificati
      - bench
      - The circuit fault sits in ``pi_mux``, which stays schematic (``mux_row_swap``). The ring's
        slip is a layout fault (``ring_unit_short``, a metal strap across one unit).
-     - Both caught (CI): ``pi_dnl_pvt`` 1.06–1.09 LSB, and LVS finds ports n4 and n5 shorted.
+     - Both caught (CI): ``pi_dnl_pvt`` 1.06–1.09 LSB, and LVS finds ports n4 and n5 shorted. The
+       mux fault now reruns ``mux_select`` (``pi_mux_select``: 4 wrong codes at each corner, design
+       runs).
    * - S3 The ``pi`` bench cannot fit CI as planned
      - 33 runs of about 250 ns of clock path at 2 CPU-s a ns cost about 220 CPU-min, the whole of
        CI.

@@ -59,7 +59,10 @@ run ended in `SIGNOFF FAIL pair` and CI in exit 2: the fault `pair_mux_adjacent`
 before, is now caught, so its pending row had nothing under it, and signoff fails a stale row. The
 row is removed (commit f544afd); `make pair` on a clean clone of that commit ended in
 `SIGNOFF OPEN pair`, exit 0, after 1266 s on 8 cores: its one open item is the listed miss
-`pair_select_crossed`. Only `SIGNOFF PASS` is signed off. Figures below are from CI-18.
+`pair_select_crossed`. Only `SIGNOFF PASS` is signed off. Figures below are from CI-18, except the
+rows `pi_mux_select` and `pair_mux_select` and the faults that now rerun them, which are from design
+runs and not yet in a CI run: a short DC bench (`benches/mux_select.py`) reads which ring node each
+code routes, and `pair_select_crossed` is caught.
 
 Every row, budget and part not met or not built stands in `signoff/pending` with its figure, its
 reason and its attempts, and CI prints that list.
@@ -87,6 +90,8 @@ reason and its attempts, and CI prints that list.
 | Pair mode: energy over two bits (tt only; stretch 4.5) | ≤ 35 pJ/bit | 4.37 | (3.43) | (5.64) | met, stretch met |
 | Pair mode: training, 16 bits on 8 clock paths and the spare pair | ≤ 4096 word clocks | 2985 | 2985 | 2985 | met |
 | Pair mode: second bit's interpolator DNL / INL / monotonic, first bit parked at code 7 | ≤ 1 LSB, ≤ 3 LSB, 1 | 0.378 / 0.487 / 1 | 0.500 / 0.649 / 1 | 0.313 / 0.411 / 1 | met |
+| Mux select (project's row `pi_mux_select`): `pi_mux` at DC, codes routing a wrong ring node or giving a wrong output sign, of 64 | 0 | 0 | 0 | 0 | met (design run) |
+| Pair mode: mux select (project's row `pair_mux_select`), both bits at different codes, wrong reads of 256 | 0 | 0 | 0 | 0 | met (design run) |
 
 The lane runs at the DAC and PI codes that the real logic found. The `model` and `lane` benches
 measure the blocks at the corner, the model writes its tables, `rx_top` trains 16 lanes and the
@@ -102,18 +107,21 @@ on one clock path: `pair` trains 16 bits on 8 clock paths and runs the two-bit t
 run of `signoff/lane.toml` and `signoff/pair.toml`, `pi_ring` is its capacitance extraction (Magic)
 and the other blocks are their schematics, so signoff's own table calls the rows "on the schematic".
 
-Planted faults in CI-18 (the lane's in 451 s of wall time, the pair's in 1692 s on 2 cores):
+Planted faults. The first three as caught in CI-18; the five wiring slips of `pi_mux`'s rows and
+`pair_mux`'s select buses rerun the short select benches since, and their figures (wrong codes or
+reads at tt / ss / ff) are from `signoff sim` of the bench in a copy with the patch applied (design
+failures, "Sign-off CPU"); the clean tree reads 0 at each corner.
 
 | Fault | Configuration | Caught by |
 |---|---|---|
 | The DAC's span resistor with a slipped decimal point (`tests/faults/dac_span_decimal.patch`) | lane | every corner's training ends in the DLL's range failure, `train_time` 8192 |
 | A PRBS7 checker blind to all-zero words (`tests/faults/chk_zero_blind.patch`) | lane | `logic_failures` 1 (case `zeroscan`: the lane stuck once the scan has started ends in code 7, not 4) |
-| Two member lines crossed in one of `pi_mux`'s level-1 rows (`tests/faults/mux_row_swap.patch`) | lane | `pi_dnl_pvt` 1.044-1.132 LSB at the three corners |
 | A metal strap across one ring unit (`tests/faults/ring_unit_short.patch`) | ring | LVS finds ports n4 and n5 shorted |
-| Ring nodes n26 and n29 crossed in a level-1 row of `pi_mux` (`tests/faults/pair_mux_nodes.patch`) | pair | `pi_monotonic_pvt` 0 at the three corners (DNL 1.89-2.02 LSB) |
-| Bit b's select bits 3 and 4 crossed in `pair_mux` (`tests/faults/pair_select_bits.patch`) | pair | `pi_monotonic_pvt` 0 at the three corners (DNL 16.2-16.6 LSB) |
-| Ring nodes n28 and n29 crossed (`tests/faults/pair_mux_adjacent.patch`) | pair | `pi_monotonic_pvt` 0 at the three corners, by a small margin (smallest step −0.013 / −0.008 / −0.013 LSB); a listed miss with the earlier W=4 shared pair |
-| The two bits' select buses crossed in `pair_mux` (`tests/faults/pair_select_crossed.patch`) | pair | not caught: a listed miss (pending) |
+| Two member lines crossed in one of `pi_mux`'s level-1 rows (`tests/faults/mux_row_swap.patch`) | lane | `pi_mux_select` 4 / 4 / 4 wrong codes (28, 30, 60, 62); in CI-18, rerunning `pi`: `pi_dnl_pvt` 1.044-1.132 LSB |
+| Ring nodes n26 and n29 crossed in a level-1 row of `pi_mux` (`tests/faults/pair_mux_nodes.patch`) | pair | `pair_mux_select` 16 / 16 / 16 wrong reads (codes 26, 29, 58, 61 of both bits, both passes); in CI-18, rerunning `pair_pi`: non-monotonic |
+| Bit b's select bits 3 and 4 crossed in `pair_mux` (`tests/faults/pair_select_bits.patch`) | pair | `pair_mux_select` 64 / 64 / 64 (bit b's codes 8-23 and 40-55, both passes); in CI-18: non-monotonic |
+| Ring nodes n28 and n29 crossed (`tests/faults/pair_mux_adjacent.patch`) | pair | `pair_mux_select` 16 / 16 / 16 (codes 28, 29, 60, 61); in CI-18: non-monotonic by a small margin (smallest step −0.013 / −0.008 / −0.013 LSB) |
+| The two bits' select buses crossed in `pair_mux` (`tests/faults/pair_select_crossed.patch`) | pair | `pair_mux_select` 256 / 256 / 256, every read; in CI-18 a listed miss (`pair_pi` stopped under it) |
 
 The datasheet carries the pins, registers, training, latency chain, the other measured figures and
 the plots.
@@ -137,10 +145,15 @@ same deck) with 8 jobs on the 8 cores than with more: each run's own CPU time gr
 | `ring` (`signoff/ring.toml`) | tt, ss, ff | in its ring run of 145 s (DRC, LVS, extraction and the three ring runs with the two-mux copy) | 3 × 2 |
 | `pair` (`signoff/pair.toml`) | tt, ss, ff | 18.8 + 19.1 + 22.8 = 60.7 (the pair deck 727 / 739 / 915 CPU-s) | the pair deck ≤ 1.5 × the lane's (over: pending `pair_deck_cpu`) |
 | `pair_pi` | tt, ss, ff | 4.6 + 4.0 + 5.8 = 14.4 | 3 × 3 (over at every corner: pending `pair_pi_cpu`) |
-| faults of the lane: `dac_span_decimal` (reruns `model`), `mux_row_swap` (reruns `pi` at three corners), `chk_zero_blind` (reruns `logic`); of the ring: `ring_unit_short` (LVS) | 3 corners, 3 corners, one, — | not split by signoff: 451 s of wall time for the lane's three | — |
-| faults of the pair: `pair_mux_nodes`, `pair_mux_adjacent`, `pair_select_bits`, `pair_select_crossed` (each reruns `pair_pi` at three corners) | 4 × 3 corners | not split by signoff: 1692 s of wall time on 2 cores | — |
+| faults of the lane: `dac_span_decimal` (reruns `model`), `mux_row_swap` (reran `pi` at three corners in CI-18), `chk_zero_blind` (reruns `logic`); of the ring: `ring_unit_short` (LVS) | 3 corners, 3 corners, one, — | not split by signoff: 451 s of wall time for the lane's three | — |
+| faults of the pair: `pair_mux_nodes`, `pair_mux_adjacent`, `pair_select_bits`, `pair_select_crossed` (each reran `pair_pi` at three corners in CI-18) | 4 × 3 corners | not split by signoff: 1692 s of wall time on 2 cores | — |
 | own tests (pytest, incl. Yosys synthesis of the logic) | — | 75.40 s wall in pytest's own timing, 175 tests (CPU not taken) | — |
 | **sum of the benches** | | **44.7 + 21.4 + 102.9 + 13.3 + 5.9 + 11.4 = 199.6 (lane) + 60.7 + 14.4 = 75.1 (pair) = 274.7** | ≤ 240 |
+
+Since CI-18 (design runs, not in a CI run yet): the new benches `mux_select` (1.7 + 1.9 + 5.4 CPU-s at
+tt, ss, ff) and `pair_select` (8.5 + 7.1 + 25.0 CPU-s), and the five mux and select-bus faults rerun
+them in place of `pi` and `pair_pi`: `mux_row_swap` 9.2 CPU-s at its three corners, each pair fault
+37.5-40.6 CPU-s, against `pair_pi`'s 14.4 CPU-min at three corners in CI-18.
 
 The whole run took 4312 s of wall time against CI's aim of 30 minutes (pending `ci_wall`): the ring's
 run 145 s, then the lane's 2627 s (its faults 451 s) and beside it the pair's 4079 s (its faults 1692
@@ -173,8 +186,8 @@ and calls the second):
                   # (the ring's layout drawn first), the pending list
 
 While designing, run one bench at one corner, for example
-`signoff sim signoff/lane.toml lane --corner tt`. The other benches are `model`, `pi`, `latency`,
-`logic` and the block benches `b_NAME` listed in `signoff/lane.toml`, and `pi` with `--samples 0`
+`signoff sim signoff/lane.toml lane --corner tt`. The other benches are `model`, `pi`, `mux_select`,
+`latency`, `logic` and the block benches `b_NAME` listed in `signoff/lane.toml`, and `pi` with `--samples 0`
 runs the nominal case alone. `make layout` draws the ring into `build/layout/pi_ring.gds`, which those
 benches extract, and `make ring` signs it off alone. `make flow` runs the logic's flow alone (both
 blocks), `make flow-plot` draws the routed lane, and `make flow-top` takes the 17-lane assembly
@@ -185,7 +198,8 @@ with four other patterns) and `make crossed` (every block bench at the crossed c
 `benches/crossed.toml`).
 
 The pair mode (two data bits on one clock path, datasheet "Pair mode") has its own configuration,
-`signoff/pair.toml` with the locked `signoff/pair.limits.toml`, and benches `pair` and `pair_pi`;
+`signoff/pair.toml` with the locked `signoff/pair.limits.toml`, and benches `pair`, `pair_pi` and
+`pair_select`;
 `make test` runs it beside the lane's, and `make pair` alone. Its training runs the logic's pair
 setting (`rx_top`'s `BITS_PER_PATH` = 2, `tb/train.py --pair`).
 
@@ -197,10 +211,10 @@ setting (`rx_top`'s `BITS_PER_PATH` = 2, `tb/train.py --pair`).
 | `rtl/` | the receive logic for 16 lanes and a spare: `rx_top` (17 `rx_lane`, `rx_ctrl` and `repair_mux`; `BITS_PER_PATH` 2 for the pair setting); `rx_lane` (`retime_2to1`, `prbs7_chk`, `dll_ctrl`, `deskew`, the lane's status registers); `rx_ctrl` (`train_seq`, `regs`); `rx_pkg` (steps, word marker, failure codes); `sources.f`, the file list |
 | `tb/` | the Icarus bench of the logic (`rx_tb.sv`, the per-lane analog stand-in reading the model's tables, the far end's word marker and PRBS7); `train.py` trains 16 lanes for the `model` bench; `latency_tb.sv`, the latency bench's harness around `retime_2to1` and `repair_mux` |
 | `model/` | the peak-distortion model: eye against sampling phase from pulse and crosstalk responses, voltage and timing budgets, DLL delay against code, sampling-phase margin, the logic bench's tables, the ring's phase averaging (`model/README.md`) |
-| `benches/` | `lane.py` (benches `model` and `lane`) and its decks `lane_*.cir`; `pair.py` and `pair_full.cir` (bench `pair`), `pair_pi.py` (bench `pair_pi`); `pi.py` (bench `pi`); `latency.py` (bench `latency`); `flow.py` (bench `flow`); `ring.sp` (bench `ring` of `signoff/ring.toml`); `logic.py` (bench `logic`); block benches `*_tb.spice` (`b_*`); `crossed.toml`; plots; `parts/` far-end driver and reference divider; `gen/` generators of two block decks |
+| `benches/` | `lane.py` (benches `model` and `lane`) and its decks `lane_*.cir`; `pair.py` and `pair_full.cir` (bench `pair`), `pair_pi.py` (bench `pair_pi`); `pi.py` (bench `pi`); `mux_select.py` (benches `mux_select` and `pair_select`: which ring node each code routes, at DC); `latency.py` (bench `latency`); `flow.py` (bench `flow`); `ring.sp` (bench `ring` of `signoff/ring.toml`); `logic.py` (bench `logic`); block benches `*_tb.spice` (`b_*`); `crossed.toml`; plots; `parts/` far-end driver and reference divider; `gen/` generators of two block decks |
 | `flow/` | the logic's stock OpenROAD flow: `constraint.sdc` (the shared budgets: clocks, status bus, the lane's own pins, 5 % derate); `rx_lane/` and `rx_ctrl/` (each block's config and SDC, bench `flow`); `common.mk`, `route.tcl` (pin access once), `post_cts.tcl` (the lane's trees balanced, clk250q's lead); `sta_corner.tcl` (each Liberty corner timed alone); the 17-lane assembly of `make flow-top`: `config.mk`, `rx_top.sdc`, `top_grid.tcl` (the lanes' grid), `top_macros.tcl`, `top_io.tcl`, `extract.tcl`; `plot_routed.py` |
 | `layout/` | `pi_ring.tcl` (the drawn ring, Magic) and `plot_layout.py` (its plot); the GDS is built, not committed |
 | `channel/` | `fit.py` and the generated 10 mm coupled RLGC ladder `pkg_trace.spice` |
-| `signoff/` | `lane.toml` (cells, benches, faults), `ring.toml` (the drawn ring: layout, bench, fault) and `pair.toml` (pair mode: benches `pair`, `pair_pi`, faults), the locked `lane.limits.toml`, `ring.limits.toml` and `pair.limits.toml`, `pending` |
+| `signoff/` | `lane.toml` (cells, benches, faults), `ring.toml` (the drawn ring: layout, bench, fault) and `pair.toml` (pair mode: benches `pair`, `pair_pi`, `pair_select`, faults), the locked `lane.limits.toml`, `ring.limits.toml` and `pair.limits.toml`, `pending` |
 | `doc/` | `datasheet.md` (what a user of the IP reads), `design_review.rst` (the review table: every finding, its fix and the run that covers it), `failures.md`, `lane-patterns.md`, `crossed-corners.md`, `plots/` |
-| `tests/` | own tests (pytest): channel, lane-bench glue, latency-bench arithmetic, the flow bench's report reader, devices' junction geometry and mult, model (and the ring's averaging and lane draws), Yosys synthesis of the logic; `cases/` (the model's tt measurement and the three lane draws' tables generated from it, the 30 pi seeds' ck and ckb phase deviations with the command that recorded them, the transistor lane's recorded groups), `faults/` (the planted faults) |
+| `tests/` | own tests (pytest): channel, lane-bench glue, the mux select bench's decoding, latency-bench arithmetic, the flow bench's report reader, devices' junction geometry and mult, model (and the ring's averaging and lane draws), Yosys synthesis of the logic; `cases/` (the model's tt measurement and the three lane draws' tables generated from it, the 30 pi seeds' ck and ckb phase deviations with the command that recorded them, the transistor lane's recorded groups), `faults/` (the planted faults) |

@@ -450,6 +450,7 @@ other blocks are their transistor schematics. The bench that printed each figure
 | `pi_dnl_pvt`, nominal | ≤ 1 LSB | 0.330 | 0.478 | 0.275 | met | CI-18, `pi` |
 | `pi_inl_pvt`, nominal | ≤ 3 LSB | 0.507 | 0.712 | 0.428 | met | CI-18, `pi` |
 | `pi_monotonic_pvt`, nominal | 1 | 1 | 1 | 1 | met | CI-18, `pi` |
+| `pi_mux_select` (project's row): `pi_mux` at DC, codes routing a wrong ring node or giving a wrong output sign, of 64 | 0 codes | 0 | 0 | 0 | met | design run clean_mux, `mux_select` (not in CI-18) |
 | goal `ring_sigma_ratio` = √(ring / tap mean-square phase error), 30 seeds | ≤ 0.6 | 0.454 (tap 77.3, ring 15.9 ps²) | — | — | met | CI-18, `pi` |
 | `train_time`, 16 lanes and the spare, RTL on the model, largest of three lane draws | ≤ 4096 word clocks | 2985 | 2985 | 2985 | met | CI-18, `model` |
 | `model_eye`, model against transistors | ≤ 20 % | 1.9 | 1.0 | 3.8 | met | CI-18, `lane` |
@@ -464,7 +465,11 @@ other blocks are their transistor schematics. The bench that printed each figure
 | `ring_dnl`, drawn ring alone, 64 nodes (ring configuration) | ≤ 0.5 LSB | 0.335 | 0.356 | 0.328 | met | CI-18, `ring` of `signoff/ring.toml` |
 
 The logic rows and the flow rows run at one corner, because the logic bench simulates logic only and
-the flow times its own slow and fast Liberty corners. The PRBS row compares at least one whole PRBS7
+the flow times its own slow and fast Liberty corners. `pi_mux_select` is the project's own row, aimed
+at wiring slips in `pi_mux` (the fault `mux_row_swap` reruns it, not the `pi` bench): the 64 ring
+nodes held at 64 distinct DC levels, one operating point a code, each code's outp-side and outn-side
+levels decoded to the nearest node (within 0.034 / 0.040 / 0.029 mV at tt / ss / ff) and the signs of
+outp − outn and ck − ckb; 1.7 / 1.9 / 5.4 CPU-s. The PRBS row compares at least one whole PRBS7
 pattern through pads and channel, with the lane at lane 0's trained codes. The model's eye is the
 narrower at every corner (model − lane −0.0149 / −0.0073 / −0.0318 UI), so it bounds the lane.
 
@@ -818,7 +823,7 @@ run of commit a6ae8b6. Every pair row was met; the run ended in `SIGNOFF FAIL pa
 pending row of the fault `pair_mux_adjacent`, a listed miss before, had nothing under it: that fault
 is now caught (below), and the row is gone. `make pair` on a clean clone of the commit that removes it (f544afd) ended in
 `SIGNOFF OPEN pair`, exit 0, after 1266 s on 8 cores: its one open item is the listed miss
-`pair_select_crossed`.
+`pair_select_crossed`, since caught by the row `pair_mux_select` (below; not yet in a CI run).
 
 | Row (pair) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -829,6 +834,7 @@ is now caught (below), and the row is gone. `make pair` on a clean clone of the 
 | `pi_dnl_pvt`, second bit's mux swept, first parked at code 7 | ≤ 1 LSB | 0.378 | 0.500 | 0.313 |
 | `pi_inl_pvt`, same | ≤ 3 LSB | 0.487 | 0.649 | 0.411 |
 | `pi_monotonic_pvt`, same | 1 | 1 | 1 | 1 |
+| `pair_mux_select` (project's row, design run clean_pair, not in CI-18): both bits' muxes at DC, 128 steps with the bits at different codes, wrong reads of 256 | 0 reads | 0 | 0 | 0 |
 
 | Other figures (CI-18) | tt | ss | ff |
 |---|---|---|---|
@@ -846,13 +852,21 @@ as with one bit (7.32 pJ/bit a bit there).
 
 The pair's two bits run the same trace model and the measured pair has no skew between them, so they
 train to the same PI code; the pair bench runs each at its own trained code. Planted faults of the
-pair (`signoff/pair.toml`): ring nodes n26 and n29 crossed in a level-1 row of `pi_mux`
-(`pair_mux_nodes`) and bit b's select bits 3 and 4 crossed in `pair_mux` (`pair_select_bits`) are
-caught by `pair_pi` (non-monotonic at all three corners in CI-18), and so are nodes n28 and n29 crossed
-(`pair_mux_adjacent`), by a small margin: its smallest step is −0.013 / −0.008 / −0.013 LSB at tt /
-ss / ff (with the earlier W=4 shared pair it was +0.011 at tt, a miss). The two bits' select buses
-crossed (`pair_select_crossed`) is a listed miss (pending): the pair bench's equal codes cannot see
-it, and `pair_pi`'s read stops when bit b's clock stands still.
+pair (`signoff/pair.toml`) are wiring slips, and each reruns the short bench `pair_select` (row
+`pair_mux_select`): `pair_mux` alone at DC, an operating point a step with bit b at code c + 23 while
+bit a is at c and then the other way round, each bit's outp-side and outn-side levels decoded to the
+nearest ring node. Wrong reads at tt / ss / ff in design runs of each patch (`signoff sim` in a copy
+with the patch applied; design failures, "Sign-off CPU"):
+
+| Fault | Wrong reads (of 256) | In CI-18, rerunning `pair_pi` |
+|---|---|---|
+| Ring nodes n26 and n29 crossed in a level-1 row of `pi_mux` (`pair_mux_nodes`) | 16 / 16 / 16 | non-monotonic at the three corners |
+| Nodes n28 and n29 crossed (`pair_mux_adjacent`) | 16 / 16 / 16 | non-monotonic by a small margin: smallest step −0.013 / −0.008 / −0.013 LSB |
+| Bit b's select bits 3 and 4 crossed in `pair_mux` (`pair_select_bits`) | 64 / 64 / 64 | non-monotonic at the three corners |
+| The two bits' select buses crossed (`pair_select_crossed`) | 256 / 256 / 256 | a listed miss: `pair_pi`'s read stopped when bit b's clock stood still |
+
+`pair_select` costs 8.5 / 7.1 / 25.0 CPU-s at tt / ss / ff (at ff, −40 °C, every operating point
+needs source stepping), against `pair_pi`'s 274 / 240 / 350 in CI-18.
 
 Open (pending): the bits of a pair are scanned at once, not one after the other (`pair_scan_order`);
 the partner's move at ss (`pair_cross_move`); the pair deck's and `pair_pi`'s CPU (`pair_deck_cpu`,

@@ -720,3 +720,40 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   and the single copy, moved to the side the bench's arithmetic called high, took the same choice.
   Fix: two copies a pair, clk250q 20 ps either side of the lane clock's edge; the bench prints how
   many copied rows saw both choices.
+
+## Sign-off CPU (issue "Sign-off within 200 CPU-minutes")
+
+- **The mux and select-bus faults reran whole clock-path transients, and one of them crashed the
+  bench.** Cause: the four pair faults (`pair_mux_nodes`, `pair_mux_adjacent`, `pair_select_bits`,
+  `pair_select_crossed`) reran `pair_pi` at three corners (its three corners 14.4 CPU-min in CI-18, so
+  about 57 for the four) and `mux_row_swap` reran `pi` at three corners; under `pair_select_crossed` the clock read as
+  bit b's stood still and `pair_pi` stopped, a crash and no catch (a listed miss). Fix: one short bench,
+  `benches/mux_select.py` (`mux_select`, and `pair_select` in pair mode): the 64 ring nodes ideal DC
+  sources at vdd − 0.45 + i · 5 mV, one operating point a code (in pair mode the two bits at different
+  codes, c and c + 23, then the other way round), xp and xn decoded to the nearest node level, and
+  the signs of outp − outn and ck − ckb. Rows `pi_mux_select` (lane) and `pair_mux_select` (pair), max
+  0; the five faults rerun them. Runs (`signoff sim signoff/lane.toml mux_select --corner tt,ss,ff
+  --out /work/runs/mux/clean_mux`, the same for `signoff/pair.toml pair_select` into clean_pair; each
+  fault in a copy of the tree with `patch -p1` applied, into fault_NAME):
+
+  | Run | wrong (tt / ss / ff) | reads | CPU-s (tt / ss / ff) |
+  |---|---|---|---|
+  | `mux_select`, clean | 0 / 0 / 0 | 64 | 1.7 / 1.9 / 5.4 |
+  | `pair_select`, clean | 0 / 0 / 0 | 256 | 8.5 / 7.1 / 25.0 |
+  | `mux_row_swap` (`mux_select`) | 4 / 4 / 4 | 64 | 1.8 / 1.8 / 5.6 |
+  | `pair_mux_nodes` (`pair_select`) | 16 / 16 / 16 | 256 | 7.6 / 7.4 / 24.3 |
+  | `pair_mux_adjacent` (`pair_select`) | 16 / 16 / 16 | 256 | 7.7 / 6.9 / 22.9 |
+  | `pair_select_bits` (`pair_select`) | 64 / 64 / 64 | 256 | 7.0 / 6.9 / 24.2 |
+  | `pair_select_crossed` (`pair_select`) | 256 / 256 / 256 | 256 | 8.3 / 7.7 / 24.6 |
+
+  The largest decoded-level error 0.034 / 0.040 / 0.029 mV at tt / ss / ff (a read more than 1.25
+  mV from every level counts as wrong). signoff's faults check itself was not run.
+- **The first ff run of the select bench failed on a read that was printed.** Cause: ngspice's notes
+  on gmin stepping (stderr, unbuffered) landed inside the printed lines of the log (stdout), so a
+  read and an analysis count were broken (runs clean_mux and clean_pair at ff, first try). Fix: an
+  operating-point deck's stderr goes to its own file (deck.py), which the error check still reads.
+- **The pair's select deck cost 25 CPU-s at tt and 116 at ff.** Causes: each operating point's plot
+  was kept (about 15 of the 22 CPU-s at tt in a design run), and at ff, −40 °C, Newton from zero fails
+  at every code, so ngspice went through gmin stepping (162080 iterations). Fix: `destroy all` after
+  each code's reads, and `gminsteps=0`, source stepping alone: 29154 iterations, levels within 0.3 µV
+  of the gmin-stepping run; 25.0 CPU-s at ff.
