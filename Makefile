@@ -59,7 +59,8 @@ pytest:
 # two in the CPU table of the run named there), side by side from SIDE_MIN cores on; below it each runs
 # on every core, the pair's after the lane's (on 2 cores a split would leave the lane's three quarters
 # of the work one core). The ring's run and the tests run beside them. Every bench runs one simulator
-# at a time (BENCH_JOBS=1, deck.py), so that signoff's count of cores is the count of processes.
+# at a time (BENCH_JOBS=1, deck.py), so that signoff's count of cores is the count of processes (the
+# flow bench's two blocks aside, about 5 minutes of two processes).
 # Each signoff run and the tests are timed by /usr/bin/time into build/cpu/ (the CPU of every tool
 # they ran); benches/cpu_table.py prints the table by configuration, bench, corner or sample.
 CORES ?= $(shell nproc)
