@@ -3,6 +3,7 @@
 fault's reruns, and the sum.
 
     python3 benches/cpu_table.py build          after make test (or make signoff)
+    python3 benches/cpu_table.py build --markdown   the same summed a bench (or fault), as a Markdown table
 
 Sources: build/cpu/NAME.time, /usr/bin/time's "user sys wall" line for each timed part (the own tests
 and each signoff run, with every tool that run started); each bench run's command.log under
@@ -94,8 +95,30 @@ def table(build):
     return rows, total, missing
 
 
-def main(build):
+def markdown(rows, total):
+    """The rows summed by configuration and bench (a fault's reruns by fault), in CPU-min, as Markdown."""
+    summed = {}
+    for config, item, point, cpu in rows:
+        if item.startswith("total"):
+            continue
+        key = (config, item.split(":")[0])
+        count, minutes = summed.get(key, (0, 0.0))
+        summed[key] = (count + bool(point), minutes + (cpu or 0.0) / 60)
+    totals = {config: cpu / 60 for config, item, _, cpu in rows if item.startswith("total")}
+    out = ["| Configuration | Bench or fault | Runs | CPU-min |", "|---|---|---|---|"]
+    for (config, item), (count, minutes) in summed.items():
+        out.append(f"| {config} | {item} | {count or ''} | {minutes:.1f} |")
+    for config, minutes in totals.items():
+        out.append(f"| {config} | total | | {minutes:.1f} |")
+    out.append(f"| **sum** | | | **{total / 60:.1f}** |")
+    return "\n".join(out)
+
+
+def main(build, as_markdown=False):
     rows, total, missing = table(build)
+    if as_markdown:
+        print(markdown(rows, total))
+        return 1 if missing else 0
     print("CPU table of this run (CPU-s: each bench run's own simulator, model and Icarus runs as it printed them;")
     print("each part's total from /usr/bin/time over it, every tool it started included):")
     print(f"  {'configuration':13s} {'bench':52s} {'corner/sample':16s} {'CPU-s':>9s}")
@@ -112,6 +135,6 @@ def main(build):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: python3 benches/cpu_table.py BUILD_FOLDER")
-    sys.exit(main(sys.argv[1]))
+    if len(sys.argv) not in (2, 3) or (len(sys.argv) == 3 and sys.argv[2] != "--markdown"):
+        sys.exit("usage: python3 benches/cpu_table.py BUILD_FOLDER [--markdown]")
+    sys.exit(main(sys.argv[1], len(sys.argv) == 3))

@@ -57,3 +57,11 @@ def test_run_without_cpu_is_incomplete(tmp_path):
     rows, _, missing = cpu_table.table(build)
     assert any("lane/pi/tt" in m for m in missing)
     assert ("lane", "pi", "tt", None) in rows
+
+
+def test_markdown_sums_a_bench(tmp_path):
+    rows, total, _ = cpu_table.table(build_folder(tmp_path))
+    text = cpu_table.markdown(rows, total)
+    assert "| lane | pi | 2 | 3.2 |" in text                      # (100 + 90.5) / 60
+    assert "| lane | fault mux_row_swap | 1 | 0.1 |" in text
+    assert text.splitlines()[-1] == f"| **sum** | | | **{total / 60:.1f}** |"
