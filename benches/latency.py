@@ -11,10 +11,12 @@ start of every second unit interval. Every time is counted on that grid: bit n's
 data pad starts at n*UI, and the forwarded clock's differential pad voltage rises through zero at m*T.
 
 1. Clock (transistors; the corner's nominal devices). Deck `clock`: the pi bench's deck (its clock path
-   from the forwarded-clock pads to ck and ckb, the DAC preset from the curve, the walk on `late` to the
-   dither pair), its sweep stepping every EVERY-th PI code (CPU budget), the pad clock probed: ck's and
-   ckb's rises and falls against the pad clock at each code stepped (read as the pi bench reads its
-   rise), the codes between interpolated on the circle (the bound printed: with a monotonic
+   from the forwarded-clock pads to ck and ckb, the curve, the walk on `late` to the dither pair), its
+   sweep stepping every EVERY-th PI code (CPU budget) on this bench's own schedule (each code held
+   HOLD = 3 ns from SWEEP_T0 on, every edge the last one from READ_FROM after its change: the pi bench's
+   2T + LSB holds leave no window in which ck's rise and fall are both settled), the pad clock probed:
+   ck's and ckb's rises and falls against the pad clock at each code stepped, the codes between
+   interpolated on the circle (the bound printed: with a monotonic
    interpolator a code's phase lies between its neighbours'); ck's 20-80 % rise time. Deck `common`:
    the line at the lock's DAC code (lane_line, its clk_rx output l0 loaded as in the lane), a cml2cmos
    on l0 into clk_wdiv, 50 fF on each of its outputs (the logic's clock-tree roots, as clk_wdiv's
@@ -109,6 +111,10 @@ PICK_AT, ALIGN_FROM, ALIGN_TO, READ_FROM_W = 2, 3, 10, 10   # harness schedule, 
 H_INSTANCES = 256                 # retime_2to1 instances a round (Icarus elaborates many more slowly)
 WDIV_LOAD = "50f"                 # clk_wdiv's outputs: the logic's clock-tree roots (clk_wdiv's header)
 EVERY = 2                         # the clock deck steps every 2nd PI code (CPU budget); the rest interpolated
+SWEEP_T0 = 14.5e-9                # clock deck: PI code FIRST until SWEEP_T0 + HOLD (the pi bench's tap read and
+                                  # tap_dcb's settling inside), then every EVERY-th code for HOLD each
+HOLD = 3e-9                       # whole periods, so that each code's edges are read alike
+READ_FROM = 2e-9                  # each edge the last one from here after its code's change to the next change
 COMMON_STOP = 9.6e-9              # common-clock deck: rstb released at 1 ns; read from COMMON_READ: two rises
 COMMON_READ = 3e-9                # of clk250 and clk250q, a rise and a fall of clk125 (ss: 4.3 and 8.3 ns)
 
@@ -196,9 +202,10 @@ def clock_step(run):
     """The pi bench's deck (its clock path, lock and code sweep), the pad clock probed: the ck and ckb
     edges against the pad clock at every EVERY-th code, the codes between interpolated."""
     vdd = run.vdd
-    stop = P.SWEEP_T0 + (64 // EVERY) * P.HOLD
+    stop = SWEEP_T0 + (64 // EVERY) * HOLD
     simulated = (len(P.CURVE_CODES) + P.WALK_MAX + 1) * P.STEP_STOP + stop
-    where = run.deck("clock", P.pi_sources(vdd, EVERY), {"tstop": simulated},
+    codes = [(P.FIRST + j * EVERY) % 64 for j in range(64 // EVERY)]
+    where = run.deck("clock", D.code_sources("s", 6, codes, vdd, HOLD, start=SWEEP_T0), {"tstop": simulated},
                      body=P.body(vdd, probes="v(ckpad_p)-v(ckpad_n)", sweep_stop=stop),
                      transients=None)
     got = P.echoed((where / "clock.log").read_text(errors="replace"))
@@ -215,8 +222,8 @@ def clock_step(run):
     measured = {name: {} for name in edges}
     for j in range(64 // EVERY):
         code = (P.FIRST + j * EVERY) % 64
-        lo = (0.0 if j == 0 else P.SWEEP_T0 + j * P.HOLD) + P.READ_FROM
-        hi = P.SWEEP_T0 + (j + 1) * P.HOLD
+        lo = (0.0 if j == 0 else SWEEP_T0 + j * HOLD) + READ_FROM
+        hi = SWEEP_T0 + (j + 1) * HOLD
         for name, times in edges.items():
             x = last_in(times, lo, hi)
             if np.isnan(x):

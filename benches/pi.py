@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The interpolator's sign-off bench, `pi`: DNL, INL and monotonicity of the sampling clock over the
-64 PI codes, after lock, with the tap and ring phase errors of the same run.
+64 PI codes, after lock, ck against ckb spacing, and the tap and ring phase errors of the same run.
 
     python3 benches/pi.py           one run at the corner signoff gives (one mismatch sample when
                                     signoff runs the kit's mismatch models with a seed)
@@ -10,23 +10,32 @@ the clock path from the forwarded-clock pads to ck and ckb (rx_pad x2, clk_rx, f
 bias_dac, bias_gen, tap_dcb, pi_ring, pi_mux, cml2cmos with the architecture's 40 fF on ck and ckb), the
 pads driven by an ideal 1 GHz differential clock with the channel's edges, which starts from the
 crossing level (both pads at vdd/2 in the operating point, none at a rail). Its control section runs
-three parts in turn, each a transient from the operating point of its DAC code:
+transients in turn, each from the operating point of its DAC code; every one of them reads the line's
+half-period delay (input l0 to stage-3 output t3, rising zero crossings, from the first l0 rise after
+the clamp opens), the phase detector's `late` as the logic reads it (its level in the last ns, a 1
+when above vdd/2) and its last ck rise:
 
-  1. curve: DAC codes 24, 56, 88, 120, the half-period delay of the line (input l0 to stage-3
-     output t3, rising zero crossings) read from the first l0 rise after the clamp opens; the preset code is where the
-     straight line between the two codes about T/2 crosses it (the architecture's "preset from the
-     delay-against-code curve");
-  2. track: the phase detector's `late` read as the logic reads it (its level in the last ns of a
-     code's transient, a 1 when above vdd/2) at codes from the preset on: GALLOP codes at a time
-     until the reading changes, then halving the bracket, down to the adjacent pair of codes k
-     (early) and k+1 (late). The reading at a code is static, so this ends on the pair that the
-     DLL's +-1 tracking (rtl/dll_ctrl.sv) dithers on once locked, whatever the order of visits. The
-     sweep runs at the code of the pair whose half-period is further from T/2 (the worse of the two
-     states the locked loop takes);
-  3. sweep: PI code FIRST (4) until SWEEP_T0 + HOLD, then the codes after it round the circle, each
-     for HOLD; a code's ck rise is the last one from READ_FROM after its select bits change to the
-     next change (a window longer than T, so there is one). Taps, ring and buffer inputs are read
-     in one period from TAP_READ, in the first hold, once tap_dcb has settled (deck.py's CK_READ).
+  1. curve: DAC codes 24 and 120 (every lock at tt, ss and ff with mismatch lies between them);
+  2. walk: secant steps on the half-period toward T/2 (the architecture's "preset from the
+     delay-against-code curve"), at most SECANT_MAX, each inside the bracket that the `late` readings
+     so far leave (highest early code, lowest late code); then from the bracket's end it stands at,
+     moves of GALLOP, 2 GALLOP, 4 GALLOP .. codes toward the other reading until the reading changes,
+     then halving, down to the adjacent pair of codes k (early) and k+1 (late). The reading at a code
+     is static, so this ends on the pair that the DLL's +-1 tracking (rtl/dll_ctrl.sv) dithers on
+     once locked, whatever the order of visits. The sweep runs at the code of the pair whose
+     half-period is further from T/2 (the worse of the two states the locked loop takes);
+  3. sweep: PI code FIRST until the first change, then the codes after it round the circle: an odd
+     code held HOLD = 2T + LSB, an even one LONG_HOLD = 3T + LSB, so that every code's ck rise comes
+     at one time after its change, modulo T. The first change is placed from the last walk
+     transient's ck rise so that that time is READ_AT, and no earlier than CHANGE_MIN (the first
+     hold then covers tap_dcb's settling and the tap read). An odd code's ck rise is read at READ_AT
+     after its change, an even code's a period later (a change into an even code settles later at
+     ss); a read more than READ_AT - READ_MIN before its place fails the bench, as does one after
+     the next change. ckb's rise is read, from READ_MIN after the change, at every even code and at
+     the odd codes of ODD_SPACING (held LONG_HOLD too), once tap_dcb has settled: with 2T + LSB no
+     ckb rise, T/2 from its read ck rise, falls from READ_MIN after the change to the next change.
+     Taps, ring and buffer inputs are read in one period from TAP_READ, in the first hold, once
+     tap_dcb has settled (deck.py's CK_READ).
 
 Each transient holds vctl at the DAC's own operating-point voltage of that code (this instance's DAC)
 through a 50 ohm switch for the first CLAMP_END: when the delay cells start switching from rest their
@@ -39,12 +48,19 @@ Figures (LSB = T/64 = 15.625 ps; the 64 steps of the circle, 63 -> 0 included):
   inl_lsb            largest |phase - best-fit line| / LSB, the line's slope fixed at one LSB a code
                      and its offset the mean (best fit); inl_ep_lsb: end-point line through codes 0, 63
   monotonic          1 if every step is positive
+  ck_spacing_ps      largest |ckb rise - ck rise - T/2| over the codes whose ckb is read (ckb's rise
+                     next to the read ck rise, the difference taken mod T); ck_spacing_mean_ps: its
+                     signed mean; ck_spacing_codes: how many codes
+  settle_ps          largest move of the ck phase from the read rise to the rise a period later, at
+                     the odd codes of ODD_SPACING (the check on reading odd codes at READ_AT)
+  even_move_ps       the same from the rise a period before the read one at even codes (why they are
+                     read later)
+  read_delay_min_ns, read_delay_max_ns  where the read ck rises fell after their changes
   tap_msq_ps2        mean square of the eight tap phase errors (t0p t1p t2p t3p t0n t1n t2n t3n against
                      k*T/8), their common offset removed, read at the sweep's code from TAP_READ, the
                      mux at code FIRST (no driven ring node carries its buses)
   ring_msq_ps2       the same for the eight driven ring nodes (n8 n16 .. n56, n0)
   ring_node_dnl_lsb  the ring's own step DNL over its 64 nodes (node-to-complement crossings), read there
-  settle_ps          largest move of the ck phase between the last two ck rises read in a hold
   lock_half_error_ps line input rise to stage-3 rise, less T/2, at the sweep's code (the phase
                      detector compares the input's rise with stage 3's fall, so this holds the line's
                      duty error besides the detector's offset)
@@ -59,7 +75,7 @@ Figures (LSB = T/64 = 15.625 ps; the 64 steps of the circle, 63 -> 0 included):
                      for stage delay errors (design review F4's floor) and for the taps' DC offsets
   ring_model_ratio_open, ring_model_ratio_blocked  model/ring.py's sigma ratio for the drawn ring with
                      the error sizes of MODEL below, without and with the DC block
-and the preset, the walk, the code swept, ring swing, and CPU.
+and the curve, the walk, the code swept, ring swing, and CPU.
 """
 
 import os
@@ -74,27 +90,94 @@ sys.path.insert(0, str(D.ROOT))
 from model.ring import floor_ratio, offset_ratio, sigma_ratio  # noqa: E402
 
 T, LSB, T0 = D.T, D.LSB, D.T0
-CURVE_CODES = [24, 56, 88, 120]   # about every lock at tt, ss and ff with mismatch lies between them
+CURVE_CODES = [24, 120]           # every lock at tt, ss and ff with mismatch lies between them
 TSTEP = os.environ.get("PI_TSTEP", "10p")   # design only: the transients' largest step
 CK_START = 0.2e-9                 # the pads' clock starts here, from the crossing level (pad_clock)
 PAD_EDGE = 130e-12                # the pad clock's edges (the channel's)
-STEP_STOP = 4.5e-9                # one curve or track transient: the half-period from the first line-input
+STEP_STOP = 4.5e-9                # one curve or walk transient: the half-period from the first line-input
                                   # rise after the clamp opens (any phase of l0 leaves its stage-3 rise inside),
                                   # `late` in the last ns
 CLAMP_END = 2.5e-9                # vctl switch opens here (every transient)
-WALK_MAX = 11                     # track steps at most after the first (a walk that finds no pair fails)
-GALLOP = 4                        # the track's first moves, in codes
-SWEEP_T0 = 14.5e-9                # sweep: hold 0 from 0 to SWEEP_T0 + HOLD, hold j from SWEEP_T0 + j*HOLD;
-                                  # hold 0 long enough for tap_dcb to settle (TAP_READ)
-HOLD = 3e-9                       # a code's hold, whole periods, so that each code's rise is read alike;
-                                  # pi_mux needs more than 1.6 ns to settle at ss (design failures, Interpolator)
-SWEEP_STOP = SWEEP_T0 + 64 * HOLD
-READ_FROM = 2e-9                  # the last ck rise from here after a code change to the next change is read
-FIRST = 4                         # the sweep's first code, held through curve and track: member 4's nodes
+WALK_MAX = 13                     # walk steps at most after the first (a walk that finds no pair fails):
+                                  # 16 transients with the curve's two, as the four and twelve before
+SECANT_MAX = 3                    # secant steps at most
+GALLOP = 2                        # the walk's first move after the secant steps, in codes; doubled each move
+FIRST = 4                         # the sweep's first code, held through curve and walk: member 4's nodes
                                   # carry the mux's buses, and no driven ring node does (read there)
-TAP_READ = SWEEP_T0 + HOLD - 1.5e-9   # taps, ring and buffer inputs read in the sweep's first hold, one
-                                  # period from here, D.CK_READ on: tap_dcb settled within 0.1 mV
+TAP_READ = D.CK_READ              # taps, ring and buffer inputs read in the sweep's first hold, one
+                                  # period from here: tap_dcb settled within 0.1 mV
+CHANGE_MIN = TAP_READ + 1.5e-9    # the first code change no earlier (17.5 ns, where it was with 3 ns holds)
+HOLD = 2 * T + LSB                # an odd code's hold: each code's ck rise a constant time after its change
+READ_AT = 1.95e-9                 # where an odd code's read ck rise is placed after its change: at ss within
+                                  # 0.23 ps of its rise 4 ns later (run exp_long_ss)
+LONG_HOLD = 3 * T + LSB           # an even code's hold, and the odd spacing codes': a change into an even
+                                  # code settles later (pi_mux's bit 0 off; at ss its rise at READ_AT is
+                                  # 0.46 ps early on average, 0.72 at most, within 0.17 a period later:
+                                  # run exp_long_ss), so even codes are read a period later, READ_AT + T
+READ_MIN = 1.8e-9                 # a read rise more than READ_AT - READ_MIN before its place fails the bench
+                                  # (READ_MIN after the change at odd codes, READ_MIN + T at even ones)
+ODD_SPACING = (9, 27, 45, 63)     # odd codes whose ckb is read too (members 1, 3, 5, 7 of the ring's
+                                  # eight-node repeat), with the even codes: held LONG_HOLD
 RING_PAIRS = 32                   # n(i) - n(i+32), i = 0..31
+
+
+def long_hold(code):
+    """A code held LONG_HOLD: every even code (read a period later) and the odd spacing codes."""
+    return code % 2 == 0 or code in ODD_SPACING
+
+
+def read_delay(code):
+    """Where a code's read ck rise comes after its change: READ_AT, a period later for even codes."""
+    return READ_AT + (T if code % 2 == 0 else 0.0)
+
+
+def change_offsets():
+    """Code change j (j = 1..63: code FIRST + j from there) and the last hold's end (j = 64), from the first
+    change: HOLD an odd code, LONG_HOLD the codes of long_hold. Index 0 is unused (nan)."""
+    out = [np.nan, 0.0]
+    for j in range(1, 64):
+        out.append(out[-1] + (LONG_HOLD if long_hold((FIRST + j) % 64) else HOLD))
+    return out
+
+
+def sweep_stop(change_min=CHANGE_MIN):
+    """The sweep transient's end: the last hold's end with the first change at its latest."""
+    return change_min + T + change_offsets()[64] + 0.1e-9
+
+
+def select_sources(vdd, change_min=CHANGE_MIN, prefix="s"):
+    """The PI code's six select bits (sources vPREFIX0..5 on nodes PREFIX0..5): PWL, code FIRST + j from
+    change j, the changes from change_min until the control section moves them all by the first
+    change's place (placing). Returns the sources' text and each source's points and shift mask."""
+    codes = [(FIRST + j) % 64 for j in range(64)]
+    offsets = change_offsets()
+    text, vectors = "", {}
+    for b in range(6):
+        points, shift = [(0.0, ((codes[0] >> b) & 1) * vdd)], [0]
+        for j in range(1, 64):
+            old, new = (codes[j - 1] >> b) & 1, (codes[j] >> b) & 1
+            if old != new:
+                t = change_min + offsets[j]
+                points += [(t, old * vdd), (t + 20e-12, new * vdd)]
+                shift += [1, 1]
+        vectors[b] = (points, shift)
+        text += f"v{prefix}{b} {prefix}{b} 0 pwl({' '.join(f'{t:.6g} {v:.4g}' for t, v in points)})\n"
+    return text, vectors
+
+
+def placing(vectors, change_min=CHANGE_MIN, prefix="s"):
+    """Control lines before the sweep: the first change c1 from the last walk transient's ck rise (ckl[0])
+    so that code FIRST + 1's rise comes READ_AT after it, no earlier than change_min; then every select
+    source's change times moved from change_min to c1."""
+    out = [f"let c1 = ckl[0] + {LSB:.6g} - {READ_AT:.6g}",
+           f"let c1 = c1 + {T:.6g} * ceil(({change_min:.6g} - c1) / {T:.6g})",
+           "echo first_change_s = $&c1"]
+    for b, (points, shift) in vectors.items():
+        flat = " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
+        mask = " ".join(f"{m} 0" for m in shift)
+        out += [f"compose pw{b} values {flat}", f"compose pm{b} values {mask}",
+                f"let pw{b} = pw{b} + pm{b} * (c1 - {change_min:.6g})", f"alter @v{prefix}{b}[pwl] = pw{b}"]
+    return out
 
 
 def pad_clock(vdd, stop):
@@ -104,17 +187,18 @@ def pad_clock(vdd, stop):
             D.clock_from_rest("ckn", "ckpad_n", vdd, stop, PAD_EDGE, CK_START, invert=True).strip()]
 
 
-def body(vdd, extra=(), probes="", sweep_stop=SWEEP_STOP, curve_codes=CURVE_CODES, gallop=GALLOP,
+def body(vdd, extra=(), probes="", sweep_stop=None, curve_codes=CURVE_CODES, gallop=GALLOP,
          tap_at=TAP_READ, before_sweep=(), ck_probe=False, mux=None):
     """The deck's circuit and control section. Hooks for a bench that runs this clock path with more
-    beside it (benches/latency.py, benches/pair_pi.py); their defaults leave this bench's deck as it
-    is: `extra`, more circuit lines placed before the control section; `probes`, more vectors on the
-    sweep's wrdata line, after this bench's own; `sweep_stop`, the sweep's end (pi_sources' `every`);
-    `curve_codes` and `gallop`, the curve's codes and the track's first moves; `tap_at`, where
+    beside it (benches/latency.py, benches/pair_pi.py) and for this bench's own sweep: `extra`, more
+    circuit lines placed before the control section; `probes`, more vectors on the sweep's wrdata line,
+    after this bench's own; `sweep_stop`, the sweep's end (default sweep_stop()); `curve_codes` and
+    `gallop`, the curve's codes and the walk's first move after its secant steps; `tap_at`, where
     tap_read reads; `before_sweep`, control lines run after the sweep's code is set, before its
-    transient; `ck_probe`, each curve and track transient keeps its last ck rise (ck at vdd/2) in
-    ckl[0]; `mux`, the lines from the ring nodes and the code s0..s5 to ck and ckb in place of this
+    transient (placing); `ck_probe`, each curve and walk transient keeps its last ck rise (ck at vdd/2)
+    in ckl[0]; `mux`, the lines from the ring nodes and the code s0..s5 to ck and ckb in place of this
     bench's pi_mux and cml2cmos."""
+    sweep_stop = globals()["sweep_stop"]() if sweep_stop is None else sweep_stop
     nodes = " ".join(f"n{i}" for i in range(64))
     lines = [
         "* generated by benches/pi.py: the clock path from the forwarded-clock pads to ck, one instance",
@@ -142,11 +226,12 @@ def body(vdd, extra=(), probes="", sweep_stop=SWEEP_STOP, curve_codes=CURVE_CODE
         f"let half = {T / 2}",
         f"compose cc values {' '.join(str(c) for c in curve_codes)}",
         f"let cd = vector({len(curve_codes)})",
+        f"let lvc = vector({len(curve_codes)})",
         f"let hpw = vector({WALK_MAX + 1})",
         f"let lvw = vector({WALK_MAX + 1})",
         f"let cww = vector({WALK_MAX + 1})",
-        "let st = vector(14)",
-        "* st: 0 preset; the track's state (see there)",
+        "let st = vector(26)",
+        "* st: the walk's state (see there)",
         "let cx = vector(2)   $ two elements: a one-element vector is a scalar and takes no index",
     ]
     if ck_probe:
@@ -160,82 +245,120 @@ def body(vdd, extra=(), probes="", sweep_stop=SWEEP_STOP, curve_codes=CURVE_CODE
         out += ["op", "let vq = v(xline.vctl)", "alter vclamp dc = $&vq"]
         return out
 
-    def step(expr, half_into, late_into=None):
-        """One transient at the code `expr`: its half-period delay (and late level) into const vectors."""
+    def step(expr, half_into, late_into):
+        """One transient at the code `expr`: its half-period delay and late level into const vectors."""
         out = set_code(expr) + [f"tran {TSTEP} {STEP_STOP:.4g}",
                                 "let l0 = v(xline.l0p)-v(xline.l0n)",
                                 "let t3 = v(xline.t3p)-v(xline.t3n)",
                                 f"meas tran ta when l0=0 rise=1 td={CLAMP_END:.4g}",
                                 "meas tran tb when t3=0 rise=1 td=ta",
                                 f"meas tran lv avg v(late) from={STEP_STOP - 1e-9:.4g} to={STEP_STOP:.4g}",
-                                f"let {half_into} = tb - ta"]
+                                f"let {half_into} = tb - ta",
+                                f"let {late_into} = lv"]
         if ck_probe:
             out += ["let vckh = v(ck) - vsup / 2", "meas tran ckr when vckh=0 rise=last", "let ckl[0] = ckr"]
-        if late_into:
-            out.append(f"let {late_into} = lv")
         return out
 
-    # 1. curve: the preset where the straight line between the two curve codes about T/2 crosses it
-    # (a parabola through a third code read further off at tt: the lock sits some 10 ps above T/2 on
-    # this half-period, see lock_half_error_ps)
+    # The walk's state st: 0 first secant code (the preset), 1 next code, 3 finished (1 pair found, 2 no
+    # pair: code 0 read late or code 127 early), 4 k, 5 half-period at k, 6 at k+1, 8 highest early code
+    # (-1 none yet), 9 lowest late code (128 none yet), 10 and 11 their half-periods, 14 phase (0 secant,
+    # 1 gallop, 2 halving), 15 gallop move (0 before the first), 16 secant steps taken, 17 and 18 the
+    # code and half-period read before the last, 19 and 20 the last, 21 gallop direction, 22 the last
+    # reading (1 late), 23 candidate code, 24 and 25 the lowest and highest code not yet bracketed out.
+    # Comparisons are gt/lt: in a control line `>` is an output redirection.
+    def reading(code, hp, lv):
+        """Control lines: a code's reading into the bracket and the last two points."""
+        return [f"if {lv} gt vsup / 2",
+                "  let st[22] = 1",
+                f"  if {code} lt st[9]", f"    let st[9] = {code}", f"    let st[11] = {hp}", "  end",
+                "else",
+                "  let st[22] = 0",
+                f"  if {code} gt st[8]", f"    let st[8] = {code}", f"    let st[10] = {hp}", "  end",
+                "end",
+                "let st[17] = st[19]", "let st[18] = st[20]", f"let st[19] = {code}", f"let st[20] = {hp}"]
+
+    decide = [   # the next code st[1], or the end of the walk
+        "if st[9] lt 0.5",
+        "  let st[3] = 2",
+        "end",
+        "if st[8] gt 126.5",
+        "  let st[3] = 2",
+        "end",
+        "if st[3] lt 0.5",
+        "  if st[9] - st[8] lt 1.5",
+        "    let st[4] = st[8]", "    let st[5] = st[10]", "    let st[6] = st[11]", "    let st[3] = 1",
+        "  end",
+        "end",
+        "if st[3] lt 0.5",
+        "  let st[24] = st[8] + 1",
+        "  let st[25] = st[9] - 1",
+        "  if st[14] lt 0.5",
+        "    let st[14] = 1",
+        f"    if st[16] lt {SECANT_MAX - 0.5}",
+        "      if abs(st[20] - st[18]) gt 1e-15",
+        "        let st[23] = floor(st[19] + (half - st[20]) * (st[19] - st[17]) / (st[20] - st[18]) + 0.5)",
+        "        if st[23] gt st[24] - 0.5",
+        "          if st[23] lt st[25] + 0.5",
+        "            let st[14] = 0", "            let st[1] = st[23]", "            let st[16] = st[16] + 1",
+        "            if st[16] lt 1.5", "              let st[0] = st[23]", "            end",
+        "          end",
+        "        end",
+        "      end",
+        "    end",
+        "  end",
+        "  if abs(st[14] - 1) lt 0.5",
+        "    if st[15] lt 0.5",
+        "      let st[21] = 1",
+        "      if st[22] gt 0.5", "        let st[21] = -1", "      end",
+        "      if st[8] lt -0.5", "        let st[21] = -1", "      end",
+        "      if st[9] gt 127.5", "        let st[21] = 1", "      end",
+        f"      let st[15] = {gallop}",
+        "    else",
+        "      if st[21] * (2 * st[22] - 1) gt 0",
+        "        let st[14] = 2",
+        "      else",
+        "        let st[15] = 2 * st[15]",
+        "      end",
+        "    end",
+        "  end",
+        "  if abs(st[14] - 1) lt 0.5",
+        "    let st[23] = st[8] + st[15]",
+        "    if st[21] lt 0", "      let st[23] = st[9] - st[15]", "    end",
+        "    if st[23] lt st[24]", "      let st[23] = st[24]", "    end",
+        "    if st[23] gt st[25]", "      let st[23] = st[25]", "    end",
+        "    let st[1] = st[23]",
+        "  end",
+        "  if abs(st[14] - 2) lt 0.5",
+        "    let st[1] = floor((st[8] + st[9]) / 2)",
+        "  end",
+        "end",
+    ]
+
+    # 1. curve: its codes' readings open the bracket and give the first secant step
+    lines += ["let st[0] = -1", "let st[3] = 0", "let st[4] = -1", "let st[8] = -1", "let st[9] = 128", "let st[14] = 0",
+              "let st[15] = 0", "let st[16] = 0"]
     for j, code in enumerate(curve_codes):
-        lines += step(f"cc[{j}]", f"cd[{j}]") + [f"let ev = cd[{j}]", f"echo curve_code{code}_half_s = $&ev"]
-    lines += ["let st[0] = -1", "let j = 0",
-              f"while j lt {len(curve_codes) - 1}",
-              "  if cd[j] le half",
-              "    if cd[j+1] gt half",
-              "      let st[0] = floor(cc[j] + (half - cd[j]) / (cd[j+1] - cd[j]) * (cc[j+1] - cc[j]) + 0.5)",
-              "    end",
-              "  end",
-              "  let j = j + 1",
-              "end",
-              "if st[0] lt 0",            # T/2 outside the curve: from its nearer end
-              "  if cd[0] gt half",
-              "    let st[0] = cc[0]",
-              "  else",
-              f"    let st[0] = cc[{len(curve_codes) - 1}]",
-              "  end",
-              "end",
-              "let ev = st[0]", "echo preset_code = $&ev"]
-    # 2. track: unrolled steps, each written to its own file. The phase detector's reading is static at
-    # a code, so any order of visits ends on the same adjacent pair (k early, k+1 late) that the DLL's
-    # +-1 tracking dithers on; this one gallops by GALLOP codes from the preset until the reading
-    # changes, then halves the bracket. st: 1 code now, 2 direction, 3 finished (1 pair found, 2 at a
-    # rail), 4 k, 5 half-period at k, 6 at k+1, 8 highest early code, 9 lowest late code, 10 and 11
-    # their half-periods, 12 and 13 whether each is known. Comparisons are gt/lt: in a control line
-    # `>` is an output redirection.
-    lines += ["let st[1] = st[0]", "let st[2] = 0", "let st[3] = 0", "let st[4] = -1",
-              "let st[12] = 0", "let st[13] = 0"]
+        lines += step(f"cc[{j}]", f"cd[{j}]", f"lvc[{j}]") + [
+            f"let ev = cd[{j}]", f"echo curve_code{code}_half_s = $&ev",
+            f"let ev = lvc[{j}]", f"echo curve_code{code}_late_v = $&ev"] + reading(f"cc[{j}]", f"cd[{j}]", f"lvc[{j}]")
+    lines += decide + ["let ev = st[0]", "echo preset_code = $&ev"]
+    # 2. walk: unrolled steps. The phase detector's reading is static at a code, so any order of visits
+    # ends on the same adjacent pair (k early, k+1 late) that the DLL's +-1 tracking dithers on.
     for s in range(WALK_MAX + 1):
         body_s = step("st[1]", f"hpw[{s}]", f"lvw[{s}]") + [
             f"let cww[{s}] = st[1]",
             f"let ev = cww[{s}]", f"echo track_step{s}_code = $&ev",
             f"let ev = hpw[{s}]", f"echo track_step{s}_half_s = $&ev",
             f"let ev = lvw[{s}]", f"echo track_step{s}_late_v = $&ev",
-            f"if lvw[{s}] gt vsup / 2",
-            f"  let st[9] = st[1]", f"  let st[11] = hpw[{s}]", "  let st[13] = 1",
-            "else",
-            f"  let st[8] = st[1]", f"  let st[10] = hpw[{s}]", "  let st[12] = 1",
-            "end",
-            "if st[12] * st[13] gt 0.5",
-            "  if st[9] - st[8] lt 1.5",
-            "    let st[4] = st[8]", "    let st[5] = st[10]", "    let st[6] = st[11]", "    let st[3] = 1",
-            "  else",
-            "    let st[1] = floor((st[8] + st[9]) / 2)",
-            "  end",
-            "else",
-            "  let st[2] = st[12] - st[13]",
-            f"  let st[1] = st[1] + {gallop} * st[2]",
-            "  if st[1] lt 0", "    let st[1] = 0", "  end",
-            "  if st[1] gt 127", "    let st[1] = 127", "  end",
-            f"  if abs(st[1] - cww[{s}]) lt 0.5", "    let st[3] = 2", "  end",
-            "end"]
+        ] + reading(f"cww[{s}]", f"hpw[{s}]", f"lvw[{s}]") + decide
         lines += ["if st[3] lt 0.5"] + ["  " + x for x in body_s] + ["end"]
     lines += ["let ev = st[3]", "echo track_done = $&ev", "let ev = st[4]", "echo lock_code = $&ev"]
     # 3. sweep at the code of the dither pair whose half-period is further from T/2
     lines += ["if abs(st[3] - 1) lt 0.5",
               "  let cx[0] = st[4]",
-              "  if abs(st[6] - half) gt abs(st[5] - half)", "    let cx[0] = st[4] + 1", "  end",
+              "  let cx[1] = st[5]",
+              "  if abs(st[6] - half) gt abs(st[5] - half)", "    let cx[0] = st[4] + 1", "    let cx[1] = st[6]", "  end",
+              "  let ev = cx[1]", "  echo sweep_half_s = $&ev",
               "  let sc = cx[0]"] + ["  " + x for x in set_code("sc")] + ["  " + x for x in before_sweep] + [
               f"  tran {TSTEP} {sweep_stop:.4g}",
               "  wrdata sweep.dat v(xline.l0p)-v(xline.l0n) v(ck) v(ckb) v(late)" + (" " + probes if probes else ""),
@@ -277,12 +400,64 @@ def tap_read(at=TAP_READ):
     return out
 
 
-def pi_sources(vdd, every=1):
-    """The PI code's six select bits: code FIRST until SWEEP_T0 + HOLD, then FIRST + j*every (mod 64)
-    from SWEEP_T0 + j*HOLD. The curve and track transients end before the first change, at code FIRST.
-    `every` (a hook for benches/latency.py; this bench steps every code) steps every 2nd or 4th code."""
-    codes = [(FIRST + j * every) % 64 for j in range(64 // every)]
-    return D.code_sources("s", 6, codes, vdd, HOLD, start=SWEEP_T0)
+def spacing_error(ck, ckb):
+    """ckb's rise against ck's, less T/2 (s), for one read pair of rises or paired arrays: (ckb - ck) mod T
+    less T/2, so a ckb rise T/2 after ck's and one T/2 before it give the same figure. Rises further than
+    T apart, or not finite, are not a pair: ValueError."""
+    ck, ckb = np.atleast_1d(np.asarray(ck, dtype=float)), np.atleast_1d(np.asarray(ckb, dtype=float))
+    if ck.shape != ckb.shape or not (np.all(np.isfinite(ck)) and np.all(np.isfinite(ckb))):
+        raise ValueError("ck and ckb rises: one finite ckb rise for each ck rise")
+    if np.any(np.abs(ckb - ck) > T):
+        raise ValueError("a ckb rise more than a period from its ck rise")
+    return (ckb - ck) % T - T / 2
+
+
+def read_sweep(t, ck, ckb, vdd, c1, bench):
+    """The sweep's reads from its record (time t, ck, ckb) with the first change at c1. For each j, code
+    FIRST + j's read ck rise: the one rise from read_delay - (READ_AT - READ_MIN) to read_delay + (HOLD -
+    READ_AT) after change j (at j = 0 the one rise in the period before the first change). At the codes
+    held LONG_HOLD whose read comes after D.CK_READ (tap_dcb settled), ckb's rise (the one from READ_MIN
+    after the change to the next change) and ck's rise a period from the read one (after it at odd
+    codes, before it at even ones). Returns the read ck rises (64), the read delays after their changes
+    (63), {j: ckb rise} and {j: the other ck rise}. A read window without its one rise fails the bench."""
+    ck_r, ckb_r = D.crossings(t, ck, vdd / 2, +1), D.crossings(t, ckb, vdd / 2, +1)
+    change = [0.0] + [c1 + x for x in change_offsets()[1:]]
+    read, delay, spaced, other = [], [], {}, {}
+    for j in range(64):
+        code = (FIRST + j) % 64
+        if j == 0:
+            lo, hi_ck = change[1] - T, change[1]
+        else:
+            at = change[j] + read_delay(code)
+            lo, hi_ck = at - (READ_AT - READ_MIN), at + (HOLD - READ_AT)
+        edges = ck_r[(ck_r > lo) & (ck_r <= hi_ck)]
+        if len(edges) != 1:
+            raise D.SimulationFailed(f"{bench}: {len(edges)} ck rises read for code {code} in "
+                                     f"{lo * 1e9:.3f}..{hi_ck * 1e9:.3f} ns (one expected)")
+        read.append(edges[0])
+        if not j:
+            continue
+        delay.append(edges[0] - change[j])
+        if long_hold(code) and edges[0] >= D.CK_READ:
+            lo, hi = change[j] + READ_MIN, change[j + 1]
+            b = ckb_r[(ckb_r > lo) & (ckb_r <= hi)]
+            if len(b) != 1:
+                raise D.SimulationFailed(f"{bench}: {len(b)} ckb rises read for code {code} in "
+                                         f"{lo * 1e9:.3f}..{hi * 1e9:.3f} ns (one expected)")
+            spaced[j] = b[0]
+            near = ck_r[np.argmin(np.abs(ck_r - (edges[0] + (-T if code % 2 == 0 else T))))]
+            if abs(abs(near - edges[0]) - T) > T / 4 or not lo < near <= hi:
+                raise D.SimulationFailed(f"{bench}: no ck rise a period from the read one at code {code}")
+            other[j] = near
+    return np.array(read), np.array(delay), spaced, other
+
+
+def spacing_figures(read, spaced):
+    """ck_spacing_ps (largest |error|), ck_spacing_mean_ps (signed mean) and each spacing code's error
+    (ps), from the read ck rises and {j: ckb rise}."""
+    js = sorted(spaced)
+    err = spacing_error(read[js], [spaced[j] for j in js]) * 1e12
+    return float(np.max(np.abs(err))), float(np.mean(err)), {(FIRST + j) % 64: e for j, e in zip(js, err)}
 
 
 def echoed(log):
@@ -369,6 +544,58 @@ def ring_node_wiring(netlist):
     return float(total.mean())
 
 
+def walk_report(got, bench, where):
+    """Prints the curve and the walk from the log's echoes; fails the bench when the walk found no pair."""
+    for code in CURVE_CODES:
+        if f"curve_code{code}_half_s" not in got:
+            raise D.SimulationFailed(f"{bench}: no half-period at curve code {code} in {where}")
+        print(f"curve_code{code}_half_ps = {got[f'curve_code{code}_half_s'] * 1e12:.2f}")
+        print(f"# curve code {code}: late {got[f'curve_code{code}_late_v']:.3f} V")
+    if got.get("track_done") != 1 or "sweep_code" not in got:
+        raise D.SimulationFailed(f"{bench}: the DLL walk found no pair within {WALK_MAX + 1} steps or read "
+                                 f"past a rail (track_done = {got.get('track_done')}, preset {got.get('preset_code')})")
+    steps = [s for s in range(WALK_MAX + 1) if f"track_step{s}_code" in got]
+    for s in steps:
+        print(f"# track step {s}: code {got[f'track_step{s}_code']:.0f}, half-period "
+              f"{got[f'track_step{s}_half_s'] * 1e12:.2f} ps, late {got[f'track_step{s}_late_v']:.3f} V")
+    print(f"preset_code = {got['preset_code']:.0f}")
+    print(f"track_steps = {len(steps)}")
+    print(f"walk_transients = {len(CURVE_CODES) + len(steps)}")
+    print(f"lock_code_early = {int(got['lock_code'])}")
+    print(f"dac_code = {int(got['sweep_code'])}")
+    return steps
+
+
+def sweep_report(t, l0, ck, ckb, vdd, c1, bench):
+    """Reads the sweep (read_sweep), prints DNL, INL, monotonicity, steps, ck against ckb spacing, the
+    settling and the read delays; returns the ck phases by code (s) and the change times."""
+    ref = D.crossings(t, l0, 0, +1)
+    read, delay, spaced, other = read_sweep(t, ck, ckb, vdd, c1, bench)
+    p = phase_after(ref, read)
+    phases = [0.0] * 64
+    for j in range(64):
+        phases[(FIRST + j) % 64] = p[j]
+    dnl, inl, inl_ep, mono, steps_s = linearity(phases)
+    print(f"dnl_lsb = {dnl:.4f}")
+    print(f"inl_lsb = {inl:.4f}")
+    print(f"inl_ep_lsb = {inl_ep:.4f}")
+    print(f"monotonic = {mono}")
+    print(f"step_min_lsb = {steps_s.min() / LSB:.4f}")
+    print(f"step_max_lsb = {steps_s.max() / LSB:.4f}")
+    worst, mean, each = spacing_figures(read, spaced)
+    print("# ck spacing (ps) by code: " + ", ".join(f"{code} {e:+.2f}" for code, e in each.items()))
+    print(f"ck_spacing_ps = {worst:.2f}")
+    print(f"ck_spacing_mean_ps = {mean:.2f}")
+    print(f"ck_spacing_codes = {len(each)}")
+    for name, parity in (("settle_ps", 1), ("even_move_ps", 0)):
+        js = [j for j in sorted(other) if (FIRST + j) % 2 == parity]
+        moved = [abs((a - b + T / 2) % T - T / 2) for a, b in zip(phase_after(ref, [other[j] for j in js]), p[js])]
+        print(f"{name} = {max(moved) * 1e12:.3f}")
+    print(f"read_delay_min_ns = {min(delay) * 1e9:.3f}")
+    print(f"read_delay_max_ns = {max(delay) * 1e9:.3f}")
+    return phases, [0.0] + [c1 + x for x in change_offsets()[1:]]
+
+
 def main():
     run = D.Run()
     wiring = ring_node_wiring(os.environ["SIGNOFF_NETLIST"])
@@ -381,30 +608,18 @@ def main():
     for name, blocked in (("open", False), ("blocked", True)):
         print(f"ring_model_ratio_{name} = {sigma_ratio(RING_R, c_node, 1 / T, **MODEL, blocked=blocked):.4f}")
     vdd = run.vdd
-    simulated = len(CURVE_CODES) * STEP_STOP + (WALK_MAX + 1) * STEP_STOP + SWEEP_STOP   # at most
-    where = run.deck("pi", pi_sources(vdd), {"tstop": simulated}, body=body(vdd), transients=None)
-    log = (where / "pi.log").read_text(errors="replace")
-    got = echoed(log)
-    for code in CURVE_CODES:
-        if f"curve_code{code}_half_s" not in got:
-            raise D.SimulationFailed(f"pi: no half-period at curve code {code} in {where / 'pi.log'}")
-        print(f"curve_code{code}_half_ps = {got[f'curve_code{code}_half_s'] * 1e12:.2f}")
-    if got.get("track_done") != 1:
-        raise D.SimulationFailed(f"pi: the DLL walk did not turn within {WALK_MAX + 1} steps or hit a rail "
-                                 f"(track_done = {got.get('track_done')}, preset {got.get('preset_code')})")
-    steps = [s for s in range(WALK_MAX + 1) if f"track_step{s}_code" in got]
-    for s in steps:
-        print(f"# track step {s}: code {got[f'track_step{s}_code']:.0f}, half-period "
-              f"{got[f'track_step{s}_half_s'] * 1e12:.2f} ps, late {got[f'track_step{s}_late_v']:.3f} V")
-    code = int(got["sweep_code"])
-    kcode = int(got["lock_code"])
-    print(f"preset_code = {got['preset_code']:.0f}")
-    print(f"track_steps = {len(steps)}")
-    print(f"lock_code_early = {kcode}")
-    print(f"dac_code = {code}")
-    at = [s for s in steps if int(got[f"track_step{s}_code"]) == code][-1]
-    print(f"lock_half_period_ps = {got[f'track_step{at}_half_s'] * 1e12:.2f}")
-    print(f"lock_half_error_ps = {(got[f'track_step{at}_half_s'] - T / 2) * 1e12:.2f}")
+    sources, vectors = select_sources(vdd)
+    simulated = (len(CURVE_CODES) + WALK_MAX + 1) * STEP_STOP + sweep_stop()   # at most
+    where = run.deck("pi", sources, {"tstop": simulated}, body=body(vdd, before_sweep=placing(vectors), ck_probe=True),
+                     transients=None)
+    got = echoed((where / "pi.log").read_text(errors="replace"))
+    walk_report(got, "pi", where / "pi.log")
+    print(f"lock_half_period_ps = {got['sweep_half_s'] * 1e12:.2f}")
+    print(f"lock_half_error_ps = {(got['sweep_half_s'] - T / 2) * 1e12:.2f}")
+    c1 = got.get("first_change_s")
+    if c1 is None:
+        raise D.SimulationFailed(f"pi: no first change time in {where / 'pi.log'}")
+    print(f"first_change_ns = {c1 * 1e9:.3f}")
 
     # taps, ring and buffer inputs at the sweep's code, in the sweep's first hold (PI code FIRST), one
     # period from TAP_READ (tap_read)
@@ -438,32 +653,8 @@ def main():
     print(f"read_after_clock_start_ns = {(TAP_READ - CK_START) * 1e9:.2f}")
 
     # the sweep
-    data = np.loadtxt(where / "sweep.dat")
-    t, l0, ck = data[:, 0], data[:, 1], data[:, 3]
-    ref = D.crossings(t, l0, 0, +1)
-    rises = D.crossings(t, ck, vdd / 2, +1)
-    settle, read = [], {}
-    for j in range(64):
-        # the last ck rise from READ_FROM after the change to the next change (a rise up to 0.3 ns after
-        # a change already moves: run x-pi-tt, code 35); the window is longer than T, so one is there
-        lo = (0.0 if j == 0 else SWEEP_T0 + j * HOLD) + READ_FROM
-        hi = SWEEP_T0 + (j + 1) * HOLD
-        edges = rises[(rises > lo) & (rises <= hi)]
-        if len(edges) < 1:
-            raise D.SimulationFailed(f"pi: no ck rise read for code {(FIRST + j) % 64}")
-        p = phase_after(ref, edges)
-        read[(FIRST + j) % 64] = p[-1]
-        if len(p) > 1:
-            settle.append(abs((p[-1] - p[-2] + T / 2) % T - T / 2))
-    phases = [read[c] for c in range(64)]
-    dnl, inl, inl_ep, mono, steps_s = linearity(phases)
-    print(f"dnl_lsb = {dnl:.4f}")
-    print(f"inl_lsb = {inl:.4f}")
-    print(f"inl_ep_lsb = {inl_ep:.4f}")
-    print(f"monotonic = {mono}")
-    print(f"step_min_lsb = {steps_s.min() / LSB:.4f}")
-    print(f"step_max_lsb = {steps_s.max() / LSB:.4f}")
-    print(f"settle_ps = {max(settle) * 1e12:.3f}")   # between the last two rises read, where two were
+    t, (l0, ck, ckb, _) = D.columns(where / "sweep.dat", 4)
+    phases, _ = sweep_report(t, l0, ck, ckb, vdd, c1, "pi")
     np.savetxt(run.folder / "pi_phases.csv", np.column_stack([np.arange(64), np.array(phases) * 1e12]),
                fmt="%.4f", delimiter=",", header="code,ck_phase_ps", comments="")
     return D.finish(run)
