@@ -108,12 +108,15 @@ TAP_READ = D.CK_READ              # taps, ring and buffer inputs read in the swe
                                   # period from here: tap_dcb settled within 0.1 mV
 CHANGE_MIN = TAP_READ + 1.5e-9    # the first code change no earlier (17.5 ns, where it was with 3 ns holds)
 HOLD = 2 * T + LSB                # an odd code's hold: each code's ck rise a constant time after its change
-READ_AT = 1.95e-9                 # where an odd code's read ck rise is placed after its change: at ss within
-                                  # 0.23 ps of its rise 4 ns later (run exp_long_ss)
+READ_AT = 1.9e-9                  # where an odd code's read ck rise is placed after its change: odd codes at
+                                  # ss are within 0.15 ps of settled from 1.75 ns on (design run
+                                  # /work/runs/pi/old_pi_ss); about the middle of READ_MIN..HOLD, since the
+                                  # reads fell -17..+46 ps from their place at 1.95 ns over three seeds at tt
+                                  # (the placing's walk transient reads ck before the taps settle; INL adds)
 LONG_HOLD = 3 * T + LSB           # an even code's hold, and the odd spacing codes': a change into an even
-                                  # code settles later (pi_mux's bit 0 off; at ss its rise at READ_AT is
-                                  # 0.46 ps early on average, 0.72 at most, within 0.17 a period later:
-                                  # run exp_long_ss), so even codes are read a period later, READ_AT + T
+                                  # code settles later (at ss its rise 1.95 ns after the change is 0.46 ps
+                                  # early on average, 0.72 at most, and within 0.17 a period later: design
+                                  # run /work/runs/pi/exp_long_ss), so even codes are read a period later
 READ_MIN = 1.8e-9                 # a read rise more than READ_AT - READ_MIN before its place fails the bench
                                   # (READ_MIN after the change at odd codes, READ_MIN + T at even ones)
 ODD_SPACING = (9, 27, 45, 63)     # odd codes whose ckb is read too (members 1, 3, 5, 7 of the ring's
