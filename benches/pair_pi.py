@@ -17,7 +17,7 @@ mux on member 7 (0.316 LSB against 0.267 alone; member 4 0.301, member 0 0.290);
 Lock: pi.py's curve and walk. Sweep: pi.py's schedule and reads (select_sources, placing,
 read_sweep): bit 2's code steps every HOLD = 2T + LSB at odd codes and LONG_HOLD = 3T + LSB at even
 ones, each change placed from the last walk transient's ck rise so that every odd code's ck rise comes
-READ_AT = 1.9 ns after its change and every even code's a period later; a read more than 0.1 ns
+READ_AT = 1.8 ns after its change and every even code's a period later; a read more than 0.4 ns
 early fails the bench, as does one after the next change. The first change comes no earlier than CHANGE_MIN. The mux settles in more than
 1 ns at ss (b_mux), into even codes later than into odd ones.
 

@@ -31,11 +31,11 @@ when above vdd/2) and its last ck rise:
      hold then covers tap_dcb's settling and the tap read). An odd code's ck rise is read at READ_AT
      after its change, an even code's a period later (a change into an even code settles later at
      ss); a read more than READ_AT - READ_MIN before its place fails the bench, as does one after
-     the next change. ckb's rise is read, from READ_MIN after the change, at every even code and at
-     the odd codes of ODD_SPACING (held LONG_HOLD too), once tap_dcb has settled: with 2T + LSB no
-     ckb rise, T/2 from its read ck rise, falls from READ_MIN after the change to the next change.
-     Taps, ring and buffer inputs are read in one period from TAP_READ, in the first hold, once
-     tap_dcb has settled (deck.py's CK_READ).
+     the next change. ckb's rise next to the read ck rise (T/2 after it at odd codes, before it at
+     even ones) is read at every even code and at the odd codes of ODD_SPACING (held LONG_HOLD too),
+     once tap_dcb has settled: with 2T + LSB no ckb rise T/2 from the read ck rise falls, settled,
+     before the next change. Taps, ring and buffer inputs are read in one period from TAP_READ, in
+     the first hold, once tap_dcb has settled (deck.py's CK_READ).
 
 Each transient holds vctl at the DAC's own operating-point voltage of that code (this instance's DAC)
 through a 50 ohm switch for the first CLAMP_END: when the delay cells start switching from rest their
@@ -108,17 +108,20 @@ TAP_READ = D.CK_READ              # taps, ring and buffer inputs read in the swe
                                   # period from here: tap_dcb settled within 0.1 mV
 CHANGE_MIN = TAP_READ + 1.5e-9    # the first code change no earlier (17.5 ns, where it was with 3 ns holds)
 HOLD = 2 * T + LSB                # an odd code's hold: each code's ck rise a constant time after its change
-READ_AT = 1.9e-9                  # where an odd code's read ck rise is placed after its change: odd codes at
-                                  # ss are within 0.15 ps of settled from 1.75 ns on (design run
-                                  # /work/runs/pi/old_pi_ss); about the middle of READ_MIN..HOLD, since the
-                                  # reads fell -17..+46 ps from their place at 1.95 ns over three seeds at tt
-                                  # (the placing's walk transient reads ck before the taps settle; INL adds)
+READ_AT = 1.8e-9                  # where an odd code's read ck rise is placed after its change: odd codes at
+                                  # ss are within 0.17 ps of settled from 1.75 ns on (design run
+                                  # /work/runs/pi/old_pi_ss); the window READ_MIN..HOLD around it holds the
+                                  # placing's miss (-17..+46 ps over three seeds at tt: its walk transient reads
+                                  # ck before the taps settle), INL, and a fault's steps of 8 LSB (pair_pi,
+                                  # pair_select_bits)
 LONG_HOLD = 3 * T + LSB           # an even code's hold, and the odd spacing codes': a change into an even
                                   # code settles later (at ss its rise 1.95 ns after the change is 0.46 ps
-                                  # early on average, 0.72 at most, and within 0.17 a period later: design
-                                  # run /work/runs/pi/exp_long_ss), so even codes are read a period later
-READ_MIN = 1.8e-9                 # a read rise more than READ_AT - READ_MIN before its place fails the bench
-                                  # (READ_MIN after the change at odd codes, READ_MIN + T at even ones)
+                                  # early on average, 0.72 at most, within 0.17 ps of settled a period
+                                  # later: design run /work/runs/pi/exp_long_ss), so even codes are read a
+                                  # period later, READ_AT + T
+READ_MIN = 1.4e-9                 # a read rise more than READ_AT - READ_MIN before its place fails the bench
+                                  # (READ_MIN after the change at odd codes, READ_MIN + T at even ones), as
+                                  # does one after the next change
 ODD_SPACING = (9, 27, 45, 63)     # odd codes whose ckb is read too (members 1, 3, 5, 7 of the ring's
                                   # eight-node repeat), with the even codes: held LONG_HOLD
 RING_PAIRS = 32                   # n(i) - n(i+32), i = 0..31
@@ -419,10 +422,11 @@ def read_sweep(t, ck, ckb, vdd, c1, bench):
     """The sweep's reads from its record (time t, ck, ckb) with the first change at c1. For each j, code
     FIRST + j's read ck rise: the one rise from read_delay - (READ_AT - READ_MIN) to read_delay + (HOLD -
     READ_AT) after change j (at j = 0 the one rise in the period before the first change). At the codes
-    held LONG_HOLD whose read comes after D.CK_READ (tap_dcb settled), ckb's rise (the one from READ_MIN
-    after the change to the next change) and ck's rise a period from the read one (after it at odd
-    codes, before it at even ones). Returns the read ck rises (64), the read delays after their changes
-    (63), {j: ckb rise} and {j: the other ck rise}. A read window without its one rise fails the bench."""
+    held LONG_HOLD whose read comes after D.CK_READ (tap_dcb settled), the ckb rise T/2 from the read
+    one and the ck rise a period from it (both after it at odd codes, before it at even ones), each the
+    nearest to its place, within T/4, from READ_MIN after the change to the next change. Returns the
+    read ck rises (64), the read delays after their changes (63), {j: ckb rise} and {j: the other ck
+    rise}. A read that is not there fails the bench."""
     ck_r, ckb_r = D.crossings(t, ck, vdd / 2, +1), D.crossings(t, ckb, vdd / 2, +1)
     change = [0.0] + [c1 + x for x in change_offsets()[1:]]
     read, delay, spaced, other = [], [], {}, {}
@@ -442,16 +446,15 @@ def read_sweep(t, ck, ckb, vdd, c1, bench):
             continue
         delay.append(edges[0] - change[j])
         if long_hold(code) and edges[0] >= D.CK_READ:
+            side = -1 if code % 2 == 0 else 1       # ckb and the other ck rise: before the read at even codes
             lo, hi = change[j] + READ_MIN, change[j + 1]
-            b = ckb_r[(ckb_r > lo) & (ckb_r <= hi)]
-            if len(b) != 1:
-                raise D.SimulationFailed(f"{bench}: {len(b)} ckb rises read for code {code} in "
-                                         f"{lo * 1e9:.3f}..{hi * 1e9:.3f} ns (one expected)")
-            spaced[j] = b[0]
-            near = ck_r[np.argmin(np.abs(ck_r - (edges[0] + (-T if code % 2 == 0 else T))))]
-            if abs(abs(near - edges[0]) - T) > T / 4 or not lo < near <= hi:
-                raise D.SimulationFailed(f"{bench}: no ck rise a period from the read one at code {code}")
-            other[j] = near
+            for name, times, want, into in (("ckb", ckb_r, edges[0] + side * T / 2, spaced),
+                                            ("ck", ck_r, edges[0] + side * T, other)):
+                near = times[np.argmin(np.abs(times - want))]
+                if abs(near - want) > T / 4 or not lo < near <= hi:
+                    raise D.SimulationFailed(f"{bench}: no {name} rise near {want * 1e9:.3f} ns in "
+                                             f"{lo * 1e9:.3f}..{hi * 1e9:.3f} ns at code {code}")
+                into[j] = near
     return np.array(read), np.array(delay), spaced, other
 
 

@@ -99,7 +99,8 @@ Severity is one of four words: row (in the failing case a row of the specificati
        exceed CI's 240 CPU-min.
      - bench
      - The DAC is preset from the delay-against-code curve, the walk to the dither pair follows the
-       detector, and all 64 codes are stepped at 3 ns each.
+       detector, and all 64 codes are stepped, odd codes held 2T + LSB and even codes 3T + LSB, each
+       change placed so that every code's ck rise is read at one time after it.
      - CI prints each bench's CPU time (README, "CI budget"): ``pi`` 184.5 CPU-min for 33 runs,
        286.6 CPU-min in all (CI). Pending ``pi_bench_cpu``, ``lane_bench_cpu`` and ``ci_wall``.
    * - F11 Timing budget did not add up, model margin undefined

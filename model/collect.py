@@ -5,7 +5,9 @@ same corner (NOMINAL) into two seeds tables (seeds.py), ck's and ckb's. ck's pha
 own (pi_phases.csv). The bench writes no ckb phases, so they are read from its sweep record
 (pi/sweep.dat: time and value pairs of the line input, ck, ckb, late) by the bench's rule: at code
 (FIRST + j) mod 64, the last rise in (start_j + READ_FROM, SWEEP_T0 + (j + 1) HOLD], start_0 = 0,
-start_j = SWEEP_T0 + j HOLD, as a phase after the line input's last rise before it. The same rule
+start_j = SWEEP_T0 + j HOLD, as a phase after the line input's last rise before it (the pi bench's
+schedule of commit d5b42bc, whose runs made the committed tables; the bench now holds odd codes 2T + LSB
+and reads ckb only at its long holds, so its later runs do not give ckb at every code). The same rule
 must give ck's phases as pi_phases.csv holds them, and each run's DNL and INL from its ck column
 must agree with what it printed (command.log); the printed figures go into the ck table's opening
 comment, with the commands and the commit, so that the agreement can be checked from the table

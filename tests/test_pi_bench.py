@@ -86,4 +86,15 @@ def test_read_sweep_fails_when_the_rises_miss_their_windows():
     c1 = c1_for(300e-12)
     t, ck, ckb = record(c1)
     with pytest.raises(P.D.SimulationFailed):
-        P.read_sweep(t, ck, ckb, VDD, c1 + 0.2e-9, "test")   # rises 0.2 ns early for the changes given
+        P.read_sweep(t, ck, ckb, VDD, c1 + 0.5e-9, "test")   # rises 0.5 ns early for the changes given
+    with pytest.raises(P.D.SimulationFailed):
+        P.read_sweep(t, ck, ckb, VDD, c1 - 0.3e-9, "test")   # 0.3 ns late: past the next change
+    P.read_sweep(t, ck, ckb, VDD, c1 + 0.125e-9, "test")     # a step of 8 LSB early is still read
+
+
+def test_read_sweep_takes_the_ckb_rise_next_to_the_read_ck_rise():
+    c1 = c1_for(300e-12)
+    t, ck, ckb = record(c1, spacing=-40 * PS)
+    read, _, spaced, _ = P.read_sweep(t, ck, ckb, VDD, c1, "test")
+    worst, mean, _ = P.spacing_figures(read, spaced)
+    assert worst == pytest.approx(40.0, abs=0.01) and mean == pytest.approx(-40.0, abs=0.01)
