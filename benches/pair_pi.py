@@ -14,17 +14,21 @@ of the selected member, 12 fF on n(c) and n(c+32)) gives the swept bit's largest
 mux on member 7 (0.316 LSB against 0.267 alone; member 4 0.301, member 0 0.290); the ring repeats every
 8 nodes, so code 7 stands for 15, 23 .. 63.
 
-Lock: pi.py's curve and walk. Sweep: pi.py's schedule and reads (select_sources, placing,
-read_sweep): bit 2's code steps every HOLD = 2T + LSB at odd codes and LONG_HOLD = 3T + LSB at even
-ones, each change placed from the last walk transient's ck rise so that every odd code's ck rise comes
-READ_AT = 1.8 ns after its change and every even code's a period later; a read more than 0.4 ns
-early fails the bench, as does one after the next change. The first change comes no earlier than CHANGE_MIN. The mux settles in more than
-1 ns at ss (b_mux), into even codes later than into odd ones.
+Lock: pi.py's curve and walk. Sweep: pi.py's schedule and reads (Schedule, select_sources, placing,
+read_sweep) with SCHEDULE below: bit 2's code steps every HOLD = 2T + LSB, each change placed from the
+last walk transient's ck rise so that every code's ck rise comes READ_AT = 1.8 ns after its change, as
+before; the nine codes of LONG are held 3T + LSB and read a period later, with ckb's rise before the
+read. A read more than 0.4 ns early fails the bench, as does one after the next change. The first
+change comes no earlier than CHANGE_MIN. The mux settles in more than 1 ns at ss (b_mux), into even
+codes later than into odd ones: at ss the even codes read at 1.8 ns are 0.30 ps late on average, 0.57
+at most, the odd ones within 0.39 ps, against their rise 5.95 ns after the change with every code held
+6T + LSB (design run /work/runs/pi/exp_long_pairpi_ss, codes read after CK_READ); the pi bench holds
+even codes a period longer, which here would cost 31 ns of the sweep a run.
 
 Figures (LSB = T/64):
   dnl_lsb, inl_lsb, monotonic   bit 2's ck over its 64 codes, as the pi bench reads them
-  ck_spacing_ps, ck_spacing_mean_ps  bit 2's ckb rise against its ck rise, less T/2, at the codes the pi
-                                bench reads ckb at and read after CK_READ: the largest magnitude, the mean
+  ck_spacing_ps, ck_spacing_mean_ps  bit 2's ckb rise against its ck rise, less T/2, at the codes of
+                                LONG: the largest magnitude, the signed mean
   partner_move_lsb              bit 1's ck phase over bit 2's sweep, largest less smallest (one rise a
                                 code, the first from PARTNER_FROM after bit 2's change)
   ring_swing_min_vpp, ring_swing_max_vpp  the 32 node-to-complement swings, both muxes at their
@@ -50,6 +54,10 @@ PARTNER_FROM = 1.0e-9             # bit 1's rise read from here after bit 2's ch
 CHANGE_MIN = 9e-9                 # the first change no earlier: the clamp opens at 2.5 ns, the ring is
                                   # read in the period before 8.8 ns
 RING_AT = CHANGE_MIN - 1.2e-9     # tap_read's period starts here (pi.py's tap_read)
+READ_AT = 1.8e-9                  # a code's read ck rise after its change
+LONG = (8, 15, 22, 29, 36, 43, 50, 57, 0)   # read ckb too: every 7th code, every member of the ring's
+                                  # eight-node repeat, each read after tap_dcb has settled (CK_READ)
+SCHEDULE = P.Schedule(READ_AT, LONG, CHANGE_MIN)
 # the pair's own muxes (spice/lane.spice, pair_mux): bit 1 is its bit a (code p0..p5, ck1 and ckb1), bit 2
 # its bit b (the pi bench's code s0..s5, ck and ckb)
 MUX = ("xpm " + " ".join(f"n{i}" for i in range(64)) + " p0 p1 p2 p3 p4 p5 s0 s1 s2 s3 s4 s5 ck1 ckb1 ck ckb vdd vdd vdd vdd 0 "
@@ -67,10 +75,10 @@ def circuit(vdd):
 def main():
     run = D.Run()
     vdd = run.vdd
-    sources, vectors = P.select_sources(vdd, CHANGE_MIN)
-    stop = P.sweep_stop(CHANGE_MIN)
+    sources, vectors = P.select_sources(vdd, SCHEDULE)
+    stop = SCHEDULE.stop()
     text = P.body(vdd, extra=circuit(vdd), probes="v(ck1)", sweep_stop=stop, mux=[MUX], tap_at=RING_AT,
-                  before_sweep=P.placing(vectors, CHANGE_MIN), ck_probe=True)
+                  before_sweep=P.placing(vectors, SCHEDULE), ck_probe=True)
     stim = sources                # the pad clock is in pi.py's body
     simulated = (len(P.CURVE_CODES) + P.WALK_MAX + 1) * P.STEP_STOP + stop   # at most
     where = run.deck("pair_pi", stim, {"tstop": simulated}, body=text, transients=None)
@@ -97,7 +105,7 @@ def main():
 
     # bit 2's sweep (pi.py's reads), and bit 1's ck one rise a code from PARTNER_FROM after bit 2's change
     t, (l0, ck, ckb, _, ck1) = D.columns(where / "sweep.dat", 5)
-    phases, change = P.sweep_report(t, l0, ck, ckb, vdd, c1, "pair_pi")
+    phases, change = P.sweep_report(t, l0, ck, ckb, vdd, c1, "pair_pi", SCHEDULE)
     ref = D.crossings(t, l0, 0, +1)
     rises1 = D.crossings(t, ck1, vdd / 2, +1)
     partner = []

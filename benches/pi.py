@@ -24,18 +24,17 @@ when above vdd/2) and its last ck rise:
      is static, so this ends on the pair that the DLL's +-1 tracking (rtl/dll_ctrl.sv) dithers on
      once locked, whatever the order of visits. The sweep runs at the code of the pair whose
      half-period is further from T/2 (the worse of the two states the locked loop takes);
-  3. sweep: PI code FIRST until the first change, then the codes after it round the circle: an odd
-     code held HOLD = 2T + LSB, an even one LONG_HOLD = 3T + LSB, so that every code's ck rise comes
-     at one time after its change, modulo T. The first change is placed from the last walk
-     transient's ck rise so that that time is READ_AT, and no earlier than CHANGE_MIN (the first
-     hold then covers tap_dcb's settling and the tap read). An odd code's ck rise is read at READ_AT
-     after its change, an even code's a period later (a change into an even code settles later at
-     ss); a read more than READ_AT - READ_MIN before its place fails the bench, as does one after
-     the next change. ckb's rise next to the read ck rise (T/2 after it at odd codes, before it at
-     even ones) is read at every even code and at the odd codes of ODD_SPACING (held LONG_HOLD too),
-     once tap_dcb has settled: with 2T + LSB no ckb rise T/2 from the read ck rise falls, settled,
-     before the next change. Taps, ring and buffer inputs are read in one period from TAP_READ, in
-     the first hold, once tap_dcb has settled (deck.py's CK_READ).
+  3. sweep (SCHEDULE, a Schedule): PI code FIRST until the first change, then the codes after it round
+     the circle, each held HOLD = 2T + LSB, so that every code's ck rise comes at one time after its
+     change, and read READ_AT after it; the codes of LONG (every even code, and odd codes 9, 27, 45,
+     63) held LONG_HOLD = 3T + LSB and read a period later, with ckb's rise T/2 before the read one
+     and ck's a period before it. A change into an even code settles later at ss than READ_AT. The
+     first change is placed from the last walk transient's ck rise so that each read falls in place,
+     and no earlier than CHANGE_MIN (the first hold then covers tap_dcb's settling and the tap read);
+     a read more than READ_AT - READ_MIN before its place fails the bench, as does one after the next
+     change. With 2T + LSB no ckb rise T/2 from the read ck rise falls, settled, before the next
+     change. Taps, ring and buffer inputs are read in one period from TAP_READ, in the first hold,
+     once tap_dcb has settled (deck.py's CK_READ).
 
 Each transient holds vctl at the DAC's own operating-point voltage of that code (this instance's DAC)
 through a 50 ohm switch for the first CLAMP_END: when the delay cells start switching from rest their
@@ -48,13 +47,12 @@ Figures (LSB = T/64 = 15.625 ps; the 64 steps of the circle, 63 -> 0 included):
   inl_lsb            largest |phase - best-fit line| / LSB, the line's slope fixed at one LSB a code
                      and its offset the mean (best fit); inl_ep_lsb: end-point line through codes 0, 63
   monotonic          1 if every step is positive
-  ck_spacing_ps      largest |ckb rise - ck rise - T/2| over the codes whose ckb is read (ckb's rise
-                     next to the read ck rise, the difference taken mod T); ck_spacing_mean_ps: its
-                     signed mean; ck_spacing_codes: how many codes
-  settle_ps          largest move of the ck phase from the read rise to the rise a period later, at
-                     the odd codes of ODD_SPACING (the check on reading odd codes at READ_AT)
-  even_move_ps       the same from the rise a period before the read one at even codes (why they are
-                     read later)
+  ck_spacing_ps      largest |ckb rise - ck rise - T/2| over the codes of LONG (ckb's rise next to the
+                     read ck rise, the difference taken mod T); ck_spacing_mean_ps: its signed mean;
+                     ck_spacing_codes: how many codes
+  settle_ps          largest move of the ck phase from the rise READ_AT after the change to the read one
+                     a period later, at the odd codes of LONG (the check on reading odd codes at READ_AT)
+  even_move_ps       the same at the even codes (why they are read a period later)
   read_delay_min_ns, read_delay_max_ns  where the read ck rises fell after their changes
   tap_msq_ps2        mean square of the eight tap phase errors (t0p t1p t2p t3p t0n t1n t2n t3n against
                      k*T/8), their common offset removed, read at the sweep's code from TAP_READ, the
@@ -106,64 +104,67 @@ FIRST = 4                         # the sweep's first code, held through curve a
                                   # carry the mux's buses, and no driven ring node does (read there)
 TAP_READ = D.CK_READ              # taps, ring and buffer inputs read in the sweep's first hold, one
                                   # period from here: tap_dcb settled within 0.1 mV
+HOLD = 2 * T + LSB                # a code's hold: each code's ck rise a constant time after its change, mod T
+LONG_HOLD = 3 * T + LSB           # a long code's hold: read a period later, READ_AT + T, with ckb's rise
+                                  # T/2 before and ck's a period before it (the schedule's `long` codes)
+READ_MIN = 1.4e-9                 # a read rise more than READ_AT - READ_MIN before its place fails the bench,
+                                  # as does one after the next change: room for the placing's miss (-17..+46
+                                  # ps over three seeds at tt: its walk transient reads ck before the taps
+                                  # settle), INL, and a fault's steps of 8 LSB (pair_pi, pair_select_bits)
 CHANGE_MIN = TAP_READ + 1.5e-9    # the first code change no earlier (17.5 ns, where it was with 3 ns holds)
-HOLD = 2 * T + LSB                # an odd code's hold: each code's ck rise a constant time after its change
-READ_AT = 1.8e-9                  # where an odd code's read ck rise is placed after its change: odd codes at
-                                  # ss are within 0.17 ps of settled from 1.75 ns on (design run
-                                  # /work/runs/pi/old_pi_ss); the window READ_MIN..HOLD around it holds the
-                                  # placing's miss (-17..+46 ps over three seeds at tt: its walk transient reads
-                                  # ck before the taps settle), INL, and a fault's steps of 8 LSB (pair_pi,
-                                  # pair_select_bits)
-LONG_HOLD = 3 * T + LSB           # an even code's hold, and the odd spacing codes': a change into an even
-                                  # code settles later (at ss its rise 1.95 ns after the change is 0.46 ps
-                                  # early on average, 0.72 at most, within 0.17 ps of settled a period
-                                  # later: design run /work/runs/pi/exp_long_ss), so even codes are read a
-                                  # period later, READ_AT + T
-READ_MIN = 1.4e-9                 # a read rise more than READ_AT - READ_MIN before its place fails the bench
-                                  # (READ_MIN after the change at odd codes, READ_MIN + T at even ones), as
-                                  # does one after the next change
-ODD_SPACING = (9, 27, 45, 63)     # odd codes whose ckb is read too (members 1, 3, 5, 7 of the ring's
-                                  # eight-node repeat), with the even codes: held LONG_HOLD
+READ_AT = 1.9e-9                  # an odd code's read ck rise after its change: at ss codes 29 and 61 read
+                                  # 0.36 and 0.41 ps early at 1.8 ns, within 0.06 at 1.95 (design runs
+                                  # /work/runs/pi/fin_new_pi_ss, new_pi_ss against exp_long_ss); 0.115 ns
+                                  # before the next change
+LONG = tuple(range(0, 64, 2)) + (9, 27, 45, 63)   # even codes: a change into an even code settles later
+                                  # (at ss its rise 1.95 ns after the change is 0.46 ps early on average,
+                                  # 0.72 at most, within 0.17 of settled a period later: design run
+                                  # /work/runs/pi/exp_long_ss); odd codes 9, 27, 45, 63 (members 1, 3, 5, 7
+                                  # of the ring's eight-node repeat) for their ckb and the check on READ_AT
 RING_PAIRS = 32                   # n(i) - n(i+32), i = 0..31
 
 
-def long_hold(code):
-    """A code held LONG_HOLD: every even code (read a period later) and the odd spacing codes."""
-    return code % 2 == 0 or code in ODD_SPACING
+class Schedule:
+    """A sweep's timing: code FIRST until the first change, then code FIRST + j from change j (j = 1..63),
+    each code held HOLD and read `read_at` after its change, the codes of `long` held LONG_HOLD and read
+    a period later; the first change no earlier than `change_min`, placed by the control section
+    (placing) so that each read falls where it is placed."""
+
+    def __init__(self, read_at, long, change_min):
+        self.read_at, self.long, self.change_min = read_at, frozenset(long), change_min
+
+    def read_delay(self, code):
+        """Where a code's read ck rise comes after its change."""
+        return self.read_at + (T if code in self.long else 0.0)
+
+    def offsets(self):
+        """Change j (j = 1..63) and the last hold's end (j = 64) after the first change; index 0 unused."""
+        out = [np.nan, 0.0]
+        for j in range(1, 64):
+            out.append(out[-1] + (LONG_HOLD if (FIRST + j) % 64 in self.long else HOLD))
+        return out
+
+    def stop(self):
+        """The sweep transient's end: the last hold's end with the first change at its latest."""
+        return self.change_min + T + self.offsets()[64] + 0.1e-9
 
 
-def read_delay(code):
-    """Where a code's read ck rise comes after its change: READ_AT, a period later for even codes."""
-    return READ_AT + (T if code % 2 == 0 else 0.0)
+SCHEDULE = Schedule(READ_AT, LONG, CHANGE_MIN)
 
 
-def change_offsets():
-    """Code change j (j = 1..63: code FIRST + j from there) and the last hold's end (j = 64), from the first
-    change: HOLD an odd code, LONG_HOLD the codes of long_hold. Index 0 is unused (nan)."""
-    out = [np.nan, 0.0]
-    for j in range(1, 64):
-        out.append(out[-1] + (LONG_HOLD if long_hold((FIRST + j) % 64) else HOLD))
-    return out
-
-
-def sweep_stop(change_min=CHANGE_MIN):
-    """The sweep transient's end: the last hold's end with the first change at its latest."""
-    return change_min + T + change_offsets()[64] + 0.1e-9
-
-
-def select_sources(vdd, change_min=CHANGE_MIN, prefix="s"):
+def select_sources(vdd, sched=SCHEDULE, prefix="s"):
     """The PI code's six select bits (sources vPREFIX0..5 on nodes PREFIX0..5): PWL, code FIRST + j from
-    change j, the changes from change_min until the control section moves them all by the first
+    change j, the changes from sched.change_min until the control section moves them all by the first
     change's place (placing). Returns the sources' text and each source's points and shift mask."""
     codes = [(FIRST + j) % 64 for j in range(64)]
-    offsets = change_offsets()
+    offsets = sched.offsets()
     text, vectors = "", {}
     for b in range(6):
         points, shift = [(0.0, ((codes[0] >> b) & 1) * vdd)], [0]
         for j in range(1, 64):
             old, new = (codes[j - 1] >> b) & 1, (codes[j] >> b) & 1
             if old != new:
-                t = change_min + offsets[j]
+                t = sched.change_min + offsets[j]
                 points += [(t, old * vdd), (t + 20e-12, new * vdd)]
                 shift += [1, 1]
         vectors[b] = (points, shift)
@@ -171,18 +172,19 @@ def select_sources(vdd, change_min=CHANGE_MIN, prefix="s"):
     return text, vectors
 
 
-def placing(vectors, change_min=CHANGE_MIN, prefix="s"):
+def placing(vectors, sched=SCHEDULE, prefix="s"):
     """Control lines before the sweep: the first change c1 from the last walk transient's ck rise (ckl[0])
-    so that code FIRST + 1's rise comes READ_AT after it, no earlier than change_min; then every select
-    source's change times moved from change_min to c1."""
-    out = [f"let c1 = ckl[0] + {LSB:.6g} - {READ_AT:.6g}",
-           f"let c1 = c1 + {T:.6g} * ceil(({change_min:.6g} - c1) / {T:.6g})",
+    so that code FIRST + 1's rise comes sched.read_delay after it, no earlier than sched.change_min; then
+    every select source's change times moved from change_min to c1."""
+    cm = sched.change_min
+    out = [f"let c1 = ckl[0] + {LSB:.6g} - {sched.read_delay((FIRST + 1) % 64):.6g}",
+           f"let c1 = c1 + {T:.6g} * ceil(({cm:.6g} - c1) / {T:.6g})",
            "echo first_change_s = $&c1"]
     for b, (points, shift) in vectors.items():
         flat = " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
         mask = " ".join(f"{m} 0" for m in shift)
         out += [f"compose pw{b} values {flat}", f"compose pm{b} values {mask}",
-                f"let pw{b} = pw{b} + pm{b} * (c1 - {change_min:.6g})", f"alter @v{prefix}{b}[pwl] = pw{b}"]
+                f"let pw{b} = pw{b} + pm{b} * (c1 - {cm:.6g})", f"alter @v{prefix}{b}[pwl] = pw{b}"]
     return out
 
 
@@ -198,13 +200,13 @@ def body(vdd, extra=(), probes="", sweep_stop=None, curve_codes=CURVE_CODES, gal
     """The deck's circuit and control section. Hooks for a bench that runs this clock path with more
     beside it (benches/latency.py, benches/pair_pi.py) and for this bench's own sweep: `extra`, more
     circuit lines placed before the control section; `probes`, more vectors on the sweep's wrdata line,
-    after this bench's own; `sweep_stop`, the sweep's end (default sweep_stop()); `curve_codes` and
+    after this bench's own; `sweep_stop`, the sweep's end (default SCHEDULE's); `curve_codes` and
     `gallop`, the curve's codes and the walk's first move after its secant steps; `tap_at`, where
     tap_read reads; `before_sweep`, control lines run after the sweep's code is set, before its
     transient (placing); `ck_probe`, each curve and walk transient keeps its last ck rise (ck at vdd/2)
     in ckl[0]; `mux`, the lines from the ring nodes and the code s0..s5 to ck and ckb in place of this
     bench's pi_mux and cml2cmos."""
-    sweep_stop = globals()["sweep_stop"]() if sweep_stop is None else sweep_stop
+    sweep_stop = SCHEDULE.stop() if sweep_stop is None else sweep_stop
     nodes = " ".join(f"n{i}" for i in range(64))
     lines = [
         "* generated by benches/pi.py: the clock path from the forwarded-clock pads to ck, one instance",
@@ -418,42 +420,39 @@ def spacing_error(ck, ckb):
     return (ckb - ck) % T - T / 2
 
 
-def read_sweep(t, ck, ckb, vdd, c1, bench):
+def read_sweep(t, ck, ckb, vdd, c1, bench, sched=SCHEDULE):
     """The sweep's reads from its record (time t, ck, ckb) with the first change at c1. For each j, code
-    FIRST + j's read ck rise: the one rise from read_delay - (READ_AT - READ_MIN) to read_delay + (HOLD -
-    READ_AT) after change j (at j = 0 the one rise in the period before the first change). At the codes
-    held LONG_HOLD whose read comes after D.CK_READ (tap_dcb settled), the ckb rise T/2 from the read
-    one and the ck rise a period from it (both after it at odd codes, before it at even ones), each the
-    nearest to its place, within T/4, from READ_MIN after the change to the next change. Returns the
-    read ck rises (64), the read delays after their changes (63), {j: ckb rise} and {j: the other ck
-    rise}. A read that is not there fails the bench."""
+    FIRST + j's read ck rise: the one rise from READ_MIN (READ_MIN + T at a long code) after change j to
+    its place plus HOLD - read_at (at j = 0 the one rise in the period before the first change). At the
+    long codes whose read comes after D.CK_READ (tap_dcb settled), the ckb rise T/2 before the read one
+    and the ck rise a period before it, each the nearest to its place, within T/4, after READ_MIN.
+    Returns the read ck rises (64), the read delays after their changes (63), {j: ckb rise} and {j: the
+    earlier ck rise}. A read that is not there fails the bench."""
     ck_r, ckb_r = D.crossings(t, ck, vdd / 2, +1), D.crossings(t, ckb, vdd / 2, +1)
-    change = [0.0] + [c1 + x for x in change_offsets()[1:]]
+    change = [0.0] + [c1 + x for x in sched.offsets()[1:]]
     read, delay, spaced, other = [], [], {}, {}
     for j in range(64):
         code = (FIRST + j) % 64
         if j == 0:
-            lo, hi_ck = change[1] - T, change[1]
+            lo, hi = change[1] - T, change[1]
         else:
-            at = change[j] + read_delay(code)
-            lo, hi_ck = at - (READ_AT - READ_MIN), at + (HOLD - READ_AT)
-        edges = ck_r[(ck_r > lo) & (ck_r <= hi_ck)]
+            at = change[j] + sched.read_delay(code)
+            lo, hi = at - (sched.read_at - READ_MIN), at + (HOLD - sched.read_at)
+        edges = ck_r[(ck_r > lo) & (ck_r <= hi)]
         if len(edges) != 1:
             raise D.SimulationFailed(f"{bench}: {len(edges)} ck rises read for code {code} in "
-                                     f"{lo * 1e9:.3f}..{hi_ck * 1e9:.3f} ns (one expected)")
+                                     f"{lo * 1e9:.3f}..{hi * 1e9:.3f} ns (one expected)")
         read.append(edges[0])
         if not j:
             continue
         delay.append(edges[0] - change[j])
-        if long_hold(code) and edges[0] >= D.CK_READ:
-            side = -1 if code % 2 == 0 else 1       # ckb and the other ck rise: before the read at even codes
-            lo, hi = change[j] + READ_MIN, change[j + 1]
-            for name, times, want, into in (("ckb", ckb_r, edges[0] + side * T / 2, spaced),
-                                            ("ck", ck_r, edges[0] + side * T, other)):
+        if code in sched.long and edges[0] >= D.CK_READ:
+            for name, times, want, into in (("ckb", ckb_r, edges[0] - T / 2, spaced),
+                                            ("ck", ck_r, edges[0] - T, other)):
                 near = times[np.argmin(np.abs(times - want))]
-                if abs(near - want) > T / 4 or not lo < near <= hi:
-                    raise D.SimulationFailed(f"{bench}: no {name} rise near {want * 1e9:.3f} ns in "
-                                             f"{lo * 1e9:.3f}..{hi * 1e9:.3f} ns at code {code}")
+                if abs(near - want) > T / 4 or near <= change[j] + READ_MIN:
+                    raise D.SimulationFailed(f"{bench}: no {name} rise near {want * 1e9:.3f} ns after "
+                                             f"{(change[j] + READ_MIN) * 1e9:.3f} ns at code {code}")
                 into[j] = near
     return np.array(read), np.array(delay), spaced, other
 
@@ -572,11 +571,11 @@ def walk_report(got, bench, where):
     return steps
 
 
-def sweep_report(t, l0, ck, ckb, vdd, c1, bench):
+def sweep_report(t, l0, ck, ckb, vdd, c1, bench, sched=SCHEDULE):
     """Reads the sweep (read_sweep), prints DNL, INL, monotonicity, steps, ck against ckb spacing, the
     settling and the read delays; returns the ck phases by code (s) and the change times."""
     ref = D.crossings(t, l0, 0, +1)
-    read, delay, spaced, other = read_sweep(t, ck, ckb, vdd, c1, bench)
+    read, delay, spaced, other = read_sweep(t, ck, ckb, vdd, c1, bench, sched)
     p = phase_after(ref, read)
     phases = [0.0] * 64
     for j in range(64):
@@ -596,10 +595,11 @@ def sweep_report(t, l0, ck, ckb, vdd, c1, bench):
     for name, parity in (("settle_ps", 1), ("even_move_ps", 0)):
         js = [j for j in sorted(other) if (FIRST + j) % 2 == parity]
         moved = [abs((a - b + T / 2) % T - T / 2) for a, b in zip(phase_after(ref, [other[j] for j in js]), p[js])]
-        print(f"{name} = {max(moved) * 1e12:.3f}")
+        if moved:
+            print(f"{name} = {max(moved) * 1e12:.3f}")
     print(f"read_delay_min_ns = {min(delay) * 1e9:.3f}")
     print(f"read_delay_max_ns = {max(delay) * 1e9:.3f}")
-    return phases, [0.0] + [c1 + x for x in change_offsets()[1:]]
+    return phases, [0.0] + [c1 + x for x in sched.offsets()[1:]]
 
 
 def main():
@@ -615,7 +615,7 @@ def main():
         print(f"ring_model_ratio_{name} = {sigma_ratio(RING_R, c_node, 1 / T, **MODEL, blocked=blocked):.4f}")
     vdd = run.vdd
     sources, vectors = select_sources(vdd)
-    simulated = (len(CURVE_CODES) + WALK_MAX + 1) * STEP_STOP + sweep_stop()   # at most
+    simulated = (len(CURVE_CODES) + WALK_MAX + 1) * STEP_STOP + SCHEDULE.stop()   # at most
     where = run.deck("pi", sources, {"tstop": simulated}, body=body(vdd, before_sweep=placing(vectors), ck_probe=True),
                      transients=None)
     got = echoed((where / "pi.log").read_text(errors="replace"))

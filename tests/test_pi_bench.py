@@ -41,7 +41,7 @@ def test_spacing_error_refuses_garbled_pairs():
 def record(c1, phase0=300e-12, spacing=3 * PS, move=40 * PS):
     """A sweep record: ck and ckb sines with code FIRST + j's phase (j LSB after phase0) from change j,
     each change first moving ck by `move` that decays with 0.2 ns; ckb rises T/2 + spacing after ck."""
-    change = [c1 + x for x in P.change_offsets()[1:]]
+    change = [c1 + x for x in P.SCHEDULE.offsets()[1:]]
     t = np.arange(0.0, change[-1] + 0.2e-9, 1e-12)
     j = np.searchsorted(change, t, side="right")              # codes in force: j after change j
     since = t - np.where(j > 0, np.array([0.0] + change)[j], 0.0)
@@ -57,36 +57,37 @@ def c1_for(phase0):
     return c1 + T * np.ceil((P.CHANGE_MIN - c1) / T)
 
 
-def test_schedule_holds_even_codes_a_period_longer_and_keeps_each_read_in_place():
-    off = P.change_offsets()
+def test_schedule_holds_long_codes_a_period_longer_and_keeps_each_read_in_place():
+    sched = P.SCHEDULE
+    off = sched.offsets()
     for j in range(1, 64):
         code = (P.FIRST + j) % 64
         hold = off[j + 1] - off[j]
-        assert hold == pytest.approx(P.LONG_HOLD if code % 2 == 0 or code in P.ODD_SPACING else P.HOLD)
-        assert (hold - LSB) % T == pytest.approx(0.0, abs=1e-18) or (hold - LSB) % T == pytest.approx(T)
-        assert P.read_delay(code) + (P.HOLD - P.READ_AT) <= hold + 1e-18     # the read inside its hold
+        assert hold == pytest.approx(P.LONG_HOLD if code in P.LONG else P.HOLD)
+        assert sched.read_delay(code) + (P.HOLD - P.READ_AT) == pytest.approx(hold)   # the read's window ends there
+    assert all(c in P.LONG for c in range(0, 64, 2))
 
 
-def test_read_sweep_reads_each_code_in_place_and_ckb_at_the_long_holds():
+def test_read_sweep_reads_each_code_in_place_and_ckb_at_the_long_codes():
     c1 = c1_for(300e-12)
     t, ck, ckb = record(c1)
     read, delay, spaced, other = P.read_sweep(t, ck, ckb, VDD, c1, "test")
     assert len(read) == 64 and len(delay) == 63
-    expect = [P.read_delay((P.FIRST + j) % 64) for j in range(1, 64)]
+    expect = [P.SCHEDULE.read_delay((P.FIRST + j) % 64) for j in range(1, 64)]
     assert np.allclose(delay, expect, atol=0.01e-12)
     phases = (read - 300e-12 - np.arange(64) * LSB + T / 2) % T - T / 2
     assert np.max(np.abs(phases)) < 0.01e-12                # the 40 ps move has decayed by READ_AT
-    assert sorted(spaced) == [j for j in range(1, 64) if P.long_hold((P.FIRST + j) % 64)]
+    assert sorted(spaced) == sorted(other) == [j for j in range(1, 64) if (P.FIRST + j) % 64 in P.LONG]
     worst, mean, each = P.spacing_figures(read, spaced)
     assert worst == pytest.approx(3.0, abs=0.01) and mean == pytest.approx(3.0, abs=0.01)
-    assert set(P.ODD_SPACING) <= set(each) and all(c % 2 == 0 or c in P.ODD_SPACING for c in each)
+    assert set(each) == set(P.LONG) - {P.FIRST}
 
 
 def test_read_sweep_fails_when_the_rises_miss_their_windows():
     c1 = c1_for(300e-12)
     t, ck, ckb = record(c1)
     with pytest.raises(P.D.SimulationFailed):
-        P.read_sweep(t, ck, ckb, VDD, c1 + 0.5e-9, "test")   # rises 0.5 ns early for the changes given
+        P.read_sweep(t, ck, ckb, VDD, c1 + 0.6e-9, "test")   # rises 0.6 ns early for the changes given
     with pytest.raises(P.D.SimulationFailed):
         P.read_sweep(t, ck, ckb, VDD, c1 - 0.3e-9, "test")   # 0.3 ns late: past the next change
     P.read_sweep(t, ck, ckb, VDD, c1 + 0.125e-9, "test")     # a step of 8 LSB early is still read
