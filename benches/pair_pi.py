@@ -17,9 +17,9 @@ mux on member 7 (0.316 LSB against 0.267 alone; member 4 0.301, member 0 0.290);
 Lock: pi.py's curve and walk. Sweep: pi.py's schedule and reads (Schedule, select_sources, placing,
 read_sweep) with SCHEDULE below: bit 2's code steps every HOLD = 2T + LSB, each change placed from the
 last walk transient's ck rise so that every code's ck rise comes READ_AT = 1.8 ns after its change, as
-before; the nine codes of LONG are held 3T + LSB and read a period later, with ckb's rise before the
-read. A read more than 0.4 ns early fails the bench, as does one after the next change. The first
-change comes no earlier than CHANGE_MIN. The mux settles in more than 1 ns at ss (b_mux), into even
+before; the nine codes of LONG are held 3T + LSB, for ck's rise a period later and ckb's before it. A
+read more than 0.4 ns early fails the bench, as does one after the next change. The first change comes
+no earlier than CHANGE_MIN. The mux settles in more than 1 ns at ss (b_mux), into even
 codes later than into odd ones: at ss the even codes read at 1.8 ns are 0.30 ps late on average, 0.57
 at most, the odd ones within 0.39 ps, against their rise 5.95 ns after the change with every code held
 6T + LSB (design run /work/runs/pi/exp_long_pairpi_ss, codes read after CK_READ); the pi bench holds
@@ -57,7 +57,7 @@ RING_AT = CHANGE_MIN - 1.2e-9     # tap_read's period starts here (pi.py's tap_r
 READ_AT = 1.8e-9                  # a code's read ck rise after its change
 LONG = (8, 15, 22, 29, 36, 43, 50, 57, 0)   # read ckb too: every 7th code, every member of the ring's
                                   # eight-node repeat, each read after tap_dcb has settled (CK_READ)
-SCHEDULE = P.Schedule(READ_AT, LONG, CHANGE_MIN)
+SCHEDULE = P.Schedule(READ_AT, LONG, (), CHANGE_MIN)   # every code read at READ_AT, as before
 # the pair's own muxes (spice/lane.spice, pair_mux): bit 1 is its bit a (code p0..p5, ck1 and ckb1), bit 2
 # its bit b (the pi bench's code s0..s5, ck and ckb)
 MUX = ("xpm " + " ".join(f"n{i}" for i in range(64)) + " p0 p1 p2 p3 p4 p5 s0 s1 s2 s3 s4 s5 ck1 ckb1 ck ckb vdd vdd vdd vdd 0 "

@@ -27,14 +27,14 @@ when above vdd/2) and its last ck rise:
   3. sweep (SCHEDULE, a Schedule): PI code FIRST until the first change, then the codes after it round
      the circle, each held HOLD = 2T + LSB, so that every code's ck rise comes at one time after its
      change, and read READ_AT after it; the codes of LONG (every even code, and odd codes 9, 27, 45,
-     63) held LONG_HOLD = 3T + LSB and read a period later, with ckb's rise T/2 before the read one
-     and ck's a period before it. A change into an even code settles later at ss than READ_AT. The
-     first change is placed from the last walk transient's ck rise so that each read falls in place,
-     and no earlier than CHANGE_MIN (the first hold then covers tap_dcb's settling and the tap read);
-     a read more than READ_AT - READ_MIN before its place fails the bench, as does one after the next
-     change. With 2T + LSB no ckb rise T/2 from the read ck rise falls, settled, before the next
-     change. Taps, ring and buffer inputs are read in one period from TAP_READ, in the first hold,
-     once tap_dcb has settled (deck.py's CK_READ).
+     63) held LONG_HOLD = 3T + LSB, which gives ck's rise a period later and ckb's T/2 before that,
+     settled; the even codes are read at that later rise (a change into an even code settles later
+     at ss). The first change is placed from the last walk transient's ck rise so that each read
+     falls in place, and no earlier than CHANGE_MIN (the first hold then covers tap_dcb's settling
+     and the tap read); a read more than READ_AT - READ_MIN before its place fails the bench, as does
+     one after the next change. With 2T + LSB no ckb rise T/2 from the read ck rise falls, settled,
+     before the next change. Taps, ring and buffer inputs are read in one period from TAP_READ, in
+     the first hold, once tap_dcb has settled (deck.py's CK_READ).
 
 Each transient holds vctl at the DAC's own operating-point voltage of that code (this instance's DAC)
 through a 50 ohm switch for the first CLAMP_END: when the delay cells start switching from rest their
@@ -47,11 +47,11 @@ Figures (LSB = T/64 = 15.625 ps; the 64 steps of the circle, 63 -> 0 included):
   inl_lsb            largest |phase - best-fit line| / LSB, the line's slope fixed at one LSB a code
                      and its offset the mean (best fit); inl_ep_lsb: end-point line through codes 0, 63
   monotonic          1 if every step is positive
-  ck_spacing_ps      largest |ckb rise - ck rise - T/2| over the codes of LONG (ckb's rise next to the
-                     read ck rise, the difference taken mod T); ck_spacing_mean_ps: its signed mean;
-                     ck_spacing_codes: how many codes
-  settle_ps          largest move of the ck phase from the rise READ_AT after the change to the read one
-                     a period later, at the odd codes of LONG (the check on reading odd codes at READ_AT)
+  ck_spacing_ps      largest |ckb rise - ck rise - T/2| over the codes of LONG, ck's rise a period after
+                     READ_AT and ckb's T/2 before it (the difference taken mod T); ck_spacing_mean_ps:
+                     its signed mean; ck_spacing_codes: how many codes
+  settle_ps          largest move of the ck phase from the rise READ_AT after the change to the rise a
+                     period later, at the odd codes of LONG (the check on reading odd codes at READ_AT)
   even_move_ps       the same at the even codes (why they are read a period later)
   read_delay_min_ns, read_delay_max_ns  where the read ck rises fell after their changes
   tap_msq_ps2        mean square of the eight tap phase errors (t0p t1p t2p t3p t0n t1n t2n t3n against
@@ -116,26 +116,29 @@ READ_AT = 1.9e-9                  # an odd code's read ck rise after its change:
                                   # 0.36 and 0.41 ps early at 1.8 ns, within 0.06 at 1.95 (design runs
                                   # /work/runs/pi/fin_new_pi_ss, new_pi_ss against exp_long_ss); 0.115 ns
                                   # before the next change
-LONG = tuple(range(0, 64, 2)) + (9, 27, 45, 63)   # even codes: a change into an even code settles later
-                                  # (at ss its rise 1.95 ns after the change is 0.46 ps early on average,
-                                  # 0.72 at most, within 0.17 of settled a period later: design run
-                                  # /work/runs/pi/exp_long_ss); odd codes 9, 27, 45, 63 (members 1, 3, 5, 7
-                                  # of the ring's eight-node repeat) for their ckb and the check on READ_AT
+LONG = tuple(range(0, 64, 2)) + (9, 27, 45, 63)   # held LONG_HOLD: even codes, read a period later (a
+                                  # change into an even code settles later: at ss its rise 1.95 ns after
+                                  # the change is 0.46 ps early on average, 0.72 at most, within 0.17 of
+                                  # settled a period later: design run /work/runs/pi/exp_long_ss), and odd
+                                  # codes 9, 27, 45, 63 (members 1, 3, 5, 7 of the ring's eight-node
+                                  # repeat) for their ckb and the check on READ_AT
 RING_PAIRS = 32                   # n(i) - n(i+32), i = 0..31
 
 
 class Schedule:
     """A sweep's timing: code FIRST until the first change, then code FIRST + j from change j (j = 1..63),
-    each code held HOLD and read `read_at` after its change, the codes of `long` held LONG_HOLD and read
-    a period later; the first change no earlier than `change_min`, placed by the control section
-    (placing) so that each read falls where it is placed."""
+    each code held HOLD and read `read_at` after its change; the codes of `long` held LONG_HOLD, which
+    gives ck's rise a period after that and ckb's rise T/2 before it (the spacing read), the codes of
+    `late` (some of `long`) read at that later rise; the first change no earlier than `change_min`,
+    placed by the control section (placing) so that each read falls where it is placed."""
 
-    def __init__(self, read_at, long, change_min):
-        self.read_at, self.long, self.change_min = read_at, frozenset(long), change_min
+    def __init__(self, read_at, long, late, change_min):
+        self.read_at, self.long, self.late, self.change_min = read_at, frozenset(long), frozenset(late), change_min
+        assert self.late <= self.long
 
     def read_delay(self, code):
         """Where a code's read ck rise comes after its change."""
-        return self.read_at + (T if code in self.long else 0.0)
+        return self.read_at + (T if code in self.late else 0.0)
 
     def offsets(self):
         """Change j (j = 1..63) and the last hold's end (j = 64) after the first change; index 0 unused."""
@@ -149,7 +152,7 @@ class Schedule:
         return self.change_min + T + self.offsets()[64] + 0.1e-9
 
 
-SCHEDULE = Schedule(READ_AT, LONG, CHANGE_MIN)
+SCHEDULE = Schedule(READ_AT, LONG, range(0, 64, 2), CHANGE_MIN)
 
 
 def select_sources(vdd, sched=SCHEDULE, prefix="s"):
@@ -422,15 +425,23 @@ def spacing_error(ck, ckb):
 
 def read_sweep(t, ck, ckb, vdd, c1, bench, sched=SCHEDULE):
     """The sweep's reads from its record (time t, ck, ckb) with the first change at c1. For each j, code
-    FIRST + j's read ck rise: the one rise from READ_MIN (READ_MIN + T at a long code) after change j to
+    FIRST + j's read ck rise: the one rise from READ_MIN (READ_MIN + T at a late code) after change j to
     its place plus HOLD - read_at (at j = 0 the one rise in the period before the first change). At the
-    long codes whose read comes after D.CK_READ (tap_dcb settled), the ckb rise T/2 before the read one
-    and the ck rise a period before it, each the nearest to its place, within T/4, after READ_MIN.
-    Returns the read ck rises (64), the read delays after their changes (63), {j: ckb rise} and {j: the
-    earlier ck rise}. A read that is not there fails the bench."""
+    long codes whose read comes after D.CK_READ (tap_dcb settled): ck's rises read_at and a period
+    after it, and ckb's rise T/2 before the later one, each the nearest to its place, within T/4, after
+    READ_MIN and before the next change. Returns the read ck rises (64), the read delays after their
+    changes (63) and {j: (ck's earlier rise, its later rise, ckb's rise)}. A read that is not there
+    fails the bench."""
     ck_r, ckb_r = D.crossings(t, ck, vdd / 2, +1), D.crossings(t, ckb, vdd / 2, +1)
     change = [0.0] + [c1 + x for x in sched.offsets()[1:]]
-    read, delay, spaced, other = [], [], {}, {}
+    read, delay, pairs = [], [], {}
+
+    def nearest(times, want, j, name):
+        near = times[np.argmin(np.abs(times - want))]
+        if abs(near - want) > T / 4 or not change[j] + READ_MIN < near <= change[j + 1]:
+            raise D.SimulationFailed(f"{bench}: no {name} rise near {want * 1e9:.3f} ns at code {(FIRST + j) % 64}")
+        return near
+
     for j in range(64):
         code = (FIRST + j) % 64
         if j == 0:
@@ -447,21 +458,17 @@ def read_sweep(t, ck, ckb, vdd, c1, bench, sched=SCHEDULE):
             continue
         delay.append(edges[0] - change[j])
         if code in sched.long and edges[0] >= D.CK_READ:
-            for name, times, want, into in (("ckb", ckb_r, edges[0] - T / 2, spaced),
-                                            ("ck", ck_r, edges[0] - T, other)):
-                near = times[np.argmin(np.abs(times - want))]
-                if abs(near - want) > T / 4 or near <= change[j] + READ_MIN:
-                    raise D.SimulationFailed(f"{bench}: no {name} rise near {want * 1e9:.3f} ns after "
-                                             f"{(change[j] + READ_MIN) * 1e9:.3f} ns at code {code}")
-                into[j] = near
-    return np.array(read), np.array(delay), spaced, other
+            early, late = ((nearest(ck_r, edges[0] - T, j, "ck"), edges[0]) if code in sched.late else
+                           (edges[0], nearest(ck_r, edges[0] + T, j, "ck")))
+            pairs[j] = (early, late, nearest(ckb_r, late - T / 2, j, "ckb"))
+    return np.array(read), np.array(delay), pairs
 
 
-def spacing_figures(read, spaced):
-    """ck_spacing_ps (largest |error|), ck_spacing_mean_ps (signed mean) and each spacing code's error
-    (ps), from the read ck rises and {j: ckb rise}."""
-    js = sorted(spaced)
-    err = spacing_error(read[js], [spaced[j] for j in js]) * 1e12
+def spacing_figures(pairs):
+    """ck_spacing_ps (largest |error|), ck_spacing_mean_ps (signed mean) and each code's error (ps), from
+    read_sweep's {j: (ck's earlier rise, its later rise, ckb's rise)}: ckb against the later ck rise."""
+    js = sorted(pairs)
+    err = spacing_error([pairs[j][1] for j in js], [pairs[j][2] for j in js]) * 1e12
     return float(np.max(np.abs(err))), float(np.mean(err)), {(FIRST + j) % 64: e for j, e in zip(js, err)}
 
 
@@ -575,7 +582,7 @@ def sweep_report(t, l0, ck, ckb, vdd, c1, bench, sched=SCHEDULE):
     """Reads the sweep (read_sweep), prints DNL, INL, monotonicity, steps, ck against ckb spacing, the
     settling and the read delays; returns the ck phases by code (s) and the change times."""
     ref = D.crossings(t, l0, 0, +1)
-    read, delay, spaced, other = read_sweep(t, ck, ckb, vdd, c1, bench, sched)
+    read, delay, pairs = read_sweep(t, ck, ckb, vdd, c1, bench, sched)
     p = phase_after(ref, read)
     phases = [0.0] * 64
     for j in range(64):
@@ -587,16 +594,16 @@ def sweep_report(t, l0, ck, ckb, vdd, c1, bench, sched=SCHEDULE):
     print(f"monotonic = {mono}")
     print(f"step_min_lsb = {steps_s.min() / LSB:.4f}")
     print(f"step_max_lsb = {steps_s.max() / LSB:.4f}")
-    worst, mean, each = spacing_figures(read, spaced)
+    worst, mean, each = spacing_figures(pairs)
     print("# ck spacing (ps) by code: " + ", ".join(f"{code} {e:+.2f}" for code, e in each.items()))
     print(f"ck_spacing_ps = {worst:.2f}")
     print(f"ck_spacing_mean_ps = {mean:.2f}")
     print(f"ck_spacing_codes = {len(each)}")
     for name, parity in (("settle_ps", 1), ("even_move_ps", 0)):
-        js = [j for j in sorted(other) if (FIRST + j) % 2 == parity]
-        moved = [abs((a - b + T / 2) % T - T / 2) for a, b in zip(phase_after(ref, [other[j] for j in js]), p[js])]
-        if moved:
-            print(f"{name} = {max(moved) * 1e12:.3f}")
+        js = [j for j in sorted(pairs) if (FIRST + j) % 2 == parity]
+        if js:
+            a, b = phase_after(ref, [pairs[j][0] for j in js]), phase_after(ref, [pairs[j][1] for j in js])
+            print(f"{name} = {np.max(np.abs((a - b + T / 2) % T - T / 2)) * 1e12:.3f}")
     print(f"read_delay_min_ns = {min(delay) * 1e9:.3f}")
     print(f"read_delay_max_ns = {max(delay) * 1e9:.3f}")
     return phases, [0.0] + [c1 + x for x in sched.offsets()[1:]]

@@ -64,21 +64,25 @@ def test_schedule_holds_long_codes_a_period_longer_and_keeps_each_read_in_place(
         code = (P.FIRST + j) % 64
         hold = off[j + 1] - off[j]
         assert hold == pytest.approx(P.LONG_HOLD if code in P.LONG else P.HOLD)
-        assert sched.read_delay(code) + (P.HOLD - P.READ_AT) == pytest.approx(hold)   # the read's window ends there
+        assert sched.read_delay(code) + (P.HOLD - P.READ_AT) <= hold + 1e-18    # the read's window inside
+        assert (sched.read_delay(code) - P.READ_AT) == pytest.approx(T if code % 2 == 0 else 0.0)
     assert all(c in P.LONG for c in range(0, 64, 2))
 
 
 def test_read_sweep_reads_each_code_in_place_and_ckb_at_the_long_codes():
     c1 = c1_for(300e-12)
     t, ck, ckb = record(c1)
-    read, delay, spaced, other = P.read_sweep(t, ck, ckb, VDD, c1, "test")
+    read, delay, pairs = P.read_sweep(t, ck, ckb, VDD, c1, "test")
     assert len(read) == 64 and len(delay) == 63
     expect = [P.SCHEDULE.read_delay((P.FIRST + j) % 64) for j in range(1, 64)]
     assert np.allclose(delay, expect, atol=0.01e-12)
     phases = (read - 300e-12 - np.arange(64) * LSB + T / 2) % T - T / 2
     assert np.max(np.abs(phases)) < 0.01e-12                # the 40 ps move has decayed by READ_AT
-    assert sorted(spaced) == sorted(other) == [j for j in range(1, 64) if (P.FIRST + j) % 64 in P.LONG]
-    worst, mean, each = P.spacing_figures(read, spaced)
+    assert sorted(pairs) == [j for j in range(1, 64) if (P.FIRST + j) % 64 in P.LONG]
+    for j, (early, late, b) in pairs.items():
+        assert late - early == pytest.approx(T, abs=0.01e-12) and late - b == pytest.approx(T / 2 - 3 * PS, abs=0.01e-12)
+        assert read[j] == (late if (P.FIRST + j) % 2 == 0 else early)
+    worst, mean, each = P.spacing_figures(pairs)
     assert worst == pytest.approx(3.0, abs=0.01) and mean == pytest.approx(3.0, abs=0.01)
     assert set(each) == set(P.LONG) - {P.FIRST}
 
@@ -96,6 +100,6 @@ def test_read_sweep_fails_when_the_rises_miss_their_windows():
 def test_read_sweep_takes_the_ckb_rise_next_to_the_read_ck_rise():
     c1 = c1_for(300e-12)
     t, ck, ckb = record(c1, spacing=-40 * PS)
-    read, _, spaced, _ = P.read_sweep(t, ck, ckb, VDD, c1, "test")
-    worst, mean, _ = P.spacing_figures(read, spaced)
+    _, _, pairs = P.read_sweep(t, ck, ckb, VDD, c1, "test")
+    worst, mean, _ = P.spacing_figures(pairs)
     assert worst == pytest.approx(40.0, abs=0.01) and mean == pytest.approx(-40.0, abs=0.01)
