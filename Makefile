@@ -64,6 +64,8 @@ pytest:
 # Each signoff run and the tests are timed by /usr/bin/time into build/cpu/ (the CPU of every tool
 # they ran); benches/cpu_table.py prints the table by configuration, bench, corner or sample.
 CORES ?= $(shell nproc)
+# 46.4 CPU-min of the pair's configuration against 144.5 of the lane's (design runs of make pair-run
+# CORES=3 and make lane-run CORES=5 on clean clones of commits 8023f38 and f184805): 0.243
 PAIR_SHARE ?= 0.25
 SIDE_MIN ?= 4
 PAIR_CORES = $(shell $(PYTHON) -c "print(max(1, round($(CORES) * $(PAIR_SHARE))))")
