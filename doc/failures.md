@@ -780,3 +780,31 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   at every code, so ngspice went through gmin stepping (162080 iterations). Fix: `destroy all` after
   each code's reads, and `gminsteps=0`, source stepping alone: 29154 iterations, levels within 0.3 µV
   of the gmin-stepping run; 25.0 CPU-s at ff.
+- **The pi bench held every code 3 ns and read it 2-3 ns after its change.** Fix (benches/pi.py,
+  `Schedule`, shared with pair_pi): each change placed from the last walk transient's ck rise, odd
+  codes held 2T + LSB and read 1.9 ns after the change, even codes and odd codes 9, 27, 45, 63 held
+  3T + LSB and read a period later (at ss a change into an even code is 0.46 ps early on average,
+  0.72 at most, 1.95 ns after it, and within 0.17 ps of settled a period later); the DLL walk starts
+  from curve codes 24 and 120 with secant steps. The sweep is 182.5 ns against 206.5, the walk 5-8
+  transients of 4.5 ns against 8-9. pair_pi keeps its 1.8 ns reads, with nine long holds for ckb.
+  Old (commit b525f4a) against new (commit e79f912), design runs `signoff sim signoff/lane.toml pi
+  --corner tt|ss|ff --samples 0` and `--corner tt --samples 3`, `signoff sim signoff/pair.toml
+  pair_pi --corner tt|ss|ff` (folders /work/runs/pi/old_* and fin_new_*, fin_new_* run beside CI, so
+  their CPU is not compared here):
+
+  | Run | DNL old → new, LSB | INL old → new, LSB | largest code move, ps | DAC code |
+  |---|---|---|---|---|
+  | pi tt | 0.3296 → 0.3380 | 0.5071 → 0.5036 | 0.230 | 77, 77 |
+  | pi ss | 0.4783 → 0.4550 | 0.7124 → 0.7131 | 0.676 | 47, 47 |
+  | pi ff | 0.2750 → 0.2784 | 0.4277 → 0.4221 | 0.237 | 99, 99 |
+  | pi tt seed 1 | 0.6185 → 0.6276 | 1.1342 → 1.1331 | 0.169 | 75, 75 |
+  | pi tt seed 2 | 0.4146 → 0.4182 | 0.5350 → 0.5400 | 0.291 | 74, 74 |
+  | pi tt seed 3 | 0.7112 → 0.7065 | 0.7892 → 0.7899 | 0.207 | 82, 82 |
+  | pair_pi tt | 0.3775 → 0.3775 | 0.4869 → 0.4868 | 0.101 | 77, 77 |
+  | pair_pi ss | 0.4998 → 0.5055 | 0.6492 → 0.6472 | 0.191 | 47, 47 |
+  | pair_pi ff | 0.3130 → 0.3133 | 0.4113 → 0.4088 | 0.121 | 99, 99 |
+
+  Monotonic in every run, old and new. The issue's bar (every code within 0.3 ps, DNL and INL within
+  0.02 LSB) is missed at ss: the old sweep read its even codes 2.0-2.9 ns after their change, before
+  they had settled, and the new one reads them a period later; DNL moves 0.023 LSB there and one
+  code 0.68 ps. The new figure is the settled one (design run /work/runs/pi/exp_long_ss).
