@@ -15,7 +15,7 @@ half-period delay (input l0 to stage-3 output t3, rising zero crossings, from th
 the clamp opens), the phase detector's `late` as the logic reads it (its level in the last ns, a 1
 when above vdd/2) and its last ck rise:
 
-  1. curve: DAC codes 24 and 120 (every lock at tt, ss and ff with mismatch lies between them);
+  1. curve: DAC codes 24 and 120 (about every lock at tt, ss and ff with mismatch lies between them);
   2. walk: secant steps on the half-period toward T/2 (the architecture's "preset from the
      delay-against-code curve"), at most SECANT_MAX, each inside the bracket that the `late` readings
      so far leave (highest early code, lowest late code); then from the bracket's end it stands at,
@@ -88,7 +88,7 @@ sys.path.insert(0, str(D.ROOT))
 from model.ring import floor_ratio, offset_ratio, sigma_ratio  # noqa: E402
 
 T, LSB, T0 = D.T, D.LSB, D.T0
-CURVE_CODES = [24, 120]           # every lock at tt, ss and ff with mismatch lies between them
+CURVE_CODES = [24, 120]           # about every lock at tt, ss and ff with mismatch lies between them
 TSTEP = os.environ.get("PI_TSTEP", "10p")   # design only: the transients' largest step
 CK_START = 0.2e-9                 # the pads' clock starts here, from the crossing level (pad_clock)
 PAD_EDGE = 130e-12                # the pad clock's edges (the channel's)
@@ -105,17 +105,18 @@ FIRST = 4                         # the sweep's first code, held through curve a
 TAP_READ = D.CK_READ              # taps, ring and buffer inputs read in the sweep's first hold, one
                                   # period from here: tap_dcb settled within 0.1 mV
 HOLD = 2 * T + LSB                # a code's hold: each code's ck rise a constant time after its change, mod T
-LONG_HOLD = 3 * T + LSB           # a long code's hold: read a period later, READ_AT + T, with ckb's rise
-                                  # T/2 before and ck's a period before it (the schedule's `long` codes)
+LONG_HOLD = 3 * T + LSB           # a long code's hold: ck's rise a period after the read place and ckb's T/2
+                                  # before that fall inside it, settled (a Schedule's `long` codes; its
+                                  # `late` ones are read at that later rise)
 READ_MIN = 1.4e-9                 # a read rise more than READ_AT - READ_MIN before its place fails the bench,
                                   # as does one after the next change: room for the placing's miss (-17..+46
                                   # ps over three seeds at tt: its walk transient reads ck before the taps
                                   # settle), INL, and a fault's steps of 8 LSB (pair_pi, pair_select_bits)
 CHANGE_MIN = TAP_READ + 1.5e-9    # the first code change no earlier (17.5 ns, where it was with 3 ns holds)
 READ_AT = 1.9e-9                  # an odd code's read ck rise after its change: at ss codes 29 and 61 read
-                                  # 0.36 and 0.41 ps early at 1.8 ns, within 0.06 at 1.95 (design runs
-                                  # /work/runs/pi/fin_new_pi_ss, new_pi_ss against exp_long_ss); 0.115 ns
-                                  # before the next change
+                                  # 0.36 and 0.41 ps early at 1.8 ns (a design run of commit f394b89), within
+                                  # 0.06 at 1.95 (design run /work/runs/pi/new_pi_ss), against the 6T + LSB
+                                  # run /work/runs/pi/exp_long_ss; 0.115 ns before the next change
 LONG = tuple(range(0, 64, 2)) + (9, 27, 45, 63)   # held LONG_HOLD: even codes, read a period later (a
                                   # change into an even code settles later: at ss its rise 1.95 ns after
                                   # the change is 0.46 ps early on average, 0.72 at most, within 0.17 of
