@@ -720,3 +720,65 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   and the single copy, moved to the side the bench's arithmetic called high, took the same choice.
   Fix: two copies a pair, clk250q 20 ps either side of the lane clock's edge; the bench prints how
   many copied rows saw both choices.
+
+## Sign-off CPU (issue "Sign-off within 200 CPU-minutes")
+
+- **The pi bench held each PI code 3 ns (its sweep 206.5 ns of the whole clock path) and walked its DLL
+  from four curve codes.** Fix: each code change placed from the last walk transient's ck rise (the
+  placing pair_pi had, now one Schedule in benches/pi.py that pair_pi imports), odd codes held 2T + LSB
+  and read 1.9 ns after their change, even codes held 3T + LSB and read a period later (the sweep 180.6
+  ns); the walk from two curve codes (24, 120) by secant steps toward T/2, then galloping and halving to
+  the same pair: 5-8 transients of 4.5 ns against 8-9. 11-17 % fewer time points and Newton iterations a
+  run. Attempts: (1) every code 2T + LSB, read 1.95 ns after its change: at ss a change into an even
+  code is not settled then, 0.46 ps early on average and 0.72 at most against the rise 4 ns later
+  (design run /work/runs/pi/exp_long_ss, every code held 6T + LSB); that run's INL moved 0.036 LSB from
+  the 3 ns sweep (design run /work/runs/pi/new1_pi_ss). (2) Odd codes at 1.95 ns: the placing misses by
+  -17..+46 ps over three seeds at tt (its walk transient reads ck before tap_dcb settles) and INL adds
+  to that, which left 20 ps before the next change at seed 3 (design runs /work/runs/pi/new_pi_*). (3)
+  Odd codes at 1.8 ns: codes 29 and 61 read 0.36 and 0.41 ps early at ss (a design run of commit f394b89
+  against exp_long_ss; its folder was reused for the final runs). The window from 1.4 ns to the next
+  change holds pair_pi's fault pair_select_bits (steps of 8 LSB); a window of 0.1 ns either side of the
+  read turns that catch into a crash.
+- **ckb's rise next to the read ck rise cannot be read settled in a 2T + LSB hold** (it falls T/2 from
+  the read rise, into the next code or before ck has settled). Fix: it is read at the 3T + LSB holds,
+  T/2 before ck's later rise: in pi at every even code and odd codes 9, 27, 45, 63 (35 codes after the
+  first), in pair_pi at nine codes every 7th (8, 15 .. 57, 0) held 3T + LSB. pair_pi keeps its reads at
+  1.8 ns (as before, its cost about unchanged): at ss its even codes there are 0.30 ps late on average,
+  0.57 at most (design run /work/runs/pi/exp_long_pairpi_ss); holding them a period longer would add 31
+  ns to its sweep.
+
+Old (commit b525f4a) against new (branch pi-holds, commit e79f912), each pair of runs side by side on
+the loaded machine, so CPU-s move by about 20 % with the load (ms a Newton iteration 1.15-1.65 for the
+same pi deck); time points do not. Made by `signoff sim signoff/lane.toml pi --corner C --samples 0
+--out /work/runs/pi/fin_{old,new}_pi_C` (C = tt, ss, ff), `signoff sim signoff/lane.toml pi --corner tt
+--samples 3 -j 3 --out /work/runs/pi/fin_{old,new}_pi_mm` (seeds 1-3; the old one after the new) and
+`signoff sim signoff/pair.toml pair_pi --corner C --out /work/runs/pi/fin_{old,new}_pairpi_C`, the old
+ones on a copy of commit b525f4a (git archive, make layout). Largest ck move: the largest difference of
+a code's ck phase, old against new (pi_phases.csv, pair_pi_phases.csv).
+
+| Run | DNL old / new (LSB) | INL old / new (LSB) | monotonic | lock code | largest ck move (ps) | CPU-s old / new | time points old / new | ck_spacing_ps |
+|---|---|---|---|---|---|---|---|---|
+| `pi` tt | 0.3296 / 0.3380 | 0.5071 / 0.5036 | 1 / 1 | 77 / 77 | 0.23 (code 47) | 120.5 / 113.3 | 30548 / 25994 | 0.37 |
+| `pi` ss | 0.4783 / 0.4550 | 0.7124 / 0.7131 | 1 / 1 | 47 / 47 | 0.68 (code 24) | 132.3 / 114.7 | 30319 / 25877 | 0.28 |
+| `pi` ff | 0.2750 / 0.2784 | 0.4277 / 0.4221 | 1 / 1 | 99 / 99 | 0.24 (code 25) | 143.7 / 126.5 | 29873 / 25624 | 0.45 |
+| `pi` tt seed 1 | 0.6185 / 0.6276 | 1.1342 / 1.1331 | 1 / 1 | 75 / 75 | 0.17 (code 15) | 131.5 / 147.5 | 30594 / 27127 | 89.98 |
+| `pi` tt seed 2 | 0.4146 / 0.4182 | 0.5350 / 0.5400 | 1 / 1 | 74 / 74 | 0.29 (code 50) | 148.9 / 154.3 | 30927 / 27064 | 81.04 |
+| `pi` tt seed 3 | 0.7112 / 0.7065 | 0.7892 / 0.7899 | 1 / 1 | 82 / 82 | 0.21 (code 53) | 138.8 / 139.5 | 30600 / 25369 | 47.48 |
+| `pair_pi` tt | 0.3775 / 0.3775 | 0.4869 / 0.4868 | 1 / 1 | 77 / 77 | 0.10 (code 48) | 187.7 / 204.3 | 21519 / 21765 | 0.25 |
+| `pair_pi` ss | 0.4998 / 0.5055 | 0.6492 / 0.6472 | 1 / 1 | 47 / 47 | 0.19 (code 56) | 226.9 / 181.8 | 20841 / 21652 | 0.38 |
+| `pair_pi` ff | 0.3130 / 0.3133 | 0.4113 / 0.4088 | 1 / 1 | 99 / 99 | 0.12 (code 26) | 270.6 / 251.6 | 22395 / 21575 | 0.40 |
+
+- **The issue's bars missed at pi ss: DNL 0.023 LSB below the old (bar 0.02) and code 24 0.68 ps from it
+  (bar 0.3).** Cause: the old read there, 2.0 ns after the change, was 0.63 ps early; against the 6T +
+  LSB run's rise 5.95 ns after each change the old reads are within 0.63 ps (rms 0.15), the new within
+  0.20 (rms 0.08), and DNL / INL are 0.4494 / 0.7164 there, 0.4783 / 0.7124 old, 0.4550 / 0.7131 new. At
+  tt the old and the new reads are both within 0.16-0.28 ps of that run (nominal and the three seeds,
+  design run /work/runs/pi/exp_long_mm), the floor of reading one crossing. Not met as stated.
+- The latency bench keeps its own 3 ns schedule (four edges a code); with the shorter walk its figures
+  are unchanged, latency_ui 50.988 UI and every line of its clock step's phases.csv the same (runs
+  /work/runs/pi/old_latency_tt and fin_new_latency_tt), its clock deck 17339 time points against 18500.
+- The faults that rerun these benches, at tt only, on this branch's tree with the patch applied (design
+  runs /work/runs/pi/fault3_* of commit e79f912, fault2_pair_select_crossed_tt of commit 61797cb, whose
+  pair_pi reads differ only at its nine long codes): mux_row_swap caught (pi DNL 1.086 LSB,
+  non-monotonic), pair_select_bits caught (pair_pi DNL 16.4 LSB), pair_select_crossed still stops the
+  bench at code 30 (its listed miss). ss and ff not run.
