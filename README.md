@@ -181,9 +181,11 @@ and calls the second):
 
     make lane     # the whole lane at typical, trained by the logic on the model: PRBS7 errors, eye,
                   # energy, model comparison; writes doc/plots/eye_tt.png and training_tt.png
-    make test     # what CI runs: generated files rebuilt, own tests, signoff run on signoff/ring.toml,
-                  # then on signoff/lane.toml and signoff/pair.toml side by side on 6 and 2 cores
-                  # (the ring's layout drawn first), the pending list
+    make test     # what CI runs: generated files rebuilt and the ring's layout drawn, then side by
+                  # side the own tests and signoff run on signoff/ring.toml, signoff/lane.toml and
+                  # signoff/pair.toml (the lane's and the pair's on the cores nproc gives, split by
+                  # their measured CPU; below 4 cores one after the other), the pending list and the
+                  # CPU table
 
 While designing, run one bench at one corner, for example
 `signoff sim signoff/lane.toml lane --corner tt`. The other benches are `model`, `pi`, `mux_select`,
