@@ -71,6 +71,9 @@ SIDE_MIN ?= 4
 PAIR_CORES = $(shell $(PYTHON) -c "print(max(1, round($(CORES) * $(PAIR_SHARE))))")
 LANE_CORES = $(shell echo $$(( $(CORES) - $(PAIR_CORES) )))
 TIMED = /usr/bin/time -f "%U %S %e" -o build/cpu/$(1).time
+# signoff's runs see none of this make's flags: the flow bench's own make of the stock flow took the
+# jobserver and -k from them and failed (design failures, "Sign-off CPU")
+SIGNOFF_ENV = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES BENCH_JOBS=1
 .PHONY: test-parts tests-timed ring-run lane-run pair-run configs-run cpu-table
 
 test:
@@ -92,13 +95,13 @@ tests-timed:
 
 ring-run:
 	@mkdir -p build/cpu
-	@start=$$(date +%s); rc=0; BENCH_JOBS=1 $(call TIMED,ring) $(SIGNOFF) run signoff/ring.toml -j 1 || rc=$$?; \
+	@start=$$(date +%s); rc=0; $(SIGNOFF_ENV) $(call TIMED,ring) $(SIGNOFF) run signoff/ring.toml -j 1 || rc=$$?; \
 	echo "signoff run signoff/ring.toml: $$(( $$(date +%s) - start )) s wall on 1 core"; exit $$rc
 
 lane-run pair-run:
 	@mkdir -p build/cpu
 	@name=$(@:-run=); cores=$(if $(SPLIT),$(if $(filter lane-run,$@),$(LANE_CORES),$(PAIR_CORES)),$(CORES)); \
-	start=$$(date +%s); rc=0; BENCH_JOBS=1 $(call TIMED,$(@:-run=)) $(SIGNOFF) run signoff/$$name.toml -j $$cores || rc=$$?; \
+	start=$$(date +%s); rc=0; $(SIGNOFF_ENV) $(call TIMED,$(@:-run=)) $(SIGNOFF) run signoff/$$name.toml -j $$cores || rc=$$?; \
 	echo "signoff run signoff/$$name.toml: $$(( $$(date +%s) - start )) s wall on $$cores cores"; exit $$rc
 
 ifeq ($(shell [ $(CORES) -ge $(SIDE_MIN) ] && echo side),side)

@@ -839,3 +839,9 @@ a code's ck phase, old against new (pi_phases.csv, pair_pi_phases.csv).
   at its nine long codes): mux_row_swap reads pi DNL 1.086 LSB, non-monotonic; pair_select_bits
   pair_pi DNL 16.4 LSB; pair_select_crossed still stops pair_pi at code 30. In signoff these faults
   now rerun the select benches (above), not pi and pair_pi. ss and ff not run.
+- **The flow bench failed under the new make test.** Cause: make test runs its parts with `make -k -j 3
+  --output-sync`, and signoff passed MAKEFLAGS on to the flow bench, whose own make of the stock flow
+  then ran its steps in parallel and stopped ("No rule to make target ... 2_1_floorplan.sdc"; the
+  8-core run of commit e72d3d4 on a clean clone, and again by `MAKEFLAGS="-k -j3 -Otarget" signoff sim
+  signoff/lane.toml flow`). Fix: the signoff runs start with make's variables removed (SIGNOFF_ENV in
+  the Makefile).
