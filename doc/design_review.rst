@@ -5,7 +5,8 @@ Before design work, each plan and each change of the architecture is reviewed by
 no part in it. They work concrete cases through it and report only faults that they can show, each
 with its failing case, and the plan is then fixed. F marks the review of the architecture, Case the
 second review of the plan, L the review of the first lane, S the review of the next three issues,
-R the review of the built specification and D the review of the plan's changes. "CI" is the CI run
+R the review of the built specification, D the review of the plan's changes and M the review of
+the modes (after pair mode and lane repair landed). "CI" is the CI run
 of commit 2b78f87; "CI-15" is the CI run of commit 8ebbeef (exit 0, ``SIGNOFF PASS lane``; the design of
 commit 626adc6, whose CI run stopped at ss in the crossing-shift deck, with that deck fixed), "next issue" is the issue "Offsets out of the ring, the slicer balanced, the
 model a bound, and the clock path's headroom", and "pair mode" is the later work of the
@@ -431,3 +432,20 @@ Severity is one of four words: row (in the failing case a row of the specificati
      - The joint-edge and crossing-shift terms are measured at each corner, and the lane's aggressor
        runs at the model's worst skew (row R4).
      - ``lane`` prints ``model_minus_lane_eye_ui``: −0.0129 / −0.0098 / −0.0321 UI at tt / ss / ff (CI-15).
+   * - M11 CI cannot run on a 2-core machine
+     - 375–385 CPU-min in the CI run of commit a6ae8b6 (4312 s on 8 cores, a third of them idle for
+       its last 24 minutes); on 2 cores about 190 minutes against CI's 120. The four pair faults
+       reran ``pair_pi`` at three corners (about 57 CPU-min), ``pi`` held every code 3 ns, and the
+       benches that ran two simulators at once counted as one core each.
+     - bench
+     - Built: the five mux and select-bus faults rerun the short DC select benches (rows
+       ``pi_mux_select``, ``pair_mux_select``; ``pair_select_crossed`` caught); ``pi``'s holds placed
+       (odd codes 2T + LSB, even 3T + LSB) and its walk from two curve codes; every bench one
+       simulator at a time under ``make test`` and the cores from nproc, the lane's and pair's
+       configurations split by their measured CPU (one after the other below 4 cores); the ring bench
+       at 5 ps steps; CI prints the CPU table (``benches/cpu_table.py``). Open: the CPU sum and the
+       wall time on 8 cores (pending ``ci_cpu``, ``ci_wall``): with eight busy cores each run's CPU
+       grows 1.5–2.3 times on this machine.
+     - The 8-core run of commit e72d3d4 (``.ci/run`` on a clean clone; its flow bench failed on make's
+       flags, fixed in commit 40fecdb): CPU table 235.9 CPU-min, 2438 s of wall; faults 3 of 3 (lane)
+       and 4 of 4 (pair) caught, the pair's in 3.2 CPU-min. The 2-core run: README, "CI budget".
