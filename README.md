@@ -128,37 +128,46 @@ the plots.
 
 ### CI budget
 
-Each bench's CPU time in CI-18 as `benches/cpu_table.py` printed it (the simulator and flow runs of
-the bench), and the tests from pytest's own timing. Budgets are the architecture's and the issues'.
-`make test` runs the ring's configuration first, then the lane's on 6 cores and the pair's on 2 side
-by side. CPU times are lower than in CI-16 (the `pi` runs 151-239 CPU-s against 411-509 there, the
-same deck) with 8 jobs on the 8 cores than with more: each run's own CPU time grows with the load.
+`make test` draws the ring and rebuilds the generated files, then runs side by side the own tests,
+the ring's configuration (1 core) and the lane's and the pair's configurations on the cores nproc
+gives, split by their measured CPU (6 and 2 of 8; below 4 cores the lane's and then the pair's, each
+on every core). Every bench runs one simulator at a time (`BENCH_JOBS=1`), so that signoff's count
+of cores is the count of processes. CI ends with the CPU table of `benches/cpu_table.py`: every
+bench run's own CPU as it printed it, each fault's reruns, and each part's total from `/usr/bin/time`.
 
-| Item | Corners × samples | CPU-min measured | Budget |
-|---|---|---|---|
-| `lane` | tt, ss, ff | 13.5 + 13.7 + 17.5 = 44.7 | 3 × 6 (over: pending `lane_bench_cpu`) |
-| `model` | tt, ss, ff | 6.5 + 6.4 + 8.4 = 21.4 | 3 × 3 (over: pending `model_bench_cpu`) |
-| `pi` | tt × 30 seeds, tt, ss, ff | 33 runs of 151.4-238.6 CPU-s, 102.9 in all | 33 × 3 (over in 20 of the 33 runs: pending `pi_bench_cpu`) |
-| `latency` | tt, ss, ff | 4.3 + 4.3 + 4.6 = 13.3 | 3 × 4 (over: pending `latency_bench_cpu`) |
-| `logic` | one, both settings | 5.9 (354.0 CPU-s) | 3 (over: pending `logic_bench_cpu`) |
-| `flow` | one (its own slow and fast corners) | 11.4 | 20 |
-| `ring` (`signoff/ring.toml`) | tt, ss, ff | in its ring run of 145 s (DRC, LVS, extraction and the three ring runs with the two-mux copy) | 3 × 2 |
-| `pair` (`signoff/pair.toml`) | tt, ss, ff | 18.8 + 19.1 + 22.8 = 60.7 (the pair deck 727 / 739 / 915 CPU-s) | the pair deck ≤ 1.5 × the lane's (over: pending `pair_deck_cpu`) |
-| `pair_pi` | tt, ss, ff | 4.6 + 4.0 + 5.8 = 14.4 | 3 × 3 (over at every corner: pending `pair_pi_cpu`) |
-| faults of the lane: `dac_span_decimal` (reruns `model`), `mux_row_swap` (reran `pi` at three corners in CI-18), `chk_zero_blind` (reruns `logic`); of the ring: `ring_unit_short` (LVS) | 3 corners, 3 corners, one, — | not split by signoff: 451 s of wall time for the lane's three | — |
-| faults of the pair: `pair_mux_nodes`, `pair_mux_adjacent`, `pair_select_bits`, `pair_select_crossed` (each reran `pair_pi` at three corners in CI-18) | 4 × 3 corners | not split by signoff: 1692 s of wall time on 2 cores | — |
-| own tests (pytest, incl. Yosys synthesis of the logic) | — | 75.40 s wall in pytest's own timing, 175 tests (CPU not taken) | — |
-| **sum of the benches** | | **44.7 + 21.4 + 102.9 + 13.3 + 5.9 + 11.4 = 199.6 (lane) + 60.7 + 14.4 = 75.1 (pair) = 274.7** | ≤ 240 |
+The 8-core run of commit e72d3d4 (`.ci/run` on a clean clone with an empty HOME), summed a bench by
+`python3 benches/cpu_table.py build --markdown`. Its flow bench stopped in its first minute: the
+stock flow's own make took `-j` and `-k` from `make test`'s flags (fixed in commit 40fecdb; the flow
+costs 8.6 CPU-min in the lane's run on 5 cores of commit f184805).
 
-Since CI-18 (design runs, not in a CI run yet): the new benches `mux_select` (1.7 + 1.9 + 5.4 CPU-s at
-tt, ss, ff) and `pair_select` (8.5 + 7.1 + 25.0 CPU-s), and the five mux and select-bus faults rerun
-them in place of `pi` and `pair_pi`: `mux_row_swap` 9.2 CPU-s at its three corners, each pair fault
-37.5-40.6 CPU-s, against `pair_pi`'s 14.4 CPU-min at three corners in CI-18.
+| Configuration | Bench or fault | Runs | CPU-min | Budget |
+|---|---|---|---|---|
+| ring | ring (DRC, LVS, extraction: rest) | 3 | 1.6 (0.2) | 3 × 2 |
+| lane | lane | 3 | 37.4 | 3 × 6 (over: pending `lane_bench_cpu`) |
+| lane | pi (30 seeds at tt, tt, ss, ff) | 33 | 76.0 (107.6-163.4 CPU-s a run) | 33 × 3 (met) |
+| lane | model | 3 | 16.5 | 3 × 3 (over: pending `model_bench_cpu`) |
+| lane | latency | 3 | 8.8 | 3 × 4 (met) |
+| lane | logic | 1 | 3.3 | 3 (over: pending `logic_bench_cpu`) |
+| lane | flow | 1 | 1.1 (failed, above) | 20 |
+| lane | mux_select | 3 | 0.2 | — |
+| lane | fault dac_span_decimal (reruns `model`) | 3 | 16.1 | — |
+| lane | fault chk_zero_blind (reruns `logic`) | 1 | 4.0 | — |
+| lane | fault mux_row_swap (reruns `mux_select`) | 3 | 0.2 | — |
+| lane | rest (signoff, extraction) | | 0.7 | — |
+| pair | pair | 3 | 53.2 (the pair deck 634.6 / 653.5 / 806.7 CPU-s) | the pair deck ≤ 1.5 × the lane's (over: pending `pair_deck_cpu`) |
+| pair | pair_pi | 3 | 10.6 | 3 × 3 (over: pending `pair_pi_cpu`) |
+| pair | pair_select | 3 | 0.9 | — |
+| pair | faults pair_mux_adjacent, pair_mux_nodes, pair_select_bits, pair_select_crossed (each reruns `pair_select`) | 4 × 3 | 4 × 0.8 | — |
+| pair | rest | | 0.3 | — |
+| build, tests | generated files and layout; pytest with Yosys | | 0.2, 1.4 | — |
+| **sum** | | | **235.9** | **200 (over: pending `ci_cpu`)** |
 
-The whole run took 4312 s of wall time against CI's aim of 30 minutes (pending `ci_wall`): the ring's
-run 145 s, then the lane's 2627 s (its faults 451 s) and beside it the pair's 4079 s (its faults 1692
-s on 2 cores), which set the end. The pair's share of the cores is low for its work: its two runs at
-a time left 6 cores idle for its last 24 minutes.
+The same runs alone on the machine sum to about 150 CPU-min: with eight busy cores each run's CPU
+grows 1.5-2.3 times (the lane bench at tt 289.7 CPU-s alone and 665.2 here, a pi run 90-100 and
+107.6-163.4; design failures, "Sign-off CPU"). In the CI run of commit a6ae8b6 the benches summed to
+274.7 CPU-min and the faults to about 100 more. The run took 2438 s of wall time for its tests and
+signoff runs (pending `ci_wall`): the ring's 169 s, the lane's 2353 s (its faults 664 s, the
+DAC-span fault's three model runs on two cores) and beside it the pair's 2437 s on 2 cores.
 
 ## Set-up and use
 
