@@ -60,9 +60,15 @@ before, is now caught, so its pending row had nothing under it, and signoff fail
 row is removed (commit f544afd); `make pair` on a clean clone of that commit ended in
 `SIGNOFF OPEN pair`, exit 0, after 1266 s on 8 cores: its one open item is the listed miss
 `pair_select_crossed`. Only `SIGNOFF PASS` is signed off. Figures below are from CI-18, except the
-rows `pi_mux_select` and `pair_mux_select` and the faults that now rerun them, which are from design
-runs and not yet in a CI run: a short DC bench (`benches/mux_select.py`) reads which ring node each
-code routes, and `pair_select_crossed` is caught.
+rows `pi_mux_select` and `pair_mux_select` and the faults that now rerun them: a short DC bench
+(`benches/mux_select.py`) reads which ring node each code routes, and `pair_select_crossed` is caught.
+
+The 8-core run of commit e72d3d4 (`.ci/run` on a clean clone, empty HOME; issue "Sign-off within 200
+CPU-minutes") ended in `SIGNOFF PASS ring`, `SIGNOFF PASS pair` (every pair row met, the four pair
+faults caught by `pair_mux_select`) and `SIGNOFF FAIL lane`: its flow bench stopped on make's flags
+(fixed in commit 40fecdb), and the new locked row `ck_spacing` stands open in `signoff/pending`
+(14.0-112.3 ps over the 30 samples, no duty-cycle corrector yet); every other lane row was met, and
+the lane's three faults were caught. `ck_spacing_pvt` is met on nominal devices at every corner.
 
 Every row, budget and part not met or not built stands in `signoff/pending` with its figure, its
 reason and its attempts, and CI prints that list.
