@@ -222,14 +222,8 @@ class Run:
         """An operating-point deck's cost: process CPU s, and from its `rusage all` the equations and
         the Newton iterations (rusage's total). A deck that printed none, ran a transient or ran
         another count of analyses than `count` fails."""
-        found = {}
-        for key, label in (("iterations", "Total iterations"), ("equations", "Circuit Equations"),
-                           ("points", "Transient timepoints")):
-            values = [line.split("=")[1] for line in log.splitlines()
-                      if line.split("=")[0].strip() == label and "=" in line]
-            if not values:
-                raise SimulationFailed(f"{name}: no '{label}' in the log (the deck must end with rusage all)")
-            found[key] = float(values[-1].split()[0])
+        found = rusage(name, log, (("iterations", "Total iterations"), ("equations", "Circuit Equations"),
+                                   ("points", "Transient timepoints")))
         runs = log.count("Doing analysis at TEMP")
         if runs != count or found["points"] or "Initial Transient Solution" in log:
             raise SimulationFailed(f"{name}: {runs} analyses and {found['points']:.0f} transient points, "
@@ -242,14 +236,8 @@ class Run:
     def report_cost(self, name, log, cpu, tstop, transients=1):
         """The deck's cost: process CPU s, and from its `rusage all` the analysis CPU s per simulated ns,
         time points per ns and Newton iterations per point. A deck that printed none fails."""
-        found = {}
-        for key, label in (("analysis", "Transient analysis time"), ("points", "Transient timepoints"),
-                           ("iterations", "Transient iterations"), ("equations", "Circuit Equations")):
-            values = [line.split("=")[1] for line in log.splitlines()
-                      if line.split("=")[0].strip() == label and "=" in line]
-            if not values:
-                raise SimulationFailed(f"{name}: no '{label}' in the log (the deck must end with rusage all)")
-            found[key] = float(values[-1].split()[0])
+        found = rusage(name, log, (("analysis", "Transient analysis time"), ("points", "Transient timepoints"),
+                                   ("iterations", "Transient iterations"), ("equations", "Circuit Equations")))
         runs = log.count("Initial Transient Solution")
         if runs != transients and transients is not None:
             raise SimulationFailed(f"{name}: {runs} transient runs in one deck, {transients} expected (a .meas beside run?)")
@@ -259,6 +247,18 @@ class Run:
         print(f"{name}_points_per_ns = {found['points'] / ns:.1f}")
         print(f"{name}_iterations_per_point = {found['iterations'] / max(found['points'], 1):.2f}")
         print(f"{name}_equations = {found['equations']:.0f}")
+
+
+def rusage(name, log, labels):
+    """{key: number} from a deck's `rusage all` lines (LABEL = number ...), the last of each label; a
+    label missing from the log fails the deck."""
+    found = {}
+    for key, label in labels:
+        values = [line.split("=")[1] for line in log.splitlines() if line.split("=")[0].strip() == label and "=" in line]
+        if not values:
+            raise SimulationFailed(f"{name}: no '{label}' in the log (the deck must end with rusage all)")
+        found[key] = float(values[-1].split()[0])
+    return found
 
 
 def columns(path, count):
