@@ -823,7 +823,9 @@ run of commit a6ae8b6. Every pair row was met; the run ended in `SIGNOFF FAIL pa
 pending row of the fault `pair_mux_adjacent`, a listed miss before, had nothing under it: that fault
 is now caught (below), and the row is gone. `make pair` on a clean clone of the commit that removes it (f544afd) ended in
 `SIGNOFF OPEN pair`, exit 0, after 1266 s on 8 cores: its one open item is the listed miss
-`pair_select_crossed`, since caught by the row `pair_mux_select` (below; not yet in a CI run).
+`pair_select_crossed`, since caught by the row `pair_mux_select` (below). The 8-core run of commit
+e72d3d4 (`.ci/run` on a clean clone) ended in `SIGNOFF PASS pair`: every pair row met, `ck_spacing_pvt`
+included, and the four pair faults caught by `pair_mux_select` in 3.2 CPU-min.
 
 | Row (pair) | Limit | tt | ss | ff |
 |---|---|---|---|---|
