@@ -845,3 +845,10 @@ a code's ck phase, old against new (pi_phases.csv, pair_pi_phases.csv).
   8-core run of commit e72d3d4 on a clean clone, and again by `MAKEFLAGS="-k -j3 -Otarget" signoff sim
   signoff/lane.toml flow`). Fix: the signoff runs start with make's variables removed (SIGNOFF_ENV in
   the Makefile).
+- **CPU times move with the host's load, not only with this machine's.** The same pi deck at tt
+  (nominal, about 107 time points a ns) took 0.34 CPU-s a simulated ns at 00:59 with eight copies on
+  the eight cores, and 0.52 at 04:05 alone on core 6 while two runs used cores 0 and 1 and five cores
+  were idle (`signoff sim signoff/lane.toml pi --corner tt --samples 0`, runs /work/runs/cont8_* and
+  probe_c6); the kernel counted no steal time. The whole-lane deck at tt took 135 CPU-s alone at 01:00
+  and 314 in the 2-core run (`taskset -c 0,1 bash .ci/run`) at 03:57, with the same 179 time points a
+  ns. A CPU-minute figure of this project is a figure of its run, and the CI budget rows name theirs.
