@@ -448,4 +448,6 @@ Severity is one of four words: row (in the failing case a row of the specificati
        grows 1.5–2.3 times on this machine.
      - The 8-core run of commit e72d3d4 (``.ci/run`` on a clean clone; its flow bench failed on make's
        flags, fixed in commit 40fecdb): CPU table 235.9 CPU-min, 2438 s of wall; faults 3 of 3 (lane)
-       and 4 of 4 (pair) caught, the pair's in 3.2 CPU-min. The 2-core run: README, "CI budget".
+       and 4 of 4 (pair) caught, the pair's in 3.2 CPU-min. Two cores (commit 40fecdb): the lane's run
+       4959 s, the pair's 2021 s, about 117 min and 213 CPU-min in all (pending ``ci_wall_2core``;
+       README, "CI budget").

@@ -175,6 +175,14 @@ grows 1.5-2.3 times (the lane bench at tt 289.7 CPU-s alone and 665.2 here, a pi
 signoff runs (pending `ci_wall`): the ring's 169 s, the lane's 2353 s (its faults 664 s, the
 DAC-span fault's three model runs on two cores) and beside it the pair's 2437 s on 2 cores.
 
+On two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 40fecdb): the lane's run took
+4959 s (148.9 CPU-min, `SIGNOFF OPEN lane`, every row met but the pending `ck_spacing`), beside it the
+own tests and the ring's run; the pair's run, which follows it, was stopped at the session's end and
+run alone on two other cores of the same machine (`taskset -c 2,3 make pair-run`, same commit): 2021
+s, 60.7 CPU-min, `SIGNOFF PASS pair`. About 117 minutes in all against the aim of 100 (pending
+`ci_wall_2core`), 213 CPU-min; the host was slower then than at the 8-core run (design failures,
+"Sign-off CPU").
+
 ## Set-up and use
 
 The project needs these tools:
