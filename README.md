@@ -68,7 +68,9 @@ CPU-minutes") ended in `SIGNOFF PASS ring`, `SIGNOFF PASS pair` (every pair row 
 faults caught by `pair_mux_select`) and `SIGNOFF FAIL lane`: its flow bench stopped on make's flags
 (fixed in commit 40fecdb), and the new locked row `ck_spacing` stands open in `signoff/pending`
 (14.0-112.3 ps over the 30 samples, no duty-cycle corrector yet); every other lane row was met, and
-the lane's three faults were caught. `ck_spacing_pvt` is met on nominal devices at every corner.
+the lane's three faults were caught. `ck_spacing_pvt` is met on nominal devices at every corner. On
+two cores, commit 40fecdb (the flow bench fixed) ended in `SIGNOFF OPEN lane`: every lane row met,
+the flow's included, but the pending `ck_spacing`; and `SIGNOFF PASS pair` (README, "CI budget").
 
 Every row, budget and part not met or not built stands in `signoff/pending` with its figure, its
 reason and its attempts, and CI prints that list.
