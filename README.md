@@ -98,8 +98,8 @@ reason and its attempts, and CI prints that list.
 | Pair mode: energy over two bits (tt only; stretch 4.5) | ≤ 35 pJ/bit | 4.37 | (3.43) | (5.64) | met, stretch met |
 | Pair mode: training, 16 bits on 8 clock paths and the spare pair | ≤ 4096 word clocks | 2985 | 2985 | 2985 | met |
 | Pair mode: second bit's interpolator DNL / INL / monotonic, first bit parked at code 7 | ≤ 1 LSB, ≤ 3 LSB, 1 | 0.378 / 0.487 / 1 | 0.500 / 0.649 / 1 | 0.313 / 0.411 / 1 | met |
-| Mux select (project's row `pi_mux_select`): `pi_mux` at DC, codes routing a wrong ring node or giving a wrong output sign, of 64 | 0 | 0 | 0 | 0 | met (design run) |
-| Pair mode: mux select (project's row `pair_mux_select`), both bits at different codes, wrong reads of 256 | 0 | 0 | 0 | 0 | met (design run) |
+| Mux select (project's row `pi_mux_select`): `pi_mux` at DC, codes routing a wrong ring node or giving a wrong output sign, of 64 | 0 | 0 | 0 | 0 | met (8-core run of commit e72d3d4) |
+| Pair mode: mux select (project's row `pair_mux_select`), both bits at different codes, wrong reads of 256 | 0 | 0 | 0 | 0 | met (8-core run of commit e72d3d4) |
 
 The lane runs at the DAC and PI codes that the real logic found. The `model` and `lane` benches
 measure the blocks at the corner, the model writes its tables, `rx_top` trains 16 lanes and the
