@@ -21,7 +21,6 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt
 
-
 .PHONY: lane test channel generated-check pytest signoff pending clean lane-patterns crossed crossed-lane pair
 
 lane: layout

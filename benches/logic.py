@@ -60,6 +60,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 import run_tb  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+import deck as D  # noqa: E402  (BENCH_JOBS)
 
 TABLES = "tests/cases/model_tables_tt"        # the model's tables: three lane draws
 PAIR_TABLES = "tests/cases/model_tables_tt_pair"   # ... of the pair: 8 clock paths of two bits
@@ -69,7 +71,7 @@ CASES = ["normal", "pinlow", "pinhigh", "nocode", "zeroscan", "locktmo", "scantm
          "freeze", "scanloss", "lanetrain", "replay", "resetx"]
 # the repair case in two runs, lanes 0-8 and 9-16 (seventeen trainings)
 REPAIR_RUNS = [("repair_a", ["+rep_to=9", "+second=0"]), ("repair_b", ["+rep_from=9"])]
-JOBS = max(1, int(os.environ.get("BENCH_JOBS", "2")))   # runs at a time (deck.py's BENCH_JOBS)
+JOBS = D.JOBS                                 # runs at a time (BENCH_JOBS, deck.py)
 PAIR_CASES = [("pair_train", "train"), ("pairbit", "pairbit"), ("pairrange", "pairrange"),
               ("pair_resetx", "resetx")]
 
