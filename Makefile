@@ -63,23 +63,29 @@ pytest:
 # Each signoff run and the tests are timed by /usr/bin/time into build/cpu/ (the CPU of every tool
 # they ran); benches/cpu_table.py prints the table by configuration, bench, corner or sample.
 CORES ?= $(shell nproc)
-# 46.4 CPU-min of the pair's configuration against 144.5 of the lane's (design runs of make pair-run
-# CORES=3 and make lane-run CORES=5 on clean clones of commits 8023f38 and f184805): 0.243
-PAIR_SHARE ?= 0.25
+# The CPU table of the 8-core run of commit e72d3d4: the pair's configuration 68.2 CPU-min, the lane's
+# 164.2, less the model runs that now take the lane bench's blocks (16.5 CPU-min, about 2 left) and the
+# DAC-span fault's three model runs (16.1), now three dll runs (about 3): 68.2 / (68.2 + 136.6) = 0.33.
+# The ring's run and the tests hold a core each for their first minutes only, so the lane's takes one
+# core more than its share (on 8 cores: the pair's 3, the lane's 6).
+PAIR_SHARE ?= 0.33
 SIDE_MIN ?= 4
 PAIR_CORES = $(shell $(PYTHON) -c "print(max(1, round($(CORES) * $(PAIR_SHARE))))")
-LANE_CORES = $(shell echo $$(( $(CORES) - $(PAIR_CORES) )))
+LANE_CORES = $(shell echo $$(( $(CORES) - $(PAIR_CORES) + 1 )))
 TIMED = /usr/bin/time -f "%U %S %e" -o build/cpu/$(1).time
 # signoff's runs see none of this make's flags: the flow bench's own make of the stock flow took the
 # jobserver and -k from them and failed (design failures, "Sign-off CPU")
-SIGNOFF_ENV = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES BENCH_JOBS=1
+# SHARED_BLOCKS (set by test and signoff, emptied first): the folder where the lane's, model and pair
+# benches file the block measurements of a corner for each other (benches/blocks.py, measure_blocks)
+SIGNOFF_ENV = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES BENCH_JOBS=1 $(if $(SHARED_BLOCKS),BLOCKS_SHARED=$(SHARED_BLOCKS))
+SHARED = $(CURDIR)/build/shared-blocks
 .PHONY: test-parts tests-timed ring-run lane-run pair-run configs-run cpu-table
 
 test:
 	@mkdir -p build/cpu; rm -f build/cpu/*.time
 	$(call TIMED,build) $(MAKE) --no-print-directory generated-check layout
 	@start=$$(date +%s); rc=0; \
-	$(MAKE) --no-print-directory -k -j 3 --output-sync=target test-parts || rc=$$?; \
+	rm -rf $(SHARED); $(MAKE) --no-print-directory -k -j 3 --output-sync=target SHARED_BLOCKS=$(SHARED) test-parts || rc=$$?; \
 	echo "tests and signoff runs: $$(( $$(date +%s) - start )) s wall on $(CORES) cores"; \
 	for name in lane pair; do echo "figures of every $$name row at every corner (build/signoff/$$name/spec/values.csv):"; \
 	  cat build/signoff/$$name/spec/values.csv || rc=1; done; \
@@ -115,7 +121,7 @@ endif
 # layout is drawn once before (the runs read build/layout/pi_ring.gds; redrawn in a run it would vanish
 # under another)
 signoff: layout
-	@mkdir -p build/cpu; $(MAKE) --no-print-directory -k -j 2 --output-sync=target ring-run configs-run
+	@mkdir -p build/cpu; rm -rf $(SHARED); $(MAKE) --no-print-directory -k -j 2 --output-sync=target SHARED_BLOCKS=$(SHARED) ring-run configs-run
 
 cpu-table:
 	$(PYTHON) benches/cpu_table.py build

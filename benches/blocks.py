@@ -3,7 +3,8 @@ delay line against DAC code, the pulse and crosstalk responses at the slicer inp
 from them), the joint edges of victim and aggressor and the clocked slicers' shift of din's
 crossings, the sampling clock against PI code, ring and delay-cell swings, the slicer (aperture,
 offset through rx_pad, clk->q, sensitivity, kickback), the phase detector's offset and the common clocks' delays
-(clk_wdiv, printed only); measure_blocks returns measure.json's dict (the model's input).
+(clk_wdiv, printed only); measure_blocks returns measure.json's dict (the model's input), measured once
+a corner in a signoff run and filed for the other benches there (below).
 
 Two model keys come from no block run at the corner: the slicer's offset sigma and the clock path's
 random jitter carry the architecture's allocations (ALLOCATED below), listed under `allocated` in
@@ -12,9 +13,13 @@ listed under `stated`. The block decks run deck.JOBS at a time (BENCH_JOBS, deck
 """
 
 import concurrent.futures
+import hashlib
 import json
 import os
+import re
 import sys
+import time
+from pathlib import Path
 
 import numpy as np
 
@@ -647,7 +652,120 @@ ALLOCATED = {
 }
 
 
+# ---------------------------------------------------------------- one measurement a corner and run
+
+# Within one signoff run the `lane` and `model` benches measure the same blocks at each corner from the
+# same files, and so does the pair configuration's `pair` bench. The first to start measures them and
+# files its printout and measure.json in the shared folder: BLOCKS_SHARED if set (`make test` and
+# `make signoff` set build/shared-blocks, emptied before their runs, so that the lane's and the
+# pair's configurations share it), else the run's own (SIGNOFF_DIR is RUN/spec/BENCH/CORNER; RUN is
+# build/signoff/NAME, a fault's run folder or signoff sim's --out, each emptied by signoff before its
+# run). The key is a digest of what the decks read. A bench at the same corner that finds them
+# reprints the figures (not the decks' CPU lines, which were the other bench's) and says where they
+# came from; its bench_cpu_s is then its own (the model, the training, its whole-lane deck). A bench
+# that finds another measuring the same key waits for it; a stale lock (its process gone) or a failed
+# measurement leaves the bench to measure for itself.
+SHARED_INPUTS = ["benches", "spice", "channel", "model"]   # every file the decks and the measurement read
+SHARED_ENV = ("LANE_BEH", "LANE_PRBS7_START", "LANE_AGGRESSOR_SEED")
+COST_LINE = re.compile(r"^\w+_(cpu_s|sim_cpu_s_per_ns|points_per_ns|iterations_per_point|equations|"
+                       r"operating_points|newton_iterations) = ")
+WAIT_POLL = 5.0                   # s between looks at another bench's lock
+
+
+def inputs_digest(run):
+    """sha256 over the corner's header and blocks (comment lines dropped: they name the bench), the
+    files under SHARED_INPUTS and the environment of SHARED_ENV."""
+    digest = hashlib.sha256()
+    for path in (run.header, run.cells):
+        text = Path(path).read_text(errors="replace")
+        digest.update("".join(line for line in text.splitlines(True) if not line.startswith("*")).encode())
+    for folder in SHARED_INPUTS:
+        for path in sorted((ROOT / folder).rglob("*")):
+            if path.is_file() and "__pycache__" not in path.parts:
+                digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes())
+    for name in SHARED_ENV:
+        digest.update(f"{name}={os.environ.get(name, '')}\n".encode())
+    return digest.hexdigest()[:16]
+
+
+def shared_folder(run):
+    """BLOCKS_SHARED, or RUN/shared-blocks."""
+    given = os.environ.get("BLOCKS_SHARED", "")
+    return Path(given) if given else run.folder.parents[2] / "shared-blocks"
+
+
 def measure_blocks(run):
+    """measure.json's dict at the corner, printed: another bench's of this run and corner if filed
+    (above), or measured here (measure_blocks_here) and filed."""
+    folder = shared_folder(run)
+    folder.mkdir(parents=True, exist_ok=True)
+    key = f"{run.corner}-{inputs_digest(run)}"
+    done, lock = folder / f"{key}.json", folder / f"{key}.lock"
+    while True:
+        if done.exists():
+            filed = json.loads(done.read_text())
+            print(f"# blocks measured by the {filed['bench']} bench's run at {run.corner} ({filed['folder']}): its figures")
+            print("blocks_shared = 1")
+            for line in filed["lines"]:
+                print(line)
+            return filed["measure"]
+        try:
+            handle = os.open(lock, os.O_CREAT | os.O_EXCL | os.O_WRONLY)
+        except FileExistsError:
+            try:
+                owner = int(lock.read_text() or "0")
+                os.kill(owner, 0)
+            except (ValueError, ProcessLookupError, FileNotFoundError):
+                break                                  # stale or vanishing: measure here, unfiled
+            time.sleep(WAIT_POLL)
+            continue
+        os.write(handle, str(os.getpid()).encode())
+        os.close(handle)
+        try:
+            lines, measure = [], None
+            with Tee(lines):
+                measure = measure_blocks_here(run)
+            kept = [line for line in lines if not COST_LINE.match(line)]
+            body = json.dumps({"bench": run.folder.parent.name, "folder": str(run.folder), "lines": kept, "measure": measure})
+            partial = folder / f"{key}.{os.getpid()}.part"
+            partial.write_text(body)
+            partial.replace(done)
+            print("blocks_shared = 0")
+            return measure
+        finally:
+            lock.unlink(missing_ok=True)
+    print("blocks_shared = 0")
+    return measure_blocks_here(run)
+
+
+class Tee:
+    """Within the block, stdout goes on as before and each whole line is also kept in `lines`."""
+
+    def __init__(self, lines):
+        self.lines, self.partial = lines, ""
+
+    def write(self, text):
+        self.stdout.write(text)
+        self.partial += text
+        *whole, self.partial = self.partial.split("\n")
+        self.lines.extend(whole)
+        return len(text)
+
+    def flush(self):
+        self.stdout.flush()
+
+    def __enter__(self):
+        self.stdout, sys.stdout = sys.stdout, self
+        return self
+
+    def __exit__(self, *exc):
+        sys.stdout = self.stdout
+        if self.partial:
+            self.lines.append(self.partial)
+        return False
+
+
+def measure_blocks_here(run):
     """Every block run of the corner, printed; returns measure.json's dict (model/__main__.py's keys)."""
     def line_then_clock():
         delays, pd_offset = delay_line(run)

@@ -17,7 +17,8 @@ block group (energy_line_pj_bit, energy_a_<group>_pj_bit ...), train_word_clocks
 comparison as the lane bench prints it (model_eye_error_pct ...), so that this deck could carry the
 single bit's rows for bit 0.
 
-The blocks are measured as the lane's model bench measures them: the sampling clock against PI code
+The blocks are measured as the lane's model bench measures them (under make test, once a corner for
+both configurations: blocks.py, measure_blocks): the sampling clock against PI code
 (the clock deck) has one mux on the ring, so the model's curve does not hold the partner mux's load;
 the pair deck's ck phases (ck_phase_ps_a, _b) and bit 0's comparison show how far it moves (the
 pair_pi bench sweeps it).
