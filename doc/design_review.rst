@@ -104,7 +104,8 @@ Severity is one of four words: row (in the failing case a row of the specificati
        detector, and all 64 codes are stepped, odd codes held 2T + LSB and even codes 3T + LSB, each
        change placed so that every code's ck rise is read at one time after it.
      - CI prints each bench's CPU time (README, "CI budget"): ``pi`` 184.5 CPU-min for 33 runs,
-       286.6 CPU-min in all (CI). Pending ``pi_bench_cpu``, ``lane_bench_cpu`` and ``ci_wall``.
+       286.6 CPU-min in all (CI). In the 8-core run of commit 81a84a2 ``pi`` 63.9 CPU-min, 167.8 and
+       1589 s in all (M11); pending ``lane_bench_cpu``.
    * - F11 Timing budget did not add up, model margin undefined
      - The PI term fit only an INL of 1.1 LSB, and the duty error used the DLL's term alone. A
        noiseless lane cannot hold the model's jitter and offset terms, so ``model_margin`` fails by
@@ -237,8 +238,8 @@ Severity is one of four words: row (in the failing case a row of the specificati
      - bench
      - One run was timed at ss first. All 64 codes are stepped through the mux in the lane's own
        clock path, so no shortcut had to be shown equal. The README keeps a CI budget table.
-     - README, "CI budget": ``pi`` 184.5 CPU-min, 286.6 CPU-min in all against 240 (CI). Pending
-       ``pi_bench_cpu`` and ``ci_wall``.
+     - README, "CI budget": ``pi`` 184.5 CPU-min, 286.6 CPU-min in all against 240 (CI); 63.9 and
+       167.8 in the 8-core run of commit 81a84a2 (M11).
    * - S4 The latency bench would retrain
      - Benches share no results, so "the trained code" meant running the whole ``model`` bench
        again inside ``latency``.
@@ -422,8 +423,9 @@ Severity is one of four words: row (in the failing case a row of the specificati
      - ``signoff/pair.toml`` runs in CI beside the lane's configuration, on 2 of the 8 cores (the
        lane's on 6), so the pair's benches and faults add wall time only where they outlast the
        lane's. The pair deck does not carry the lane's rows (it would fit five of the six, not the
-       single bit's energy). Open: the wall time (pending ``ci_wall``).
-     - README, "CI budget" (CI-18); pending ``pair_deck_cpu``, ``pair_pi_cpu``, ``ci_wall``.
+       single bit's energy); since M11 it takes 3 of 8 cores.
+     - README, "CI budget": the 8-core run of commit 81a84a2, 1589 s and 167.8 CPU-min in all (M11);
+       pending ``pair_deck_cpu``.
    * - D5 The model is not yet a bound at ss
      - The two new terms of R4 remove 0.040 of the 0.042 UI at tt only. At ss the model's eye is
        0.055 UI wider than the lane's, and the ±50 ps skew that closes the rest is never applied in
@@ -443,11 +445,12 @@ Severity is one of four words: row (in the failing case a row of the specificati
        (odd codes 2T + LSB, even 3T + LSB) and its walk from two curve codes; every bench one
        simulator at a time under ``make test`` and the cores from nproc, the lane's and pair's
        configurations split by their measured CPU (one after the other below 4 cores); the ring bench
-       at 5 ps steps; CI prints the CPU table (``benches/cpu_table.py``). Open: the CPU sum and the
-       wall time on 8 cores (pending ``ci_cpu``, ``ci_wall``): with eight busy cores each run's CPU
-       grows 1.5–2.3 times on this machine.
-     - The 8-core run of commit e72d3d4 (``.ci/run`` on a clean clone; its flow bench failed on make's
-       flags, fixed in commit 40fecdb): CPU table 235.9 CPU-min, 2438 s of wall; faults 3 of 3 (lane)
-       and 4 of 4 (pair) caught, the pair's in 3.2 CPU-min. Two cores (commit 40fecdb): the lane's run
-       4959 s, the pair's 2021 s, about 117 min and 213 CPU-min in all (pending ``ci_wall_2core``;
-       README, "CI budget").
+       at 5 ps steps; CI prints the CPU table (``benches/cpu_table.py``); the block measurements of a
+       corner made once for the lane, model and pair benches (``benches/blocks.py``); the DAC-span
+       fault aimed at the short ``dll`` bench (row ``dll_lock_range``). Open: the 2-core wall time
+       (pending ``ci_wall_2core``).
+     - The 8-core run of commit 81a84a2 (``.ci/run`` on a clean clone, empty HOME): CPU table 167.8
+       CPU-min, 1589 s of wall; ``SIGNOFF PASS ring``, ``SIGNOFF PASS pair``, ``SIGNOFF OPEN lane``
+       (only ``ck_spacing``, issue "ck and ckb spaced under mismatch"); faults 3 of 3 (lane) and 4 of 4
+       (pair) caught. Before it, commit e72d3d4: 235.9 CPU-min, 2438 s. Two cores (commit 40fecdb):
+       about 117 min and 213 CPU-min (pending ``ci_wall_2core``; README, "CI budget").

@@ -63,14 +63,12 @@ row is removed (commit f544afd); `make pair` on a clean clone of that commit end
 rows `pi_mux_select` and `pair_mux_select` and the faults that now rerun them: a short DC bench
 (`benches/mux_select.py`) reads which ring node each code routes, and `pair_select_crossed` is caught.
 
-The 8-core run of commit e72d3d4 (`.ci/run` on a clean clone, empty HOME; issue "Sign-off within 200
+The 8-core run of commit 81a84a2 (`.ci/run` on a clean clone, empty HOME; issue "Sign-off within 200
 CPU-minutes") ended in `SIGNOFF PASS ring`, `SIGNOFF PASS pair` (every pair row met, the four pair
-faults caught by `pair_mux_select`) and `SIGNOFF FAIL lane`: its flow bench stopped on make's flags
-(fixed in commit 40fecdb), and the new locked row `ck_spacing` stands open in `signoff/pending`
-(14.0-112.3 ps over the 30 samples, no duty-cycle corrector yet); every other lane row was met, and
-the lane's three faults were caught. `ck_spacing_pvt` is met on nominal devices at every corner. On
-two cores, commit 40fecdb (the flow bench fixed) ended in `SIGNOFF OPEN lane`: every lane row met,
-the flow's included, but the pending `ck_spacing`; and `SIGNOFF PASS pair` (README, "CI budget").
+faults caught) and `SIGNOFF OPEN lane`: every lane row met, the flow's included, the lane's three
+faults caught, and only the locked row `ck_spacing` open in `signoff/pending` (14.0-112.3 ps over the
+30 samples, no duty-cycle corrector yet). `ck_spacing_pvt` is met on nominal devices at every corner.
+It took 1589 s and 167.8 CPU-min (README, "CI budget").
 
 Every row, budget and part not met or not built stands in `signoff/pending` with its figure, its
 reason and its attempts, and CI prints that list.
@@ -98,8 +96,9 @@ reason and its attempts, and CI prints that list.
 | Pair mode: energy over two bits (tt only; stretch 4.5) | ≤ 35 pJ/bit | 4.37 | (3.43) | (5.64) | met, stretch met |
 | Pair mode: training, 16 bits on 8 clock paths and the spare pair | ≤ 4096 word clocks | 2985 | 2985 | 2985 | met |
 | Pair mode: second bit's interpolator DNL / INL / monotonic, first bit parked at code 7 | ≤ 1 LSB, ≤ 3 LSB, 1 | 0.378 / 0.487 / 1 | 0.500 / 0.649 / 1 | 0.313 / 0.411 / 1 | met |
-| Mux select (project's row `pi_mux_select`): `pi_mux` at DC, codes routing a wrong ring node or giving a wrong output sign, of 64 | 0 | 0 | 0 | 0 | met (8-core run of commit e72d3d4) |
-| Pair mode: mux select (project's row `pair_mux_select`), both bits at different codes, wrong reads of 256 | 0 | 0 | 0 | 0 | met (8-core run of commit e72d3d4) |
+| Mux select (project's row `pi_mux_select`): `pi_mux` at DC, codes routing a wrong ring node or giving a wrong output sign, of 64 | 0 | 0 | 0 | 0 | met (8-core run of commit 81a84a2) |
+| Pair mode: mux select (project's row `pair_mux_select`), both bits at different codes, wrong reads of 256 | 0 | 0 | 0 | 0 | met (8-core run of commit 81a84a2) |
+| DLL lock range on the model (project's row `dll_lock_range`): the measured line shifted by −8, 0, +8 mean DAC steps, lines without lock (lock codes) | 0 | 0 (84, 78, 73) | 0 (54, 48, 42) | 0 (107, 101, 96) | met (8-core run of commit 81a84a2) |
 
 The lane runs at the DAC and PI codes that the real logic found. The `model` and `lane` benches
 measure the blocks at the corner, the model writes its tables, `rx_top` trains 16 lanes and the
@@ -138,52 +137,45 @@ the plots.
 
 `make test` draws the ring and rebuilds the generated files, then runs side by side the own tests,
 the ring's configuration (1 core) and the lane's and the pair's configurations on the cores nproc
-gives, split by their measured CPU (6 and 2 of 8; below 4 cores the lane's and then the pair's, each
-on every core). Every bench runs one simulator at a time (`BENCH_JOBS=1`), so that signoff's count
-of cores is the count of processes. CI ends with the CPU table of `benches/cpu_table.py`: every
-bench run's own CPU as it printed it, each fault's reruns, and each part's total from `/usr/bin/time`.
+gives, split by their measured CPU (the pair's 3 of 8, the lane's the other 5 and one more, since the
+ring's run and the tests hold theirs only for the first minutes; below 4 cores the lane's and then the
+pair's, each on every core). Every bench runs one simulator at a time (`BENCH_JOBS=1`), so that
+signoff's count of cores is the count of processes. The block measurements of a corner are made once
+in a `make test` and shared by the lane, model and pair benches (`benches/blocks.py`,
+`measure_blocks`), and the DAC-span fault reruns the short `dll` bench. CI ends with the CPU table of
+`benches/cpu_table.py`: every bench run's own CPU as it printed it, each fault's reruns, and each
+part's total from `/usr/bin/time`.
 
-The 8-core run of commit e72d3d4 (`.ci/run` on a clean clone with an empty HOME), summed a bench by
-`python3 benches/cpu_table.py build --markdown`. Its flow bench stopped in its first minute: the
-stock flow's own make took `-j` and `-k` from `make test`'s flags (fixed in commit 40fecdb; the flow
-costs 8.6 CPU-min in the lane's run on 5 cores of commit f184805).
+The 8-core run of commit 81a84a2 (`.ci/run` on a clean clone with an empty HOME: `SIGNOFF PASS ring`,
+`SIGNOFF PASS pair`, `SIGNOFF OPEN lane` with only the pending `ck_spacing` open), summed a bench by
+`python3 benches/cpu_table.py build --markdown`; 1589 s of wall time in all:
 
-| Configuration | Bench or fault | Runs | CPU-min | Budget |
-|---|---|---|---|---|
-| ring | ring (DRC, LVS, extraction: rest) | 3 | 1.6 (0.2) | 3 × 2 |
-| lane | lane | 3 | 37.4 | 3 × 6 (over: pending `lane_bench_cpu`) |
-| lane | pi (30 seeds at tt, tt, ss, ff) | 33 | 76.0 (107.6-163.4 CPU-s a run) | 33 × 3 (met) |
-| lane | model | 3 | 16.5 | 3 × 3 (over: pending `model_bench_cpu`) |
-| lane | latency | 3 | 8.8 | 3 × 4 (met) |
-| lane | logic | 1 | 3.3 | 3 (over: pending `logic_bench_cpu`) |
-| lane | flow | 1 | 1.1 (failed, above) | 20 |
-| lane | mux_select | 3 | 0.2 | — |
-| lane | fault dac_span_decimal (reruns `model`) | 3 | 16.1 | — |
-| lane | fault chk_zero_blind (reruns `logic`) | 1 | 4.0 | — |
-| lane | fault mux_row_swap (reruns `mux_select`) | 3 | 0.2 | — |
-| lane | rest (signoff, extraction) | | 0.7 | — |
-| pair | pair | 3 | 53.2 (the pair deck 634.6 / 653.5 / 806.7 CPU-s) | the pair deck ≤ 1.5 × the lane's (over: pending `pair_deck_cpu`) |
-| pair | pair_pi | 3 | 10.6 | 3 × 3 (over: pending `pair_pi_cpu`) |
-| pair | pair_select | 3 | 0.9 | — |
-| pair | faults pair_mux_adjacent, pair_mux_nodes, pair_select_bits, pair_select_crossed (each reruns `pair_select`) | 4 × 3 | 4 × 0.8 | — |
-| pair | rest | | 0.3 | — |
-| build, tests | generated files and layout; pytest with Yosys | | 0.2, 1.4 | — |
-| **sum** | | | **235.9** | **200 (over: pending `ci_cpu`)** |
+| Configuration | Bench or fault | Runs | CPU-min |
+|---|---|---|---|
+| ring | ring (DRC, LVS, extraction: rest) | 3 | 1.5 (0.2) |
+| lane | lane (measures the blocks for lane, model and pair) | 3 | 30.9 |
+| lane | pi (30 seeds at tt, tt, ss, ff) | 33 | 63.9 (105.3-144.9 CPU-s a run) |
+| lane | model (the blocks shared) | 3 | 1.1 |
+| lane | latency | 3 | 8.7 |
+| lane | logic | 1 | 3.0 |
+| lane | flow | 1 | 7.5 |
+| lane | dll | 3 | 2.6 |
+| lane | mux_select | 3 | 0.2 |
+| lane | fault dac_span_decimal (reruns `dll`) | 3 | 2.3 |
+| lane | fault chk_zero_blind (reruns `logic`) | 1 | 2.9 |
+| lane | fault mux_row_swap (reruns `mux_select`) | 3 | 0.2 |
+| lane | rest (signoff, extraction) | | 0.5 |
+| pair | pair (the blocks shared; the pair deck 515.2 / 502.6 / 664.4 CPU-s) | 3 | 29.0 |
+| pair | pair_pi | 3 | 8.1 |
+| pair | pair_select | 3 | 0.8 |
+| pair | faults pair_mux_adjacent, pair_mux_nodes, pair_select_bits, pair_select_crossed (each reruns `pair_select`) | 4 × 3 | 0.6-0.7 each |
+| pair | rest | | 0.3 |
+| build, tests | generated files and layout; pytest with Yosys | | 0.2, 1.4 |
+| **sum** | | | **167.8** (limit 200) |
 
-The same runs alone on the machine sum to about 150 CPU-min: with eight busy cores each run's CPU
-grows 1.5-2.3 times (the lane bench at tt 289.7 CPU-s alone and 665.2 here, a pi run 90-100 and
-107.6-163.4; design failures, "Sign-off CPU"). In the CI run of commit a6ae8b6 the benches summed to
-274.7 CPU-min and the faults to about 100 more. The run took 2438 s of wall time for its tests and
-signoff runs (pending `ci_wall`): the ring's 169 s, the lane's 2353 s (its faults 664 s, the
-DAC-span fault's three model runs on two cores) and beside it the pair's 2437 s on 2 cores.
-
-On two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 40fecdb): the lane's run took
-4959 s (148.9 CPU-min, `SIGNOFF OPEN lane`, every row met but the pending `ck_spacing`), beside it the
-own tests and the ring's run; the pair's run, which follows it, was stopped at the session's end and
-run alone on two other cores of the same machine (`taskset -c 2,3 make pair-run`, same commit): 2021
-s, 60.7 CPU-min, `SIGNOFF PASS pair`. About 117 minutes in all against the aim of 100 (pending
-`ci_wall_2core`), 213 CPU-min; the host was slower then than at the 8-core run (design failures,
-"Sign-off CPU").
+Wall time: the ring's run 108 s on 1 core, the lane's 1578 s on 6 (its faults 173 s), the pair's 1370 s
+on 3, the tests 71 s. CPU times on this machine move with the host's load: the same lane deck took
+135 CPU-s alone at one hour and 404 at another (design failures, "Sign-off CPU").
 
 ## Set-up and use
 

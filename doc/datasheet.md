@@ -871,8 +871,8 @@ with the patch applied; design failures, "Sign-off CPU"):
 needs source stepping), against `pair_pi`'s 274 / 240 / 350 in CI-18.
 
 Open (pending): the bits of a pair are scanned at once, not one after the other (`pair_scan_order`);
-the partner's move at ss (`pair_cross_move`); the pair deck's and `pair_pi`'s CPU (`pair_deck_cpu`,
-`pair_pi_cpu`).
+the partner's move at ss (`pair_cross_move`); the pair deck's CPU (`pair_deck_cpu`; `pair_pi` met its
+3 CPU-min a corner in the 8-core run of commit 81a84a2, 158.1-166.6 CPU-s).
 
 ## 12. Lane repair
 

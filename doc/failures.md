@@ -410,7 +410,8 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   mod 8, so the bench read no rise. Replaced by ring nodes n26 and n29 crossed (caught); nodes n28 and
   n29 crossed stay in as a listed miss (DNL 0.989 LSB at tt, inside both bars).
 - **pair_pi misses its 3 CPU-min budget** (attempt 1: hold 2T + LSB, each change placed from the last
-  track transient's ck rise): 462 / 436 / 501 CPU-s at tt / ss / ff (pending `pair_pi_cpu`).
+  track transient's ck rise): 462 / 436 / 501 CPU-s at tt / ss / ff (met later: 166.6 / 158.1 / 158.4 in
+  the 8-core run of commit 81a84a2).
 
 ## Lane integration
 
@@ -852,3 +853,29 @@ a code's ck phase, old against new (pi_phases.csv, pair_pi_phases.csv).
   probe_c6); the kernel counted no steal time. The whole-lane deck at tt took 135 CPU-s alone at 01:00
   and 314 in the 2-core run (`taskset -c 0,1 bash .ci/run`) at 03:57, with the same 179 time points a
   ns. A CPU-minute figure of this project is a figure of its run, and the CI budget rows name theirs.
+- **The lane, model and pair benches each measured the same blocks at every corner, and the DAC-span
+  fault reran the model bench at three corners.** In the 8-core run of commit e72d3d4 the model's three
+  runs took 16.5 CPU-min (all but about 1 in its block decks), the fault's three 16.1, the lane's and
+  the pair's block decks about 15 each, and the fault's model runs on two cores were the lane's last
+  664 s. Fix: the first of them at a corner measures the blocks and files its printout and
+  measure.json, keyed by a digest of every file the decks read, the corner's header and blocks; the
+  others at that corner take them (`benches/blocks.py`, measure_blocks; `make test` shares one folder
+  between the lane's and the pair's configurations, a lone signoff run keeps its own). The model's
+  three runs then took 1.1 CPU-min and the pair's 29.0 against 53.2; in a design run of `signoff sim
+  signoff/lane.toml lane model --corner tt -j 2` (run /work/runs/share_tt, both started at once, the
+  model bench waiting on the lane's lock) the model read the same measure.json to the bit and the same
+  train_word_clocks, 2985. The fault now targets a new model row, `dll_lock_range` (`benches/dll.py`):
+  the delay-line deck alone, then the model's DLL on the line shifted by the lane draws' extremes; the
+  clean tree 0 lines without lock (lock codes 84 / 78 / 73 at tt), the patched one 3 of 3 (the line
+  284-286 ps at every code; runs /work/runs/dll_tt and fdac_tt), 2.3 CPU-min for the fault's three
+  runs in CI.
+- **The pair's configuration waited on two cores.** With the pair's 2 cores of 8 its three pair runs
+  could not start together (2437 s against the lane's 2353 in the run of commit e72d3d4). Fix: its
+  share from the CPU table, 0.33 (3 of 8), and the lane's one core more than its share, since the
+  ring's run and the tests hold a core each only for the first minutes. The 8-core run of commit
+  81a84a2: the lane's run 1578 s on 6 cores, the pair's 1370 s on 3 (its benches waited about 5 min on
+  the lane's block measurements), 1589 s in all, 167.8 CPU-min.
+- **The same deck's CPU time tripled with the host.** The lane's whole-lane deck at tt took 135.4 CPU-s
+  alone at 01:00 and 404.3 at 05:55 beside one other run (13617 time points in both, the same Newton
+  iterations; runs /work/runs/base_lane_tt and share_tt); the shift deck, 12.1 and 13.9 CPU-s alone at
+  the two hours. Larger decks move the most. The CI budget rows therefore name the run that made them.
