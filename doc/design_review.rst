@@ -447,10 +447,10 @@ Severity is one of four words: row (in the failing case a row of the specificati
        configurations split by their measured CPU (one after the other below 4 cores); the ring bench
        at 5 ps steps; CI prints the CPU table (``benches/cpu_table.py``); the block measurements of a
        corner made once for the lane, model and pair benches (``benches/blocks.py``); the DAC-span
-       fault aimed at the short ``dll`` bench (row ``dll_lock_range``). Open: the 2-core wall time
-       (pending ``ci_wall_2core``).
+       fault aimed at the short ``dll`` bench (row ``dll_lock_range``).
      - The 8-core run of commit 81a84a2 (``.ci/run`` on a clean clone, empty HOME): CPU table 167.8
        CPU-min, 1589 s of wall; ``SIGNOFF PASS ring``, ``SIGNOFF PASS pair``, ``SIGNOFF OPEN lane``
        (only ``ck_spacing``, issue "ck and ckb spaced under mismatch"); faults 3 of 3 (lane) and 4 of 4
-       (pair) caught. Before it, commit e72d3d4: 235.9 CPU-min, 2438 s. Two cores (commit 40fecdb):
-       about 117 min and 213 CPU-min (pending ``ci_wall_2core``; README, "CI budget").
+       (pair) caught. Before it, commit e72d3d4: 235.9 CPU-min, 2438 s. The same commit on two cores
+       (``taskset -c 0,1 bash .ci/run``): 4823 s (80.4 min), 156.7 CPU-min, the same verdicts; commit
+       40fecdb took about 117 min and 213 CPU-min there (README, "CI budget").

@@ -879,3 +879,8 @@ a code's ck phase, old against new (pi_phases.csv, pair_pi_phases.csv).
   alone at 01:00 and 404.3 at 05:55 beside one other run (13617 time points in both, the same Newton
   iterations; runs /work/runs/base_lane_tt and share_tt); the shift deck, 12.1 and 13.9 CPU-s alone at
   the two hours. Larger decks move the most. The CI budget rows therefore name the run that made them.
+- **Two cores took about 117 minutes (commit 40fecdb).** With the shared block measurements, the
+  `dll` fault bench and the model runs down to training, the same `.ci/run` on a clean clone of commit
+  81a84a2 under `taskset -c 0,1` took 4823 s (80.4 min), 156.7 CPU-min: the lane's run 3479 s, then
+  the pair's 1333 s, whose pair benches took the lane's measurements. Two helpers' design runs were on
+  cores 2-7 at the time.
