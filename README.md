@@ -175,7 +175,7 @@ The 8-core run of commit 81a84a2 (`.ci/run` on a clean clone with an empty HOME:
 
 Wall time: the ring's run 108 s on 1 core, the lane's 1578 s on 6 (its faults 173 s), the pair's 1370 s
 on 3, the tests 71 s. On two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of the same commit, empty
-HOME, with two helpers' design runs on cores 2-7 beside it): 4823 s (80.4 min) in all, 156.7 CPU-min;
+HOME, with three helpers' design runs on cores 2-7 beside it): 4823 s (80.4 min) in all, 156.7 CPU-min;
 the tests 133 s and the ring's run 184 s beside the lane's run, 3479 s on 2 cores (`SIGNOFF OPEN lane`,
 only `ck_spacing` open), then the pair's, 1333 s (`SIGNOFF PASS pair`). CPU times on this machine move with the host's load: the same lane deck took
 135 CPU-s alone at one hour and 404 at another (design failures, "Sign-off CPU").

@@ -882,5 +882,5 @@ a code's ck phase, old against new (pi_phases.csv, pair_pi_phases.csv).
 - **Two cores took about 117 minutes (commit 40fecdb).** With the shared block measurements, the
   `dll` fault bench and the model runs down to training, the same `.ci/run` on a clean clone of commit
   81a84a2 under `taskset -c 0,1` took 4823 s (80.4 min), 156.7 CPU-min: the lane's run 3479 s, then
-  the pair's 1333 s, whose pair benches took the lane's measurements. Two helpers' design runs were on
+  the pair's 1333 s, whose pair benches took the lane's measurements. Three helpers' design runs were on
   cores 2-7 at the time.
