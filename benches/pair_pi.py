@@ -29,6 +29,9 @@ Figures (LSB = T/64):
   dnl_lsb, inl_lsb, monotonic   bit 2's ck over its 64 codes, as the pi bench reads them
   ck_spacing_ps, ck_spacing_mean_ps  bit 2's ckb rise against its ck rise, less T/2, at the codes of
                                 LONG: the largest magnitude, the signed mean
+  c2c_input_vpp_min, c2c_input_vpp_max  bit 2's cml2cmos input (differential) peak to peak, least and
+                                largest over its codes, one period each, as the pi bench reads it;
+                                partner_c2c_input_vpp_min and _max bit 1's over the same periods
   partner_move_lsb              bit 1's ck phase over bit 2's sweep, largest less smallest (one rise a
                                 code, the first from PARTNER_FROM after bit 2's change)
   ring_swing_min_vpp, ring_swing_max_vpp  the 32 node-to-complement swings, both muxes at their
@@ -77,7 +80,7 @@ def main():
     vdd = run.vdd
     sources, vectors = P.select_sources(vdd, SCHEDULE)
     stop = SCHEDULE.stop()
-    text = P.body(vdd, extra=circuit(vdd), probes="v(ck1)", sweep_stop=stop, mux=[MUX], tap_at=RING_AT,
+    text = P.body(vdd, extra=circuit(vdd), probes="v(ck1) v(xpm.mxpb)-v(xpm.mxnb) v(xpm.mxpa)-v(xpm.mxna)", sweep_stop=stop, mux=[MUX], tap_at=RING_AT,
                   before_sweep=P.placing(vectors, SCHEDULE), ck_probe=True)
     stim = sources                # the pad clock is in pi.py's body
     simulated = (len(P.CURVE_CODES) + P.WALK_MAX + 1) * P.STEP_STOP + stop   # at most
@@ -104,8 +107,10 @@ def main():
     print(f"ring_swing_max_vpp = {max(swing):.4f}")
 
     # bit 2's sweep (pi.py's reads), and bit 1's ck one rise a code from PARTNER_FROM after bit 2's change
-    t, (l0, ck, ckb, _, ck1) = D.columns(where / "sweep.dat", 5)
+    t, (l0, ck, ckb, _, ck1, c2c_in, c2c_in1) = D.columns(where / "sweep.dat", 7)
     phases, change = P.sweep_report(t, l0, ck, ckb, vdd, c1, "pair_pi", SCHEDULE)
+    P.input_swing(t, c2c_in, c1, "c2c_input", SCHEDULE)
+    P.input_swing(t, c2c_in1, c1, "partner_c2c_input", SCHEDULE)
     ref = D.crossings(t, l0, 0, +1)
     rises1 = D.crossings(t, ck1, vdd / 2, +1)
     partner = []

@@ -50,6 +50,9 @@ Figures (LSB = T/64 = 15.625 ps; the 64 steps of the circle, 63 -> 0 included):
   ck_spacing_ps      largest |ckb rise - ck rise - T/2| over the codes of LONG, ck's rise a period after
                      READ_AT and ckb's T/2 before it (the difference taken mod T); ck_spacing_mean_ps:
                      its signed mean; ck_spacing_codes: how many codes
+  c2c_input_vpp_min, c2c_input_vpp_max  least and largest peak-to-peak of v(mp) - v(mn), cml2cmos's
+                     differential input, over the codes read, one period each (the period that ends at
+                     the code's read place; the architecture's floor there is 0.40 V pp)
   settle_ps          largest move of the ck phase from the rise READ_AT after the change to the rise a
                      period later, at the odd codes of LONG (the check on reading odd codes at READ_AT)
   even_move_ps       the same at the even codes (why they are read a period later)
@@ -473,6 +476,24 @@ def spacing_figures(pairs):
     return float(np.max(np.abs(err))), float(np.mean(err)), {(FIRST + j) % 64: e for j, e in zip(js, err)}
 
 
+def input_swing(t, v, c1, name, sched=SCHEDULE):
+    """Prints NAME_vpp_min and NAME_vpp_max: the least and largest peak-to-peak of the differential v
+    (cml2cmos's input) over the sweep's codes, one period each, the period that ends at the code's read
+    place (code FIRST: the period before the first change at c1). Returns the 64 swings by code."""
+    change = [0.0] + [c1 + x for x in sched.offsets()[1:]]
+    swing = [0.0] * 64
+    for j in range(64):
+        code = (FIRST + j) % 64
+        end = change[1] if j == 0 else change[j] + sched.read_delay(code)
+        inside = (t >= end - T) & (t <= end)
+        if np.count_nonzero(inside) < 10:
+            raise D.SimulationFailed(f"{name}: no record of the input swing at code {code}")
+        swing[code] = float(np.ptp(v[inside]))
+    print(f"{name}_vpp_min = {min(swing):.4f}")
+    print(f"{name}_vpp_max = {max(swing):.4f}")
+    return swing
+
+
 def echoed(log):
     """The control section's `echo name = value` lines, as floats."""
     found = {}
@@ -624,8 +645,8 @@ def main():
     vdd = run.vdd
     sources, vectors = select_sources(vdd)
     simulated = (len(CURVE_CODES) + WALK_MAX + 1) * STEP_STOP + SCHEDULE.stop()   # at most
-    where = run.deck("pi", sources, {"tstop": simulated}, body=body(vdd, before_sweep=placing(vectors), ck_probe=True),
-                     transients=None)
+    where = run.deck("pi", sources, {"tstop": simulated}, body=body(vdd, before_sweep=placing(vectors), ck_probe=True,
+                                                                probes="v(mp)-v(mn)"), transients=None)
     got = echoed((where / "pi.log").read_text(errors="replace"))
     walk_report(got, "pi", where / "pi.log")
     print(f"lock_half_period_ps = {got['sweep_half_s'] * 1e12:.2f}")
@@ -667,8 +688,9 @@ def main():
     print(f"read_after_clock_start_ns = {(TAP_READ - CK_START) * 1e9:.2f}")
 
     # the sweep
-    t, (l0, ck, ckb, _) = D.columns(where / "sweep.dat", 4)
+    t, (l0, ck, ckb, _, c2c_in) = D.columns(where / "sweep.dat", 5)
     phases, _ = sweep_report(t, l0, ck, ckb, vdd, c1, "pi")
+    input_swing(t, c2c_in, c1, "c2c_input")
     np.savetxt(run.folder / "pi_phases.csv", np.column_stack([np.arange(64), np.array(phases) * 1e12]),
                fmt="%.4f", delimiter=",", header="code,ck_phase_ps", comments="")
     return D.finish(run)
