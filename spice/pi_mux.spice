@@ -4,7 +4,11 @@
 * a node, so no per-code offset). Level 1: in every group the node of member c mod 8 drives the group's bus b(g), so
 * no bus floats and a code change moves each bus by one ring step. Level 2: b(c/8) to xp, b(c/8 xor 4) to xn.
 * Pfet pass gates only: the ring's common mode (vdd - 0.31 V) turns an nfet pass gate off. Static CMOS decoders:
-* the code must change in a quiet window of ck, all bits at once. Self-biased: 50 uA reference, tail 6 units.
+* the code must change in a quiet window of ck, all bits at once. Self-biased: 50 uA reference, tail 2 units.
+* Swing: cml2cmos wants >= 0.40 V pp differential at every corner (architecture); the pair's gain at 1 GHz
+* is gm RL, its output common mode I RL (cml2cmos's input range), so gain comes from gm/Id: the same pair at a
+* third of the current into three times the load (design decks /work/runs/swing_design, ss codes 0-7: 0.454
+* against 0.275 V pp, the pair's gate 0.193 against 0.180).
 * junction geometry: spice/README.md
 * Repeated rows are the subcircuits at the end (pi_mux_inv, pi_mux_nand3, pi_mux_l1, pi_mux_l2).
 
@@ -56,11 +60,11 @@ XP2_5 b5 pg5 pg1 xp xn vdd pi_mux_l2
 XP2_6 b6 pg6 pg2 xp xn vdd pi_mux_l2
 XP2_7 b7 pg7 pg3 xp xn vdd pi_mux_l2
 * shared pair: xp up -> outp up
-XMp outp xn xtail vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ shared pair, W=2: less gate load on xp, xn, so the routed bus settles sooner (59 against 76 ps off at ss, b_mux); cml2cmos turns what is left into duty error
+XMp outp xn xtail vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ shared pair, W=2: light gate load on xp, xn (W=2.5 and 3 gave 1-2 % more swing and settled slower); at 50 uA gm/Id ~10 (5.5 at 150 uA), Vds - Vdsat >= 0.45 V
 XMn outn xp xtail vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ shared pair, other side
-XRLp vdd outp vss sky130_fd_pr__res_high_po W=1.41 L=9.6   $ 2.5 kohm load: gives back the swing the W=2 pair loses; output CM vdd - 0.32..0.35 V (ss, tt), inside cml2cmos's range
-XRLn vdd outn vss sky130_fd_pr__res_high_po W=1.41 L=9.6   $ 2.5 kohm load, other side
-XMt xtail vbm vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6  $ tail 300 uA = 6 reference units
+XRLp vdd outp vss sky130_fd_pr__res_high_po W=0.69 L=14.3   $ 7.3 kohm (tt) load at 50 uA: output CM vdd - 0.32..0.35 V (ss, tt) as before, inside cml2cmos's range; gain 2.9 / 2.6 / 3.1 at DC (tt / ss / ff), the output pole above 1 GHz; W=0.69 has a quarter of W=1.41's poly area (less output capacitance: 7 % more swing at ss)
+XRLn vdd outn vss sky130_fd_pr__res_high_po W=0.69 L=14.3   $ 7.3 kohm load, other side
+XMt xtail vbm vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ tail 100 uA = 2 reference units (300 uA with 2.5 kohm loads gave gm/Id 5.5); Vds - Vdsat >= 0.22 V at ss (0.10 V at 300 uA: the pair's Vgs fell)
 XRr vdd vbm vss sky130_fd_pr__res_high_po W=0.69 L=35.0   $ ~17 kohm: 50 uA reference = (vdd - Vgs)/Rref
 XMr vbm vbm vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ reference diode, one unit
 .ends pi_mux*
@@ -86,7 +90,8 @@ XNc n2 c vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 
 * review D2): about 7 kohm at 1.5 V. A node of the selected member carries its gate and its bus, 5.5 fF;
 * n(c) and n(c+32) also carry xp or xn, 11.6 fF; an off node 0.38 fF (b_mux at tt). A third of the W=2
 * row's load. A bus not routed settles in about 20 ps (7 kohm, ~3 fF); the routed one, with xp or xn
-* and the W=2 pair's gate behind about 10 kohm, is 59 ps off 0.5 ns after a change at ss (76 with a W=4 pair).
+* and the W=2 pair's gate behind about 10 kohm, was 59 ps off 0.5 ns after a change at ss (76 with a W=4 pair) with
+* W=1.2 level-2 gates; W=0.6 there passes 1.1x the swing to the pair.
 .subckt pi_mux_l1 n0 n1 n2 n3 n4 n5 n6 n7 b m0 m1 m2 m3 m4 m5 m6 m7 vdd
 XP0 b m0 n0 vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ level-1 pass, W=0.6: a third of the load on the selected member (pair mode, design review D2)
 XP1 b m1 n1 vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -99,9 +104,11 @@ XP7 b m7 n7 vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1
 .ends pi_mux_l1
 *
 * pi_mux_l2: one bus's pair of level-2 pass gates: b to xp while gp is low, b to xn while gn is low.
-* pfet W=1.2: about 3.5 kohm, half the level-1 gate's, so the selected path stays about 10 kohm;
-* 8 of them on each main bus, where the shared pair's gate is the larger part.
+* pfet W=0.6: about 7 kohm, as the level-1 gate. 8 of them hang on each main bus xp, xn and 2 on each
+* group bus, so their junctions, not their resistance, set the routed path's time constant: W=0.6 passes
+* 0.199 V pp to the shared pair's gate at ss against 0.180 with W=1.2 (and 0.175 with W=1.6), and the
+* even codes' ck rise 1.15 ns after a change is 14 ps early against 24 (design decks, ss codes 0-7).
 .subckt pi_mux_l2 b gp gn xp xn vdd
-XPp xp gp b vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ level-2 pass to the outp side, W=1.2
-XPn xn gn b vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ level-2 pass to the outn side
+XPp xp gp b vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ level-2 pass to the outp side, W=0.6 (W=0.42 no better)
+XPn xn gn b vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ level-2 pass to the outn side
 .ends pi_mux_l2
