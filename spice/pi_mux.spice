@@ -88,10 +88,10 @@ XNc n2 c vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 
 * pi_mux_l1: one group of the level-1 row: nodes n0..n7 of the group onto its bus b, member k's
 * pass gate on while mk is low. pfet W=0.6, sized for pair mode (two muxes on every ring node, design
 * review D2): about 7 kohm at 1.5 V. A node of the selected member carries its gate and its bus, 5.5 fF;
-* n(c) and n(c+32) also carry xp or xn, 11.6 fF; an off node 0.38 fF (b_mux at tt). A third of the W=2
-* row's load. A bus not routed settles in about 20 ps (7 kohm, ~3 fF); the routed one, with xp or xn
-* and the W=2 pair's gate behind about 10 kohm, was 59 ps off 0.5 ns after a change at ss (76 with a W=4 pair) with
-* W=1.2 level-2 gates; W=0.6 there passes 1.1x the swing to the pair.
+* n(c) and n(c+32) also carry xp or xn, 11.6 fF with W=1.2 level-2 gates (less with W=0.6); an off node
+* 0.38 fF (b_mux at tt). A third of the W=2 row's load. A bus not routed settles in about 20 ps (7 kohm,
+* ~3 fF); the routed one, with xp or xn and the W=2 pair's gate behind about 10 kohm, was 59 ps off 0.5 ns
+* after a change at ss (76 with a W=4 pair) with W=1.2 level-2 gates; W=0.6 there passes 1.1x the swing.
 .subckt pi_mux_l1 n0 n1 n2 n3 n4 n5 n6 n7 b m0 m1 m2 m3 m4 m5 m6 m7 vdd
 XP0 b m0 n0 vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ level-1 pass, W=0.6: a third of the load on the selected member (pair mode, design review D2)
 XP1 b m1 n1 vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78

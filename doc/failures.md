@@ -411,6 +411,22 @@ Each failure met while building the lane, with its cause and fix. Newest last wi
   n29 crossed stay in as a listed miss (DNL 0.989 LSB at tt, inside both bars).
 - **pair_pi misses its 3 CPU-min budget** (attempt 1: hold 2T + LSB, each change placed from the last
   track transient's ck rise): 462 / 436 / 501 CPU-s at tt / ss / ff (pending `pair_pi_cpu`).
+- **cml2cmos got 0.26 V pp at ss against the 0.40 V pp floor (design review M2).** Measured at its input,
+  one period a code (pi bench, runs /work/runs/swing_base_pi and swing_base_pi_sscold): least 0.411 /
+  0.261 / 0.575 / 0.365 V pp at tt / ss / ff / ss 1.71 V -40 C. Cause: the shared pair ran at 150 uA a
+  side into 2.5 kohm (gm/Id 5.5, gain 1.55 at ss), behind a routed bus that passed 0.6 of the ring.
+  Attempts (design decks at ss, codes 0-7, /work/runs/swing_design): (1) a larger tap_dcb capacitor,
+  250 fF with 6 kohm for the same tau: the buffer inputs +5 %, the ring +2 %, cml2cmos +2 % (the ring's
+  buffers compress), the tap's load 13 -> 6.6 kohm (the load that moved dll_pd's flip 40 ps): not kept;
+  (2) 3.4 kohm loads at 300 uA: 0.350 V pp, the output common mode 0.12 V lower (cml2cmos's tail 0.10 V
+  from triode); (3) a W=4 pair: its gate cut the bus to 0.149 V pp; (4) a cross-coupled nfet pair on the
+  loads (50 uA): 0.44-0.47 V pp at 1 GHz, but its DC gain came near latching (16-17 against 1.7-1.9 at ff and
+  at ss 1.71 V -40 C, 5.0 against 1.6 at ss), so a DC offset at the pair reached cml2cmos 2-6 times as large as the clock:
+  not kept. Fix: the same W=2 pair at 50 uA a side into 7.3 kohm (W=0.69 poly, a quarter of the area:
+  less output capacitance), the output common mode as before, DC gain 2.9 / 2.6 / 3.1 (tt / ss / ff), and
+  level-2 pass gates W=0.6 (0.199 against 0.180 V pp at the pair's gate at ss). pi bench: 0.683 / 0.432 /
+  0.973 / 0.578 V pp (runs swing_c3_pi, swing_c3_pi_sscold); 10 mV at the pair's gate moves the ck to ckb
+  spacing 44-48 ps at ss against 55-62 (design decks); the mux's tail 0.22 V from triode at ss (0.10).
 
 ## Lane integration
 
