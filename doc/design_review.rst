@@ -434,6 +434,31 @@ Severity is one of four words: row (in the failing case a row of the specificati
      - The joint-edge and crossing-shift terms are measured at each corner, and the lane's aggressor
        runs at the model's worst skew (row R4).
      - ``lane`` prints ``model_minus_lane_eye_ui``: −0.0129 / −0.0098 / −0.0321 UI at tt / ss / ff (CI-15).
+   * - M1 ck and ckb are not T/2 apart under mismatch
+     - Spacing error 46 ps rms over 30 seeds at tt, −134..+144 ps; 10 mV at ``cml2cmos``'s input
+       moves it 17 / 22 / 14 ps at tt / ss / ff.
+     - bench
+     - Open. ``dcc`` and ``cml2cmos``'s trim input are built and benched on branch ``dcc`` (``b_dcc``),
+       not yet in the lane: the ``pi`` bench reads ckb 2.4 ns after each change, before the loop
+       settles (4.3 / 5.4 / 2.3 ns to 1 ps after a 37-43 ps step at tt / ss / ff).
+     - ``b_dcc`` on nominal devices: settled spacing 0.02 / 0.003 / −0.04 ps, range 227 / 310 / 204
+       ps, 323 / 273 / 399 µA (design run /work/runs/dcc_bdcc_pvt2); its 30 seeds not run. Pending
+       ``ck_spacing``.
+   * - M2 ``cml2cmos`` gets half its swing at ss
+     - 0.26 V pp at ``cml2cmos``'s input at ss against the 0.40 V pp floor.
+     - bench
+     - Built: ``pi_mux``'s shared pair at 50 µA a side into 7.3 kΩ loads, level-2 pass gates W=0.6;
+       ``pi`` and ``pair_pi`` print ``c2c_input_vpp_min`` and ``_max``.
+     - ``pi``: 0.683 / 0.432 / 0.973 V pp at tt / ss / ff, 0.578 at ss 1.71 V −40 °C (design runs
+       /work/runs/swing_c3_pi, swing_c3_pi_sscold); datasheet, section 8, pi_mux.
+   * - M3 ``dll_pd`` still in triode (R6)
+     - Input pairs' Vds − Vdsat −0.091 / −0.097 / −0.082 V at tt / ss / ff.
+     - bench
+     - Open. Two resistor-loaded stages ahead of the converter (branch ``pdfront``) hold the input
+       pairs +0.79..+0.99 V from triode and flip within 4.2 ps on the line's edges, but sample 30 of
+       the ``pi`` bench locked at DAC code 45; not merged.
+     - ``b_dllpd`` runs /work/runs/pdf_after_dllpd_*, ``pi`` 30 seeds pdf_after_pi_tt. Pending
+       ``review_R6``.
    * - M11 CI cannot run on a 2-core machine
      - 375–385 CPU-min in the CI run of commit a6ae8b6 (4312 s on 8 cores, a third of them idle for
        its last 24 minutes); on 2 cores about 190 minutes against CI's 120. The four pair faults

@@ -630,6 +630,26 @@ plus the inverters' C·V·f. The 2:1 copies and the tail (were 1:1 and 100 µA) 
 enough at ss that an input offset comes out as 1.6 times its duty error, not 2.5 (design failures,
 Interpolator). Its current in the lane is in section 9.
 
+### pi_mux
+
+Two levels of pass gates (level 1 W=0.6, level 2 W=0.6) route ring nodes n(c) and n(c + 32) into a
+shared W=2 pair at 50 µA a side into 7.3 kΩ loads (tail 100 µA), DC gain 2.9 / 2.6 / 3.1 at tt / ss /
+ff, its output common mode vdd − 0.32..0.35 V. The swing it gives `cml2cmos` (the `pi` bench's
+`c2c_input_vpp_min`, one period a code at its read place) and 10 mV at the pair's gate against the ck
+to ckb spacing (design review M2; design runs of the swing branch, nominal):
+
+| Corner | cml2cmos input, least / largest (V pp) | Before (W=2 pair at 150 µA, 2.5 kΩ) | Mux tail Vds − Vdsat (V) |
+|---|---|---|---|
+| tt | 0.683 / 0.761 | 0.411 / 0.461 | 0.32 |
+| ss | 0.432 / 0.482 | 0.261 / 0.292 | 0.22 |
+| ff | 0.973 / 1.071 | 0.575 / 0.643 | 0.43 |
+| ss, 1.71 V, −40 °C | 0.578 / 0.648 | 0.365 / 0.414 | 0.28 |
+
+Runs /work/runs/swing_c3_pi and swing_c3_pi_sscold (before: swing_base_pi, swing_base_pi_sscold). 10
+mV at the pair's gate moves the spacing 44-48 ps at ss, 55-62 before (design decks). Over the 30 seeds
+at tt the pi rows hold (DNL 0.690, INL 1.548 LSB at worst; run swing_c3_pi30); the whole lane at tt
+meets its rows with 7.11 pJ/bit (design run /work/runs/m_swing_lane_tt, 7.32 before).
+
 ### rx_pad and vref_path
 
 `rx_pad`'s CDM series resistor is about 1.2 kΩ (res_high_po W=2.85 L=9.5). `vref_path` copies its
@@ -810,7 +830,7 @@ partner is in service, a DLL range failure answers on both bits, and repair maps
 (section 12). The training scans a pair's two bits at once (pending `pair_scan_order`).
 
 For the pair, `pi_mux`'s load on its selected member is a third of the earlier mux's: level-1 pass
-gates W=0.6 and level-2 W=1.2 (were 2 and 4), the shared pair W=2 with 2.5 kΩ loads (was W=4, 2 kΩ);
+gates W=0.6 and level-2 W=0.6 (were 2 and 4), the shared pair W=2 at 50 µA a side into 7.3 kΩ loads (was W=4, 2 kΩ; section 8, pi_mux);
 `cml2cmos` has a 150 µA tail with 2:1 copies into its nodes a and b, which keeps the clock's duty
 error at ss where it was (design failures, Interpolator). The single lane uses the same mux and
 converter. b_mux at tt (design run bmux_tt_a1 of the clock helper; the earlier mux's figures from run
