@@ -5,8 +5,8 @@ Before design work, each plan and each change of the architecture is reviewed by
 no part in it. They work concrete cases through it and report only faults that they can show, each
 with its failing case, and the plan is then fixed. F marks the review of the architecture, Case the
 second review of the plan, L the review of the first lane, S the review of the next three issues,
-R the review of the built specification, D the review of the plan's changes and M the review of
-the modes (after pair mode and lane repair landed). "CI" is the CI run
+R the review of the built specification, D the review of the plan's changes, M the review of
+the modes (after pair mode and lane repair landed) and I a fault reported later as an issue. "CI" is the CI run
 of commit 2b78f87; "CI-15" is the CI run of commit 8ebbeef (exit 0, ``SIGNOFF PASS lane``; the design of
 commit 626adc6, whose CI run stopped at ss in the crossing-shift deck, with that deck fixed), "next issue" is the issue "Offsets out of the ring, the slicer balanced, the
 model a bound, and the clock path's headroom", and "pair mode" is the later work of the
@@ -479,3 +479,9 @@ Severity is one of four words: row (in the failing case a row of the specificati
        (pair) caught. Before it, commit e72d3d4: 235.9 CPU-min, 2438 s. The same commit on two cores
        (``taskset -c 0,1 bash .ci/run``): 4823 s (80.4 min), 156.7 CPU-min, the same verdicts; commit
        40fecdb took about 117 min and 213 CPU-min there (README, "CI budget").
+   * - I1 The datasheet's ``pad`` pin quoted the pad cell
+     - The slicers behind the series resistor add about 18.5 fF; reflection and crosstalk take the
+       pin past both rails.
+     - product
+     - Datasheet sections 1, 2.1 and 3.
+     - ``b_pad``, run pad4; reading.

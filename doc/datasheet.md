@@ -44,8 +44,8 @@ stands in `signoff/pending` with its figure and reason, and this page does not r
 ## 1. Features
 
 - 2 Gb/s NRZ a lane, half-rate, with two StrongARM slicers and two 1:4 demultiplexers.
-- Single-ended, unterminated data pad of 200 fF with ESD. The far end's 50 Ω source absorbs the
-  reflection.
+- Single-ended, unterminated data pad of 200 fF with ESD (the pad cell; the slicers behind its
+  series resistor add to it at the pin). The far end's 50 Ω source absorbs the reflection.
 - A clock path for each lane, locked by its own DLL, with the CML swing held over the corners by a
   replica bias.
 - Resistor-ring interpolator with 64 codes a clock period (LSB 15.625 ps). The ring is the one drawn
@@ -63,7 +63,7 @@ stands in `signoff/pending` with its figure and reason, and this page does not r
 
 | Pin | Dir | Level | Driven by / read by |
 |---|---|---|---|
-| `pad` | in | Single-ended NRZ at 2 Gb/s, unterminated, nearly rail to rail at the pad. The aggressor's crosstalk takes it to about -0.4 V. Budget 200 fF with ESD, 197.2 / 207.0 / 186.7 fF at vdd/2 at tt / ss / ff (block bench `b_pad` in design runs, `signoff sim signoff/lane.toml b_pad --corner CORNER`, the pad and its bench unchanged since commit edb399f). | Far-end CMOS driver (about 50 Ω) through the package trace. Read by `rx_pad`, then both slicers. |
+| `pad` | in | Single-ended NRZ at 2 Gb/s, unterminated. The open end's reflection and the aggressor's crosstalk take it past both rails on edges, at the pad and at the slicers' inputs behind its series resistor. Budget 200 fF with ESD for `rx_pad` alone, 195.8 / 205.3 / 185.6 fF at vdd/2 at tt / ss / ff (block bench `b_pad`, design run pad4, section 8). The slicers behind its series resistor add about 18.5 fF with their clocks low (in node 29.9 / 30.9 / 29.2 fF with them, 11.4 / 12.2 / 10.6 fF without) and more while they evaluate, so the pin presents more than 200 fF. | Far-end CMOS driver (about 50 Ω) through the package trace. Read by `rx_pad`, then both slicers. |
 | `ckpad_p`, `ckpad_n` | in | Forwarded clock, 1 GHz, differential, each leg 0..vdd with its own `rx_pad`. | Far end, through a second trace instance as a pair. Read by `clk_rx`. |
 | `vref` | in | Analog, vdd/2, decoupled on chip. | A reference divider outside the lane (a bench part in this tree). Read by both slicers. |
 | `b0`..`b6` | in | CMOS 0 / vdd. Bias DAC code, b0 = LSB, vctl = vdd·(0.707 - 0.280·code/127). The line delay rises with the code. | `rx_top` `dac_code[7l +: 7]`. Read by `bias_dac`. |
@@ -224,7 +224,7 @@ than clk250 and clk250q. The fixes, not yet run, are in "Design failures" ("Logi
 | Interpolator | 64 codes a clock period, LSB = T/64 = 15.625 ps |
 | Far end (assumed) | CMOS driver of about 50 Ω output, source-terminated, at the corner's supply. It sends PRBS7 (x^7 + x^6 + 1) with one word in every 64 replaced by the word marker 16'hFF00 (eight zeros, then eight ones, bit 0 first), and its PRBS7 generator pauses on marker words. |
 | Channel (assumed) | 10 mm coupled package trace, an RLGC ladder with skin and dielectric loss, valid to 6 GHz. It has 3.0 dB insertion loss and -26 dB far-end coupling at 1 GHz (50 Ω ports), with one aggressor switching (a neighbouring lane). The forwarded clock runs on a second instance as a differential pair. |
-| Pad | single-ended, unterminated, 200 fF with ESD |
+| Pad | single-ended, unterminated, pad of 200 fF with ESD (the pad cell; the slicers behind its series resistor add to it at the pin) |
 | vref | vdd/2 from a divider outside the IP |
 
 Crossings of process, supply, temperature and passives beyond the three corners (ss at -40 °C, ff at
